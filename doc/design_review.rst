@@ -1,0 +1,106 @@
+Design review
+=============
+
+The architecture was reviewed once before any layout was drawn. Each finding
+below names the case that failed on paper, the change made to the design, and
+the test or run that now covers it. Rows whose part of the library is not
+built yet say so, and the part stays on ``signoff/pending`` until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Stacked n and p gate contacts in one slot do not fit between 4-track n
+       and 6-track p strips at the old track, and shorted TE to TE_B.
+     - serious
+     - Sn + Sp <= 9 tracks, gate contacts drawn by the template with
+       0.315 x 0.30 um Metal1 pads, p-to-n straps on Metal2.
+     - ``signoff run`` drc and lvs of otr_einvn_4, whose slots 2, 5, 6, 9
+       and 10 hold a TE_B leg over a TE leg; template tests ``sizes-*`` and
+       ``pads-3``. The S over Sb slots of otr_mux2_2 are not built yet.
+   * - R2
+     - A 3-track leg at t = 0.185 um is an odd number of 5 nm units and is
+       drawn 5 nm wide.
+     - serious
+     - t = 0.18 um.
+     - ``signoff run`` lvs of otr_einvn_4 (5-track p legs, 0.90 um, match
+       the schematic); template tests ``strip-*``.
+   * - R3
+     - ORFS synthesis stops on the tri-state bus with ``check -assert``.
+     - serious
+     - The block is a generated gate-level netlist given through
+       SYNTH_NETLIST_FILES, with the bus nets dont_touch.
+     - Not built yet (block).
+   * - R4
+     - The mux_swap fault is either not rebuilt or crashes the characteriser.
+     - serious
+     - The fault's build is ``make layout``; the committed Verilog stands.
+     - Not built yet (comes with otr_mux2_2).
+   * - R5
+     - Generator contacts of a merged p leg run under the middle VDD rail.
+     - serious
+     - Merged legs without generator contacts, two contact runs clear of the
+       rail, joined on Metal2.
+     - Not built yet (double-height cells).
+   * - R6
+     - The zone between the p rows is no whole number of tracks, and a merged
+       strip in an end slot crowds the neighbour's tap.
+     - serious
+     - Zone of exactly 6 tracks; merged strips never in end slots.
+     - Not built yet (double-height cells).
+   * - R7
+     - CI over 60 minutes on 2 cores.
+     - serious
+     - One run per table, side states screened, windows scaled, CPU time
+       printed, faults built with ``make layout``.
+     - README table of measured CI time. Characterisation is not built yet.
+   * - R8
+     - The planned cases do not catch drop_ecc.
+     - serious
+     - Cases whose optimum without ECC is strictly below the exact one.
+     - Not built yet (engine).
+   * - R9
+     - A node-limited MILP was reported as optimal.
+     - minor
+     - Limit state, never optimal; MILP_AREA <= GRAPH_AREA asserted.
+     - Not built yet (engine).
+   * - R10
+     - Nothing judges the off-state capacitance of Z.
+     - minor
+     - Second simulation (AC at Z with TE_B = 1) within 5 %.
+     - Not built yet (characterisation).
+   * - R11
+     - shared_strip has nothing to join in a one-size cell.
+     - minor
+     - The fault's test asserts a strip of two sizes in the patched build.
+     - Not built yet (gridded checker).
+   * - R12
+     - A mended test case keeps its ``tests:`` row.
+     - minor
+     - The test runner fails when a listed case passes or does not run.
+     - ``tests/run.tcl``, tests ``runner-2`` and ``runner-3``.
+   * - R13
+     - Magic writes CLASS BLOCK and no SYMMETRY.
+     - minor
+     - LEFclass CORE and LEFsymmetry "X Y" on every cell.
+     - ``signoff run`` lef and rebuilt of otr_einvn_4 (the committed LEF
+       holds CLASS CORE and SYMMETRY X Y). The double-height cells are not
+       built yet.
+   * - R14
+     - Generator defaults add Metal2 and port labels to every leg.
+     - minor
+     - viasrc, viadrn, viagate and doports set to 0.
+     - ``signoff run`` lef (5 pins, no stray metal) and lvs of otr_einvn_4.
+   * - R15
+     - Kit widths are no whole number of tracks.
+     - minor
+     - Output stages take the kit width rounded up to whole tracks.
+     - otr_einvn_4 schematic (n stack 20 tracks against 2.96 um, p stack 25
+       tracks against 4.48 um); fold reader test ``fold-bad-6``. The engine's
+       own check is not built yet.

@@ -1,0 +1,47 @@
+# Magic entry point: draws cells/$OTR_CELL from its fold file and layout
+# description, and writes build/gds and build/lef.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+proc subckt_ports {path cell} {
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    foreach line [split $text \n] {
+        if {[string tolower [lindex $line 0]] eq ".subckt" && [lindex $line 1] eq $cell} {
+            return [lrange $line 2 end]
+        }
+    }
+    error "$path: no .subckt $cell"
+}
+
+proc build_cell {root cell} {
+    source [file join $root layout template.tcl]
+    source [file join $root layout fold.tcl]
+    set fold [otr::read_fold [file join $root cells $cell $cell.fold]]
+    if {[dict get $fold cell] ne $cell} {
+        error "fold file of $cell names cell [dict get $fold cell]"
+    }
+    otr::begin $fold
+    foreach row {n p} {
+        set k 0
+        foreach slot [dict get $fold rows $row] {
+            incr k
+            if {[lindex $slot 0] eq "leg"} {
+                otr::leg $row $k [lindex $slot 2]
+            }
+        }
+    }
+    otr::place_legs
+    otr::frame
+    source [file join $root cells $cell $cell.tcl]
+    file mkdir [file join $root build gds] [file join $root build lef]
+    otr::finish [file join $root build gds] [file join $root build lef] \
+        [subckt_ports [file join $root cells $cell $cell.spice] $cell]
+}
+
+if {[catch {build_cell $root $::env(OTR_CELL)} message]} {
+    puts stderr "layout: $message\n$::errorInfo"
+    exit 1
+}
+quit -noprompt

@@ -1,0 +1,472 @@
+# Gridded template for sg13g2 rows, and the Magic procedures that draw a cell on it.
+# The numbers of the template live here only. The folding engine and the checker
+# read them from this file, so it must load in a plain tclsh as well as in Magic.
+
+namespace eval otr {
+    variable T
+
+    # TEMPLATE
+    array set T {
+        site_w      0.48
+        site_h      3.78
+        site        CoreSite
+        pitch       0.51
+        track       0.18
+        gate_l      0.13
+        leg_min     2
+        sn_max      4
+        sp_max      6
+        s_budget    9
+        strip_half  0.15
+        break_slots 1
+        n_edge      0.59
+        p_edge      3.18
+        rail_w      0.44
+        tie_h       0.30
+        nwell_lo    1.75
+        nwell_hi    4.17
+        nwell_ext   0.24
+        psd_lo      1.76
+        psd_hi      3.60
+        psd_ext     0.07
+        pad_w       0.315
+        pad_h       0.30
+    }
+
+    # KIT RULES USED FOR PLACEMENT
+    # Values of the SG13G2 layout rules that fix positions inside the template.
+    array set T {
+        cnt         0.16
+        cnt_space   0.18
+        act_cnt     0.07
+        poly_cnt    0.07
+        pcnt_act    0.14
+        gate_ext    0.18
+        m1_end      0.05
+        m1_space    0.18
+        via1        0.19
+        m1_via      0.01
+        m1_via_end  0.05
+        m2_via      0.005
+        m2_via_end  0.05
+        m2_w        0.20
+        m2_space    0.21
+    }
+
+    variable grid 0.005
+}
+
+# GEOMETRY
+
+proc otr::snap {value} {
+    variable grid
+    return [expr {round($value / $grid) * $grid}]
+}
+
+proc otr::fmt {value} {
+    return [format %.3f [otr::snap $value]]
+}
+
+# Least number of sites that holds slots 1 .. N and the contact columns on both ends.
+proc otr::width_sites {nslots} {
+    variable T
+    set need [expr {($nslots + 1) * $T(pitch)}]
+    return [expr {int(ceil($need / $T(site_w) - 1e-9))}]
+}
+
+proc otr::cell_width {nslots} {
+    variable T
+    return [otr::fmt [expr {[otr::width_sites $nslots] * $T(site_w)}]]
+}
+
+proc otr::slot_x {k} {
+    variable T
+    return [otr::fmt [expr {$k * $T(pitch)}]]
+}
+
+proc otr::col_x {c} {
+    variable T
+    return [otr::fmt [expr {($c + 0.5) * $T(pitch)}]]
+}
+
+# Strip of a row for legs of size s, as {bottom top}.
+proc otr::strip_y {row size} {
+    variable T
+    set h [expr {$size * $T(track)}]
+    switch -- $row {
+        n { return [list [otr::fmt $T(n_edge)] [otr::fmt [expr {$T(n_edge) + $h}]]] }
+        p { return [list [otr::fmt [expr {$T(p_edge) - $h}]] [otr::fmt $T(p_edge)]] }
+    }
+    error "unknown row '$row'"
+}
+
+# Centres of the source and drain contact rows in a strip of size s, bottom first.
+proc otr::contact_rows {row size} {
+    variable T
+    lassign [otr::strip_y $row $size] y0 y1
+    set room [expr {$y1 - $y0 - 2 * $T(act_cnt)}]
+    set pitch [expr {$T(cnt) + $T(cnt_space)}]
+    set count [expr {int(floor(($room + $T(cnt_space)) / $pitch + 1e-9))}]
+    set span [expr {$count * $T(cnt) + ($count - 1) * $T(cnt_space)}]
+    set first [expr {($y0 + $y1 - $span) / 2.0 + $T(cnt) / 2.0}]
+    set rows {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend rows [otr::fmt [expr {$first + $i * $pitch}]]
+    }
+    return $rows
+}
+
+# Centre of the n (L) and p (U) gate contacts between strips of sizes sn and sp.
+proc otr::pad_y {level sn sp} {
+    variable T
+    set off [expr {$T(pcnt_act) + $T(cnt) / 2.0}]
+    switch -- $level {
+        L { return [otr::fmt [expr {[lindex [otr::strip_y n $sn] 1] + $off}]] }
+        U { return [otr::fmt [expr {[lindex [otr::strip_y p $sp] 0] - $off}]] }
+    }
+    error "unknown pad level '$level'"
+}
+
+proc otr::check_sizes {sn sp} {
+    variable T
+    if {$sn < $T(leg_min) || $sn > $T(sn_max)} {
+        error "n row maximum $sn outside $T(leg_min) .. $T(sn_max)"
+    }
+    if {$sp < $T(leg_min) || $sp > $T(sp_max)} {
+        error "p row maximum $sp outside $T(leg_min) .. $T(sp_max)"
+    }
+    if {$sn + $sp > $T(s_budget)} {
+        error "Sn + Sp = [expr {$sn + $sp}] is over the budget of $T(s_budget) tracks"
+    }
+}
+
+# MAGIC DRAWING
+# Everything below runs inside Magic. Coordinates are microns from the cell's
+# lower-left corner and are snapped to the 5 nm grid.
+
+proc otr::setbox {x0 y0 x1 y1} {
+    box [otr::fmt $x0]um [otr::fmt $y0]um [otr::fmt $x1]um [otr::fmt $y1]um
+}
+
+proc otr::rect {type x0 y0 x1 y1} {
+    otr::setbox $x0 $y0 $x1 $y1
+    paint $type
+}
+
+proc otr::wipe {type x0 y0 x1 y1} {
+    otr::setbox $x0 $y0 $x1 $y1
+    erase $type
+}
+
+proc otr::begin {fold} {
+    variable T
+    variable C
+    set name [dict get $fold cell]
+    set nslots [otr::fold_slots $fold]
+    set sn [dict get $fold max n]
+    set sp [dict get $fold max p]
+    otr::check_sizes $sn $sp
+    array unset C
+    array set C [list name $name nslots $nslots sn $sn sp $sp fold $fold \
+        width [otr::cell_width $nslots] legs {} outputs {}]
+    units microns
+    load ${name}_legs -silent
+    box 0um 0um 0um 0um
+}
+
+# All legs are placed: flatten them into the cell itself and clear their columns.
+proc otr::place_legs {} {
+    variable C
+    set name $C(name)
+    select top cell
+    flatten $name
+    load $name -silent
+    cellname delete ${name}_legs
+    select clear
+    otr::clear_columns
+}
+
+proc otr::width {} {
+    variable C
+    return $C(width)
+}
+
+# Outline, rails with their ties, and the well.
+proc otr::frame {} {
+    variable T
+    variable C
+    set w $C(width)
+    set h $T(site_h)
+    set r [expr {$T(rail_w) / 2.0}]
+    set t [expr {$T(tie_h) / 2.0}]
+
+    otr::rect psd 0 [expr {-$t}] $w $t
+    otr::rect nsd 0 [expr {$h - $t}] $w [expr {$h + $t}]
+    set sites [expr {int(round($w / $T(site_w)))}]
+    set c [expr {$T(cnt) / 2.0}]
+    for {set i 0} {$i < $sites} {incr i} {
+        set x [expr {($i + 0.5) * $T(site_w)}]
+        otr::rect psc [expr {$x - $c}] [expr {-$c}] [expr {$x + $c}] $c
+        otr::rect nsc [expr {$x - $c}] [expr {$h - $c}] [expr {$x + $c}] [expr {$h + $c}]
+    }
+    otr::rect m1 0 [expr {-$r}] $w $r
+    otr::rect m1 0 [expr {$h - $r}] $w [expr {$h + $r}]
+    otr::rect nwell [expr {-$T(nwell_ext)}] $T(nwell_lo) [expr {$w + $T(nwell_ext)}] $T(nwell_hi)
+    set C(psd) [list [expr {-$T(psd_ext)}] $T(psd_lo) [expr {$w + $T(psd_ext)}] $T(psd_hi)]
+}
+
+# One leg on its slot, from the kit's generator, with its source and drain
+# contacts taken out again: the template draws every contact column itself,
+# because the generator's Metal1 reaches too close to the gate contacts.
+proc otr::leg {row slot size} {
+    variable T
+    variable C
+    set device [expr {$row eq "n" ? "sg13g2::sg13_lv_nmos" : "sg13g2::sg13_lv_pmos"}]
+    set w [otr::fmt [expr {$size * $T(track)}]]
+    set inst leg_${row}$slot
+    box 0um 0um 0um 0um
+    magic::gencell $device $inst w $w l $T(gate_l) nf 1 m 1 \
+        topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0
+    select cell $inst
+    lassign [box values] x0 y0 x1 y1
+    lassign [otr::strip_y $row $size] sy0 sy1
+    set cx [otr::slot_x $slot]
+    set cy [expr {($sy0 + $sy1) / 2.0}]
+    set lx [expr {$cx - ($x1 - $x0) / 2.0}]
+    set ly [expr {$cy - ($y1 - $y0) / 2.0}]
+    move to [otr::fmt $lx]um [otr::fmt $ly]um
+    select clear
+    lappend C(legs) [list $row $slot $size]
+}
+
+# Poly line and gate contact of one row's leg, or of both rows where a shared
+# gate crosses them (row "np").
+proc otr::gate {row slot level} {
+    variable T
+    variable C
+    set x [otr::slot_x $slot]
+    set yc [otr::pad_y $level $C(sn) $C(sp)]
+    set hp [expr {$T(cnt) / 2.0 + $T(poly_cnt)}]
+    set hl [expr {$T(gate_l) / 2.0}]
+    set ylo [expr {[lindex [otr::strip_y n $C(sn)] 1] - $T(gate_ext)}]
+    set yhi [expr {[lindex [otr::strip_y p $C(sp)] 0] + $T(gate_ext)}]
+    switch -- $row {
+        n  { otr::rect poly [expr {$x - $hl}] $ylo [expr {$x + $hl}] $yc }
+        p  { otr::rect poly [expr {$x - $hl}] $yc [expr {$x + $hl}] $yhi }
+        np { otr::rect poly [expr {$x - $hl}] $ylo [expr {$x + $hl}] $yhi }
+    }
+    otr::rect poly [expr {$x - $hp}] [expr {$yc - $hp}] [expr {$x + $hp}] [expr {$yc + $hp}]
+    set hc [expr {$T(cnt) / 2.0}]
+    otr::rect pc [expr {$x - $hc}] [expr {$yc - $hc}] [expr {$x + $hc}] [expr {$yc + $hc}]
+    otr::rect m1 [expr {$x - $T(pad_w) / 2.0}] [expr {$yc - $T(pad_h) / 2.0}] \
+        [expr {$x + $T(pad_w) / 2.0}] [expr {$yc + $T(pad_h) / 2.0}]
+}
+
+# Gates of every slot. A slot whose n and p legs share a gate net gets one poly
+# line across both rows, with its contact at level U unless the cell names
+# another. Different gate nets split the slot: the n gate is contacted at L,
+# the p gate at U.
+proc otr::gates {{shared {}}} {
+    variable C
+    for {set k 1} {$k <= $C(nslots)} {incr k} {
+        set n [otr::fold_slot $C(fold) n $k]
+        set p [otr::fold_slot $C(fold) p $k]
+        set ng [expr {[lindex $n 0] eq "leg" ? [lindex $n 4] : ""}]
+        set pg [expr {[lindex $p 0] eq "leg" ? [lindex $p 4] : ""}]
+        if {$ng ne "" && $ng eq $pg} {
+            set level [expr {[dict exists $shared $k] ? [dict get $shared $k] : "U"}]
+            otr::gate np $k $level
+        } else {
+            if {$ng ne ""} { otr::gate n $k L }
+            if {$pg ne ""} { otr::gate p $k U }
+        }
+    }
+}
+
+# Source and drain contacts of one column in one row, on the contact rows
+# given by index (0 is the lowest), with a Metal1 bar over them.
+proc otr::contacts {row column rows} {
+    variable T
+    variable C
+    set size [otr::row_size $row $column]
+    set all [otr::contact_rows $row $size]
+    set x [otr::col_x $column]
+    set hc [expr {$T(cnt) / 2.0}]
+    set hm [expr {$hc + $T(m1_end)}]
+    set type [expr {$row eq "n" ? "ndc" : "pdc"}]
+    set ylo {}
+    set yhi {}
+    foreach i $rows {
+        if {$i < 0 || $i >= [llength $all]} {
+            error "column $column of row $row has no contact row $i"
+        }
+        set y [lindex $all $i]
+        otr::rect $type [expr {$x - $hc}] [expr {$y - $hc}] [expr {$x + $hc}] [expr {$y + $hc}]
+        if {$ylo eq "" || $y - $hc < $ylo} { set ylo [expr {$y - $hc}] }
+        if {$yhi eq "" || $y + $hc > $yhi} { set yhi [expr {$y + $hc}] }
+    }
+    if {$ylo ne ""} {
+        otr::rect m1 [expr {$x - $hm}] $ylo [expr {$x + $hm}] $yhi
+    }
+}
+
+# Size of the legs that own a contact column in a row.
+proc otr::row_size {row column} {
+    variable C
+    foreach leg $C(legs) {
+        lassign $leg r slot size
+        if {$r eq $row && ($slot == $column || $slot == $column + 1)} {
+            return $size
+        }
+    }
+    error "column $column of row $row touches no leg"
+}
+
+# Take the generator's source and drain contacts and their Metal1 out of the
+# flattened cell, leaving the diffusion whole.
+proc otr::clear_columns {} {
+    variable T
+    variable C
+    set hs $T(strip_half)
+    foreach leg $C(legs) {
+        lassign $leg row slot size
+        lassign [otr::strip_y $row $size] y0 y1
+        set diff [expr {$row eq "n" ? "ndiff" : "pdiff"}]
+        set cont [expr {$row eq "n" ? "ndc" : "pdc"}]
+        foreach column [list [expr {$slot - 1}] $slot] {
+            set x [otr::col_x $column]
+            otr::wipe $cont [expr {$x - $hs}] $y0 [expr {$x + $hs}] $y1
+            otr::wipe m1 [expr {$x - 0.2}] [expr {$y0 - 0.1}] [expr {$x + 0.2}] [expr {$y1 + 0.1}]
+            otr::rect $diff [expr {$x - $hs}] $y0 [expr {$x + $hs}] $y1
+        }
+    }
+}
+
+proc otr::m1 {x0 y0 x1 y1} { otr::rect m1 $x0 $y0 $x1 $y1 }
+proc otr::m2 {x0 y0 x1 y1} { otr::rect m2 $x0 $y0 $x1 $y1 }
+
+# Horizontal Metal2 wire of minimum width centred on y.
+proc otr::m2h {xa xb y} {
+    variable T
+    set h [expr {$T(m2_w) / 2.0}]
+    otr::m2 [expr {min($xa, $xb)}] [expr {$y - $h}] [expr {max($xa, $xb)}] [expr {$y + $h}]
+}
+
+# Vertical Metal2 wire of minimum width centred on x.
+proc otr::m2v {x ya yb} {
+    variable T
+    set h [expr {$T(m2_w) / 2.0}]
+    otr::m2 [expr {$x - $h}] [expr {min($ya, $yb)}] [expr {$x + $h}] [expr {max($ya, $yb)}]
+}
+
+# Via1 centred on (x, y) with its Metal1 and Metal2 enclosures. The end caps
+# lie along the given direction: h for left and right, v for top and bottom.
+proc otr::via1 {x y {m1cap v} {m2cap h}} {
+    variable T
+    set hv [expr {$T(via1) / 2.0}]
+    otr::rect via1 [expr {$x - $hv - $T(m2_via)}] [expr {$y - $hv - $T(m2_via)}] \
+        [expr {$x + $hv + $T(m2_via)}] [expr {$y + $hv + $T(m2_via)}]
+    foreach {layer cap side end} [list m1 $m1cap $T(m1_via) $T(m1_via_end) \
+                                       m2 $m2cap $T(m2_via) $T(m2_via_end)] {
+        if {$cap eq "h"} {
+            set ex [expr {$hv + $end}]
+            set ey [expr {$hv + $side}]
+        } else {
+            set ex [expr {$hv + $side}]
+            set ey [expr {$hv + $end}]
+        }
+        otr::rect $layer [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
+    }
+}
+
+# A pin: a Metal1 shape with its label on the pin layer.
+proc otr::pin {name use x0 y0 x1 y1} {
+    variable C
+    otr::setbox $x0 $y0 $x1 $y1
+    paint m1
+    label $name c m1
+    select area label
+    port make
+    port use $use
+    switch -- $use {
+        power  { port class inout }
+        ground { port class inout }
+        default {
+            port class [expr {[lsearch -exact $C(outputs) $name] >= 0 ? "output" : "input"}]
+        }
+    }
+    select clear
+}
+
+proc otr::outputs {names} {
+    variable C
+    set C(outputs) $names
+}
+
+# Flatten, mark the abutment box and write GDS and LEF.
+proc otr::finish {gdsdir lefdir ports} {
+    variable T
+    variable C
+    set name $C(name)
+    set index 0
+    foreach port $ports {
+        if {[catch {port $port index [incr index]}]} {
+            error "port $port of the schematic has no pin in the layout"
+        }
+    }
+    # Magic reads these two properties in internal units (5 nm).
+    units internal
+    set bbox [list 0 0 $C(width) $T(site_h)]
+    foreach {key box} [list FIXED_BBOX $bbox MASKHINTS_PSD $C(psd)] {
+        set value {}
+        foreach v $box { lappend value [expr {round($v / $otr::grid)}] }
+        property $key $value
+    }
+    units microns
+    property LEFclass CORE
+    property LEFsite $T(site)
+    property LEFsymmetry "X Y"
+    gds write $gdsdir/$name.gds
+    lef write $lefdir/$name.lef
+}
+
+# NAMED PLACES FOR CELL DESCRIPTIONS
+
+proc otr::cx {c} { return [otr::col_x $c] }
+proc otr::sx {k} { return [otr::slot_x $k] }
+
+# y of a named level: n0, n1 .. and p0, p1 .. are contact rows of the row's
+# greatest legs (0 lowest), L and U the gate contact levels, vss and vdd the rails.
+proc otr::y {name} {
+    variable T
+    variable C
+    switch -regexp -matchvar m -- $name {
+        {^([np])([0-9]+)$} {
+            set row [lindex $m 1]
+            set rows [otr::contact_rows $row $C(s$row)]
+            set i [lindex $m 2]
+            if {$i >= [llength $rows]} { error "row $row has no contact row $i" }
+            return [lindex $rows $i]
+        }
+        {^[LU]$} { return [otr::pad_y $name $C(sn) $C(sp)] }
+        {^vss$}  { return 0.0 }
+        {^vdd$}  { return $T(site_h) }
+    }
+    error "unknown level '$name'"
+}
+
+# Metal1 of source and drain width along column c, from ya to yb.
+proc otr::col_m1 {c ya yb} {
+    variable T
+    set h [expr {$T(cnt) / 2.0 + $T(m1_end)}]
+    set x [otr::cx $c]
+    otr::m1 [expr {$x - $h}] [expr {min($ya, $yb)}] [expr {$x + $h}] [expr {max($ya, $yb)}]
+}
+
+# Metal1 joining the gate contact pads of slots a .. b at one level.
+proc otr::pad_bar {a b level} {
+    variable T
+    set y [otr::y $level]
+    otr::m1 [expr {[otr::sx $a] - $T(pad_w) / 2.0}] [expr {$y - $T(pad_h) / 2.0}] \
+        [expr {[otr::sx $b] + $T(pad_w) / 2.0}] [expr {$y + $T(pad_h) / 2.0}]
+}

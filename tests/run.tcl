@@ -1,0 +1,62 @@
+# Runs every tests/*.test file in its own tclsh and compares the failures with
+# the tests: rows of signoff/pending. A listed failure is a known miss and does
+# not fail the run. A listed test that passes, or does not run, fails it, so
+# the row of a mended case gets removed.
+
+set root [file normalize [expr {[llength $argv] ? [lindex $argv 0] : [file join [file dirname [info script]] ..]}]]
+
+proc listed_misses {path} {
+    set misses {}
+    if {![file exists $path]} { return $misses }
+    set f [open $path r]
+    foreach line [split [read $f] \n] {
+        set key [lindex [string trim $line] 0]
+        if {[string match tests:* $key]} {
+            lappend misses [string range $key 6 end]
+        }
+    }
+    close $f
+    return $misses
+}
+
+set misses [listed_misses [file join $root signoff pending]]
+set passed 0
+set known 0
+set problems {}
+set seen {}
+foreach file [lsort [glob -directory [file join $root tests] *.test]] {
+    set suite [file rootname [file tail $file]]
+    catch {exec [info nameofexecutable] $file 2>@1} output
+    if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output - total npass nskip nfail]} {
+        puts $output
+        lappend problems "$suite: no tcltest summary"
+        continue
+    }
+    set failures {}
+    foreach {- name} [regexp -all -inline -line {^==== (\S+) FAILED$} $output] {
+        lappend failures $name
+    }
+    if {$nfail > 0 || $nskip > 0} { puts $output }
+    if {$nskip > 0} { lappend problems "$suite: $nskip skipped" }
+    if {[llength $failures] != $nfail} {
+        lappend problems "$suite: $nfail failures counted, [llength $failures] named"
+    }
+    foreach name $failures {
+        lappend seen $name
+        if {$name in $misses} {
+            incr known
+        } else {
+            lappend problems "$name failed"
+        }
+    }
+    incr passed $npass
+    puts [format "%-24s %3d passed, %3d failed" $suite $npass $nfail]
+}
+foreach name $misses {
+    if {$name ni $seen} {
+        lappend problems "tests:$name is on signoff/pending but passed or did not run; remove its row"
+    }
+}
+foreach line $problems { puts "FAILED $line" }
+puts "own tests: $passed passed, [llength $problems] failed, $known listed misses"
+exit [expr {[llength $problems] > 0}]

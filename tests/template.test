@@ -1,0 +1,48 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root layout template.tcl]
+
+# CELL WIDTH
+# (N + 1) P against whole sites of 0.48 um: 11 slots need 6.12 um, so 13 sites;
+# 12 slots need 6.63 um, just past 13 sites (6.24), so 14.
+test width-1 {11 slots fit 13 sites} -body { otr::cell_width 11 } -result 6.240
+test width-2 {12 slots need 14 sites} -body { otr::cell_width 12 } -result 6.720
+test width-3 {(N + 1) P exactly on a site edge takes no extra site} -body {
+    # 15 slots: 16 x 0.51 = 8.16 = 17 x 0.48
+    otr::width_sites 15
+} -result 17
+
+# ROW MAXIMA
+test sizes-1 {Sn 4 and Sp 5 fit} -body { otr::check_sizes 4 5 } -result {}
+test sizes-2 {Sn 3 and Sp 6 fit} -body { otr::check_sizes 3 6 } -result {}
+test sizes-3 {Sn 5 is past Sn max} -body { otr::check_sizes 5 4 } -returnCodes error \
+    -result {n row maximum 5 outside 2 .. 4}
+test sizes-4 {Sp 7 is past Sp max} -body { otr::check_sizes 2 7 } -returnCodes error \
+    -result {p row maximum 7 outside 2 .. 6}
+test sizes-5 {Sn + Sp 10 is over the budget} -body { otr::check_sizes 4 6 } -returnCodes error \
+    -result {Sn + Sp = 10 is over the budget of 9 tracks}
+test sizes-6 {Sn 1 is under the least leg} -body { otr::check_sizes 1 6 } -returnCodes error \
+    -result {n row maximum 1 outside 2 .. 4}
+
+# STRIPS AND CONTACTS
+test strip-1 {4-track n strip from the n edge} -body { otr::strip_y n 4 } -result {0.590 1.310}
+test strip-2 {5-track p strip down from the p edge} -body { otr::strip_y p 5 } -result {2.280 3.180}
+test strip-3 {unknown row} -body { otr::strip_y x 4 } -returnCodes error -result {unknown row 'x'}
+test contacts-1 {two contact rows in a 4-track strip} -body { otr::contact_rows n 4 } -result {0.780 1.120}
+test contacts-2 {one contact row in a 2-track strip} -body { otr::contact_rows n 2 } -result 0.770
+test contacts-3 {three contact rows in a 6-track strip} -body { otr::contact_rows p 6 } -result {2.300 2.640 2.980}
+
+# GATE CONTACTS
+# Between a 4-track n strip and a 5-track p strip the stacked contacts keep
+# Cnt.e to both strips and leave 0.23 um of poly and Metal1 between them.
+test pads-1 {L contact 0.22 um above the n strip} -body { otr::pad_y L 4 5 } -result 1.530
+test pads-2 {U contact 0.22 um below the p strip} -body { otr::pad_y U 4 5 } -result 2.060
+test pads-3 {stacked pads clear Gat.b and M1.b at the budget} -body {
+    variable otr::T
+    set gap [expr {[otr::pad_y U 4 5] - [otr::pad_y L 4 5] - $otr::T(pad_h)}]
+    expr {$gap >= 0.18 - 1e-9}
+} -result 1
+
+cleanupTests
