@@ -10,8 +10,7 @@ proc listed_misses {path} {
     if {![file exists $path]} { return $misses }
     set f [open $path r]
     foreach line [split [read $f] \n] {
-        set key [lindex [string trim $line] 0]
-        if {[string match tests:* $key]} {
+        if {[regexp {^\s*(tests:\S+)} $line - key]} {
             lappend misses [string range $key 6 end]
         }
     }

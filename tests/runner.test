@@ -36,6 +36,10 @@ test runner-2 {a listed failure is a known miss} -body {
     run_in [scratch "tests:demo-2   the case is known to fail"]
 } -result {0 {own tests: 1 passed, 0 failed, 1 listed misses}}
 
+test runner-2b {rows of other keys may quote signoff's words} -body {
+    run_in [scratch "otr:logic   signoff: \"no file lib/x.lib\"; later\ntests:demo-2   known"]
+} -result {0 {own tests: 1 passed, 0 failed, 1 listed misses}}
+
 test runner-3 {a listed test that passes fails the run} -body {
     run_in [scratch "tests:demo-2   known\ntests:demo-1   mended since"]
 } -result {1 {own tests: 1 passed, 1 failed, 1 listed misses}}
