@@ -18,7 +18,8 @@ all: layout
 layout: $(GDS)
 
 # Each cell is drawn in its own run folder, so parallel jobs never share one.
-build/gds/%.gds build/lef/%.lef: cells/%/%.fold cells/%/%.tcl cells/%/%.spice $(TEMPLATE)
+.SECONDEXPANSION:
+build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.fold cells/$$*/$$*.tcl cells/$$*/$$*.spice $(TEMPLATE)
 	@mkdir -p build/run/layout/$* build/gds build/lef
 	cd build/run/layout/$* && OTR_CELL=$* $(MAGIC) $(CURDIR)/layout/build.tcl \
 		</dev/null >layout.log 2>&1 || { tail -20 layout.log; exit 1; }
