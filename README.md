@@ -33,3 +33,26 @@ failed is listed in `signoff/pending`, which CI prints; that list also names
 every part of the library that is not built yet.
 
 ## Cells
+
+Widths and areas are the LEF sizes, and the area is the figure
+`CELL.area_um2` of `signoff run signoff/otr.toml` (run of 2026-12-19 on
+commit "Makefile: second expansion for the per-cell layout rule"). The kit
+cell is the nearest sg13g2_stdcell cell of the same drive, from its LEF.
+
+| cell | function | width (um) | area (um2) | kit cell | kit width (um) | kit area (um2) |
+|---|---|---|---|---|---|---|
+| otr_einvn_4 | Z = !A while TE_B = 0, else high impedance | 6.24 | 23.59 | sg13g2_einvn_4 | 6.24 | 23.59 |
+
+## CI time
+
+Measured with `HOME=$(mktemp -d) bash .ci/run` on a clean clone, on this
+machine with 8 cores, on 2026-12-19. The 2-core figure has not been measured
+yet.
+
+| step | 8 cores |
+|---|---|
+| installs (none missing) | 0 s |
+| own tests | 1 s |
+| layout, 1 cell | 1 s |
+| `signoff run`, whole | 17 s |
+| total | 19 s |
