@@ -1,4 +1,4 @@
-CELLS := otr_einvn_4
+CELLS := otr_einvn_4 otr_mux2_2
 
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -248,12 +248,14 @@ proc otr::gate {row slot level} {
     set yc [otr::pad_y $level $C(sn) $C(sp)]
     set hp [expr {$T(cnt) / 2.0 + $T(poly_cnt)}]
     set hl [expr {$T(gate_l) / 2.0}]
-    set ylo [expr {[lindex [otr::strip_y n $C(sn)] 1] - $T(gate_ext)}]
-    set yhi [expr {[lindex [otr::strip_y p $C(sp)] 0] + $T(gate_ext)}]
+
+    # The generator's poly covers each strip and its end caps; this line only
+    # carries the gate from the row's strip edge to its contact.
     switch -- $row {
-        n  { otr::rect poly [expr {$x - $hl}] $ylo [expr {$x + $hl}] $yc }
-        p  { otr::rect poly [expr {$x - $hl}] $yc [expr {$x + $hl}] $yhi }
-        np { otr::rect poly [expr {$x - $hl}] $ylo [expr {$x + $hl}] $yhi }
+        n  { otr::rect poly [expr {$x - $hl}] $T(n_edge) [expr {$x + $hl}] $yc }
+        p  { otr::rect poly [expr {$x - $hl}] $yc [expr {$x + $hl}] $T(p_edge) }
+        np { otr::rect poly [expr {$x - $hl}] $T(n_edge) [expr {$x + $hl}] $T(p_edge) }
+        default { error "unknown gate row '$row'" }
     }
     otr::rect poly [expr {$x - $hp}] [expr {$yc - $hp}] [expr {$x + $hp}] [expr {$yc + $hp}]
     set hc [expr {$T(cnt) / 2.0}]
@@ -284,15 +286,25 @@ proc otr::gates {{shared {}}} {
 }
 
 # Source and drain contacts of one column in one row, on the contact rows
-# given by index (0 is the lowest), with a Metal1 bar over them.
-proc otr::contacts {row column rows} {
+# given by index (0 is the lowest), with a Metal1 bar over them. The bar has
+# its end caps on the sides, or with -narrow at the ends, which keeps it
+# 0.16 um wide for a column that a wire passes closely.
+proc otr::contacts {row column rows args} {
     variable T
     variable C
     set size [otr::row_size $row $column]
     set all [otr::contact_rows $row $size]
     set x [otr::col_x $column]
     set hc [expr {$T(cnt) / 2.0}]
-    set hm [expr {$hc + $T(m1_end)}]
+    if {$args eq "-narrow"} {
+        set hx $hc
+        set ey $T(m1_end)
+    } elseif {$args eq ""} {
+        set hx [expr {$hc + $T(m1_end)}]
+        set ey 0
+    } else {
+        error "unknown option '$args' of otr::contacts"
+    }
     set type [expr {$row eq "n" ? "ndc" : "pdc"}]
     set ylo {}
     set yhi {}
@@ -306,7 +318,7 @@ proc otr::contacts {row column rows} {
         if {$yhi eq "" || $y + $hc > $yhi} { set yhi [expr {$y + $hc}] }
     }
     if {$ylo ne ""} {
-        otr::rect m1 [expr {$x - $hm}] $ylo [expr {$x + $hm}] $yhi
+        otr::m1 [expr {$x - $hx}] [expr {$ylo - $ey}] [expr {$x + $hx}] [expr {$yhi + $ey}]
     }
 }
 
