@@ -1,6 +1,8 @@
 CELLS := otr_einvn_4 otr_mux2_2
+CORNERS := typ_1p20V_25C slow_1p08V_125C
 
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIGNOFF := signoff
@@ -8,15 +10,22 @@ TCLSH := tclsh
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
+NETLISTS := $(CELLS:%=build/extracted/%.spice)
+LIBS := $(CORNERS:%=build/lib/otr_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
 TEMPLATE := layout/template.tcl layout/fold.tcl layout/build.tcl
+CHAR := char/otrchar.tcl char/liberty.tcl char/cells.tcl char/char.tcl
 
-.PHONY: all layout check test signoff clean
+.PHONY: all layout lib check test signoff clean
 .DELETE_ON_ERROR:
 
-all: layout
+all: layout lib $(VERILOG)
 
 layout: $(GDS)
 
+lib: $(LIBS)
+
+# LAYOUT
 # Each cell is drawn in its own run folder, so parallel jobs never share one.
 .SECONDEXPANSION:
 build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.fold cells/$$*/$$*.tcl cells/$$*/$$*.spice $(TEMPLATE)
@@ -25,6 +34,20 @@ build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.fold cells/$$*/$$*.tcl cells/$$*/
 		</dev/null >layout.log 2>&1 || { tail -20 layout.log; exit 1; }
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
 
+# CHARACTERISATION
+# The netlists are the ones that signoff simulates, so the tables are made on
+# exactly what the arcs check runs again.
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
+	$(SIGNOFF) extract signoff/otr.toml $*
+	@test -s $@
+
+build/lib/otr_%.lib: $(NETLISTS) $(LEF) $(CHAR) signoff/otr.limits.toml
+	$(TCLSH) char/char.tcl $*
+
+build/verilog/%.v: $(LIBS) char/verilog.tcl
+	$(TCLSH) char/verilog.tcl
+
+# CHECKS
 test:
 	$(TCLSH) tests/run.tcl
 

@@ -1,9 +1,18 @@
 // Tri-state inverter: Z = !A while TE_B is low, high impedance while TE_B is high.
+// Written by char/verilog.tcl; the specify delays come from the typ_1p20V_25C tables.
 `timescale 1ns / 1ps
+`celldefine
 
 module otr_einvn_4 (Z, A, TE_B);
   output Z;
   input A, TE_B;
 
   notif0 (Z, A, TE_B);
+
+  specify
+    (A => Z) = (0.1401, 0.1107);
+    (TE_B => Z) = (0.1369, 0.1843, 0.1601, 0.1369, 0.0478, 0.1843);
+  endspecify
 endmodule
+
+`endcelldefine
