@@ -56,7 +56,7 @@ test:
 signoff: all
 	$(SIGNOFF) run signoff/otr.toml
 
-check: test signoff
+check: all test signoff
 
 clean:
 	rm -rf build

@@ -8,17 +8,6 @@ source [file join $root char otrchar.tcl]
 source [file join $root char liberty.tcl]
 source [file join $root char cells.tcl]
 
-proc lef_area {path} {
-    if {![file readable $path]} { error "$path: cannot read the LEF" }
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text - w h]} {
-        error "$path: no SIZE"
-    }
-    return [expr {$w * $h}]
-}
-
 proc workers {} {
     if {[info exists ::env(OTR_JOBS)] && [string is integer -strict $::env(OTR_JOBS)]} {
         return $::env(OTR_JOBS)
@@ -153,7 +142,7 @@ proc main {root argv} {
             incr a
         }
         dict set data $name [dict create \
-            area [lef_area [file join $root build lef $name.lef]] \
+            area [otrchar::lef_area [file join $root build lef $name.lef]] \
             leakage $leakage caps $caps zcap $zcap arcs $arcs]
     }
 

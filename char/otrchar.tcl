@@ -43,6 +43,17 @@ proc otrchar::cell_loads {name} {
     return [lmap load $loads { format %.6g [expr {$load * $scale}] }]
 }
 
+proc otrchar::lef_area {path} {
+    if {![file readable $path]} { error "$path: cannot read the LEF" }
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text - w h]} {
+        error "$path: no SIZE"
+    }
+    return [expr {$w * $h}]
+}
+
 # FUNCTIONS
 # Liberty functions with ! & | ^ and parentheses, evaluated on a dict of levels.
 

@@ -45,43 +45,43 @@ library (otr_slow_1p08V_125C) {
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   cell (otr_einvn_4) {
-    area : 23.5872;
-    cell_leakage_power : 1079.82;
+    area : 25.4016;
+    cell_leakage_power : 1181.76;
     leakage_power () {
       when : "!A&!TE_B";
-      value : 796.282;
+      value : 800.415;
     }
     leakage_power () {
       when : "!A&TE_B";
-      value : 554.269;
+      value : 558.252;
     }
     leakage_power () {
       when : "A&!TE_B";
-      value : 2081.78;
+      value : 2461.02;
     }
     leakage_power () {
       when : "A&TE_B";
-      value : 886.929;
+      value : 907.358;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0144761;
-      rise_capacitance : 0.0144625;
-      fall_capacitance : 0.0144761;
+      capacitance : 0.0158521;
+      rise_capacitance : 0.0158395;
+      fall_capacitance : 0.0158521;
       max_transition : 2.5074;
     }
     pin (TE_B) {
       direction : input;
-      capacitance : 0.0102034;
-      rise_capacitance : 0.0100148;
-      fall_capacitance : 0.0102034;
+      capacitance : 0.0101983;
+      rise_capacitance : 0.0100145;
+      fall_capacitance : 0.0101983;
       max_transition : 2.5074;
     }
     pin (Z) {
       direction : output;
       function : "!A";
       three_state : "TE_B";
-      capacitance : 0.0141031;
+      capacitance : 0.0154228;
       max_capacitance : 0.3;
       min_capacitance : 0.001;
       timing () {
@@ -90,46 +90,46 @@ library (otr_slow_1p08V_125C) {
         timing_type : combinational;
         cell_rise (delay_7x7_0) {
           values ( \
-            "0.0402583, 0.0944882, 0.130036, 0.188368, 0.285471, 0.446877, 0.715566", \
-            "0.0667636, 0.121358, 0.157328, 0.216174, 0.313671, 0.474846, 0.744218", \
-            "0.0840048, 0.151184, 0.186654, 0.24526, 0.342907, 0.504644, 0.773029", \
-            "0.107208, 0.200942, 0.245529, 0.305803, 0.402908, 0.564614, 0.83341", \
-            "0.137641, 0.268019, 0.331138, 0.414955, 0.525948, 0.686819, 0.955158", \
-            "0.17742, 0.355241, 0.443892, 0.563107, 0.721189, 0.926701, 1.20173", \
-            "0.228974, 0.468221, 0.589649, 0.755683, 0.979844, 1.27404, 1.65379" \
+            "0.0398433, 0.0901708, 0.123071, 0.177008, 0.266742, 0.415864, 0.664066", \
+            "0.0651937, 0.116236, 0.14952, 0.203939, 0.294021, 0.442926, 0.691863", \
+            "0.0811755, 0.145388, 0.178103, 0.23227, 0.322504, 0.471924, 0.7199", \
+            "0.102229, 0.190963, 0.233801, 0.291321, 0.38095, 0.530344, 0.778569", \
+            "0.128823, 0.25157, 0.311869, 0.392409, 0.4996, 0.649456, 0.897161", \
+            "0.161364, 0.328328, 0.41245, 0.526227, 0.678067, 0.876457, 1.13771", \
+            "0.198785, 0.423509, 0.538348, 0.69589, 0.909681, 1.19187, 1.55812" \
           );
         }
         rise_transition (delay_7x7_0) {
           values ( \
-            "0.03034, 0.09956, 0.14762, 0.227044, 0.359956, 0.581534, 0.950708", \
-            "0.041943, 0.099807, 0.147608, 0.227017, 0.359993, 0.581487, 0.950758", \
-            "0.058444, 0.110277, 0.151609, 0.226985, 0.359937, 0.5815, 0.950699", \
-            "0.083498, 0.14666, 0.17961, 0.24286, 0.363137, 0.581543, 0.950718", \
-            "0.122128, 0.209756, 0.251989, 0.309735, 0.40733, 0.59734, 0.9508", \
-            "0.18329, 0.30594, 0.36557, 0.44485, 0.55155, 0.70734, 1.00576", \
-            "0.28535, 0.45243, 0.5366, 0.64986, 0.79983, 0.99607, 1.26079" \
+            "0.029966, 0.093726, 0.137898, 0.210942, 0.333173, 0.536886, 0.876343", \
+            "0.042043, 0.09433, 0.137883, 0.210978, 0.333159, 0.536995, 0.876549", \
+            "0.057817, 0.105965, 0.143165, 0.211443, 0.33325, 0.536994, 0.876481", \
+            "0.082359, 0.142563, 0.173207, 0.229898, 0.338306, 0.537034, 0.876597", \
+            "0.120482, 0.203261, 0.243763, 0.299842, 0.3877, 0.55826, 0.87774", \
+            "0.18135, 0.29626, 0.35307, 0.4291, 0.53203, 0.67702, 0.94422", \
+            "0.28309, 0.43935, 0.51864, 0.6263, 0.77013, 0.95928, 1.21346" \
           );
         }
         cell_fall (delay_7x7_0) {
           values ( \
-            "0.0286334, 0.0611796, 0.083008, 0.119196, 0.179615, 0.280104, 0.447269", \
-            "0.0544774, 0.0930122, 0.115119, 0.1515, 0.211854, 0.311583, 0.476749", \
-            "0.0694037, 0.122515, 0.147143, 0.18325, 0.243794, 0.344055, 0.51003", \
-            "0.089138, 0.164873, 0.199967, 0.245965, 0.308042, 0.408346, 0.575045", \
-            "0.113484, 0.221879, 0.27284, 0.339538, 0.42626, 0.538165, 0.704407", \
-            "0.141023, 0.294372, 0.367989, 0.465262, 0.592151, 0.754348, 0.960736", \
-            "0.16752, 0.381499, 0.486192, 0.626115, 0.810952, 1.04899, 1.35103" \
+            "0.0301747, 0.0632087, 0.0851411, 0.121423, 0.18188, 0.282427, 0.449611", \
+            "0.0566817, 0.0946581, 0.116917, 0.153449, 0.213965, 0.313822, 0.479082", \
+            "0.0724289, 0.124381, 0.148783, 0.185048, 0.245734, 0.346168, 0.512282", \
+            "0.0937602, 0.167475, 0.202167, 0.247842, 0.309831, 0.410289, 0.577151", \
+            "0.12136, 0.226266, 0.276373, 0.34233, 0.428512, 0.540052, 0.706407", \
+            "0.155543, 0.303113, 0.375025, 0.470656, 0.596229, 0.757325, 0.963083", \
+            "0.195644, 0.400631, 0.502228, 0.638834, 0.820515, 1.05585, 1.35579" \
           );
         }
         fall_transition (delay_7x7_0) {
           values ( \
-            "0.017527, 0.059793, 0.089053, 0.137119, 0.217295, 0.350283, 0.571361", \
-            "0.03189, 0.062819, 0.089454, 0.136929, 0.217132, 0.350212, 0.571244", \
-            "0.04643, 0.07806, 0.099314, 0.140405, 0.216908, 0.350085, 0.571533", \
-            "0.070482, 0.113876, 0.135029, 0.166659, 0.230247, 0.35185, 0.571419", \
-            "0.108982, 0.172409, 0.201447, 0.240218, 0.293631, 0.39031, 0.58285", \
-            "0.17117, 0.26516, 0.30801, 0.36357, 0.43613, 0.53283, 0.68201", \
-            "0.27473, 0.41226, 0.47604, 0.55895, 0.66567, 0.80141, 0.97742" \
+            "0.018582, 0.060833, 0.090093, 0.138232, 0.218216, 0.351175, 0.572362", \
+            "0.032503, 0.063605, 0.090323, 0.137994, 0.218121, 0.351261, 0.572291", \
+            "0.047076, 0.078471, 0.09994, 0.141279, 0.217881, 0.351144, 0.572503", \
+            "0.07112, 0.114172, 0.135287, 0.167031, 0.230933, 0.352656, 0.572435", \
+            "0.109404, 0.172095, 0.20116, 0.240067, 0.293616, 0.39072, 0.58363", \
+            "0.17098, 0.26331, 0.30615, 0.36199, 0.43509, 0.5323, 0.68192", \
+            "0.2734, 0.4074, 0.4708, 0.5537, 0.66104, 0.79784, 0.97518" \
           );
         }
       }
@@ -139,46 +139,46 @@ library (otr_slow_1p08V_125C) {
         timing_type : three_state_enable;
         cell_rise (delay_7x7_0) {
           values ( \
-            "0.0448682, 0.0934493, 0.12764, 0.185277, 0.281946, 0.442995, 0.711604", \
-            "0.0772622, 0.126718, 0.161084, 0.218502, 0.31492, 0.475684, 0.744328", \
-            "0.0983576, 0.154888, 0.189275, 0.246766, 0.343438, 0.504361, 0.772434", \
-            "0.125558, 0.201069, 0.241552, 0.30116, 0.398034, 0.559237, 0.827364", \
-            "0.151334, 0.263838, 0.318961, 0.395375, 0.50453, 0.667427, 0.936366", \
-            "0.151337, 0.331833, 0.41525, 0.524541, 0.67128, 0.870334, 1.15125", \
-            "0.0613569, 0.362014, 0.497316, 0.668024, 0.886523, 1.16495, 1.52914" \
+            "0.0453933, 0.0903324, 0.121923, 0.17514, 0.264416, 0.413107, 0.661317", \
+            "0.0784622, 0.124221, 0.155963, 0.20896, 0.297951, 0.446435, 0.694584", \
+            "0.100548, 0.153404, 0.185218, 0.238263, 0.327539, 0.476037, 0.723649", \
+            "0.129267, 0.201074, 0.2393, 0.294935, 0.384382, 0.533286, 0.780977", \
+            "0.157444, 0.265643, 0.318748, 0.391802, 0.494923, 0.646063, 0.894492", \
+            "0.161452, 0.33579, 0.417086, 0.523548, 0.665367, 0.855326, 1.11862", \
+            "0.0784247, 0.368939, 0.501484, 0.669168, 0.883626, 1.15511, 1.50566" \
           );
         }
         rise_transition (delay_7x7_0) {
           values ( \
-            "0.028664, 0.09749, 0.146056, 0.225966, 0.359556, 0.581474, 0.950794", \
-            "0.03216, 0.097547, 0.146005, 0.225959, 0.359576, 0.58142, 0.95079", \
-            "0.041586, 0.102455, 0.147973, 0.225894, 0.359493, 0.581444, 0.950809", \
-            "0.060016, 0.124567, 0.164714, 0.235621, 0.361843, 0.581355, 0.950793", \
-            "0.096231, 0.173233, 0.216311, 0.28183, 0.39234, 0.59387, 0.95144", \
-            "0.16411, 0.26584, 0.31646, 0.38969, 0.49975, 0.67477, 0.99425", \
-            "0.29113, 0.4353, 0.50105, 0.59158, 0.71718, 0.90333, 1.18944" \
+            "0.028611, 0.091815, 0.136432, 0.209909, 0.332754, 0.536922, 0.876531", \
+            "0.031981, 0.091969, 0.136443, 0.209939, 0.33274, 0.536854, 0.876503", \
+            "0.041804, 0.097148, 0.138623, 0.209899, 0.332686, 0.536922, 0.876564", \
+            "0.061064, 0.12032, 0.156602, 0.220771, 0.335656, 0.536877, 0.876394", \
+            "0.098449, 0.170527, 0.210338, 0.270063, 0.36902, 0.55146, 0.8776", \
+            "0.16806, 0.2647, 0.31267, 0.38101, 0.48206, 0.63921, 0.92615", \
+            "0.29757, 0.43568, 0.49931, 0.58605, 0.7046, 0.87679, 1.1365" \
           );
         }
         cell_fall (delay_7x7_0) {
           values ( \
-            "0.127237, 0.165627, 0.188651, 0.225613, 0.286406, 0.386984, 0.554228", \
-            "0.161003, 0.199694, 0.222951, 0.259823, 0.320249, 0.420345, 0.5876", \
-            "0.196026, 0.234808, 0.258113, 0.295097, 0.355766, 0.455741, 0.622315", \
-            "0.258267, 0.299147, 0.322731, 0.359806, 0.42039, 0.520354, 0.686834", \
-            "0.346566, 0.394127, 0.419394, 0.457781, 0.519192, 0.620094, 0.78763", \
-            "0.462139, 0.521884, 0.550646, 0.591908, 0.654999, 0.756251, 0.924254", \
-            "0.607301, 0.6866, 0.721749, 0.769314, 0.837298, 0.940805, 1.1086" \
+            "0.128376, 0.166438, 0.189416, 0.226322, 0.287101, 0.387653, 0.554777", \
+            "0.162146, 0.200504, 0.223719, 0.260564, 0.320972, 0.420963, 0.588272", \
+            "0.197172, 0.23562, 0.258878, 0.295838, 0.356497, 0.456448, 0.622981", \
+            "0.259537, 0.299965, 0.323496, 0.360541, 0.421108, 0.521076, 0.687567", \
+            "0.348129, 0.395005, 0.420172, 0.458503, 0.519891, 0.620792, 0.788327", \
+            "0.464233, 0.522878, 0.55147, 0.592627, 0.655671, 0.756913, 0.924912", \
+            "0.610175, 0.687796, 0.722696, 0.77007, 0.837942, 0.94141, 1.1092" \
           );
         }
         fall_transition (delay_7x7_0) {
           values ( \
-            "0.029457, 0.068485, 0.09552, 0.141061, 0.218931, 0.35056, 0.571245", \
-            "0.029481, 0.068493, 0.095492, 0.141113, 0.218924, 0.350598, 0.571162", \
-            "0.029624, 0.068591, 0.095575, 0.141108, 0.218859, 0.350582, 0.571479", \
-            "0.033669, 0.070749, 0.096977, 0.141972, 0.219316, 0.350603, 0.571498", \
-            "0.04448, 0.07964, 0.10444, 0.14723, 0.22261, 0.35232, 0.57187", \
-            "0.06359, 0.09693, 0.11985, 0.15932, 0.23064, 0.3569, 0.57417", \
-            "0.09435, 0.12739, 0.14884, 0.1846, 0.24923, 0.36832, 0.57969" \
+            "0.030407, 0.069415, 0.09647, 0.142041, 0.219937, 0.351599, 0.572388", \
+            "0.030472, 0.06945, 0.096453, 0.142077, 0.219877, 0.351503, 0.572171", \
+            "0.030637, 0.069533, 0.096548, 0.142085, 0.219891, 0.351549, 0.572468", \
+            "0.03459, 0.07168, 0.097951, 0.142886, 0.220336, 0.351589, 0.572318", \
+            "0.04529, 0.08046, 0.10523, 0.14816, 0.2236, 0.35329, 0.57285", \
+            "0.06433, 0.09774, 0.12064, 0.1601, 0.23151, 0.35784, 0.57517", \
+            "0.09504, 0.12796, 0.14944, 0.18536, 0.24999, 0.36921, 0.58069" \
           );
         }
       }
@@ -188,46 +188,46 @@ library (otr_slow_1p08V_125C) {
         timing_type : three_state_disable;
         cell_rise (delay_7x7_0) {
           values ( \
-            "0.0792343, 0.107993, 0.124994, 0.152777, 0.198645, 0.273923, 0.399727", \
-            "0.112455, 0.14119, 0.158104, 0.184724, 0.227748, 0.302922, 0.428788", \
-            "0.13585, 0.166228, 0.18349, 0.210262, 0.254021, 0.325575, 0.450449", \
-            "0.17309, 0.199629, 0.218285, 0.246848, 0.290942, 0.363789, 0.482156", \
-            "0.224905, 0.250002, 0.266161, 0.293663, 0.340048, 0.412957, 0.532311", \
-            "0.288568, 0.315308, 0.331274, 0.356451, 0.398943, 0.472878, 0.59308", \
-            "0.359011, 0.388285, 0.405975, 0.431921, 0.472883, 0.540679, 0.659624" \
+            "0.0801174, 0.108591, 0.125538, 0.153296, 0.199521, 0.274536, 0.401009", \
+            "0.113189, 0.141692, 0.15857, 0.185199, 0.22817, 0.303396, 0.429081", \
+            "0.136507, 0.166719, 0.183936, 0.210685, 0.254439, 0.326027, 0.451094", \
+            "0.173675, 0.200151, 0.218783, 0.247273, 0.291335, 0.364175, 0.482465", \
+            "0.225477, 0.250476, 0.266609, 0.294119, 0.340463, 0.413334, 0.532671", \
+            "0.289222, 0.3158, 0.331709, 0.35685, 0.399352, 0.473279, 0.593453", \
+            "0.359668, 0.388764, 0.406425, 0.43231, 0.473237, 0.541044, 0.659996" \
           );
         }
         rise_transition (delay_7x7_0) {
           values ( \
-            "0.171327, 0.481194, 0.697828, 1.056, 1.65572, 2.65494, 4.31995", \
-            "0.173299, 0.484104, 0.700931, 1.05928, 1.65894, 2.65787, 4.3223", \
-            "0.17505, 0.484584, 0.701493, 1.05993, 1.65965, 2.65873, 4.32317", \
-            "0.183112, 0.485524, 0.70203, 1.06045, 1.66029, 2.65933, 4.32395", \
-            "0.192976, 0.49084, 0.70319, 1.06014, 1.66053, 2.65995, 4.32443", \
-            "0.21371, 0.49943, 0.70997, 1.06291, 1.65969, 2.65941, 4.32489", \
-            "0.241, 0.51798, 0.72277, 1.07187, 1.66325, 2.65872, 4.32386" \
+            "0.178964, 0.488639, 0.705114, 1.06305, 1.66249, 2.66135, 4.32618", \
+            "0.180932, 0.49181, 0.708609, 1.06688, 1.66642, 2.66517, 4.3294", \
+            "0.182558, 0.492283, 0.70917, 1.06759, 1.66725, 2.66619, 4.33043", \
+            "0.190352, 0.493165, 0.709692, 1.06809, 1.66788, 2.66691, 4.33128", \
+            "0.199783, 0.49823, 0.71072, 1.06779, 1.66819, 2.6675, 4.33192", \
+            "0.22026, 0.50663, 0.71737, 1.07041, 1.66725, 2.66698, 4.33238", \
+            "0.24782, 0.52502, 0.73013, 1.07929, 1.67076, 2.66626, 4.33125" \
           );
         }
         cell_fall (delay_7x7_0) {
           values ( \
-            "0.0400107, 0.0632575, 0.0784971, 0.105049, 0.150829, 0.227106, 0.353723", \
-            "0.0103856, 0.0415748, 0.0607094, 0.0889709, 0.130639, 0.205956, 0.332201", \
-            "-0.0144989, 0.0183504, 0.0374516, 0.0669307, 0.11365, 0.187301, 0.312561", \
-            "-0.0643649, -0.0262312, -0.0044514, 0.0273709, 0.0753854, 0.150922, 0.276151", \
-            "-0.16652, -0.121729, -0.0954678, -0.0571062, -0.00125793, 0.0800163, 0.204649", \
-            "-0.373716, -0.322046, -0.290757, -0.243973, -0.175203, -0.0765773, 0.0646708", \
-            "-0.791213, -0.733324, -0.696975, -0.641733, -0.558484, -0.436323, -0.261203" \
+            "0.0414123, 0.0645187, 0.0798352, 0.106528, 0.152334, 0.228611, 0.355233", \
+            "0.0119588, 0.0425479, 0.0615931, 0.0896647, 0.131461, 0.206791, 0.333011", \
+            "-0.0128368, 0.0189648, 0.0378295, 0.0671444, 0.113801, 0.187418, 0.312692", \
+            "-0.0624403, -0.0258232, -0.00455085, 0.0268291, 0.0745159, 0.149857, 0.274646", \
+            "-0.164151, -0.121358, -0.0959449, -0.0584646, -0.00341496, 0.0771686, 0.201341", \
+            "-0.37074, -0.321427, -0.291328, -0.246089, -0.179028, -0.0820831, 0.0581651", \
+            "-0.787356, -0.73208, -0.697191, -0.643943, -0.563306, -0.444314, -0.272495" \
           );
         }
         fall_transition (delay_7x7_0) {
           values ( \
-            "0.167663, 0.485601, 0.702844, 1.06165, 1.66161, 2.66101, 4.32597", \
-            "0.169486, 0.480303, 0.702026, 1.06176, 1.66176, 2.66102, 4.32588", \
-            "0.177266, 0.485047, 0.700756, 1.06128, 1.66185, 2.66105, 4.32581", \
-            "0.195569, 0.497775, 0.708693, 1.06404, 1.66548, 2.66183, 4.32655", \
-            "0.26419, 0.532049, 0.737403, 1.07968, 1.66978, 2.66969, 4.32738", \
-            "0.41713, 0.62711, 0.8178, 1.14818, 1.70904, 2.68052, 4.33951", \
-            "0.74557, 0.93096, 1.07486, 1.35746, 1.86877, 2.78242, 4.37601" \
+            "0.182262, 0.50006, 0.717481, 1.07651, 1.67678, 2.67639, 4.34166", \
+            "0.183146, 0.495176, 0.716827, 1.07667, 1.67687, 2.67648, 4.34169", \
+            "0.191468, 0.49928, 0.715384, 1.07623, 1.67698, 2.67647, 4.34168", \
+            "0.204139, 0.511396, 0.722957, 1.07887, 1.68053, 2.67731, 4.34267", \
+            "0.271467, 0.545665, 0.750748, 1.09401, 1.68481, 2.685, 4.34313", \
+            "0.42173, 0.63758, 0.83009, 1.16135, 1.7236, 2.69587, 4.35516", \
+            "0.74739, 0.93745, 1.08437, 1.36898, 1.8823, 2.79754, 4.39194" \
           );
         }
       }
@@ -235,24 +235,24 @@ library (otr_slow_1p08V_125C) {
         related_pin : "A";
         rise_power (energy_7x7_0) {
           values ( \
-            "0.0138373, 0.0149278, 0.0151278, 0.0152701, 0.0153666, 0.0156581, 0.0154404", \
-            "0.013266, 0.0139041, 0.0142065, 0.0145194, 0.0147498, 0.014835, 0.0150839", \
-            "0.0134251, 0.0136844, 0.0138931, 0.0141683, 0.0144884, 0.0146708, 0.0146961", \
-            "0.0140296, 0.0138541, 0.0138805, 0.0139952, 0.0141966, 0.0144221, 0.014536", \
-            "0.0156173, 0.0148485, 0.0146481, 0.014483, 0.0143927, 0.0144196, 0.0144957", \
-            "0.0193463, 0.0176357, 0.0170703, 0.0164856, 0.0159276, 0.0154253, 0.015091", \
-            "0.0275967, 0.0244098, 0.0232287, 0.0219272, 0.0205505, 0.0191993, 0.0178995" \
+            "0.0153539, 0.0164842, 0.0167185, 0.0168709, 0.0169725, 0.0173223, 0.017055", \
+            "0.0147468, 0.0154185, 0.0157384, 0.0160708, 0.016318, 0.0164129, 0.0166877", \
+            "0.0149215, 0.0151931, 0.0154115, 0.0157046, 0.0160457, 0.0162432, 0.0162707", \
+            "0.0155864, 0.0153985, 0.0154199, 0.015536, 0.0157453, 0.0159827, 0.0161074", \
+            "0.0173319, 0.0165091, 0.0162883, 0.0161104, 0.0159943, 0.0160115, 0.0160854", \
+            "0.021425, 0.0196077, 0.0189916, 0.0183493, 0.0177377, 0.0171749, 0.0167898", \
+            "0.0304543, 0.0271145, 0.0258361, 0.0244153, 0.0229049, 0.0214144, 0.0199968" \
           );
         }
         fall_power (energy_7x7_0) {
           values ( \
-            "-0.00132206, -0.000399314, -0.000244685, -0.000129012, -3.26095e-05, -0.000227422, 5.70514e-05", \
-            "-0.00195798, -0.00117805, -0.000876366, -0.000586636, -0.000351045, -0.000217084, -3.44184e-05", \
-            "-0.00183635, -0.00142836, -0.00117147, -0.000870063, -0.000611317, -0.000365564, -0.000161814", \
-            "-0.00121179, -0.00132097, -0.00123182, -0.00105169, -0.000802641, -0.000540523, -0.000327072", \
-            "0.000472801, -0.000305424, -0.000493485, -0.000621488, -0.00063338, -0.000533045, -0.000373066", \
-            "0.00438054, 0.00267664, 0.00208334, 0.00147554, 0.000922033, 0.000498335, 0.000255561", \
-            "0.012849, 0.00989938, 0.00869457, 0.00731996, 0.00585659, 0.00443144, 0.00317817" \
+            "-0.00192492, -0.000816468, -0.000617879, -0.000470438, -0.000350197, -0.000581051, -0.000241157", \
+            "-0.0026264, -0.00176392, -0.00140525, -0.00104858, -0.000750076, -0.000574098, -0.000350313", \
+            "-0.00248987, -0.00205051, -0.0017588, -0.00140133, -0.00108037, -0.000768679, -0.000509814", \
+            "-0.00180443, -0.00191763, -0.00182355, -0.00162206, -0.00132791, -0.00100372, -0.000729017", \
+            "3.4989e-05, -0.000768016, -0.000974106, -0.00112166, -0.00113915, -0.00101914, -0.000815574", \
+            "0.00429492, 0.00254647, 0.00191756, 0.00126005, 0.000646511, 0.000166292, -0.000107955", \
+            "0.0135253, 0.0105027, 0.00924335, 0.00778734, 0.0062125, 0.00464938, 0.00324766" \
           );
         }
       }
@@ -260,24 +260,24 @@ library (otr_slow_1p08V_125C) {
         related_pin : "TE_B";
         rise_power (energy_7x7_0) {
           values ( \
-            "0.0279738, 0.0278161, 0.0277512, 0.0278589, 0.0277985, 0.0283632, 0.0283302", \
-            "0.0277194, 0.0277137, 0.0277046, 0.0276468, 0.0275143, 0.027498, 0.0274478", \
-            "0.0276687, 0.0276684, 0.0276667, 0.0276575, 0.0276168, 0.0275022, 0.0272792", \
-            "0.027699, 0.0277128, 0.0277052, 0.0277176, 0.0277214, 0.0277018, 0.0274755", \
-            "0.0279192, 0.0279254, 0.0279284, 0.0279226, 0.027937, 0.0279336, 0.0278337", \
-            "0.0285794, 0.0285537, 0.0285487, 0.0285465, 0.0285572, 0.0285365, 0.0285294", \
-            "0.0302678, 0.0301233, 0.0300992, 0.0300772, 0.0300632, 0.030062, 0.0300463" \
+            "0.029041, 0.0288854, 0.0288346, 0.0289155, 0.0289001, 0.0294345, 0.0293702", \
+            "0.0287844, 0.0287839, 0.0287606, 0.0287127, 0.0285673, 0.0285391, 0.0284726", \
+            "0.0287339, 0.0287298, 0.0287299, 0.0287111, 0.0286795, 0.0285314, 0.0283116", \
+            "0.0287643, 0.028777, 0.0287672, 0.0287737, 0.0287733, 0.0287505, 0.0285371", \
+            "0.0289836, 0.0289896, 0.028993, 0.0289878, 0.0289954, 0.028992, 0.0288823", \
+            "0.0296388, 0.0296163, 0.0296118, 0.0296103, 0.0296231, 0.029597, 0.0295802", \
+            "0.0313102, 0.0311817, 0.0311597, 0.0311393, 0.0311269, 0.0311246, 0.03111" \
           );
         }
         fall_power (energy_7x7_0) {
           values ( \
-            "0.0221716, 0.0220799, 0.0220316, 0.0220622, 0.0220533, 0.0226366, 0.0225975", \
-            "0.0218914, 0.0218936, 0.0218836, 0.0218565, 0.02182, 0.0218343, 0.021812", \
-            "0.0218344, 0.0218442, 0.0218406, 0.0218299, 0.0217924, 0.021769, 0.0216202", \
-            "0.0218629, 0.0218773, 0.0218785, 0.021879, 0.0218661, 0.0218473, 0.0217854", \
-            "0.022077, 0.0220921, 0.0220941, 0.0220936, 0.0221156, 0.0221114, 0.0220445", \
-            "0.0226892, 0.022701, 0.0227026, 0.0227036, 0.0227145, 0.0227164, 0.0227123", \
-            "0.0241649, 0.0241776, 0.0241843, 0.0241863, 0.0241879, 0.0241896, 0.0241926" \
+            "0.0223344, 0.0222458, 0.0221967, 0.0222005, 0.0221958, 0.0228406, 0.022756", \
+            "0.0220535, 0.0220548, 0.0220447, 0.022018, 0.0219767, 0.0219339, 0.0219598", \
+            "0.0219961, 0.0220052, 0.0220015, 0.021991, 0.0219535, 0.0219287, 0.0217833", \
+            "0.0220248, 0.0220381, 0.0220392, 0.0220396, 0.0220265, 0.0220083, 0.0219388", \
+            "0.0222384, 0.0222526, 0.0222547, 0.0222541, 0.0222762, 0.022272, 0.0222049", \
+            "0.0228503, 0.0228614, 0.022863, 0.0228639, 0.0228748, 0.0228767, 0.0228726", \
+            "0.0243257, 0.0243373, 0.0243444, 0.0243464, 0.0243479, 0.0243495, 0.0243526" \
           );
         }
       }
@@ -285,58 +285,58 @@ library (otr_slow_1p08V_125C) {
   }
   cell (otr_mux2_2) {
     area : 19.9584;
-    cell_leakage_power : 1409.44;
+    cell_leakage_power : 1450.14;
     leakage_power () {
       when : "!A0&!A1&!S";
-      value : 1400.47;
+      value : 1353.12;
     }
     leakage_power () {
       when : "!A0&!A1&S";
-      value : 1696.02;
+      value : 1648.66;
     }
     leakage_power () {
       when : "!A0&A1&!S";
-      value : 1475.92;
+      value : 1401.23;
     }
     leakage_power () {
       when : "!A0&A1&S";
-      value : 1531.94;
+      value : 1705.85;
     }
     leakage_power () {
       when : "A0&!A1&!S";
-      value : 1236.4;
+      value : 1410.31;
     }
     leakage_power () {
       when : "A0&!A1&S";
-      value : 1771.46;
+      value : 1696.77;
     }
     leakage_power () {
       when : "A0&A1&!S";
-      value : 933.892;
+      value : 1044.83;
     }
     leakage_power () {
       when : "A0&A1&S";
-      value : 1229.43;
+      value : 1340.37;
     }
     pin (A0) {
       direction : input;
-      capacitance : 0.0027104;
-      rise_capacitance : 0.00270946;
-      fall_capacitance : 0.0027104;
+      capacitance : 0.00262436;
+      rise_capacitance : 0.00262354;
+      fall_capacitance : 0.00262436;
       max_transition : 2.5074;
     }
     pin (A1) {
       direction : input;
-      capacitance : 0.00269553;
-      rise_capacitance : 0.00269476;
-      fall_capacitance : 0.00269553;
+      capacitance : 0.00260917;
+      rise_capacitance : 0.00260846;
+      fall_capacitance : 0.00260917;
       max_transition : 2.5074;
     }
     pin (S) {
       direction : input;
-      capacitance : 0.00607923;
-      rise_capacitance : 0.00607923;
-      fall_capacitance : 0.00606111;
+      capacitance : 0.00604874;
+      rise_capacitance : 0.00603584;
+      fall_capacitance : 0.00604874;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -350,46 +350,46 @@ library (otr_slow_1p08V_125C) {
         timing_type : combinational;
         cell_rise (delay_7x7_0) {
           values ( \
-            "0.135445, 0.192974, 0.224276, 0.272669, 0.350996, 0.479686, 0.693956", \
-            "0.166503, 0.224461, 0.255457, 0.303384, 0.380991, 0.509933, 0.724379", \
-            "0.198021, 0.255918, 0.287097, 0.335164, 0.412619, 0.540704, 0.754638", \
-            "0.258549, 0.317575, 0.348331, 0.396477, 0.474322, 0.60216, 0.81493", \
-            "0.346985, 0.414509, 0.446284, 0.495477, 0.573944, 0.702693, 0.914602", \
-            "0.464282, 0.547926, 0.582744, 0.634338, 0.713639, 0.842774, 1.05639", \
-            "0.61315, 0.720526, 0.763176, 0.821753, 0.904698, 1.03405, 1.2485" \
+            "0.175572, 0.240432, 0.272774, 0.322422, 0.401681, 0.531983, 0.746467", \
+            "0.205979, 0.271356, 0.303721, 0.352687, 0.430941, 0.561167, 0.776121", \
+            "0.237194, 0.302561, 0.335012, 0.384195, 0.462991, 0.592135, 0.806275", \
+            "0.301629, 0.366853, 0.399295, 0.448542, 0.52751, 0.656624, 0.869873", \
+            "0.409555, 0.482241, 0.515646, 0.565345, 0.644444, 0.774284, 0.987144", \
+            "0.561199, 0.650127, 0.686908, 0.738663, 0.818544, 0.948789, 1.16349", \
+            "0.77147, 0.883859, 0.928565, 0.986571, 1.06927, 1.19879, 1.41414" \
           );
         }
         rise_transition (delay_7x7_0) {
           values ( \
-            "0.037305, 0.089547, 0.128671, 0.190817, 0.298236, 0.480792, 0.786732", \
-            "0.037333, 0.089571, 0.128748, 0.19081, 0.298184, 0.480403, 0.786509", \
-            "0.03734, 0.089659, 0.128842, 0.191019, 0.298119, 0.480571, 0.786391", \
-            "0.042683, 0.091296, 0.130407, 0.191861, 0.298525, 0.480209, 0.786015", \
-            "0.05847, 0.10231, 0.14063, 0.19845, 0.30225, 0.48189, 0.78671", \
-            "0.08383, 0.126, 0.15439, 0.21483, 0.31242, 0.48748, 0.78925", \
-            "0.12201, 0.16974, 0.19474, 0.25195, 0.33718, 0.50184, 0.79786" \
+            "0.047025, 0.099317, 0.135372, 0.197109, 0.303783, 0.485079, 0.790786", \
+            "0.047055, 0.099331, 0.135524, 0.197293, 0.30368, 0.484952, 0.790933", \
+            "0.047068, 0.099495, 0.13564, 0.197217, 0.303593, 0.484899, 0.790785", \
+            "0.048283, 0.099941, 0.135771, 0.197373, 0.303632, 0.485208, 0.7909", \
+            "0.06413, 0.10961, 0.14276, 0.20184, 0.30588, 0.48583, 0.7912", \
+            "0.09045, 0.13469, 0.16361, 0.21688, 0.31637, 0.49205, 0.79341", \
+            "0.12976, 0.17976, 0.20514, 0.25065, 0.33908, 0.50554, 0.80214" \
           );
         }
         cell_fall (delay_7x7_0) {
           values ( \
-            "0.202656, 0.273753, 0.308325, 0.360647, 0.440454, 0.567477, 0.77588", \
-            "0.230088, 0.301553, 0.336064, 0.387892, 0.466671, 0.592549, 0.801366", \
-            "0.25944, 0.330881, 0.365568, 0.417632, 0.497048, 0.622592, 0.829474", \
-            "0.320401, 0.391641, 0.426209, 0.478446, 0.558222, 0.684334, 0.890371", \
-            "0.424127, 0.500572, 0.536082, 0.587854, 0.668136, 0.794913, 1.00155", \
-            "0.564361, 0.653564, 0.69189, 0.745809, 0.828376, 0.956964, 1.16662", \
-            "0.748054, 0.85682, 0.901514, 0.960985, 1.04804, 1.17844, 1.38819" \
+            "0.170184, 0.241012, 0.275259, 0.325969, 0.404446, 0.530472, 0.738582", \
+            "0.19866, 0.269732, 0.304142, 0.354352, 0.431851, 0.557026, 0.765188", \
+            "0.228221, 0.299246, 0.333769, 0.384275, 0.462324, 0.586934, 0.793871", \
+            "0.287572, 0.35822, 0.392831, 0.443488, 0.521837, 0.64712, 0.852618", \
+            "0.377303, 0.455115, 0.491263, 0.543198, 0.622274, 0.748422, 0.954345", \
+            "0.491853, 0.58432, 0.624251, 0.678946, 0.760018, 0.887592, 1.09658", \
+            "0.6276, 0.742386, 0.79016, 0.851714, 0.937161, 1.0661, 1.27489" \
           );
         }
         fall_transition (delay_7x7_0) {
           values ( \
-            "0.05385, 0.106853, 0.145645, 0.200584, 0.294823, 0.456448, 0.732625", \
-            "0.053859, 0.106924, 0.145675, 0.200664, 0.294828, 0.456806, 0.732787", \
-            "0.05387, 0.107015, 0.145755, 0.200744, 0.294939, 0.456883, 0.732712", \
-            "0.054374, 0.107392, 0.146373, 0.200981, 0.295041, 0.456815, 0.73273", \
-            "0.06862, 0.11622, 0.14767, 0.20677, 0.29844, 0.45828, 0.73358", \
-            "0.09481, 0.13949, 0.16793, 0.22604, 0.31313, 0.46772, 0.73817", \
-            "0.13389, 0.18137, 0.20633, 0.26312, 0.34134, 0.48724, 0.75027" \
+            "0.046319, 0.104453, 0.13733, 0.192467, 0.287711, 0.450915, 0.728013", \
+            "0.046338, 0.104582, 0.137428, 0.19259, 0.28774, 0.45081, 0.727776", \
+            "0.046362, 0.104689, 0.137608, 0.192624, 0.287722, 0.450768, 0.728008", \
+            "0.048887, 0.105951, 0.138382, 0.19306, 0.287966, 0.450926, 0.727619", \
+            "0.06426, 0.11875, 0.14839, 0.20027, 0.29245, 0.45265, 0.7286", \
+            "0.08992, 0.14583, 0.17159, 0.21894, 0.30592, 0.4622, 0.73306", \
+            "0.12869, 0.19286, 0.21565, 0.2557, 0.33335, 0.47906, 0.74507" \
           );
         }
       }
@@ -399,46 +399,46 @@ library (otr_slow_1p08V_125C) {
         timing_type : combinational;
         cell_rise (delay_7x7_0) {
           values ( \
-            "0.13496, 0.192481, 0.223941, 0.272296, 0.35049, 0.479239, 0.693377", \
-            "0.165926, 0.223748, 0.25493, 0.302844, 0.380436, 0.509314, 0.723722", \
-            "0.197574, 0.255346, 0.286586, 0.334652, 0.412015, 0.540078, 0.7542", \
-            "0.258197, 0.31716, 0.347823, 0.395954, 0.473786, 0.601598, 0.814637", \
-            "0.346648, 0.414126, 0.44586, 0.494815, 0.57332, 0.70227, 0.913943", \
-            "0.463918, 0.547555, 0.582351, 0.633417, 0.71266, 0.841795, 1.0554", \
-            "0.612756, 0.720107, 0.76277, 0.820478, 0.903361, 1.03269, 1.24706" \
+            "0.174853, 0.239586, 0.27194, 0.321495, 0.400714, 0.531247, 0.745513", \
+            "0.20515, 0.270391, 0.302727, 0.351663, 0.42992, 0.560191, 0.775013", \
+            "0.236498, 0.301731, 0.33415, 0.383315, 0.462091, 0.591175, 0.805215", \
+            "0.301156, 0.366259, 0.398671, 0.447882, 0.526828, 0.655918, 0.86911", \
+            "0.409116, 0.481746, 0.515129, 0.56481, 0.643907, 0.773719, 0.986592", \
+            "0.560746, 0.64965, 0.686393, 0.738135, 0.818006, 0.948237, 1.1629", \
+            "0.770955, 0.883343, 0.928037, 0.986009, 1.0687, 1.1982, 1.41353" \
           );
         }
         rise_transition (delay_7x7_0) {
           values ( \
-            "0.037123, 0.092269, 0.128529, 0.190696, 0.298087, 0.480493, 0.786664", \
-            "0.037131, 0.089439, 0.128608, 0.190743, 0.298211, 0.480118, 0.786627", \
-            "0.037208, 0.089558, 0.128702, 0.190765, 0.298041, 0.480098, 0.786507", \
-            "0.042633, 0.091253, 0.130281, 0.191801, 0.298464, 0.48015, 0.786429", \
-            "0.05841, 0.10226, 0.13583, 0.1984, 0.30212, 0.48186, 0.78673", \
-            "0.08382, 0.12598, 0.15436, 0.21469, 0.31218, 0.48744, 0.78919", \
-            "0.12203, 0.16972, 0.19472, 0.2518, 0.33714, 0.50174, 0.79781" \
+            "0.046837, 0.099161, 0.135291, 0.197128, 0.303465, 0.485041, 0.790901", \
+            "0.046828, 0.099232, 0.135416, 0.197188, 0.3036, 0.485081, 0.790682", \
+            "0.046888, 0.099336, 0.135498, 0.197132, 0.303545, 0.484833, 0.790803", \
+            "0.048197, 0.099822, 0.135651, 0.197318, 0.303549, 0.485172, 0.790917", \
+            "0.06408, 0.10954, 0.14275, 0.2018, 0.30584, 0.48577, 0.79119", \
+            "0.09041, 0.13464, 0.16356, 0.21688, 0.31634, 0.49202, 0.79339", \
+            "0.12972, 0.17974, 0.20506, 0.25061, 0.33905, 0.50552, 0.80211" \
           );
         }
         cell_fall (delay_7x7_0) {
           values ( \
-            "0.202433, 0.273552, 0.308207, 0.360555, 0.440342, 0.567462, 0.77575", \
-            "0.229939, 0.301448, 0.336076, 0.387907, 0.466692, 0.592604, 0.801349", \
-            "0.259239, 0.33072, 0.365573, 0.417645, 0.497046, 0.622617, 0.829452", \
-            "0.320078, 0.391356, 0.42617, 0.478416, 0.558192, 0.684288, 0.890351", \
-            "0.423613, 0.500081, 0.535594, 0.587739, 0.668021, 0.794686, 1.0014", \
-            "0.563584, 0.652811, 0.69114, 0.745613, 0.828173, 0.956739, 1.16638", \
-            "0.746926, 0.855726, 0.900407, 0.960688, 1.04773, 1.17811, 1.38785" \
+            "0.170048, 0.240916, 0.275179, 0.325868, 0.40446, 0.530301, 0.738446", \
+            "0.198583, 0.269734, 0.304149, 0.354359, 0.431844, 0.557148, 0.765287", \
+            "0.228094, 0.299237, 0.333766, 0.384276, 0.462319, 0.586929, 0.79388", \
+            "0.28735, 0.358162, 0.392781, 0.44344, 0.521777, 0.647063, 0.852557", \
+            "0.376958, 0.45499, 0.491136, 0.543068, 0.622139, 0.748272, 0.954199", \
+            "0.491342, 0.584116, 0.62404, 0.678734, 0.759795, 0.887353, 1.09625", \
+            "0.626874, 0.742068, 0.789834, 0.851389, 0.93682, 1.06572, 1.27449" \
           );
         }
         fall_transition (delay_7x7_0) {
           values ( \
-            "0.053893, 0.106874, 0.145656, 0.200581, 0.294813, 0.456345, 0.731979", \
-            "0.053903, 0.106962, 0.145682, 0.200668, 0.294744, 0.456446, 0.732823", \
-            "0.053919, 0.107055, 0.145769, 0.200751, 0.294928, 0.456857, 0.732799", \
-            "0.0544, 0.107423, 0.146381, 0.200979, 0.295048, 0.456851, 0.73273", \
-            "0.06868, 0.11627, 0.14771, 0.20676, 0.29843, 0.45829, 0.73358", \
-            "0.09485, 0.13956, 0.16796, 0.22601, 0.31308, 0.4677, 0.73812", \
-            "0.13393, 0.18144, 0.20645, 0.26309, 0.3413, 0.48716, 0.7503" \
+            "0.046373, 0.104472, 0.137358, 0.192505, 0.287703, 0.450939, 0.72801", \
+            "0.046393, 0.104597, 0.137434, 0.192592, 0.287747, 0.450649, 0.727545", \
+            "0.046414, 0.104701, 0.137614, 0.192618, 0.287632, 0.450755, 0.727527", \
+            "0.048911, 0.105952, 0.138384, 0.193058, 0.287956, 0.450916, 0.72767", \
+            "0.0643, 0.1187, 0.14836, 0.20026, 0.29245, 0.45265, 0.72864", \
+            "0.08998, 0.14579, 0.17154, 0.2189, 0.30588, 0.4622, 0.73307", \
+            "0.12878, 0.19279, 0.21559, 0.25568, 0.33328, 0.47918, 0.74502" \
           );
         }
       }
@@ -448,46 +448,46 @@ library (otr_slow_1p08V_125C) {
         timing_type : combinational;
         cell_rise (delay_7x7_0) {
           values ( \
-            "0.191745, 0.249497, 0.280239, 0.328141, 0.406693, 0.535828, 0.750163", \
-            "0.226622, 0.284869, 0.31548, 0.362988, 0.440489, 0.56986, 0.784068", \
-            "0.257681, 0.315897, 0.346555, 0.394232, 0.471972, 0.599576, 0.814252", \
-            "0.303672, 0.362068, 0.392966, 0.441124, 0.519169, 0.647113, 0.859167", \
-            "0.366624, 0.424988, 0.455905, 0.504069, 0.582481, 0.710712, 0.922724", \
-            "0.466571, 0.544901, 0.579472, 0.62978, 0.709111, 0.838698, 1.05276", \
-            "0.625925, 0.725052, 0.765822, 0.820861, 0.90218, 1.0321, 1.24683" \
+            "0.232095, 0.297228, 0.329801, 0.379025, 0.45859, 0.58886, 0.803149", \
+            "0.266829, 0.332483, 0.364887, 0.413807, 0.492326, 0.622878, 0.837128", \
+            "0.297727, 0.363324, 0.395776, 0.444864, 0.523299, 0.652517, 0.866785", \
+            "0.343476, 0.409238, 0.441964, 0.491499, 0.570608, 0.699355, 0.911244", \
+            "0.406111, 0.475011, 0.508528, 0.55843, 0.637827, 0.767646, 0.981929", \
+            "0.55449, 0.637953, 0.674345, 0.726447, 0.806991, 0.93757, 1.15338", \
+            "0.771053, 0.874475, 0.917103, 0.974152, 1.05746, 1.18848, 1.40465" \
           );
         }
         rise_transition (delay_7x7_0) {
           values ( \
-            "0.037308, 0.089467, 0.126541, 0.189688, 0.297576, 0.480232, 0.786702", \
-            "0.037356, 0.089513, 0.12661, 0.189735, 0.297714, 0.480388, 0.786671", \
-            "0.037391, 0.089548, 0.126653, 0.189564, 0.297714, 0.480821, 0.786896", \
-            "0.037602, 0.089716, 0.126701, 0.189834, 0.297894, 0.480847, 0.787099", \
-            "0.03804, 0.08995, 0.12685, 0.18958, 0.29771, 0.48062, 0.78669", \
-            "0.0721, 0.11757, 0.14908, 0.20561, 0.30821, 0.48591, 0.78888", \
-            "0.10473, 0.15333, 0.18151, 0.23159, 0.32517, 0.49659, 0.79525" \
+            "0.047007, 0.09935, 0.135441, 0.197042, 0.303732, 0.485095, 0.790687", \
+            "0.047051, 0.099327, 0.135505, 0.19718, 0.303704, 0.485094, 0.790721", \
+            "0.047081, 0.099418, 0.135588, 0.197245, 0.303801, 0.485106, 0.790405", \
+            "0.047156, 0.09954, 0.135494, 0.197317, 0.303815, 0.485063, 0.79015", \
+            "0.04738, 0.10748, 0.14166, 0.20105, 0.30579, 0.48572, 0.79131", \
+            "0.07921, 0.1264, 0.158, 0.21384, 0.31502, 0.49119, 0.79351", \
+            "0.11327, 0.16261, 0.19091, 0.241, 0.3344, 0.50374, 0.80011" \
           );
         }
         cell_fall (delay_7x7_0) {
           values ( \
-            "0.257058, 0.328324, 0.363143, 0.41401, 0.492865, 0.619734, 0.827719", \
-            "0.292221, 0.363985, 0.398405, 0.448712, 0.52699, 0.654159, 0.862285", \
-            "0.324437, 0.396107, 0.430519, 0.481001, 0.559078, 0.685117, 0.894134", \
-            "0.374033, 0.445864, 0.480597, 0.531396, 0.609833, 0.735583, 0.943279", \
-            "0.446368, 0.517888, 0.552477, 0.603526, 0.682102, 0.807765, 1.01487", \
-            "0.548852, 0.62056, 0.656738, 0.711046, 0.792582, 0.921006, 1.1311", \
-            "0.703245, 0.806185, 0.849951, 0.909027, 0.994102, 1.12409, 1.33414" \
+            "0.224644, 0.290626, 0.323845, 0.373025, 0.450522, 0.57674, 0.784332", \
+            "0.260294, 0.326931, 0.359635, 0.408303, 0.484571, 0.611376, 0.819124", \
+            "0.292908, 0.359438, 0.3922, 0.441026, 0.517678, 0.642835, 0.851277", \
+            "0.342955, 0.40967, 0.442787, 0.492025, 0.569277, 0.693743, 0.901242", \
+            "0.415756, 0.482217, 0.515216, 0.564566, 0.641911, 0.767139, 0.973028", \
+            "0.518374, 0.585018, 0.618149, 0.667685, 0.745746, 0.871813, 1.07753", \
+            "0.662187, 0.729742, 0.76308, 0.81278, 0.891065, 1.01764, 1.22384" \
           );
         }
         fall_transition (delay_7x7_0) {
           values ( \
-            "0.053882, 0.106914, 0.140573, 0.196512, 0.292095, 0.455493, 0.732828", \
-            "0.053898, 0.106973, 0.140583, 0.196417, 0.292195, 0.455676, 0.732695", \
-            "0.053924, 0.106985, 0.140643, 0.196517, 0.292305, 0.455691, 0.732783", \
-            "0.053973, 0.107012, 0.14071, 0.196638, 0.292028, 0.45548, 0.733", \
-            "0.05386, 0.10676, 0.14026, 0.19634, 0.29194, 0.45603, 0.7335", \
-            "0.05452, 0.10729, 0.16372, 0.21543, 0.30631, 0.46501, 0.73818", \
-            "0.11575, 0.16601, 0.19463, 0.24242, 0.32745, 0.48046, 0.74803" \
+            "0.046352, 0.098311, 0.132025, 0.188413, 0.284989, 0.449414, 0.728003", \
+            "0.046379, 0.098352, 0.132044, 0.188391, 0.285191, 0.449384, 0.728176", \
+            "0.046401, 0.098379, 0.132118, 0.18857, 0.284961, 0.449316, 0.728173", \
+            "0.046438, 0.098471, 0.132198, 0.188443, 0.28506, 0.449542, 0.72822", \
+            "0.04648, 0.09825, 0.1319, 0.18822, 0.28472, 0.44994, 0.72838", \
+            "0.04722, 0.0992, 0.1325, 0.1887, 0.28496, 0.44827, 0.72734", \
+            "0.04987, 0.10112, 0.13459, 0.19022, 0.28621, 0.45023, 0.72754" \
           );
         }
       }
@@ -495,24 +495,24 @@ library (otr_slow_1p08V_125C) {
         related_pin : "A0";
         rise_power (energy_7x7_0) {
           values ( \
-            "0.00776274, 0.00827191, 0.00789264, 0.00802584, 0.00823186, 0.00932642, 0.00928383", \
-            "0.00765069, 0.00813662, 0.00772058, 0.00790109, 0.00817882, 0.00919109, 0.00925225", \
-            "0.00759446, 0.00803778, 0.00758902, 0.00779297, 0.00802534, 0.00914108, 0.0082488", \
-            "0.00762548, 0.00790452, 0.00743327, 0.00757177, 0.00782098, 0.00797768, 0.00782844", \
-            "0.00794098, 0.00804491, 0.0075693, 0.00765618, 0.0079231, 0.0090809, 0.0082254", \
-            "0.00885455, 0.00858752, 0.00863232, 0.00818054, 0.00845567, 0.00889749, 0.00916081", \
-            "0.0110024, 0.0101189, 0.0100708, 0.00960282, 0.00966012, 0.010008, 0.0112023" \
+            "0.00786163, 0.00824213, 0.00841865, 0.00859351, 0.00892358, 0.00964605, 0.00949193", \
+            "0.00772663, 0.00810304, 0.0082617, 0.00842978, 0.00888958, 0.00946962, 0.0094398", \
+            "0.00766126, 0.00801206, 0.00815456, 0.00838475, 0.00880805, 0.0094606, 0.00944383", \
+            "0.00767972, 0.00792908, 0.00806963, 0.00829558, 0.00869575, 0.00941878, 0.0091851", \
+            "0.00800591, 0.0080136, 0.00809429, 0.0082087, 0.0084206, 0.00884817, 0.00874656", \
+            "0.00892709, 0.0085639, 0.00859544, 0.00868484, 0.00887395, 0.00928612, 0.00992593", \
+            "0.0110166, 0.0099958, 0.00992834, 0.00991642, 0.00996725, 0.0102423, 0.0113549" \
           );
         }
         fall_power (energy_7x7_0) {
           values ( \
-            "0.0123919, 0.0127597, 0.0124494, 0.0125966, 0.0128016, 0.0127687, 0.0128648", \
-            "0.0122314, 0.0126002, 0.0122545, 0.01241, 0.0124605, 0.0125089, 0.0125513", \
-            "0.0121744, 0.0125135, 0.0121614, 0.0122999, 0.0123813, 0.0123844, 0.0124299", \
-            "0.0122054, 0.0124427, 0.0120724, 0.0122157, 0.0123431, 0.0124023, 0.0123727", \
-            "0.0125838, 0.0125699, 0.0126743, 0.0123045, 0.012451, 0.0125625, 0.0126155", \
-            "0.0135793, 0.0131383, 0.0131713, 0.0127989, 0.0128899, 0.0129999, 0.0130799", \
-            "0.0157495, 0.0146401, 0.0145607, 0.01418, 0.0141868, 0.0142561, 0.014355" \
+            "0.0119702, 0.0122383, 0.0124057, 0.0125405, 0.0127354, 0.0126703, 0.0127667", \
+            "0.011848, 0.0120974, 0.0122453, 0.0123882, 0.0124088, 0.0124544, 0.0125026", \
+            "0.0117951, 0.0119874, 0.0121383, 0.0122645, 0.0123427, 0.0123267, 0.0123979", \
+            "0.0118362, 0.0119117, 0.0120369, 0.0121772, 0.0122987, 0.0123386, 0.0123118", \
+            "0.0121788, 0.0120403, 0.0121211, 0.0122393, 0.0123753, 0.012494, 0.0125455", \
+            "0.0130977, 0.0126221, 0.0126222, 0.0126775, 0.0127751, 0.0128805, 0.0129353", \
+            "0.0151491, 0.0141527, 0.0140211, 0.0139606, 0.0139684, 0.0140347, 0.0141261" \
           );
         }
       }
@@ -520,24 +520,24 @@ library (otr_slow_1p08V_125C) {
         related_pin : "A1";
         rise_power (energy_7x7_0) {
           values ( \
-            "0.00752549, 0.00771182, 0.00787274, 0.00801064, 0.00820971, 0.00841008, 0.00895654", \
-            "0.00741539, 0.00787644, 0.0077067, 0.00788833, 0.00814799, 0.00829328, 0.00896925", \
-            "0.00736064, 0.00777853, 0.00757921, 0.00778234, 0.00800851, 0.00815057, 0.00825124", \
-            "0.00739328, 0.00764559, 0.0074223, 0.00755803, 0.00781056, 0.00796665, 0.00785025", \
-            "0.0077089, 0.00778658, 0.00787266, 0.00764499, 0.00790929, 0.00879731, 0.00822114", \
-            "0.0086195, 0.00832961, 0.00836764, 0.00817002, 0.00844371, 0.00888168, 0.00912384", \
-            "0.0107612, 0.00986028, 0.00980614, 0.00959224, 0.00964972, 0.0100024, 0.0111809" \
+            "0.00759054, 0.00793577, 0.00810103, 0.00827317, 0.00861376, 0.00927669, 0.00914814", \
+            "0.00745713, 0.00780495, 0.0079557, 0.00811766, 0.00857556, 0.00911976, 0.00912626", \
+            "0.00739369, 0.00771411, 0.00784968, 0.00807468, 0.00849523, 0.00914103, 0.0091033", \
+            "0.00741502, 0.00763124, 0.0077634, 0.00798064, 0.00837345, 0.0090896, 0.00881761", \
+            "0.00774196, 0.0077174, 0.00778934, 0.00789557, 0.00810085, 0.00852133, 0.00841583", \
+            "0.00866023, 0.00826803, 0.00829136, 0.0083724, 0.00855375, 0.00895955, 0.00958766", \
+            "0.0107427, 0.00969929, 0.00962442, 0.00960462, 0.00964685, 0.00991503, 0.0110231" \
           );
         }
         fall_power (energy_7x7_0) {
           values ( \
-            "0.0123645, 0.0127283, 0.012761, 0.0129099, 0.0131062, 0.0130741, 0.0131727", \
-            "0.0122083, 0.0125735, 0.0125701, 0.012724, 0.0127736, 0.0128143, 0.0128522", \
-            "0.0121528, 0.0124881, 0.0124772, 0.0126166, 0.012694, 0.0126933, 0.0127343", \
-            "0.0121846, 0.0124183, 0.0123882, 0.0125272, 0.0126482, 0.0127015, 0.0126637", \
-            "0.0125645, 0.0125468, 0.0126506, 0.0126221, 0.0127683, 0.0128725, 0.0129209", \
-            "0.0135611, 0.0131165, 0.0131489, 0.0131167, 0.0132085, 0.013319, 0.0133879", \
-            "0.015732, 0.0146194, 0.0145393, 0.0144979, 0.0145053, 0.0145694, 0.014665" \
+            "0.0119544, 0.0126007, 0.0127643, 0.0129007, 0.0130909, 0.0130294, 0.0131137", \
+            "0.0118357, 0.0124605, 0.0126085, 0.0127506, 0.0127676, 0.0128058, 0.0128488", \
+            "0.0117838, 0.0123521, 0.0125034, 0.0126335, 0.0127026, 0.0126825, 0.0127469", \
+            "0.0118258, 0.0122753, 0.0123989, 0.0125358, 0.0126498, 0.0126858, 0.0126506", \
+            "0.0121697, 0.0124058, 0.0124866, 0.0126048, 0.0127431, 0.0128515, 0.0128993", \
+            "0.0130896, 0.0129875, 0.0129879, 0.0130431, 0.0131402, 0.0132427, 0.0132831", \
+            "0.0151418, 0.0145173, 0.0143863, 0.0143262, 0.0143348, 0.0143964, 0.0144872" \
           );
         }
       }
@@ -545,24 +545,24 @@ library (otr_slow_1p08V_125C) {
         related_pin : "S";
         rise_power (energy_7x7_0) {
           values ( \
-            "0.0150564, 0.0155216, 0.0156763, 0.0158811, 0.0166472, 0.016501, 0.0167825", \
-            "0.0148808, 0.0153744, 0.0155179, 0.0157674, 0.0161585, 0.0162955, 0.0163675", \
-            "0.0148451, 0.0153462, 0.015524, 0.0157223, 0.0162423, 0.0161979, 0.0162862", \
-            "0.0148698, 0.015375, 0.0155575, 0.0158394, 0.0163451, 0.0163819, 0.0162997", \
-            "0.0150604, 0.0155438, 0.0157406, 0.016015, 0.0164969, 0.0164412, 0.0164618", \
-            "0.00951872, 0.00942067, 0.0094894, 0.00961188, 0.00995298, 0.0104656, 0.0107755", \
-            "0.0125706, 0.0119793, 0.011971, 0.0120192, 0.0121805, 0.0126099, 0.0134638" \
+            "0.015248, 0.0156033, 0.0157589, 0.0159186, 0.016637, 0.0170388, 0.0171882", \
+            "0.015052, 0.0154265, 0.0155748, 0.0157704, 0.0160986, 0.0167316, 0.0167375", \
+            "0.0150013, 0.0153898, 0.0155717, 0.015744, 0.0160905, 0.016687, 0.016627", \
+            "0.0150153, 0.0154114, 0.0155895, 0.0158356, 0.0162914, 0.0167942, 0.0166967", \
+            "0.015196, 0.00863031, 0.00871632, 0.00885236, 0.00913099, 0.00956667, 0.00953357", \
+            "0.00974963, 0.00954494, 0.00959827, 0.00970055, 0.00998938, 0.0105165, 0.0111933", \
+            "0.0127896, 0.0120515, 0.0120224, 0.0120415, 0.0121587, 0.0125467, 0.0138249" \
           );
         }
         fall_power (energy_7x7_0) {
           values ( \
-            "0.0122572, 0.0126335, 0.0128086, 0.0129598, 0.0127732, 0.0131794, 0.0128762", \
-            "0.0119822, 0.0123683, 0.0125238, 0.0126099, 0.0128048, 0.012904, 0.0128612", \
-            "0.0119151, 0.0123004, 0.0124212, 0.0125743, 0.012738, 0.0128179, 0.0128121", \
-            "0.0119326, 0.0123111, 0.0124773, 0.0126324, 0.0127341, 0.0127818, 0.0128227", \
-            "0.0121319, 0.012492, 0.0126649, 0.0128366, 0.0129619, 0.0130628, 0.0131171", \
-            "0.0127266, 0.0130373, 0.0189078, 0.0190281, 0.0191788, 0.0193068, 0.0193682", \
-            "0.0220973, 0.0213738, 0.0213556, 0.0213927, 0.021486, 0.0216184, 0.0217349" \
+            "0.0118775, 0.0122889, 0.0124468, 0.012591, 0.012333, 0.0127103, 0.0123873", \
+            "0.0116081, 0.0120454, 0.012189, 0.0122492, 0.0123802, 0.0124765, 0.0124054", \
+            "0.0115467, 0.0119919, 0.0121005, 0.0122299, 0.0123701, 0.0123925, 0.0123876", \
+            "0.011564, 0.012015, 0.0121745, 0.0123091, 0.0123773, 0.0123473, 0.0124259", \
+            "0.0117645, 0.012195, 0.0123643, 0.0125326, 0.0126295, 0.0126805, 0.0127515", \
+            "0.0123517, 0.0127332, 0.0128973, 0.0130628, 0.0132221, 0.0132382, 0.0132949", \
+            "0.013776, 0.0140543, 0.0142022, 0.0143705, 0.0145263, 0.0145936, 0.014656" \
           );
         }
       }

@@ -45,43 +45,43 @@ library (otr_typ_1p20V_25C) {
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   cell (otr_einvn_4) {
-    area : 23.5872;
-    cell_leakage_power : 303.156;
+    area : 25.4016;
+    cell_leakage_power : 319.963;
     leakage_power () {
       when : "!A&!TE_B";
-      value : 383.367;
+      value : 397.708;
     }
     leakage_power () {
       when : "!A&TE_B";
-      value : 144.012;
+      value : 148.759;
     }
     leakage_power () {
       when : "A&!TE_B";
-      value : 563.601;
+      value : 609.595;
     }
     leakage_power () {
       when : "A&TE_B";
-      value : 121.646;
+      value : 123.788;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0149918;
-      rise_capacitance : 0.0149837;
-      fall_capacitance : 0.0149918;
+      capacitance : 0.016414;
+      rise_capacitance : 0.0163943;
+      fall_capacitance : 0.016414;
       max_transition : 2.5074;
     }
     pin (TE_B) {
       direction : input;
-      capacitance : 0.0107023;
-      rise_capacitance : 0.0103588;
-      fall_capacitance : 0.0107023;
+      capacitance : 0.0107611;
+      rise_capacitance : 0.0103568;
+      fall_capacitance : 0.0107611;
       max_transition : 2.5074;
     }
     pin (Z) {
       direction : output;
       function : "!A";
       three_state : "TE_B";
-      capacitance : 0.0140707;
+      capacitance : 0.0154048;
       max_capacitance : 0.3;
       min_capacitance : 0.001;
       timing () {
@@ -90,46 +90,46 @@ library (otr_typ_1p20V_25C) {
         timing_type : combinational;
         cell_rise (delay_7x7_0) {
           values ( \
-            "0.0272533, 0.0617688, 0.0845317, 0.121774, 0.183574, 0.286131, 0.456875", \
-            "0.0482239, 0.0888572, 0.111433, 0.148638, 0.210506, 0.313011, 0.484317", \
-            "0.0596448, 0.113848, 0.140125, 0.177207, 0.238903, 0.341373, 0.511976", \
-            "0.0754369, 0.148162, 0.184105, 0.232326, 0.29733, 0.399421, 0.569489", \
-            "0.0971635, 0.193822, 0.242892, 0.309658, 0.399288, 0.517338, 0.687106", \
-            "0.126575, 0.254814, 0.320429, 0.411118, 0.535245, 0.700249, 0.916117", \
-            "0.166419, 0.336682, 0.424122, 0.545251, 0.71281, 0.940137, 1.24254" \
+            "0.0269478, 0.0589735, 0.0800586, 0.114491, 0.171592, 0.266337, 0.42398", \
+            "0.0467052, 0.0853491, 0.106191, 0.140571, 0.1977, 0.292407, 0.450702", \
+            "0.0570841, 0.10837, 0.133589, 0.168408, 0.225369, 0.319973, 0.477566", \
+            "0.0710058, 0.139441, 0.173721, 0.220036, 0.282362, 0.376555, 0.533599", \
+            "0.0891095, 0.179898, 0.226398, 0.290064, 0.37605, 0.489879, 0.648221", \
+            "0.11142, 0.232019, 0.294092, 0.380046, 0.498279, 0.656356, 0.864376", \
+            "0.137259, 0.297591, 0.380381, 0.495254, 0.65418, 0.870464, 1.15981" \
           );
         }
         rise_transition (delay_7x7_0) {
           values ( \
-            "0.019464, 0.064098, 0.095062, 0.146232, 0.231919, 0.374718, 0.612566", \
-            "0.035003, 0.069168, 0.09661, 0.146217, 0.231866, 0.37454, 0.612696", \
-            "0.046993, 0.086415, 0.109103, 0.152215, 0.232493, 0.374739, 0.612728", \
-            "0.06581, 0.118763, 0.145101, 0.182119, 0.250267, 0.378968, 0.612731", \
-            "0.096097, 0.167022, 0.20281, 0.251287, 0.317643, 0.42486, 0.6299", \
-            "0.14634, 0.24032, 0.28866, 0.35535, 0.44545, 0.56618, 0.74044", \
-            "0.23307, 0.35732, 0.42157, 0.51081, 0.63434, 0.80061, 1.02014" \
+            "0.019281, 0.060365, 0.088874, 0.135931, 0.214653, 0.346008, 0.564614", \
+            "0.034661, 0.066265, 0.091091, 0.135927, 0.214726, 0.345884, 0.56459", \
+            "0.046391, 0.084267, 0.104741, 0.143504, 0.215904, 0.346056, 0.56481", \
+            "0.065049, 0.114937, 0.140219, 0.175329, 0.236443, 0.352363, 0.564715", \
+            "0.095284, 0.161623, 0.195578, 0.241989, 0.305999, 0.40327, 0.58764", \
+            "0.14549, 0.23338, 0.27876, 0.34186, 0.42807, 0.54397, 0.70653", \
+            "0.23212, 0.34882, 0.40933, 0.4933, 0.60997, 0.76822, 0.97925" \
           );
         }
         cell_fall (delay_7x7_0) {
           values ( \
-            "0.0201361, 0.0397075, 0.0527739, 0.0745401, 0.110973, 0.171469, 0.272084", \
-            "0.038948, 0.0698769, 0.084269, 0.105966, 0.142134, 0.201843, 0.300542", \
-            "0.0485048, 0.0909242, 0.110743, 0.136921, 0.173444, 0.233492, 0.33289", \
-            "0.0606566, 0.119655, 0.147715, 0.184687, 0.233102, 0.296608, 0.396439", \
-            "0.0746895, 0.156785, 0.196465, 0.249295, 0.318746, 0.408244, 0.523247", \
-            "0.0882477, 0.201918, 0.25757, 0.332288, 0.431807, 0.560963, 0.726288", \
-            "0.09581, 0.251872, 0.329312, 0.434042, 0.574573, 0.759261, 0.998338" \
+            "0.0210467, 0.0409133, 0.0540763, 0.0759265, 0.112388, 0.172928, 0.273537", \
+            "0.0407581, 0.0710426, 0.0853085, 0.107109, 0.143379, 0.203165, 0.30193", \
+            "0.0511077, 0.0924153, 0.11204, 0.138056, 0.174595, 0.234728, 0.334225", \
+            "0.0648918, 0.122065, 0.149675, 0.186244, 0.234399, 0.297807, 0.397722", \
+            "0.0823027, 0.161346, 0.200167, 0.252189, 0.320928, 0.409887, 0.524601", \
+            "0.10275, 0.211708, 0.265739, 0.338782, 0.436632, 0.564431, 0.728738", \
+            "0.124182, 0.273306, 0.348177, 0.449886, 0.5871, 0.768496, 1.00477" \
           );
         }
         fall_transition (delay_7x7_0) {
           values ( \
-            "0.010626, 0.036082, 0.053921, 0.083158, 0.131738, 0.21248, 0.347166", \
-            "0.026112, 0.045707, 0.059049, 0.084792, 0.131532, 0.212678, 0.347127", \
-            "0.037724, 0.063454, 0.076233, 0.096524, 0.137065, 0.213033, 0.34712", \
-            "0.056644, 0.092488, 0.109362, 0.132496, 0.165584, 0.228591, 0.350315", \
-            "0.087615, 0.138725, 0.162712, 0.194541, 0.236988, 0.29457, 0.39237", \
-            "0.13904, 0.21239, 0.24675, 0.29233, 0.35244, 0.43074, 0.53466", \
-            "0.22728, 0.33194, 0.38165, 0.44724, 0.53369, 0.64549, 0.78991" \
+            "0.011179, 0.03681, 0.054571, 0.083828, 0.132532, 0.213358, 0.347781", \
+            "0.026521, 0.045824, 0.059403, 0.085262, 0.132178, 0.213287, 0.347665", \
+            "0.038117, 0.0636, 0.076353, 0.096732, 0.137439, 0.213616, 0.347758", \
+            "0.056908, 0.092367, 0.109401, 0.132533, 0.165532, 0.228866, 0.350572", \
+            "0.087557, 0.137837, 0.161888, 0.193827, 0.236583, 0.29419, 0.39247", \
+            "0.1385, 0.21007, 0.24425, 0.28991, 0.35023, 0.42903, 0.53374", \
+            "0.22592, 0.32719, 0.37611, 0.44125, 0.52768, 0.64025, 0.78578" \
           );
         }
       }
@@ -139,46 +139,46 @@ library (otr_typ_1p20V_25C) {
         timing_type : three_state_enable;
         cell_rise (delay_7x7_0) {
           values ( \
-            "0.0312718, 0.0620905, 0.0839322, 0.120422, 0.181798, 0.284077, 0.454609", \
-            "0.0557325, 0.0906545, 0.112476, 0.148908, 0.210073, 0.312179, 0.482931", \
-            "0.0682148, 0.112491, 0.136947, 0.173868, 0.235243, 0.337264, 0.507737", \
-            "0.0798606, 0.142399, 0.174018, 0.218879, 0.284414, 0.387048, 0.557459", \
-            "0.0784856, 0.174817, 0.22047, 0.28152, 0.365644, 0.483114, 0.656478", \
-            "0.0328298, 0.187928, 0.259466, 0.350958, 0.470487, 0.627119, 0.838492", \
-            "-0.132626, 0.124901, 0.239731, 0.386067, 0.56983, 0.800471, 1.09205" \
+            "0.0316241, 0.0601298, 0.0803166, 0.114006, 0.170661, 0.265121, 0.422539", \
+            "0.0570211, 0.0895939, 0.109761, 0.143369, 0.199769, 0.294131, 0.451765", \
+            "0.0702991, 0.112253, 0.135234, 0.169503, 0.2261, 0.320376, 0.477805", \
+            "0.083192, 0.143218, 0.173532, 0.21616, 0.277712, 0.372454, 0.529953", \
+            "0.0838406, 0.17685, 0.221236, 0.280444, 0.361239, 0.47254, 0.633706", \
+            "0.0415923, 0.191521, 0.261498, 0.351252, 0.468199, 0.620008, 0.821983", \
+            "-0.117897, 0.130821, 0.243486, 0.387553, 0.568794, 0.795782, 1.08047" \
           );
         }
         rise_transition (delay_7x7_0) {
           values ( \
-            "0.018501, 0.062791, 0.094031, 0.145487, 0.23163, 0.374666, 0.612655", \
-            "0.025583, 0.065176, 0.094811, 0.14544, 0.231485, 0.374674, 0.612627", \
-            "0.034673, 0.075406, 0.102177, 0.149304, 0.232006, 0.374462, 0.612556", \
-            "0.052606, 0.099512, 0.126952, 0.169407, 0.244428, 0.378517, 0.612762", \
-            "0.086021, 0.145453, 0.176523, 0.222785, 0.294009, 0.41211, 0.62773", \
-            "0.14705, 0.22893, 0.26776, 0.32264, 0.40155, 0.5212, 0.71088", \
-            "0.2591, 0.37715, 0.43034, 0.50166, 0.59954, 0.73546, 0.93767" \
+            "0.018515, 0.05914, 0.087867, 0.135245, 0.214329, 0.34575, 0.564801", \
+            "0.025746, 0.061767, 0.088843, 0.135134, 0.214292, 0.345928, 0.564539", \
+            "0.035341, 0.072612, 0.096727, 0.139542, 0.215064, 0.345886, 0.564833", \
+            "0.053934, 0.097633, 0.122852, 0.161269, 0.228854, 0.35055, 0.564835", \
+            "0.088336, 0.144625, 0.173808, 0.216665, 0.281741, 0.38751, 0.58233", \
+            "0.15077, 0.22905, 0.26642, 0.31864, 0.39241, 0.50272, 0.67301", \
+            "0.26525, 0.37857, 0.4303, 0.49958, 0.59365, 0.72197, 0.90893" \
           );
         }
         cell_fall (delay_7x7_0) {
           values ( \
-            "0.0818852, 0.105603, 0.119787, 0.142337, 0.179135, 0.239648, 0.340148", \
-            "0.114848, 0.138874, 0.153174, 0.175615, 0.212043, 0.272359, 0.373128", \
-            "0.145108, 0.169983, 0.184346, 0.206844, 0.243276, 0.303422, 0.403892", \
-            "0.188969, 0.217319, 0.232586, 0.255855, 0.293019, 0.353654, 0.453981", \
-            "0.247133, 0.281607, 0.298555, 0.323237, 0.361374, 0.42285, 0.524265", \
-            "0.321339, 0.365525, 0.385614, 0.413276, 0.45355, 0.51585, 0.617797", \
-            "0.414355, 0.473058, 0.498512, 0.531845, 0.577207, 0.643001, 0.746059" \
+            "0.0826004, 0.106103, 0.120235, 0.142776, 0.179488, 0.240037, 0.340539", \
+            "0.115563, 0.139372, 0.153643, 0.176067, 0.212531, 0.272723, 0.373493", \
+            "0.14588, 0.170483, 0.184811, 0.207289, 0.243715, 0.303891, 0.40428", \
+            "0.189896, 0.217849, 0.23306, 0.256295, 0.293441, 0.354082, 0.454358", \
+            "0.248328, 0.282207, 0.299056, 0.323678, 0.361784, 0.423252, 0.52467", \
+            "0.322947, 0.366218, 0.386171, 0.41373, 0.453951, 0.516226, 0.618174", \
+            "0.416593, 0.473952, 0.499202, 0.532351, 0.577609, 0.643355, 0.746399" \
           );
         }
         fall_transition (delay_7x7_0) {
           values ( \
-            "0.018563, 0.042399, 0.058825, 0.086416, 0.13337, 0.213182, 0.346925", \
-            "0.018673, 0.042562, 0.05883, 0.086423, 0.133492, 0.213193, 0.347202", \
-            "0.020541, 0.043379, 0.059477, 0.086818, 0.13363, 0.213299, 0.347159", \
-            "0.025991, 0.048005, 0.063353, 0.089593, 0.135395, 0.214116, 0.347451", \
-            "0.035605, 0.056682, 0.071062, 0.09577, 0.13992, 0.21654, 0.34889", \
-            "0.05095, 0.07158, 0.08495, 0.10763, 0.14858, 0.22271, 0.35211", \
-            "0.07485, 0.09587, 0.10902, 0.13067, 0.16834, 0.23628, 0.3603" \
+            "0.019205, 0.042995, 0.059424, 0.086973, 0.133923, 0.213765, 0.34778", \
+            "0.019301, 0.043106, 0.059436, 0.087023, 0.133901, 0.213788, 0.347813", \
+            "0.02111, 0.043878, 0.06008, 0.087411, 0.134239, 0.213716, 0.347752", \
+            "0.026573, 0.048471, 0.063838, 0.090165, 0.135928, 0.21469, 0.348029", \
+            "0.036154, 0.057092, 0.071514, 0.09625, 0.14046, 0.21712, 0.34946", \
+            "0.05129, 0.07198, 0.08532, 0.10804, 0.14912, 0.22326, 0.35269", \
+            "0.07533, 0.09627, 0.10934, 0.13111, 0.16874, 0.23675, 0.36086" \
           );
         }
       }
@@ -188,46 +188,46 @@ library (otr_typ_1p20V_25C) {
         timing_type : three_state_disable;
         cell_rise (delay_7x7_0) {
           values ( \
-            "0.0695941, 0.0955739, 0.112725, 0.140595, 0.18545, 0.260957, 0.387224", \
-            "0.0991696, 0.124202, 0.140602, 0.166919, 0.211378, 0.287612, 0.413332", \
-            "0.116766, 0.143701, 0.160119, 0.186677, 0.230887, 0.305338, 0.432222", \
-            "0.143171, 0.170579, 0.188055, 0.2145, 0.257525, 0.33047, 0.454079", \
-            "0.181943, 0.205342, 0.222196, 0.25029, 0.294289, 0.365793, 0.483703", \
-            "0.230448, 0.253068, 0.267898, 0.292995, 0.337189, 0.409319, 0.527746", \
-            "0.284621, 0.308629, 0.323484, 0.347025, 0.386581, 0.456632, 0.574806" \
+            "0.0702947, 0.0961538, 0.113291, 0.141107, 0.186073, 0.261548, 0.387451", \
+            "0.0997414, 0.124663, 0.141063, 0.167354, 0.211875, 0.287346, 0.414317", \
+            "0.117441, 0.144137, 0.160542, 0.187093, 0.231296, 0.305703, 0.432576", \
+            "0.143722, 0.171085, 0.188506, 0.214903, 0.257917, 0.330854, 0.45459", \
+            "0.182445, 0.205814, 0.222677, 0.250736, 0.294693, 0.366185, 0.48404", \
+            "0.230934, 0.253489, 0.268309, 0.293424, 0.33762, 0.409717, 0.52814", \
+            "0.285172, 0.309047, 0.323883, 0.347408, 0.386965, 0.45703, 0.575188" \
           );
         }
         rise_transition (delay_7x7_0) {
           values ( \
-            "0.172769, 0.484232, 0.700836, 1.05899, 1.65864, 2.65767, 4.32231", \
-            "0.174505, 0.486867, 0.70374, 1.06209, 1.66171, 2.66057, 4.32482", \
-            "0.175323, 0.487184, 0.704171, 1.06262, 1.66232, 2.66124, 4.32567", \
-            "0.178396, 0.486957, 0.70432, 1.06295, 1.66273, 2.66185, 4.32633", \
-            "0.186123, 0.487256, 0.70321, 1.06208, 1.66262, 2.66223, 4.32676", \
-            "0.19786, 0.49399, 0.70456, 1.06107, 1.66139, 2.66136, 4.32671", \
-            "0.21666, 0.50412, 0.71496, 1.06648, 1.65999, 2.66011, 4.32557" \
+            "0.180577, 0.491781, 0.70824, 1.0662, 1.66562, 2.66441, 4.32879", \
+            "0.182257, 0.494597, 0.711478, 1.06983, 1.66937, 2.66814, 4.33229", \
+            "0.183018, 0.494905, 0.711892, 1.07032, 1.66999, 2.66892, 4.33321", \
+            "0.185728, 0.494616, 0.711999, 1.07066, 1.67044, 2.66949, 4.33385", \
+            "0.193218, 0.494752, 0.71081, 1.06972, 1.67025, 2.66988, 4.33434", \
+            "0.20478, 0.50131, 0.71186, 1.0686, 1.66895, 2.66894, 4.33434", \
+            "0.22367, 0.51149, 0.72244, 1.07395, 1.66756, 2.66771, 4.33312" \
           );
         }
         cell_fall (delay_7x7_0) {
           values ( \
-            "0.0358367, 0.0584544, 0.0750249, 0.102789, 0.148772, 0.224957, 0.351553", \
-            "0.0166853, 0.0443899, 0.0619166, 0.0881378, 0.132174, 0.207724, 0.334408", \
-            "0.0027492, 0.0307052, 0.0477893, 0.0748321, 0.11837, 0.194213, 0.319503", \
-            "-0.0249817, 0.00651155, 0.0250666, 0.0529699, 0.0965584, 0.166633, 0.293709", \
-            "-0.0825496, -0.0458526, -0.0240726, 0.00817979, 0.0563577, 0.12911, 0.244012", \
-            "-0.200366, -0.157975, -0.132169, -0.0935078, -0.0362075, 0.0481241, 0.172772", \
-            "-0.43901, -0.391121, -0.361149, -0.315473, -0.246738, -0.145162, 0.00294917" \
+            "0.0373227, 0.0601157, 0.0768223, 0.104594, 0.150571, 0.226769, 0.353324", \
+            "0.0182348, 0.0455244, 0.062943, 0.0890375, 0.133204, 0.208799, 0.335424", \
+            "0.00434141, 0.0315339, 0.0484391, 0.0753381, 0.118823, 0.194602, 0.319808", \
+            "-0.0232359, 0.00722028, 0.0254311, 0.0529545, 0.096225, 0.166052, 0.292861", \
+            "-0.080537, -0.0451542, -0.0239059, 0.00771314, 0.0552137, 0.127304, 0.241606", \
+            "-0.198187, -0.157256, -0.132165, -0.0943911, -0.0381902, 0.045004, 0.168272", \
+            "-0.43673, -0.390437, -0.36132, -0.316802, -0.249618, -0.150098, -0.00388425" \
           );
         }
         fall_transition (delay_7x7_0) {
           values ( \
-            "0.173664, 0.487476, 0.704523, 1.06305, 1.66284, 2.66194, 4.32647", \
-            "0.173675, 0.486685, 0.704643, 1.06298, 1.66278, 2.66175, 4.32608", \
-            "0.182817, 0.489023, 0.707068, 1.06346, 1.6635, 2.66235, 4.32708", \
-            "0.187007, 0.49723, 0.710732, 1.06973, 1.66605, 2.66308, 4.32766", \
-            "0.226457, 0.525872, 0.730221, 1.07741, 1.67432, 2.66964, 4.32804", \
-            "0.34784, 0.59759, 0.79057, 1.12573, 1.69651, 2.68117, 4.33793", \
-            "0.60919, 0.8317, 0.99231, 1.2801, 1.81012, 2.7445, 4.3636" \
+            "0.188471, 0.502275, 0.719504, 1.07817, 1.67818, 2.6775, 4.3423", \
+            "0.187616, 0.501722, 0.719602, 1.07815, 1.67809, 2.6773, 4.34181", \
+            "0.196117, 0.503813, 0.72207, 1.07863, 1.67887, 2.67792, 4.343", \
+            "0.203881, 0.511438, 0.72558, 1.08489, 1.68126, 2.67863, 4.3434", \
+            "0.235309, 0.539147, 0.744173, 1.09222, 1.68962, 2.68506, 4.34376", \
+            "0.35398, 0.60929, 0.80359, 1.13944, 1.71139, 2.69651, 4.35364", \
+            "0.61354, 0.84064, 1.00272, 1.2923, 1.82398, 2.75961, 4.3793" \
           );
         }
       }
@@ -235,24 +235,24 @@ library (otr_typ_1p20V_25C) {
         related_pin : "A";
         rise_power (energy_7x7_0) {
           values ( \
-            "0.0169784, 0.0183935, 0.0187631, 0.0190456, 0.0192437, 0.0196698, 0.0194352", \
-            "0.016925, 0.0172465, 0.0175113, 0.0178463, 0.0181288, 0.0183749, 0.0188135", \
-            "0.0176687, 0.0174516, 0.0174981, 0.0176529, 0.0179176, 0.0180857, 0.0182831", \
-            "0.0195773, 0.0186632, 0.0184265, 0.0181993, 0.0181023, 0.0181084, 0.018055", \
-            "0.0240143, 0.0220082, 0.021333, 0.0206513, 0.0199489, 0.0193166, 0.0188468", \
-            "0.0337289, 0.0300792, 0.0286979, 0.0271528, 0.0255081, 0.0238858, 0.0221884", \
-            "0.0541621, 0.04836, 0.04585, 0.0428972, 0.0395845, 0.0360554, 0.03251" \
+            "0.0188918, 0.0203766, 0.0207858, 0.0210801, 0.021292, 0.0217853, 0.0215002", \
+            "0.018841, 0.0191778, 0.0194568, 0.019811, 0.0201112, 0.0203908, 0.0208509", \
+            "0.0196544, 0.0194297, 0.0194637, 0.0196228, 0.0199059, 0.0200824, 0.0203385", \
+            "0.0217426, 0.0207672, 0.0205142, 0.0202664, 0.0201386, 0.0201363, 0.0200852", \
+            "0.0265922, 0.0244656, 0.0237332, 0.0229886, 0.0222456, 0.0215161, 0.020991", \
+            "0.037179, 0.0333661, 0.0318746, 0.0301959, 0.0283964, 0.0266373, 0.0247753", \
+            "0.0593959, 0.053439, 0.0507781, 0.0475963, 0.0439884, 0.0401304, 0.0362441" \
           );
         }
         fall_power (energy_7x7_0) {
           values ( \
-            "-0.00236216, -0.00104402, -0.000765528, -0.000548287, -0.000376587, -0.000578485, -0.000183689", \
-            "-0.00267287, -0.00206392, -0.00171198, -0.00131855, -0.000955651, -0.000718768, -0.000418869", \
-            "-0.00199831, -0.00201762, -0.00184887, -0.00156163, -0.00125561, -0.000913238, -0.000603437", \
-            "-0.000111807, -0.000997849, -0.00116175, -0.00121953, -0.0011312, -0.000925907, -0.000696593", \
-            "0.0043749, 0.00225753, 0.00157274, 0.000902419, 0.000357646, -1.51455e-06, -0.000142599", \
-            "0.0141812, 0.0104184, 0.00892193, 0.00727334, 0.00559222, 0.00403743, 0.00275872", \
-            "0.0347068, 0.0289948, 0.0263748, 0.0231808, 0.019572, 0.0158399, 0.012255" \
+            "-0.00319046, -0.00164307, -0.00129178, -0.00101773, -0.000800514, -0.00103269, -0.000560631", \
+            "-0.00352977, -0.00286605, -0.00246051, -0.00198884, -0.00153837, -0.00123137, -0.00085783", \
+            "-0.00279587, -0.00280674, -0.0026216, -0.00229158, -0.00192134, -0.00149457, -0.0010983", \
+            "-0.000750671, -0.00165413, -0.00183384, -0.00190161, -0.00179972, -0.00154724, -0.00125189", \
+            "0.00411529, 0.00195406, 0.00123056, 0.000504745, -9.9779e-05, -0.000502181, -0.000648971", \
+            "0.0147596, 0.0109118, 0.00935142, 0.00760935, 0.00580049, 0.00409243, 0.00266345", \
+            "0.0370395, 0.0312005, 0.0284846, 0.0251461, 0.0213338, 0.0173339, 0.0134223" \
           );
         }
       }
@@ -260,24 +260,24 @@ library (otr_typ_1p20V_25C) {
         related_pin : "TE_B";
         rise_power (energy_7x7_0) {
           values ( \
-            "0.0354446, 0.0352085, 0.0352782, 0.0352392, 0.0351761, 0.035811, 0.0357912", \
-            "0.0352306, 0.0352166, 0.0351985, 0.0351383, 0.0348736, 0.0349049, 0.0349163", \
-            "0.0352769, 0.0352963, 0.0352933, 0.0352751, 0.0351676, 0.0349133, 0.0349211", \
-            "0.0355614, 0.0355713, 0.0355857, 0.0355714, 0.0355503, 0.0354736, 0.0352426", \
-            "0.0363891, 0.0363555, 0.0363511, 0.036368, 0.0364021, 0.0363002, 0.0362156", \
-            "0.038475, 0.0382995, 0.0382648, 0.0382396, 0.0382509, 0.0382858, 0.038182", \
-            "0.0431905, 0.0427299, 0.0426292, 0.0425444, 0.0424849, 0.0424574, 0.0424904" \
+            "0.0368367, 0.0366153, 0.036695, 0.0366659, 0.036604, 0.0372425, 0.0372154", \
+            "0.0366186, 0.0366026, 0.0365834, 0.0365051, 0.0362488, 0.0362296, 0.0363117", \
+            "0.0366651, 0.0366801, 0.0366741, 0.0366526, 0.0365043, 0.0363484, 0.0363189", \
+            "0.0369486, 0.0369572, 0.036976, 0.0369549, 0.0369242, 0.0368175, 0.0366872", \
+            "0.0377699, 0.0377406, 0.037737, 0.0377515, 0.0377952, 0.0376657, 0.0375942", \
+            "0.0398349, 0.0396791, 0.0396469, 0.0396279, 0.0396308, 0.0396681, 0.0395677", \
+            "0.0445302, 0.0441038, 0.0440084, 0.0439267, 0.0438696, 0.0438408, 0.0438797" \
           );
         }
         fall_power (energy_7x7_0) {
           values ( \
-            "0.0278426, 0.0277657, 0.0277435, 0.0277212, 0.0276961, 0.0284313, 0.0284093", \
-            "0.0275471, 0.0275508, 0.0275429, 0.0274863, 0.0273607, 0.0273329, 0.0274345", \
-            "0.0275891, 0.0276058, 0.0276032, 0.0275693, 0.0274993, 0.027398, 0.0274262", \
-            "0.0278747, 0.0278947, 0.0278923, 0.0278984, 0.0279001, 0.0278736, 0.0278185", \
-            "0.0286462, 0.0286606, 0.0286628, 0.0286655, 0.0286942, 0.0286766, 0.0285493", \
-            "0.0304807, 0.0304999, 0.0305033, 0.0305027, 0.030519, 0.0305217, 0.0304976", \
-            "0.0345797, 0.0346108, 0.0346306, 0.0346414, 0.0346396, 0.0346459, 0.034649" \
+            "0.0280321, 0.0279473, 0.0279124, 0.0278823, 0.0278311, 0.0285984, 0.0286227", \
+            "0.0277386, 0.0277412, 0.0277334, 0.0276775, 0.0275605, 0.0275216, 0.0276189", \
+            "0.0277813, 0.0277957, 0.027793, 0.0277592, 0.0276876, 0.0275937, 0.0276153", \
+            "0.0280659, 0.028085, 0.0280823, 0.0280885, 0.0280901, 0.0280644, 0.0280102", \
+            "0.0288374, 0.0288508, 0.028853, 0.0288555, 0.0288848, 0.028867, 0.0287396", \
+            "0.030672, 0.0306902, 0.0306935, 0.0306929, 0.0307092, 0.030712, 0.0306882", \
+            "0.0347733, 0.0348034, 0.034822, 0.0348327, 0.0348301, 0.0348365, 0.0348399" \
           );
         }
       }
@@ -285,58 +285,58 @@ library (otr_typ_1p20V_25C) {
   }
   cell (otr_mux2_2) {
     area : 19.9584;
-    cell_leakage_power : 292.699;
+    cell_leakage_power : 286.621;
     leakage_power () {
       when : "!A0&!A1&!S";
-      value : 300.573;
+      value : 295.986;
     }
     leakage_power () {
       when : "!A0&!A1&S";
-      value : 334.997;
+      value : 330.411;
     }
     leakage_power () {
       when : "!A0&A1&!S";
-      value : 298.239;
+      value : 286.567;
     }
     leakage_power () {
       when : "!A0&A1&S";
-      value : 287.567;
+      value : 289.271;
     }
     leakage_power () {
       when : "A0&!A1&!S";
-      value : 253.142;
+      value : 254.847;
     }
     leakage_power () {
       when : "A0&!A1&S";
-      value : 332.662;
+      value : 320.99;
     }
     leakage_power () {
       when : "A0&A1&!S";
-      value : 249.992;
+      value : 240.237;
     }
     leakage_power () {
       when : "A0&A1&S";
-      value : 284.417;
+      value : 274.661;
     }
     pin (A0) {
       direction : input;
-      capacitance : 0.0028155;
-      rise_capacitance : 0.002814;
-      fall_capacitance : 0.0028155;
+      capacitance : 0.00272529;
+      rise_capacitance : 0.00272424;
+      fall_capacitance : 0.00272529;
       max_transition : 2.5074;
     }
     pin (A1) {
       direction : input;
-      capacitance : 0.00280061;
-      rise_capacitance : 0.00279927;
-      fall_capacitance : 0.00280061;
+      capacitance : 0.00271008;
+      rise_capacitance : 0.00270916;
+      fall_capacitance : 0.00271008;
       max_transition : 2.5074;
     }
     pin (S) {
       direction : input;
-      capacitance : 0.00628204;
-      rise_capacitance : 0.00628204;
-      fall_capacitance : 0.00627172;
+      capacitance : 0.0062535;
+      rise_capacitance : 0.00623538;
+      fall_capacitance : 0.0062535;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -350,46 +350,46 @@ library (otr_typ_1p20V_25C) {
         timing_type : combinational;
         cell_rise (delay_7x7_0) {
           values ( \
-            "0.0847596, 0.121364, 0.141514, 0.172511, 0.222838, 0.304971, 0.442278", \
-            "0.115316, 0.152354, 0.172125, 0.202668, 0.252101, 0.334545, 0.471667", \
-            "0.145129, 0.182298, 0.201932, 0.232654, 0.282095, 0.364335, 0.501303", \
-            "0.19008, 0.231128, 0.251351, 0.28257, 0.332506, 0.413713, 0.550081", \
-            "0.250546, 0.298979, 0.320384, 0.352671, 0.403351, 0.485355, 0.620281", \
-            "0.328069, 0.387834, 0.412555, 0.447593, 0.499857, 0.583113, 0.717629", \
-            "0.423623, 0.497636, 0.529007, 0.570781, 0.627996, 0.713216, 0.85028" \
+            "0.10814, 0.149037, 0.169966, 0.202109, 0.253051, 0.335723, 0.472562", \
+            "0.138067, 0.179432, 0.200222, 0.2317, 0.282097, 0.364509, 0.502087", \
+            "0.169053, 0.210345, 0.231136, 0.262767, 0.313147, 0.395084, 0.532108", \
+            "0.223282, 0.267452, 0.288505, 0.320275, 0.370727, 0.451936, 0.589002", \
+            "0.300259, 0.351901, 0.3745, 0.407292, 0.458946, 0.541576, 0.676223", \
+            "0.407042, 0.469819, 0.495897, 0.531018, 0.583367, 0.667334, 0.802537", \
+            "0.557714, 0.634196, 0.666694, 0.708085, 0.764288, 0.84902, 0.987094" \
           );
         }
         rise_transition (delay_7x7_0) {
           values ( \
-            "0.023339, 0.05757, 0.08294, 0.123454, 0.192794, 0.311527, 0.509244", \
-            "0.02335, 0.057654, 0.083043, 0.122608, 0.192718, 0.310604, 0.510262", \
-            "0.025395, 0.058297, 0.082202, 0.12391, 0.192978, 0.311077, 0.510164", \
-            "0.033173, 0.063478, 0.085894, 0.125262, 0.194054, 0.311008, 0.510244", \
-            "0.045747, 0.074602, 0.09451, 0.13452, 0.20023, 0.31449, 0.5111", \
-            "0.06483, 0.09554, 0.113, 0.15115, 0.21071, 0.32147, 0.51463", \
-            "0.09417, 0.13011, 0.1476, 0.18576, 0.23731, 0.33925, 0.52494" \
+            "0.028959, 0.063432, 0.08696, 0.127012, 0.195894, 0.313497, 0.512222", \
+            "0.028951, 0.063562, 0.087, 0.127117, 0.196341, 0.313625, 0.51221", \
+            "0.029248, 0.063644, 0.087194, 0.127207, 0.196225, 0.3136, 0.511857", \
+            "0.036553, 0.067751, 0.089937, 0.129006, 0.196974, 0.31454, 0.511848", \
+            "0.04978, 0.07986, 0.09963, 0.13624, 0.20199, 0.31689, 0.51336", \
+            "0.06937, 0.10153, 0.11908, 0.15151, 0.21243, 0.32375, 0.51608", \
+            "0.09888, 0.13574, 0.15396, 0.18228, 0.23534, 0.33844, 0.52722" \
           );
         }
         cell_fall (delay_7x7_0) {
           values ( \
-            "0.130117, 0.174364, 0.195587, 0.227377, 0.27605, 0.352321, 0.476282", \
-            "0.157034, 0.201607, 0.222879, 0.254328, 0.301873, 0.378207, 0.501485", \
-            "0.185898, 0.23045, 0.251836, 0.283459, 0.331515, 0.406778, 0.530475", \
-            "0.238798, 0.285022, 0.306601, 0.337867, 0.386136, 0.461772, 0.58456", \
-            "0.312376, 0.364438, 0.387547, 0.420101, 0.469869, 0.547309, 0.670058", \
-            "0.410194, 0.471408, 0.497349, 0.532235, 0.584092, 0.663082, 0.788499", \
-            "0.542433, 0.615412, 0.646725, 0.687037, 0.74418, 0.826119, 0.954067" \
+            "0.109596, 0.153328, 0.174585, 0.205664, 0.253288, 0.328684, 0.452353", \
+            "0.137178, 0.181215, 0.202504, 0.233273, 0.279841, 0.355507, 0.479245", \
+            "0.165632, 0.209449, 0.230844, 0.261776, 0.308774, 0.383196, 0.506151", \
+            "0.211824, 0.258381, 0.280435, 0.311816, 0.359297, 0.433685, 0.556544", \
+            "0.271998, 0.325329, 0.349174, 0.38215, 0.431333, 0.508029, 0.629866", \
+            "0.345165, 0.409245, 0.436658, 0.472771, 0.523839, 0.601937, 0.72652", \
+            "0.428784, 0.507309, 0.540879, 0.583504, 0.639863, 0.720939, 0.848019" \
           );
         }
         fall_transition (delay_7x7_0) {
           values ( \
-            "0.033907, 0.066913, 0.08744, 0.123835, 0.180157, 0.276946, 0.442288", \
-            "0.03393, 0.06695, 0.087369, 0.123986, 0.180259, 0.276759, 0.441489", \
-            "0.033992, 0.067151, 0.087472, 0.124135, 0.180358, 0.277298, 0.442069", \
-            "0.039915, 0.070394, 0.090125, 0.122696, 0.181729, 0.277752, 0.441641", \
-            "0.05324, 0.08209, 0.10011, 0.13146, 0.18923, 0.28322, 0.44517", \
-            "0.07305, 0.10245, 0.1186, 0.14681, 0.20374, 0.29353, 0.45224", \
-            "0.10244, 0.1347, 0.15109, 0.18676, 0.2304, 0.31362, 0.46589" \
+            "0.029213, 0.065365, 0.085276, 0.118627, 0.175461, 0.272985, 0.438497", \
+            "0.02924, 0.065444, 0.085462, 0.11849, 0.175588, 0.273079, 0.438671", \
+            "0.029739, 0.065984, 0.085626, 0.118851, 0.175381, 0.272311, 0.438669", \
+            "0.037091, 0.071451, 0.089922, 0.1221, 0.176885, 0.273921, 0.439503", \
+            "0.050126, 0.08497, 0.10177, 0.13169, 0.18555, 0.27957, 0.44177", \
+            "0.0698, 0.10775, 0.1227, 0.1493, 0.19896, 0.28883, 0.44965", \
+            "0.09969, 0.14327, 0.15857, 0.18299, 0.22637, 0.30936, 0.4624" \
           );
         }
       }
@@ -399,46 +399,46 @@ library (otr_typ_1p20V_25C) {
         timing_type : combinational;
         cell_rise (delay_7x7_0) {
           values ( \
-            "0.0844656, 0.121002, 0.141284, 0.172315, 0.222553, 0.304609, 0.441901", \
-            "0.115055, 0.152009, 0.171833, 0.202291, 0.25188, 0.334089, 0.471126", \
-            "0.144913, 0.182041, 0.201648, 0.232321, 0.281761, 0.363963, 0.501034", \
-            "0.189873, 0.230896, 0.251111, 0.282322, 0.332258, 0.413452, 0.54977", \
-            "0.250332, 0.298751, 0.32015, 0.352185, 0.402931, 0.485074, 0.619916", \
-            "0.327845, 0.387599, 0.41231, 0.44691, 0.499152, 0.582408, 0.716849", \
-            "0.423371, 0.49737, 0.528732, 0.569856, 0.627014, 0.712224, 0.84921" \
+            "0.107697, 0.148513, 0.169483, 0.201527, 0.252324, 0.335122, 0.472177", \
+            "0.137661, 0.17894, 0.199708, 0.231164, 0.281553, 0.363947, 0.501581", \
+            "0.168755, 0.209971, 0.230735, 0.262358, 0.312748, 0.394546, 0.531424", \
+            "0.22301, 0.267147, 0.288195, 0.319949, 0.370394, 0.451635, 0.588627", \
+            "0.299986, 0.351608, 0.374195, 0.406982, 0.458625, 0.541242, 0.675883", \
+            "0.406756, 0.469502, 0.495584, 0.530694, 0.583037, 0.667005, 0.802225", \
+            "0.557389, 0.633857, 0.666346, 0.707729, 0.763928, 0.848642, 0.98672" \
           );
         }
         rise_transition (delay_7x7_0) {
           values ( \
-            "0.023202, 0.057468, 0.082775, 0.123403, 0.192818, 0.311372, 0.509825", \
-            "0.023234, 0.057546, 0.083033, 0.123517, 0.193011, 0.31103, 0.51014", \
-            "0.025357, 0.058259, 0.08216, 0.123833, 0.193051, 0.311198, 0.510067", \
-            "0.033158, 0.063434, 0.08586, 0.12523, 0.194027, 0.310969, 0.510283", \
-            "0.045719, 0.074573, 0.09448, 0.13449, 0.19975, 0.31459, 0.51107", \
-            "0.06483, 0.09555, 0.11299, 0.15105, 0.21064, 0.32155, 0.51472", \
-            "0.09415, 0.1301, 0.14758, 0.18563, 0.23707, 0.33916, 0.52487" \
+            "0.028831, 0.06331, 0.086738, 0.12699, 0.196222, 0.313927, 0.511707", \
+            "0.028856, 0.063448, 0.086922, 0.127, 0.196274, 0.313502, 0.511912", \
+            "0.029176, 0.063564, 0.087105, 0.127124, 0.196105, 0.314066, 0.512179", \
+            "0.03652, 0.067732, 0.089921, 0.128986, 0.19696, 0.314477, 0.511378", \
+            "0.04976, 0.07984, 0.09956, 0.13621, 0.20199, 0.31678, 0.51335", \
+            "0.06934, 0.10151, 0.11901, 0.15149, 0.2124, 0.32377, 0.51609", \
+            "0.09887, 0.13568, 0.1539, 0.18223, 0.23536, 0.33851, 0.5272" \
           );
         }
         cell_fall (delay_7x7_0) {
           values ( \
-            "0.129956, 0.174237, 0.195459, 0.227343, 0.275987, 0.352237, 0.475972", \
-            "0.156881, 0.201477, 0.222756, 0.254319, 0.301845, 0.378175, 0.50143", \
-            "0.185695, 0.230267, 0.251657, 0.283434, 0.331492, 0.406663, 0.530595", \
-            "0.238499, 0.284732, 0.306317, 0.337736, 0.386059, 0.461702, 0.584549", \
-            "0.31194, 0.364011, 0.387124, 0.419675, 0.469755, 0.547124, 0.669947", \
-            "0.409591, 0.470821, 0.496759, 0.531811, 0.583937, 0.662899, 0.788326", \
-            "0.541626, 0.614611, 0.645922, 0.686824, 0.743963, 0.825894, 0.953827" \
+            "0.109499, 0.153293, 0.174546, 0.205622, 0.253158, 0.328513, 0.452339", \
+            "0.137082, 0.1812, 0.20249, 0.233258, 0.279787, 0.355502, 0.479218", \
+            "0.165492, 0.209415, 0.230812, 0.261713, 0.30874, 0.38313, 0.506089", \
+            "0.211624, 0.258312, 0.280365, 0.311739, 0.359135, 0.433615, 0.556568", \
+            "0.271719, 0.325228, 0.349068, 0.382041, 0.431227, 0.507729, 0.629704", \
+            "0.344773, 0.409089, 0.436505, 0.472607, 0.52367, 0.60175, 0.726189", \
+            "0.428452, 0.507088, 0.540651, 0.583267, 0.63962, 0.720683, 0.847779" \
           );
         }
         fall_transition (delay_7x7_0) {
           values ( \
-            "0.033933, 0.06682, 0.087269, 0.12394, 0.180177, 0.276874, 0.441574", \
-            "0.033945, 0.066978, 0.087384, 0.12399, 0.180226, 0.276923, 0.441645", \
-            "0.03401, 0.06717, 0.087481, 0.124168, 0.180389, 0.276768, 0.442366", \
-            "0.039922, 0.070424, 0.090133, 0.12608, 0.181678, 0.277802, 0.442227", \
-            "0.05327, 0.08215, 0.10017, 0.13148, 0.18921, 0.2831, 0.44513", \
-            "0.07306, 0.10251, 0.11861, 0.1542, 0.20374, 0.29323, 0.45225", \
-            "0.10246, 0.13472, 0.15119, 0.18671, 0.23037, 0.31358, 0.46581" \
+            "0.029246, 0.06533, 0.085324, 0.118358, 0.175447, 0.272663, 0.439071", \
+            "0.029271, 0.06545, 0.085477, 0.118444, 0.175478, 0.273032, 0.437912", \
+            "0.029749, 0.065989, 0.085628, 0.118817, 0.175596, 0.272498, 0.438594", \
+            "0.037103, 0.071435, 0.089906, 0.122062, 0.177181, 0.273886, 0.439586", \
+            "0.050152, 0.08494, 0.10175, 0.13165, 0.18543, 0.27942, 0.44177", \
+            "0.06982, 0.10771, 0.12265, 0.14925, 0.19891, 0.28881, 0.44942", \
+            "0.11384, 0.14322, 0.15854, 0.18297, 0.22634, 0.30929, 0.46227" \
           );
         }
       }
@@ -448,46 +448,46 @@ library (otr_typ_1p20V_25C) {
         timing_type : combinational;
         cell_rise (delay_7x7_0) {
           values ( \
-            "0.120393, 0.15737, 0.177215, 0.208154, 0.258235, 0.34053, 0.477752", \
-            "0.151943, 0.189117, 0.208796, 0.239126, 0.288883, 0.371468, 0.508539", \
-            "0.174268, 0.211783, 0.231678, 0.262297, 0.31155, 0.39328, 0.530908", \
-            "0.205145, 0.242633, 0.262628, 0.293348, 0.34266, 0.423915, 0.560714", \
-            "0.245506, 0.290509, 0.31204, 0.344098, 0.394961, 0.477429, 0.613809", \
-            "0.322271, 0.378423, 0.402651, 0.436512, 0.488529, 0.57124, 0.707148", \
-            "0.424079, 0.492949, 0.522477, 0.561203, 0.616063, 0.700865, 0.836584" \
+            "0.143864, 0.185188, 0.20607, 0.238005, 0.28888, 0.371274, 0.508551", \
+            "0.175242, 0.216679, 0.237432, 0.268742, 0.319231, 0.402181, 0.539357", \
+            "0.197413, 0.239146, 0.260075, 0.291672, 0.341869, 0.423586, 0.560729", \
+            "0.228075, 0.269746, 0.290646, 0.322449, 0.372594, 0.454402, 0.590367", \
+            "0.288994, 0.338487, 0.361084, 0.394195, 0.44602, 0.529315, 0.665603", \
+            "0.39378, 0.452574, 0.477971, 0.513089, 0.565984, 0.650749, 0.786709", \
+            "0.547087, 0.618007, 0.648527, 0.688431, 0.744565, 0.83049, 0.969879" \
           );
         }
         rise_transition (delay_7x7_0) {
           values ( \
-            "0.02332, 0.057579, 0.081535, 0.122524, 0.19255, 0.310969, 0.508974", \
-            "0.023406, 0.057647, 0.08178, 0.122669, 0.192636, 0.311154, 0.51026", \
-            "0.023532, 0.057588, 0.081773, 0.122668, 0.192633, 0.311275, 0.509323", \
-            "0.023675, 0.057724, 0.081698, 0.122428, 0.192184, 0.311109, 0.510368", \
-            "0.02446, 0.070971, 0.09239, 0.1303, 0.19767, 0.31381, 0.51086", \
-            "0.05604, 0.08809, 0.1076, 0.14236, 0.2056, 0.31914, 0.51327", \
-            "0.08037, 0.11695, 0.13533, 0.1665, 0.2241, 0.332, 0.52132" \
+            "0.028945, 0.06343, 0.08707, 0.127044, 0.196257, 0.313906, 0.512459", \
+            "0.028981, 0.063474, 0.087016, 0.127075, 0.196337, 0.31369, 0.511349", \
+            "0.029043, 0.063512, 0.087015, 0.12701, 0.195959, 0.313519, 0.512453", \
+            "0.029078, 0.063365, 0.086805, 0.127048, 0.195884, 0.31418, 0.512233", \
+            "0.044134, 0.0763, 0.0975, 0.13528, 0.20168, 0.31692, 0.5128", \
+            "0.06079, 0.09361, 0.11327, 0.14761, 0.2105, 0.32341, 0.51585", \
+            "0.08616, 0.1223, 0.14076, 0.17258, 0.22939, 0.33721, 0.52644" \
           );
         }
         cell_fall (delay_7x7_0) {
           values ( \
-            "0.163428, 0.208075, 0.229551, 0.260759, 0.308559, 0.384242, 0.508261", \
-            "0.195742, 0.240303, 0.261499, 0.292379, 0.340165, 0.415857, 0.539773", \
-            "0.219431, 0.264279, 0.285588, 0.316374, 0.363993, 0.439069, 0.563471", \
-            "0.254171, 0.298876, 0.320336, 0.351166, 0.398184, 0.47362, 0.59638", \
-            "0.304014, 0.348881, 0.370496, 0.402018, 0.449516, 0.523852, 0.646864", \
-            "0.375419, 0.433971, 0.459626, 0.494748, 0.545822, 0.624529, 0.750561", \
-            "0.496682, 0.565332, 0.595375, 0.634729, 0.68945, 0.770249, 0.898132" \
+            "0.142832, 0.184199, 0.204574, 0.234707, 0.281537, 0.356628, 0.48015", \
+            "0.175639, 0.217061, 0.237167, 0.266729, 0.31338, 0.38857, 0.512185", \
+            "0.199569, 0.24129, 0.26158, 0.29134, 0.337451, 0.412335, 0.536341", \
+            "0.234632, 0.276212, 0.296556, 0.326242, 0.372418, 0.446159, 0.570058", \
+            "0.284523, 0.326233, 0.346818, 0.377347, 0.423895, 0.497596, 0.61967", \
+            "0.354817, 0.396823, 0.417479, 0.448114, 0.495576, 0.569572, 0.691463", \
+            "0.453757, 0.497044, 0.518075, 0.54902, 0.59653, 0.670778, 0.793318" \
           );
         }
         fall_transition (delay_7x7_0) {
           values ( \
-            "0.033949, 0.066822, 0.087344, 0.120767, 0.178239, 0.275424, 0.44136", \
-            "0.033942, 0.066966, 0.087381, 0.121171, 0.178239, 0.275498, 0.441953", \
-            "0.033993, 0.06705, 0.087371, 0.120985, 0.178355, 0.275588, 0.441297", \
-            "0.033844, 0.066831, 0.087428, 0.121056, 0.178576, 0.276268, 0.442037", \
-            "0.03414, 0.0673, 0.08768, 0.12137, 0.17767, 0.2746, 0.44455", \
-            "0.06305, 0.0949, 0.11312, 0.14353, 0.1966, 0.28903, 0.44991", \
-            "0.08723, 0.12107, 0.13898, 0.16716, 0.21701, 0.30499, 0.46263" \
+            "0.029233, 0.061354, 0.081882, 0.11582, 0.173396, 0.271763, 0.438929", \
+            "0.029265, 0.061445, 0.081806, 0.115626, 0.173556, 0.271344, 0.438669", \
+            "0.029259, 0.061471, 0.082011, 0.115776, 0.173452, 0.271508, 0.437958", \
+            "0.029226, 0.061453, 0.081875, 0.115683, 0.173531, 0.272354, 0.438269", \
+            "0.02966, 0.06182, 0.0822, 0.11594, 0.1732, 0.27088, 0.43856", \
+            "0.03061, 0.06313, 0.08344, 0.11726, 0.17435, 0.27134, 0.43768", \
+            "0.03422, 0.06691, 0.08671, 0.1199, 0.17602, 0.27236, 0.4396" \
           );
         }
       }
@@ -495,24 +495,24 @@ library (otr_typ_1p20V_25C) {
         related_pin : "A0";
         rise_power (energy_7x7_0) {
           values ( \
-            "0.00966173, 0.010219, 0.0098768, 0.010185, 0.0102725, 0.0113365, 0.0111474", \
-            "0.00949524, 0.0100564, 0.00953286, 0.010902, 0.0110899, 0.0100337, 0.0109517", \
-            "0.00954338, 0.00983569, 0.0100657, 0.00974554, 0.00989928, 0.0100037, 0.00995979", \
-            "0.00992168, 0.00998808, 0.0100505, 0.0105012, 0.0107015, 0.0107309, 0.0107162", \
-            "0.0110062, 0.0105742, 0.0106378, 0.0103346, 0.0109071, 0.0107104, 0.0106532", \
-            "0.0135498, 0.0123169, 0.0122459, 0.0117619, 0.0122041, 0.013109, 0.012747", \
-            "0.0189853, 0.0164773, 0.0162035, 0.0156814, 0.0157485, 0.0165393, 0.0168866" \
+            "0.00981785, 0.0101705, 0.010448, 0.0110231, 0.0113447, 0.0114782, 0.0113143", \
+            "0.00961135, 0.0099543, 0.0102521, 0.0107141, 0.0112352, 0.0111996, 0.0112134", \
+            "0.00962581, 0.00989201, 0.0101505, 0.0106528, 0.0111652, 0.0112198, 0.0111136", \
+            "0.0100301, 0.00988774, 0.00999605, 0.0102476, 0.0103642, 0.0102377, 0.0103826", \
+            "0.0111576, 0.0105609, 0.0106103, 0.0109148, 0.0113818, 0.0115762, 0.0114885", \
+            "0.0136699, 0.0122196, 0.0121168, 0.0121167, 0.0124226, 0.0138812, 0.0129263", \
+            "0.0188538, 0.0161226, 0.0158003, 0.0156196, 0.0156292, 0.0161935, 0.0167118" \
           );
         }
         fall_power (energy_7x7_0) {
           values ( \
-            "0.0157104, 0.0159753, 0.0161898, 0.0157628, 0.0160233, 0.0159325, 0.0161196", \
-            "0.0154795, 0.0157269, 0.0159157, 0.0154558, 0.0154921, 0.0155969, 0.0156827", \
-            "0.0154962, 0.0156553, 0.0158394, 0.0153819, 0.015494, 0.0155102, 0.0156426", \
-            "0.0159723, 0.0158176, 0.0159465, 0.016129, 0.015647, 0.0156902, 0.015765", \
-            "0.0172487, 0.01651, 0.0165501, 0.0166603, 0.0162291, 0.0163488, 0.0163949", \
-            "0.0199577, 0.0183041, 0.0182047, 0.0181992, 0.0177931, 0.0178596, 0.0178583", \
-            "0.0254072, 0.0224546, 0.0221203, 0.0216785, 0.0215066, 0.0214642, 0.0214658" \
+            "0.015121, 0.015369, 0.0155737, 0.0157308, 0.015947, 0.01588, 0.0160404", \
+            "0.0149411, 0.0151154, 0.0152756, 0.0154384, 0.0154613, 0.0155939, 0.015683", \
+            "0.0149864, 0.0150447, 0.0152285, 0.0153724, 0.015451, 0.0154934, 0.0156428", \
+            "0.0154348, 0.0152059, 0.0153163, 0.015478, 0.0156131, 0.0156787, 0.0157314", \
+            "0.0166181, 0.015923, 0.0159303, 0.0160097, 0.0161146, 0.0162057, 0.0162826", \
+            "0.0191994, 0.0177786, 0.0176182, 0.0175574, 0.0175827, 0.0176716, 0.0176571", \
+            "0.0244806, 0.0220242, 0.021583, 0.0212846, 0.0211136, 0.0210587, 0.0210838" \
           );
         }
       }
@@ -520,24 +520,24 @@ library (otr_typ_1p20V_25C) {
         related_pin : "A1";
         rise_power (energy_7x7_0) {
           values ( \
-            "0.0093455, 0.00988254, 0.0098377, 0.0101853, 0.0102474, 0.010335, 0.0101147", \
-            "0.00918287, 0.00972501, 0.00951907, 0.0098303, 0.00994254, 0.0106497, 0.0099191", \
-            "0.00923214, 0.00950357, 0.00972787, 0.0097278, 0.00988131, 0.00998818, 0.00991548", \
-            "0.00961148, 0.00965663, 0.00971308, 0.0101584, 0.0103563, 0.0103806, 0.0103656", \
-            "0.010696, 0.0102425, 0.0103004, 0.0103196, 0.010888, 0.0107248, 0.0107337", \
-            "0.0132374, 0.0119857, 0.0119089, 0.011746, 0.0121934, 0.0130754, 0.0128071", \
-            "0.0186685, 0.0161457, 0.0158668, 0.0156633, 0.0157305, 0.0165178, 0.0168627" \
+            "0.00945422, 0.0097859, 0.0100537, 0.0106102, 0.0112013, 0.0111534, 0.0109557", \
+            "0.00925095, 0.00957199, 0.00986866, 0.0103158, 0.0108387, 0.0108472, 0.01082", \
+            "0.00926822, 0.00950882, 0.00976201, 0.01026, 0.0108049, 0.0108975, 0.0106543", \
+            "0.00967429, 0.00950492, 0.00960774, 0.00985411, 0.00996812, 0.00981964, 0.00995454", \
+            "0.010802, 0.010179, 0.0102212, 0.0105207, 0.0109827, 0.011174, 0.0110762", \
+            "0.0133119, 0.0118382, 0.0117286, 0.0117219, 0.0120219, 0.0134796, 0.01253", \
+            "0.0184909, 0.0157413, 0.0154126, 0.0152253, 0.0152287, 0.0157892, 0.0162993" \
           );
         }
         fall_power (energy_7x7_0) {
           values ( \
-            "0.015678, 0.0159412, 0.0161569, 0.0161666, 0.016415, 0.0163351, 0.0164937", \
-            "0.0154526, 0.0156968, 0.0158851, 0.0158596, 0.0158902, 0.0159883, 0.0160726", \
-            "0.0154705, 0.0156262, 0.0158088, 0.0157855, 0.0158908, 0.0158996, 0.0160378", \
-            "0.0159479, 0.0157901, 0.0159183, 0.0159196, 0.0160512, 0.0160879, 0.016159", \
-            "0.017226, 0.0164836, 0.0165232, 0.0166332, 0.0166348, 0.016742, 0.0167901", \
-            "0.0199363, 0.0182791, 0.0181793, 0.0181755, 0.0182045, 0.0182597, 0.0182464", \
-            "0.025388, 0.0224312, 0.0220967, 0.0220876, 0.0219198, 0.0218731, 0.0218657" \
+            "0.0151041, 0.0158383, 0.0160447, 0.0162042, 0.0164144, 0.0163307, 0.0164844", \
+            "0.0149286, 0.0155884, 0.0157515, 0.01591, 0.0159176, 0.0160551, 0.0161355", \
+            "0.0149749, 0.0155128, 0.0156895, 0.0158274, 0.0158994, 0.0159353, 0.0160768", \
+            "0.0154248, 0.0156793, 0.0157909, 0.0159456, 0.0160755, 0.0161368, 0.0161883", \
+            "0.0166096, 0.0163961, 0.016404, 0.0164831, 0.016585, 0.0166554, 0.0167338", \
+            "0.0191922, 0.0182509, 0.0180915, 0.0180299, 0.0180582, 0.0181404, 0.0181086", \
+            "0.0257378, 0.0224942, 0.0220535, 0.0217574, 0.0215895, 0.0215288, 0.0215441" \
           );
         }
       }
@@ -545,24 +545,24 @@ library (otr_typ_1p20V_25C) {
         related_pin : "S";
         rise_power (energy_7x7_0) {
           values ( \
-            "0.0188372, 0.0193516, 0.0196507, 0.0202327, 0.0206748, 0.0203067, 0.0206325", \
-            "0.0186754, 0.0192217, 0.019524, 0.0201748, 0.020114, 0.0201744, 0.0201115", \
-            "0.0187332, 0.019382, 0.0198041, 0.0203862, 0.0203009, 0.0202991, 0.0203454", \
-            "0.0189822, 0.0195464, 0.0198636, 0.0203463, 0.020292, 0.0202567, 0.0201687", \
-            "0.0196971, 0.011553, 0.0116942, 0.0121599, 0.0127615, 0.0127609, 0.0126032", \
-            "0.0154611, 0.0146108, 0.0146078, 0.0147766, 0.0153675, 0.0161462, 0.0159157", \
-            "0.0238389, 0.0219268, 0.0217588, 0.0217214, 0.0219645, 0.0230081, 0.0226066" \
+            "0.0191102, 0.0194407, 0.0196897, 0.0202062, 0.0212616, 0.0207172, 0.0210285", \
+            "0.0189109, 0.0192447, 0.0194858, 0.0200507, 0.0204536, 0.0205489, 0.0205736", \
+            "0.0189493, 0.0193267, 0.0196865, 0.0202106, 0.0205817, 0.0205343, 0.0205194", \
+            "0.0191845, 0.0194813, 0.0197175, 0.0200984, 0.0202739, 0.0202927, 0.0202708", \
+            "0.0120929, 0.0117153, 0.0118072, 0.0122264, 0.0128196, 0.013101, 0.0129241", \
+            "0.0158152, 0.0147387, 0.0146958, 0.0147757, 0.0152873, 0.016911, 0.0159617", \
+            "0.0240681, 0.021887, 0.0216664, 0.0215615, 0.0216977, 0.0226146, 0.0233904" \
           );
         }
         fall_power (energy_7x7_0) {
           values ( \
-            "0.0154344, 0.0156962, 0.015887, 0.0160949, 0.0158603, 0.0163069, 0.015984", \
-            "0.0150976, 0.0153357, 0.0155419, 0.015654, 0.01592, 0.0159724, 0.0159687", \
-            "0.0150987, 0.0153604, 0.0155203, 0.0156986, 0.0158963, 0.0159313, 0.0159852", \
-            "0.0153004, 0.0155856, 0.0157834, 0.0159913, 0.0160805, 0.0161996, 0.0162891", \
-            "0.0159887, 0.0162503, 0.0164602, 0.0166636, 0.0167855, 0.0168658, 0.0244904", \
-            "0.0281201, 0.0269831, 0.0269597, 0.0270215, 0.0271518, 0.0272655, 0.0273191", \
-            "0.0365833, 0.0343901, 0.034187, 0.0340928, 0.0340956, 0.0341577, 0.034205" \
+            "0.0148634, 0.0152822, 0.0154571, 0.0156554, 0.0153222, 0.0158059, 0.0154161", \
+            "0.0145613, 0.0149562, 0.0151549, 0.0152331, 0.0154555, 0.0154998, 0.0154802", \
+            "0.0145777, 0.0150036, 0.0151577, 0.0152983, 0.0153886, 0.015526, 0.0155173", \
+            "0.0147997, 0.0152364, 0.0154405, 0.0156205, 0.0157288, 0.0157949, 0.015935", \
+            "0.0154831, 0.0158897, 0.0161033, 0.0163262, 0.0163529, 0.0164455, 0.016556", \
+            "0.0171652, 0.0174894, 0.0176906, 0.0179209, 0.0180275, 0.0181221, 0.0181998", \
+            "0.0209954, 0.021185, 0.0213358, 0.0215543, 0.0216474, 0.0218442, 0.0218474" \
           );
         }
       }

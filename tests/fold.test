@@ -26,9 +26,10 @@ test fold-good-2 {a break separates legs of two sizes} -body {
 } -result {3 break {}}
 
 test fold-good-3 {the committed cells read} -body {
-    set fold [otr::read_fold [file join $root cells otr_einvn_4 otr_einvn_4.fold]]
-    otr::fold_slots $fold
-} -result 11
+    lmap cell {otr_einvn_4 otr_mux2_2} {
+        otr::fold_slots [otr::read_fold [file join $root cells $cell $cell.fold]]
+    }
+} -result {12 9}
 
 # BAD FILES
 test fold-bad-1 {missing file} -body { fold_error nothing_here } -result {FILE: cannot read the fold file}

@@ -5,5 +5,5 @@ XP0 TE TE_B VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
 XN2 nmid TE VSS VSS sg13_lv_nmos w=3.60u l=0.13u ng=5 m=1
 XN1 Z A nmid VSS sg13_lv_nmos w=3.60u l=0.13u ng=5 m=1
 XP2 pmid TE_B VDD VDD sg13_lv_pmos w=4.50u l=0.13u ng=5 m=1
-XP1 Z A pmid VDD sg13_lv_pmos w=4.50u l=0.13u ng=5 m=1
+XP1 Z A pmid VDD sg13_lv_pmos w=5.40u l=0.13u ng=6 m=1
 .ends

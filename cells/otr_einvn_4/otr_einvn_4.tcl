@@ -1,5 +1,6 @@
 # otr_einvn_4 layout on the gridded template.
-# Columns: TE 0, rail 1 5 9, nmid/pmid 2 4 6 8 10, Z 3 7 11.
+# Columns: TE 0, rail 1 5 9, nmid/pmid 2 4 6 8 10 (and pmid 12), Z 3 7 11.
+# The A device has a sixth p leg in slot 12, which has no n leg.
 
 upvar 0 otr::T T
 
@@ -10,7 +11,7 @@ otr::gates
 foreach {c rows} {0 {0 1} 1 {0 1} 2 0 3 {0 1} 4 0 5 0 6 0 7 {0 1} 8 0 9 0 10 0 11 {0 1}} {
     otr::contacts n $c $rows
 }
-foreach {c rows} {0 {0 1} 1 {0 1} 2 1 3 {0 1} 4 1 5 1 6 1 7 {0 1} 8 1 9 1 10 1 11 {0 1}} {
+foreach {c rows} {0 {0 1} 1 {0 1} 2 1 3 {0 1} 4 1 5 1 6 1 7 {0 1} 8 1 9 1 10 1 11 {0 1} 12 1} {
     otr::contacts p $c $rows
 }
 set half [expr {$T(cnt) / 2.0}]
@@ -34,16 +35,19 @@ set y_pbus [expr {$T(site_h) - $y_nbus}]
 foreach c {2 4 6 8 10} {
     otr::col_m1 $c $rail_in [expr {$n0 + $half}]
     otr::via1 [otr::cx $c] $y_nbus v h
+}
+foreach c {2 4 6 8 10 12} {
     otr::col_m1 $c [expr {$p1 - $half}] [expr {$T(site_h) - $rail_in}]
     otr::via1 [otr::cx $c] $y_pbus v h
 }
 set bus_end [expr {$T(via1) / 2.0 + $T(m2_via_end)}]
 otr::m2h [expr {[otr::cx 2] - $bus_end}] [expr {[otr::cx 10] + $bus_end}] $y_nbus
-otr::m2h [expr {[otr::cx 2] - $bus_end}] [expr {[otr::cx 10] + $bus_end}] $y_pbus
+otr::m2h [expr {[otr::cx 2] - $bus_end}] [expr {[otr::cx 12] + $bus_end}] $y_pbus
 
 # OUTPUT
-# Z runs on Metal1 along the right side, clear of the slot 11 gate pad.
-set z_left [expr {[otr::sx 11] + $T(pad_w) / 2.0 + $T(m1_space)}]
+# Z runs on Metal1 along the right side, clear of the slot 12 gate pad, and
+# reaches the p row under the single contact of column 12.
+set z_left [expr {[otr::sx 12] + $T(pad_w) / 2.0 + $T(m1_space)}]
 set z_left [expr {ceil($z_left / $otr::grid - 1e-6) * $otr::grid}]
 set z_right [expr {$z_left + $T(cnt)}]
 set col_half [expr {$half + $T(m1_end)}]
@@ -70,12 +74,12 @@ foreach c {1 5 9} {
 otr::m2h [expr {[otr::cx 1] - $T(m2_w) / 2.0}] [expr {[otr::cx 9] + $T(m2_w) / 2.0}] $y_teb
 
 # A
-foreach {a b} {3 4 7 8 11 11} { otr::pad_bar $a $b U }
-foreach x [list [otr::cx 3] [otr::cx 7] [otr::sx 11]] {
-    otr::via1 $x $U h v
-    otr::m2v $x $U $L
+foreach {a b} {3 4 7 8 11 12} { otr::pad_bar $a $b U }
+foreach c {3 7 11} {
+    otr::via1 [otr::cx $c] $U h v
+    otr::m2v [otr::cx $c] $U $L
 }
-otr::m2h [expr {[otr::cx 3] - $T(m2_w) / 2.0}] [expr {[otr::sx 11] + $T(m2_w) / 2.0}] $L
+otr::m2h [expr {[otr::cx 3] - $T(m2_w) / 2.0}] [expr {[otr::cx 11] + $T(m2_w) / 2.0}] $L
 
 # PINS
 set w [otr::width]

@@ -1,80 +1,78 @@
 # otr_mux2_2 layout on the gridded template.
 # Columns: X 0 2, rail 1 3 5 9, Sb 4, stack nodes 6 8, xb 7. Slot 5 is the
-# break between the 3-track and 4-track n strips; Sb crosses the rows there.
+# break between the output strips and the 6-track p stack; Sb crosses the
+# rows there.
 
 upvar 0 otr::T T
 
 otr::outputs X
 otr::gates {7 L 8 L}
 
-# CONTACT COLUMNS
-foreach {c rows} {0 0 1 0 2 0 3 0 4 0 6 {0 1} 7 {0 1} 8 {0 1} 9 {0 1}} {
-    otr::contacts n $c $rows
-}
-otr::contacts n 5 0 -narrow
-foreach {c rows} {0 {0 1} 1 1 2 {0 1} 3 1 4 {0 1} 5 1 6 1 7 1 8 1 9 1} {
-    otr::contacts p $c $rows
-}
 set half [expr {$T(cnt) / 2.0}]
 set col_half [expr {$half + $T(m1_end)}]
-set n3 [otr::contact_rows n 3]
-set n0 [otr::y n0]
-set n1 [otr::y n1]
-set p0 [otr::y p0]
-set p1 [otr::y p1]
-set L [otr::y L]
-set U [otr::y U]
 set pad_w2 [expr {$T(pad_w) / 2.0}]
 set pad_h2 [expr {$T(pad_h) / 2.0}]
+set n0 [otr::y n0]
+lassign [otr::contact_rows p 5] a0 a1
+lassign [otr::contact_rows p 6] b0 b1 b2
+set L [otr::y L]
+set U [otr::y U]
+
+# CONTACT COLUMNS
+# The p stack keeps its lowest contact row free for the Sb track.
+foreach c {0 1 2 3 4 6 7 8 9} { otr::contacts n $c 0 }
+otr::contacts n 5 0 -narrow
+foreach {c rows} {0 {0 1} 1 1 2 {0 1} 3 1 4 {0 1} 5 {1 2} 6 {1 2} 7 {1 2} 8 {1 2} 9 {1 2}} {
+    otr::contacts p $c $rows
+}
 
 # RAILS
-foreach c {1 3} { otr::col_m1 $c 0 [expr {$n3 + $half}] }
+foreach c {1 3 9} { otr::col_m1 $c 0 [expr {$n0 + $half}] }
 otr::m1 [expr {[otr::cx 5] - $half}] 0 [expr {[otr::cx 5] + $half}] [expr {$n0 + $half + $T(m1_end)}]
-otr::col_m1 9 0 [expr {$n1 + $half}]
-foreach c {1 3 5 9} { otr::col_m1 $c [expr {$p1 - $half}] $T(site_h) }
+foreach c {1 3} { otr::col_m1 $c [expr {$a1 - $half}] $T(site_h) }
+foreach c {5 9} { otr::col_m1 $c [expr {$b1 - $half}] $T(site_h) }
 
 # STACK NODES
-# The p stack nodes keep one contact under the Sb track; their Metal1 is
-# lengthened to the M1.d area.
-set m1_len [expr {0.09 / (2 * $col_half)}]
-foreach c {6 8} { otr::col_m1 $c [expr {$p1 - $half}] [expr {$p1 - $half + ceil($m1_len / 0.01) * 0.01}] }
+# The n stack nodes have one contact; their Metal1 reaches down to the M1.d area.
+set rail_in [expr {$T(rail_w) / 2.0 + $T(m1_space)}]
+foreach c {6 8} { otr::col_m1 $c $rail_in [expr {$n0 + $half}] }
 
 # OUTPUT
 # X joins its columns above the n contacts and below the p contacts, and
 # crosses between the rows on Metal2 at column 0.
-set x_track [expr {$n3 + $half + $T(m1_space) + $T(cnt) / 2.0}]
-foreach c {0 2} { otr::col_m1 $c [expr {$n3 - $half}] [expr {$x_track + $half}] }
+set x_track [expr {$n0 + $half + $T(m1_space) + $T(cnt) / 2.0}]
+foreach c {0 2} { otr::col_m1 $c [expr {$n0 - $half}] [expr {$x_track + $half}] }
 otr::m1 [expr {[otr::cx 0] - $col_half}] [expr {$x_track - $half}] \
     [expr {[otr::cx 2] + $col_half}] [expr {$x_track + $half}]
-otr::m1 [expr {[otr::cx 0] - $col_half}] [expr {$p0 - $half}] \
-    [expr {[otr::cx 2] + $col_half}] [expr {$p0 + $half}]
-set y_xn [expr {($n3 - $half + $x_track + $half) / 2.0}]
-set y_xp [expr {($p0 + $p1) / 2.0}]
+otr::m1 [expr {[otr::cx 0] - $col_half}] [expr {$a0 - $half}] \
+    [expr {[otr::cx 2] + $col_half}] [expr {$a0 + $half}]
+set y_xn [expr {($n0 + $x_track) / 2.0}]
+set y_xp [expr {($a0 + $a1) / 2.0}]
 otr::via1 [otr::cx 0] $y_xn v v
 otr::via1 [otr::cx 0] $y_xp v v
 otr::m2v [otr::cx 0] $y_xn $y_xp
 
 # SB
 # The select inverter's output runs up the empty slot 5, clear of the slot 4
-# gate pad, then right at L to the slot 6 n gate and along the p strip's
-# lower edge to the slot 9 p gate.
+# gate pad, then right at L to the slot 6 n gate and along the p stack's
+# lowest contact row to the slot 9 p gate.
 set sb_left [expr {[otr::sx 4] + $pad_w2 + $T(m1_space)}]
 set sb_left [expr {ceil($sb_left / $otr::grid - 1e-6) * $otr::grid}]
 set sb_right [expr {$sb_left + $T(cnt)}]
-otr::m1 $sb_left [expr {$n3 - $half}] $sb_right [expr {$p0 + $half}]
+otr::m1 $sb_left [expr {$n0 - $half}] $sb_right [expr {$b0 + $half}]
 otr::m1 $sb_left [expr {$L - $pad_h2}] [expr {[otr::sx 6] - $pad_w2}] [expr {$L + $pad_h2}]
-otr::m1 [expr {[otr::cx 4] - $col_half}] [expr {$p0 - $half}] \
-    [expr {[otr::sx 9] + $half}] [expr {$p0 + $half}]
-otr::m1 [expr {[otr::sx 9] - $half}] $U [expr {[otr::sx 9] + $half}] $p0
+otr::col_m1 4 [expr {$b0 - $half}] [expr {$a0 + $half}]
+otr::m1 [expr {[otr::cx 4] - $col_half}] [expr {$b0 - $half}] \
+    [expr {[otr::sx 9] + $half}] [expr {$b0 + $half}]
+otr::m1 [expr {[otr::sx 9] - $half}] $U [expr {[otr::sx 9] + $half}] $b0
 
 # XB
 # The inverted output node leaves column 7 on Metal2 below the n contacts and
 # above the p contacts, and meets the output gates at slot 2.
-set rail_in [expr {$T(rail_w) / 2.0 + $T(m1_space)}]
 set y_nbus [expr {$rail_in + $T(m1_via_end) + $T(via1) / 2.0}]
 set y_pbus [expr {$T(site_h) - $y_nbus}]
 otr::col_m1 7 $rail_in [expr {$n0 + $half}]
-otr::col_m1 7 [expr {$p1 - $half}] [expr {$T(site_h) - $rail_in}]
+otr::col_m1 7 [expr {$b1 - $half}] [expr {$T(site_h) - $rail_in}]
 otr::via1 [otr::cx 7] $y_nbus v h
 otr::via1 [otr::cx 7] $y_pbus v h
 otr::pad_bar 1 3 U
@@ -96,8 +94,8 @@ set w [otr::width]
 set r [expr {$T(rail_w) / 2.0}]
 otr::pin VSS ground 0 [expr {-$r}] $w $r
 otr::pin VDD power 0 [expr {$T(site_h) - $r}] $w [expr {$T(site_h) + $r}]
-otr::pin X signal [expr {[otr::cx 0] - $col_half}] [expr {$p0 - $half}] \
-    [expr {[otr::cx 2] + $col_half}] [expr {$p0 + $half}]
+otr::pin X signal [expr {[otr::cx 0] - $col_half}] [expr {$a0 - $half}] \
+    [expr {[otr::cx 2] + $col_half}] [expr {$a0 + $half}]
 foreach {name slot level} {S 4 U A0 7 L A1 8 L} {
     set y [otr::y $level]
     otr::pin $name signal [expr {[otr::sx $slot] - $pad_w2}] [expr {$y - $pad_h2}] \

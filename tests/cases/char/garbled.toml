@@ -1,0 +1,3 @@
+[[corner]]
+name = "typ"
+process tt

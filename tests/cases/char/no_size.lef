@@ -1,0 +1,3 @@
+MACRO x
+  CLASS CORE ;
+END x

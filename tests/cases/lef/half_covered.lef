@@ -1,0 +1,17 @@
+MACRO half
+  CLASS CORE ;
+  SIZE 1.44 BY 3.78 ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.35 1.91 0.67 2.21 ;
+        RECT 1.01 2.60 1.33 2.90 ;
+    END
+  END A
+  OBS
+      LAYER Metal2 ;
+        RECT 0.41 1.43 1.27 2.16 ;
+  END
+END half
