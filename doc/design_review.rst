@@ -22,8 +22,9 @@ built yet say so, and the part stays on ``signoff/pending`` until it is.
      - Sn + Sp <= 9 tracks, gate contacts drawn by the template with
        0.315 x 0.30 um Metal1 pads, p-to-n straps on Metal2.
      - ``signoff run`` drc and lvs of otr_einvn_4, whose slots 2, 5, 6, 9
-       and 10 hold a TE_B leg over a TE leg; template tests ``sizes-*`` and
-       ``pads-3``. The S over Sb slots of otr_mux2_2 are not built yet.
+       and 10 hold a TE_B leg over a TE leg, and of otr_mux2_2, whose slot 6
+       holds S over Sb and slot 9 Sb over S; template tests ``sizes-*`` and
+       ``pads-3``.
    * - R2
      - A 3-track leg at t = 0.185 um is an odd number of 5 nm units and is
        drawn 5 nm wide.
@@ -41,7 +42,10 @@ built yet say so, and the part stays on ``signoff/pending`` until it is.
      - The mux_swap fault is either not rebuilt or crashes the characteriser.
      - serious
      - The fault's build is ``make layout``; the committed Verilog stands.
-     - Not built yet (comes with otr_mux2_2).
+     - ``signoff run`` faults: the ``[[fault]]`` mux_swap patches
+       ``tests/faults/mux_swap.patch`` into a copy, builds it with
+       ``make layout`` and expects logic to fail. It is caught in every
+       ``make check`` run.
    * - R5
      - Generator contacts of a merged p leg run under the middle VDD rail.
      - serious
@@ -59,7 +63,8 @@ built yet say so, and the part stays on ``signoff/pending`` until it is.
      - serious
      - One run per table, side states screened, windows scaled, CPU time
        printed, faults built with ``make layout``.
-     - README table of measured CI time. Characterisation is not built yet.
+     - README table of measured CI time and the characteriser's CPU seconds
+       per cell and corner. Seven more cells are not built yet.
    * - R8
      - The planned cases do not catch drop_ecc.
      - serious
@@ -74,7 +79,7 @@ built yet say so, and the part stays on ``signoff/pending`` until it is.
      - Nothing judges the off-state capacitance of Z.
      - minor
      - Second simulation (AC at Z with TE_B = 1) within 5 %.
-     - Not built yet (characterisation).
+     - ``tests/char_sim.test``, test ``zcap-ac-1``, both states of A.
    * - R11
      - shared_strip has nothing to join in a one-size cell.
      - minor
@@ -104,3 +109,57 @@ built yet say so, and the part stays on ``signoff/pending`` until it is.
      - otr_einvn_4 schematic (n stack 20 tracks against 2.96 um, p stack 25
        tracks against 4.48 um); fold reader test ``fold-bad-6``. The engine's
        own check is not built yet.
+
+Second review
+-------------
+
+A second reading of the plan raised five cases. Each was checked with the
+shortest simulation or test that shows it, and the design changed where it
+held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 15 50
+
+   * - Case
+     - Failing case
+     - Status
+     - Fix and cover
+   * - 1
+     - In a double-height cell, a Metal2 join of a Z column across the middle
+       VDD rail meets the Metal2 landing of a supply strap's via stack.
+     - not built yet
+     - The rule is in ``doc/library.rst`` and the case is on
+       ``signoff/pending`` (``brief:strap_join``) until otr_ebufn_8 and the
+       block exist.
+   * - 2
+     - An output stage at the kit's width per device can still drive more
+       weakly than the kit's cell.
+     - fixed
+     - Spec rows hold the loaded output slew of each cell at or below its kit
+       reference's on both edges (benches ``slew_*``). They held for the plan:
+       otr_einvn_4 rose 0.5 % slower and otr_mux2_2 fell 0.1 % slower at
+       39 fF per unit of drive. The A device of otr_einvn_4 got a sixth p leg
+       and the p stacks of otr_mux2_2 grew to 6 tracks; both now meet the
+       rows at both corners. otr_muxi2_2 is not built yet.
+   * - 3
+     - A peak-current row on VDD alone misses the load current that falling
+       edges put into VSS.
+     - not built yet
+     - The rule (both supplies, every edge, largest ratio at most 1.0) is in
+       ``doc/library.rst``; ``brief:supply_current`` stays on the pending
+       list.
+   * - 4
+     - A pin joined on Metal2 loses its access point if that Metal2 is an
+       OBS.
+     - already handled
+     - Magic writes the Metal2 of a pin's own net into the pin's PORT.
+       ``tests/lef.test`` fails on a signal pin with no Metal2 PORT whose
+       Metal1 lies wholly under OBS Metal2, and passes on both cells.
+   * - 5
+     - Committed views can go stale while CI passes on fresh ones.
+     - fixed
+     - signoff reads the committed LEF, Liberty and Verilog, and
+       ``[[rebuilt]]`` entries compare each with the one just built, so
+       ``make check`` fails on a stale view. Datasheets are not built yet and
+       will be held the same way.
