@@ -34,25 +34,35 @@ every part of the library that is not built yet.
 
 ## Cells
 
-Widths and areas are the LEF sizes, and the area is the figure
-`CELL.area_um2` of `signoff run signoff/otr.toml` (run of 2026-12-19 on
-commit "Makefile: second expansion for the per-cell layout rule"). The kit
-cell is the nearest sg13g2_stdcell cell of the same drive, from its LEF.
+Widths and areas are the LEF sizes; the area is the figure `CELL.area_um2`
+of the `signoff run` in the CI run of 2026-12-19 listed below. The kit cell
+is the nearest sg13g2_stdcell cell of the same drive, from its LEF.
 
 | cell | function | width (um) | area (um2) | kit cell | kit width (um) | kit area (um2) |
 |---|---|---|---|---|---|---|
-| otr_einvn_4 | Z = !A while TE_B = 0, else high impedance | 6.24 | 23.59 | sg13g2_einvn_4 | 6.24 | 23.59 |
+| otr_einvn_4 | Z = !A while TE_B = 0, else high impedance | 6.72 | 25.40 | sg13g2_einvn_4 | 6.24 | 23.59 |
+| otr_mux2_2 | X = S ? A1 : A0 | 5.28 | 19.96 | sg13g2_mux2_2 | 5.28 | 19.96 |
+
+otr_einvn_4 is one site wider than the kit cell: its A device has a sixth p
+leg, without which its loaded rise slew was 0.5 % slower than the kit's
+(`doc/library.rst`).
 
 ## CI time
 
-Measured with `HOME=$(mktemp -d) bash .ci/run` on a clean clone, on this
-machine with 8 cores, on 2026-12-19. The 2-core figure has not been measured
-yet.
+Measured with `HOME=$(mktemp -d) bash .ci/run` on a clean clone on this
+machine on 2026-12-19: once with all 8 cores on the commit "Pending list:
+cases of the second review that wait for their parts", and once held to 2
+cores with `taskset -c 0,1` on the commit "Design notes, second review
+table; CI installs time". Both ended with `SIGNOFF OPEN`, open on routed only.
 
-| step | 8 cores |
+| run | wall time of `.ci/run` |
 |---|---|
-| installs (none missing) | 0 s |
-| own tests | 1 s |
-| layout, 1 cell | 1 s |
-| `signoff run`, whole | 17 s |
-| total | 19 s |
+| 8 cores | 1 min 42 s |
+| 2 cores | 4 min 31 s |
+
+The characteriser's CPU seconds in the 8-core run:
+
+| cell | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|
+| otr_einvn_4 | 74 | 70 |
+| otr_mux2_2 | 123 | 111 |
