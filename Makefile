@@ -14,23 +14,33 @@ NETLISTS := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/otr_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 TEMPLATE := layout/template.tcl layout/fold.tcl layout/build.tcl
+ENGINE := engine/otrfold.tcl engine/pkgIndex.tcl engine/bin/otrfold
+FOLDS := $(CELLS:%=build/fold/%.fold)
 CHAR := char/otrchar.tcl char/liberty.tcl char/cells.tcl char/char.tcl
 
-.PHONY: all layout lib check test signoff clean
+.PHONY: all fold layout lib check test test-engine signoff clean
 .DELETE_ON_ERROR:
 
-all: layout lib $(VERILOG)
+all: fold layout lib $(VERILOG)
+
+fold: $(FOLDS)
 
 layout: $(GDS)
 
 lib: $(LIBS)
 
+# FOLDING
+# otrfold folds the schematic and checks the cell's slot order against the
+# optimal folding; the layout is drawn from the fold file it writes.
+.SECONDEXPANSION:
+build/fold/%.fold: cells/$$*/$$*.spice cells/$$*/$$*.order layout/template.tcl layout/fold.tcl $(ENGINE)
+	$(TCLSH) engine/bin/otrfold $* --out build/fold
+
 # LAYOUT
 # Each cell is drawn in its own run folder, so parallel jobs never share one.
-.SECONDEXPANSION:
-build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.fold cells/$$*/$$*.tcl cells/$$*/$$*.spice $(TEMPLATE)
+build/gds/%.gds build/lef/%.lef: build/fold/%.fold cells/$$*/$$*.tcl cells/$$*/$$*.spice $(TEMPLATE)
 	@mkdir -p build/run/layout/$* build/gds build/lef
-	cd build/run/layout/$* && OTR_CELL=$* $(MAGIC) $(CURDIR)/layout/build.tcl \
+	cd build/run/layout/$* && OTR_CELL=$* OTR_FOLD=$(CURDIR)/build/fold/$*.fold $(MAGIC) $(CURDIR)/layout/build.tcl \
 		</dev/null >layout.log 2>&1 || { tail -20 layout.log; exit 1; }
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
 
@@ -50,6 +60,9 @@ build/verilog/%.v: $(LIBS) char/verilog.tcl
 # CHECKS
 test:
 	$(TCLSH) tests/run.tcl
+
+test-engine:
+	$(TCLSH) tests/run.tcl --only engine
 
 # The verdict is the last line. OPEN (every failure on signoff/pending) and
 # PASS exit 0; FAIL and ERROR exit non-zero and stop here.

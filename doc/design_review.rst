@@ -69,12 +69,18 @@ built yet say so, and the part stays on ``signoff/pending`` until it is.
      - The planned cases do not catch drop_ecc.
      - serious
      - Cases whose optimum without ECC is strictly below the exact one.
-     - Not built yet (engine).
+     - ``tests/engine.test``, tests ``engine-ecc-1`` to ``engine-ecc-4``: the
+       engine meets each worked exact optimum and needs a correction cut to
+       do so. ``signoff run`` faults: drop_ecc makes all four fail with
+       "below the exact optimum". The 30 generated netlists of the reference
+       are not built yet.
    * - R9
      - A node-limited MILP was reported as optimal.
      - minor
      - Limit state, never optimal; MILP_AREA <= GRAPH_AREA asserted.
-     - Not built yet (engine).
+     - ``tests/engine.test``, tests ``engine-nodes-1`` (one node: state
+       limit) and ``engine-nodes-2`` (the same case, optimal without the
+       limit).
    * - R10
      - Nothing judges the off-state capacitance of Z.
      - minor
@@ -106,9 +112,9 @@ built yet say so, and the part stays on ``signoff/pending`` until it is.
      - Kit widths are no whole number of tracks.
      - minor
      - Output stages take the kit width rounded up to whole tracks.
-     - otr_einvn_4 schematic (n stack 20 tracks against 2.96 um, p stack 25
-       tracks against 4.48 um); fold reader test ``fold-bad-6``. The engine's
-       own check is not built yet.
+     - otr_einvn_4 schematic (n stack 20 tracks against 2.96 um, p stack of
+       25 and 30 tracks against 4.48 um); fold reader test ``fold-bad-6``;
+       engine test ``engine-bad-11`` on a schematic width off the grid.
 
 Second review
 -------------

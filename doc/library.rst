@@ -6,8 +6,33 @@ cells. Every transistor is split into legs of whole width tracks (t = 0.18 um),
 each leg on a poly slot at a pitch of 0.51 um, and legs of one size that meet
 on a net share a strip of diffusion. The fold of each cell, meaning which legs
 sit in which slot of which row, follows the graph model of "Area-Optimal
-Transistor Folding for 1-D Gridded Cell Design" (Sect. II). Until the folding
-engine exists the fold files are written by hand in the format it will write.
+Transistor Folding for 1-D Gridded Cell Design" (Sect. II).
+
+Folding engine
+--------------
+
+``engine/bin/otrfold`` folds a cell's schematic. Every transistor is an edge
+between its source and drain nets with a width interval in tracks, and the
+legs of size s in row r form the graph G(r, s). The MILP of Sect. III, with
+the row maxima of Sect. V-A bounded by the template's 9 tracks and the wire
+term of Sect. VI as a tie-breaker, is written as a CPLEX LP file and solved by
+HiGHS with one thread, a fixed seed, no gap and a node limit.
+
+The MILP counts the breaks of each G(r, s) from its odd nodes only. The exact
+count adds the Eulerian components (Theorem 3 and Corollary 1), so a solution
+can be worse than its MILP area. Where it is, a correction cut forces the
+breaks of that graph up to their exact value whenever the same leg pattern
+comes back, and the area is bounded below the best exact area so far. The
+cut is valid for every solution, unlike the exclusion of Sect. IV-A, which
+can throw away the optimum where the same graph sits in a row that is not the
+widest (case ``two_rows``). The loop runs at most 20 times. A solve stopped by
+its node limit ends the loop in state limit, since its solution is no lower
+bound; library cells must fold to state optimal.
+
+The chains are a minimum trail cover of each G(r, s). A cell may instead give
+its own slot order in ``cells/CELL/CELL.order``, because the layout
+description names slots; otrfold accepts it only with the same legs and slot
+count as its optimal folding, and writes the fold file from it.
 
 Template
 --------
@@ -27,6 +52,9 @@ A cell description then chooses, per column, which contact rows it keeps, so
 that a Metal1 track can run along the top of the n strip or the bottom of the
 p strip. Straps between the rows and joins of gate nets that cross each other
 run on Metal2.
+
+``make`` folds every cell into ``build/fold`` and draws the layout from that
+file, and signoff's rebuilt check holds the committed fold files equal to it.
 
 Magic writes the LEF with the cell's class CORE, the CoreSite site and
 symmetry X Y. Metal2 of a pin's own net is written into that pin's PORT, and

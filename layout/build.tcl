@@ -18,7 +18,7 @@ proc subckt_ports {path cell} {
 proc build_cell {root cell} {
     source [file join $root layout template.tcl]
     source [file join $root layout fold.tcl]
-    set fold [otr::read_fold [file join $root cells $cell $cell.fold]]
+    set fold [otr::read_fold $::env(OTR_FOLD)]
     if {[dict get $fold cell] ne $cell} {
         error "fold file of $cell names cell [dict get $fold cell]"
     }

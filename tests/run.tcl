@@ -3,6 +3,12 @@
 # not fail the run. A listed test that passes, or does not run, fails it, so
 # the row of a mended case gets removed.
 
+set only ""
+set at [lsearch -exact $argv --only]
+if {$at >= 0} {
+    set only [lindex $argv [expr {$at + 1}]]
+    set argv [lreplace $argv $at [expr {$at + 1}]]
+}
 set root [file normalize [expr {[llength $argv] ? [lindex $argv 0] : [file join [file dirname [info script]] ..]}]]
 
 proc listed_misses {path} {
@@ -23,7 +29,13 @@ set passed 0
 set known 0
 set problems {}
 set seen {}
-foreach file [lsort [glob -directory [file join $root tests] *.test]] {
+set pattern [expr {$only eq "" ? "*.test" : "$only.test"}]
+set files [lsort [glob -nocomplain -directory [file join $root tests] $pattern]]
+if {$files eq ""} {
+    puts "FAILED no test file matches $pattern"
+    exit 1
+}
+foreach file $files {
     set suite [file rootname [file tail $file]]
     catch {exec [info nameofexecutable] $file 2>@1} output
     if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output - total npass nskip nfail]} {
@@ -52,6 +64,7 @@ foreach file [lsort [glob -directory [file join $root tests] *.test]] {
     puts [format "%-24s %3d passed, %3d failed" $suite $npass $nfail]
 }
 foreach name $misses {
+    if {$only ne "" && ![string match $only-* $name]} continue
     if {$name ni $seen} {
         lappend problems "tests:$name is on signoff/pending but passed or did not run; remove its row"
     }

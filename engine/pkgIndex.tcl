@@ -1,0 +1,1 @@
+package ifneeded otrfold 1.0 [list source [file join $dir otrfold.tcl]]

@@ -1,0 +1,5 @@
+Model status
+Unbounded
+
+# Primal solution values
+None

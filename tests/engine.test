@@ -1,0 +1,130 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases fold]
+set otrfold [file join $root engine bin otrfold]
+lappend auto_path [file join $root engine]
+package require otrfold
+
+# Runs otrfold; returns {exit-code output}.
+proc run {args} {
+    set code [catch {exec [info nameofexecutable] $::otrfold {*}$args 2>@1} output]
+    return [list $code $output]
+}
+
+proc field {output key} {
+    if {![regexp -line "^$key (.*)$" $output - value]} { return "no $key line" }
+    return $value
+}
+
+# The engine's area against a worked exact optimum, and that the cut loop ran.
+proc against_optimum {name optimum} {
+    lassign [run --case [file join $::cases $name.case]] code output
+    if {$code} { return "failed: $output" }
+    set area [field $output area]
+    set iterations [field $output iterations]
+    if {$area < $optimum} { return "area $area, below the exact optimum $optimum" }
+    if {$area > $optimum} { return "area $area, above the exact optimum $optimum" }
+    if {$iterations < 2} { return "area $optimum without a correction cut" }
+    return "exact optimum $optimum after $iterations iterations, [field $output state]"
+}
+
+# PAPER CASES
+test engine-table1 {Table I, AND2 with the wire term} -body {
+    lassign [run --case [file join $cases table1.case]] code output
+    list $code [regexp -all -inline -line {^fold .*$} $output] [field $output area] [field $output state]
+} -result {0 {{fold p1 2x4} {fold p2 2x4} {fold p3 5x4} {fold n1 2x3} {fold n2 2x3} {fold n3 4x3}} 9 optimal}
+
+test engine-fig4 {Fig. 4, AOI33 pull-down} -body {
+    lassign [run --case [file join $cases fig4.case]] code output
+    list $code [field $output area] [field $output state]
+} -result {0 13 optimal}
+
+# ECC CASES
+# Each case's optimum without the ECC term lies below its exact optimum; the
+# comments of the case files work both out.
+test engine-ecc-1 {two Eulerian components of one size} -body {
+    against_optimum ecc_pairs 9
+} -result {exact optimum 9 after 2 iterations, optimal}
+test engine-ecc-2 {two pairs of parallel legs} -body {
+    against_optimum ecc_two_loops 5
+} -result {exact optimum 5 after 2 iterations, optimal}
+test engine-ecc-3 {an open chain beside an Eulerian loop} -body {
+    against_optimum ecc_odd_and_loop 4
+} -result {exact optimum 4 after 2 iterations, optimal}
+test engine-ecc-4 {an underestimate hidden in the row that is not the widest} -body {
+    against_optimum two_rows 9
+} -result {exact optimum 9 after 2 iterations, optimal}
+
+# LIMITS
+test engine-nodes-1 {a node-limited solve is never optimal} -body {
+    lassign [run --case [file join $cases nodes.case] --nodes 1] code output
+    list $code [field $output state]
+} -result {0 limit}
+test engine-nodes-2 {the same case solves to optimal without the limit} -body {
+    lassign [run --case [file join $cases nodes.case]] code output
+    list $code [field $output state]
+} -result {0 optimal}
+
+# BAD INPUT
+proc bad {name} {
+    set path [file join $::cases bad $name.case]
+    lassign [run --case $path] code output
+    return "$code [string map [list $path FILE] [lindex [split $output \n] 0]]"
+}
+test engine-bad-1 {width that is no whole number of tracks} -body { bad fraction } \
+    -result {1 otrfold: FILE:6: width '4.5' is no whole number of tracks}
+test engine-bad-2 {interval with min above max} -body { bad min_above_max } \
+    -result {1 otrfold: FILE:6: width interval 6 .. 5 has min above max}
+test engine-bad-3 {interval below the least leg size} -body { bad below_least } \
+    -result {1 otrfold: FILE:6: width interval 1 .. 1 lies below the least leg size 2 of row n}
+test engine-bad-4 {unknown row} -body { bad unknown_row } \
+    -result {1 otrfold: FILE:6: unknown row 'q'}
+test engine-bad-5 {garbled line} -body { bad garbled } \
+    -result "1 otrfold: FILE:6: cannot parse 't n1 n a \{g b 4 4'"
+test engine-bad-6 {missing field} -body { bad missing_field } \
+    -result {1 otrfold: FILE:6: 't' takes 7 fields, not 6}
+test engine-bad-7 {missing file} -body {
+    lassign [run --case [file join $cases nothing.case]] code output
+    list $code [string match "*nothing.case: cannot read the file" [lindex [split $output \n] 0]]
+} -result {1 1}
+test engine-bad-8 {no highs on the PATH} -body {
+    set code [catch {exec env PATH=/nonexistent [info nameofexecutable] $otrfold --case [file join $cases table1.case] 2>@1} output]
+    list $code [lindex [split $output \n] 0]
+} -result {1 {otrfold: highs is not on the PATH}}
+test engine-bad-9 {a solver status other than optimal, infeasible or a limit} -body {
+    catch {otrfold::read_solution [file join $cases bad unbounded.sol]} message
+    string map [list [file join $cases bad] DIR] $message
+} -result {DIR/unbounded.sol: solver status 'Unbounded'}
+test engine-bad-10 {a solution file that does not parse} -body {
+    catch {otrfold::read_solution [file join $cases bad garbled.sol]} message
+    string map [list [file join $cases bad] DIR] $message
+} -result {DIR/garbled.sol:9: cannot parse 'l_0_2 one'}
+test engine-bad-11 {a schematic width off the track grid} -body {
+    set dir [makeDirectory cellroot]
+    file mkdir [file join $dir layout] [file join $dir cells otr_bad]
+    file copy -force [file join $root layout template.tcl] [file join $dir layout]
+    file copy -force [file join $cases cellroot cells otr_bad otr_bad.spice] [file join $dir cells otr_bad]
+    catch {otrfold::read_cell $dir otr_bad} message
+    string map [list $dir ROOT] $message
+} -result {ROOT/cells/otr_bad/otr_bad.spice:3: w=0.74u of N0 is no whole number of 0.18 um tracks}
+
+# LIBRARY CELLS
+test engine-cells-1 {both release-1 cells fold to their committed fold files} -body {
+    set dir [makeDirectory folds]
+    set result {}
+    foreach cell {otr_einvn_4 otr_mux2_2} {
+        lassign [run $cell --out $dir] code output
+        set f [open [file join $dir $cell.fold] r]
+        set built [read $f]
+        close $f
+        set f [open [file join $root cells $cell $cell.fold] r]
+        set committed [read $f]
+        close $f
+        lappend result $code [expr {$built eq $committed}]
+    }
+    set result
+} -result {0 1 0 1}
+
+cleanupTests
