@@ -108,27 +108,7 @@ proc main {root argv} {
             if {![dict exists $leak $k]} { error "$name: no leakage of state $k" }
             lappend leakage [lindex $states $k] [lindex [dict get $leak $k] 0]
         }
-        set caps [dict create]
-        set zcap 0.0
-        set output [otrchar::get $name output]
-        dict for {tag values} [otrchar::results $text C] {
-            lassign [split $tag :] pin - edge
-            set farads [expr {[lindex $values 0] * 1e12}]
-            if {$pin eq $output} {
-                set zcap [expr {max($zcap, $farads)}]
-                continue
-            }
-            if {![dict exists $caps $pin]} { dict set caps $pin {0 0} }
-            lassign [dict get $caps $pin] rise fall
-            if {$edge eq "rise"} { set rise [expr {max($rise, $farads)}] } else { set fall [expr {max($fall, $farads)}] }
-            dict set caps $pin [list $rise $fall]
-        }
-        foreach pin [otrchar::get $name inputs] {
-            if {![dict exists $caps $pin]} { error "$name: no capacitance of $pin" }
-        }
-        if {[otrchar::get $name three_state] ne "" && $zcap <= 0} {
-            error "$name: no capacitance of $output with its driver off"
-        }
+        lassign [otrchar::read_caps $name $text] caps zcap
         set arcs {}
         set a 0
         foreach arc [otrchar::arcs $name] {

@@ -1,6 +1,8 @@
 # Characteriser of the otter-fold cells: ngspice decks on the netlists that
 # `signoff extract` writes, read back into Liberty tables.
 
+source [file join [file dirname [file normalize [info script]]] .. layout fold.tcl]
+
 namespace eval otrchar {
     variable cells {}
     variable cell
@@ -194,15 +196,7 @@ proc otrchar::read_corners {path} {
 proc otrchar::node {pin} { return [string tolower $pin] }
 
 proc otrchar::ports {netlist name} {
-    set f [open $netlist r]
-    set text [read $f]
-    close $f
-    foreach line [split $text \n] {
-        if {[string tolower [lindex $line 0]] eq ".subckt" && [lindex $line 1] eq $name} {
-            return [lrange $line 2 end]
-        }
-    }
-    error "$netlist: no .subckt $name"
+    return [otr::subckt_ports $netlist $name]
 }
 
 # Deck head: models, temperature, the cell with its supplies, a pwl source on
@@ -545,6 +539,33 @@ proc otrchar::static_body {name corner} {
         lappend body "alter @vgpull\[pwl\] = [otrchar::pwl {0 0 1000 0}]"
     }
     return $body
+}
+
+# Input capacitances {pin {rise fall}} and the output's capacitance with its
+# driver off, each the largest over the states, in pF, from "C" result lines.
+proc otrchar::read_caps {name text} {
+    set caps [dict create]
+    set zcap 0.0
+    set output [otrchar::get $name output]
+    dict for {tag values} [otrchar::results $text C] {
+        lassign [split $tag :] pin - edge
+        set farads [expr {[lindex $values 0] * 1e12}]
+        if {$pin eq $output} {
+            set zcap [expr {max($zcap, $farads)}]
+            continue
+        }
+        if {![dict exists $caps $pin]} { dict set caps $pin {0 0} }
+        lassign [dict get $caps $pin] rise fall
+        if {$edge eq "rise"} { set rise [expr {max($rise, $farads)}] } else { set fall [expr {max($fall, $farads)}] }
+        dict set caps $pin [list $rise $fall]
+    }
+    foreach pin [otrchar::get $name inputs] {
+        if {![dict exists $caps $pin]} { error "$name: no capacitance of $pin" }
+    }
+    if {[otrchar::get $name three_state] ne "" && $zcap <= 0} {
+        error "$name: no capacitance of $output with its driver off"
+    }
+    return [list $caps $zcap]
 }
 
 # TABLE RUNS

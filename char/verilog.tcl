@@ -96,7 +96,9 @@ proc main {root} {
     }
 }
 
-if {[catch {main $root} message]} {
-    puts stderr "verilog: $message"
-    exit 1
+if {[info script] eq $::argv0} {
+    if {[catch {main $root} message]} {
+        puts stderr "verilog: $message"
+        exit 1
+    }
 }

@@ -3,18 +3,6 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
-proc subckt_ports {path cell} {
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    foreach line [split $text \n] {
-        if {[string tolower [lindex $line 0]] eq ".subckt" && [lindex $line 1] eq $cell} {
-            return [lrange $line 2 end]
-        }
-    }
-    error "$path: no .subckt $cell"
-}
-
 proc build_cell {root cell} {
     source [file join $root layout template.tcl]
     source [file join $root layout fold.tcl]
@@ -37,7 +25,7 @@ proc build_cell {root cell} {
     source [file join $root cells $cell $cell.tcl]
     file mkdir [file join $root build gds] [file join $root build lef]
     otr::finish [file join $root build gds] [file join $root build lef] \
-        [subckt_ports [file join $root cells $cell $cell.spice] $cell]
+        [otr::subckt_ports [file join $root cells $cell $cell.spice] $cell]
 }
 
 if {[catch {build_cell $root $::env(OTR_CELL)} message]} {

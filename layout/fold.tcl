@@ -120,3 +120,17 @@ proc otr::fold_slots {fold} {
 proc otr::fold_slot {fold row k} {
     return [lindex [dict get $fold rows $row] [expr {$k - 1}]]
 }
+
+# Ports of a subcircuit, in the order of its .subckt line.
+proc otr::subckt_ports {path cell} {
+    if {![file readable $path]} { error "$path: cannot read the netlist" }
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    foreach line [split $text \n] {
+        if {[string tolower [lindex $line 0]] eq ".subckt" && [lindex $line 1] eq $cell} {
+            return [lrange $line 2 end]
+        }
+    }
+    error "$path: no .subckt $cell"
+}

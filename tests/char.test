@@ -146,4 +146,35 @@ test table-2 {each point takes the slower case, first} -body {
     format "%.3f %.3f" [lindex [dict get $t delay] 3 3] [lindex [dict get $t slew] 3 3]
 } -result {0.200 0.100}
 
+# CAPACITANCE READ-BACK
+test caps-1 {the larger state of each edge, larger second} -body {
+    lassign [otrchar::read_caps otr_einvn_4 "C A:0:rise 1e-15\nC A:1:rise 2e-15\nC A:0:fall 3e-15\nC A:1:fall 4e-15\nC TE_B:0:rise 1e-15\nC TE_B:0:fall 1e-15\nC Z:0:rise 5e-15\nC Z:1:rise 6e-15\n"] caps zcap
+    format "%.3f %.3f %.3f" {*}[dict get $caps A] $zcap
+} -result {0.002 0.004 0.006}
+test caps-2 {the larger state of each edge, larger first} -body {
+    lassign [otrchar::read_caps otr_einvn_4 "C A:0:rise 2e-15\nC A:1:rise 1e-15\nC A:0:fall 4e-15\nC A:1:fall 3e-15\nC TE_B:0:rise 1e-15\nC TE_B:0:fall 1e-15\nC Z:0:rise 6e-15\nC Z:1:rise 5e-15\n"] caps zcap
+    format "%.3f %.3f %.3f" {*}[dict get $caps A] $zcap
+} -result {0.002 0.004 0.006}
+test caps-3 {an input without its capacitance} -body {
+    otrchar::read_caps otr_einvn_4 "C A:0:rise 1e-15\nC Z:0:rise 5e-15\n"
+} -returnCodes error -result {otr_einvn_4: no capacitance of TE_B}
+test caps-4 {a tri-state output without its off capacitance} -body {
+    otrchar::read_caps otr_einvn_4 "C A:0:rise 1e-15\nC TE_B:0:rise 1e-15\n"
+} -returnCodes error -result {otr_einvn_4: no capacitance of Z with its driver off}
+
+# VERILOG DELAYS
+source [file join $root char verilog.tcl]
+set table {{0.1 0.2} {0.3 0.4}}
+set corners [dict create a [dict create otr_mux2_2 [dict create arcs [list \
+    [dict create pin A0 kind combinational] [dict create rise [dict create delay $table] fall [dict create delay $table]]]]]]
+test specify-1 {a delay inside every corner's table} -body {
+    check_ranges otr_mux2_2 0.2 A0 combinational rise $corners
+} -result {}
+test specify-2 {a delay just past the greatest entry} -body {
+    check_ranges otr_mux2_2 0.4001 A0 combinational rise $corners
+} -returnCodes error -result {otr_mux2_2 A0 combinational rise: 0.4001 ns lies outside 0.1 .. 0.4 at a}
+test specify-3 {a delay just short of the least entry} -body {
+    check_ranges otr_mux2_2 0.0999 A0 combinational rise $corners
+} -returnCodes error -result {otr_mux2_2 A0 combinational rise: 0.0999 ns lies outside 0.1 .. 0.4 at a}
+
 cleanupTests

@@ -110,6 +110,26 @@ test engine-bad-11 {a schematic width off the track grid} -body {
     string map [list $dir ROOT] $message
 } -result {ROOT/cells/otr_bad/otr_bad.spice:3: w=0.74u of N0 is no whole number of 0.18 um tracks}
 
+# EXACT AREA
+# The cell is its widest row. Row n holds x-y of 12 tracks, row p x-y of 10.
+proc two_row_problem {} {
+    return [dict create rows {n p} sizes {n {2 4} p {2 4}} same 1 diff 1 budget "" wire 0 \
+        transistors [list \
+            [dict create name a row n source x gate g drain y min 12 max 12] \
+            [dict create name b row p source x gate g drain y min 10 max 10]]]
+}
+# n: 3 legs of 4 in one trail, 3 slots; p: 5 legs of 2 in one trail, 5 slots.
+test engine-exact-1 {the p row is the widest} -body {
+    set e [otrfold::exact [two_row_problem] {0 {4 3} 1 {2 5}}]
+    list [dict get $e rows] [dict get $e area]
+} -result {{n 3 p 5} 5}
+# n: 6 legs of 2 in one closed trail, 6 slots; p: 2 legs of 4 and one of 2
+# with a bridge, 4 slots.
+test engine-exact-2 {the n row is the widest} -body {
+    set e [otrfold::exact [two_row_problem] {0 {2 6} 1 {2 1 4 2}}]
+    list [dict get $e rows] [dict get $e area]
+} -result {{n 6 p 4} 6}
+
 # LIBRARY CELLS
 test engine-cells-1 {both release-1 cells fold to their committed fold files} -body {
     set dir [makeDirectory folds]

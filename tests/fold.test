@@ -25,6 +25,10 @@ test fold-good-2 {a break separates legs of two sizes} -body {
     list [otr::fold_slots $fold] [otr::fold_slot $fold n 2] [otr::fold_slot $fold p 3]
 } -result {3 break {}}
 
+test fold-good-2b {the slot count is the longer row, here p} -body {
+    otr::fold_slots [otr::read_fold [file join $cases p_wider.fold]]
+} -result 4
+
 test fold-good-3 {the committed cells read} -body {
     lmap cell {otr_einvn_4 otr_mux2_2} {
         otr::fold_slots [otr::read_fold [file join $root cells $cell $cell.fold]]
