@@ -52,20 +52,20 @@ leg, without which its loaded rise slew was 0.5 % slower than the kit's
 
 ## CI time
 
-Measured with `HOME=$(mktemp -d) bash .ci/run` on a clean clone on this
-machine on 2026-12-19: once with all 8 cores on the commit "Pending list:
-cases of the second review that wait for their parts", and once held to 2
-cores with `taskset -c 0,1` on the commit "Design notes, second review
-table; CI installs time". Both ended with `SIGNOFF OPEN`, open on routed only.
+Measured with `HOME=$(mktemp -d) bash .ci/run` on clean clones of the commit
+"Engine test of the library cells leaves the fold comparison to signoff's
+rebuilt check", on this machine on 2026-12-19: once with all 8 cores, and
+once held to 2 cores with `taskset -c 0,1`. Both ended with `SIGNOFF OPEN`,
+open on routed only, and `109 passed, 0 failed`.
 
 | run | wall time of `.ci/run` |
 |---|---|
-| 8 cores | 1 min 42 s |
-| 2 cores | 4 min 31 s |
+| 8 cores | 1 min 55 s |
+| 2 cores | 5 min 9 s |
 
 The characteriser's CPU seconds in the 8-core run:
 
 | cell | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| otr_einvn_4 | 74 | 70 |
-| otr_mux2_2 | 123 | 111 |
+| otr_einvn_4 | 80 | 83 |
+| otr_mux2_2 | 117 | 124 |
