@@ -440,6 +440,15 @@ proc otr::finish {gdsdir lefdir ports} {
     property LEFsymmetry "X Y"
     gds write $gdsdir/$name.gds
     lef write $lefdir/$name.lef
+
+    set path $lefdir/$name.lef
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    set f [open $path w]
+    puts $f "# LEF of $name, written by Magic through layout/build.tcl from its fold file and cells/$name/$name.tcl"
+    puts -nonewline $f $text
+    close $f
 }
 
 # NAMED PLACES FOR CELL DESCRIPTIONS
