@@ -84,6 +84,15 @@ proc otrchar::evaluate {function levels} {
     return [expr {$value ? 1 : 0}]
 }
 
+# Pins that a function names, in order of first mention.
+proc otrchar::function_pins {function} {
+    set pins {}
+    foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $function] {
+        if {$token ni $pins} { lappend pins $token }
+    }
+    return $pins
+}
+
 # Every assignment of levels to the given pins, as dicts.
 proc otrchar::states {pins} {
     set result [list [dict create]]
@@ -106,9 +115,10 @@ proc otrchar::arcs {name} {
     set inputs [otrchar::get $name inputs]
     set function [otrchar::get $name function]
     set enable [otrchar::get $name three_state]
+    set enable_pins [otrchar::function_pins $enable]
     set arcs {}
     foreach pin $inputs {
-        if {$pin in $enable} continue
+        if {$pin in $enable_pins} continue
         set cases [dict create rise {} fall {}]
         set senses {}
         set others [lsearch -all -inline -not -exact $inputs $pin]
@@ -127,7 +137,7 @@ proc otrchar::arcs {name} {
         set sense [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]
         lappend arcs [dict create pin $pin kind combinational sense $sense cases $cases]
     }
-    foreach pin $enable {
+    foreach pin $enable_pins {
         set others [lsearch -all -inline -not -exact $inputs $pin]
         # The edge of the enable pin that turns the driver on.
         set on [expr {[otrchar::evaluate $enable [dict create $pin 1]] ? "fall" : "rise"}]
@@ -235,7 +245,8 @@ proc otrchar::pwl {points} {
 
 # One transient point: the related pin moves at t0 with the given slew from
 # the state's levels, the output carries the load. Returns control lines that
-# echo "R tag delay t20 t80 charge standing" (seconds, coulombs, amperes).
+# echo "R tag delay t20 t80 charge standing window" (seconds, coulombs,
+# amperes, seconds).
 proc otrchar::point {name corner arc case slew load tag} {
     variable pull_ohms
     variable disable_share

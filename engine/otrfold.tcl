@@ -9,7 +9,6 @@ namespace eval otrfold {
     variable beta 1.0
     variable nodes 100000
     variable seed 1
-    variable keep ""
 }
 
 # PROBLEMS
@@ -558,12 +557,8 @@ proc otrfold::fold {problem folder} {
         }
         # A node-limited MILP is no lower bound, so its solution ends the loop unproved.
         if {$status eq "limit"} { set state limit; break }
-        if {$estimate == $exact} {
-            set best $legs
-            set best_area $exact
-            set state optimal
-            break
-        }
+        # The optimal MILP area is a lower bound, and this solution meets it.
+        if {$estimate == $exact} { set state optimal; break }
         set found [otrfold::pattern_cuts $problem $legs $values $serial]
         incr serial [llength $found]
         set cuts [concat $cuts $found [list [list area [expr {$best_area - 1}]]]]

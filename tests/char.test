@@ -33,6 +33,10 @@ test function-6 {a character outside the syntax} -body {
     otrchar::evaluate "A\$B" {A 1 B 0}
 } -returnCodes error -result {function 'A$B' holds '$'}
 
+test function-7 {pins of a function, each once} -body {
+    otrchar::function_pins "(!S&A0)|(S&A1)"
+} -result {S A0 A1}
+
 # ARCS
 test arcs-1 {A to Z of the tri-state inverter inverts, while enabled} -body {
     set arc [arc_of otr_einvn_4 A combinational]

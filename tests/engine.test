@@ -110,6 +110,44 @@ test engine-bad-11 {a schematic width off the track grid} -body {
     string map [list $dir ROOT] $message
 } -result {ROOT/cells/otr_bad/otr_bad.spice:3: w=0.74u of N0 is no whole number of 0.18 um tracks}
 
+# CHAINS
+# The chains of an optimal folding hold every leg once, join neighbouring legs
+# on a shared net, and take as many slots per row as the exact count.
+proc chain_faults {name} {
+    set problem [otrfold::read_case [file join $::cases $name.case]]
+    set folder [makeDirectory chains_$name]
+    lassign [otrfold::fold $problem $folder] legs area state
+    set rows [otrfold::chains $problem $legs]
+    set exact [dict get [otrfold::exact $problem $legs] rows]
+    set faults {}
+    set placed [dict create]
+    dict for {row slots} $rows {
+        if {[llength $slots] != [dict get $exact $row]} {
+            lappend faults "row $row: [llength $slots] slots, exactly [dict get $exact $row]"
+        }
+        set last ""
+        foreach slot $slots {
+            if {[lindex $slot 0] ne "leg"} { set last ""; continue }
+            lassign $slot - t size left - right
+            if {$last ne "" && $last ne $left} { lappend faults "row $row: $t starts on $left after $last" }
+            set last $right
+            dict lappend placed $t $size
+        }
+    }
+    set k 0
+    foreach t [dict get $problem transistors] {
+        set want {}
+        foreach {s count} [dict get $legs $k] { lappend want {*}[lrepeat $count $s] }
+        set got [expr {[dict exists $placed [dict get $t name]] ? [dict get $placed [dict get $t name]] : {}}]
+        if {[lsort -integer $want] ne [lsort -integer $got]} { lappend faults "[dict get $t name]: legs $got, folded $want" }
+        incr k
+    }
+    return $faults
+}
+foreach {number name} {1 table1 2 fig4 3 ecc_pairs 4 two_rows} {
+    test engine-chains-$number "chains of $name" -body [list chain_faults $name] -result {}
+}
+
 # EXACT AREA
 # The cell is its widest row. Row n holds x-y of 12 tracks, row p x-y of 10.
 proc two_row_problem {} {
