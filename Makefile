@@ -30,14 +30,11 @@ layout: $(GDS)
 lib: $(LIBS)
 
 # FOLDING
-# otrfold folds the schematic and checks the cell's slot order against the
-# optimal folding; the layout is drawn from the fold file it writes.
 .SECONDEXPANSION:
 build/fold/%.fold: cells/$$*/$$*.spice cells/$$*/$$*.order layout/template.tcl layout/fold.tcl $(ENGINE)
 	$(TCLSH) engine/bin/otrfold $* --out build/fold
 
 # LAYOUT
-# Each cell is drawn in its own run folder, so parallel jobs never share one.
 build/gds/%.gds build/lef/%.lef: build/fold/%.fold cells/$$*/$$*.tcl cells/$$*/$$*.spice $(TEMPLATE)
 	@mkdir -p build/run/layout/$* build/gds build/lef
 	cd build/run/layout/$* && OTR_CELL=$* OTR_FOLD=$(CURDIR)/build/fold/$*.fold $(MAGIC) $(CURDIR)/layout/build.tcl \
@@ -45,8 +42,8 @@ build/gds/%.gds build/lef/%.lef: build/fold/%.fold cells/$$*/$$*.tcl cells/$$*/$
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
 
 # CHARACTERISATION
-# The netlists are the ones that signoff simulates, so the tables are made on
-# exactly what the arcs check runs again.
+# Tables are made on the netlists of signoff extract, which the arcs check
+# simulates again.
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
 	$(SIGNOFF) extract signoff/otr.toml $*
 	@test -s $@
@@ -54,7 +51,7 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
 build/lib/otr_%.lib: $(NETLISTS) $(LEF) $(CHAR) signoff/otr.limits.toml
 	$(TCLSH) char/char.tcl $*
 
-build/verilog/%.v: $(LIBS) char/verilog.tcl
+$(VERILOG) &: $(LIBS) char/verilog.tcl
 	$(TCLSH) char/verilog.tcl
 
 # CHECKS
@@ -64,8 +61,7 @@ test:
 test-engine:
 	$(TCLSH) tests/run.tcl --only engine
 
-# The verdict is the last line. OPEN (every failure on signoff/pending) and
-# PASS exit 0; FAIL and ERROR exit non-zero and stop here.
+# OPEN and PASS exit 0, FAIL and ERROR stop here.
 signoff: all
 	$(SIGNOFF) run signoff/otr.toml
 

@@ -1,12 +1,12 @@
-# Cells of the library as the characteriser sees them. Functions are in
-# Liberty's syntax; the Verilog lines are the model's body.
+# Functions are in Liberty's syntax; the Verilog lines are the model's body.
+# -kit names the nearest sg13g2_stdcell cell and its drive.
 
 otrchar::cell otr_einvn_4 -drive 4 -inputs {A TE_B} -output Z \
-    -function "!A" -three_state TE_B \
+    -function "!A" -three_state TE_B -kit {sg13g2_einvn_4 4} \
     -title "Tri-state inverter: Z = !A while TE_B is low, high impedance while TE_B is high." \
     -verilog {notif0 (Z, A, TE_B);}
 
 otrchar::cell otr_mux2_2 -drive 2 -inputs {A0 A1 S} -output X \
-    -function "(!S&A0)|(S&A1)" \
+    -function "(!S&A0)|(S&A1)" -kit {sg13g2_mux2_2 2} \
     -title "Two-input multiplexer: X = S ? A1 : A0." \
     -verilog {assign X = S ? A1 : A0;}

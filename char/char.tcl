@@ -1,8 +1,3 @@
-# Characterises the library at one corner:
-#   tclsh char/char.tcl CORNER [CELL ...]
-# Needs build/extracted/CELL.spice (signoff extract) and build/lef/CELL.lef.
-# Writes build/lib/otr_CORNER.lib and build/char/CORNER/tables.tcl.
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char otrchar.tcl]
 source [file join $root char liberty.tcl]
@@ -43,7 +38,7 @@ proc main {root argv} {
         set a 0
         foreach arc [otrchar::arcs $name] {
             dict for {edge cases} [dict get $arc cases] {
-                if {[llength $cases] < 2} continue
+                if {![otrchar::needs_screening $arc $cases]} continue
                 set deck [file join $work $name screen_${a}_$edge deck.sp]
                 otrchar::write_deck $deck $head \
                     [otrchar::sweep_body $name $corner $arc $cases {{0 0} {0 6} {6 0} {6 6}}]
@@ -75,7 +70,7 @@ proc main {root argv} {
         set a 0
         foreach arc [otrchar::arcs $name] {
             dict for {edge cases} [dict get $arc cases] {
-                if {[llength $cases] > 1} {
+                if {[otrchar::needs_screening $arc $cases]} {
                     set results [otrchar::results [dict get $found [list screen $name $a $edge]] R]
                     set keep [otrchar::slowest_cases $name $corner $arc $cases $results]
                     set cases [lmap c $keep { lindex $cases $c }]
@@ -83,7 +78,7 @@ proc main {root argv} {
                 dict set swept [list $name $a $edge] $cases
                 set deck [file join $work $name table_${a}_$edge deck.sp]
                 otrchar::write_deck $deck $head \
-                    [otrchar::sweep_body $name $corner $arc $cases [otrchar::all_points]]
+                    [otrchar::sweep_body $name $corner $arc $cases [otrchar::table_points $arc]]
                 lappend decks $deck
                 lappend tables [list $name $a $edge]
             }

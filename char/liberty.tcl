@@ -1,5 +1,3 @@
-# Liberty writer for the characterised cells.
-
 namespace eval otrchar {}
 
 proc otrchar::lib_numbers {values} {
@@ -14,6 +12,48 @@ proc otrchar::lib_table {out indent kind template table} {
     puts $out "$pad    [join $rows ", \\\n$pad    "] \\"
     puts $out "$pad  );"
     puts $out "$pad\}"
+}
+
+proc otrchar::power_group {out related when edges template} {
+    puts $out "      internal_power () \{"
+    puts $out "        related_pin : \"$related\";"
+    if {$when ne ""} { puts $out "        when : \"$when\";" }
+    foreach edge {rise fall} {
+        if {![dict exists $edges $edge]} continue
+        otrchar::lib_table $out 8 ${edge}_power $template [dict get $edges $edge]
+    }
+    puts $out "      \}"
+}
+
+# Energy tables of an arc per state of the other inputs: state -> edge -> table.
+proc otrchar::power_states {tables} {
+    set groups [dict create]
+    foreach edge {rise fall} {
+        if {![dict exists $tables $edge]} continue
+        foreach {state table} [dict get $tables $edge states] {
+            dict set groups $state $edge $table
+        }
+    }
+    return $groups
+}
+
+# The state whose rise and fall energy at the table's middle point is the
+# greatest; a non-unate arc's unconditional power group is that state's.
+proc otrchar::heaviest_state {groups} {
+    set best ""
+    set most ""
+    dict for {state edges} $groups {
+        set sum 0.0
+        dict for {edge table} $edges {
+            set sum [expr {$sum + [lindex $table 3 3]}]
+        }
+        if {$most eq "" || $sum > $most} {
+            set most $sum
+            set best $edges
+        }
+    }
+    if {$best eq ""} { error "no energy table of any state" }
+    return $best
 }
 
 proc otrchar::when {state} {
@@ -144,14 +184,22 @@ proc otrchar::write_liberty {path corner data} {
         }
         foreach {arc tables} [dict get $entry arcs] {
             if {[dict get $arc kind] eq "disable"} continue
-            puts $out "      internal_power () \{"
-            puts $out "        related_pin : \"[dict get $arc pin]\";"
-            foreach edge {rise fall} {
-                if {![dict exists $tables $edge]} continue
-                otrchar::lib_table $out 8 ${edge}_power $energy_t [dict get $tables $edge energy]
+            set related [dict get $arc pin]
+            if {[dict get $arc sense] eq "non_unate"} {
+                set groups [otrchar::power_states $tables]
+                foreach {state edges} $groups {
+                    otrchar::power_group $out $related [otrchar::when $state] $edges $energy_t
+                }
+                otrchar::power_group $out $related "" [otrchar::heaviest_state $groups] $energy_t
+            } else {
+                set edges [dict create]
+                foreach edge {rise fall} {
+                    if {[dict exists $tables $edge]} { dict set edges $edge [dict get $tables $edge energy] }
+                }
+                otrchar::power_group $out $related "" $edges $energy_t
             }
-            puts $out "      \}"
         }
+
         puts $out "    \}"
         puts $out "  \}"
     }

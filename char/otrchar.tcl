@@ -1,19 +1,32 @@
-# Characteriser of the otter-fold cells: ngspice decks on the netlists that
-# `signoff extract` writes, read back into Liberty tables.
-
 source [file join [file dirname [file normalize [info script]]] .. layout fold.tcl]
 
 namespace eval otrchar {
     variable cells {}
     variable cell
     variable slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
-    variable loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
+    variable loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}   ;# pF at drive 1
     variable quick 0.05          ;# ns, edges that only set up a measurement
     variable light 0.001         ;# pF
-    variable pull_ohms 10000     ;# disable arcs: pull towards the other rail
-    variable disable_share 0.1   ;# disable arcs: share of the swing
     variable fine "klu method=gear reltol=1e-3 chgtol=1e-16"
     variable steps_per_window 400
+
+    # Each window ends settle_taus time constants after the input ramp, with
+    # an output resistance of settle_ohms / drive, about twice a kit cell's.
+    variable settle_ns 0.6
+    variable settle_ohms 16000
+    variable settle_taus 10
+
+    # An enabled output is held at the other rail through hold_per_pf
+    # siemens per pF of load, an RC of 10 ps at most, and let go
+    # hold_release ns before the edge.
+    variable hold_per_pf 100.0
+    variable hold_release 0.05
+
+    # A disabled driver is timed into a source at half the supply, so the
+    # load carries no current. The driver is off once its current has
+    # fallen to off_share of its value before the edge.
+    variable mid_siemens 1.0
+    variable off_share 0.1
 }
 
 # CELLS
@@ -25,7 +38,7 @@ proc otrchar::cell {name args} {
     foreach {key value} $args {
         dict set entry [string trimleft $key -] $value
     }
-    foreach key {inputs output function} {
+    foreach key {inputs output function kit} {
         if {![dict exists $entry $key]} { error "cell $name: no -$key" }
     }
     set cell($name) $entry
@@ -37,12 +50,20 @@ proc otrchar::get {name key} {
     return [dict get $cell($name) $key]
 }
 
-# Loads of a cell's tables, scaled with drive above 4.
+# LOADS
+# As the kit's tables: the first point stays, the others scale with drive.
+
 proc otrchar::cell_loads {name} {
     variable loads
     set drive [otrchar::get $name drive]
-    set scale [expr {$drive > 4 ? $drive / 4.0 : 1.0}]
-    return [lmap load $loads { format %.6g [expr {$load * $scale}] }]
+    if {![string is double -strict $drive] || $drive <= 0} {
+        error "cell $name: drive '$drive' is no positive number"
+    }
+    set result [list [lindex $loads 0]]
+    foreach load [lrange $loads 1 end] {
+        lappend result [format %.6g [expr {$load * $drive}]]
+    }
+    return $result
 }
 
 proc otrchar::lef_area {path} {
@@ -84,7 +105,7 @@ proc otrchar::evaluate {function levels} {
     return [expr {$value ? 1 : 0}]
 }
 
-# Pins that a function names, in order of first mention.
+# Pins of a function, in order of first mention
 proc otrchar::function_pins {function} {
     set pins {}
     foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $function] {
@@ -93,7 +114,7 @@ proc otrchar::function_pins {function} {
     return $pins
 }
 
-# Every assignment of levels to the given pins, as dicts.
+# Every assignment of levels
 proc otrchar::states {pins} {
     set result [list [dict create]]
     foreach pin $pins {
@@ -159,7 +180,6 @@ proc otrchar::arcs {name} {
 }
 
 # CORNERS
-# The [[corner]] tables of the locked limits file.
 
 proc otrchar::read_corners {path} {
     if {![file readable $path]} { error "$path: cannot read the corners" }
@@ -209,8 +229,7 @@ proc otrchar::ports {netlist name} {
     return [otr::subckt_ports $netlist $name]
 }
 
-# Deck head: models, temperature, the cell with its supplies, a pwl source on
-# every input, a load and a pull on the output.
+# Deck head
 proc otrchar::head {name corner netlist levels} {
     variable fine
     set vdd [dict get $corner vdd]
@@ -227,8 +246,7 @@ proc otrchar::head {name corner netlist levels} {
         lappend lines "v[otrchar::node $pin] [otrchar::node $pin] 0 pwl(0 $v 1 $v)"
     }
     set out [otrchar::node [otrchar::get $name output]]
-    # The pull is a conductance to a set level, off unless a run turns it on;
-    # vpullsense measures what it carries.
+    # The pull is a conductance to a set level, zero unless a run sets it.
     lappend lines "cload $out 0 1f" \
         "vgpull gpull 0 pwl(0 0 1 0)" \
         "vrpull rpull 0 pwl(0 0 1 0)" \
@@ -243,14 +261,19 @@ proc otrchar::pwl {points} {
     return "\[ [join [lmap {t v} $points { format "%.6gn %.6g" $t $v }] { }] \]"
 }
 
-# One transient point: the related pin moves at t0 with the given slew from
-# the state's levels, the output carries the load. Returns control lines that
-# echo "R tag delay t20 t80 charge standing window" (seconds, coulombs,
-# amperes, seconds).
+# One transient point. The related pin ramps at t0 from the state's levels
+# and the output carries the load. The control lines echo "R tag delay t20
+# t80 charge standing window" in seconds, coulombs and amperes, or
+# "R tag delay" for a disable arc.
 proc otrchar::point {name corner arc case slew load tag} {
-    variable pull_ohms
-    variable disable_share
     variable steps_per_window
+    variable settle_ns
+    variable settle_ohms
+    variable settle_taus
+    variable hold_per_pf
+    variable hold_release
+    variable mid_siemens
+    variable off_share
     lassign $case state edge
     set vdd [dict get $corner vdd]
     set pin [dict get $arc pin]
@@ -259,18 +282,20 @@ proc otrchar::point {name corner arc case slew load tag} {
     set kind [dict get $arc kind]
     set drive [otrchar::get $name drive]
 
-    # straight ramp whose 20 to 80 % time is the slew
+    # WINDOW
+    # A straight ramp whose 20 to 80 % time is the slew.
     set ramp [expr {$slew / 0.6}]
     set t0 0.2
     set t1 [expr {$t0 + $ramp}]
-    set settle [expr {0.6 + 40.0 * $load * 4.0 / max($drive, 1)}]
-    if {$kind eq "disable"} {
-        set settle [expr {$settle + 3.0 * $pull_ohms * $load * 1e-3}]
+    set settle $settle_ns
+    if {$kind ne "disable"} {
+        set settle [expr {$settle + $settle_taus * $settle_ohms / $drive * $load * 1e-3}]
     }
     set stop [expr {$t1 + $settle}]
     set from [expr {$edge eq "rise" ? 0 : $vdd}]
     set to [expr {$edge eq "rise" ? $vdd : 0}]
 
+    # SOURCES
     set lines {}
     foreach other [otrchar::get $name inputs] {
         if {$other eq $pin} continue
@@ -284,42 +309,36 @@ proc otrchar::point {name corner arc case slew load tag} {
     set after [expr {1 - $before}]
     switch -- $kind {
         enable {
-            # The output floats before the edge: hold it at the other rail until just before.
-            set g [expr {100.0 * ($load + 0.01)}]
-            set release [expr {$t0 - 0.05}]
+            set g [expr {$hold_per_pf * ($load + 0.01)}]
+            set release [expr {$t0 - $hold_release}]
             lappend lines "alter @vgpull\[pwl\] = [otrchar::pwl [list 0 $g $release $g [expr {$release + 0.01}] 0 1000 0]]"
             lappend lines "alter @vrpull\[pwl\] = [otrchar::pwl [list 0 [expr {$before * $vdd}] 1000 [expr {$before * $vdd}]]]"
         }
         disable {
-            set g [expr {1.0 / $pull_ohms}]
-            lappend lines "alter @vgpull\[pwl\] = [otrchar::pwl [list 0 $g 1000 $g]]"
-            lappend lines "alter @vrpull\[pwl\] = [otrchar::pwl [list 0 [expr {$after * $vdd}] 1000 [expr {$after * $vdd}]]]"
+            lappend lines "alter @vgpull\[pwl\] = [otrchar::pwl [list 0 $mid_siemens 1000 $mid_siemens]]"
+            lappend lines "alter @vrpull\[pwl\] = [otrchar::pwl [list 0 [expr {$vdd / 2.0}] 1000 [expr {$vdd / 2.0}]]]"
         }
         default {
             lappend lines "alter @vgpull\[pwl\] = [otrchar::pwl {0 0 1000 0}]"
         }
     }
 
+    # MEASUREMENTS
     set tmax [expr {$stop / $steps_per_window}]
     lappend lines [format "tran %.6gn %.6gn 0 %.6gn" [expr {$tmax / 10}] $stop $tmax]
     set half [expr {$vdd / 2.0}]
     set in_dir [expr {$edge eq "rise" ? "rise" : "fall"}]
     set out_dir [expr {$after ? "rise" : "fall"}]
     if {$kind eq "disable"} {
-        # The share of the swing is taken from the level that the driver held
-        # against the pull, which lies a little inside the rail.
-        lappend lines [format "meas tran v0 find v(%s) at=%.6gn" $out [expr {$t0 - 0.01}]]
-        set target [expr {$after ? $vdd : 0}]
-        lappend lines "let level = v0 + $disable_share*($target - v0)"
-        lappend lines "meas tran d trig v($node) val=$half $in_dir=1 targ v($out) val=\$&level $out_dir=1"
-        lappend lines "let l20 = v0 + 0.2*($target - v0)" "let l80 = v0 + 0.8*($target - v0)"
-        lappend lines "meas tran t20 when v($out)=\$&l20 $out_dir=1"
-        lappend lines "meas tran t80 when v($out)=\$&l80 $out_dir=1"
-    } else {
-        lappend lines "meas tran d trig v($node) val=$half $in_dir=1 targ v($out) val=$half $out_dir=1"
-        lappend lines "meas tran t20 when v($out)=[expr {0.2 * $vdd}] $out_dir=1"
-        lappend lines "meas tran t80 when v($out)=[expr {0.8 * $vdd}] $out_dir=1"
+        lappend lines [format "meas tran ion find i(vpullsense) at=%.6gn" [expr {$t0 - 0.01}]]
+        lappend lines "let ioff = $off_share*ion"
+        lappend lines "meas tran d trig v($node) val=$half $in_dir=1 targ i(vpullsense) val=\$&ioff cross=1"
+        lappend lines "echo \"R $tag \$&d\"" "destroy all"
+        return $lines
     }
+    lappend lines "meas tran d trig v($node) val=$half $in_dir=1 targ v($out) val=$half $out_dir=1"
+    lappend lines "meas tran t20 when v($out)=[expr {0.2 * $vdd}] $out_dir=1"
+    lappend lines "meas tran t80 when v($out)=[expr {0.8 * $vdd}] $out_dir=1"
     lappend lines [format "meas tran q integ i(vvdd) from=%.6gn to=%.6gn" [expr {$t0 - 0.01}] $stop]
     lappend lines [format "meas tran istand find i(vvdd) at=%.6gn" [expr {$stop - 0.002}]]
     lappend lines [format "let window = %.6ge-9" [expr {$stop - $t0 + 0.01}]]
@@ -327,7 +346,7 @@ proc otrchar::point {name corner arc case slew load tag} {
     return $lines
 }
 
-# Output level before the related pin moves (0 or 1).
+# Output level before the edge
 proc otrchar::output_before {name arc case} {
     lassign $case state edge
     set pin [dict get $arc pin]
@@ -353,8 +372,8 @@ proc otrchar::write_deck {path head body} {
 }
 
 # RUNS
-# Every deck runs in its own folder with one ngspice thread; up to `workers`
-# run at once. Returns {folder log-text cpu-seconds} per deck, in order.
+# One folder and one ngspice thread per deck. Returns {folder log cpu-seconds}
+# per deck, in order.
 
 proc otrchar::run_decks {decks workers} {
     variable pool
@@ -452,7 +471,7 @@ proc otrchar::spiceinit {folder} {
     close $f
 }
 
-# Lines "R tag v1 v2 ..." of a log, as a dict tag -> values.
+# Result lines by tag
 proc otrchar::results {text marker} {
     set found [dict create]
     foreach line [split $text \n] {
@@ -470,8 +489,6 @@ proc otrchar::results {text marker} {
 }
 
 # STATIC RUNS
-# Leakage in every input state, input capacitance by charge over swing, and
-# the output's own capacitance while the driver is off.
 
 proc otrchar::static_body {name corner} {
     variable quick
@@ -523,7 +540,7 @@ proc otrchar::static_body {name corner} {
         }
     }
 
-    # Output capacitance with the driver off: the pull, made stiff, drives it.
+    # OUTPUT WITH THE DRIVER OFF
     set enable [otrchar::get $name three_state]
     if {$enable ne ""} {
         set k 0
@@ -552,8 +569,7 @@ proc otrchar::static_body {name corner} {
     return $body
 }
 
-# Input capacitances {pin {rise fall}} and the output's capacitance with its
-# driver off, each the largest over the states, in pF, from "C" result lines.
+# Capacitances in pF, the largest over the states: {pin {rise fall}} and Z
 proc otrchar::read_caps {name text} {
     set caps [dict create]
     set zcap 0.0
@@ -581,7 +597,7 @@ proc otrchar::read_caps {name text} {
 
 # TABLE RUNS
 
-# Body for the given points {i j} of each case, tagged "case_i_j".
+# Sweep body, tagged case_i_j
 proc otrchar::sweep_body {name corner arc cases points} {
     variable slews
     set loads [otrchar::cell_loads $name]
@@ -598,16 +614,30 @@ proc otrchar::sweep_body {name corner arc cases points} {
     return $body
 }
 
-proc otrchar::all_points {} {
+# Points of a table run. A disable delay does not depend on the load, so it
+# is run at the first load only.
+proc otrchar::table_points {arc} {
     set points {}
+    set columns [expr {[dict get $arc kind] eq "disable" ? 1 : 7}]
     for {set i 0} {$i < 7} {incr i} {
-        for {set j 0} {$j < 7} {incr j} { lappend points [list $i $j] }
+        for {set j 0} {$j < $columns} {incr j} { lappend points [list $i $j] }
     }
     return $points
 }
 
-# Delay, slew and internal energy of one point from its result line.
+# Cases of an arc edge that the table run sweeps. A non-unate arc keeps
+# every case, because its energy is written per state.
+proc otrchar::needs_screening {arc cases} {
+    expr {[llength $cases] > 1 && [dict get $arc sense] ne "non_unate"}
+}
+
+# Delay, slew and energy of one point
 proc otrchar::figures {name corner arc case load values} {
+    if {[dict get $arc kind] eq "disable"} {
+        if {[llength $values] != 1} { error "[dict get $arc pin] disable: result '$values' is no single delay" }
+        return [list [expr {[lindex $values 0] * 1e9}] {} {}]
+    }
+    if {[llength $values] != 6} { error "[dict get $arc pin]: result '$values' does not hold six figures" }
     lassign $values delay t20 t80 q istand window
     set vdd [dict get $corner vdd]
     set supplied [expr {-$vdd * ($q - $istand * $window)}]
@@ -638,32 +668,49 @@ proc otrchar::slowest_cases {name corner arc cases results} {
     return [lsort -integer -unique $keep]
 }
 
-# Table of one arc edge: per point the figures of the slowest swept case.
+# Tables of one arc edge. Delay and slew of each point come from the slowest
+# swept case. Energy comes from one case for the whole table, so that the
+# table stays smooth where the slowest case changes: the first swept case,
+# and every case on its own under "states" (each case's state of the other
+# inputs with its energy table).
 proc otrchar::table {name corner arc cases results} {
     set loads [otrchar::cell_loads $name]
+    set disable [expr {[dict get $arc kind] eq "disable"}]
     set delay {}
     set slew {}
-    set energy {}
+    set energy [lrepeat [llength $cases] {}]
     for {set i 0} {$i < 7} {incr i} {
         set drow {}
         set srow {}
-        set erow {}
+        set erows [lrepeat [llength $cases] {}]
         for {set j 0} {$j < 7} {incr j} {
             set best ""
+            set jrun [expr {$disable ? 0 : $j}]
             for {set c 0} {$c < [llength $cases]} {incr c} {
-                set tag ${c}_${i}_$j
+                set tag ${c}_${i}_$jrun
                 if {![dict exists $results $tag]} { error "$name [dict get $arc pin]: no result $tag" }
                 set f [otrchar::figures $name $corner $arc [lindex $cases $c] [lindex $loads $j] [dict get $results $tag]]
                 if {$best eq "" || [lindex $f 0] > [lindex $best 0]} { set best $f }
+                lset erows $c [concat [lindex $erows $c] [list [lindex $f 2]]]
             }
-            lassign $best d s e
+            lassign $best d s
             lappend drow $d
             lappend srow $s
-            lappend erow $e
         }
         lappend delay $drow
         lappend slew $srow
-        lappend energy $erow
+        for {set c 0} {$c < [llength $cases]} {incr c} {
+            lset energy $c [concat [lindex $energy $c] [list [lindex $erows $c]]]
+        }
     }
-    return [dict create delay $delay slew $slew energy $energy]
+    if {$disable} {
+        # Kit convention: a disable arc's transition is its delay, so a
+        # timing tool never takes a slow test edge for a data slew.
+        return [dict create delay $delay slew $delay]
+    }
+    set states {}
+    foreach case $cases table $energy {
+        lappend states [lindex $case 0] $table
+    }
+    return [dict create delay $delay slew $slew energy [lindex $energy 0] states $states]
 }

@@ -1,14 +1,8 @@
-# Writes build/verilog/CELL.v: the cell's function with a specify block whose
-# delays are read from the characterised tables.
-#   tclsh char/verilog.tcl
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char otrchar.tcl]
 source [file join $root char cells.tcl]
 
-# Delays are taken at this grid point (slew index, load index) of the typical
-# tables, and must lie inside the tables of every corner.
-set point {2 2}
+set point {2 2}                 ;# slew and load index of the typical tables
 set typical typ_1p20V_25C
 
 proc read_tables {root corner} {

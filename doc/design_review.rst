@@ -142,12 +142,10 @@ held.
      - An output stage at the kit's width per device can still drive more
        weakly than the kit's cell.
      - fixed
-     - Spec rows hold the loaded output slew of each cell at or below its kit
-       reference's on both edges (benches ``slew_*``). They held for the plan:
-       otr_einvn_4 rose 0.5 % slower and otr_mux2_2 fell 0.1 % slower at
-       39 fF per unit of drive. The A device of otr_einvn_4 got a sixth p leg
-       and the p stacks of otr_mux2_2 grew to 6 tracks; both now meet the
-       rows at both corners. otr_muxi2_2 is not built yet.
+     - Locked spec rows hold the loaded output slew of each cell at or below
+       its kit reference's on both edges (benches ``slew_*``). The widths
+       that meet them and the ratios are in ``doc/library.rst``. otr_muxi2_2
+       is not built yet.
    * - 3
      - A peak-current row on VDD alone misses the load current that falling
        edges put into VSS.
@@ -169,3 +167,44 @@ held.
        ``[[rebuilt]]`` entries compare each with the one just built, so
        ``make check`` fails on a stale view. Datasheets are not built yet and
        will be held the same way.
+
+Review of the changes of 2026-12-20
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - With the kit's convention the load index holds the cell's own Z
+       capacitance, and signoff re-simulates every Z entry of otr_einvn_4
+       that much heavier than it was measured (-8.2 % on A to Z rising at
+       the second load).
+     - serious
+     - Every point is simulated with its index as the external load. A
+       timing tool is then pessimistic by the cell's own Z capacitance and
+       never optimistic, as ``doc/library.rst`` states.
+     - ``tests/sta.test``, tests ``sta-typ_1p20V_25C`` and
+       ``sta-slow_1p08V_125C``: OpenSTA's A to Z delays and the slews at a
+       kit buffer's input lie between ngspice's at L and at L plus the Z
+       capacitance, within 5 %. ``sta-pull-slew`` shows that the view
+       before this change fails the slew bound. ``signoff run`` arcs holds
+       every table to its index as the external load.
+   * - R20
+     - A disable delay timed from the start of the TE_B ramp adds 1.25 ns at
+       the largest slew, and no planned check would see it.
+     - minor
+     - The disable delay is timed from the enable pin's 50 % point to the
+       driver's current falling to a tenth, and is repeated by a second
+       definition.
+     - ``tests/char_sim.test``, tests ``disable-sim-rise-*`` and
+       ``disable-sim-fall-*``: both entries at 0.174 and 2.507 ns against a
+       10 Ohm sense resistor's voltage falling to a tenth, within 5 % or
+       2 ps; ``disable-load-1`` and ``disable-load-2``: two loads a factor of
+       10 apart within 5 %. The peak-current half of the finding waits for
+       the supply-current study (``brief:supply_current``).

@@ -1,5 +1,4 @@
-# Transistor folding for the gridded template: the graph model, MILP and cut
-# loop of "Area-Optimal Transistor Folding for 1-D Gridded Cell Design".
+# After "Area-Optimal Transistor Folding for 1-D Gridded Cell Design".
 
 package provide otrfold 1.0
 
@@ -12,9 +11,9 @@ namespace eval otrfold {
 }
 
 # PROBLEMS
-# A problem is a dict: rows, sizes (row -> {least greatest}), same, diff,
-# budget ("" for none), wire (0 or 1), and transistors, a list of dicts with
-# name row source gate drain min max.
+# A problem is a dict with the keys rows, sizes (row -> {least greatest}),
+# same, diff, budget ("" for none), wire (0 or 1) and transistors. Each
+# transistor is a dict of name, row, source, gate, drain, min and max.
 
 proc otrfold::fail {where message} {
     error "$where: $message" {} OTRFOLD
@@ -116,8 +115,7 @@ proc otrfold::interval {where problem row min max} {
     }
 }
 
-# The problem of a library cell: its schematic, with the template's rows,
-# sizes, budget and gaps. Every width must be a whole number of tracks.
+# Problem of a library cell
 proc otrfold::read_cell {root cell} {
     uplevel #0 [list source [file join $root layout template.tcl]]
     upvar #0 ::otr::T T
@@ -141,7 +139,7 @@ proc otrfold::read_cell {root cell} {
         set at [lsearch -exact $words $model]
         if {$at != 5} { otrfold::fail $where "'[lindex $words 0]' has [expr {$at - 1}] terminals, not 4" }
         lassign $words name drain gate source
-        # the X of a subcircuit call is no part of the transistor's name
+        # drop the X of the call
         set name [string range $name 1 end]
         set row [expr {$model eq "sg13_lv_nmos" ? "n" : "p"}]
         if {![regexp {\mw=([0-9.]+)u\M} $line - microns]} { otrfold::fail $where "'$name' has no w" }
@@ -167,7 +165,7 @@ proc otrfold::sizes {problem row} {
     return $result
 }
 
-# Most legs of size s that transistor t can take.
+# Most legs of size s
 proc otrfold::most_legs {t s} {
     return [expr {[dict get $t max] / $s}]
 }
@@ -180,8 +178,8 @@ proc otrfold::nets {problem} {
     return [lsort -unique $nets]
 }
 
-# LP text of the model, with the cuts gathered so far. Variable names carry
-# indexes: transistor k, net index m, row name, size s.
+# LP text of the model and its cuts. Variable names carry the transistor
+# index k, the net index m, the row name and the size s.
 proc otrfold::model {problem cuts} {
     variable alpha
     variable beta
@@ -199,7 +197,7 @@ proc otrfold::model {problem cuts} {
     set local {}
     set global {}
 
-    # (1) leg sizes add up to the transistor's interval
+    # (1) legs fill the interval
     set k 0
     foreach t $ts {
         set row [dict get $t row]
@@ -222,7 +220,7 @@ proc otrfold::model {problem cuts} {
         set breaks {}
         set uses {}
         foreach s [otrfold::sizes $problem $row] {
-            # (2) parity of every net's degree in G(row, s)
+            # (2) net degree parity
             set odd {}
             set m 0
             foreach net $nets {
@@ -244,7 +242,7 @@ proc otrfold::model {problem cuts} {
                 incr m
             }
             if {$odd eq ""} continue
-            # (3) and (4) breaks of the semi-Eulerian estimate
+            # (3), (4) semi-Eulerian breaks
             lappend constraints "brk_${row}_$s: 2 b_${row}_$s - [join $odd { - }] >= -2"
             lappend general b_${row}_$s
             lappend breaks b_${row}_$s
@@ -259,11 +257,11 @@ proc otrfold::model {problem cuts} {
             }
             lappend binary u_${row}_$s
             lappend uses u_${row}_$s
-            # the greatest size in use, for the track budget
+            # greatest size for the budget
             if {[dict get $problem budget] ne ""} {
                 lappend constraints "max_${row}_$s: x_$row - $s u_${row}_$s >= 0"
             }
-            # groups that each net touches, gates included
+            # net groups, gates included
             if {$wire} {
                 set m 0
                 foreach net $nets {
@@ -285,7 +283,7 @@ proc otrfold::model {problem cuts} {
                 }
             }
         }
-        # (8) the area is at least each row's slots
+        # (8) area covers every row
         set terms [concat $legs [lmap b $breaks { expr {"$same $b"} }] [lmap u $uses { expr {"$diff $u"} }]]
         lappend constraints "row_$row: area - [join $terms { - }] >= -$diff"
         if {[dict get $problem budget] ne ""} { lappend general x_$row }
@@ -302,8 +300,8 @@ proc otrfold::model {problem cuts} {
             }
             pattern {
                 lassign $data row s pattern exact tag
-                # z is 1 whenever every l(., row, s) equals the pattern; then
-                # the breaks of G(row, s) are at least their exact count.
+                # z is 1 whenever every l(., row, s) equals the pattern, and
+                # then the breaks of G(row, s) must reach their exact count.
                 set flags {}
                 dict for {k value} $pattern {
                     set most [otrfold::most_legs [lindex $ts $k] $s]
@@ -327,7 +325,8 @@ proc otrfold::model {problem cuts} {
         }
     }
 
-    # objective: the area, with the wire term only breaking ties
+    # The wire term is scaled to stay below one slot, because it must only
+    # break ties between foldings of equal area.
     set objective "area"
     if {$wire} {
         set bound [expr {$alpha * [otrfold::legs_bound $problem] + $beta * [llength $global]}]
@@ -354,9 +353,8 @@ proc otrfold::legs_bound {problem} {
 }
 
 # SOLVER
-# HiGHS as a command, one thread, a fixed seed, no gap, a node limit and
-# never a time limit. Returns {status values}: status is optimal,
-# infeasible or limit; values maps a column to its value.
+# One thread and a fixed seed keep the runs repeatable. The solver gets a node
+# limit and no time limit, because a result must not depend on machine speed.
 
 proc otrfold::solve {lp folder} {
     variable nodes
@@ -370,12 +368,17 @@ proc otrfold::solve {lp folder} {
     set f [open $model w]
     puts $f $lp
     close $f
+
+    # HiGHS writes HiGHS.log into the caller's directory unless told
+    # otherwise, and parallel folds would then share one file.
     set f [open $options w]
     puts $f "threads = 1"
     puts $f "random_seed = $seed"
     puts $f "mip_rel_gap = 0"
     puts $f "mip_max_nodes = $nodes"
+    puts $f "log_file = [file normalize [file join $folder solver.log]]"
     close $f
+
     catch {exec highs --model_file $model --options_file $options --solution_file $solution} output
     set f [open [file join $folder highs.log] w]
     puts $f $output
@@ -415,7 +418,7 @@ proc otrfold::read_solution {path} {
 }
 
 # SOLUTIONS
-# legs: transistor index -> {size count ...}
+# Legs map a transistor index to {size count ...}.
 
 proc otrfold::legs_of {problem values} {
     set legs [dict create]
@@ -435,8 +438,7 @@ proc otrfold::legs_of {problem values} {
     return $legs
 }
 
-# Exact slots of each G(row, s): legs, odd nodes, components with edges and
-# no odd node, and breaks = max(0, |Vo| / 2 + ECC - 1).
+# Exact breaks of G(row, s) as max(0, |Vo| / 2 + ECC - 1)
 proc otrfold::graph {problem legs row s} {
     set degree [dict create]
     set parent [dict create]
@@ -469,7 +471,7 @@ proc otrfold::graph {problem legs row s} {
     return [dict create legs $count odd $odd ecc $ecc components [dict size $roots] breaks $breaks]
 }
 
-# The ECC term of Theorem 3.
+# ECC term of Theorem 3
 proc otrfold::ecc_term {ecc} {
     return $ecc
 }
@@ -488,7 +490,7 @@ proc otrfold::union {var a b} {
     if {$ra ne $rb} { dict set parent $ra $rb }
 }
 
-# Slots of every row and the cell's exact area (the widest row).
+# Exact slots of every row
 proc otrfold::exact {problem legs} {
     set rows [dict create]
     foreach row [dict get $problem rows] {
@@ -506,7 +508,7 @@ proc otrfold::exact {problem legs} {
     return [dict create rows $rows area [tcl::mathfunc::max {*}[dict values $rows]]]
 }
 
-# Cuts for the graphs whose breaks the MILP underestimated.
+# Cuts for underestimated breaks
 proc otrfold::pattern_cuts {problem legs values serial} {
     set cuts {}
     foreach row [dict get $problem rows] {
@@ -530,7 +532,7 @@ proc otrfold::pattern_cuts {problem legs values serial} {
     return $cuts
 }
 
-# Algorithm 1 with correction cuts. Returns {legs area state iterations}.
+# Algorithm 1 with correction cuts
 proc otrfold::fold {problem folder} {
     variable iterations
     set cuts {}
@@ -555,9 +557,9 @@ proc otrfold::fold {problem folder} {
             set best $legs
             set best_area $exact
         }
-        # A node-limited MILP is no lower bound, so its solution ends the loop unproved.
+        # A node-limited MILP gives no lower bound, and its solution ends the loop unproved.
         if {$status eq "limit"} { set state limit; break }
-        # The optimal MILP area is a lower bound, and this solution meets it.
+        # lower bound met
         if {$estimate == $exact} { set state optimal; break }
         set found [otrfold::pattern_cuts $problem $legs $values $serial]
         incr serial [llength $found]
@@ -567,9 +569,9 @@ proc otrfold::fold {problem folder} {
 }
 
 # CHAINS
-# A minimum trail cover of every G(row, s): odd nodes are paired by extra
-# edges, Hierholzer walks each component, and the walk is cut at the extra
-# edges. Trails of one size sit side by side with breaks, sizes with bridges.
+# Extra edges pair the odd nodes of G(row, s), an Euler walk covers each
+# component, and cutting the walk at the extra edges leaves a minimum trail
+# cover. Trails and sizes are separated by breaks.
 
 proc otrfold::chains {problem legs} {
     set ts [dict get $problem transistors]
@@ -611,7 +613,7 @@ proc otrfold::chains {problem legs} {
     return $rows
 }
 
-# Trails covering a list of edges {id a b}, each trail a list of {id left right}.
+# Trail cover of edges {id a b}
 proc otrfold::trails {edges} {
     set parent [dict create]
     foreach e $edges { otrfold::union parent [lindex $e 1] [lindex $e 2] }
@@ -626,7 +628,7 @@ proc otrfold::trails {edges} {
             dict incr degree [lindex $e 2]
         }
         set odd [lsort [lmap node [dict keys $degree] { expr {[dict get $degree $node] % 2 ? $node : [continue]} }]]
-        # extra edges pair the odd nodes, all but the first and the last
+        # pair odd nodes but the first and last
         for {set i 1} {$i + 1 < [llength $odd]} {incr i 2} {
             lappend list [list - [lindex $odd $i] [lindex $odd [expr {$i + 1}]]]
         }
@@ -646,7 +648,7 @@ proc otrfold::trails {edges} {
     return $result
 }
 
-# Hierholzer's walk over every edge from start, as {id from to} steps.
+# Hierholzer walk from start
 proc otrfold::euler {edges start} {
     set adjacent [dict create]
     set n 0

@@ -1,6 +1,3 @@
-# Magic entry point: draws cells/$OTR_CELL from its fold file and layout
-# description, and writes build/gds and build/lef.
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 proc build_cell {root cell} {
@@ -10,6 +7,8 @@ proc build_cell {root cell} {
     if {[dict get $fold cell] ne $cell} {
         error "fold file of $cell names cell [dict get $fold cell]"
     }
+
+    # legs
     otr::begin $fold
     foreach row {n p} {
         set k 0
@@ -22,6 +21,8 @@ proc build_cell {root cell} {
     }
     otr::place_legs
     otr::frame
+
+    # cell description and output
     source [file join $root cells $cell $cell.tcl]
     file mkdir [file join $root build gds] [file join $root build lef]
     otr::finish [file join $root build gds] [file join $root build lef] \

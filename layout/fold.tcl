@@ -1,9 +1,7 @@
-# Reader for cells/CELL/CELL.fold.
-
 namespace eval otr {}
 
-# Returns a dict with keys cell, max (row -> greatest leg size) and rows
-# (row -> list of slots, each {leg NAME SIZE LEFT GATE RIGHT} or {break}).
+# A fold is a dict of cell, max (row -> greatest leg size) and rows (row -> a
+# list of slots, each {leg NAME SIZE LEFT GATE RIGHT} or {break}).
 proc otr::read_fold {path} {
     variable T
     if {![file readable $path]} {
@@ -116,12 +114,12 @@ proc otr::fold_slots {fold} {
     return $count
 }
 
-# Slot k (from 1) of a row, or {} past its end.
+# Slot k of a row (from 1), {} past its end
 proc otr::fold_slot {fold row k} {
     return [lindex [dict get $fold rows $row] [expr {$k - 1}]]
 }
 
-# Ports of a subcircuit, in the order of its .subckt line.
+# Subcircuit ports in order
 proc otr::subckt_ports {path cell} {
     if {![file readable $path]} { error "$path: cannot read the netlist" }
     set f [open $path r]

@@ -1,11 +1,9 @@
-# Gridded template for sg13g2 rows, and the Magic procedures that draw a cell on it.
-# The numbers of the template live here only. The folding engine and the checker
-# read them from this file, so it must load in a plain tclsh as well as in Magic.
-
 namespace eval otr {
     variable T
 
     # TEMPLATE
+    # The folding engine and the checker source this file in a plain tclsh,
+    # so it must load without Magic.
     array set T {
         site_w      0.48
         site_h      3.78
@@ -33,8 +31,11 @@ namespace eval otr {
         pad_h       0.30
     }
 
+    # Metal1 window that otr::clear_columns wipes around a contact column
+    set T(wipe_half)     0.20   ;# covers the generator's Metal1, 0.13 um either side
+    set T(wipe_overhang) 0.10   ;# past the strip, where that Metal1 ends 0.07 um inside
+
     # KIT RULES USED FOR PLACEMENT
-    # Values of the SG13G2 layout rules that fix positions inside the template.
     array set T {
         cnt         0.16
         cnt_space   0.18
@@ -67,7 +68,7 @@ proc otr::fmt {value} {
     return [format %.3f [otr::snap $value]]
 }
 
-# Least number of sites that holds slots 1 .. N and the contact columns on both ends.
+# Sites for N slots and both end columns
 proc otr::width_sites {nslots} {
     variable T
     set need [expr {($nslots + 1) * $T(pitch)}]
@@ -89,7 +90,7 @@ proc otr::col_x {c} {
     return [otr::fmt [expr {($c + 0.5) * $T(pitch)}]]
 }
 
-# Strip of a row for legs of size s, as {bottom top}.
+# Strip {bottom top} for legs of size s
 proc otr::strip_y {row size} {
     variable T
     set h [expr {$size * $T(track)}]
@@ -100,7 +101,7 @@ proc otr::strip_y {row size} {
     error "unknown row '$row'"
 }
 
-# Centres of the source and drain contact rows in a strip of size s, bottom first.
+# Contact rows of a strip, bottom first
 proc otr::contact_rows {row size} {
     variable T
     lassign [otr::strip_y $row $size] y0 y1
@@ -116,7 +117,7 @@ proc otr::contact_rows {row size} {
     return $rows
 }
 
-# Centre of the n (L) and p (U) gate contacts between strips of sizes sn and sp.
+# Gate contact levels L (n) and U (p)
 proc otr::pad_y {level sn sp} {
     variable T
     set off [expr {$T(pcnt_act) + $T(cnt) / 2.0}]
@@ -141,8 +142,8 @@ proc otr::check_sizes {sn sp} {
 }
 
 # MAGIC DRAWING
-# Everything below runs inside Magic. Coordinates are microns from the cell's
-# lower-left corner and are snapped to the 5 nm grid.
+# Everything below runs inside Magic. Coordinates are in microns from the
+# lower-left corner of the cell and are snapped to the 5 nm grid.
 
 proc otr::setbox {x0 y0 x1 y1} {
     box [otr::fmt $x0]um [otr::fmt $y0]um [otr::fmt $x1]um [otr::fmt $y1]um
@@ -174,7 +175,7 @@ proc otr::begin {fold} {
     box 0um 0um 0um 0um
 }
 
-# All legs are placed: flatten them into the cell itself and clear their columns.
+# Flatten legs, clear columns
 proc otr::place_legs {} {
     variable C
     set name $C(name)
@@ -191,7 +192,7 @@ proc otr::width {} {
     return $C(width)
 }
 
-# Outline, rails with their ties, and the well.
+# Rails, ties and well
 proc otr::frame {} {
     variable T
     variable C
@@ -215,9 +216,9 @@ proc otr::frame {} {
     set C(psd) [list [expr {-$T(psd_ext)}] $T(psd_lo) [expr {$w + $T(psd_ext)}] $T(psd_hi)]
 }
 
-# One leg on its slot, from the kit's generator, with its source and drain
-# contacts taken out again: the template draws every contact column itself,
-# because the generator's Metal1 reaches too close to the gate contacts.
+# Legs come from the kit's generator, but their source and drain contacts are
+# taken out again in otr::clear_columns. The generator's Metal1 reaches too
+# close to the gate contacts, so the template draws every contact column itself.
 proc otr::leg {row slot size} {
     variable T
     variable C
@@ -239,8 +240,7 @@ proc otr::leg {row slot size} {
     lappend C(legs) [list $row $slot $size]
 }
 
-# Poly line and gate contact of one row's leg, or of both rows where a shared
-# gate crosses them (row "np").
+# Gate line and contact (row np for both rows)
 proc otr::gate {row slot level} {
     variable T
     variable C
@@ -249,8 +249,8 @@ proc otr::gate {row slot level} {
     set hp [expr {$T(cnt) / 2.0 + $T(poly_cnt)}]
     set hl [expr {$T(gate_l) / 2.0}]
 
-    # The generator's poly covers each strip and its end caps; this line only
-    # carries the gate from the row's strip edge to its contact.
+    # The generator's poly already covers each strip and its end caps. This
+    # line only carries the gate from the row edge to its contact.
     switch -- $row {
         n  { otr::rect poly [expr {$x - $hl}] $T(n_edge) [expr {$x + $hl}] $yc }
         p  { otr::rect poly [expr {$x - $hl}] $yc [expr {$x + $hl}] $T(p_edge) }
@@ -264,10 +264,9 @@ proc otr::gate {row slot level} {
         [expr {$x + $T(pad_w) / 2.0}] [expr {$yc + $T(pad_h) / 2.0}]
 }
 
-# Gates of every slot. A slot whose n and p legs share a gate net gets one poly
-# line across both rows, with its contact at level U unless the cell names
-# another. Different gate nets split the slot: the n gate is contacted at L,
-# the p gate at U.
+# Gates of every slot. A gate net shared by the n and p legs of a slot is
+# drawn across both rows and contacted at U, or at the level that shared
+# gives for the slot. Separate gate nets are contacted at L (n) and U (p).
 proc otr::gates {{shared {}}} {
     variable C
     for {set k 1} {$k <= $C(nslots)} {incr k} {
@@ -285,10 +284,9 @@ proc otr::gates {{shared {}}} {
     }
 }
 
-# Source and drain contacts of one column in one row, on the contact rows
-# given by index (0 is the lowest), with a Metal1 bar over them. The bar has
-# its end caps on the sides, or with -narrow at the ends, which keeps it
-# 0.16 um wide for a column that a wire passes closely.
+# Contacts of a column on the contact rows given by index (0 lowest). With
+# -narrow the Metal1 bar has its end caps at the ends rather than the sides,
+# which keeps it 0.16 um wide where a wire passes close to the column.
 proc otr::contacts {row column rows args} {
     variable T
     variable C
@@ -322,7 +320,7 @@ proc otr::contacts {row column rows args} {
     }
 }
 
-# Size of the legs that own a contact column in a row.
+# Leg size at a column
 proc otr::row_size {row column} {
     variable C
     foreach leg $C(legs) {
@@ -334,8 +332,7 @@ proc otr::row_size {row column} {
     error "column $column of row $row touches no leg"
 }
 
-# Take the generator's source and drain contacts and their Metal1 out of the
-# flattened cell, leaving the diffusion whole.
+# Remove generator contacts
 proc otr::clear_columns {} {
     variable T
     variable C
@@ -348,7 +345,8 @@ proc otr::clear_columns {} {
         foreach column [list [expr {$slot - 1}] $slot] {
             set x [otr::col_x $column]
             otr::wipe $cont [expr {$x - $hs}] $y0 [expr {$x + $hs}] $y1
-            otr::wipe m1 [expr {$x - 0.2}] [expr {$y0 - 0.1}] [expr {$x + 0.2}] [expr {$y1 + 0.1}]
+            otr::wipe m1 [expr {$x - $T(wipe_half)}] [expr {$y0 - $T(wipe_overhang)}] \
+                [expr {$x + $T(wipe_half)}] [expr {$y1 + $T(wipe_overhang)}]
             otr::rect $diff [expr {$x - $hs}] $y0 [expr {$x + $hs}] $y1
         }
     }
@@ -357,22 +355,22 @@ proc otr::clear_columns {} {
 proc otr::m1 {x0 y0 x1 y1} { otr::rect m1 $x0 $y0 $x1 $y1 }
 proc otr::m2 {x0 y0 x1 y1} { otr::rect m2 $x0 $y0 $x1 $y1 }
 
-# Horizontal Metal2 wire of minimum width centred on y.
+# Horizontal Metal2 at y
 proc otr::m2h {xa xb y} {
     variable T
     set h [expr {$T(m2_w) / 2.0}]
     otr::m2 [expr {min($xa, $xb)}] [expr {$y - $h}] [expr {max($xa, $xb)}] [expr {$y + $h}]
 }
 
-# Vertical Metal2 wire of minimum width centred on x.
+# Vertical Metal2 at x
 proc otr::m2v {x ya yb} {
     variable T
     set h [expr {$T(m2_w) / 2.0}]
     otr::m2 [expr {$x - $h}] [expr {min($ya, $yb)}] [expr {$x + $h}] [expr {max($ya, $yb)}]
 }
 
-# Via1 centred on (x, y) with its Metal1 and Metal2 enclosures. The end caps
-# lie along the given direction: h for left and right, v for top and bottom.
+# Via1 with its enclosures. The end caps go left and right for h, and top and
+# bottom for v.
 proc otr::via1 {x y {m1cap v} {m2cap h}} {
     variable T
     set hv [expr {$T(via1) / 2.0}]
@@ -391,7 +389,7 @@ proc otr::via1 {x y {m1cap v} {m2cap h}} {
     }
 }
 
-# A pin: a Metal1 shape with its label on the pin layer.
+# Metal1 pin with its label
 proc otr::pin {name use x0 y0 x1 y1} {
     variable C
     otr::setbox $x0 $y0 $x1 $y1
@@ -415,7 +413,7 @@ proc otr::outputs {names} {
     set C(outputs) $names
 }
 
-# Flatten, mark the abutment box and write GDS and LEF.
+# Abutment box, GDS and LEF
 proc otr::finish {gdsdir lefdir ports} {
     variable T
     variable C
@@ -456,8 +454,8 @@ proc otr::finish {gdsdir lefdir ports} {
 proc otr::cx {c} { return [otr::col_x $c] }
 proc otr::sx {k} { return [otr::slot_x $k] }
 
-# y of a named level: n0, n1 .. and p0, p1 .. are contact rows of the row's
-# greatest legs (0 lowest), L and U the gate contact levels, vss and vdd the rails.
+# Named levels are n0, n1 .. and p0, p1 .. (contact rows of the greatest legs,
+# 0 lowest), L and U (gate contacts), and vss and vdd (rails).
 proc otr::y {name} {
     variable T
     variable C
@@ -476,7 +474,7 @@ proc otr::y {name} {
     error "unknown level '$name'"
 }
 
-# Metal1 of source and drain width along column c, from ya to yb.
+# Column Metal1 from ya to yb
 proc otr::col_m1 {c ya yb} {
     variable T
     set h [expr {$T(cnt) / 2.0 + $T(m1_end)}]
@@ -484,7 +482,7 @@ proc otr::col_m1 {c ya yb} {
     otr::m1 [expr {$x - $h}] [expr {min($ya, $yb)}] [expr {$x + $h}] [expr {max($ya, $yb)}]
 }
 
-# Metal1 joining the gate contact pads of slots a .. b at one level.
+# Metal1 across gate pads a .. b
 proc otr::pad_bar {a b level} {
     variable T
     set y [otr::y $level]

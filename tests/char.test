@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char otrchar.tcl]
+source [file join $root char liberty.tcl]
 source [file join $root char cells.tcl]
 set cases [file join $root tests cases char]
 
@@ -180,5 +181,123 @@ test specify-2 {a delay just past the greatest entry} -body {
 test specify-3 {a delay just short of the least entry} -body {
     check_ranges otr_mux2_2 0.0999 A0 combinational rise $corners
 } -returnCodes error -result {otr_mux2_2 A0 combinational rise: 0.0999 ns lies outside 0.1 .. 0.4 at a}
+
+# LOAD RANGE
+# The kit's reference cell sets the least range: its max_capacitance, scaled
+# by our drive over its drive, at both corners.
+proc kit_max_capacitance {path cell pin} {
+    if {![file readable $path]} { error "$path: cannot read" }
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    set at [string first "cell ($cell)" $text]
+    if {$at < 0} { error "$path: no cell $cell" }
+    set at [string first "pin ($pin)" $text $at]
+    set end [string first "timing ()" $text $at]
+    if {$at < 0 || $end < 0} { error "$path: no pin $pin of $cell" }
+    if {![regexp {max_capacitance : ([^;]*);} [string range $text $at $end] - value]} {
+        error "$path: $cell $pin has no max_capacitance"
+    }
+    if {![string is double -strict $value] || $value <= 0} {
+        error "$path: $cell $pin max_capacitance '$value' is no positive number"
+    }
+    return $value
+}
+proc covers {loads kitmax scale} {
+    expr {[lindex $loads end] >= $kitmax * $scale - 1e-9}
+}
+set kitlib [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib]
+set library $otrchar::cells
+test loads-1 {otr_einvn_4 loads scale with drive 4 past the first} -body {
+    otrchar::cell_loads otr_einvn_4
+} -result {0.001 0.0936 0.156 0.2592 0.432 0.72 1.2}
+test loads-2 {otr_mux2_2 loads scale with drive 2} -body {
+    otrchar::cell_loads otr_mux2_2
+} -result {0.001 0.0468 0.078 0.1296 0.216 0.36 0.6}
+test loads-3 {a drive that is no number} -setup {
+    otrchar::cell otr_bad -drive four -inputs A -output Y -function !A -kit {sg13g2_inv_1 1}
+} -body {
+    otrchar::cell_loads otr_bad
+} -returnCodes error -result {cell otr_bad: drive 'four' is no positive number}
+foreach name $library {
+    foreach corner {typ_1p20V_25C slow_1p08V_125C} {
+        test loads-kit-$name-$corner "largest load of $name against its kit cell" -body {
+            lassign [otrchar::get $name kit] reference drive
+            set kitmax [kit_max_capacitance [file join $kitlib sg13g2_stdcell_$corner.lib] $reference \
+                [otrchar::get $name output]]
+            covers [otrchar::cell_loads $name] $kitmax [expr {[otrchar::get $name drive] / double($drive)}]
+        } -result 1
+    }
+}
+test loads-4 {a range just short of the kit's} -body {
+    covers {0.001 1.1999} 1.2 1.0
+} -result 0
+test loads-5 {a range exactly the kit's} -body {
+    covers {0.001 1.2} 1.2 1.0
+} -result 1
+test loads-6 {a kit cell without max_capacitance} -setup {
+    set path [makeFile "cell (k) \{\n pin (Z) \{\n capacitance : 0.01;\n timing () \{\n\}\n\}\n\}\n" k.lib]
+} -body {
+    kit_max_capacitance $path k Z
+} -returnCodes error -match glob -result {*k.lib: k Z has no max_capacitance}
+test loads-7 {a garbled max_capacitance} -setup {
+    set path [makeFile "cell (k) \{\n pin (Z) \{\n max_capacitance : 1.2pf;\n timing () \{\n\}\n\}\n\}\n" k2.lib]
+} -body {
+    kit_max_capacitance $path k Z
+} -returnCodes error -match glob -result {*k2.lib: k Z max_capacitance '1.2pf' is no positive number}
+
+# DISABLE TABLES
+set disable_arc [arc_of otr_einvn_4 TE_B disable]
+test figures-3 {a disable point has its delay only} -body {
+    otrchar::figures otr_einvn_4 {vdd 1.2} $disable_arc {{A 1} rise} 0.001 {1.5e-10}
+} -result {0.15 {} {}}
+test figures-4 {a disable point with a six-figure line} -body {
+    otrchar::figures otr_einvn_4 {vdd 1.2} $disable_arc {{A 1} rise} 0.001 {1e-10 0 0 0 0 1e-9}
+} -returnCodes error -result {TE_B disable: result '1e-10 0 0 0 0 1e-9' is no single delay}
+test table-3 {a disable table is run at the first load and is its own transition} -body {
+    set results [dict create]
+    for {set i 0} {$i < 7} {incr i} { dict set results 0_${i}_0 [list [expr {($i + 1) * 1e-11}]] }
+    set t [otrchar::table otr_einvn_4 {vdd 1.2} $disable_arc {{{A 1} rise}} $results]
+    list [lindex [dict get $t delay] 2] [expr {[dict get $t slew] eq [dict get $t delay]}] [dict exists $t energy]
+} -result {{0.03 0.03 0.03 0.03 0.03 0.03 0.03} 1 0}
+test table-4 {a disable table with a point missing} -body {
+    otrchar::table otr_einvn_4 {vdd 1.2} $disable_arc {{{A 1} rise}} [dict create 0_0_0 1e-11]
+} -returnCodes error -result {otr_einvn_4 TE_B: no result 0_1_0}
+
+# POWER PER STATE
+proc energy_results {first second} {
+    set results [dict create]
+    for {set i 0} {$i < 7} {incr i} {
+        for {set j 0} {$j < 7} {incr j} {
+            dict set results 0_${i}_$j [list 1e-10 1e-10 2e-10 [expr {-$first / 1.2}] 0 1e-9]
+            dict set results 1_${i}_$j [list 2e-10 1e-10 2e-10 [expr {-$second / 1.2}] 0 1e-9]
+        }
+    }
+    return $results
+}
+set select_arc [arc_of otr_mux2_2 S combinational]
+test power-1 {energy comes from the first case at every point, while the delay is the slower case's} -body {
+    set t [otrchar::table otr_mux2_2 {vdd 1.2} $mux_arc [dict get $mux_arc cases fall] [energy_results 3e-14 5e-14]]
+    list [lsort -unique [concat {*}[dict get $t energy]]] [lsort -unique [concat {*}[dict get $t delay]]]
+} -result {0.03 0.2}
+test power-2 {every case keeps its energy under its state} -body {
+    set cases [dict get $select_arc cases fall]
+    set t [otrchar::table otr_mux2_2 {vdd 1.2} $select_arc $cases [energy_results 3e-14 5e-14]]
+    lmap {state table} [dict get $t states] { list $state [lindex $table 3 3] }
+} -result {{{A0 0 A1 1} 0.03} {{A0 1 A1 0} 0.05}}
+test power-3 {the unconditional group takes the heavier state, second} -body {
+    otrchar::heaviest_state [dict create a {rise {{} {} {} {0 0 0 1}} fall {{} {} {} {0 0 0 1}}} \
+        b {rise {{} {} {} {0 0 0 2}} fall {{} {} {} {0 0 0 1}}}]
+} -result {rise {{} {} {} {0 0 0 2}} fall {{} {} {} {0 0 0 1}}}
+test power-4 {the unconditional group takes the heavier state, first} -body {
+    otrchar::heaviest_state [dict create a {rise {{} {} {} {0 0 0 2}} fall {{} {} {} {0 0 0 1}}} \
+        b {rise {{} {} {} {0 0 0 1}} fall {{} {} {} {0 0 0 1}}}]
+} -result {rise {{} {} {} {0 0 0 2}} fall {{} {} {} {0 0 0 1}}}
+test power-5 {rise and fall tables of one state form one group} -body {
+    otrchar::power_states [dict create rise {states {{A0 0} r0 {A0 1} r1}} fall {states {{A0 1} f1 {A0 0} f0}}]
+} -result {{A0 0} {rise r0 fall f0} {A0 1} {rise r1 fall f1}}
+test caps-5 {a garbled capacitance line} -body {
+    otrchar::read_caps otr_einvn_4 "C A:0:rise 1e-15\nC TE_B:0:rise 1.2e-15x\nC Z:0:rise 5e-15\n"
+} -returnCodes error -result {unparsed result line 'C TE_B:0:rise 1.2e-15x'}
 
 cleanupTests

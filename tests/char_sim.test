@@ -1,9 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
 
-# Figures that signoff does not simulate again, against a hand calculation or
-# a second simulation of their own. Needs `make all` first.
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char otrchar.tcl]
 source [file join $root char cells.tcl]
@@ -79,53 +76,112 @@ proc models {corner} {
 }
 
 # DISABLE ARCS
-# Into a 10 kOhm pull, 10 % of the swing takes -ln(0.9) R C once the driver is
-# off, so the last two load points of a row differ by 0.10536 x 10 kOhm per pF.
-test disable-hand-1 {disable delays grow with the pull's RC} -body {
-    set slopes {}
-    foreach name {cell_rise cell_fall} {
-        set rows [liberty_table $lib otr_einvn_4 Z TE_B three_state_disable $name]
-        set row [lindex $rows 0]
-        lappend slopes [expr {([lindex $row 6] - [lindex $row 5]) / (0.3 - 0.18)}]
-    }
-    set hand [expr {-log(0.9) * 10000 * 1e-12 / 1e-9}]
-    lmap slope $slopes { within $slope $hand 0.10 }
-} -result {1 1}
-
-# A second deck with a plain resistor for the pull and its own source; the
-# entry at slew 0.174 ns and load 0.039 pF must agree within 3 %.
-proc disable_point {a pull_to} {
-    set vdd 1.2
-    set ramp [expr {0.174 / 0.6}]
-    set lines [list "* disable check" {*}[models $::typ] \
-        "vvdd vdd 0 $vdd" "vvss vss 0 0" "va a 0 [expr {$a * $vdd}]" \
-        "vte te_b 0 pwl(0 0 0.5n 0 [expr {0.5 + $ramp}]n $vdd)" \
-        "rpull z $pull_to 10k" "cl z 0 39f" \
-        "xdut z a te_b vdd vss otr_einvn_4" \
-        ".control" "tran 1p 3n" \
-        "meas tran v0 find v(z) at=0.45n" \
-        "let level = v0 + 0.1*([expr {$pull_to eq "vdd" ? $vdd : 0}] - v0)" \
-        "meas tran d trig v(te_b) val=0.6 rise=1 targ v(z) val=\$&level [expr {$pull_to eq "vdd" ? "rise" : "fall"}]=1" \
-        "print d" ".endc" ".end"]
-    return [value [run_deck disable_$a $lines] d]
+# The characteriser times a disable into a source at half the supply, so the
+# delay must not move with the load. One point at each of two loads a factor
+# of 10 apart, both entries, within 5 %.
+proc disable_point {case load} {
+    set arc [lindex [otrchar::arcs otr_einvn_4] end]
+    if {[dict get $arc kind] ne "disable"} { error "the last arc of otr_einvn_4 is no disable arc" }
+    set body [otrchar::point otr_einvn_4 $::typ $arc $case 0.174 $load p]
+    set head [otrchar::head otr_einvn_4 $::typ $::netlist {A 0 TE_B 0}]
+    set folder [file join $::work disable_[lindex $case 0 1]_$load]
+    otrchar::write_deck [file join $folder deck.sp] $head $body
+    lassign [lindex [otrchar::run_decks [list [file join $folder deck.sp]] 1] 0] - text
+    return [lindex [dict get [otrchar::results $text R] p] 0]
 }
-test disable-sim-1 {0 to Z, the rise entry, by a second simulation} -body {
-    set table [lindex [liberty_table $lib otr_einvn_4 Z TE_B three_state_disable cell_rise] 2 2]
-    within [expr {[disable_point 1 vdd] * 1e9}] $table 0.03
+test disable-load-1 {0 to Z at 23.4 and 234 fF} -body {
+    within [disable_point {{A 1} rise} 0.0234] [disable_point {{A 1} rise} 0.234] 0.05
 } -result 1
-test disable-sim-2 {1 to Z, the fall entry, by a second simulation} -body {
-    set table [lindex [liberty_table $lib otr_einvn_4 Z TE_B three_state_disable cell_fall] 2 2]
-    within [expr {[disable_point 0 vss] * 1e9}] $table 0.03
+test disable-load-2 {1 to Z at 23.4 and 234 fF} -body {
+    within [disable_point {{A 0} rise} 0.0234] [disable_point {{A 0} rise} 0.234] 0.05
+} -result 1
+
+# A second deck of its own: Z is held at half the supply through a 10 Ohm
+# resistor, and the driver is off once the voltage across that resistor has
+# fallen to a tenth of its value before the edge. Entries at slews 0.174 and
+# 2.507 ns must agree within 5 % or 2 ps. A delay timed from the start of the
+# TE_B ramp would be 2.09 ns early at the larger slew.
+proc disable_sense {a slew} {
+    set vdd [dict get $::typ vdd]
+    set half [expr {$vdd / 2.0}]
+    set ramp [expr {$slew / 0.6}]
+    set start 0.5
+    set lines [list "* disable by a sense resistor" {*}[models $::typ] \
+        "vvdd vdd 0 $vdd" "vvss vss 0 0" "va a 0 [expr {$a * $vdd}]" \
+        [format "vte te_b 0 pwl(0 0 %.6gn 0 %.6gn %s)" $start [expr {$start + $ramp}] $vdd] \
+        "vmid mid 0 $half" "rsense z mid 10" \
+        "xdut z a te_b vdd vss otr_einvn_4" \
+        ".control" [format "tran 0.5p %.6gn 0 2p" [expr {$start + $ramp + 1.0}]] \
+        [format "meas tran von find v(z) at=%.6gn" [expr {$start - 0.05}]] \
+        "let vtenth = $half + 0.1*(von - $half)" \
+        "meas tran d trig v(te_b) val=$half rise=1 targ v(z) val=\$&vtenth cross=1" \
+        "print d" ".endc" ".end"]
+    return [expr {[value [run_deck sense_${a}_$slew $lines] d] * 1e9}]
+}
+foreach {name a entry} {rise 1 cell_rise fall 0 cell_fall} {
+    foreach {i slew} {2 0.174 6 2.5074} {
+        test disable-sim-$name-$i "$entry of the disable arc at slew $slew ns, by a sense resistor" -body {
+            set table [lindex [liberty_table $lib otr_einvn_4 Z TE_B three_state_disable $entry] $i 3]
+            set second [disable_sense $a $slew]
+            puts [format "figure: disable %s at %s ns: Liberty %.4f ns, sense resistor %.4f ns" $entry $slew $table $second]
+            expr {abs($second - $table) <= max(0.05 * abs($table), 0.002)}
+        } -result 1
+    }
+}
+
+# ENABLE FROM A LONG-IDLE BUS
+# The slow table's enable entry at 2.507 ns and 1 fF starts from the state
+# that a disabled driver reaches on a bus held low for long, with its p stack
+# node relaxed by leakage. A second deck of its own must agree within 5 % or
+# 2 ps. The same deck started with Z floating and pulled low for only 1.5 ns
+# keeps charge on the stack node and rises sooner, which is the start that
+# signoff's arcs check uses at this point.
+set slow [dict get $corners slow_1p08V_125C]
+set slow_lib [file join $root build lib otr_slow_1p08V_125C.lib]
+proc enable_start {name float hold_from hold_to edge} {
+    set vdd [dict get $::slow vdd]
+    set ramp [expr {2.5074 / 0.6}]
+    set half [expr {$vdd / 2.0}]
+    set lines [list "* enable after a held bus" {*}[models $::slow] \
+        "vvdd vdd 0 $vdd" "vvss vss 0 0" "va a 0 0" \
+        [format "vte te_b 0 pwl(0 %s %.6gn %s %.6gn 0)" $vdd $edge $vdd [expr {$edge + $ramp}]] \
+        [format "vg g 0 pwl(0 %s %.6gn %s %.6gn 0.001 %.6gn 0.001 %.6gn 0)" \
+            [expr {$float ? 0 : 0.001}] $hold_from [expr {$float ? 0 : 0.001}] [expr {$hold_from + 0.03}] \
+            $hold_to [expr {$hold_to + 0.03}]] \
+        "bhold z 0 i=v(g)*v(z)" "cl z 0 1f" \
+        "xdut z a te_b vdd vss otr_einvn_4" \
+        ".control" [format "tran 1p %.6gn 0 5p" [expr {$edge + $ramp + 1.0}]] \
+        "meas tran d trig v(te_b) val=$half fall=1 targ v(z) val=$half rise=1" \
+        "print d" ".endc" ".end"]
+    return [expr {[value [run_deck enable_$name $lines] d] * 1e9}]
+}
+test enable-idle-1 {enable at 2.507 ns and 1 fF from a long-held bus, against the slow table} -body {
+    set table [lindex [liberty_table $slow_lib otr_einvn_4 Z TE_B three_state_enable cell_rise] 6 0]
+    set idle [enable_start idle 0 0.1 0.15 0.2]
+    puts [format "figure: enable at 2.507 ns, 1 fF, slow: Liberty %.4f ns, long-held start %.4f ns" $table $idle]
+    expr {abs($idle - $table) <= max(0.05 * $table, 0.002)}
+} -result 1
+test enable-idle-2 {a floating start pulled low for 1.5 ns rises sooner} -body {
+    set table [lindex [liberty_table $slow_lib otr_einvn_4 Z TE_B three_state_enable cell_rise] 6 0]
+    set short [enable_start short 1 0.43 1.96 4.0895]
+    puts [format "figure: enable at 2.507 ns, 1 fF, slow: floating start held 1.5 ns %.4f ns" $short]
+    expr {$short < $table}
 } -result 1
 
 # OUTPUT CAPACITANCE WITH THE DRIVER OFF
 # Small-signal capacitance at Z, averaged over the swing, against the charge
 # over swing that Liberty states, within 5 %.
-test zcap-ac-1 {Z capacitance with TE_B high, by AC analysis} -body {
-    set f [open $lib r]
+proc liberty_zcap {path} {
+    set f [open $path r]
     set text [read $f]
     close $f
-    regexp {cell \(otr_einvn_4\).*?pin \(Z\) \{.*?capacitance : ([0-9.e+-]+);} $text - stated
+    if {![regexp {cell \(otr_einvn_4\).*?pin \(Z\) \{.*?\n\s*capacitance : ([0-9.e+-]+);} $text - stated]} {
+        error "$path: no capacitance of otr_einvn_4 Z"
+    }
+    return $stated
+}
+test zcap-ac-1 {Z capacitance with TE_B high, by AC analysis} -body {
+    set stated [liberty_zcap $lib]
     set biases {0 0.15 0.3 0.45 0.6 0.75 0.9 1.05 1.2}
     set largest 0
     foreach a {0 1} {
@@ -150,6 +206,36 @@ test zcap-ac-1 {Z capacitance with TE_B high, by AC analysis} -body {
     }
     within $stated $largest 0.05
 } -result 1
+
+# Charge over swing into Z from a ramped source, with and without Z's wire
+# capacitors, in both states of A. The full figure must agree with Liberty's
+# within 2 %, and the split is printed for the design notes.
+proc zcap_ramp {netlist a} {
+    set lines [list "* zcap by a ramp" ".lib $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt" \
+        ".temp 25" ".include $netlist" "vvdd vdd 0 1.2" "vvss vss 0 0" "va a 0 [expr {$a * 1.2}]" \
+        "vte te_b 0 1.2" "vz z 0 pwl(0 0 0.2n 0 0.283n 1.2)" "xdut z a te_b vdd vss otr_einvn_4" \
+        ".control" "tran 1p 1.5n" "meas tran q integ i(vz) from=0.15n to=1.5n" \
+        "let c = abs(q)/1.2" "print c" ".endc" ".end"]
+    return [expr {[value [run_deck zramp_[file rootname [file tail $netlist]]_$a $lines] c] * 1e12}]
+}
+test zcap-wiring-1 {Z capacitance by a ramp, and its wiring share} -body {
+    set f [open $netlist r]
+    set lines [split [read $f] \n]
+    close $f
+    set bare [file join $work otr_einvn_4_bare.spice]
+    set f [open $bare w]
+    puts $f [join [lsearch -all -inline -not -regexp $lines {^C\S*\s+(Z\s|\S+\s+Z\s)}] \n]
+    close $f
+    set stated [liberty_zcap $lib]
+    set figures {}
+    foreach a {0 1} {
+        lappend figures [zcap_ramp $netlist $a] [zcap_ramp $bare $a]
+    }
+    lassign $figures full0 bare0 full1 bare1
+    puts [format "figure: Z capacitance, A low: %.2f fF, %.2f fF without wiring; A high: %.2f fF, %.2f fF without wiring; Liberty %.2f fF" \
+        [expr {$full0 * 1000}] [expr {$bare0 * 1000}] [expr {$full1 * 1000}] [expr {$bare1 * 1000}] [expr {$stated * 1000}]]
+    list [within [expr {max($full0, $full1)}] $stated 0.02] [expr {$bare0 < $full0 && $bare1 < $full1}]
+} -result {1 1}
 
 # MEASUREMENT OF THE CHARACTERISER
 # Ten more femtofarads on a rising output take 10 fF x 1.2 V more charge from VDD.

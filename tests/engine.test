@@ -7,7 +7,7 @@ set otrfold [file join $root engine bin otrfold]
 lappend auto_path [file join $root engine]
 package require otrfold
 
-# Runs otrfold; returns {exit-code output}.
+# otrfold as a command, {code output}
 proc run {args} {
     set code [catch {exec [info nameofexecutable] $::otrfold {*}$args 2>@1} output]
     return [list $code $output]
@@ -18,7 +18,7 @@ proc field {output key} {
     return $value
 }
 
-# The engine's area against a worked exact optimum, and that the cut loop ran.
+# Area against a worked optimum
 proc against_optimum {name optimum} {
     lassign [run --case [file join $::cases $name.case]] code output
     if {$code} { return "failed: $output" }
@@ -42,8 +42,8 @@ test engine-fig4 {Fig. 4, AOI33 pull-down} -body {
 } -result {0 13 optimal}
 
 # ECC CASES
-# Each case's optimum without the ECC term lies below its exact optimum; the
-# comments of the case files work both out.
+# Without the ECC term every case would fold below its exact optimum. The
+# case files work out both numbers.
 test engine-ecc-1 {two Eulerian components of one size} -body {
     against_optimum ecc_pairs 9
 } -result {exact optimum 9 after 2 iterations, optimal}
@@ -111,8 +111,7 @@ test engine-bad-11 {a schematic width off the track grid} -body {
 } -result {ROOT/cells/otr_bad/otr_bad.spice:3: w=0.74u of N0 is no whole number of 0.18 um tracks}
 
 # CHAINS
-# The chains of an optimal folding hold every leg once, join neighbouring legs
-# on a shared net, and take as many slots per row as the exact count.
+# Legs placed once, shared nets, exact slots
 proc chain_faults {name} {
     set problem [otrfold::read_case [file join $::cases $name.case]]
     set folder [makeDirectory chains_$name]
@@ -149,28 +148,30 @@ foreach {number name} {1 table1 2 fig4 3 ecc_pairs 4 two_rows} {
 }
 
 # EXACT AREA
-# The cell is its widest row. Row n holds x-y of 12 tracks, row p x-y of 10.
+# The cell is as wide as its widest row. Row n holds x-y of 12 tracks and row
+# p x-y of 10.
 proc two_row_problem {} {
     return [dict create rows {n p} sizes {n {2 4} p {2 4}} same 1 diff 1 budget "" wire 0 \
         transistors [list \
             [dict create name a row n source x gate g drain y min 12 max 12] \
             [dict create name b row p source x gate g drain y min 10 max 10]]]
 }
-# n: 3 legs of 4 in one trail, 3 slots; p: 5 legs of 2 in one trail, 5 slots.
+# Row n takes 3 legs of 4 in one trail (3 slots), row p 5 legs of 2 in one
+# trail (5 slots).
 test engine-exact-1 {the p row is the widest} -body {
     set e [otrfold::exact [two_row_problem] {0 {4 3} 1 {2 5}}]
     list [dict get $e rows] [dict get $e area]
 } -result {{n 3 p 5} 5}
-# n: 6 legs of 2 in one closed trail, 6 slots; p: 2 legs of 4 and one of 2
-# with a bridge, 4 slots.
+# Row n takes 6 legs of 2 in one closed trail (6 slots), row p 2 legs of 4
+# and one of 2 with a bridge (4 slots).
 test engine-exact-2 {the n row is the widest} -body {
     set e [otrfold::exact [two_row_problem] {0 {2 6} 1 {2 1 4 2}}]
     list [dict get $e rows] [dict get $e area]
 } -result {{n 6 p 4} 6}
 
 # LIBRARY CELLS
-# Both release-1 cells fold to the optimal state and accept their slot orders.
-# Whether the committed fold files equal these is signoff's rebuilt check.
+# Whether the committed fold files equal the folds made here is left to
+# signoff's rebuilt check.
 test engine-cells-1 {both release-1 cells fold to state optimal} -body {
     set dir [makeDirectory folds]
     set result {}
@@ -180,5 +181,17 @@ test engine-cells-1 {both release-1 cells fold to state optimal} -body {
     }
     set result
 } -result {0 1 1 0 1 1}
+
+# SOLVER LOG
+test engine-log-1 {the solver log stays in the run folder} -setup {
+    set folder [makeDirectory log_run]
+    set caller [pwd]
+    cd [makeDirectory log_caller]
+} -body {
+    otrfold::fold [otrfold::read_case [file join $cases ecc_two_loops.case]] $folder
+    list [file exists HiGHS.log] [file exists [file join $folder iteration1 solver.log]]
+} -cleanup {
+    cd $caller
+} -result {0 1}
 
 cleanupTests

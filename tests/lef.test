@@ -1,14 +1,10 @@
 package require tcltest
 namespace import ::tcltest::*
 
-# A signal pin whose pads lie under an OBS strap on Metal2 cannot be reached
-# from above, and Metal1 beside a gate pad has no free track, so such a pin has
-# no access point. The committed LEFs must have no such cover.
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases lef]
 
-# {{pin layer} {rect ...} ...} for the signal pins, and OBS as pin "".
+# Signal pin and OBS rects by {pin layer}
 proc lef_shapes {path} {
     if {![file readable $path]} { error "$path: cannot read the LEF" }
     set f [open $path r]
@@ -47,8 +43,9 @@ proc overlap {a b} {
     expr {$ax0 < $bx1 && $bx0 < $ax1 && $ay0 < $by1 && $by0 < $ay1}
 }
 
-# Signal pins without an access point: no PORT shape on Metal2, and every
-# Metal1 shape under an OBS on Metal2.
+# A signal pin whose pads all lie under an OBS strap on Metal2 cannot be
+# reached from above, and Metal1 beside a gate pad has no free track. Such a
+# pin has no access point unless it has a PORT shape on Metal2.
 proc covered_pins {path} {
     set shapes [lef_shapes $path]
     set key [list "" Metal2]

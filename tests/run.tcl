@@ -1,8 +1,3 @@
-# Runs every tests/*.test file in its own tclsh and compares the failures with
-# the tests: rows of signoff/pending. A listed failure is a known miss and does
-# not fail the run. A listed test that passes, or does not run, fails it, so
-# the row of a mended case gets removed.
-
 set only ""
 set at [lsearch -exact $argv --only]
 if {$at >= 0} {
@@ -11,6 +6,7 @@ if {$at >= 0} {
 }
 set root [file normalize [expr {[llength $argv] ? [lindex $argv 0] : [file join [file dirname [info script]] ..]}]]
 
+# tests: rows of signoff/pending
 proc listed_misses {path} {
     set misses {}
     if {![file exists $path]} { return $misses }
@@ -35,6 +31,8 @@ if {$files eq ""} {
     puts "FAILED no test file matches $pattern"
     exit 1
 }
+
+# every file in its own tclsh
 foreach file $files {
     set suite [file rootname [file tail $file]]
     catch {exec [info nameofexecutable] $file 2>@1} output
@@ -62,7 +60,13 @@ foreach file $files {
     }
     incr passed $npass
     puts [format "%-24s %3d passed, %3d failed" $suite $npass $nfail]
+    foreach line [regexp -all -inline -line {^figure: .*$} $output] {
+        puts "  [string range $line 8 end]"
+    }
 }
+
+# A listed test that passes or does not run fails the run, so that the row of
+# a mended case is removed.
 foreach name $misses {
     if {$only ne "" && ![string match $only-* $name]} continue
     if {$name ni $seen} {

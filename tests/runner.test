@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 set runner [file join $root tests run.tcl]
 
-# A scratch project with one passing and one failing test.
+# Scratch project, one failing test
 proc scratch {pending} {
     set dir [makeDirectory runner_[incr ::scratch_count]]
     file mkdir [file join $dir tests] [file join $dir signoff]

@@ -5,8 +5,8 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout template.tcl]
 
 # CELL WIDTH
-# (N + 1) P against whole sites of 0.48 um: 11 slots need 6.12 um, so 13 sites;
-# 12 slots need 6.63 um, just past 13 sites (6.24), so 14.
+# N slots need (N + 1) P in whole sites of 0.48 um. 11 slots need 6.12 um and
+# take 13 sites, while 12 slots need 6.63 um, just past 13 sites (6.24 um).
 test width-1 {11 slots fit 13 sites} -body { otr::cell_width 11 } -result 6.240
 test width-2 {12 slots need 14 sites} -body { otr::cell_width 12 } -result 6.720
 test width-3 {(N + 1) P exactly on a site edge takes no extra site} -body {

@@ -1,13 +1,10 @@
-# otr_einvn_4 layout on the gridded template.
-# Columns: TE 0, rail 1 5 9, nmid/pmid 2 4 6 8 10 (and pmid 12), Z 3 7 11.
-# The A device has a sixth p leg in slot 12, which has no n leg.
-
 upvar 0 otr::T T
 
 otr::outputs Z
 otr::gates
 
 # CONTACT COLUMNS
+# TE 0, rails 1 5 9, stack nodes 2 4 6 8 10 and pmid 12, Z 3 7 11
 foreach {c rows} {0 {0 1} 1 {0 1} 2 0 3 {0 1} 4 0 5 0 6 0 7 {0 1} 8 0 9 0 10 0 11 {0 1}} {
     otr::contacts n $c $rows
 }
@@ -66,7 +63,10 @@ otr::m2v [otr::cx 0] $L $y_pte
 
 # TE_B
 foreach {a b} {1 2 5 6 9 10} { otr::pad_bar $a $b U }
-set y_teb [expr {$y_pbus - $T(m2_w) - $T(m2_space) - 0.025}]
+# The TE_B strap sits just clear of the A via pads at U, as far from the pmid
+# bus as it can, because pmid joins Z through the p A legs while A is low and
+# every fF on it loads the bus when the driver is off.
+set y_teb [expr {$U + $T(via1) / 2.0 + $T(m2_via_end) + $T(m2_space) + $T(m2_w) / 2.0}]
 foreach c {1 5 9} {
     otr::via1 [otr::cx $c] $U h v
     otr::m2v [otr::cx $c] $U $y_teb

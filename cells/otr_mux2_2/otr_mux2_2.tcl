@@ -1,8 +1,3 @@
-# otr_mux2_2 layout on the gridded template.
-# Columns: X 0 2, rail 1 3 5 9, Sb 4, stack nodes 6 8, xb 7. Slot 5 is the
-# break between the output strips and the 6-track p stack; Sb crosses the
-# rows there.
-
 upvar 0 otr::T T
 
 otr::outputs X
@@ -19,7 +14,9 @@ set L [otr::y L]
 set U [otr::y U]
 
 # CONTACT COLUMNS
-# The p stack keeps its lowest contact row free for the Sb track.
+# The columns carry X (0, 2), the rails (1, 3, 5, 9), Sb (4), the stack nodes
+# (6, 8) and xb (7). The p stack keeps its lowest contact row free for the Sb
+# track.
 foreach c {0 1 2 3 4 6 7 8 9} { otr::contacts n $c 0 }
 otr::contacts n 5 0 -narrow
 foreach {c rows} {0 {0 1} 1 1 2 {0 1} 3 1 4 {0 1} 5 {1 2} 6 {1 2} 7 {1 2} 8 {1 2} 9 {1 2}} {
@@ -33,7 +30,8 @@ foreach c {1 3} { otr::col_m1 $c [expr {$a1 - $half}] $T(site_h) }
 foreach c {5 9} { otr::col_m1 $c [expr {$b1 - $half}] $T(site_h) }
 
 # STACK NODES
-# The n stack nodes have one contact; their Metal1 reaches down to the M1.d area.
+# An n stack node has a single contact, and its Metal1 is drawn down towards
+# the rail to meet the M1.d area rule.
 set rail_in [expr {$T(rail_w) / 2.0 + $T(m1_space)}]
 foreach c {6 8} { otr::col_m1 $c $rail_in [expr {$n0 + $half}] }
 
@@ -53,9 +51,10 @@ otr::via1 [otr::cx 0] $y_xp v v
 otr::m2v [otr::cx 0] $y_xn $y_xp
 
 # SB
-# The select inverter's output runs up the empty slot 5, clear of the slot 4
-# gate pad, then right at L to the slot 6 n gate and along the p stack's
-# lowest contact row to the slot 9 p gate.
+# Slot 5 is the break between the output strips and the 6-track p stack. The
+# select inverter's output runs up through it, clear of the slot 4 gate pad,
+# then right at L to the slot 6 n gate and along the lowest p contact row of
+# the stack to the slot 9 p gate.
 set sb_left [expr {[otr::sx 4] + $pad_w2 + $T(m1_space)}]
 set sb_left [expr {ceil($sb_left / $otr::grid - 1e-6) * $otr::grid}]
 set sb_right [expr {$sb_left + $T(cnt)}]

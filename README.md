@@ -28,8 +28,8 @@ It fails when the sign-off verdict is FAIL or ERROR.
 
 ## Tools
 
-The build needs Magic, KLayout, ngspice, netgen, HiGHS (Debian package
-`highs`), OpenROAD-flow-scripts and `signoff`, with the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`).
+The build needs Magic, KLayout, ngspice, netgen, OpenSTA (`sta`), HiGHS
+(Debian package `highs`), OpenROAD-flow-scripts and `signoff`, with the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`).
 `signoff` is the project's sign-off. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, which CI prints; that list also names
@@ -46,9 +46,14 @@ is the nearest sg13g2_stdcell cell of the same drive, from its LEF.
 | otr_einvn_4 | Z = !A while TE_B = 0, else high impedance | 6.72 | 25.40 | sg13g2_einvn_4 | 6.24 | 23.59 |
 | otr_mux2_2 | X = S ? A1 : A0 | 5.28 | 19.96 | sg13g2_mux2_2 | 5.28 | 19.96 |
 
-otr_einvn_4 is one site wider than the kit cell: its A device has a sixth p
-leg, without which its loaded rise slew was 0.5 % slower than the kit's
-(`doc/library.rst`).
+otr_einvn_4 is one site wider than the kit cell, because its A device has a
+sixth p leg for the loaded slew rows (`doc/library.rst`).
+
+The Liberty tables take the external load as their index, so a timing tool,
+which adds the output's own capacitance, is pessimistic by that capacitance
+and never optimistic. Disable arcs give the time at which the driver has
+turned off, independent of the load. Both conventions are defined in
+`doc/library.rst`.
 
 ## CI time
 
