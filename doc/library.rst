@@ -94,7 +94,8 @@ output slew at 39 fF per unit of drive at or below its kit reference's on both
 edges. At the kit's widths otr_einvn_4 missed its rise row by 0.5 % and
 otr_mux2_2 its fall row by 0.1 %, so we gave the A device of otr_einvn_4 a
 sixth p leg and the p stacks of otr_mux2_2 6-track legs. The ratios of the
-``signoff run`` of this landing, worst corner, are below.
+``signoff run`` in the 8-core CI run named in the README, worst corner, are
+below.
 
 .. list-table::
    :header-rows: 1

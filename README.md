@@ -58,19 +58,24 @@ turned off, independent of the load. Both conventions are defined in
 ## CI time
 
 Measured with `HOME=$(mktemp -d) bash .ci/run` on clean clones of the commit
-"Engine test of the library cells leaves the fold comparison to signoff's
-rebuilt check", on this machine on 2026-12-19: once with all 8 cores, and
-once held to 2 cores with `taskset -c 0,1`. Both ended with `SIGNOFF OPEN`,
-open on routed only, and `109 passed, 0 failed`.
+"Liberty that timing tools read right: kit load range, disable arcs timed
+into a held output, power per state; OpenSTA test; locked slew rows; style
+pass", on this machine on 2026-12-20: once with all 8 cores, and once held to
+2 cores with `taskset -c 0,1`. Both ended with `SIGNOFF OPEN`, open on routed
+and on one arcs item with a `tool:` reason (`signoff/pending`), and
+`155 passed, 0 failed`. The figures in `doc/library.rst` are those of the
+8-core run.
 
 | run | wall time of `.ci/run` |
 |---|---|
-| 8 cores | 1 min 55 s |
-| 2 cores | 5 min 9 s |
+| 8 cores | 3 min 17 s |
+| 2 cores | 5 min 25 s |
 
-The characteriser's CPU seconds in the 8-core run:
+The characteriser's CPU seconds:
 
-| cell | typ_1p20V_25C | slow_1p08V_125C |
-|---|---|---|
-| otr_einvn_4 | 80 | 83 |
-| otr_mux2_2 | 117 | 124 |
+| cell | corner | 8 cores | 2 cores |
+|---|---|---|---|
+| otr_einvn_4 | typ_1p20V_25C | 63 | 54 |
+| otr_einvn_4 | slow_1p08V_125C | 62 | 54 |
+| otr_mux2_2 | typ_1p20V_25C | 135 | 123 |
+| otr_mux2_2 | slow_1p08V_125C | 130 | 115 |
