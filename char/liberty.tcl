@@ -199,7 +199,6 @@ proc otrchar::write_liberty {path corner data} {
                 otrchar::power_group $out $related "" $edges $energy_t
             }
         }
-
         puts $out "    \}"
         puts $out "  \}"
     }

@@ -685,22 +685,21 @@ proc otrchar::table {name corner arc cases results} {
         set erows [lrepeat [llength $cases] {}]
         for {set j 0} {$j < 7} {incr j} {
             set best ""
-            set jrun [expr {$disable ? 0 : $j}]
+            set column [expr {$disable ? 0 : $j}]
             for {set c 0} {$c < [llength $cases]} {incr c} {
-                set tag ${c}_${i}_$jrun
+                set tag ${c}_${i}_$column
                 if {![dict exists $results $tag]} { error "$name [dict get $arc pin]: no result $tag" }
                 set f [otrchar::figures $name $corner $arc [lindex $cases $c] [lindex $loads $j] [dict get $results $tag]]
                 if {$best eq "" || [lindex $f 0] > [lindex $best 0]} { set best $f }
-                lset erows $c [concat [lindex $erows $c] [list [lindex $f 2]]]
+                lset erows $c end+1 [lindex $f 2]
             }
-            lassign $best d s
-            lappend drow $d
-            lappend srow $s
+            lappend drow [lindex $best 0]
+            lappend srow [lindex $best 1]
         }
         lappend delay $drow
         lappend slew $srow
         for {set c 0} {$c < [llength $cases]} {incr c} {
-            lset energy $c [concat [lindex $energy $c] [list [lindex $erows $c]]]
+            lset energy $c end+1 [lindex $erows $c]
         }
     }
     if {$disable} {

@@ -5,6 +5,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char otrchar.tcl]
 source [file join $root char liberty.tcl]
 source [file join $root char cells.tcl]
+source [file join $root tests liberty.tcl]
 set cases [file join $root tests cases char]
 
 proc arc_of {cell pin kind} {
@@ -185,24 +186,6 @@ test specify-3 {a delay just short of the least entry} -body {
 # LOAD RANGE
 # The kit's reference cell sets the least range: its max_capacitance, scaled
 # by our drive over its drive, at both corners.
-proc kit_max_capacitance {path cell pin} {
-    if {![file readable $path]} { error "$path: cannot read" }
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    set at [string first "cell ($cell)" $text]
-    if {$at < 0} { error "$path: no cell $cell" }
-    set at [string first "pin ($pin)" $text $at]
-    set end [string first "timing ()" $text $at]
-    if {$at < 0 || $end < 0} { error "$path: no pin $pin of $cell" }
-    if {![regexp {max_capacitance : ([^;]*);} [string range $text $at $end] - value]} {
-        error "$path: $cell $pin has no max_capacitance"
-    }
-    if {![string is double -strict $value] || $value <= 0} {
-        error "$path: $cell $pin max_capacitance '$value' is no positive number"
-    }
-    return $value
-}
 proc covers {loads kitmax scale} {
     expr {[lindex $loads end] >= $kitmax * $scale - 1e-9}
 }
@@ -223,8 +206,8 @@ foreach name $library {
     foreach corner {typ_1p20V_25C slow_1p08V_125C} {
         test loads-kit-$name-$corner "largest load of $name against its kit cell" -body {
             lassign [otrchar::get $name kit] reference drive
-            set kitmax [kit_max_capacitance [file join $kitlib sg13g2_stdcell_$corner.lib] $reference \
-                [otrchar::get $name output]]
+            set kitmax [pin_number [file join $kitlib sg13g2_stdcell_$corner.lib] $reference \
+                [otrchar::get $name output] max_capacitance]
             covers [otrchar::cell_loads $name] $kitmax [expr {[otrchar::get $name drive] / double($drive)}]
         } -result 1
     }
@@ -238,12 +221,12 @@ test loads-5 {a range exactly the kit's} -body {
 test loads-6 {a kit cell without max_capacitance} -setup {
     set path [makeFile "cell (k) \{\n pin (Z) \{\n capacitance : 0.01;\n timing () \{\n\}\n\}\n\}\n" k.lib]
 } -body {
-    kit_max_capacitance $path k Z
-} -returnCodes error -match glob -result {*k.lib: k Z has no max_capacitance}
+    pin_number $path k Z max_capacitance
+} -returnCodes error -match glob -result {*k.lib: k Z states no max_capacitance}
 test loads-7 {a garbled max_capacitance} -setup {
     set path [makeFile "cell (k) \{\n pin (Z) \{\n max_capacitance : 1.2pf;\n timing () \{\n\}\n\}\n\}\n" k2.lib]
 } -body {
-    kit_max_capacitance $path k Z
+    pin_number $path k Z max_capacitance
 } -returnCodes error -match glob -result {*k2.lib: k Z max_capacitance '1.2pf' is no positive number}
 
 # DISABLE TABLES

@@ -4,40 +4,12 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char otrchar.tcl]
 source [file join $root char cells.tcl]
+source [file join $root tests liberty.tcl]
 set corners [otrchar::read_corners [file join $root signoff otr.limits.toml]]
 set typ [dict get $corners typ_1p20V_25C]
 set lib [file join $root build lib otr_typ_1p20V_25C.lib]
 set netlist [file join $root build extracted otr_einvn_4.spice]
 set work [makeDirectory char_sim]
-
-# Rows of values of one table in a Liberty file: cell, output pin, related
-# pin, timing_type, table name.
-proc liberty_table {path cell pin related type name} {
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    set at [string first "cell ($cell)" $text]
-    if {$at < 0} { error "$path: no cell $cell" }
-    set at [string first "pin ($pin)" $text $at]
-    while {1} {
-        set at [string first "timing ()" $text $at]
-        if {$at < 0} { error "$path: no $type arc from $related" }
-        set end [string first "timing ()" $text [expr {$at + 1}]]
-        if {$end < 0} { set end [string length $text] }
-        set group [string range $text $at $end]
-        if {[string match "*related_pin : \"$related\"*" $group] && [string match "*timing_type : $type;*" $group]} break
-        set at [expr {$at + 1}]
-    }
-    set pattern [string map [list NAME $name] {NAME \([^)]*\) \x7b\s*values \(([^;]*)\);}]
-    if {![regexp $pattern $group - body]} {
-        error "$path: no $name in the $type arc"
-    }
-    set rows {}
-    foreach {- row} [regexp -all -inline {"([^"]*)"} $body] {
-        lappend rows [lmap v [split $row ,] { string trim $v }]
-    }
-    return $rows
-}
 
 proc run_deck {name lines} {
     set folder [file join $::work $name]
@@ -134,8 +106,8 @@ foreach {name a entry} {rise 1 cell_rise fall 0 cell_fall} {
 # that a disabled driver reaches on a bus held low for long, with its p stack
 # node relaxed by leakage. A second deck of its own must agree within 5 % or
 # 2 ps. The same deck started with Z floating and pulled low for only 1.5 ns
-# keeps charge on the stack node and rises sooner, which is the start that
-# signoff's arcs check uses at this point.
+# keeps charge on the stack node and rises sooner, much as in signoff's arcs
+# check, which starts Z floating and pulls it low through a weaker conductance.
 set slow [dict get $corners slow_1p08V_125C]
 set slow_lib [file join $root build lib otr_slow_1p08V_125C.lib]
 proc enable_start {name float hold_from hold_to edge} {
@@ -171,17 +143,8 @@ test enable-idle-2 {a floating start pulled low for 1.5 ns rises sooner} -body {
 # OUTPUT CAPACITANCE WITH THE DRIVER OFF
 # Small-signal capacitance at Z, averaged over the swing, against the charge
 # over swing that Liberty states, within 5 %.
-proc liberty_zcap {path} {
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    if {![regexp {cell \(otr_einvn_4\).*?pin \(Z\) \{.*?\n\s*capacitance : ([0-9.e+-]+);} $text - stated]} {
-        error "$path: no capacitance of otr_einvn_4 Z"
-    }
-    return $stated
-}
 test zcap-ac-1 {Z capacitance with TE_B high, by AC analysis} -body {
-    set stated [liberty_zcap $lib]
+    set stated [pin_number $lib otr_einvn_4 Z capacitance]
     set biases {0 0.15 0.3 0.45 0.6 0.75 0.9 1.05 1.2}
     set largest 0
     foreach a {0 1} {
@@ -226,7 +189,7 @@ test zcap-wiring-1 {Z capacitance by a ramp, and its wiring share} -body {
     set f [open $bare w]
     puts $f [join [lsearch -all -inline -not -regexp $lines {^C\S*\s+(Z\s|\S+\s+Z\s)}] \n]
     close $f
-    set stated [liberty_zcap $lib]
+    set stated [pin_number $lib otr_einvn_4 Z capacitance]
     set figures {}
     foreach a {0 1} {
         lappend figures [zcap_ramp $netlist $a] [zcap_ramp $bare $a]

@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char otrchar.tcl]
 source [file join $root char cells.tcl]
+source [file join $root tests liberty.tcl]
 set corners [otrchar::read_corners [file join $root signoff otr.limits.toml]]
 set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell]
 set netlist [file join $root build extracted otr_einvn_4.spice]
@@ -14,34 +15,6 @@ file mkdir $work
 set slew 0.3294                 ;# ns, index 3
 set load 0.2592                 ;# pF, index 3 of otr_einvn_4
 set share 0.05
-
-# LIBERTY
-
-proc read_text {path} {
-    if {![file readable $path]} { error "$path: cannot read" }
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-# Capacitance of an output pin of a cell, in pF.
-proc pin_capacitance {path cell pin} {
-    set text [read_text $path]
-    set at [string first "cell ($cell)" $text]
-    if {$at < 0} { error "$path: no cell $cell" }
-    set at [string first "pin ($pin)" $text $at]
-    set end [string first "timing ()" $text $at]
-    if {$at < 0 || $end < 0} { error "$path: no pin $pin of $cell" }
-    set group [string range $text $at $end]
-    if {![regexp {\n\s*capacitance : ([^;]*);} $group - value]} {
-        error "$path: $cell $pin states no capacitance"
-    }
-    if {![string is double -strict $value] || $value <= 0} {
-        error "$path: $cell $pin capacitance '$value' is no positive number"
-    }
-    return $value
-}
 
 # OPENSTA
 
@@ -146,8 +119,7 @@ proc bounded {figure light heavy share} {
 proc corner_figures {cname lib} {
     set corner [dict get $::corners $cname]
     set kitlib [file join $::kit lib sg13g2_stdcell_$cname.lib]
-    set zcap [pin_capacitance $lib otr_einvn_4 Z]
-    set bufcap [pin_capacitance_input $kitlib sg13g2_buf_1 A]
+    set zcap [pin_number $lib otr_einvn_4 Z capacitance]
     lassign [sta_delays [sta_run ${cname}_delay [list $lib $kitlib] 0]] fall rise
     lassign [ngspice_edges ${cname}_light $corner $::load 0] lfall lrise
     lassign [ngspice_edges ${cname}_heavy $corner [expr {$::load + $zcap}] 0] hfall hrise
@@ -155,21 +127,11 @@ proc corner_figures {cname lib} {
     lassign [sta_slews $text u2/A] srise sfall
     lassign [ngspice_edges ${cname}_buf_light $corner $::load 1] - - blrise blfall
     lassign [ngspice_edges ${cname}_buf_heavy $corner [expr {$::load + $zcap}] 1] - - bhrise bhfall
-    return [dict create zcap $zcap bufcap $bufcap \
+    return [dict create zcap $zcap \
         fall [list $fall $lfall $hfall] rise [list $rise $lrise $hrise] \
         slew_rise [list $srise $blrise $bhrise] slew_fall [list $sfall $blfall $bhfall]]
 }
 
-proc pin_capacitance_input {path cell pin} {
-    set text [read_text $path]
-    set at [string first "cell ($cell)" $text]
-    if {$at < 0} { error "$path: no cell $cell" }
-    set at [string first "pin ($pin)" $text $at]
-    if {$at < 0 || ![regexp -start $at {capacitance : ([0-9.eE+-]+);} $text - value]} {
-        error "$path: no capacitance of $cell $pin"
-    }
-    return $value
-}
 
 proc verdicts {figures} {
     set result {}
@@ -218,16 +180,16 @@ proc patched_copy {name from to} {
     return $path
 }
 test zcap-read-1 {the built Z capacitance} -body {
-    expr {[pin_capacitance $built otr_einvn_4 Z] > 0.005}
+    expr {[pin_number $built otr_einvn_4 Z capacitance] > 0.005}
 } -result 1
 test zcap-read-2 {a Z pin without its capacitance} -body {
-    pin_capacitance [patched_copy no_zcap {\n\s*capacitance : [^;]*;} ""] otr_einvn_4 Z
+    pin_number [patched_copy no_zcap {\n\s*capacitance : [^;]*;} ""] otr_einvn_4 Z capacitance
 } -returnCodes error -match glob -result {*no_zcap.lib: otr_einvn_4 Z states no capacitance}
 test zcap-read-3 {a garbled Z capacitance} -body {
-    pin_capacitance [patched_copy garbled_zcap {capacitance : [^;]*;} "capacitance : 0.01x5;"] otr_einvn_4 Z
+    pin_number [patched_copy garbled_zcap {capacitance : [^;]*;} "capacitance : 0.01x5;"] otr_einvn_4 Z capacitance
 } -returnCodes error -match glob -result {*garbled_zcap.lib: otr_einvn_4 Z capacitance '0.01x5' is no positive number}
 test zcap-read-4 {a missing Liberty file} -body {
-    pin_capacitance [file join $work nothing.lib] otr_einvn_4 Z
+    pin_number [file join $work nothing.lib] otr_einvn_4 Z capacitance
 } -returnCodes error -match glob -result {*nothing.lib: cannot read}
 test sta-parse-1 {a report without its delays} -body {
     sta_delays "Library: x\nA ^ -> Z v\nSlew = 0.1\n"
