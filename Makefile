@@ -18,7 +18,10 @@ ENGINE := engine/otrfold.tcl engine/pkgIndex.tcl engine/bin/otrfold
 FOLDS := $(CELLS:%=build/fold/%.fold)
 CHAR := char/otrchar.tcl char/liberty.tcl char/cells.tcl char/char.tcl
 
-.PHONY: all fold layout lib check test test-engine signoff clean
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+
+.PHONY: all fold layout lib check test test-engine bench-engine venv signoff clean
 .DELETE_ON_ERROR:
 
 all: fold layout lib $(VERILOG)
@@ -54,12 +57,25 @@ build/lib/otr_%.lib: $(NETLISTS) $(LEF) $(CHAR) signoff/otr.limits.toml
 $(VERILOG) &: $(LIBS) char/verilog.tcl
 	$(TCLSH) char/verilog.tcl
 
+# REFERENCE
+# OR-Tools for the reference solver, pinned, in a venv of its own
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: tests/reference/requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r $<
+	touch $@
+
 # CHECKS
 test:
 	$(TCLSH) tests/run.tcl
 
 test-engine:
-	$(TCLSH) tests/run.tcl --only engine
+	$(TCLSH) tests/run.tcl --only 'engine*'
+
+# Not a test: CPU time of the engine against the reference
+bench-engine: venv
+	$(TCLSH) tests/bench_engine.tcl
 
 # OPEN and PASS exit 0, FAIL and ERROR stop here.
 signoff: all

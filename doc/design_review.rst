@@ -69,18 +69,25 @@ built yet say so, and the part stays on ``signoff/pending`` until it is.
      - The planned cases do not catch drop_ecc.
      - serious
      - Cases whose optimum without ECC is strictly below the exact one.
-     - ``tests/engine.test``, tests ``engine-ecc-1`` to ``engine-ecc-4``: the
-       engine meets each worked exact optimum and needs a correction cut to
-       do so. ``signoff run`` faults: drop_ecc makes all four fail with
-       "below the exact optimum". The 30 generated netlists of the reference
-       are not built yet.
+     - ``tests/engine_generated.test``: ``engine-generated-count`` asserts
+       from the reference's output that at least 10 of the 30 generated
+       cases have their optimum without ECC below the exact one, and
+       ``engine-generated-01`` to ``-30`` hold the engine's area to the
+       reference's optimum and the reference's slot count of the engine's
+       folding to the area claimed. ``tests/engine.test``, tests
+       ``engine-ecc-1`` to ``engine-ecc-4`` on the worked cases.
+       ``signoff run`` faults: drop_ecc (the ECC term out of the exact area
+       and out of the trail bound) runs ``make test-engine`` and must print
+       "below the reference's optimum", which only the generated cases
+       print.
    * - R9
      - A node-limited MILP was reported as optimal.
      - minor
      - Limit state, never optimal; MILP_AREA <= GRAPH_AREA asserted.
      - ``tests/engine.test``, tests ``engine-nodes-1`` (one node: state
        limit) and ``engine-nodes-2`` (the same case, optimal without the
-       limit).
+       limit); ``engine-iterations-1`` (the iteration limit: state limit and
+       a message).
    * - R10
      - Nothing judges the off-state capacitance of Z.
      - minor
@@ -195,6 +202,18 @@ Review of the changes of 2026-12-20
        capacitance, within 5 %. ``sta-pull-slew`` shows that the view
        before this change fails the slew bound. ``signoff run`` arcs holds
        every table to its index as the external load.
+   * - R17
+     - At the proved area the wire solve prefers a folding whose cluster
+       splits into two Eulerian pieces (one n row, a-b 8, b-c 6, c-d 8:
+       b-c as 3 + 3 takes 8 slots against the proved 7).
+     - serious
+     - The wire solve stays in the cut loop, its folding is evaluated
+       exactly and cut until its exact area is the proved one.
+     - ``tests/engine.test``, tests ``engine-wire-1`` (case ``wire_split``:
+       7 slots with b-c as 4 + 2, found in the third solve after one cut of
+       the wire solve) and ``engine-wire-2`` (the returned folding's exact
+       area); ``engine-cut-1`` to ``engine-cut-3`` on the cut that a split
+       cluster gets.
    * - R20
      - A disable delay timed from the start of the TE_B ramp adds 1.25 ns at
        the largest slew, and no planned check would see it.

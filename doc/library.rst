@@ -19,21 +19,131 @@ as a CPLEX LP file, with the row maxima of Sect. V-A bounded by the template's
 HiGHS on one thread, with a fixed seed, no gap and a node limit. Every solve
 keeps its own solver log in its own run folder.
 
-The MILP counts the breaks of each G(r, s) from its odd nodes only. The exact
-count adds the Eulerian components (Theorem 3 and Corollary 1), so a solution
-can be worse than its MILP area. Where it is, a correction cut forces the
-breaks of that graph up to their exact value whenever the same leg pattern
-comes back, and the area is bounded below the best exact area so far. The cut
-holds for every solution, unlike the exclusion of Sect. IV-A, which can throw
-away the optimum where the same graph sits in a row that is not the widest
-(case ``two_rows``). The loop runs at most 20 times. A solve stopped by its
-node limit ends the loop in state limit, because its solution is no lower
-bound. Library cells must fold to state optimal.
+The MILP of Sect. III counts the breaks of each G(r, s) from its odd nodes
+only, while the exact count adds the Eulerian components (Theorem 3 and
+Corollary 1). We put most of that term into the MILP as a trail bound. The
+nets that the transistors able to take legs of size s in row r can join form
+the clusters of G(r, s). Each cluster in use holds at least one trail and at
+least half its odd nets, and the breaks of G(r, s) are at least the sum of
+those trails less one. This is exact wherever the legs of a cluster form one
+component, so most cases need a single solve.
+
+A solution can still be worse than its MILP area where the legs of one
+cluster fall into several pieces. A correction cut then gives each piece in
+use a trail of its own for every leg vector whose transistors in use all lie
+within one piece each, so it covers the support found and every part of it,
+not only the one leg pattern. The area is also bounded
+below the best exact area so far. Both cuts hold for every solution, unlike
+the exclusion of Sect. IV-A, which can throw away the optimum where the same
+graph sits in a row that is not the widest (case ``two_rows``).
+
+The loop runs on the area alone. With the wire term on, the area is then
+fixed at its proved value and CostWires of equation (9) is minimised. That
+solve stays inside the loop, because at a fixed area the cheapest wiring can
+be a folding whose cluster splits (case ``wire_split``: b-c as 3 + 3 costs 8
+slots against the proved 7). Its folding is evaluated exactly and cut until
+its exact area is the proved one. Proving the weighted sum of area and wire
+term in one solve had taken most of the solver's time on 12 to 20
+transistors.
+
+The loop stops after 20 solves by default (``--iterations``), and says so. A
+solve stopped by its node limit (``--nodes``) ends the loop in state limit,
+because its solution is no lower bound. Library cells must fold to state
+optimal, area and wire term alike.
+
+Case files take plain decimal widths only, because Tcl would read ``010`` as
+octal. A transistor name given twice, a width interval that no legs can meet
+and a bridge narrower than a break (the grouping of sizes assumes
+``gap diff`` >= ``gap same``) are errors that name the line. A row without
+transistors adds nothing to the area.
 
 The chains are a minimum trail cover of each G(r, s). A cell may give its own
 slot order in ``cells/CELL/CELL.order``, because the layout description names
 slots. otrfold accepts that order only with the same legs and slot count as
 its optimal folding, and writes the fold file from it.
+
+Reference solver
+----------------
+
+``tests/reference/fold_ref.py`` solves the same case files with OR-Tools
+CP-SAT and shares nothing with the engine. Its model is positional: every
+strip is a route through legs whose neighbours have one size and meet on one
+net, strips are parted by breaks, and widths are tried upwards from one slot
+per leg until a row fits, under each cap on the row's greatest leg size and
+then under the budget. It never uses Theorem 3, so it also checks the
+engine's break count. A second CP-SAT model gives the optimum without the ECC
+term, and ``--folding`` counts the exact slots of a folding that the engine
+wrote. Every solve runs on one worker with a fixed seed and a conflict limit,
+and a solve that is not proved fails.
+
+``tests/reference/generate.py`` writes the 30 cases in
+``tests/cases/fold/generated`` from a fixed seed: 4 to 14 transistors on two
+rows with the template's sizes, budget 9, both gaps 1 and the wire term on,
+drawn from the structures of cells (stacks, parallel devices, transmission
+gates, loops). In 16 of them the optimum without the ECC term is below the
+exact one. ``tests/engine_generated.test`` holds the engine's area and proof
+state to the reference on every case, and the reference's slot count of the
+engine's folding to the area that the engine claims. Cases of up to 4
+transistors are solved a third time by enumeration in the test.
+
+``make bench-engine`` runs both on the 30 cases and on 12 larger generated
+ones, one case at a time. The table below is its run of 2026-12-20 on this
+machine, otherwise idle, on the commit that added the reference. Column t
+counts transistors, the first group is the engine's and the second the
+reference's. CPU seconds include the solver processes. The reference spends
+about 1 s loading OR-Tools, so its solver column gives the solves alone, and
+the ratio is reference over engine CPU seconds. Nodes are the most of any
+solve of the case, and iterations count the area and wire solves together.
+
+::
+
+   case             t |    cpu s  nodes  iter state     area |    cpu s solver s conflicts state     area |  ratio
+   gen01            4 |     0.11      1     2 optimal      5 |     1.17     0.04         0 optimal      5 |   10.6
+   gen02            4 |     0.09      1     2 optimal      2 |     1.02     0.01         0 optimal      2 |   11.3
+   gen03            4 |     0.09      1     2 optimal      2 |     1.20     0.02         0 optimal      2 |   13.3
+   gen04            5 |     0.13      1     2 optimal      7 |     1.14     0.06         0 optimal      7 |    8.8
+   gen05            5 |     0.14      1     2 optimal     11 |     1.29     0.07         0 optimal     11 |    9.2
+   gen06            5 |     0.21      1     2 optimal      9 |     1.02     0.04         0 optimal      9 |    4.9
+   gen07            6 |     0.07      1     2 optimal      3 |     0.81     0.01         0 optimal      3 |   11.6
+   gen08            6 |     0.09      1     2 optimal      3 |     1.05     0.02         0 optimal      3 |   11.7
+   gen09            6 |     0.09      1     2 optimal      6 |     0.92     0.02         0 optimal      6 |   10.2
+   gen10            7 |     0.15      1     2 optimal     13 |     1.06     0.06         0 optimal     13 |    7.1
+   gen11            7 |     0.21      1     2 optimal      7 |     0.80     0.04         0 optimal      7 |    3.8
+   gen12            7 |     0.13      1     2 optimal      9 |     1.15     0.07         6 optimal      9 |    8.8
+   gen13            8 |     0.27      1     2 optimal      9 |     1.09     0.06         0 optimal      9 |    4.0
+   gen14            8 |     0.14      1     2 optimal      7 |     1.11     0.03         0 optimal      7 |    7.9
+   gen15            8 |     0.13      1     2 optimal      9 |     0.84     0.07         0 optimal      9 |    6.5
+   gen16            9 |     0.71      1     4 optimal      9 |     0.99     0.10         0 optimal      9 |    1.4
+   gen17            9 |     0.40      1     2 optimal     10 |     0.98     0.08         0 optimal     10 |    2.4
+   gen18            9 |     0.61      1     2 optimal     13 |     1.30     0.46         0 optimal     13 |    2.1
+   gen19           10 |     0.23      1     2 optimal     11 |     0.88     0.08         0 optimal     11 |    3.8
+   gen20           10 |     0.44      1     2 optimal     15 |     1.09     0.08         0 optimal     15 |    2.5
+   gen21           10 |     0.23      1     2 optimal     10 |     1.18     0.10         0 optimal     10 |    5.1
+   gen22           11 |    10.30     17     6 optimal     16 |     2.06     1.01       111 optimal     16 |    0.2
+   gen23           11 |     0.23      1     2 optimal     12 |     1.11     0.09         0 optimal     12 |    4.8
+   gen24           11 |     0.14      1     2 optimal     10 |     1.13     0.07         0 optimal     10 |    8.1
+   gen25           12 |     0.24      1     2 optimal     15 |     0.91     0.10         0 optimal     15 |    3.8
+   gen26           12 |     0.90      1     2 optimal     13 |     1.02     0.14         1 optimal     13 |    1.1
+   gen27           12 |     0.15      1     2 optimal     17 |     1.16     0.13         0 optimal     17 |    7.7
+   gen28           13 |     0.16      1     2 optimal     15 |     1.13     0.06         0 optimal     15 |    7.1
+   gen29           13 |     0.25      1     2 optimal     18 |     1.10     0.10         0 optimal     18 |    4.4
+   gen30           14 |     0.19      1     2 optimal     17 |     1.25     0.25         0 optimal     17 |    6.6
+   bench16_1       16 |     0.24      1     2 optimal     13 |     1.32     0.27        26 optimal     13 |    5.5
+   bench16_2       16 |     0.16      1     2 optimal     18 |     1.12     0.08         0 optimal     18 |    7.0
+   bench16_3       16 |     0.61      1     2 optimal     22 |     1.31     0.32         0 optimal     22 |    2.1
+   bench20_1       20 |     0.23      1     2 optimal     21 |     1.54     0.47         0 optimal     21 |    6.7
+   bench20_2       20 |     2.03      1     3 optimal     22 |     2.60     1.35        23 optimal     22 |    1.3
+   bench20_3       20 |     0.65      1     2 optimal     23 |     1.90     0.84        59 optimal     23 |    2.9
+   bench30_1       30 |     0.44      1     2 optimal     29 |     2.08     0.95        20 optimal     29 |    4.7
+   bench30_2       30 |     1.38      1     2 optimal     24 |     1.70     0.63         4 optimal     24 |    1.2
+   bench30_3       30 |     0.28      1     2 optimal     28 |     1.47     0.28         0 optimal     28 |    5.3
+   bench40_1       40 |     1.70      1     2 optimal     44 |     8.70     7.62       275 optimal     44 |    5.1
+   bench40_2       40 |     1.08      1     2 optimal     49 |     5.58     4.49        30 optimal     49 |    5.2
+   bench40_3       40 |     2.37      1     3 optimal     44 |     9.39     8.47        98 optimal     44 |    4.0
+
+The median ratio of reference to engine CPU seconds was 5.15. Every case
+proved optimal in both solvers, and the engine's largest counts were 6
+solves and 17 nodes (gen22).
 
 Template
 --------

@@ -27,22 +27,25 @@ proc otrfold::read_text {path} {
     return $text
 }
 
+# Tcl reads 010 as octal and 0x8 as hex, so only plain decimal passes.
 proc otrfold::whole {where value what} {
-    if {![string is integer -strict $value] || $value < 0} {
-        otrfold::fail $where "$what '$value' is no whole number of tracks"
-    }
-    return $value
+    if {[regexp {^(0|[1-9][0-9]*)$} $value]} { return $value }
+    if {[regexp {^[0-9]+$} $value]} { otrfold::fail $where "$what '$value' has a leading zero" }
+    otrfold::fail $where "$what '$value' is no whole number of tracks"
 }
 
 proc otrfold::read_case {path} {
     set text [otrfold::read_text $path]
     set problem [dict create rows {} sizes {} same "" diff "" budget "" wire "" transistors {}]
+    set names [dict create]
     set number 0
+    set lines 0
     foreach line [split $text \n] {
         incr number
         set where "$path:$number"
         set body [string trim [lindex [split $line #] 0]]
         if {$body eq ""} continue
+        incr lines
         if {[catch {llength $body}]} { otrfold::fail $where "cannot parse '$body'" }
         set words $body
         set key [lindex $words 0]
@@ -86,16 +89,26 @@ proc otrfold::read_case {path} {
                 if {![dict exists $problem sizes $row]} { otrfold::fail $where "row $row has no size line" }
                 otrfold::whole $where $min "width"
                 otrfold::whole $where $max "width"
-                otrfold::interval $where $problem $row $min $max
+                if {[dict exists $names $name]} {
+                    otrfold::fail $where "transistor $name is given twice, first at line [dict get $names $name]"
+                }
+                dict set names $name $number
+                otrfold::interval $where $problem $row $name $min $max
                 dict lappend problem transistors [dict create name $name row $row \
                     source $source gate $gate drain $drain min $min max $max where $where]
             }
         }
     }
+    if {$lines == 0} { otrfold::fail $path "no case in the file, only comments and blank lines" }
+    if {[dict get $problem rows] eq ""} { otrfold::fail $path "no 'rows' line" }
     foreach key {same diff wire} {
         if {[dict get $problem $key] eq ""} { otrfold::fail $path "no '[dict get {same {gap same} diff {gap diff} wire wire} $key]' line" }
     }
-    if {[dict get $problem rows] eq ""} { otrfold::fail $path "no 'rows' line" }
+    # Sizes are grouped with the bridges between groups, which is only
+    # the shortest order while a bridge is no narrower than a break.
+    if {[dict get $problem diff] < [dict get $problem same]} {
+        otrfold::fail $path "gap diff [dict get $problem diff] below gap same [dict get $problem same] is not modelled"
+    }
     foreach row [dict get $problem rows] {
         if {![dict exists $problem sizes $row]} { otrfold::fail $path "row $row has no size line" }
     }
@@ -107,11 +120,17 @@ proc otrfold::known_row {where problem row} {
     if {$row ni [dict get $problem rows]} { otrfold::fail $where "unknown row '$row'" }
 }
 
-proc otrfold::interval {where problem row min max} {
+proc otrfold::interval {where problem row name min max} {
     lassign [dict get $problem sizes $row] least greatest
     if {$min > $max} { otrfold::fail $where "width interval $min .. $max has min above max" }
+    if {$min < 1} { otrfold::fail $where "width interval $min .. $max of $name starts below one track" }
     if {$max < $least} {
         otrfold::fail $where "width interval $min .. $max lies below the least leg size $least of row $row"
+    }
+    # n legs reach every width from n least to n greatest
+    set fewest [expr {($min + $greatest - 1) / $greatest}]
+    if {$fewest > $max / $least} {
+        otrfold::fail $where "no legs of $least to $greatest tracks sum to $min .. $max, so $name cannot be folded"
     }
 }
 
@@ -148,7 +167,7 @@ proc otrfold::read_cell {root cell} {
             otrfold::fail $where "w=${microns}u of $name is no whole number of $T(track) um tracks"
         }
         set tracks [expr {int(round($tracks))}]
-        otrfold::interval $where $problem $row $tracks $tracks
+        otrfold::interval $where $problem $row $name $tracks $tracks
         dict lappend problem transistors [dict create name $name row $row \
             source $source gate $gate drain $drain min $tracks max $tracks where $where]
     }
@@ -178,9 +197,56 @@ proc otrfold::nets {problem} {
     return [lsort -unique $nets]
 }
 
-# LP text of the model and its cuts. Variable names carry the transistor
-# index k, the net index m, the row name and the size s.
-proc otrfold::model {problem cuts} {
+# Clusters of G(row, s): the nets that the transistors able to take legs of
+# size s can join, each as {nets transistors}
+proc otrfold::clusters {problem row s} {
+    set ts [dict get $problem transistors]
+    set parent [dict create]
+    set members {}
+    set k 0
+    foreach t $ts {
+        if {[dict get $t row] eq $row && [otrfold::most_legs $t $s] > 0} {
+            otrfold::union parent [dict get $t source] [dict get $t drain]
+            lappend members $k
+        }
+        incr k
+    }
+    set groups [dict create]
+    foreach k $members {
+        dict lappend groups [otrfold::find parent [dict get [lindex $ts $k] source]] $k
+    }
+    set result {}
+    dict for {root ks} $groups {
+        set nets {}
+        foreach k $ks { lappend nets [dict get [lindex $ts $k] source] [dict get [lindex $ts $k] drain] }
+        lappend result [list [lsort -unique $nets] $ks]
+    }
+    return $result
+}
+
+# Linear form of {coefficient variable ...}
+proc otrfold::linear {terms} {
+    set text ""
+    foreach {coefficient variable} $terms {
+        if {$coefficient == 0} continue
+        set size [format %.12g [expr {abs($coefficient)}]]
+        set term [expr {$size eq "1" ? $variable : "$size $variable"}]
+        if {$coefficient < 0} {
+            append text " - $term"
+        } elseif {$text eq ""} {
+            set text $term
+        } else {
+            append text " + $term"
+        }
+    }
+    return [string trim $text]
+}
+
+# LP text of the model and its cuts for the goal area or wire. Variable
+# names carry the transistor index k, the net index m, the row name, the
+# size s and the cluster index c. Cuts are {area N}, {fix N} and
+# {support {row s c transistors components}}.
+proc otrfold::model {problem cuts goal} {
     variable alpha
     variable beta
     set ts [dict get $problem transistors]
@@ -204,24 +270,22 @@ proc otrfold::model {problem cuts} {
         set terms {}
         foreach s [otrfold::sizes $problem $row] {
             if {[otrfold::most_legs $t $s] == 0} continue
-            lappend terms "$s l_${k}_$s"
+            lappend terms $s l_${k}_$s
             lappend general l_${k}_$s
             lappend bounds "0 <= l_${k}_$s <= [otrfold::most_legs $t $s]"
             lappend local l_${k}_$s
         }
         if {$terms eq ""} { otrfold::fail [dict get $t where] "no leg size fits [dict get $t name]" }
-        lappend constraints "size_lo_$k: [join $terms { + }] >= [dict get $t min]"
-        lappend constraints "size_hi_$k: [join $terms { + }] <= [dict get $t max]"
+        lappend constraints "size_lo_$k: [otrfold::linear $terms] >= [dict get $t min]"
+        lappend constraints "size_hi_$k: [otrfold::linear $terms] <= [dict get $t max]"
         incr k
     }
 
     foreach row $rows {
-        set legs {}
-        set breaks {}
-        set uses {}
+        set width {}
         foreach s [otrfold::sizes $problem $row] {
             # (2) net degree parity
-            set odd {}
+            set odd [dict create]
             set m 0
             foreach net $nets {
                 set terms {}
@@ -229,38 +293,63 @@ proc otrfold::model {problem cuts} {
                 foreach t $ts {
                     if {[dict get $t row] eq $row && [otrfold::most_legs $t $s] > 0} {
                         set ends [expr {([dict get $t source] eq $net) + ([dict get $t drain] eq $net)}]
-                        if {$ends > 0} { lappend terms "$ends l_${k}_$s" }
+                        if {$ends > 0} { lappend terms $ends l_${k}_$s }
                     }
                     incr k
                 }
                 if {$terms ne ""} {
-                    lappend constraints "par_${row}_${s}_$m: [join $terms { + }] - 2 i_${m}_${row}_$s - o_${m}_${row}_$s = 0"
+                    lappend terms -2 i_${m}_${row}_$s -1 o_${m}_${row}_$s
+                    lappend constraints "par_${row}_${s}_$m: [otrfold::linear $terms] = 0"
                     lappend general i_${m}_${row}_$s
                     lappend binary o_${m}_${row}_$s
-                    lappend odd o_${m}_${row}_$s
+                    dict set odd $net o_${m}_${row}_$s
                 }
                 incr m
             }
-            if {$odd eq ""} continue
-            # (3), (4) semi-Eulerian breaks
-            lappend constraints "brk_${row}_$s: 2 b_${row}_$s - [join $odd { - }] >= -2"
+            if {[dict size $odd] == 0} continue
+
+            # Trail bound: a cluster in use holds at least one trail and at
+            # least one per pair of its odd nets, and the trails less one are
+            # breaks. This is Theorem 3 wherever the cluster is connected.
+            set trails {}
+            set c 0
+            foreach cluster [otrfold::clusters $problem $row $s] {
+                lassign $cluster members ks
+                set present p_${row}_${s}_$c
+                set trail tr_${row}_${s}_$c
+                foreach k $ks {
+                    set most [otrfold::most_legs [lindex $ts $k] $s]
+                    lappend constraints "on_${row}_${s}_${c}_$k: [otrfold::linear [list 1 l_${k}_$s -$most $present]] <= 0"
+                }
+                set terms [list 1 $trail -1 $present]
+                lappend constraints "one_${row}_${s}_$c: [otrfold::linear $terms] >= 0"
+                set terms [list 2 $trail]
+                foreach net $members { lappend terms -1 [dict get $odd $net] }
+                lappend constraints "half_${row}_${s}_$c: [otrfold::linear $terms] >= 0"
+                lappend binary $present
+                lappend general $trail
+                lappend trails -1 $trail
+                incr c
+            }
+            lappend constraints "brk_${row}_$s: [otrfold::linear [list 1 b_${row}_$s {*}$trails]] >= -1"
             lappend general b_${row}_$s
-            lappend breaks b_${row}_$s
+
             # (5) sizes in use
             set k 0
             foreach t $ts {
-                if {[dict get $t row] eq $row && [otrfold::most_legs $t $s] > 0} {
-                    lappend constraints "use_${k}_$s: l_${k}_$s - [otrfold::most_legs $t $s] u_${row}_$s <= 0"
-                    lappend legs l_${k}_$s
+                set most [otrfold::most_legs $t $s]
+                if {[dict get $t row] eq $row && $most > 0} {
+                    lappend constraints "use_${k}_$s: [otrfold::linear [list 1 l_${k}_$s -$most u_${row}_$s]] <= 0"
+                    lappend width -1 l_${k}_$s
                 }
                 incr k
             }
             lappend binary u_${row}_$s
-            lappend uses u_${row}_$s
-            # greatest size for the budget
+            lappend width -$same b_${row}_$s -$diff u_${row}_$s
             if {[dict get $problem budget] ne ""} {
-                lappend constraints "max_${row}_$s: x_$row - $s u_${row}_$s >= 0"
+                lappend constraints "max_${row}_$s: [otrfold::linear [list 1 x_$row -$s u_${row}_$s]] >= 0"
             }
+
             # net groups, gates included
             if {$wire} {
                 set m 0
@@ -268,9 +357,10 @@ proc otrfold::model {problem cuts} {
                     set k 0
                     set touched 0
                     foreach t $ts {
-                        if {[dict get $t row] eq $row && [otrfold::most_legs $t $s] > 0
+                        set most [otrfold::most_legs $t $s]
+                        if {[dict get $t row] eq $row && $most > 0
                             && $net in [list [dict get $t source] [dict get $t drain] [dict get $t gate]]} {
-                            lappend constraints "grp_${m}_${row}_${s}_$k: l_${k}_$s - [otrfold::most_legs $t $s] g_${m}_${row}_$s <= 0"
+                            lappend constraints "grp_${m}_${row}_${s}_$k: [otrfold::linear [list 1 l_${k}_$s -$most g_${m}_${row}_$s]] <= 0"
                             set touched 1
                         }
                         incr k
@@ -283,73 +373,102 @@ proc otrfold::model {problem cuts} {
                 }
             }
         }
-        # (8) area covers every row
-        set terms [concat $legs [lmap b $breaks { expr {"$same $b"} }] [lmap u $uses { expr {"$diff $u"} }]]
-        lappend constraints "row_$row: area - [join $terms { - }] >= -$diff"
-        if {[dict get $problem budget] ne ""} { lappend general x_$row }
+        # (8) area covers every row; a row without legs adds nothing
+        if {$width ne ""} {
+            lappend constraints "row_$row: [otrfold::linear [list 1 area {*}$width]] >= -$diff"
+        }
     }
     if {[dict get $problem budget] ne ""} {
-        lappend constraints "budget: [join [lmap row $rows { expr {"x_$row"} }] { + }] <= [dict get $problem budget]"
+        foreach row $rows { lappend general x_$row }
+        set terms [concat {*}[lmap row $rows { list 1 x_$row }]]
+        lappend constraints "budget: [otrfold::linear $terms] <= [dict get $problem budget]"
     }
 
+    # CUTS
+    set present [dict create]
+    set serial 0
     foreach cut $cuts {
         lassign $cut kind data
+        incr serial
         switch -- $kind {
             area {
-                lappend constraints "cut_area_[llength $constraints]: area <= $data"
+                lappend constraints "cut_area_$serial: area <= $data"
             }
-            pattern {
-                lassign $data row s pattern exact tag
-                # z is 1 whenever every l(., row, s) equals the pattern, and
-                # then the breaks of G(row, s) must reach their exact count.
-                set flags {}
-                dict for {k value} $pattern {
-                    set most [otrfold::most_legs [lindex $ts $k] $s]
-                    set l l_${k}_$s
-                    lappend constraints "${tag}_up_$k: $l - $most ${tag}_u_$k <= $value"
-                    lappend constraints "${tag}_upl_$k: $l - [expr {$value + 1}] ${tag}_u_$k >= 0"
-                    lappend binary ${tag}_u_$k
-                    lappend flags ${tag}_u_$k
-                    if {$value > 0} {
-                        lappend constraints "${tag}_dn_$k: $l + $value ${tag}_d_$k >= $value"
-                        lappend constraints "${tag}_dnl_$k: $l + [expr {$most - $value + 1}] ${tag}_d_$k <= [expr {$most}]"
-                        lappend constraints "${tag}_one_$k: ${tag}_u_$k + ${tag}_d_$k <= 1"
-                        lappend binary ${tag}_d_$k
-                        lappend flags ${tag}_d_$k
+            fix {
+                lappend constraints "fix_area: area <= $data"
+            }
+            support {
+                lassign $data row s c components
+                set tag s${serial}
+                set cluster [lindex [otrfold::clusters $problem $row $s] $c]
+                set piece_of [dict create]
+                set i 0
+                foreach members $components {
+                    foreach net $members { dict set piece_of $net $i }
+                    incr i
+                }
+                # y is 1 exactly when the transistor has legs of size s
+                set flags [list 1 ${tag}_z]
+                set inside [dict create]
+                foreach k [lindex $cluster 1] {
+                    set y y_${k}_$s
+                    if {![dict exists $present $y]} {
+                        set most [otrfold::most_legs [lindex $ts $k] $s]
+                        lappend constraints "${y}_lo: [otrfold::linear [list 1 l_${k}_$s -1 $y]] >= 0"
+                        lappend constraints "${y}_hi: [otrfold::linear [list 1 l_${k}_$s -$most $y]] <= 0"
+                        lappend binary $y
+                        dict set present $y 1
+                    }
+                    set t [lindex $ts $k]
+                    set a [expr {[dict exists $piece_of [dict get $t source]] ? [dict get $piece_of [dict get $t source]] : -1}]
+                    set b [expr {[dict exists $piece_of [dict get $t drain]] ? [dict get $piece_of [dict get $t drain]] : -2}]
+                    if {$a == $b} {
+                        dict lappend inside $a $y
+                    } else {
+                        lappend flags 1 $y
                     }
                 }
+                # z is 1 while no transistor in use joins two pieces or
+                # leaves them, and each piece in use then needs a trail.
+                lappend constraints "${tag}_z: [otrfold::linear $flags] >= 1"
                 lappend binary ${tag}_z
-                lappend constraints "${tag}_z: ${tag}_z + [join $flags { + }] >= 1"
-                lappend constraints "${tag}_b: b_${row}_$s - $exact ${tag}_z >= 0"
+                set pieces [llength $components]
+                set terms [list 1 tr_${row}_${s}_$c -$pieces ${tag}_z]
+                set i 0
+                foreach members $components {
+                    set w ${tag}_w$i
+                    set j 0
+                    foreach y [expr {[dict exists $inside $i] ? [dict get $inside $i] : {}}] {
+                        lappend constraints "${tag}_one_${i}_$j: [otrfold::linear [list 1 $w -1 $y]] >= 0"
+                        incr j
+                    }
+                    set half [list 2 $w]
+                    foreach net $members {
+                        lappend half -1 o_[lsearch -exact $nets $net]_${row}_$s
+                    }
+                    lappend constraints "${tag}_half_$i: [otrfold::linear $half] >= 0"
+                    lappend general $w
+                    lappend terms -1 $w
+                    incr i
+                }
+                lappend constraints "${tag}_trails: [otrfold::linear $terms] >= -$pieces"
             }
         }
     }
 
-    # The wire term is scaled to stay below one slot, because it must only
-    # break ties between foldings of equal area.
-    set objective "area"
-    if {$wire} {
-        set bound [expr {$alpha * [otrfold::legs_bound $problem] + $beta * [llength $global]}]
-        set gamma [expr {1.0 / (1.0 + $bound)}]
-        set cw [concat [lmap v $local { format "%.12g %s" [expr {$gamma * $alpha}] $v }] \
-                       [lmap v $global { format "%.12g %s" [expr {$gamma * $beta}] $v }]]
-        set objective "area + [join $cw { + }]"
+    # CostWires of equation (9) only ranks foldings of the fixed area.
+    if {$goal eq "wire"} {
+        set terms [concat [concat {*}[lmap v $local { list $alpha $v }]] [concat {*}[lmap v $global { list $beta $v }]]]
+        set objective [otrfold::linear $terms]
+    } else {
+        set objective area
     }
-    set lines [list "\\ otrfold model" "Minimize" " obj: $objective" "Subject To"]
+    set lines [list "\\ otrfold model, goal $goal" "Minimize" " obj: $objective" "Subject To"]
     foreach c $constraints { lappend lines " $c" }
     lappend lines "Bounds" " area >= 0" {*}[lmap b $bounds { expr {" $b"} }]
     lappend lines "General" " [join [lsort -unique $general] { }]"
     lappend lines "Binary" " [join [lsort -unique $binary] { }]" "End"
     return [join $lines \n]
-}
-
-proc otrfold::legs_bound {problem} {
-    set total 0
-    foreach t [dict get $problem transistors] {
-        set least [lindex [dict get $problem sizes [dict get $t row]] 0]
-        incr total [otrfold::most_legs $t $least]
-    }
-    return $total
 }
 
 # SOLVER
@@ -383,7 +502,16 @@ proc otrfold::solve {lp folder} {
     set f [open [file join $folder highs.log] w]
     puts $f $output
     close $f
-    return [otrfold::read_solution $solution]
+    return [list {*}[otrfold::read_solution $solution] [otrfold::read_nodes [file join $folder solver.log]]]
+}
+
+# Branch-and-bound nodes of the solving report
+proc otrfold::read_nodes {path} {
+    if {![file readable $path]} { otrfold::fail $path "the solver wrote no log" }
+    if {![regexp -line {^\s*Nodes\s+(\d+)\s*$} [otrfold::read_text $path] - nodes]} {
+        otrfold::fail $path "no node count in the solving report"
+    }
+    return $nodes
 }
 
 proc otrfold::read_solution {path} {
@@ -399,7 +527,10 @@ proc otrfold::read_solution {path} {
         default { otrfold::fail $path "solver status '$text'" }
     }
     set at [lsearch -exact $lines "# Primal solution values"]
-    if {$at < 0 || [string trim [lindex $lines [expr {$at + 1}]]] ne "Feasible"} {
+    if {$at < 0} { otrfold::fail $path "no primal solution section under status '$text'" }
+    set primal [string trim [lindex $lines [expr {$at + 1}]]]
+    if {$status eq "limit" && $primal eq "None"} { return [list limit {}] }
+    if {$primal ne "Feasible"} {
         otrfold::fail $path "no feasible primal solution under status '$text'"
     }
     set at [lsearch -glob $lines "# Columns *"]
@@ -508,43 +639,66 @@ proc otrfold::exact {problem legs} {
     return [dict create rows $rows area [tcl::mathfunc::max {*}[dict values $rows]]]
 }
 
-# Cuts for underestimated breaks
-proc otrfold::pattern_cuts {problem legs values serial} {
-    set cuts {}
+# Cuts for underestimated breaks. Where G(row, s) splits a cluster into
+# pieces, the cut holds for every leg vector whose transistors of that
+# cluster all lie within one piece each, the support found included.
+proc otrfold::support_cuts {problem legs values cuts} {
+    set ts [dict get $problem transistors]
+    set found {}
     foreach row [dict get $problem rows] {
         foreach s [otrfold::sizes $problem $row] {
             set g [otrfold::graph $problem $legs $row $s]
             if {[dict get $g legs] == 0} continue
             set estimate [expr {[dict exists $values b_${row}_$s] ? round([dict get $values b_${row}_$s]) : 0}]
             if {[dict get $g breaks] <= $estimate} continue
-            set pattern [dict create]
-            set k 0
-            foreach t [dict get $problem transistors] {
-                if {[dict get $t row] eq $row && [otrfold::most_legs $t $s] > 0} {
-                    set n [expr {[dict exists [dict get $legs $k] $s] ? [dict get [dict get $legs $k] $s] : 0}]
-                    dict set pattern $k $n
+            set c 0
+            foreach cluster [otrfold::clusters $problem $row $s] {
+                set parent [dict create]
+                foreach k [lindex $cluster 1] {
+                    if {![dict exists [dict get $legs $k] $s]} continue
+                    otrfold::union parent [dict get [lindex $ts $k] source] [dict get [lindex $ts $k] drain]
                 }
-                incr k
+                set pieces [dict create]
+                foreach net [dict keys $parent] { dict lappend pieces [otrfold::find parent $net] $net }
+                if {[dict size $pieces] > 1} {
+                    set components [lsort [lmap members [dict values $pieces] { lsort $members }]]
+                    set cut [list support [list $row $s $c $components]]
+                    if {$cut ni $cuts && $cut ni $found} { lappend found $cut }
+                }
+                incr c
             }
-            lappend cuts [list pattern [list $row $s $pattern [dict get $g breaks] c[incr serial]_${row}_$s]]
         }
     }
-    return $cuts
+    return $found
 }
 
-# Algorithm 1 with correction cuts
+# Algorithm 1 with correction cuts, on the area alone. With the wire term on,
+# CostWires is then minimised at the proved area, and each of those foldings
+# is evaluated exactly too, because the trail bound can still count two
+# Eulerian pieces of one cluster as one trail.
 proc otrfold::fold {problem folder} {
     variable iterations
     set cuts {}
     set best ""
     set best_area ""
-    set state limit
-    set serial 0
-    for {set n 1} {$n <= $iterations} {incr n} {
-        lassign [otrfold::solve [otrfold::model $problem $cuts] [file join $folder iteration$n]] status values
+    set run 0
+    set nodes 0
+    set proved 0
+    set note ""
+
+    # AREA
+    while {$run < $iterations} {
+        incr run
+        lassign [otrfold::solve [otrfold::model $problem $cuts area] [file join $folder iteration$run]] status values count
+        set nodes [expr {max($nodes, $count)}]
         if {$status eq "infeasible"} {
             if {$best eq ""} { error "no folding meets the intervals and sizes" {} OTRFOLD }
-            set state optimal
+            set proved 1
+            break
+        }
+        if {$status eq "limit" && $values eq ""} {
+            if {$best eq ""} { error "the solver's node limit was reached before any folding was found" {} OTRFOLD }
+            set note "the solver's node limit was reached"
             break
         }
         set legs [otrfold::legs_of $problem $values]
@@ -558,14 +712,50 @@ proc otrfold::fold {problem folder} {
             set best_area $exact
         }
         # A node-limited MILP gives no lower bound, and its solution ends the loop unproved.
-        if {$status eq "limit"} { set state limit; break }
-        # lower bound met
-        if {$estimate == $exact} { set state optimal; break }
-        set found [otrfold::pattern_cuts $problem $legs $values $serial]
-        incr serial [llength $found]
+        if {$status eq "limit"} { set note "the solver's node limit was reached"; break }
+        if {$estimate == $exact} { set proved 1; break }
+        set found [otrfold::support_cuts $problem $legs $values $cuts]
+        if {$found eq ""} {
+            error "exact area $exact is above the estimate $estimate, and no cut separates the folding" {} OTRFOLD
+        }
         set cuts [concat $cuts $found [list [list area [expr {$best_area - 1}]]]]
     }
-    return [list $best $best_area $state [expr {min($n, $iterations)}]]
+    if {!$proved && $note eq ""} { set note "the iteration limit $iterations was reached" }
+
+    # WIRE
+    set wire [expr {[dict get $problem wire] ? "skipped" : "off"}]
+    if {$proved && [dict get $problem wire]} {
+        set wire limit
+        set cuts [lsearch -all -inline -not -index 0 $cuts area]
+        while {$run < $iterations} {
+            incr run
+            set lp [otrfold::model $problem [concat $cuts [list [list fix $best_area]]] wire]
+            lassign [otrfold::solve $lp [file join $folder iteration$run]] status values count
+            set nodes [expr {max($nodes, $count)}]
+            if {$status eq "infeasible"} {
+                error "no folding of the proved area $best_area in the wire solve" {} OTRFOLD
+            }
+            if {$status eq "limit" && $values eq ""} break
+            set legs [otrfold::legs_of $problem $values]
+            set exact [dict get [otrfold::exact $problem $legs] area]
+            if {$exact == $best_area} {
+                set best $legs
+                if {$status eq "optimal"} { set wire optimal }
+                break
+            }
+            if {$status eq "limit"} break
+            set found [otrfold::support_cuts $problem $legs $values $cuts]
+            if {$found eq ""} {
+                error "exact area $exact is above the fixed area $best_area, and no cut separates the folding" {} OTRFOLD
+            }
+            set cuts [concat $cuts $found]
+        }
+        if {$wire eq "limit"} {
+            set note "the wire solve ended unproved after $run iterations, so the folding is the first one of the proved area"
+        }
+    }
+    set state [expr {$proved && $wire ne "limit" ? "optimal" : "limit"}]
+    return [dict create legs $best area $best_area state $state wire $wire iterations $run nodes $nodes note $note]
 }
 
 # CHAINS

@@ -23,11 +23,9 @@ proc against_optimum {name optimum} {
     lassign [run --case [file join $::cases $name.case]] code output
     if {$code} { return "failed: $output" }
     set area [field $output area]
-    set iterations [field $output iterations]
     if {$area < $optimum} { return "area $area, below the exact optimum $optimum" }
     if {$area > $optimum} { return "area $area, above the exact optimum $optimum" }
-    if {$iterations < 2} { return "area $optimum without a correction cut" }
-    return "exact optimum $optimum after $iterations iterations, [field $output state]"
+    return "exact optimum $optimum, iterations [field $output iterations], [field $output state]"
 }
 
 # PAPER CASES
@@ -43,19 +41,76 @@ test engine-fig4 {Fig. 4, AOI33 pull-down} -body {
 
 # ECC CASES
 # Without the ECC term every case would fold below its exact optimum. The
-# case files work out both numbers.
+# case files work out both numbers. The trail bound holds the first three in
+# one solve, and the fourth splits a cluster, so it needs a correction cut.
 test engine-ecc-1 {two Eulerian components of one size} -body {
     against_optimum ecc_pairs 9
-} -result {exact optimum 9 after 2 iterations, optimal}
+} -result {exact optimum 9, iterations 1, optimal}
 test engine-ecc-2 {two pairs of parallel legs} -body {
     against_optimum ecc_two_loops 5
-} -result {exact optimum 5 after 2 iterations, optimal}
+} -result {exact optimum 5, iterations 1, optimal}
 test engine-ecc-3 {an open chain beside an Eulerian loop} -body {
     against_optimum ecc_odd_and_loop 4
-} -result {exact optimum 4 after 2 iterations, optimal}
+} -result {exact optimum 4, iterations 1, optimal}
 test engine-ecc-4 {an underestimate hidden in the row that is not the widest} -body {
     against_optimum two_rows 9
-} -result {exact optimum 9 after 2 iterations, optimal}
+} -result {exact optimum 9, iterations 2, optimal}
+
+# WIRE SOLVE
+# At the proved 7 slots the wire term prefers b-c as 3 + 3, whose exact area
+# is 8; the wire solve must cut that folding and return 4 + 2.
+test engine-wire-1 {the wire solve never returns a folding above the proved area} -body {
+    lassign [run --case [file join $cases wire_split.case]] code output
+    list $code [regexp -all -inline -line {^fold .*$} $output] [field $output area] \
+        [field $output iterations] [field $output state] [field $output wire]
+} -result {0 {{fold t1 2x4} {fold t2 1x2 1x4} {fold t3 2x4}} 7 3 optimal optimal}
+test engine-wire-2 {the returned folding of wire_split takes exactly 7 slots} -body {
+    set problem [otrfold::read_case [file join $cases wire_split.case]]
+    set result [otrfold::fold $problem [makeDirectory wire_split]]
+    dict get [otrfold::exact $problem [dict get $result legs]] area
+} -result 7
+
+# CUTS
+# A correction cut holds for every leg vector whose legs stay within the
+# pieces found, not only for the one found. Row n: a-b 8 to 12, b-c 6, c-d 8.
+# The cut made from a-b 2x4 and c-d 2x4 must also give 3x4 and 2x4 their
+# break, and must let b-c join the pieces.
+proc flexible_problem {} {
+    return [dict create rows n sizes {n {2 4}} same 1 diff 1 budget "" wire 0 \
+        transistors [list \
+            [dict create name t1 row n source a gate g1 drain b min 8 max 12] \
+            [dict create name t2 row n source b gate g2 drain c min 6 max 6] \
+            [dict create name t3 row n source c gate g3 drain d min 8 max 8]]]
+}
+proc breaks_with_cut {legs fixed} {
+    set problem [flexible_problem]
+    set cuts [otrfold::support_cuts $problem $legs {b_n_4 0} {}]
+    set lp [otrfold::model $problem $cuts area]
+    set lines {}
+    dict for {name value} $fixed { lappend lines " fix_$name: $name = $value" }
+    set lp [string map [list "Subject To\n" "Subject To\n[join $lines \n]\n"] $lp]
+    lassign [otrfold::solve $lp [makeDirectory cut_[llength $cuts]_[join [dict values $fixed] _]]] status values
+    list [llength $cuts] $status [expr {round([dict get $values b_n_4])}] [expr {round([dict get $values area])}]
+}
+test engine-cut-1 {the cut gives the found vector its exact breaks} -body {
+    breaks_with_cut {0 {4 2} 1 {3 2} 2 {4 2}} {l_0_4 2 l_1_4 0 l_2_4 2}
+} -result {1 optimal 1 8}
+test engine-cut-2 {the same cut holds for another vector of that support} -body {
+    breaks_with_cut {0 {4 2} 1 {3 2} 2 {4 2}} {l_0_4 3 l_1_4 0 l_2_4 2}
+} -result {1 optimal 1 9}
+test engine-cut-3 {a vector of another support is not held by it} -body {
+    breaks_with_cut {0 {4 2} 1 {3 2} 2 {4 2}} {l_0_4 2 l_1_4 1 l_2_4 2}
+} -result {1 optimal 0 7}
+
+# ITERATION LIMIT
+test engine-iterations-1 {a run that reaches the iteration limit says so and is not optimal} -body {
+    lassign [run --case [file join $cases two_rows.case] --iterations 1] code output
+    list $code [field $output state] [regexp -line {^otrfold: the iteration limit 1 was reached$} $output]
+} -result {0 limit 1}
+test engine-iterations-2 {the limit is a count} -body {
+    lassign [run --case [file join $cases two_rows.case] --iterations many] code output
+    list $code [lindex [split $output \n] 0]
+} -result {1 {otrfold: --iterations takes a value}}
 
 # LIMITS
 test engine-nodes-1 {a node-limited solve is never optimal} -body {
@@ -89,6 +144,27 @@ test engine-bad-7 {missing file} -body {
     lassign [run --case [file join $cases nothing.case]] code output
     list $code [string match "*nothing.case: cannot read the file" [lindex [split $output \n] 0]]
 } -result {1 1}
+test engine-bad-12 {width with a leading zero, which Tcl would read as octal} -body { bad leading_zero } \
+    -result {1 otrfold: FILE:6: width '010' has a leading zero}
+test engine-bad-13 {width with a hex prefix} -body { bad hex } \
+    -result {1 otrfold: FILE:6: width '0x8' is no whole number of tracks}
+test engine-bad-14 {one transistor name twice} -body { bad twice } \
+    -result {1 otrfold: FILE:8: transistor n1 is given twice, first at line 6}
+test engine-bad-15 {an interval that no legs can meet} -body { bad no_legs } \
+    -result {1 otrfold: FILE:6: no legs of 4 to 4 tracks sum to 5 .. 7, so n1 cannot be folded}
+test engine-bad-16 {a zero width} -body { bad zero_width } \
+    -result {1 otrfold: FILE:6: width interval 0 .. 4 of n1 starts below one track}
+test engine-bad-17 {a bridge narrower than a break} -body { bad narrow_bridge } \
+    -result {1 otrfold: FILE: gap diff 1 below gap same 2 is not modelled}
+test engine-bad-18 {an empty file} -body { bad empty } \
+    -result {1 otrfold: FILE: no case in the file, only comments and blank lines}
+test engine-bad-19 {a file of comments} -body { bad comments } \
+    -result {1 otrfold: FILE: no case in the file, only comments and blank lines}
+test engine-empty-row-1 {a row without transistors adds nothing} -body {
+    lassign [run --case [file join $cases empty_row.case]] code output
+    list $code [field $output area] [field $output state] [regexp -line {^row p: $} $output]
+} -result {0 2 optimal 1}
+
 test engine-bad-8 {no highs on the PATH} -body {
     set code [catch {exec env PATH=/nonexistent [info nameofexecutable] $otrfold --case [file join $cases table1.case] 2>@1} output]
     list $code [lindex [split $output \n] 0]
@@ -115,7 +191,7 @@ test engine-bad-11 {a schematic width off the track grid} -body {
 proc chain_faults {name} {
     set problem [otrfold::read_case [file join $::cases $name.case]]
     set folder [makeDirectory chains_$name]
-    lassign [otrfold::fold $problem $folder] legs area state
+    set legs [dict get [otrfold::fold $problem $folder] legs]
     set rows [otrfold::chains $problem $legs]
     set exact [dict get [otrfold::exact $problem $legs] rows]
     set faults {}
@@ -143,7 +219,7 @@ proc chain_faults {name} {
     }
     return $faults
 }
-foreach {number name} {1 table1 2 fig4 3 ecc_pairs 4 two_rows} {
+foreach {number name} {1 table1 2 fig4 3 ecc_pairs 4 two_rows 5 wire_split} {
     test engine-chains-$number "chains of $name" -body [list chain_faults $name] -result {}
 }
 

@@ -1,0 +1,771 @@
+#!/usr/bin/env python3
+import argparse
+import itertools
+import os
+import re
+import sys
+import time
+from dataclasses import dataclass, field
+
+DEFAULT_CONFLICTS = 100_000
+DEFAULT_SEED = 1
+
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
+WHOLE = re.compile(r"(0|[1-9][0-9]*)\Z")
+LEGS = re.compile(r"([1-9][0-9]*)x([1-9][0-9]*)\Z")
+
+
+class InputError(Exception):
+    pass
+
+
+class SolveError(Exception):
+    pass
+
+
+@dataclass
+class Transistor:
+    name: str
+    row: str
+    source: str
+    gate: str
+    drain: str
+    width_min: int
+    width_max: int
+
+
+@dataclass
+class Case:
+    path: str
+    rows: list = field(default_factory=list)
+    sizes: dict = field(default_factory=dict)  # row -> (least, greatest)
+    gap_same: int = None
+    gap_diff: int = None
+    budget: int = None
+    wire: bool = None
+    transistors: list = field(default_factory=list)
+
+    def row_transistors(self, row):
+        return [t for t in self.transistors if t.row == row]
+
+
+@dataclass
+class Result:
+    status: str  # optimal, limit or infeasible
+    width: int
+    conflicts: int = 0
+    branches: int = 0
+    rows: dict = None  # row -> width, for a folding
+
+
+# LEG COUNTS
+
+def leg_counts(transistor, least, greatest):
+    """Leg counts n whose sums n * least .. n * greatest meet the interval."""
+    return [n for n in range(1, transistor.width_max // least + 1)
+            if n * greatest >= transistor.width_min]
+
+
+def meetable(transistor, least, greatest):
+    return bool(leg_counts(transistor, least, greatest))
+
+
+# CASE READER
+
+def read_lines(path):
+    try:
+        with open(path, encoding="utf-8") as stream:
+            text = stream.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"{path}: cannot read ({error.strerror or error})")
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split("#", 1)[0].split()
+        if fields:
+            yield number, fields
+
+
+def whole(text, where, what, least=1):
+    if not WHOLE.match(text) or int(text) < least:
+        kind = "a whole number" if least == 0 else "a positive whole number"
+        raise InputError(f"{where}: {what} must be {kind} in decimal, not '{text}'")
+    return int(text)
+
+
+def name(text, where, what):
+    if not NAME.match(text):
+        raise InputError(f"{where}: {what} '{text}' is not a plain name")
+    return text
+
+
+def read_case(path):
+    case = Case(path)
+    seen = set()
+
+    def once(key, where, what):
+        if key in seen:
+            raise InputError(f"{where}: second {what} line")
+        seen.add(key)
+
+    for number, fields in read_lines(path):
+        where = f"{path}:{number}"
+        keyword, arguments = fields[0], fields[1:]
+
+        if keyword == "rows":
+            once("rows", where, "rows")
+            if not arguments:
+                raise InputError(f"{where}: rows needs at least one row name")
+            for row in arguments:
+                name(row, where, "row")
+                if row in case.rows:
+                    raise InputError(f"{where}: row {row} given twice")
+                case.rows.append(row)
+
+        elif keyword == "size":
+            if len(arguments) != 3:
+                raise InputError(f"{where}: size needs ROW LEAST GREATEST")
+            row = arguments[0]
+            if row not in case.rows:
+                raise InputError(f"{where}: unknown row '{row}'")
+            once(("size", row), where, f"size {row}")
+            least = whole(arguments[1], where, "least leg size")
+            greatest = whole(arguments[2], where, "greatest leg size")
+            if least > greatest:
+                raise InputError(f"{where}: size range {least} to {greatest} of row {row} is empty")
+            case.sizes[row] = (least, greatest)
+
+        elif keyword == "gap":
+            if len(arguments) != 2 or arguments[0] not in ("same", "diff"):
+                raise InputError(f"{where}: gap needs 'same N' or 'diff N'")
+            once(("gap", arguments[0]), where, f"gap {arguments[0]}")
+            value = whole(arguments[1], where, f"gap {arguments[0]}", least=0)
+            if arguments[0] == "same":
+                case.gap_same = value
+            else:
+                case.gap_diff = value
+
+        elif keyword == "budget":
+            if len(arguments) != 1:
+                raise InputError(f"{where}: budget needs one number")
+            once("budget", where, "budget")
+            case.budget = whole(arguments[0], where, "budget")
+
+        elif keyword == "wire":
+            if len(arguments) != 1 or arguments[0] not in ("on", "off"):
+                raise InputError(f"{where}: wire needs 'on' or 'off'")
+            once("wire", where, "wire")
+            case.wire = arguments[0] == "on"
+
+        elif keyword == "t":
+            if len(arguments) != 7:
+                raise InputError(f"{where}: t needs NAME ROW SOURCE GATE DRAIN MIN MAX, "
+                                 f"{len(arguments)} fields given")
+            label, row, source, gate, drain = (
+                name(text, where, what) for text, what in
+                zip(arguments[:5], ("transistor", "row", "source", "gate", "drain")))
+            if row not in case.rows:
+                raise InputError(f"{where}: unknown row '{row}'")
+            if row not in case.sizes:
+                raise InputError(f"{where}: transistor {label} comes before the size line of row {row}")
+            if any(t.name == label for t in case.transistors):
+                raise InputError(f"{where}: transistor {label} given twice")
+            width_min = whole(arguments[5], where, f"least width of {label}")
+            width_max = whole(arguments[6], where, f"greatest width of {label}")
+            if width_min > width_max:
+                raise InputError(f"{where}: transistor {label} has min {width_min} above max {width_max}")
+            transistor = Transistor(label, row, source, gate, drain, width_min, width_max)
+            least, greatest = case.sizes[row]
+            if not meetable(transistor, least, greatest):
+                raise InputError(f"{where}: no legs of {least} to {greatest} tracks meet "
+                                 f"[{width_min}, {width_max}] of transistor {label}")
+            case.transistors.append(transistor)
+
+        else:
+            raise InputError(f"{where}: unknown line '{keyword}'")
+
+    for key, what in (("rows", "rows"), (("gap", "same"), "gap same"),
+                      (("gap", "diff"), "gap diff"), ("wire", "wire")):
+        if key not in seen:
+            raise InputError(f"{path}: no {what} line")
+    if not case.transistors:
+        raise InputError(f"{path}: no transistor")
+    return case
+
+
+def read_folding(path, case):
+    folding = {}
+    for number, fields in read_lines(path):
+        where = f"{path}:{number}"
+        if fields[0] != "fold" or len(fields) < 3:
+            raise InputError(f"{where}: expected 'fold NAME COUNTxSIZE ...'")
+        label = fields[1]
+        transistor = next((t for t in case.transistors if t.name == label), None)
+        if transistor is None:
+            raise InputError(f"{where}: unknown transistor '{label}'")
+        if label in folding:
+            raise InputError(f"{where}: transistor {label} folded twice")
+        least, greatest = case.sizes[transistor.row]
+        legs = {}
+        for text in fields[2:]:
+            match = LEGS.match(text)
+            if not match:
+                raise InputError(f"{where}: '{text}' is not COUNTxSIZE")
+            count, size = int(match[1]), int(match[2])
+            if size in legs:
+                raise InputError(f"{where}: size {size} of {label} given twice")
+            if not least <= size <= greatest:
+                raise InputError(f"{where}: size {size} of {label} is outside {least} to "
+                                 f"{greatest} of row {transistor.row}")
+            legs[size] = count
+        total = sum(count * size for size, count in legs.items())
+        if not transistor.width_min <= total <= transistor.width_max:
+            raise InputError(f"{where}: legs of {label} sum to {total}, outside "
+                             f"[{transistor.width_min}, {transistor.width_max}]")
+        folding[label] = legs
+
+    for transistor in case.transistors:
+        if transistor.name not in folding:
+            raise InputError(f"{path}: no fold line for transistor {transistor.name}")
+    if case.budget is not None:
+        greatest = sum(max(size for t in case.row_transistors(row) for size in folding[t.name])
+                       for row in case.rows if case.row_transistors(row))
+        if greatest > case.budget:
+            raise InputError(f"{path}: greatest leg sizes of the rows sum to {greatest}, "
+                             f"above the budget {case.budget}")
+    return folding
+
+
+# SOLVER
+
+cp_model = None
+
+
+def load_solver():
+    """Load OR-Tools once the inputs are read.
+
+    It takes about a second to load, and an input error should be reported
+    without that wait.
+    """
+    global cp_model
+
+    # OR-Tools loads numpy, whose BLAS starts a pool of spinning threads. The
+    # solver runs on one core, so one BLAS thread is enough.
+    os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+    from ortools.sat.python import cp_model as module
+    cp_model = module
+
+
+def run(model, settings):
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = settings.seed
+    solver.parameters.max_number_of_conflicts = settings.conflicts
+    solver.parameters.linearization_level = 2
+
+    # Probing in presolve and lazy LP rows are turned off, because on these
+    # route models they about doubled the solve time.
+    solver.parameters.cp_model_probing_level = 0
+    solver.parameters.add_lp_constraints_lazily = False
+    status = solver.Solve(model)
+    if status == cp_model.MODEL_INVALID:
+        raise SolveError(f"invalid model: {model.Validate()}")
+    return solver, status
+
+
+# EXPLICIT ARRANGEMENTS
+
+def sequence_width(sequence, case):
+    """Slots taken by legs (transistor, size, left, right) placed in this order."""
+    width = len(sequence)
+    for (_, size, _, right), (_, next_size, next_left, _) in zip(sequence, sequence[1:]):
+        if size != next_size:
+            width += case.gap_diff
+        elif right != next_left:
+            width += case.gap_same
+    return width
+
+
+def walked(transistors, legs, case):
+    """A row built by walking the legs of each size from net to net."""
+    strips = []
+    for size in sorted({s for counts in legs for s in counts}):
+        remaining = [(index, t.source, t.drain) for index, (t, counts) in enumerate(zip(transistors, legs))
+                     for _ in range(counts.get(size, 0))]
+        while remaining:
+            degree = {}
+            for _, source, drain in remaining:
+                degree[source] = degree.get(source, 0) + 1
+                degree[drain] = degree.get(drain, 0) + 1
+            odd = sorted(net for net, d in degree.items() if d % 2)
+            net = odd[0] if odd else remaining[0][1]
+            piece = []
+            while True:
+                choices = [(leg, leg[2] if leg[1] == net else leg[1]) for leg in remaining if net in leg[1:]]
+                if not choices:
+                    break
+
+                # Walk on towards nets that still have legs, to avoid ending early.
+                leg, far = max(choices, key=lambda choice: degree[choice[1]] - (choice[1] != net))
+                remaining.remove(leg)
+                degree[net] -= 1
+                degree[far] -= 1
+                piece.append((leg[0], size, net, far))
+                net = far
+            strips.append(piece)
+    return arrange(strips, case)
+
+
+def widest_legs(transistor, least, greatest):
+    """Fewest legs, as many of them as wide as the row allows."""
+    count = leg_counts(transistor, least, greatest)[0]
+    remaining = max(transistor.width_min, count * least)
+    legs = {}
+    for k in range(count, 0, -1):
+        size = min(greatest, remaining - (k - 1) * least)
+        legs[size] = legs.get(size, 0) + 1
+        remaining -= size
+    return legs
+
+
+def even_legs(count, total):
+    base, extra = divmod(total, count)
+    legs = {base: count - extra}
+    if extra:
+        legs[base + 1] = extra
+    return legs
+
+
+def aimed_legs(transistor, least, greatest, size):
+    """Legs as close to `size` tracks as the interval allows."""
+    best = None
+    for count in leg_counts(transistor, least, greatest):
+        for total in range(max(transistor.width_min, count * least),
+                           min(transistor.width_max, count * greatest) + 1):
+            key = (abs(total - count * size), count, total)
+            best = min(best or key, key)
+    return even_legs(best[1], best[2])
+
+
+def fewest_legs(transistor, least, greatest):
+    """Fewest legs, their sizes as even as possible."""
+    count = leg_counts(transistor, least, greatest)[0]
+    return even_legs(count, max(transistor.width_min, count * least))
+
+
+# POSITIONAL MODEL
+
+def arrange(strips, case):
+    """Strips in a row order of least width, as one leg sequence."""
+    strips = sorted(strips, key=lambda piece: piece[0][1])
+    if case.gap_diff >= case.gap_same:
+        return [leg for piece in strips for leg in piece]
+
+    # A bridge is cheaper than a break here, so sizes alternate where they can.
+    pending = {}
+    for piece in strips:
+        pending.setdefault(piece[0][1], []).append(piece)
+    sequence = []
+    while pending:
+        last = sequence[-1][1] if sequence else None
+        size = min(pending, key=lambda s: (s == last, -len(pending[s]), s))
+        sequence += pending[size].pop()
+        if not pending[size]:
+            del pending[size]
+    return sequence
+
+
+def clusters(transistors):
+    """Index of the cluster of nets that each transistor's source and drain join."""
+    parent = {}
+
+    def root(net):
+        while parent.setdefault(net, net) != net:
+            net = parent[net]
+        return net
+
+    for t in transistors:
+        parent[root(t.source)] = root(t.drain)
+    names = sorted({root(t.source) for t in transistors})
+    return [names.index(root(t.source)) for t in transistors]
+
+
+class Row:
+    """One row under a cap on its leg size, or with its legs fixed.
+
+    No row is narrower than `lower`, and `upper` is the width of a row that
+    has been built, so the row is solved once they meet.
+    """
+
+    def __init__(self, case, transistors, least, greatest, settings, fixed=None):
+        self.case = case
+        self.transistors = transistors
+        self.least = least
+        self.greatest = greatest
+        self.settings = settings
+        self.fixed = fixed
+        self.conflicts = 0
+        self.branches = 0
+        if fixed is None:
+            self.fewest = [leg_counts(t, least, greatest)[0] for t in transistors]
+            self.most = [leg_counts(t, least, greatest)[-1] for t in transistors]
+            foldings = [[fewest_legs(t, least, greatest) for t in transistors],
+                        [widest_legs(t, least, greatest) for t in transistors]]
+            foldings += [[aimed_legs(t, least, greatest, size) for t in transistors]
+                         for size in range(least, greatest + 1)]
+        else:
+            self.fewest = self.most = [sum(counts.values()) for counts in fixed]
+            foldings = [fixed]
+
+        # Strips never join two clusters, so each cluster past the first costs
+        # at least one gap. This only limits the legs offered to the model,
+        # and the model proves every width below the optimum impossible.
+        self.cluster_gaps = min(case.gap_same, case.gap_diff) * (len(set(clusters(transistors))) - 1)
+        self.lower = sum(self.fewest)
+        self.upper = min(sequence_width(walked(transistors, legs, case), case) for legs in foldings)
+
+    def fits(self, width):
+        """True if a row of at most `width` slots exists, None if not proved.
+
+        Widths are tried upwards from the lower bound, which keeps the models
+        small, so the first row found is also the narrowest.
+        """
+        while self.lower <= width and self.lower < self.upper:
+            model, arcs, candidates = self.model(self.lower)
+            solver, status = run(model, self.settings)
+            self.conflicts += solver.NumConflicts()
+            self.branches += solver.NumBranches()
+            if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+                self.upper = self.rebuild(solver, arcs, candidates, self.lower)
+            elif status == cp_model.INFEASIBLE:
+                self.lower += 1
+            else:
+                return None
+        return self.upper <= width
+
+    def solve(self):
+        """Narrowest row."""
+        if self.fits(self.upper - 1) is None:
+            return Result("limit", self.upper, self.conflicts, self.branches)
+        return Result("optimal", self.upper, self.conflicts, self.branches)
+
+    def offer(self, width):
+        """Legs of each size that a transistor may take within `width` slots."""
+        if self.fixed is not None:
+            return self.fixed, self.fewest, self.most
+        spare = max(0, width - self.cluster_gaps - sum(self.fewest))
+        most = [min(m, f + spare) for f, m in zip(self.fewest, self.most)]
+        offer = []
+        for t, fewest, greatest_count in zip(self.transistors, self.fewest, most):
+            counts = {}
+            for size in range(self.least, min(self.greatest, t.width_max) + 1):
+                counts[size] = max((j for n in range(fewest, greatest_count + 1)
+                                    for j in range(n + 1)
+                                    if j * size + (n - j) * self.least <= t.width_max
+                                    and j * size + (n - j) * self.greatest >= t.width_min), default=0)
+            offer.append(counts)
+        return offer, self.fewest, most
+
+    def model(self, width):
+        """Every row of at most `width` slots, read as strips.
+
+        A strip is a run of legs in which each neighbour pair has one size and
+        meets on one net, and strips are parted by empty slots. Each strip is a
+        route from node 0 through the two end nodes of each of its legs,
+        entering a leg at its left end. A leg left out loops on both end nodes.
+        """
+        case = self.case
+        offer, fewest, most = self.offer(width)
+        candidates = [(index, size, k) for index, counts in enumerate(offer)
+                      for size, count in sorted(counts.items()) for k in range(count)]
+
+        model = cp_model.CpModel()
+        used = [model.NewBoolVar(f"used{i}") for i in range(len(candidates))]
+        arcs, starts, by_size, ends = [], [], {}, []
+        for i, (index, size, k) in enumerate(candidates):
+            t = self.transistors[index]
+            source, drain = 2 * i + 1, 2 * i + 2
+            ends += [(source, i, t.source), (drain, i, t.drain)]
+            forward = model.NewBoolVar(f"forward{i}")
+            backward = model.NewBoolVar(f"backward{i}")
+            model.Add(forward + backward == used[i])
+            if t.source == t.drain:
+                model.Add(backward == 0)
+            arcs += [(source, drain, forward), (drain, source, backward),
+                     (source, source, used[i].Not()), (drain, drain, used[i].Not())]
+            by_size.setdefault(size, []).append(i)
+            if k:
+                model.AddImplication(used[i], used[i - 1])
+
+        for node, i, net in ends:
+            begin = model.NewBoolVar(f"begin{node}")
+            finish = model.NewBoolVar(f"finish{node}")
+            arcs += [(0, node, begin), (node, 0, finish)]
+            starts.append((i, begin))
+            for other, j, other_net in ends:
+                if j != i and other_net == net and candidates[j][1] == candidates[i][1]:
+                    arcs.append((node, other, model.NewBoolVar(f"share{node}_{other}")))
+        model.AddMultipleCircuit(arcs)
+
+        # transistor widths
+        for index, t in enumerate(self.transistors):
+            mine = [i for i, c in enumerate(candidates) if c[0] == index]
+            model.AddLinearConstraint(sum(used[i] for i in mine), fewest[index], most[index])
+            model.AddLinearConstraint(sum(candidates[i][1] * used[i] for i in mine),
+                                      t.width_min, t.width_max)
+
+        # A strip never leaves one size and one cluster of nets that the row's
+        # transistors join, so every such group holding a leg begins a strip.
+        # The search needs this to see past a group that the routes would
+        # otherwise close on itself.
+        cluster = clusters(self.transistors)
+        groups = {}
+        for node, (i, _) in enumerate(starts):
+            index, size, _ = candidates[i]
+            groups.setdefault((cluster[index], size), []).append(node)
+        for key, nodes in sorted(groups.items()):
+            present = model.NewBoolVar(f"group{key}")
+            for node in nodes:
+                model.AddImplication(used[starts[node][0]], present)
+            model.Add(sum(starts[node][1] for node in nodes) >= present)
+
+        # slots
+        strips = {size: sum(b for i, b in starts if candidates[i][1] == size) for size in by_size}
+        count = sum(used)
+        if case.gap_diff >= case.gap_same:
+            sizes_used = []
+            for size, members in sorted(by_size.items()):
+                present = model.NewBoolVar(f"size{size}")
+                model.AddMaxEquality(present, [used[i] for i in members])
+                model.Add(strips[size] >= present)
+                sizes_used.append(present)
+            slots = (count + case.gap_same * (sum(strips.values()) - sum(sizes_used))
+                     + case.gap_diff * (sum(sizes_used) - 1))
+        else:
+            # The fewest breaks between strips is what the commonest size
+            # cannot avoid once every other strip is used to part it.
+            same = model.NewIntVar(0, len(candidates), "same")
+            total = sum(strips.values())
+            for size in by_size:
+                model.Add(same >= 2 * strips[size] - total - 1)
+            slots = count + case.gap_same * same + case.gap_diff * (total - 1 - same)
+        model.Add(slots <= width)
+        return model, arcs, candidates
+
+    def rebuild(self, solver, arcs, candidates, width):
+        """The row that the routes describe, counted again slot by slot."""
+        successor = {tail: head for tail, head, literal in arcs
+                     if tail != head and solver.BooleanValue(literal)}
+        strips = []
+        for tail, head, literal in arcs:
+            if tail == 0 and solver.BooleanValue(literal):
+                piece, node = [], head
+                while node != 0:
+                    index, size, _ = candidates[(node - 1) // 2]
+                    t = self.transistors[index]
+                    ends = (t.source, t.drain) if node % 2 else (t.drain, t.source)
+                    piece.append((index, size) + ends)
+                    node = successor[successor[node]]
+                strips.append(piece)
+        sequence = arrange(strips, self.case)
+        taken = sequence_width(sequence, self.case)
+        if not self.lower <= taken <= width or not self.complete(sequence):
+            raise SolveError(f"the routes of a row of {width} slots do not make one")
+        return taken
+
+    def complete(self, sequence):
+        """Every transistor has its legs and only legs of the row's sizes."""
+        for index, t in enumerate(self.transistors):
+            sizes = [size for leg, size, _, _ in sequence if leg == index]
+            if self.fixed is not None:
+                if sorted(sizes) != sorted(s for s, n in self.fixed[index].items() for _ in range(n)):
+                    return False
+            elif not t.width_min <= sum(sizes) <= t.width_max:
+                return False
+            if any(not self.least <= s <= self.greatest for s in sizes):
+                return False
+        return True
+
+
+# COUNT MODEL WITHOUT ECC
+
+def fold_without_ecc(case, settings):
+    """Least area when every G(row, size) is taken as one connected graph."""
+    model = cp_model.CpModel()
+    largest = sum(t.width_max for t in case.transistors) * (1 + max(case.gap_same, case.gap_diff))
+    area = model.NewIntVar(0, largest, "area")
+    caps = []
+    for row in case.rows:
+        transistors = case.row_transistors(row)
+        if not transistors:
+            continue
+        least, greatest = case.sizes[row]
+        sizes = range(least, greatest + 1)
+        count = {(index, s): model.NewIntVar(0, t.width_max // s, f"count_{row}_{t.name}_{s}")
+                 for index, t in enumerate(transistors) for s in sizes}
+        for index, t in enumerate(transistors):
+            model.AddLinearConstraint(sum(s * count[index, s] for s in sizes), t.width_min, t.width_max)
+
+        used = {s: model.NewBoolVar(f"used_{row}_{s}") for s in sizes}
+        breaks = []
+        for s in sizes:
+            for index in range(len(transistors)):
+                model.Add(count[index, s] == 0).OnlyEnforceIf(used[s].Not())
+            odd = []
+            for v in sorted({net for t in transistors for net in (t.source, t.drain)}):
+                degree = sum(count[index, s] for index, t in enumerate(transistors)
+                             if (t.source == v) != (t.drain == v))
+                half = model.NewIntVar(0, largest, "")
+                parity = model.NewBoolVar(f"odd_{row}_{s}_{v}")
+                model.Add(degree == 2 * half + parity)
+                odd.append(parity)
+            size_breaks = model.NewIntVar(0, largest, f"breaks_{row}_{s}")
+            model.Add(2 * size_breaks >= sum(odd) - 2)
+            breaks.append(size_breaks)
+
+        model.Add(area >= sum(count.values()) + case.gap_same * sum(breaks)
+                  + case.gap_diff * (sum(used.values()) - 1))
+        cap = model.NewIntVar(least, greatest, f"cap_{row}")
+        for s in sizes:
+            model.Add(cap >= s).OnlyEnforceIf(used[s])
+        caps.append(cap)
+
+    if case.budget is not None:
+        model.Add(sum(caps) <= case.budget)
+    model.Minimize(area)
+
+    solver, status = run(model, settings)
+    conflicts, branches = solver.NumConflicts(), solver.NumBranches()
+    if status == cp_model.OPTIMAL:
+        return Result("optimal", round(solver.ObjectiveValue()), conflicts, branches)
+    if status == cp_model.INFEASIBLE:
+        return Result("infeasible", None, conflicts, branches)
+    if status == cp_model.FEASIBLE:
+        return Result("limit", round(solver.ObjectiveValue()), conflicts, branches)
+    return Result("limit", largest, conflicts, branches)
+
+
+# EXACT AREA
+
+def fold_exact(case, settings):
+    """Least area, each row solved positionally under a cap on its leg size.
+
+    Areas are tried upwards. An area fits when some vector of caps within the
+    budget has every row fit, and a row that fits under one cap fits under any
+    larger cap, so only vectors that no other vector dominates are tried.
+    """
+    rows = [row for row in case.rows if case.row_transistors(row)]
+    solvers = {}
+    for row in rows:
+        least, greatest = case.sizes[row]
+        transistors = case.row_transistors(row)
+        for cap in range(least, greatest + 1):
+            if all(meetable(t, least, cap) for t in transistors):
+                solvers[row, cap] = Row(case, transistors, least, cap, settings)
+    vectors = [v for v in itertools.product(*([c for r, c in solvers if r == row] for row in rows))
+               if case.budget is None or sum(v) <= case.budget]
+    vectors = [v for v in vectors
+               if not any(w != v and all(a >= b for a, b in zip(w, v)) for w in vectors)]
+    if not vectors:
+        raise SolveError("no folding fits the budget")
+    rows_of = {v: [solvers[row, cap] for row, cap in zip(rows, v)] for v in vectors}
+
+    def fits(row, cap, area):
+        answer = solvers[row, cap].fits(area)
+        for (other_row, other_cap), other in solvers.items():
+            if other_row != row:
+                continue
+            if answer is False and other_cap < cap:
+                other.lower = max(other.lower, area + 1)
+            if answer is True and other_cap > cap:
+                other.upper = min(other.upper, solvers[row, cap].upper)
+        return answer
+
+    area = min(max(r.lower for r in rows_of[v]) for v in vectors)
+    while True:
+        unknown = False
+        for vector in vectors:
+            answers = []
+            for row, cap in sorted(zip(rows, vector), key=lambda rc: -solvers[rc].lower):
+                answers.append(fits(row, cap, area))
+                if answers[-1] is False:
+                    break
+            if all(answer is True for answer in answers):
+                return summary(area, solvers.values(), "optimal")
+            unknown = unknown or answers[-1] is not False
+        if unknown:
+            best = min(max(r.upper for r in rows_of[v]) for v in vectors)
+            return summary(best, solvers.values(), "limit")
+        area += 1
+
+
+def slot_count(case, folding, settings):
+    solvers, widths = [], {}
+    for row in case.rows:
+        transistors = case.row_transistors(row)
+        widths[row] = 0
+        if transistors:
+            least, greatest = case.sizes[row]
+            solver = Row(case, transistors, least, greatest, settings,
+                         fixed=[folding[t.name] for t in transistors])
+            widths[row] = solver.solve().width
+            solvers.append(solver)
+    status = "optimal" if all(s.lower == s.upper for s in solvers) else "limit"
+    result = summary(max(widths.values()), solvers, status)
+    result.rows = widths
+    return result
+
+
+def summary(width, solvers, status):
+    solvers = list(solvers)
+    return Result(status, width, sum(s.conflicts for s in solvers), sum(s.branches for s in solvers))
+
+
+# MAIN
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="fold_ref.py")
+    parser.add_argument("case")
+    parser.add_argument("--folding", metavar="FILE")
+    parser.add_argument("--conflicts", type=int, default=DEFAULT_CONFLICTS)
+    parser.add_argument("--seed", type=int, default=DEFAULT_SEED)
+    settings = parser.parse_args(argv)
+    if settings.conflicts < 1:
+        parser.error("--conflicts must be at least 1")
+
+    try:
+        case = read_case(settings.case)
+        folding = read_folding(settings.folding, case) if settings.folding else None
+        load_solver()
+
+        kinds = [("area", lambda: fold_exact(case, settings)),
+                 ("area_without_ecc", lambda: fold_without_ecc(case, settings))]
+        if folding is not None:
+            kinds.append(("slots", lambda: slot_count(case, folding, settings)))
+        figures, stats, failures = [], [], []
+        for kind, solve in kinds:
+            begin = time.process_time()
+            result = solve()
+            spent = time.process_time() - begin
+            if result.status == "infeasible":
+                raise SolveError("no folding exists")
+            figures.append(f"{kind} {result.width} {result.status}")
+            if kind == "slots":
+                figures += [f"row {row} {width}" for row, width in result.rows.items()]
+            stats.append(f"stats {kind} conflicts {result.conflicts} branches {result.branches} "
+                         f"cpu_s {spent:.3f}")
+            if result.status != "optimal":
+                failures.append(f"{kind} not proved within {settings.conflicts} conflicts")
+    except InputError as error:
+        print(f"fold_ref: {error}", file=sys.stderr)
+        return 1
+    except SolveError as error:
+        print(f"fold_ref: {settings.case}: {error}", file=sys.stderr)
+        return 1
+
+    print("\n".join(figures + stats))
+    for failure in failures:
+        print(f"fold_ref: {settings.case}: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -20,16 +20,22 @@ of the design review and what covers each finding.
 | `make` | builds the library views into `build/` |
 | `make layout` | fold files, layout, GDS and LEF only |
 | `make test` | the project's own tests |
-| `make test-engine` | the folding engine's tests alone |
+| `make test-engine` | the folding engine's tests alone, the 30 generated cases against the reference included |
+| `make venv` | installs OR-Tools and pytest, pinned, into `build/venv` for the reference solver |
+| `make bench-engine` | CPU time of the engine and the reference on the generated cases and larger ones (not a test) |
 | `make check` | own tests, then `signoff run signoff/otr.toml` on what was just built |
 
-`make check` is the test command, and `.ci/run` calls it with an empty HOME.
-It fails when the sign-off verdict is FAIL or ERROR.
+`make check` is the test command, and `.ci/run` calls it with an empty HOME
+after `make venv`. It fails when the sign-off verdict is FAIL or ERROR.
 
 ## Tools
 
 The build needs Magic, KLayout, ngspice, netgen, OpenSTA (`sta`), HiGHS
 (Debian package `highs`), OpenROAD-flow-scripts and `signoff`, with the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`).
+The tests also need Python 3 with venv, and `make venv` fetches OR-Tools
+and pytest from PyPI (`tests/reference/requirements.txt`) for the
+reference solver in `tests/reference/`, which checks the engine's areas
+with a model of its own.
 `signoff` is the project's sign-off. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, which CI prints; that list also names
