@@ -107,6 +107,10 @@ test engine-iterations-1 {a run that reaches the iteration limit says so and is 
     lassign [run --case [file join $cases two_rows.case] --iterations 1] code output
     list $code [field $output state] [regexp -line {^otrfold: the iteration limit 1 was reached$} $output]
 } -result {0 limit 1}
+test engine-iterations-3 {two iterations prove the same case} -body {
+    lassign [run --case [file join $cases two_rows.case] --iterations 2] code output
+    list $code [field $output state] [field $output area]
+} -result {0 optimal 9}
 test engine-iterations-2 {the limit is a count} -body {
     lassign [run --case [file join $cases two_rows.case] --iterations many] code output
     list $code [lindex [split $output \n] 0]

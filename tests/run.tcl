@@ -28,7 +28,8 @@ set seen {}
 set pattern [expr {$only eq "" ? "*.test" : "$only.test"}]
 set files [lsort [glob -nocomplain -directory [file join $root tests] $pattern]]
 set python [file join $root build venv bin python]
-set pytest [expr {[string match $only reference] || $only eq ""}]
+set pytest [expr {([string match $only reference] || $only eq "")
+    && [llength [glob -nocomplain -directory [file join $root tests reference] test_*.py]]}]
 if {$files eq "" && !$pytest} {
     puts "FAILED no test file matches $pattern"
     exit 1

@@ -52,4 +52,32 @@ test runner-4 {a test file that does not finish fails the run} -body {
     lindex [run_in $dir] 0
 } -result 1
 
+# PYTEST
+# The reference's tests, in the venv of the project under test
+proc with_pytest {dir body venv} {
+    file mkdir [file join $dir tests reference] [file join $dir build]
+    set f [open [file join $dir tests reference test_demo.py] w]
+    puts $f $body
+    close $f
+    if {$venv} { file link -symbolic [file join $dir build venv] [file join $::root build venv] }
+    return $dir
+}
+set pass_and_fail "def test_one():\n    assert 1 == 1\n\ndef test_two():\n    assert 1 == 2"
+
+test runner-5 {a failing pytest case fails the run} -body {
+    run_in [with_pytest [scratch "tests:demo-2   known"] $pass_and_fail 1]
+} -result {1 {own tests: 2 passed, 1 failed, 1 listed misses}}
+
+test runner-6 {a listed pytest case is a known miss} -body {
+    run_in [with_pytest [scratch "tests:demo-2   known\ntests:test_two   known"] $pass_and_fail 1]
+} -result {0 {own tests: 2 passed, 0 failed, 2 listed misses}}
+
+test runner-7 {a pytest file that does not load fails the run} -body {
+    run_in [with_pytest [scratch "tests:demo-2   known"] "import nothing_of_that_name" 1]
+} -result {1 {own tests: 1 passed, 1 failed, 1 listed misses}}
+
+test runner-8 {pytest files without the venv fail the run} -body {
+    run_in [with_pytest [scratch "tests:demo-2   known"] $pass_and_fail 0]
+} -result {1 {own tests: 1 passed, 1 failed, 1 listed misses}}
+
 cleanupTests
