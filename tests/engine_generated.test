@@ -43,6 +43,49 @@ proc pool {commands} {
     return $results
 }
 
+# The reference on {key {case folding}}, one process per core, because
+# loading OR-Tools costs more than most solves; key -> {code output}
+proc reference_runs {pairs} {
+    set chunks [dict create]
+    set index 0
+    dict for {key pair} $pairs {
+        dict lappend chunks [expr {$index % [cores]}] $key
+        incr index
+    }
+    set commands [dict create]
+    set paths [dict create]
+    dict for {chunk keys} $chunks {
+        set list [file join $::work list_[incr ::lists].txt]
+        set f [open $list w]
+        foreach key $keys {
+            puts $f [join [dict get $pairs $key] " "]
+            dict set paths [lindex [dict get $pairs $key] 0] $key
+        }
+        close $f
+        dict set commands $chunk [list $::python $::reference --list $list]
+    }
+    set results [dict create]
+    dict for {chunk result} [pool $commands] {
+        lassign $result code output
+        set key ""
+        foreach line [split $output \n] {
+            if {[regexp {^case (\S+)$} $line - path]} {
+                set key [dict get $paths $path]
+                dict set results $key [list 0 ""]
+                continue
+            }
+            if {$key eq ""} { error "reference list [dict get $commands $chunk]: $output" }
+            lassign [dict get $results $key] failed text
+            if {[string match "fold_ref: *" $line]} { set failed 1 }
+            dict set results $key [list $failed [string trimleft "$text\n$line" \n]]
+        }
+    }
+    dict for {key pair} $pairs {
+        if {![dict exists $results $key]} { dict set results $key [list 1 "no output of the reference"] }
+    }
+    return $results
+}
+
 proc field {output key} {
     if {![regexp -line "^$key (\\S+)" $output - value]} { return "" }
     return $value
@@ -64,16 +107,16 @@ foreach path $cases {
 }
 set engine [pool $commands]
 
-set commands [dict create]
+set pairs [dict create]
 foreach path $cases {
     set name [file rootname [file tail $path]]
     set folding [file join $work $name.folding]
     set f [open $folding w]
     puts $f [join [regexp -all -inline -line {^fold .*$} [lindex [dict get $engine $name] 1]] \n]
     close $f
-    dict set commands $name [list $python $reference $path --folding $folding]
+    dict set pairs $name [list $path $folding]
 }
-set ours [pool $commands]
+set ours [reference_runs $pairs]
 
 # GENERATED CASES
 # Area and proof against the reference, and the reference's slot count of
@@ -257,12 +300,13 @@ foreach path [concat $cases [lsort [glob -nocomplain -directory $hand *.case]]] 
     if {[transistors $path] <= 4} { lappend small $path }
 }
 set commands [dict create]
+set pairs [dict create]
 foreach path $small {
     set key [file tail [file dirname $path]]/[file rootname [file tail $path]]
     dict set commands engine/$key [list [info nameofexecutable] $otrfold --case $path]
-    dict set commands reference/$key [list $python $reference $path]
+    dict set pairs reference/$key [list $path]
 }
-set smallruns [pool $commands]
+set smallruns [dict merge [pool $commands] [reference_runs $pairs]]
 
 proc all_three {path} {
     set key [file tail [file dirname $path]]/[file rootname [file tail $path]]

@@ -721,19 +721,11 @@ def summary(width, solvers, status):
 
 # MAIN
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="fold_ref.py")
-    parser.add_argument("case")
-    parser.add_argument("--folding", metavar="FILE")
-    parser.add_argument("--conflicts", type=int, default=DEFAULT_CONFLICTS)
-    parser.add_argument("--seed", type=int, default=DEFAULT_SEED)
-    settings = parser.parse_args(argv)
-    if settings.conflicts < 1:
-        parser.error("--conflicts must be at least 1")
-
+def solve_case(path, folding_path, settings):
+    """Figure lines and error lines of one case."""
     try:
-        case = read_case(settings.case)
-        folding = read_folding(settings.folding, case) if settings.folding else None
+        case = read_case(path)
+        folding = read_folding(folding_path, case) if folding_path else None
         load_solver()
 
         kinds = [("area", lambda: fold_exact(case, settings)),
@@ -753,18 +745,64 @@ def main(argv=None):
             stats.append(f"stats {kind} conflicts {result.conflicts} branches {result.branches} "
                          f"cpu_s {spent:.3f}")
             if result.status != "optimal":
-                failures.append(f"{kind} not proved within {settings.conflicts} conflicts")
+                failures.append(f"fold_ref: {path}: {kind} not proved within {settings.conflicts} conflicts")
     except InputError as error:
-        print(f"fold_ref: {error}", file=sys.stderr)
-        return 1
+        return [], [f"fold_ref: {error}"]
     except SolveError as error:
-        print(f"fold_ref: {settings.case}: {error}", file=sys.stderr)
-        return 1
+        return [], [f"fold_ref: {path}: {error}"]
+    return figures + stats, failures
 
-    print("\n".join(figures + stats))
-    for failure in failures:
-        print(f"fold_ref: {settings.case}: {failure}", file=sys.stderr)
-    return 1 if failures else 0
+
+def read_list(path):
+    """Pairs of a case and its folding or None, one per line."""
+    pairs = []
+    for number, fields in read_lines(path):
+        if len(fields) > 2:
+            raise InputError(f"{path}:{number}: a list line is CASE [FOLDING]")
+        pairs.append((fields[0], fields[1] if len(fields) == 2 else None))
+    if not pairs:
+        raise InputError(f"{path}: no case in the list")
+    return pairs
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="fold_ref.py")
+    parser.add_argument("case", nargs="?")
+    parser.add_argument("--folding", metavar="FILE")
+    parser.add_argument("--list", metavar="FILE",
+                        help="cases, one 'CASE [FOLDING]' per line, each printed after a 'case CASE' line")
+    parser.add_argument("--conflicts", type=int, default=DEFAULT_CONFLICTS)
+    parser.add_argument("--seed", type=int, default=DEFAULT_SEED)
+    settings = parser.parse_args(argv)
+    if settings.conflicts < 1:
+        parser.error("--conflicts must be at least 1")
+    if (settings.case is None) == (settings.list is None):
+        parser.error("give either a case or --list")
+    if settings.list and settings.folding:
+        parser.error("--folding goes into the list")
+
+    # Several cases in one process load OR-Tools once.
+    if settings.list:
+        try:
+            pairs = read_list(settings.list)
+        except InputError as error:
+            print(f"fold_ref: {error}", file=sys.stderr)
+            return 1
+        failed = False
+        for path, folding in pairs:
+            lines, errors = solve_case(path, folding, settings)
+            print("\n".join([f"case {path}"] + lines), flush=True)
+            for line in errors:
+                print(line, file=sys.stderr, flush=True)
+            failed = failed or bool(errors)
+        return 1 if failed else 0
+
+    lines, errors = solve_case(settings.case, settings.folding, settings)
+    if lines:
+        print("\n".join(lines))
+    for line in errors:
+        print(line, file=sys.stderr)
+    return 1 if errors else 0
 
 
 if __name__ == "__main__":

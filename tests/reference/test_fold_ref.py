@@ -190,3 +190,43 @@ def test_brute_force_agrees(module, path):
     with contextlib.redirect_stdout(output):
         assert module.main([path]) == 0
     assert figures(output.getvalue())["area"] == area
+
+
+# CASE LISTS
+
+def test_list_runs_each_case(tmp_path):
+    listing = tmp_path / "cases.txt"
+    listing.write_text(f"{os.path.join(HAND, 'r17.case')} {os.path.join(HAND, 'r17_split.fold')}\n"
+                       f"{os.path.join(HAND, 'ecc_pairs.case')}\n")
+    run = subprocess.run([sys.executable, FOLD_REF, "--list", str(listing)],
+                         capture_output=True, text=True, check=False)
+    assert run.returncode == 0, run.stderr
+    blocks = run.stdout.split("case ")[1:]
+    assert [block.splitlines()[0] for block in blocks] == [
+        os.path.join(HAND, "r17.case"), os.path.join(HAND, "ecc_pairs.case")]
+    assert figures("\n".join(blocks[0].splitlines()[1:])) == {
+        "area": 7, "area_without_ecc": 7, "slots": 8, "row n": 8}
+    assert figures("\n".join(blocks[1].splitlines()[1:])) == {"area": 9, "area_without_ecc": 8}
+
+
+def test_list_fails_on_a_bad_case(tmp_path):
+    listing = tmp_path / "cases.txt"
+    listing.write_text(f"{os.path.join(HAND, 'ecc_pairs.case')}\n{os.path.join(HAND, 'hex.case')}\n")
+    run = subprocess.run([sys.executable, FOLD_REF, "--list", str(listing)],
+                         capture_output=True, text=True, check=False)
+    assert run.returncode == 1
+    assert "area 9 optimal" in run.stdout
+    assert "hex.case:6:" in run.stderr
+
+
+@pytest.mark.parametrize("text, message", [
+    ("a.case b.fold c\n", "cases.txt:1: a list line is CASE [FOLDING]"),
+    ("# nothing\n", "cases.txt: no case in the list"),
+])
+def test_bad_list(tmp_path, text, message):
+    listing = tmp_path / "cases.txt"
+    listing.write_text(text)
+    run = subprocess.run([sys.executable, FOLD_REF, "--list", str(listing)],
+                         capture_output=True, text=True, check=False)
+    assert run.returncode == 1
+    assert message in run.stderr
