@@ -64,24 +64,24 @@ turned off, independent of the load. Both conventions are defined in
 ## CI time
 
 Measured with `HOME=$(mktemp -d) bash .ci/run` on clean clones of the commit
-"Liberty that timing tools read right: kit load range, disable arcs timed
-into a held output, power per state; OpenSTA test; locked slew rows; style
-pass", on this machine on 2026-12-20: once with all 8 cores, and once held to
-2 cores with `taskset -c 0,1`. Both ended with `SIGNOFF OPEN`, open on routed
-and on one arcs item with a `tool:` reason (`signoff/pending`), and
-`155 passed, 0 failed`. The figures in `doc/library.rst` are those of the
-8-core run.
+"Reference: several cases per process with --list, so the generated cases
+load OR-Tools once per core", on this machine on 2026-12-20: once with all 8
+cores, and once held to 2 cores with `taskset -c 0,1`. Both installed the
+reference's venv from PyPI, ended with `SIGNOFF OPEN`, open on routed and on
+one arcs item with a `tool:` reason (`signoff/pending`), and
+`258 passed, 0 failed`. The figures in `doc/library.rst` are those of the
+8-core run unless they name another.
 
-| run | wall time of `.ci/run` |
-|---|---|
-| 8 cores | 3 min 17 s |
-| 2 cores | 5 min 25 s |
+| run | wall time of `.ci/run` | of which `make check` |
+|---|---|---|
+| 8 cores | 5 min 18 s | 4 min 43 s |
+| 2 cores | 7 min 43 s | 7 min 8 s |
 
 The characteriser's CPU seconds:
 
 | cell | corner | 8 cores | 2 cores |
 |---|---|---|---|
-| otr_einvn_4 | typ_1p20V_25C | 63 | 54 |
-| otr_einvn_4 | slow_1p08V_125C | 62 | 54 |
-| otr_mux2_2 | typ_1p20V_25C | 135 | 123 |
-| otr_mux2_2 | slow_1p08V_125C | 130 | 115 |
+| otr_einvn_4 | typ_1p20V_25C | 54 | 57 |
+| otr_einvn_4 | slow_1p08V_125C | 56 | 52 |
+| otr_mux2_2 | typ_1p20V_25C | 112 | 121 |
+| otr_mux2_2 | slow_1p08V_125C | 116 | 107 |
