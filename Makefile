@@ -16,15 +16,16 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 TEMPLATE := layout/template.tcl layout/fold.tcl layout/build.tcl
 ENGINE := engine/otrfold.tcl engine/pkgIndex.tcl engine/bin/otrfold
 FOLDS := $(CELLS:%=build/fold/%.fold)
+GRIDCHECK := $(CELLS:%=build/gridcheck/%.txt)
 CHAR := char/otrchar.tcl char/liberty.tcl char/cells.tcl char/char.tcl
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all fold layout lib check test test-engine bench-engine venv signoff clean
+.PHONY: all fold layout gridcheck lib check test test-engine bench-engine venv signoff clean
 .DELETE_ON_ERROR:
 
-all: fold layout lib $(VERILOG)
+all: fold layout gridcheck lib $(VERILOG)
 
 fold: $(FOLDS)
 
@@ -43,6 +44,20 @@ build/gds/%.gds build/lef/%.lef: build/fold/%.fold cells/$$*/$$*.tcl cells/$$*/$
 	cd build/run/layout/$* && OTR_CELL=$* OTR_FOLD=$(CURDIR)/build/fold/$*.fold $(MAGIC) $(CURDIR)/layout/build.tcl \
 		</dev/null >layout.log 2>&1 || { tail -20 layout.log; exit 1; }
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
+
+# GRIDDED RULES
+# A report is kept only when it ends on 'items 0'; any item, a deck error or a
+# cut-off report fails the cell.
+gridcheck: $(GRIDCHECK)
+
+build/gridcheck/%.txt: build/gds/%.gds build/fold/%.fold rules/gridded.drc
+	@mkdir -p build/gridcheck
+	@rm -f $@ $@.part
+	klayout -b -r rules/gridded.drc -rd gds=build/gds/$*.gds -rd fold=build/fold/$*.fold -rd report=$@.part \
+		>build/gridcheck/$*.log 2>&1 || { cat build/gridcheck/$*.log; exit 1; }
+	@grep '^item ' $@.part || true
+	@tail -n 1 $@.part | grep -qx 'items 0' || { echo "gridcheck: $* breaks the gridded rules (build/gridcheck/$*.txt.part)"; exit 1; }
+	@mv $@.part $@
 
 # CHARACTERISATION
 # Tables are made on the netlists of signoff extract, which the arcs check

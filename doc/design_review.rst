@@ -97,7 +97,12 @@ built yet say so, and the part stays on ``signoff/pending`` until it is.
      - shared_strip has nothing to join in a one-size cell.
      - minor
      - The fault's test asserts a strip of two sizes in the patched build.
-     - Not built yet (gridded checker).
+     - ``tests/gridcheck.test``, test ``gridcheck-shared-strip``: the patch
+       applied to a copy builds otr_mux2_2, whose p row then holds one strip
+       with gates of 5 and 6 tracks (found by a KLayout script of its own),
+       and the deck reports GR.2 and GR.3 on it. ``signoff run`` faults:
+       the ``[[fault]]`` shared_strip builds with ``make layout`` and
+       ``make gridcheck`` must print "item GR.2".
    * - R12
      - A mended test case keeps its ``tests:`` row.
      - minor

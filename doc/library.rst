@@ -164,6 +164,53 @@ Metal1 track can run along the top of the n strip or the bottom of the p
 strip. Straps between the rows and joins of gate nets that cross each other
 run on Metal2.
 
+Gridded rules
+-------------
+
+``rules/gridded.drc`` is a KLayout DRC deck in Ruby that holds each cell's
+GDS to the template and to the fold file it was drawn from. It reads the kit's
+layers Activ (1/0), GatPoly (5/0) and prBoundary (189/4). A gate is GatPoly
+over Activ, a strip is an Activ region with a gate in it, and slot k has its
+gate centre at x = k P from the boundary's left edge (P = 0.51 um,
+t = 0.18 um).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Rule
+     - Statement
+   * - GR.1
+     - Every gate is 0.13 um long, and its centre lies on x = k P.
+   * - GR.2
+     - Every strip is one rectangle.
+   * - GR.3
+     - Every gate crosses its strip from edge to edge, so the legs of a strip
+       have one width.
+   * - GR.4
+     - Every strip is s t high, with s from 2 to the row's greatest size in
+       the fold file (Sp + 6 + Sp for a merged strip).
+   * - GR.5
+     - n strips share the bottom edge y = 0.59 um and p strips the top edge
+       y = 3.18 um. In a double-height cell the edges are 0.59, 3.24, 4.32
+       and 6.97 um from the bottom row up, and a merged strip spans the zone
+       from 3.24 to 4.32 um.
+   * - GR.6
+     - Every strip end lies within 0.15 um of a contact column, so every
+       break is a whole number of slots.
+   * - GR.7
+     - The layout holds exactly the strips (first slot, legs and size) and
+       the slot count of the fold file.
+
+The deck reports every violation as an item with its rule and place, then
+the layout's strip, leg and slot counts per row, and ends with the item
+count. ``make gridcheck`` runs it on every cell and is part of ``make``. A
+cell fails on any item, a deck error (a missing layer or file, a fold file
+that does not parse) or a report without its last line. Reports go to
+``build/gridcheck``. Distances are compared to 0.5 nm, so a shape 5 nm off
+is an item. Rows are told apart by the strip's place in the cell, and the
+double-height rows are written in but not yet exercised by a cell.
+
 ``make`` folds every cell into ``build/fold`` and draws the layout from that
 file. signoff's rebuilt check holds the committed fold files equal to it.
 
