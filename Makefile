@@ -22,7 +22,7 @@ CHAR := char/otrchar.tcl char/liberty.tcl char/cells.tcl char/char.tcl
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all fold layout gridcheck lib check test test-engine bench-engine venv signoff clean
+.PHONY: all fold layout gridcheck lib block check test test-engine bench-engine venv signoff clean
 .DELETE_ON_ERROR:
 
 all: fold layout gridcheck lib $(VERILOG)
@@ -71,6 +71,25 @@ build/lib/otr_%.lib: $(NETLISTS) $(LEF) $(CHAR) signoff/otr.limits.toml
 
 $(VERILOG) &: $(LIBS) char/verilog.tcl
 	$(TCLSH) char/verilog.tcl
+
+# BLOCK
+# The bus-select block through OpenROAD-flow-scripts, run from $(FLOW_HOME)
+# with its work folders under build/block/flow. The do- stage targets are
+# used, because with SYNTH_NETLIST_FILES the plain ones rerun every stage.
+FLOW := $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	WORK_HOME=$(CURDIR)/build/block/flow OTR_ROOT=$(CURDIR) NUM_CORES=$(shell nproc)
+
+block: $(GDS) $(LEF) $(LIBS)
+	@mkdir -p build/block
+	$(TCLSH) block/netlist.tcl build/block/bus_select.v
+	$(FLOW) do-yosys
+	$(FLOW) do-1_synth
+	$(FLOW) do-floorplan
+	$(FLOW) do-place
+	$(FLOW) do-cts
+	$(FLOW) do-route
+	$(FLOW) do-finish
+	$(FLOW) do-gds
 
 # REFERENCE
 # OR-Tools for the reference solver, pinned, in a venv of its own

@@ -62,6 +62,29 @@ slot order in ``cells/CELL/CELL.order``, because the layout description names
 slots. otrfold accepts that order only with the same legs and slot count as
 its optimal folding, and writes the fold file from it.
 
+Pin access
+----------
+
+Metal2 runs vertical on this platform, so a router that drops Via1 on a pin
+pad needs a vertical Metal2 patch of the minimum area (0.20 by 0.72 um)
+there, 0.21 um clear of the cell's other Metal2. Every signal pin keeps such
+a landing, or carries a Metal2 shape of that area in its own PORT, which is
+reached from Metal3. ``tests/lef.test`` holds every committed LEF to this,
+with a clearance in x or y, which is stricter than the kit's deck at corners.
+
+In otr_mux2_2 the A0 and A1 pads sit between the xb strap and the S strap,
+0.715 um apart, so each has its own Metal2 of 0.21 by 0.715 um over a Via1.
+This added about 0.3 fF to their input capacitance.
+
+To use the library in an OpenROAD-flow-scripts design on the ihp-sg13g2
+platform, give the LEF files in ``ADDITIONAL_LEFS``, the GDS in
+``ADDITIONAL_GDS`` and the Liberty files in ``ADDITIONAL_TYP_LIBS`` and
+``ADDITIONAL_SLOW_LIBS`` (the platform does not read ``ADDITIONAL_LIBS``).
+A bus with several tri-state drivers stops Yosys at ``check -assert``, so
+such a design is given as a gate-level netlist in ``SYNTH_NETLIST_FILES``,
+with the bus nets (not the driver instances) dont_touch in
+``POST_SYNTH_TCL``. ``block/`` is such a design.
+
 Reference solver
 ----------------
 

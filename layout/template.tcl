@@ -52,6 +52,7 @@ namespace eval otr {
         m2_via_end  0.05
         m2_w        0.20
         m2_space    0.21
+        m2_area     0.144
     }
 
     variable grid 0.005

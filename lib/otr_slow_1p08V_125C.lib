@@ -332,23 +332,23 @@ library (otr_slow_1p08V_125C) {
     }
     pin (A0) {
       direction : input;
-      capacitance : 0.00262436;
-      rise_capacitance : 0.00262354;
-      fall_capacitance : 0.00262436;
+      capacitance : 0.00291808;
+      rise_capacitance : 0.00291727;
+      fall_capacitance : 0.00291808;
       max_transition : 2.5074;
     }
     pin (A1) {
       direction : input;
-      capacitance : 0.00260917;
-      rise_capacitance : 0.00260846;
-      fall_capacitance : 0.00260917;
+      capacitance : 0.00284474;
+      rise_capacitance : 0.00284405;
+      fall_capacitance : 0.00284474;
       max_transition : 2.5074;
     }
     pin (S) {
       direction : input;
-      capacitance : 0.00604874;
-      rise_capacitance : 0.00603584;
-      fall_capacitance : 0.00604874;
+      capacitance : 0.00614984;
+      rise_capacitance : 0.00613688;
+      fall_capacitance : 0.00614984;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -362,46 +362,46 @@ library (otr_slow_1p08V_125C) {
         timing_type : combinational;
         cell_rise (delay_7x7_1) {
           values ( \
-            "0.175572, 0.288249, 0.346902, 0.441121, 0.596675, 0.853771, 1.2816", \
-            "0.205979, 0.318898, 0.376822, 0.470252, 0.625054, 0.882256, 1.31081", \
-            "0.237194, 0.350246, 0.408573, 0.501843, 0.656328, 0.913417, 1.34094", \
-            "0.301629, 0.414543, 0.472913, 0.566397, 0.71991, 0.976149, 1.40358", \
-            "0.409555, 0.531119, 0.589732, 0.683576, 0.838373, 1.09307, 1.52071", \
-            "0.561199, 0.703258, 0.763482, 0.857682, 1.01382, 1.27034, 1.69423", \
-            "0.77147, 0.947505, 1.0129, 1.10843, 1.26321, 1.52216, 1.94675" \
+            "0.177117, 0.290042, 0.348729, 0.442833, 0.598436, 0.855021, 1.28329", \
+            "0.207378, 0.320479, 0.378425, 0.471906, 0.626769, 0.88391, 1.31261", \
+            "0.238504, 0.351741, 0.410109, 0.503341, 0.657946, 0.914693, 1.3428", \
+            "0.302882, 0.415985, 0.474407, 0.56793, 0.721845, 0.977911, 1.4058", \
+            "0.410996, 0.532753, 0.591418, 0.685281, 0.839981, 1.09491, 1.52242", \
+            "0.562933, 0.705206, 0.765491, 0.859761, 1.01599, 1.27256, 1.6964", \
+            "0.773577, 0.949914, 1.01537, 1.11096, 1.2658, 1.52484, 1.95029" \
           );
         }
         rise_transition (delay_7x7_1) {
           values ( \
-            "0.047025, 0.153819, 0.229198, 0.357748, 0.576578, 0.943682, 1.55652", \
-            "0.047055, 0.153997, 0.229372, 0.357715, 0.576703, 0.943988, 1.55524", \
-            "0.047068, 0.154047, 0.229367, 0.35783, 0.576728, 0.944081, 1.55503", \
-            "0.048283, 0.154091, 0.229456, 0.357998, 0.576235, 0.94307, 1.55628", \
-            "0.06413, 0.16011, 0.23316, 0.35918, 0.57737, 0.94399, 1.55577", \
-            "0.09045, 0.17879, 0.24629, 0.36788, 0.58166, 0.94489, 1.55726", \
-            "0.12976, 0.2185, 0.27549, 0.38719, 0.59287, 0.95282, 1.55942" \
+            "0.047127, 0.153979, 0.229502, 0.357773, 0.576376, 0.943683, 1.55645", \
+            "0.04713, 0.154059, 0.229602, 0.357942, 0.57673, 0.943995, 1.55659", \
+            "0.047139, 0.15415, 0.22938, 0.357794, 0.576696, 0.94403, 1.55592", \
+            "0.048294, 0.154184, 0.229442, 0.357958, 0.576474, 0.94409, 1.5567", \
+            "0.06411, 0.16028, 0.23319, 0.35913, 0.57737, 0.94419, 1.55609", \
+            "0.09046, 0.17905, 0.2463, 0.36803, 0.58187, 0.94485, 1.55729", \
+            "0.12974, 0.21863, 0.27592, 0.38743, 0.59301, 0.95295, 1.56086" \
           );
         }
         cell_fall (delay_7x7_1) {
           values ( \
-            "0.170184, 0.29119, 0.350435, 0.442607, 0.592987, 0.841854, 1.25635", \
-            "0.19866, 0.319905, 0.378527, 0.469285, 0.620494, 0.869189, 1.28334", \
-            "0.228221, 0.349607, 0.408666, 0.500064, 0.648915, 0.898229, 1.31273", \
-            "0.287572, 0.408718, 0.467947, 0.559736, 0.708996, 0.955807, 1.37066", \
-            "0.377303, 0.507643, 0.567974, 0.660524, 0.810414, 1.05704, 1.46931", \
-            "0.491853, 0.641762, 0.704528, 0.798732, 0.950943, 1.2002, 1.60994", \
-            "0.6276, 0.810307, 0.879223, 0.976726, 1.12899, 1.37934, 1.79283" \
+            "0.171741, 0.292887, 0.352181, 0.444377, 0.594752, 0.843603, 1.25812", \
+            "0.200066, 0.321444, 0.380104, 0.470841, 0.622125, 0.870746, 1.28491", \
+            "0.229552, 0.35107, 0.410169, 0.501589, 0.65042, 0.899628, 1.3143", \
+            "0.288919, 0.410199, 0.469459, 0.561253, 0.71053, 0.957397, 1.37229", \
+            "0.37887, 0.509364, 0.569754, 0.662318, 0.812255, 1.0589, 1.47113", \
+            "0.493733, 0.643777, 0.706608, 0.800909, 0.953222, 1.20252, 1.6126", \
+            "0.629871, 0.81273, 0.88172, 0.979317, 1.13165, 1.3819, 1.79579" \
           );
         }
         fall_transition (delay_7x7_1) {
           values ( \
-            "0.046319, 0.153884, 0.221316, 0.336002, 0.533447, 0.867647, 1.42558", \
-            "0.046338, 0.153942, 0.221344, 0.335909, 0.533099, 0.867641, 1.42608", \
-            "0.046362, 0.154011, 0.221472, 0.335966, 0.53331, 0.867685, 1.42625", \
-            "0.048887, 0.154706, 0.221722, 0.336153, 0.533447, 0.86776, 1.42721", \
-            "0.06426, 0.16385, 0.22787, 0.34002, 0.53503, 0.86817, 1.42707", \
-            "0.08992, 0.18519, 0.24442, 0.35189, 0.54297, 0.87191, 1.42699", \
-            "0.12869, 0.22728, 0.27789, 0.37575, 0.55666, 0.88116, 1.43292" \
+            "0.046399, 0.154029, 0.221409, 0.336246, 0.533659, 0.867581, 1.42555", \
+            "0.046403, 0.153961, 0.221404, 0.3362, 0.533353, 0.867616, 1.42595", \
+            "0.04642, 0.154096, 0.221557, 0.335962, 0.533666, 0.867605, 1.42587", \
+            "0.04886, 0.154888, 0.221792, 0.336397, 0.533478, 0.86767, 1.42729", \
+            "0.06421, 0.16395, 0.22794, 0.34007, 0.53509, 0.86823, 1.42718", \
+            "0.08993, 0.18547, 0.24456, 0.35212, 0.54323, 0.8721, 1.42781", \
+            "0.1286, 0.22741, 0.27832, 0.37595, 0.55714, 0.88134, 1.43328" \
           );
         }
       }
@@ -411,46 +411,46 @@ library (otr_slow_1p08V_125C) {
         timing_type : combinational;
         cell_rise (delay_7x7_1) {
           values ( \
-            "0.174853, 0.287274, 0.345997, 0.440201, 0.595723, 0.852686, 1.28054", \
-            "0.20515, 0.317891, 0.375795, 0.469023, 0.623947, 0.881151, 1.30972", \
-            "0.236498, 0.349372, 0.407677, 0.500937, 0.655359, 0.912616, 1.3396", \
-            "0.301156, 0.413907, 0.472238, 0.565707, 0.719157, 0.975374, 1.40377", \
-            "0.409116, 0.530596, 0.589191, 0.683027, 0.83784, 1.09243, 1.52015", \
-            "0.560746, 0.702743, 0.762956, 0.857136, 1.01327, 1.26976, 1.69366", \
-            "0.770955, 0.946955, 1.01233, 1.10785, 1.26261, 1.52155, 1.94604" \
+            "0.175425, 0.288138, 0.346819, 0.4409, 0.596537, 0.853507, 1.28133", \
+            "0.205719, 0.31864, 0.376565, 0.470036, 0.624701, 0.881942, 1.31053", \
+            "0.237058, 0.350116, 0.408443, 0.501703, 0.656145, 0.913403, 1.34042", \
+            "0.301721, 0.414656, 0.473028, 0.566516, 0.720033, 0.976295, 1.40459", \
+            "0.409862, 0.531512, 0.590139, 0.683984, 0.838759, 1.09351, 1.52107", \
+            "0.561775, 0.703991, 0.764243, 0.858462, 1.0146, 1.27115, 1.69501", \
+            "0.772352, 0.948681, 1.0141, 1.10966, 1.26446, 1.52343, 1.94815" \
           );
         }
         rise_transition (delay_7x7_1) {
           values ( \
-            "0.046837, 0.15376, 0.22943, 0.357616, 0.576619, 0.944007, 1.5551", \
-            "0.046828, 0.15388, 0.229269, 0.357625, 0.576686, 0.944029, 1.55639", \
-            "0.046888, 0.153908, 0.229303, 0.357788, 0.576706, 0.944029, 1.55505", \
-            "0.048197, 0.154042, 0.229467, 0.357658, 0.576196, 0.94328, 1.55666", \
-            "0.06408, 0.16007, 0.23314, 0.35919, 0.57735, 0.9438, 1.55572", \
-            "0.09041, 0.17877, 0.24628, 0.36785, 0.58161, 0.9449, 1.55725", \
-            "0.12972, 0.21846, 0.27543, 0.38713, 0.59283, 0.9528, 1.55935" \
+            "0.046922, 0.153859, 0.229333, 0.357862, 0.576535, 0.944007, 1.55501", \
+            "0.046946, 0.153974, 0.229518, 0.357902, 0.576722, 0.944005, 1.55645", \
+            "0.046977, 0.154021, 0.229347, 0.357802, 0.576711, 0.944021, 1.55518", \
+            "0.048256, 0.154075, 0.229444, 0.357949, 0.576265, 0.94406, 1.55672", \
+            "0.06411, 0.16013, 0.23316, 0.35916, 0.57736, 0.94405, 1.5556", \
+            "0.09044, 0.17888, 0.2463, 0.3679, 0.58167, 0.94482, 1.55725", \
+            "0.12972, 0.21861, 0.27573, 0.3873, 0.59288, 0.95279, 1.55946" \
           );
         }
         cell_fall (delay_7x7_1) {
           values ( \
-            "0.170048, 0.291135, 0.350343, 0.442566, 0.592913, 0.841722, 1.2562", \
-            "0.198583, 0.319913, 0.378526, 0.469252, 0.620464, 0.869195, 1.283", \
-            "0.228094, 0.349607, 0.408666, 0.500032, 0.648903, 0.898093, 1.31263", \
-            "0.28735, 0.408668, 0.4679, 0.559673, 0.708929, 0.955836, 1.37062", \
-            "0.376958, 0.507515, 0.567844, 0.660385, 0.810192, 1.05687, 1.46915", \
-            "0.491342, 0.641548, 0.704312, 0.798504, 0.950703, 1.19978, 1.60964", \
-            "0.626874, 0.809982, 0.878894, 0.976382, 1.12863, 1.3789, 1.79236" \
+            "0.170636, 0.291866, 0.351102, 0.44334, 0.593723, 0.842546, 1.25697", \
+            "0.199168, 0.320642, 0.379292, 0.470045, 0.621245, 0.869969, 1.28379", \
+            "0.228674, 0.35033, 0.409425, 0.500817, 0.649587, 0.898838, 1.31344", \
+            "0.287963, 0.409422, 0.468686, 0.560472, 0.709743, 0.956614, 1.37149", \
+            "0.377798, 0.508465, 0.568823, 0.661377, 0.811258, 1.05793, 1.47014", \
+            "0.492487, 0.642838, 0.705636, 0.799879, 0.95211, 1.20119, 1.61144", \
+            "0.628418, 0.811688, 0.880666, 0.978225, 1.13051, 1.38064, 1.79435" \
           );
         }
         fall_transition (delay_7x7_1) {
           values ( \
-            "0.046373, 0.153914, 0.221343, 0.336097, 0.533279, 0.867513, 1.42672", \
-            "0.046393, 0.153944, 0.221265, 0.335981, 0.533196, 0.867671, 1.42662", \
-            "0.046414, 0.154016, 0.221431, 0.335976, 0.533299, 0.867697, 1.42651", \
-            "0.048911, 0.154702, 0.221729, 0.3362, 0.533304, 0.86753, 1.42723", \
-            "0.0643, 0.16382, 0.22786, 0.34001, 0.53475, 0.8682, 1.42709", \
-            "0.08998, 0.18513, 0.2444, 0.35184, 0.54292, 0.87189, 1.427", \
-            "0.12878, 0.22721, 0.27781, 0.3757, 0.55649, 0.88116, 1.43286" \
+            "0.046458, 0.154019, 0.22141, 0.335832, 0.533291, 0.867477, 1.42701", \
+            "0.046473, 0.154017, 0.221345, 0.336062, 0.533245, 0.867667, 1.42657", \
+            "0.046488, 0.154117, 0.221518, 0.336067, 0.533614, 0.867694, 1.42638", \
+            "0.048937, 0.154853, 0.221806, 0.336354, 0.533317, 0.86766, 1.42731", \
+            "0.06427, 0.16388, 0.22789, 0.34004, 0.53511, 0.86826, 1.42714", \
+            "0.08991, 0.18533, 0.24444, 0.35193, 0.54299, 0.87192, 1.42708", \
+            "0.12867, 0.22734, 0.27813, 0.37583, 0.55673, 0.88112, 1.43296" \
           );
         }
       }
@@ -460,46 +460,46 @@ library (otr_slow_1p08V_125C) {
         timing_type : combinational;
         cell_rise (delay_7x7_1) {
           values ( \
-            "0.232095, 0.345146, 0.403619, 0.497832, 0.653062, 0.909975, 1.33777", \
-            "0.266829, 0.380082, 0.437931, 0.531475, 0.687016, 0.944341, 1.37199", \
-            "0.297727, 0.410953, 0.469123, 0.562201, 0.71663, 0.973854, 1.40221", \
-            "0.343476, 0.457322, 0.515889, 0.609269, 0.763074, 1.01916, 1.44703", \
-            "0.406111, 0.524076, 0.582935, 0.676848, 0.832172, 1.08852, 1.51666", \
-            "0.55449, 0.690751, 0.751515, 0.846311, 1.00256, 1.25973, 1.68622", \
-            "0.771053, 0.935469, 1.00051, 1.09719, 1.25326, 1.51239, 1.93846" \
+            "0.232813, 0.346069, 0.404501, 0.498756, 0.654012, 0.910983, 1.33873", \
+            "0.267523, 0.380965, 0.43883, 0.532396, 0.687959, 0.945272, 1.37296", \
+            "0.298441, 0.411852, 0.470076, 0.56314, 0.717564, 0.974766, 1.40318", \
+            "0.344236, 0.458249, 0.51684, 0.610252, 0.763996, 1.0201, 1.44833", \
+            "0.406902, 0.524813, 0.583685, 0.677559, 0.832994, 1.08929, 1.51738", \
+            "0.555353, 0.6918, 0.752597, 0.847395, 1.00366, 1.26078, 1.68737", \
+            "0.772285, 0.936944, 1.00205, 1.09878, 1.25485, 1.514, 1.94002" \
           );
         }
         rise_transition (delay_7x7_1) {
           values ( \
-            "0.047007, 0.153848, 0.229368, 0.357821, 0.576609, 0.94385, 1.55587", \
-            "0.047051, 0.153951, 0.229351, 0.35775, 0.576646, 0.943972, 1.55481", \
-            "0.047081, 0.153887, 0.229408, 0.357878, 0.576713, 0.943673, 1.55651", \
-            "0.047156, 0.154043, 0.229565, 0.357919, 0.576295, 0.94382, 1.55658", \
-            "0.04738, 0.15933, 0.2327, 0.35937, 0.57702, 0.94413, 1.55672", \
-            "0.07921, 0.17448, 0.2441, 0.36687, 0.58095, 0.94577, 1.55741", \
-            "0.11327, 0.20569, 0.26819, 0.38399, 0.59173, 0.95178, 1.55885" \
+            "0.047112, 0.153946, 0.229268, 0.357852, 0.576612, 0.943862, 1.55576", \
+            "0.047118, 0.154061, 0.229399, 0.357786, 0.576664, 0.944003, 1.55496", \
+            "0.047173, 0.153965, 0.229561, 0.357917, 0.5767, 0.943608, 1.55656", \
+            "0.047269, 0.154156, 0.229636, 0.357948, 0.57619, 0.94373, 1.55667", \
+            "0.04747, 0.15936, 0.23274, 0.3594, 0.57689, 0.94411, 1.55681", \
+            "0.07924, 0.17457, 0.24422, 0.36681, 0.58105, 0.94594, 1.5574", \
+            "0.11314, 0.20578, 0.26835, 0.38403, 0.59173, 0.95173, 1.55889" \
           );
         }
         cell_fall (delay_7x7_1) {
           values ( \
-            "0.224644, 0.339085, 0.397057, 0.488552, 0.639184, 0.888271, 1.30209", \
-            "0.260294, 0.374841, 0.432025, 0.523129, 0.673763, 0.923188, 1.33759", \
-            "0.292908, 0.407441, 0.464897, 0.555006, 0.705533, 0.954778, 1.3692", \
-            "0.342955, 0.458103, 0.516006, 0.607132, 0.756151, 1.00353, 1.41958", \
-            "0.415756, 0.530636, 0.588632, 0.679693, 0.829231, 1.07626, 1.48765", \
-            "0.518374, 0.633594, 0.691992, 0.784219, 0.933223, 1.18064, 1.5926", \
-            "0.662187, 0.778563, 0.837038, 0.929259, 1.0795, 1.32675, 1.73823" \
+            "0.225336, 0.339959, 0.397947, 0.489472, 0.640111, 0.889219, 1.30303", \
+            "0.260971, 0.375702, 0.432922, 0.524043, 0.674666, 0.924113, 1.33852", \
+            "0.293599, 0.408313, 0.465804, 0.555926, 0.706461, 0.9557, 1.37015", \
+            "0.343693, 0.459027, 0.51695, 0.608105, 0.757145, 1.00443, 1.42056", \
+            "0.416524, 0.531595, 0.589636, 0.680721, 0.830239, 1.07729, 1.48868", \
+            "0.519185, 0.634598, 0.693036, 0.785283, 0.934337, 1.18178, 1.59381", \
+            "0.663096, 0.779669, 0.838189, 0.930414, 1.08073, 1.32795, 1.73943" \
           );
         }
         fall_transition (delay_7x7_1) {
           values ( \
-            "0.046352, 0.14899, 0.217618, 0.333718, 0.532707, 0.867734, 1.42742", \
-            "0.046379, 0.148989, 0.217776, 0.33418, 0.532716, 0.867944, 1.4277", \
-            "0.046401, 0.149005, 0.217831, 0.334057, 0.532809, 0.86731, 1.42772", \
-            "0.046438, 0.148994, 0.217711, 0.334066, 0.532851, 0.86767, 1.42628", \
-            "0.04648, 0.14885, 0.21749, 0.33389, 0.53309, 0.86841, 1.42752", \
-            "0.04722, 0.14956, 0.2179, 0.33368, 0.53167, 0.86679, 1.42752", \
-            "0.04987, 0.15157, 0.21948, 0.3353, 0.53317, 0.86729, 1.42636" \
+            "0.046439, 0.14907, 0.217741, 0.333787, 0.532723, 0.867713, 1.42742", \
+            "0.046476, 0.14909, 0.217882, 0.334156, 0.532774, 0.867647, 1.42769", \
+            "0.046464, 0.149131, 0.217898, 0.334084, 0.532828, 0.867316, 1.42781", \
+            "0.04652, 0.149229, 0.217817, 0.33412, 0.532867, 0.86785, 1.42622", \
+            "0.04657, 0.14895, 0.21756, 0.334, 0.53301, 0.86841, 1.42741", \
+            "0.04736, 0.14972, 0.21798, 0.33381, 0.53169, 0.86689, 1.42765", \
+            "0.04991, 0.15162, 0.21963, 0.33536, 0.53328, 0.86736, 1.42635" \
           );
         }
       }
@@ -507,24 +507,24 @@ library (otr_slow_1p08V_125C) {
         related_pin : "A0";
         rise_power (energy_7x7_1) {
           values ( \
-            "0.00786163, 0.00848843, 0.00871685, 0.00927052, 0.00948171, 0.00954221, 0.00950209", \
-            "0.00772663, 0.00829814, 0.00858562, 0.00910698, 0.00940792, 0.00945445, 0.00943598", \
-            "0.00766126, 0.00822807, 0.00852265, 0.00900931, 0.00937518, 0.00941854, 0.00941955", \
-            "0.00767972, 0.00814446, 0.00843245, 0.0089414, 0.00904506, 0.00912098, 0.00902597", \
-            "0.00800591, 0.00813248, 0.00825094, 0.00856816, 0.00874027, 0.00869332, 0.00886091", \
-            "0.00892709, 0.00861869, 0.00875688, 0.00893867, 0.00970008, 0.00996462, 0.0100245", \
-            "0.0110166, 0.00991864, 0.00992968, 0.0100184, 0.0104536, 0.0115904, 0.0110157" \
+            "0.00784687, 0.00847092, 0.00870367, 0.00921868, 0.00950547, 0.00948712, 0.00945025", \
+            "0.00770162, 0.00827221, 0.00852395, 0.00911129, 0.00940252, 0.00944797, 0.00939494", \
+            "0.0076309, 0.00819631, 0.0084884, 0.00897798, 0.00935466, 0.00938074, 0.00936771", \
+            "0.00764326, 0.00811043, 0.00840016, 0.0088874, 0.00917142, 0.00905078, 0.00909185", \
+            "0.00796489, 0.00809142, 0.00820892, 0.00852927, 0.00867978, 0.00867064, 0.0087367", \
+            "0.00888301, 0.00857471, 0.00869629, 0.00889223, 0.00966228, 0.00993006, 0.00998991", \
+            "0.0109701, 0.0098724, 0.00988322, 0.00997084, 0.0104028, 0.01153, 0.0111075" \
           );
         }
         fall_power (energy_7x7_1) {
           values ( \
-            "0.0118542, 0.0124496, 0.0125707, 0.0126596, 0.0127699, 0.0127693, 0.0127673", \
-            "0.0117273, 0.0123143, 0.0123879, 0.0123947, 0.0125003, 0.0125089, 0.0125246", \
-            "0.0116789, 0.0121771, 0.0123059, 0.0123637, 0.0123674, 0.0124214, 0.0124458", \
-            "0.0117521, 0.0120869, 0.0122281, 0.0123253, 0.0123435, 0.0123475, 0.0124287", \
-            "0.0121708, 0.0121592, 0.0122934, 0.0124195, 0.0125138, 0.0125511, 0.0125723", \
-            "0.0132209, 0.0126358, 0.0127085, 0.0128096, 0.0129259, 0.0129595, 0.0129679", \
-            "0.0154639, 0.0139907, 0.0139556, 0.0139844, 0.0140732, 0.0141241, 0.0141677" \
+            "0.0119815, 0.0125769, 0.0126976, 0.0127829, 0.0128961, 0.0128942, 0.0128971", \
+            "0.0118442, 0.0124326, 0.0125062, 0.0125123, 0.0126172, 0.012626, 0.012642", \
+            "0.0117909, 0.0122897, 0.0124188, 0.0124773, 0.0124736, 0.0125304, 0.0125564", \
+            "0.0118587, 0.0121944, 0.0123362, 0.0124322, 0.0124521, 0.0124504, 0.012535", \
+            "0.0122734, 0.012262, 0.0123962, 0.0125223, 0.0126157, 0.0126576, 0.0126723", \
+            "0.0133204, 0.0127357, 0.0128081, 0.0129091, 0.0130274, 0.013058, 0.0130622", \
+            "0.0155603, 0.0140886, 0.0140531, 0.0140813, 0.0141703, 0.0142188, 0.0142649" \
           );
         }
       }
@@ -532,24 +532,24 @@ library (otr_slow_1p08V_125C) {
         related_pin : "A1";
         rise_power (energy_7x7_1) {
           values ( \
-            "0.00759054, 0.00817127, 0.00838617, 0.00895027, 0.00914581, 0.00918262, 0.00914099", \
-            "0.00745713, 0.00799026, 0.00827305, 0.00877062, 0.0090591, 0.00911215, 0.00902411", \
-            "0.00739369, 0.00792017, 0.00821209, 0.00869572, 0.00904584, 0.00912376, 0.00903898", \
-            "0.00741502, 0.00783511, 0.00811512, 0.00858588, 0.00869528, 0.00880245, 0.00893697", \
-            "0.00774196, 0.00782443, 0.00793494, 0.00824318, 0.00841545, 0.00834888, 0.00845324", \
-            "0.00866023, 0.00831161, 0.00844171, 0.00861634, 0.00937219, 0.0096331, 0.00968684", \
-            "0.0107427, 0.00961185, 0.0096147, 0.00969456, 0.0101248, 0.0112577, 0.0106723" \
+            "0.00759134, 0.00816867, 0.00839179, 0.00889627, 0.00916525, 0.00920206, 0.00915935", \
+            "0.00745792, 0.00798939, 0.00826225, 0.00881813, 0.00905478, 0.00912403, 0.00903059", \
+            "0.00739404, 0.00791887, 0.00820906, 0.00869356, 0.00905016, 0.00913024, 0.00904978", \
+            "0.00741487, 0.007835, 0.00811522, 0.00860964, 0.00872444, 0.00871713, 0.00894885", \
+            "0.00774124, 0.00782281, 0.00793235, 0.00824102, 0.00840249, 0.00836724, 0.00844784", \
+            "0.00865878, 0.00830955, 0.00842259, 0.00861202, 0.00936463, 0.0096385, 0.0096944", \
+            "0.01074, 0.00960914, 0.00961167, 0.00969132, 0.0101183, 0.0112458, 0.010695" \
           );
         }
         fall_power (energy_7x7_1) {
           values ( \
-            "0.0122136, 0.0128089, 0.0129392, 0.0130169, 0.0131106, 0.013105, 0.013113", \
-            "0.0120903, 0.0126767, 0.0127525, 0.012751, 0.0128469, 0.0128537, 0.0128649", \
-            "0.012043, 0.0125432, 0.0126695, 0.0127204, 0.0127202, 0.0127618, 0.0127902", \
-            "0.0121168, 0.0124478, 0.0125827, 0.0126738, 0.0126819, 0.0126804, 0.0127664", \
-            "0.0125359, 0.012525, 0.0126583, 0.0127846, 0.0128707, 0.0129062, 0.012922", \
-            "0.0135854, 0.0130013, 0.0130745, 0.013177, 0.0132827, 0.0133038, 0.0133116", \
-            "0.0158272, 0.0143561, 0.014321, 0.0143514, 0.0144314, 0.0144789, 0.0145178" \
+            "0.0122668, 0.0128603, 0.0129886, 0.0130692, 0.0131744, 0.0131569, 0.013165", \
+            "0.0121438, 0.0127284, 0.0128045, 0.0128031, 0.0128984, 0.012905, 0.0129159", \
+            "0.0120961, 0.0125951, 0.0127214, 0.0127724, 0.0127673, 0.0128118, 0.0128404", \
+            "0.0121691, 0.0124993, 0.0126343, 0.012725, 0.0127333, 0.0127298, 0.0128159", \
+            "0.0125874, 0.0125759, 0.0127091, 0.0128354, 0.0129209, 0.0129616, 0.0129705", \
+            "0.0136356, 0.0130516, 0.0131245, 0.0132268, 0.013317, 0.013354, 0.0133433", \
+            "0.0158756, 0.0144054, 0.01437, 0.0144, 0.0144798, 0.0145261, 0.0145665" \
           );
         }
       }
@@ -558,24 +558,24 @@ library (otr_slow_1p08V_125C) {
         when : "!A0&A1";
         rise_power (energy_7x7_1) {
           values ( \
-            "0.00858367, 0.00916393, 0.00944028, 0.00992769, 0.00987482, 0.00994618, 0.0099348", \
-            "0.00821916, 0.00867328, 0.00902723, 0.00957955, 0.00976759, 0.00984115, 0.00975419", \
-            "0.00813025, 0.00870957, 0.00895104, 0.00944849, 0.00975216, 0.00983008, 0.00986627", \
-            "0.00816178, 0.00863797, 0.00889099, 0.00943801, 0.00968889, 0.00976366, 0.00977937", \
-            "0.00854733, 0.00876026, 0.00893326, 0.00926148, 0.00950833, 0.00954655, 0.00964445", \
-            "0.00974963, 0.00962787, 0.00977528, 0.0100931, 0.0109324, 0.0111427, 0.0109006", \
-            "0.0127896, 0.0120264, 0.0120715, 0.0122576, 0.0128723, 0.0138026, 0.0134735" \
+            "0.00858611, 0.00916803, 0.00944028, 0.00992769, 0.00988562, 0.00995698, 0.00992724", \
+            "0.00822492, 0.00867695, 0.00903058, 0.00956443, 0.00976435, 0.00981739, 0.00987515", \
+            "0.00813731, 0.00871432, 0.00895525, 0.00945173, 0.00976728, 0.0098182, 0.00979067", \
+            "0.00816982, 0.00864521, 0.00888732, 0.00944665, 0.00970401, 0.00978202, 0.00976965", \
+            "0.00855588, 0.00876728, 0.00893985, 0.009255, 0.00950292, 0.00954763, 0.00963581", \
+            "0.00975761, 0.009635, 0.00978241, 0.0100953, 0.0109356, 0.01116, 0.0109244", \
+            "0.0127958, 0.0120322, 0.0120797, 0.0122619, 0.0128734, 0.0138112, 0.0134789" \
           );
         }
         fall_power (energy_7x7_1) {
           values ( \
-            "0.0174536, 0.0180708, 0.018223, 0.0182747, 0.0185737, 0.0185705, 0.0185755", \
-            "0.017158, 0.0178012, 0.0178493, 0.0179441, 0.0180079, 0.0180471, 0.018087", \
-            "0.0170838, 0.0177483, 0.0178708, 0.0179086, 0.0179537, 0.018, 0.0180437", \
-            "0.0171209, 0.0176653, 0.0177927, 0.0179002, 0.0178963, 0.0179875, 0.018056", \
-            "0.0174732, 0.0178079, 0.0179847, 0.0181233, 0.0181906, 0.0182843, 0.0183431", \
-            "0.018586, 0.0185497, 0.0186871, 0.0188414, 0.0189349, 0.0189513, 0.0190711", \
-            "0.0214849, 0.0208133, 0.0208749, 0.0209842, 0.021131, 0.0211703, 0.0212565" \
+            "0.0174982, 0.0181133, 0.0182656, 0.018318, 0.0186159, 0.0186129, 0.0186178", \
+            "0.0172057, 0.0178464, 0.0178947, 0.0179902, 0.0180531, 0.0180932, 0.0181244", \
+            "0.0171328, 0.0177955, 0.017918, 0.0179562, 0.0180014, 0.0180479, 0.0181098", \
+            "0.0171709, 0.0177139, 0.0178416, 0.0179489, 0.0179441, 0.0180342, 0.0180716", \
+            "0.0175239, 0.0178575, 0.0180342, 0.0181728, 0.0182428, 0.0183344, 0.018393", \
+            "0.0186364, 0.0185991, 0.0187364, 0.0188905, 0.0189844, 0.0190009, 0.0191203", \
+            "0.0215337, 0.0208621, 0.0209231, 0.0210322, 0.0211788, 0.021218, 0.0212868" \
           );
         }
       }
@@ -584,24 +584,24 @@ library (otr_slow_1p08V_125C) {
         when : "A0&!A1";
         rise_power (energy_7x7_1) {
           values ( \
-            "0.015248, 0.015821, 0.0160245, 0.0165811, 0.0171704, 0.0171305, 0.0170558", \
-            "0.015052, 0.015678, 0.0158266, 0.0163592, 0.0167337, 0.0167889, 0.0167143", \
-            "0.0150013, 0.0155883, 0.0158423, 0.0163598, 0.0166113, 0.0166504, 0.0165564", \
-            "0.0150153, 0.0156605, 0.0159582, 0.0164734, 0.0167121, 0.0167373, 0.0166985", \
-            "0.015196, 0.0157666, 0.0160768, 0.0165376, 0.0165132, 0.0165505, 0.0164459", \
-            "0.0157587, 0.0163584, 0.0167235, 0.0173446, 0.0173175, 0.0173542, 0.017251", \
-            "0.0171492, 0.017777, 0.0181425, 0.0187009, 0.0186165, 0.0187996, 0.0183934" \
+            "0.0152474, 0.0158189, 0.0160044, 0.0165736, 0.0171779, 0.0171575, 0.017072", \
+            "0.0150503, 0.0156744, 0.0158228, 0.0163538, 0.0167412, 0.0167964, 0.0167218", \
+            "0.0149995, 0.0155849, 0.0158464, 0.0163576, 0.0166145, 0.0166558, 0.0165877", \
+            "0.0150137, 0.015656, 0.0159532, 0.016468, 0.0167143, 0.0167319, 0.0167028", \
+            "0.0151948, 0.0157642, 0.0160695, 0.01653, 0.0165078, 0.0165203, 0.0164427", \
+            "0.0157577, 0.0163556, 0.0167188, 0.017337, 0.0173218, 0.0173574, 0.0172574", \
+            "0.0171466, 0.017762, 0.0181619, 0.0187247, 0.0186198, 0.0188115, 0.0183977" \
           );
         }
         fall_power (energy_7x7_1) {
           values ( \
-            "0.0118775, 0.0125031, 0.0126305, 0.0127008, 0.0123782, 0.0124364, 0.0124641", \
-            "0.0116081, 0.0121759, 0.0123434, 0.0124509, 0.0123844, 0.0124594, 0.0124608", \
-            "0.0115467, 0.0121921, 0.0122741, 0.012321, 0.012361, 0.0124069, 0.0124322", \
-            "0.011564, 0.0122281, 0.0123444, 0.0123874, 0.0123681, 0.012387, 0.0124975", \
-            "0.0117645, 0.012432, 0.0125654, 0.0126744, 0.0127422, 0.0127544, 0.012732", \
-            "0.0123517, 0.0129622, 0.0131263, 0.0132783, 0.0132418, 0.0133147, 0.0133251", \
-            "0.013776, 0.0142659, 0.014434, 0.0145992, 0.0146254, 0.014671, 0.0147246" \
+            "0.0119369, 0.0125616, 0.0126894, 0.0127601, 0.0124385, 0.0124972, 0.0125247", \
+            "0.0116665, 0.0122338, 0.0124019, 0.0125095, 0.0124423, 0.0125134, 0.0125195", \
+            "0.0116054, 0.0122495, 0.0123321, 0.0123801, 0.0124192, 0.0124654, 0.0124855", \
+            "0.0116231, 0.0122873, 0.0124028, 0.0124469, 0.0124268, 0.0124494, 0.0125559", \
+            "0.011824, 0.0124903, 0.0126238, 0.0127334, 0.0128019, 0.0128142, 0.0127916", \
+            "0.0124115, 0.0130207, 0.0131849, 0.0133377, 0.0133012, 0.0133734, 0.0133846", \
+            "0.0138342, 0.0143245, 0.0144926, 0.014659, 0.014683, 0.0147303, 0.0147719" \
           );
         }
       }
@@ -609,24 +609,24 @@ library (otr_slow_1p08V_125C) {
         related_pin : "S";
         rise_power (energy_7x7_1) {
           values ( \
-            "0.015248, 0.015821, 0.0160245, 0.0165811, 0.0171704, 0.0171305, 0.0170558", \
-            "0.015052, 0.015678, 0.0158266, 0.0163592, 0.0167337, 0.0167889, 0.0167143", \
-            "0.0150013, 0.0155883, 0.0158423, 0.0163598, 0.0166113, 0.0166504, 0.0165564", \
-            "0.0150153, 0.0156605, 0.0159582, 0.0164734, 0.0167121, 0.0167373, 0.0166985", \
-            "0.015196, 0.0157666, 0.0160768, 0.0165376, 0.0165132, 0.0165505, 0.0164459", \
-            "0.0157587, 0.0163584, 0.0167235, 0.0173446, 0.0173175, 0.0173542, 0.017251", \
-            "0.0171492, 0.017777, 0.0181425, 0.0187009, 0.0186165, 0.0187996, 0.0183934" \
+            "0.0152474, 0.0158189, 0.0160044, 0.0165736, 0.0171779, 0.0171575, 0.017072", \
+            "0.0150503, 0.0156744, 0.0158228, 0.0163538, 0.0167412, 0.0167964, 0.0167218", \
+            "0.0149995, 0.0155849, 0.0158464, 0.0163576, 0.0166145, 0.0166558, 0.0165877", \
+            "0.0150137, 0.015656, 0.0159532, 0.016468, 0.0167143, 0.0167319, 0.0167028", \
+            "0.0151948, 0.0157642, 0.0160695, 0.01653, 0.0165078, 0.0165203, 0.0164427", \
+            "0.0157577, 0.0163556, 0.0167188, 0.017337, 0.0173218, 0.0173574, 0.0172574", \
+            "0.0171466, 0.017762, 0.0181619, 0.0187247, 0.0186198, 0.0188115, 0.0183977" \
           );
         }
         fall_power (energy_7x7_1) {
           values ( \
-            "0.0118775, 0.0125031, 0.0126305, 0.0127008, 0.0123782, 0.0124364, 0.0124641", \
-            "0.0116081, 0.0121759, 0.0123434, 0.0124509, 0.0123844, 0.0124594, 0.0124608", \
-            "0.0115467, 0.0121921, 0.0122741, 0.012321, 0.012361, 0.0124069, 0.0124322", \
-            "0.011564, 0.0122281, 0.0123444, 0.0123874, 0.0123681, 0.012387, 0.0124975", \
-            "0.0117645, 0.012432, 0.0125654, 0.0126744, 0.0127422, 0.0127544, 0.012732", \
-            "0.0123517, 0.0129622, 0.0131263, 0.0132783, 0.0132418, 0.0133147, 0.0133251", \
-            "0.013776, 0.0142659, 0.014434, 0.0145992, 0.0146254, 0.014671, 0.0147246" \
+            "0.0119369, 0.0125616, 0.0126894, 0.0127601, 0.0124385, 0.0124972, 0.0125247", \
+            "0.0116665, 0.0122338, 0.0124019, 0.0125095, 0.0124423, 0.0125134, 0.0125195", \
+            "0.0116054, 0.0122495, 0.0123321, 0.0123801, 0.0124192, 0.0124654, 0.0124855", \
+            "0.0116231, 0.0122873, 0.0124028, 0.0124469, 0.0124268, 0.0124494, 0.0125559", \
+            "0.011824, 0.0124903, 0.0126238, 0.0127334, 0.0128019, 0.0128142, 0.0127916", \
+            "0.0124115, 0.0130207, 0.0131849, 0.0133377, 0.0133012, 0.0133734, 0.0133846", \
+            "0.0138342, 0.0143245, 0.0144926, 0.014659, 0.014683, 0.0147303, 0.0147719" \
           );
         }
       }

@@ -332,23 +332,23 @@ library (otr_typ_1p20V_25C) {
     }
     pin (A0) {
       direction : input;
-      capacitance : 0.00272529;
-      rise_capacitance : 0.00272424;
-      fall_capacitance : 0.00272529;
+      capacitance : 0.00301899;
+      rise_capacitance : 0.00301795;
+      fall_capacitance : 0.00301899;
       max_transition : 2.5074;
     }
     pin (A1) {
       direction : input;
-      capacitance : 0.00271008;
-      rise_capacitance : 0.00270916;
-      fall_capacitance : 0.00271008;
+      capacitance : 0.00294566;
+      rise_capacitance : 0.00294475;
+      fall_capacitance : 0.00294566;
       max_transition : 2.5074;
     }
     pin (S) {
       direction : input;
-      capacitance : 0.0062535;
-      rise_capacitance : 0.00623538;
-      fall_capacitance : 0.0062535;
+      capacitance : 0.00635462;
+      rise_capacitance : 0.00633644;
+      fall_capacitance : 0.00635462;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -362,46 +362,46 @@ library (otr_typ_1p20V_25C) {
         timing_type : combinational;
         cell_rise (delay_7x7_1) {
           values ( \
-            "0.10814, 0.179868, 0.217977, 0.277893, 0.376754, 0.541272, 0.814603", \
-            "0.138067, 0.209944, 0.247252, 0.307187, 0.405788, 0.570244, 0.844196", \
-            "0.169053, 0.240911, 0.278356, 0.337684, 0.435876, 0.600727, 0.873975", \
-            "0.223282, 0.298364, 0.335935, 0.395295, 0.492822, 0.657127, 0.931145", \
-            "0.300259, 0.384756, 0.423218, 0.484321, 0.582216, 0.744297, 1.0187", \
-            "0.407042, 0.507182, 0.547433, 0.608693, 0.708584, 0.870206, 1.1403", \
-            "0.557714, 0.680339, 0.72627, 0.790099, 0.890669, 1.05484, 1.32381" \
+            "0.109039, 0.180886, 0.218855, 0.279032, 0.377813, 0.542392, 0.816423", \
+            "0.138858, 0.210849, 0.248011, 0.308113, 0.406774, 0.571242, 0.845374", \
+            "0.169808, 0.241781, 0.279253, 0.33854, 0.437033, 0.601516, 0.875144", \
+            "0.224112, 0.299302, 0.336872, 0.396212, 0.493951, 0.658016, 0.931713", \
+            "0.301206, 0.385852, 0.42434, 0.485487, 0.583146, 0.745328, 1.01955", \
+            "0.408162, 0.508497, 0.548792, 0.610087, 0.710034, 0.871713, 1.14198", \
+            "0.559081, 0.681896, 0.727883, 0.791797, 0.89236, 1.05654, 1.32563" \
           );
         }
         rise_transition (delay_7x7_1) {
           values ( \
-            "0.028959, 0.098998, 0.147922, 0.231246, 0.373493, 0.612032, 1.0093", \
-            "0.028951, 0.099049, 0.147864, 0.231001, 0.37289, 0.612048, 1.00848", \
-            "0.029248, 0.099176, 0.148109, 0.230838, 0.373561, 0.61208, 1.00874", \
-            "0.036553, 0.101685, 0.148996, 0.231697, 0.373832, 0.611169, 1.00884", \
-            "0.04978, 0.11049, 0.15598, 0.2361, 0.37486, 0.6119, 1.00873", \
-            "0.06937, 0.1287, 0.16936, 0.24514, 0.38192, 0.61511, 1.01053", \
-            "0.09888, 0.1624, 0.19796, 0.26585, 0.39476, 0.62285, 1.01443" \
+            "0.028989, 0.09898, 0.148048, 0.230877, 0.373492, 0.610624, 1.00885", \
+            "0.029026, 0.099112, 0.148159, 0.231176, 0.372883, 0.612042, 1.00769", \
+            "0.029255, 0.099232, 0.148157, 0.231125, 0.373097, 0.612067, 1.00876", \
+            "0.03654, 0.101732, 0.14913, 0.232072, 0.372916, 0.611466, 1.00969", \
+            "0.04974, 0.11067, 0.15614, 0.23629, 0.37471, 0.6126, 1.00848", \
+            "0.06938, 0.12868, 0.1694, 0.24524, 0.38203, 0.61516, 1.01055", \
+            "0.09878, 0.16238, 0.19797, 0.26588, 0.39473, 0.62249, 1.01567" \
           );
         }
         cell_fall (delay_7x7_1) {
           values ( \
-            "0.109596, 0.184361, 0.220587, 0.276144, 0.36594, 0.513518, 0.760439", \
-            "0.137178, 0.212219, 0.247909, 0.302767, 0.393106, 0.540627, 0.786373", \
-            "0.165632, 0.240578, 0.276501, 0.331352, 0.420088, 0.569111, 0.815336", \
-            "0.211824, 0.290342, 0.326748, 0.38196, 0.470667, 0.617497, 0.864164", \
-            "0.271998, 0.359676, 0.397668, 0.454899, 0.545194, 0.690927, 0.936623", \
-            "0.345165, 0.448397, 0.489119, 0.547802, 0.64002, 0.787684, 1.03122", \
-            "0.428784, 0.555034, 0.601998, 0.665089, 0.759572, 0.909875, 1.15146" \
+            "0.110549, 0.185404, 0.221641, 0.277236, 0.367063, 0.514609, 0.761578", \
+            "0.138012, 0.213134, 0.248849, 0.303701, 0.394102, 0.541613, 0.787929", \
+            "0.166455, 0.241484, 0.27747, 0.3323, 0.421009, 0.569934, 0.816323", \
+            "0.212748, 0.291357, 0.327809, 0.383031, 0.471719, 0.618587, 0.865765", \
+            "0.273052, 0.360819, 0.398863, 0.456192, 0.546495, 0.692224, 0.937943", \
+            "0.346426, 0.449724, 0.49053, 0.549276, 0.641523, 0.788958, 1.03283", \
+            "0.430275, 0.55665, 0.603634, 0.666778, 0.761257, 0.912129, 1.15355" \
           );
         }
         fall_transition (delay_7x7_1) {
           values ( \
-            "0.029213, 0.095353, 0.135868, 0.204276, 0.3222, 0.522384, 0.859468", \
-            "0.02924, 0.095522, 0.135795, 0.204372, 0.322099, 0.522012, 0.857796", \
-            "0.029739, 0.095847, 0.13603, 0.204708, 0.322517, 0.52302, 0.858228", \
-            "0.037091, 0.099662, 0.138457, 0.205614, 0.323461, 0.522775, 0.859062", \
-            "0.050126, 0.1103, 0.14758, 0.2127, 0.328, 0.52465, 0.86001", \
-            "0.0698, 0.13039, 0.16402, 0.22479, 0.33585, 0.52885, 0.85971", \
-            "0.09969, 0.16638, 0.19616, 0.24992, 0.35379, 0.5409, 0.86607" \
+            "0.029238, 0.095421, 0.135945, 0.204203, 0.322284, 0.522359, 0.859364", \
+            "0.029267, 0.095551, 0.135863, 0.204332, 0.322197, 0.521861, 0.859226", \
+            "0.029768, 0.095871, 0.135921, 0.204785, 0.322608, 0.522883, 0.859256", \
+            "0.03712, 0.099647, 0.138631, 0.205762, 0.323497, 0.523056, 0.856909", \
+            "0.050098, 0.11043, 0.14772, 0.2127, 0.32812, 0.52467, 0.86", \
+            "0.06975, 0.13049, 0.16421, 0.22454, 0.33601, 0.52921, 0.86001", \
+            "0.09965, 0.16655, 0.19615, 0.2501, 0.35384, 0.54202, 0.86646" \
           );
         }
       }
@@ -411,46 +411,46 @@ library (otr_typ_1p20V_25C) {
         timing_type : combinational;
         cell_rise (delay_7x7_1) {
           values ( \
-            "0.107697, 0.179222, 0.217282, 0.277413, 0.37606, 0.54074, 0.814652", \
-            "0.137661, 0.209415, 0.246719, 0.306557, 0.405225, 0.569819, 0.843744", \
-            "0.168755, 0.240511, 0.277939, 0.337265, 0.435728, 0.600233, 0.87375", \
-            "0.22301, 0.298046, 0.335614, 0.394969, 0.492661, 0.656992, 0.930744", \
-            "0.299986, 0.384448, 0.422906, 0.483996, 0.581868, 0.74375, 1.01841", \
-            "0.406756, 0.50686, 0.547104, 0.608359, 0.708237, 0.869847, 1.13979", \
-            "0.557389, 0.679991, 0.725916, 0.789738, 0.890306, 1.05447, 1.32339" \
+            "0.108028, 0.179793, 0.217734, 0.277832, 0.376568, 0.541268, 0.814893", \
+            "0.13799, 0.209857, 0.247015, 0.307082, 0.405661, 0.570367, 0.844193", \
+            "0.169084, 0.240954, 0.278392, 0.337739, 0.435857, 0.600802, 0.874078", \
+            "0.223427, 0.298554, 0.336127, 0.395462, 0.493058, 0.65737, 0.93118", \
+            "0.300542, 0.385131, 0.423603, 0.484714, 0.582618, 0.744507, 1.01908", \
+            "0.407486, 0.507774, 0.548059, 0.609336, 0.709246, 0.870877, 1.14077", \
+            "0.558369, 0.681167, 0.72715, 0.791035, 0.891603, 1.05588, 1.32479" \
           );
         }
         rise_transition (delay_7x7_1) {
           values ( \
-            "0.028831, 0.098888, 0.147957, 0.230997, 0.373328, 0.611956, 1.00958", \
-            "0.028856, 0.098964, 0.147781, 0.23092, 0.373376, 0.61202, 1.00813", \
-            "0.029176, 0.099095, 0.148026, 0.230798, 0.37323, 0.612056, 1.00869", \
-            "0.03652, 0.101652, 0.148936, 0.231632, 0.373398, 0.610602, 1.00942", \
-            "0.04976, 0.11044, 0.15592, 0.23606, 0.37481, 0.61256, 1.00809", \
-            "0.06934, 0.1287, 0.16935, 0.24513, 0.3819, 0.61509, 1.01054", \
-            "0.09887, 0.16241, 0.19797, 0.26585, 0.39476, 0.62289, 1.01418" \
+            "0.028887, 0.098945, 0.147988, 0.230855, 0.37326, 0.611828, 1.00962", \
+            "0.028888, 0.099028, 0.148095, 0.231003, 0.3727, 0.61188, 1.00817", \
+            "0.029219, 0.099153, 0.148102, 0.230817, 0.373464, 0.612034, 1.00903", \
+            "0.036533, 0.101696, 0.149023, 0.231894, 0.37381, 0.612066, 1.00966", \
+            "0.04975, 0.11056, 0.15603, 0.23614, 0.37482, 0.61259, 1.00818", \
+            "0.06936, 0.12872, 0.16939, 0.24517, 0.38194, 0.61507, 1.01051", \
+            "0.0988, 0.16242, 0.198, 0.26588, 0.39474, 0.62286, 1.01535" \
           );
         }
         cell_fall (delay_7x7_1) {
           values ( \
-            "0.109499, 0.184384, 0.22052, 0.276137, 0.365734, 0.513728, 0.760314", \
-            "0.137082, 0.212205, 0.247891, 0.302828, 0.393142, 0.540712, 0.786415", \
-            "0.165492, 0.240545, 0.276469, 0.331334, 0.420036, 0.569091, 0.815137", \
-            "0.211624, 0.290272, 0.32668, 0.381887, 0.47057, 0.617281, 0.863843", \
-            "0.271719, 0.359571, 0.39755, 0.45479, 0.544996, 0.690699, 0.93642", \
-            "0.344773, 0.448244, 0.488953, 0.547673, 0.639807, 0.787287, 1.03098", \
-            "0.428452, 0.554797, 0.601764, 0.664843, 0.759325, 0.909591, 1.15117" \
+            "0.109862, 0.184835, 0.220977, 0.276605, 0.366347, 0.514242, 0.760848", \
+            "0.137439, 0.212653, 0.248366, 0.303307, 0.393644, 0.541227, 0.786884", \
+            "0.165857, 0.241, 0.276969, 0.331824, 0.420567, 0.569575, 0.815705", \
+            "0.212097, 0.29081, 0.32724, 0.382467, 0.471152, 0.617857, 0.864923", \
+            "0.272341, 0.360274, 0.398288, 0.455564, 0.545769, 0.691487, 0.937216", \
+            "0.345612, 0.449158, 0.489933, 0.548672, 0.640818, 0.788298, 1.03201", \
+            "0.429466, 0.556011, 0.603004, 0.666132, 0.760656, 0.911299, 1.15247" \
           );
         }
         fall_transition (delay_7x7_1) {
           values ( \
-            "0.029246, 0.095348, 0.135811, 0.2044, 0.321812, 0.522683, 0.858452", \
-            "0.029271, 0.09539, 0.135843, 0.204057, 0.322396, 0.521441, 0.858236", \
-            "0.029749, 0.095837, 0.135891, 0.204492, 0.322579, 0.522931, 0.857502", \
-            "0.037103, 0.099652, 0.13846, 0.20567, 0.323423, 0.522698, 0.858237", \
-            "0.050152, 0.11027, 0.14756, 0.2126, 0.32792, 0.52452, 0.85991", \
-            "0.06982, 0.13037, 0.16398, 0.2244, 0.33579, 0.52876, 0.85967", \
-            "0.11384, 0.16633, 0.19615, 0.24983, 0.3538, 0.5408, 0.86704" \
+            "0.029287, 0.09543, 0.135705, 0.204083, 0.321817, 0.522696, 0.85867", \
+            "0.029317, 0.095442, 0.135902, 0.204136, 0.32244, 0.521354, 0.858161", \
+            "0.029794, 0.095886, 0.136003, 0.20471, 0.322563, 0.523, 0.858183", \
+            "0.03712, 0.099656, 0.138538, 0.205755, 0.323465, 0.522729, 0.857199", \
+            "0.050127, 0.11032, 0.14761, 0.21251, 0.32796, 0.5245, 0.85989", \
+            "0.06979, 0.13044, 0.16412, 0.22444, 0.33583, 0.52887, 0.85978", \
+            "0.11374, 0.16647, 0.19615, 0.24997, 0.35388, 0.54208, 0.86677" \
           );
         }
       }
@@ -460,46 +460,46 @@ library (otr_typ_1p20V_25C) {
         timing_type : combinational;
         cell_rise (delay_7x7_1) {
           values ( \
-            "0.143864, 0.215917, 0.253804, 0.313749, 0.412656, 0.576865, 0.850256", \
-            "0.175242, 0.247126, 0.284335, 0.344352, 0.44283, 0.607695, 0.881174", \
-            "0.197413, 0.269856, 0.307169, 0.366218, 0.465152, 0.629979, 0.903058", \
-            "0.228075, 0.300547, 0.337973, 0.397007, 0.494936, 0.658863, 0.932972", \
-            "0.288994, 0.371446, 0.410298, 0.471351, 0.56987, 0.734033, 1.00785", \
-            "0.39378, 0.489133, 0.529663, 0.591657, 0.692299, 0.85532, 1.12757", \
-            "0.547087, 0.661594, 0.706403, 0.770662, 0.87274, 1.03655, 1.30897" \
+            "0.144287, 0.216472, 0.254343, 0.314316, 0.412919, 0.577422, 0.850964", \
+            "0.175663, 0.247682, 0.284872, 0.34492, 0.443389, 0.608107, 0.881549", \
+            "0.197853, 0.270398, 0.307747, 0.366881, 0.465744, 0.630548, 0.903616", \
+            "0.22853, 0.301116, 0.338552, 0.397599, 0.495572, 0.659699, 0.933774", \
+            "0.289448, 0.372006, 0.41088, 0.47195, 0.570844, 0.734649, 1.00849", \
+            "0.394407, 0.489913, 0.53048, 0.592491, 0.693164, 0.856197, 1.1284", \
+            "0.547955, 0.662671, 0.707524, 0.771848, 0.873903, 1.0378, 1.3101" \
           );
         }
         rise_transition (delay_7x7_1) {
           values ( \
-            "0.028945, 0.098904, 0.147995, 0.231005, 0.373341, 0.611896, 1.00881", \
-            "0.028981, 0.099046, 0.147931, 0.230922, 0.37301, 0.611991, 1.00962", \
-            "0.029043, 0.098886, 0.148184, 0.23142, 0.373348, 0.611761, 1.00942", \
-            "0.029078, 0.098949, 0.147728, 0.231607, 0.373418, 0.612022, 1.00912", \
-            "0.044134, 0.10898, 0.15539, 0.23593, 0.37532, 0.61254, 1.00812", \
-            "0.06079, 0.12338, 0.16659, 0.24386, 0.38046, 0.61506, 1.01086", \
-            "0.08616, 0.15059, 0.18968, 0.26106, 0.39326, 0.62133, 1.0158" \
+            "0.028989, 0.09894, 0.148039, 0.231015, 0.373316, 0.61191, 1.0086", \
+            "0.02905, 0.099067, 0.148013, 0.230916, 0.373042, 0.611559, 1.00852", \
+            "0.029115, 0.098951, 0.148224, 0.231352, 0.373173, 0.611751, 1.00944", \
+            "0.029166, 0.099028, 0.147792, 0.231642, 0.373313, 0.612107, 1.00976", \
+            "0.044101, 0.10903, 0.15541, 0.23588, 0.37532, 0.6125, 1.00816", \
+            "0.06076, 0.12349, 0.1666, 0.24391, 0.38049, 0.61507, 1.0111", \
+            "0.0862, 0.15079, 0.18986, 0.26093, 0.39329, 0.62155, 1.01576" \
           );
         }
         cell_fall (delay_7x7_1) {
           values ( \
-            "0.142832, 0.213941, 0.249253, 0.304203, 0.393753, 0.54165, 0.787856", \
-            "0.175639, 0.246394, 0.281128, 0.336181, 0.425397, 0.574133, 0.819984", \
-            "0.199569, 0.270875, 0.305754, 0.360237, 0.449571, 0.597656, 0.844187", \
-            "0.234632, 0.305802, 0.340665, 0.394915, 0.482879, 0.631235, 0.878071", \
-            "0.284523, 0.356363, 0.391819, 0.446226, 0.53378, 0.681289, 0.926646", \
-            "0.354817, 0.427055, 0.462885, 0.517985, 0.606244, 0.752605, 0.997729", \
-            "0.453757, 0.527789, 0.563817, 0.619044, 0.707468, 0.854374, 1.09894" \
+            "0.143257, 0.214528, 0.249822, 0.304779, 0.394322, 0.542141, 0.788361", \
+            "0.176064, 0.246936, 0.281689, 0.336778, 0.426051, 0.574726, 0.820563", \
+            "0.200015, 0.271434, 0.306327, 0.360861, 0.450162, 0.598238, 0.844807", \
+            "0.235092, 0.306395, 0.341284, 0.395536, 0.483548, 0.631923, 0.878726", \
+            "0.285011, 0.356967, 0.392459, 0.447002, 0.534453, 0.681817, 0.927428", \
+            "0.355337, 0.427696, 0.463557, 0.518691, 0.60689, 0.753332, 0.998273", \
+            "0.454368, 0.528515, 0.564568, 0.619818, 0.708716, 0.8549, 1.09973" \
           );
         }
         fall_transition (delay_7x7_1) {
           values ( \
-            "0.029233, 0.092134, 0.133041, 0.202624, 0.321319, 0.522404, 0.858649", \
-            "0.029265, 0.092167, 0.133296, 0.202544, 0.32175, 0.52303, 0.858574", \
-            "0.029259, 0.092061, 0.133298, 0.202486, 0.321758, 0.523054, 0.859154", \
-            "0.029226, 0.092104, 0.133186, 0.202971, 0.321649, 0.522515, 0.859041", \
-            "0.02966, 0.09232, 0.1333, 0.20172, 0.32062, 0.52263, 0.85859", \
-            "0.03061, 0.09362, 0.1347, 0.20293, 0.32163, 0.52096, 0.85575", \
-            "0.03422, 0.09656, 0.1375, 0.20491, 0.32191, 0.52209, 0.85902" \
+            "0.029265, 0.092243, 0.133184, 0.202659, 0.321518, 0.522145, 0.8584", \
+            "0.02932, 0.092268, 0.133367, 0.202557, 0.321761, 0.523034, 0.858516", \
+            "0.029317, 0.09212, 0.133365, 0.202626, 0.321769, 0.522953, 0.859155", \
+            "0.029268, 0.092175, 0.133244, 0.202996, 0.321598, 0.522397, 0.859274", \
+            "0.02968, 0.09238, 0.13339, 0.20177, 0.32071, 0.52272, 0.85847", \
+            "0.03068, 0.09368, 0.13476, 0.20299, 0.32183, 0.52098, 0.85648", \
+            "0.03424, 0.09661, 0.13756, 0.20497, 0.32278, 0.52314, 0.8591" \
           );
         }
       }
@@ -507,24 +507,24 @@ library (otr_typ_1p20V_25C) {
         related_pin : "A0";
         rise_power (energy_7x7_1) {
           values ( \
-            "0.00981785, 0.0106129, 0.0112609, 0.0114837, 0.0113421, 0.011359, 0.0110417", \
-            "0.00961135, 0.0103661, 0.0110529, 0.0113322, 0.0113227, 0.011228, 0.011038", \
-            "0.00962581, 0.0102854, 0.0109264, 0.0112419, 0.0111857, 0.0113359, 0.0109455", \
-            "0.0100301, 0.0100748, 0.0103459, 0.0103581, 0.0103093, 0.0103385, 0.0101089", \
-            "0.0111576, 0.0106788, 0.0110393, 0.0117564, 0.0116623, 0.011238, 0.011341", \
-            "0.0136699, 0.012098, 0.0121695, 0.0127806, 0.0139063, 0.012628, 0.0123064", \
-            "0.0188538, 0.0157151, 0.015583, 0.0156947, 0.0166977, 0.0171348, 0.0165317" \
+            "0.00979809, 0.0105661, 0.0112213, 0.0115485, 0.0113337, 0.0113074, 0.0111233", \
+            "0.00957596, 0.0103245, 0.0109556, 0.0112398, 0.0112999, 0.0111824, 0.0109768", \
+            "0.00958299, 0.010256, 0.0108868, 0.0111687, 0.0112757, 0.0112231, 0.0109275", \
+            "0.00998107, 0.0100241, 0.0102943, 0.0103965, 0.0103129, 0.0103133, 0.0101269", \
+            "0.0111043, 0.0106432, 0.0109793, 0.0116988, 0.0113587, 0.011142, 0.011161", \
+            "0.013613, 0.0120415, 0.0121107, 0.0127194, 0.0138727, 0.0125812, 0.0122692", \
+            "0.0187929, 0.0156557, 0.015523, 0.0156311, 0.0166245, 0.0170232, 0.0164885" \
           );
         }
         fall_power (energy_7x7_1) {
           values ( \
-            "0.0150135, 0.015627, 0.0157786, 0.0158585, 0.0160177, 0.0160434, 0.0160535", \
-            "0.0148296, 0.0153526, 0.0154476, 0.0155468, 0.015651, 0.0156865, 0.0157028", \
-            "0.0149127, 0.0152665, 0.0154204, 0.0154682, 0.0155771, 0.0156528, 0.0157035", \
-            "0.015468, 0.015372, 0.0155215, 0.0156634, 0.0157074, 0.0157328, 0.01595", \
-            "0.0168373, 0.0159504, 0.0160545, 0.0161675, 0.0161953, 0.0163491, 0.0163747", \
-            "0.0196726, 0.0175852, 0.0175584, 0.017608, 0.0176726, 0.0176945, 0.0177274", \
-            "0.025269, 0.0214618, 0.0212056, 0.0210767, 0.0210702, 0.021031, 0.0211381" \
+            "0.0151687, 0.0157811, 0.0159341, 0.0160099, 0.0161764, 0.0162014, 0.0162077", \
+            "0.0149689, 0.0154924, 0.0155858, 0.0156831, 0.0157909, 0.0158228, 0.0158414", \
+            "0.0150449, 0.0153976, 0.0155585, 0.0156006, 0.015713, 0.01578, 0.0158326", \
+            "0.0155952, 0.0154991, 0.0156456, 0.0157884, 0.0158313, 0.0158687, 0.0160276", \
+            "0.0169604, 0.0160736, 0.0161778, 0.0162935, 0.016319, 0.0164722, 0.0164937", \
+            "0.0197921, 0.017706, 0.0176785, 0.0177292, 0.017794, 0.0178092, 0.0178454", \
+            "0.0253837, 0.0215797, 0.0213232, 0.0211932, 0.0211877, 0.0211501, 0.0212518" \
           );
         }
       }
@@ -532,24 +532,24 @@ library (otr_typ_1p20V_25C) {
         related_pin : "A1";
         rise_power (energy_7x7_1) {
           values ( \
-            "0.00945422, 0.0102117, 0.0108813, 0.0111254, 0.0109248, 0.0108394, 0.0106443", \
-            "0.00925095, 0.00998226, 0.0106026, 0.0109152, 0.0108226, 0.010717, 0.010619", \
-            "0.00926822, 0.00989319, 0.0105327, 0.0108586, 0.0108729, 0.0108753, 0.0105806", \
-            "0.00967429, 0.00968406, 0.00995027, 0.0099595, 0.0099187, 0.00999791, 0.00968766", \
-            "0.010802, 0.0102876, 0.0106442, 0.0113557, 0.0112503, 0.0108208, 0.0109462", \
-            "0.0133119, 0.0117075, 0.011772, 0.0123795, 0.0135152, 0.0122183, 0.0117606", \
-            "0.0184909, 0.0153252, 0.015186, 0.0152913, 0.016293, 0.0167244, 0.016105" \
+            "0.00945602, 0.0102024, 0.0108405, 0.011081, 0.010938, 0.0108442, 0.0106059", \
+            "0.00925246, 0.0099789, 0.0106086, 0.0109356, 0.010861, 0.0107602, 0.0106274", \
+            "0.00926872, 0.00990339, 0.0105327, 0.0108646, 0.0108561, 0.0109377, 0.0106634", \
+            "0.00967393, 0.00968118, 0.00994547, 0.0100267, 0.0099079, 0.0100231, 0.00968766", \
+            "0.0108006, 0.0102854, 0.0106382, 0.0113497, 0.0112599, 0.0108448, 0.011011", \
+            "0.013309, 0.0117042, 0.0117672, 0.0123723, 0.0134816, 0.0122243, 0.0117522", \
+            "0.018485, 0.0153205, 0.0151812, 0.0152841, 0.0162762, 0.0167472, 0.0161674" \
           );
         }
         fall_power (energy_7x7_1) {
           values ( \
-            "0.0154817, 0.0161025, 0.016248, 0.0163205, 0.016461, 0.0164871, 0.0165008", \
-            "0.0153016, 0.0158322, 0.0159116, 0.0160015, 0.0161007, 0.0161323, 0.0161592", \
-            "0.015385, 0.015725, 0.0158754, 0.015918, 0.016006, 0.0160931, 0.0161439", \
-            "0.0159406, 0.015846, 0.0159898, 0.0161218, 0.016164, 0.0161965, 0.0163966", \
-            "0.0173091, 0.0164234, 0.016529, 0.0166333, 0.0166463, 0.0168001, 0.0168191", \
-            "0.0201431, 0.0180581, 0.0180324, 0.0180804, 0.0181349, 0.0181522, 0.0181858", \
-            "0.0257378, 0.0219329, 0.0216793, 0.0215467, 0.0215319, 0.0214867, 0.0215871" \
+            "0.0155487, 0.0161661, 0.016311, 0.0163817, 0.0165272, 0.016551, 0.0165646", \
+            "0.0153681, 0.0158961, 0.0159753, 0.016063, 0.0161638, 0.0161945, 0.0162222", \
+            "0.0154501, 0.0157886, 0.015939, 0.0159785, 0.0160691, 0.0161563, 0.0162038", \
+            "0.0160043, 0.015909, 0.0160524, 0.0161839, 0.0162245, 0.0162578, 0.0164317", \
+            "0.0173714, 0.0164854, 0.0165908, 0.0166824, 0.0167085, 0.0168603, 0.0168787", \
+            "0.0202031, 0.0181192, 0.0180931, 0.0181404, 0.0181953, 0.0182068, 0.0182449", \
+            "0.0257941, 0.0219921, 0.0217381, 0.0216116, 0.0215893, 0.0215429, 0.0216429" \
           );
         }
       }
@@ -558,24 +558,24 @@ library (otr_typ_1p20V_25C) {
         when : "!A0&A1";
         rise_power (energy_7x7_1) {
           values ( \
-            "0.0105206, 0.0113503, 0.0119829, 0.0121742, 0.011784, 0.0117322, 0.0114831", \
-            "0.0101145, 0.0108049, 0.011511, 0.0117276, 0.011647, 0.0116482, 0.0114146", \
-            "0.0101499, 0.0108805, 0.0114472, 0.0117274, 0.0117621, 0.0115869, 0.0114086", \
-            "0.0106215, 0.0108231, 0.0112018, 0.0112651, 0.0113815, 0.0112963, 0.0111217", \
-            "0.0120929, 0.0119253, 0.0124246, 0.0131303, 0.0128785, 0.0128079, 0.0127462", \
-            "0.0158152, 0.014703, 0.0149098, 0.0156499, 0.0170787, 0.0156428, 0.0154756", \
-            "0.0240681, 0.0216257, 0.0215712, 0.0219492, 0.0232506, 0.0232553, 0.0232865" \
+            "0.0105255, 0.0113506, 0.0119481, 0.0121922, 0.0117984, 0.011743, 0.0114363", \
+            "0.0101237, 0.0108105, 0.0115218, 0.011748, 0.0116662, 0.0116098, 0.0114734", \
+            "0.0101601, 0.010888, 0.0114544, 0.0116686, 0.0117657, 0.0116073, 0.011465", \
+            "0.0106324, 0.0108305, 0.0112066, 0.0112735, 0.0113515, 0.0113095, 0.0111517", \
+            "0.012103, 0.0119336, 0.0124306, 0.0131387, 0.0131018, 0.0128223, 0.012799", \
+            "0.015823, 0.0147102, 0.0149158, 0.0156511, 0.0171063, 0.0156704, 0.015502", \
+            "0.0240733, 0.0216311, 0.0216, 0.0219492, 0.0232506, 0.0233369, 0.0234425" \
           );
         }
         fall_power (energy_7x7_1) {
           values ( \
-            "0.0219777, 0.0226484, 0.022778, 0.0228183, 0.0232765, 0.0232891, 0.0233034", \
-            "0.0216641, 0.0223611, 0.0224192, 0.0224918, 0.0226433, 0.0227328, 0.022768", \
-            "0.0217278, 0.022275, 0.0224368, 0.0225101, 0.0226268, 0.0226661, 0.02274", \
-            "0.0222072, 0.0225394, 0.0227148, 0.0228694, 0.0229856, 0.0230938, 0.0231692", \
-            "0.0236525, 0.0235036, 0.0236845, 0.0237724, 0.0237945, 0.0240525, 0.0241477", \
-            "0.0273263, 0.0263315, 0.0264291, 0.0265763, 0.0266224, 0.0267419, 0.0269085", \
-            "0.0355415, 0.0332264, 0.0331839, 0.0332144, 0.0332672, 0.0332605, 0.0334193" \
+            "0.0220351, 0.0227019, 0.0228427, 0.0228715, 0.0233287, 0.0233426, 0.0233569", \
+            "0.0217258, 0.0224199, 0.0224778, 0.0225503, 0.0227069, 0.022793, 0.0228332", \
+            "0.0217904, 0.0223356, 0.0224976, 0.0225698, 0.0226868, 0.0227266, 0.0228005", \
+            "0.0222704, 0.022601, 0.0227762, 0.0229309, 0.0230527, 0.0231574, 0.0232252", \
+            "0.0237153, 0.023565, 0.0237455, 0.0238335, 0.0238555, 0.0241138, 0.0242057", \
+            "0.0273868, 0.0263915, 0.0264889, 0.0266356, 0.0266827, 0.0268012, 0.0269682", \
+            "0.035599, 0.0332845, 0.0332418, 0.0332715, 0.0333241, 0.0333158, 0.0334752" \
           );
         }
       }
@@ -584,24 +584,24 @@ library (otr_typ_1p20V_25C) {
         when : "A0&!A1";
         rise_power (energy_7x7_1) {
           values ( \
-            "0.0191102, 0.0198065, 0.020483, 0.0206986, 0.0210562, 0.0208343, 0.0207559", \
-            "0.0189109, 0.0197183, 0.0202197, 0.0205483, 0.0205436, 0.020521, 0.020109", \
-            "0.0189493, 0.0198046, 0.0204712, 0.0205432, 0.0205998, 0.0204861, 0.0202577", \
-            "0.0191845, 0.019862, 0.0201044, 0.0203074, 0.0202743, 0.0202362, 0.0200343", \
-            "0.0198893, 0.0207796, 0.0216474, 0.0213589, 0.0212852, 0.021203, 0.0210228", \
-            "0.0216215, 0.0225314, 0.0230058, 0.0230336, 0.0233408, 0.0228101, 0.0221585", \
-            "0.0255612, 0.0264535, 0.0268552, 0.0265551, 0.0266363, 0.0268442, 0.027387" \
+            "0.0191105, 0.0198047, 0.0204758, 0.0207106, 0.0210226, 0.0208511, 0.0207643", \
+            "0.0189099, 0.0197192, 0.0202161, 0.0205519, 0.0205616, 0.0204706, 0.0202926", \
+            "0.0189483, 0.0197975, 0.0204652, 0.0205624, 0.0206106, 0.0204909, 0.0202673", \
+            "0.0191839, 0.0198572, 0.0200948, 0.0203278, 0.0202719, 0.0202446, 0.0200499", \
+            "0.0198885, 0.0207753, 0.0216378, 0.0213829, 0.02129, 0.021221, 0.0210396", \
+            "0.0216208, 0.022541, 0.0229998, 0.0230348, 0.023348, 0.0228257, 0.0221801", \
+            "0.0255558, 0.026449, 0.0268576, 0.0265791, 0.0265847, 0.0267133, 0.0274866" \
           );
         }
         fall_power (energy_7x7_1) {
           values ( \
-            "0.0148634, 0.0155304, 0.0157069, 0.015722, 0.0153763, 0.0154371, 0.0154928", \
-            "0.0145613, 0.0151281, 0.0153594, 0.0154248, 0.0154194, 0.0155088, 0.0155393", \
-            "0.0145777, 0.0152701, 0.0153454, 0.0153745, 0.0155079, 0.0155422, 0.015572", \
-            "0.0147997, 0.0155079, 0.0157258, 0.0157702, 0.0157998, 0.0159369, 0.0159767", \
-            "0.0154831, 0.0161894, 0.0163513, 0.0163918, 0.016488, 0.0165642, 0.0166663", \
-            "0.0171652, 0.0177657, 0.0179395, 0.0180665, 0.0181541, 0.0181984, 0.0182944", \
-            "0.0209954, 0.0214118, 0.0215753, 0.0217016, 0.0218442, 0.0219238, 0.0219847" \
+            "0.0149381, 0.0156094, 0.0157799, 0.015796, 0.0154533, 0.0155129, 0.0155608", \
+            "0.0146352, 0.0151996, 0.0154315, 0.0154981, 0.0154981, 0.0155785, 0.0156092", \
+            "0.0146518, 0.015342, 0.0154182, 0.0154457, 0.015581, 0.0156127, 0.0156374", \
+            "0.0148745, 0.0155802, 0.0157977, 0.015842, 0.0158717, 0.0160092, 0.0160492", \
+            "0.0155576, 0.0162619, 0.0164246, 0.0164791, 0.0165609, 0.0166381, 0.016743", \
+            "0.0172319, 0.0178372, 0.0180137, 0.0181391, 0.0182352, 0.0182715, 0.0183751", \
+            "0.0210642, 0.0214849, 0.0217082, 0.0217752, 0.0219518, 0.0219926, 0.0220577" \
           );
         }
       }
@@ -609,24 +609,24 @@ library (otr_typ_1p20V_25C) {
         related_pin : "S";
         rise_power (energy_7x7_1) {
           values ( \
-            "0.0191102, 0.0198065, 0.020483, 0.0206986, 0.0210562, 0.0208343, 0.0207559", \
-            "0.0189109, 0.0197183, 0.0202197, 0.0205483, 0.0205436, 0.020521, 0.020109", \
-            "0.0189493, 0.0198046, 0.0204712, 0.0205432, 0.0205998, 0.0204861, 0.0202577", \
-            "0.0191845, 0.019862, 0.0201044, 0.0203074, 0.0202743, 0.0202362, 0.0200343", \
-            "0.0198893, 0.0207796, 0.0216474, 0.0213589, 0.0212852, 0.021203, 0.0210228", \
-            "0.0216215, 0.0225314, 0.0230058, 0.0230336, 0.0233408, 0.0228101, 0.0221585", \
-            "0.0255612, 0.0264535, 0.0268552, 0.0265551, 0.0266363, 0.0268442, 0.027387" \
+            "0.0191105, 0.0198047, 0.0204758, 0.0207106, 0.0210226, 0.0208511, 0.0207643", \
+            "0.0189099, 0.0197192, 0.0202161, 0.0205519, 0.0205616, 0.0204706, 0.0202926", \
+            "0.0189483, 0.0197975, 0.0204652, 0.0205624, 0.0206106, 0.0204909, 0.0202673", \
+            "0.0191839, 0.0198572, 0.0200948, 0.0203278, 0.0202719, 0.0202446, 0.0200499", \
+            "0.0198885, 0.0207753, 0.0216378, 0.0213829, 0.02129, 0.021221, 0.0210396", \
+            "0.0216208, 0.022541, 0.0229998, 0.0230348, 0.023348, 0.0228257, 0.0221801", \
+            "0.0255558, 0.026449, 0.0268576, 0.0265791, 0.0265847, 0.0267133, 0.0274866" \
           );
         }
         fall_power (energy_7x7_1) {
           values ( \
-            "0.0148634, 0.0155304, 0.0157069, 0.015722, 0.0153763, 0.0154371, 0.0154928", \
-            "0.0145613, 0.0151281, 0.0153594, 0.0154248, 0.0154194, 0.0155088, 0.0155393", \
-            "0.0145777, 0.0152701, 0.0153454, 0.0153745, 0.0155079, 0.0155422, 0.015572", \
-            "0.0147997, 0.0155079, 0.0157258, 0.0157702, 0.0157998, 0.0159369, 0.0159767", \
-            "0.0154831, 0.0161894, 0.0163513, 0.0163918, 0.016488, 0.0165642, 0.0166663", \
-            "0.0171652, 0.0177657, 0.0179395, 0.0180665, 0.0181541, 0.0181984, 0.0182944", \
-            "0.0209954, 0.0214118, 0.0215753, 0.0217016, 0.0218442, 0.0219238, 0.0219847" \
+            "0.0149381, 0.0156094, 0.0157799, 0.015796, 0.0154533, 0.0155129, 0.0155608", \
+            "0.0146352, 0.0151996, 0.0154315, 0.0154981, 0.0154981, 0.0155785, 0.0156092", \
+            "0.0146518, 0.015342, 0.0154182, 0.0154457, 0.015581, 0.0156127, 0.0156374", \
+            "0.0148745, 0.0155802, 0.0157977, 0.015842, 0.0158717, 0.0160092, 0.0160492", \
+            "0.0155576, 0.0162619, 0.0164246, 0.0164791, 0.0165609, 0.0166381, 0.016743", \
+            "0.0172319, 0.0178372, 0.0180137, 0.0181391, 0.0182352, 0.0182715, 0.0183751", \
+            "0.0210642, 0.0214849, 0.0217082, 0.0217752, 0.0219518, 0.0219926, 0.0220577" \
           );
         }
       }

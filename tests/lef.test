@@ -90,4 +90,100 @@ test lef-access-5 {the committed cells} -body {
     set found
 } -result {}
 
+# LANDINGS
+# Metal2 runs vertical, so a router that drops Via1 on a pin pad needs a
+# vertical Metal2 patch of the minimum area there: 0.20 by 0.72 um, 0.21 um
+# clear of all Metal2 of other nets in x or in y and inside the cell. The
+# square clearance is stricter than the deck's, which lets corners pass
+# closer, because a router looks for a landing on or near its tracks. A pin with a Metal2
+# shape of that area in its own PORT is reached from Metal3 instead.
+array set M2 {width 0.20 length 0.72 space 0.21 area 0.144 via 0.19 enclosure 0.05 cut_m1 0.01}
+
+proc cell_size {path} {
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text - width height]} { error "$path: no SIZE" }
+    return [list $width $height]
+}
+
+proc apart {a b space} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    set dx [expr {max(0.0, max($bx0 - $ax1, $ax0 - $bx1))}]
+    set dy [expr {max(0.0, max($by0 - $ay1, $ay0 - $by1))}]
+    expr {max($dx, $dy) >= $space - 1e-6}
+}
+
+# Signal pins without a landing
+proc unreachable_pins {path} {
+    global M2
+    lassign [cell_size $path] width height
+    set shapes [lef_shapes $path]
+    set missing {}
+    dict for {key rects} $shapes {
+        lassign $key pin layer
+        if {$pin eq "" || $layer ne "Metal1"} continue
+        set others {}
+        dict for {other list} $shapes {
+            if {[lindex $other 1] eq "Metal2" && [lindex $other 0] ne $pin} { lappend others {*}$list }
+        }
+        set own [expr {[dict exists $shapes [list $pin Metal2]] ? [dict get $shapes [list $pin Metal2]] : {}}]
+        set found 0
+        foreach rect $own {
+            lassign $rect x0 y0 x1 y1
+            if {min($x1 - $x0, $y1 - $y0) >= $M2(width) - 1e-6 && ($x1 - $x0) * ($y1 - $y0) >= $M2(area) - 1e-6} {
+                set found 1
+            }
+        }
+        # via centres on a 5 nm grid inside each pad, with the Metal1 cover
+        set half [expr {$M2(via) / 2.0 + $M2(cut_m1)}]
+        foreach rect $rects {
+            if {$found} break
+            lassign $rect x0 y0 x1 y1
+            for {set x [expr {$x0 + $half}]} {$x <= $x1 - $half + 1e-6 && !$found} {set x [expr {$x + 0.005}]} {
+                for {set y [expr {$y0 + $half}]} {$y <= $y1 - $half + 1e-6 && !$found} {set y [expr {$y + 0.005}]} {
+                    set top_min [expr {$y + $M2(via) / 2.0 + $M2(enclosure)}]
+                    set bottom_max [expr {$y - $M2(via) / 2.0 - $M2(enclosure)}]
+                    for {set bottom [expr {$top_min - $M2(length)}]} {$bottom <= $bottom_max + 1e-6} {set bottom [expr {$bottom + 0.005}]} {
+                        set patch [list [expr {$x - $M2(width) / 2.0}] $bottom [expr {$x + $M2(width) / 2.0}] [expr {$bottom + $M2(length)}]]
+                        lassign $patch px0 py0 px1 py1
+                        if {$px0 < -1e-6 || $px1 > $width + 1e-6 || $py0 < -1e-6 || $py1 > $height + 1e-6} continue
+                        set clear 1
+                        foreach other $others {
+                            if {![apart $patch $other $M2(space)]} { set clear 0; break }
+                        }
+                        if {$clear} { set found 1; break }
+                    }
+                }
+            }
+        }
+        if {!$found} { lappend missing $pin }
+    }
+    return [lsort -unique $missing]
+}
+
+test lef-landing-1 {otr_mux2_2 as it was: A0 and A1 have 0.715 um between Metal2 straps} -body {
+    unreachable_pins [file join $cases otr_mux2_2_hemmed.lef]
+} -result {A0 A1}
+test lef-landing-3 {own Metal2 of 0.20 by 0.715 um is below the minimum area} -body {
+    unreachable_pins [file join $cases landing_own_small.lef]
+} -result A
+test lef-landing-4 {own Metal2 of 0.21 by 0.715 um} -body {
+    unreachable_pins [file join $cases landing_own_wide.lef]
+} -result {}
+test lef-landing-5 {0.72 um between the straps' clearances} -body {
+    unreachable_pins [file join $cases landing_free.lef]
+} -result {}
+test lef-landing-6 {5 nm less} -body {
+    unreachable_pins [file join $cases landing_tight.lef]
+} -result A
+test lef-landing-2 {every pin of the committed cells has a landing} -body {
+    set found {}
+    foreach path [lsort [glob -directory [file join $root lef] otr_*.lef]] {
+        foreach pin [unreachable_pins $path] { lappend found "[file tail $path] $pin" }
+    }
+    set found
+} -result {}
+
 cleanupTests

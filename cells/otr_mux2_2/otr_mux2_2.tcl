@@ -88,6 +88,18 @@ otr::via1 [otr::sx 9] $L h v
 otr::m2h [otr::sx 4] [otr::sx 9] $U
 otr::m2v [otr::sx 9] $L [expr {$U + $T(m2_w) / 2.0}]
 
+# PIN ACCESS
+# A0 and A1 sit between the xb strap below and the S strap above, 0.715 um
+# apart, which is too short for a router's Metal2 patch of the minimum area.
+# Each pad gets its own Metal2 of that area, to be reached from Metal3.
+set m2_bottom [expr {$y_nbus + $T(m2_w) / 2.0 + $T(m2_space)}]
+set m2_top [expr {$U - $T(m2_w) / 2.0 - $T(m2_space)}]
+set m2_half [expr {ceil($T(m2_area) / ($m2_top - $m2_bottom) / 2.0 / $otr::grid - 1e-6) * $otr::grid}]
+foreach slot {7 8} {
+    otr::via1 [otr::sx $slot] $L h v
+    otr::m2 [expr {[otr::sx $slot] - $m2_half}] $m2_bottom [expr {[otr::sx $slot] + $m2_half}] $m2_top
+}
+
 # PINS
 set w [otr::width]
 set r [expr {$T(rail_w) / 2.0}]

@@ -1,0 +1,17 @@
+MACRO landing_free
+  CLASS CORE ;
+  SIZE 1.44 BY 3.78 ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.56 1.20 0.88 1.50 ;
+    END
+  END A
+  OBS
+      LAYER Metal2 ;
+        RECT 0.10 0.445 1.34 0.645 ;
+        RECT 0.10 1.785 1.34 1.985 ;
+  END
+END landing_free

@@ -19,6 +19,7 @@ of the design review and what covers each finding.
 |---|---|
 | `make` | builds the library views into `build/` |
 | `make layout` | fold files, layout, GDS and LEF only |
+| `make block` | the bus-select block of `block/` through OpenROAD-flow-scripts into `build/block` (not yet part of `make check`) |
 | `make gridcheck` | the gridded rules GR.1 to GR.7 on every cell's GDS against its fold file (`rules/gridded.drc`) |
 | `make test` | the project's own tests |
 | `make test-engine` | the folding engine's tests alone, the 30 generated cases against the reference included |
