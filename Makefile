@@ -112,10 +112,10 @@ bench-engine: venv
 	$(TCLSH) tests/bench_engine.tcl
 
 # OPEN and PASS exit 0, FAIL and ERROR stop here.
-signoff: all
+signoff: all block
 	$(SIGNOFF) run signoff/otr.toml
 
-check: all test signoff
+check: all test block signoff
 
 clean:
 	rm -rf build
