@@ -18,12 +18,6 @@ export DIE_AREA = 0 0 100 100
 export CORE_AREA = 20 20 80 80
 export PLACE_DENSITY = 0.30
 
-# One free site beside every cell. Without it the detailed route ends with
-# Metal2 spacing markers where the library's Metal2 near a cell edge meets
-# wiring on the neighbour's edge track (brief:edge_access in signoff/pending).
-export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
-
 # Decap cells can break M1.b in the kit's deck.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 

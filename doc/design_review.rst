@@ -37,7 +37,10 @@ built yet say so, and the part stays on ``signoff/pending`` until it is.
      - serious
      - The block is a generated gate-level netlist given through
        SYNTH_NETLIST_FILES, with the bus nets dont_touch.
-     - Not built yet (block).
+     - ``make block`` in every ``make check``: ``block/netlist.tcl`` writes
+       the bus-select slice (8 otr_mux2_2, 8 otr_einvn_4 on a 4-bit bus with
+       two drivers per bit), all 24 instances survive floorplan, and
+       ``signoff run`` routed passes DRC and LVS of the routed block.
    * - R4
      - The mux_swap fault is either not rebuilt or crashes the characteriser.
      - serious

@@ -76,6 +76,15 @@ In otr_mux2_2 the A0 and A1 pads sit between the xb strap and the S strap,
 0.715 um apart, so each has its own Metal2 of 0.21 by 0.715 um over a Via1.
 This added about 0.3 fF to their input capacitance.
 
+Every cell also keeps its Metal2 at least 0.21 um inside both side edges.
+Metal2 runs on a 0.42 um pitch that does not follow the 0.48 um site grid,
+so a neighbour's wiring can run on a track right at the shared edge. With
+the X strap of otr_mux2_2 and the TE strap of otr_einvn_4 0.155 um inside
+the left edge, the block's detailed route ended with two Metal2 spacing
+markers after 64 passes. Both straps now sit on vias 0.31 um from the edge,
+and the p bus of otr_einvn_4 ends 0.245 um from the right edge.
+``tests/lef.test`` holds every LEF to both rules.
+
 To use the library in an OpenROAD-flow-scripts design on the ihp-sg13g2
 platform, give the LEF files in ``ADDITIONAL_LEFS``, the GDS in
 ``ADDITIONAL_GDS`` and the Liberty files in ``ADDITIONAL_TYP_LIBS`` and

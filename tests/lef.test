@@ -163,6 +163,43 @@ proc unreachable_pins {path} {
     return [lsort -unique $missing]
 }
 
+# EDGES
+# Metal2 of a cell stays a Metal2 space inside both side edges, so that a
+# neighbour's wiring that reaches its own edge passes clear of it. Metal2
+# tracks (0.42 um) do not follow the site grid, so any track can lie there.
+proc edge_metal2 {path} {
+    global M2
+    lassign [cell_size $path] width height
+    set inside $M2(space)
+    set found {}
+    dict for {key rects} [lef_shapes $path] {
+        if {[lindex $key 1] ne "Metal2"} continue
+        foreach rect $rects {
+            lassign $rect x0 y0 x1 y1
+            if {$x0 < $inside - 1e-6 || $x1 > $width - $inside + 1e-6} {
+                lappend found "[expr {[lindex $key 0] eq "" ? "OBS" : [lindex $key 0]}] $x0 $x1"
+            }
+        }
+    }
+    return $found
+}
+test lef-edge-1 {otr_mux2_2 as it was: the X strap 0.155 um inside the left edge} -body {
+    edge_metal2 [file join $cases otr_mux2_2_hemmed.lef]
+} -result {{X 0.155 0.355}}
+test lef-edge-3 {Metal2 0.21 um inside the left edge} -body {
+    edge_metal2 [file join $cases edge_inside.lef]
+} -result {}
+test lef-edge-4 {Metal2 0.205 um inside the right edge} -body {
+    edge_metal2 [file join $cases edge_past.lef]
+} -result {{OBS 1.00 1.235}}
+test lef-edge-2 {every committed cell} -body {
+    set found {}
+    foreach path [lsort [glob -directory [file join $root lef] otr_*.lef]] {
+        foreach shape [edge_metal2 $path] { lappend found "[file tail $path] $shape" }
+    }
+    set found
+} -result {}
+
 test lef-landing-1 {otr_mux2_2 as it was: A0 and A1 have 0.715 um between Metal2 straps} -body {
     unreachable_pins [file join $cases otr_mux2_2_hemmed.lef]
 } -result {A0 A1}

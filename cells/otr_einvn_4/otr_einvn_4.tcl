@@ -33,13 +33,15 @@ foreach c {2 4 6 8 10} {
     otr::col_m1 $c $rail_in [expr {$n0 + $half}]
     otr::via1 [otr::cx $c] $y_nbus v h
 }
+# The last via of the p bus takes its Metal2 end caps up and down, to keep
+# the bus a Metal2 space and a half width inside the right edge.
 foreach c {2 4 6 8 10 12} {
     otr::col_m1 $c [expr {$p1 - $half}] [expr {$T(site_h) - $rail_in}]
-    otr::via1 [otr::cx $c] $y_pbus v h
+    otr::via1 [otr::cx $c] $y_pbus v [expr {$c == 12 ? "v" : "h"}]
 }
 set bus_end [expr {$T(via1) / 2.0 + $T(m2_via_end)}]
 otr::m2h [expr {[otr::cx 2] - $bus_end}] [expr {[otr::cx 10] + $bus_end}] $y_nbus
-otr::m2h [expr {[otr::cx 2] - $bus_end}] [expr {[otr::cx 12] + $bus_end}] $y_pbus
+otr::m2h [expr {[otr::cx 2] - $bus_end}] [expr {[otr::cx 12] + $T(via1) / 2.0 + $T(m2_via)}] $y_pbus
 
 # OUTPUT
 # Z runs on Metal1 along the right side, clear of the slot 12 gate pad, and
@@ -57,9 +59,15 @@ otr::col_m1 0 [expr {$n0 - $half}] [expr {$L + $T(pad_h) / 2.0}]
 otr::m1 [expr {[otr::cx 0] - $col_half}] [expr {$L - $T(pad_h) / 2.0}] \
     [expr {[otr::sx 10] + $T(pad_w) / 2.0}] [expr {$L + $T(pad_h) / 2.0}]
 set y_pte [expr {($p0 + $p1) / 2.0}]
-otr::via1 [otr::cx 0] $L v v
-otr::via1 [otr::cx 0] $y_pte v v
-otr::m2v [otr::cx 0] $L $y_pte
+# The strap keeps a Metal2 space and a half width inside the cell edge,
+# where a neighbour's wiring may run on the edge track.
+set x_strap [expr {max([otr::cx 0], $T(m2_space) + $T(m2_w) / 2.0)}]
+foreach y [list $L $y_pte] {
+    otr::via1 $x_strap $y v v
+    otr::m1 [expr {$x_strap - $T(via1) / 2.0 - $T(m1_via)}] [expr {$y - $T(via1) / 2.0 - $T(m1_via_end)}] \
+        [expr {$x_strap + $T(via1) / 2.0 + $T(m1_via)}] [expr {$y + $T(via1) / 2.0 + $T(m1_via_end)}]
+}
+otr::m2v $x_strap $L $y_pte
 
 # TE_B
 foreach {a b} {1 2 5 6 9 10} { otr::pad_bar $a $b U }
