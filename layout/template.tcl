@@ -390,6 +390,21 @@ proc otr::via1 {x y {m1cap v} {m2cap h}} {
     }
 }
 
+# Vertical Metal2 strap at column 0 from ya to yb, on a via at each end. It
+# keeps a Metal2 space inside the left edge, because a neighbour's wiring can
+# run on a Metal2 track right at the shared edge.
+proc otr::left_strap {ya yb} {
+    variable T
+    set x [expr {max([otr::cx 0], $T(m2_space) + $T(m2_w) / 2.0)}]
+    set hx [expr {$T(via1) / 2.0 + $T(m1_via)}]
+    set hy [expr {$T(via1) / 2.0 + $T(m1_via_end)}]
+    foreach y [list $ya $yb] {
+        otr::via1 $x $y v v
+        otr::m1 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+    }
+    otr::m2v $x $ya $yb
+}
+
 # Metal1 pin with its label
 proc otr::pin {name use x0 y0 x1 y1} {
     variable C

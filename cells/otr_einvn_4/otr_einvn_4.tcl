@@ -59,15 +59,7 @@ otr::col_m1 0 [expr {$n0 - $half}] [expr {$L + $T(pad_h) / 2.0}]
 otr::m1 [expr {[otr::cx 0] - $col_half}] [expr {$L - $T(pad_h) / 2.0}] \
     [expr {[otr::sx 10] + $T(pad_w) / 2.0}] [expr {$L + $T(pad_h) / 2.0}]
 set y_pte [expr {($p0 + $p1) / 2.0}]
-# The strap keeps a Metal2 space and a half width inside the cell edge,
-# where a neighbour's wiring may run on the edge track.
-set x_strap [expr {max([otr::cx 0], $T(m2_space) + $T(m2_w) / 2.0)}]
-foreach y [list $L $y_pte] {
-    otr::via1 $x_strap $y v v
-    otr::m1 [expr {$x_strap - $T(via1) / 2.0 - $T(m1_via)}] [expr {$y - $T(via1) / 2.0 - $T(m1_via_end)}] \
-        [expr {$x_strap + $T(via1) / 2.0 + $T(m1_via)}] [expr {$y + $T(via1) / 2.0 + $T(m1_via_end)}]
-}
-otr::m2v $x_strap $L $y_pte
+otr::left_strap $L $y_pte
 
 # TE_B
 foreach {a b} {1 2 5 6 9 10} { otr::pad_bar $a $b U }

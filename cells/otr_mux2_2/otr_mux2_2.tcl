@@ -46,15 +46,7 @@ otr::m1 [expr {[otr::cx 0] - $col_half}] [expr {$a0 - $half}] \
     [expr {[otr::cx 2] + $col_half}] [expr {$a0 + $half}]
 set y_xn [expr {($n0 + $x_track) / 2.0}]
 set y_xp [expr {($a0 + $a1) / 2.0}]
-# The strap keeps a Metal2 space and a half width inside the cell edge,
-# where a neighbour's wiring may run on the edge track.
-set x_strap [expr {max([otr::cx 0], $T(m2_space) + $T(m2_w) / 2.0)}]
-foreach y [list $y_xn $y_xp] {
-    otr::via1 $x_strap $y v v
-    otr::m1 [expr {$x_strap - $T(via1) / 2.0 - $T(m1_via)}] [expr {$y - $T(via1) / 2.0 - $T(m1_via_end)}] \
-        [expr {$x_strap + $T(via1) / 2.0 + $T(m1_via)}] [expr {$y + $T(via1) / 2.0 + $T(m1_via_end)}]
-}
-otr::m2v $x_strap $y_xn $y_xp
+otr::left_strap $y_xn $y_xp
 
 # SB
 # Slot 5 is the break between the output strips and the 6-track p stack. The

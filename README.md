@@ -46,7 +46,7 @@ every part of the library that is not built yet.
 ## Cells
 
 Widths and areas are the LEF sizes; the area is the figure `CELL.area_um2`
-of the `signoff run` in the CI run of 2026-12-19 listed below. The kit cell
+of the `signoff run` in the CI runs listed below. The kit cell
 is the nearest sg13g2_stdcell cell of the same drive, from its LEF.
 
 | cell | function | width (um) | area (um2) | kit cell | kit width (um) | kit area (um2) |
@@ -63,27 +63,55 @@ and never optimistic. Disable arcs give the time at which the driver has
 turned off, independent of the load. Both conventions are defined in
 `doc/library.rst`.
 
+## Block
+
+`block/` is a bus-select slice as the client uses it. Three sg13g2_dfrbpq_1
+registers hold the two multiplexer selects and the bus owner, eight
+otr_mux2_2 pick the data, and eight otr_einvn_4 drive a 4-bit bus, two per
+bit, one of them enabled at a time through an sg13g2_inv_1. Four more
+sg13g2_dfrbpq_1 register the bus. `block/netlist.tcl` writes the gate-level
+netlist, and `make block` takes it through OpenROAD-flow-scripts on the
+ihp-sg13g2 platform in a core of 60 by 56.7 um (15 CoreSite rows).
+signoff's routed check holds the final GDS to the kit's DRC and latch-up
+decks and to LVS against the DEF connectivity.
+
+Stage times from the flow's `elapsed` report in the CI runs below, in
+seconds (stages under 1 s show as 0):
+
+| stage | 8 cores | 2 cores |
+|---|---|---|
+| synthesis (netlist copied) and floorplan | 0 | 0 |
+| placement | 0 | 0 |
+| clock tree | 5 | 6 |
+| global route | 9 | 32 |
+| detailed route | 20 | 55 |
+| fill, GDS merge and report | 7 | 6 |
+| total | 41 | 99 |
+
+The detailed router cleared the block in 5 passes, with 10, 3, 1, 1 and 0
+markers, on both runs.
+
 ## CI time
 
 Measured with `HOME=$(mktemp -d) bash .ci/run` on clean clones of the commit
-"Reference: several cases per process with --list, so the generated cases
-load OR-Tools once per core", on this machine on 2026-12-20: once with all 8
-cores, and once held to 2 cores with `taskset -c 0,1`. Both installed the
-reference's venv from PyPI, ended with `SIGNOFF OPEN`, open on routed and on
-one arcs item with a `tool:` reason (`signoff/pending`), and
-`258 passed, 0 failed`. The figures in `doc/library.rst` are those of the
-8-core run unless they name another.
+"Cells keep Metal2 a space inside both side edges, so the block routes
+without padding; LEF test of the edge rule", on this machine on 2026-12-20:
+once with all 8 cores, and once held to 2 cores with `taskset -c 0,1`. Both
+installed the reference's venv from PyPI, built and routed the block, ended
+with `SIGNOFF OPEN`, open only on one arcs item with a `tool:` reason
+(`signoff/pending`), and `289 passed, 0 failed`. The figures in
+`doc/library.rst` are those of the 8-core run unless they name another.
 
 | run | wall time of `.ci/run` | of which `make check` |
 |---|---|---|
-| 8 cores | 5 min 18 s | 4 min 43 s |
-| 2 cores | 7 min 43 s | 7 min 8 s |
+| 8 cores | 7 min 32 s | 7 min 0 s |
+| 2 cores | 11 min 19 s | 10 min 49 s |
 
 The characteriser's CPU seconds:
 
 | cell | corner | 8 cores | 2 cores |
 |---|---|---|---|
-| otr_einvn_4 | typ_1p20V_25C | 54 | 57 |
-| otr_einvn_4 | slow_1p08V_125C | 56 | 52 |
-| otr_mux2_2 | typ_1p20V_25C | 112 | 121 |
-| otr_mux2_2 | slow_1p08V_125C | 116 | 107 |
+| otr_einvn_4 | typ_1p20V_25C | 57 | 54 |
+| otr_einvn_4 | slow_1p08V_125C | 57 | 52 |
+| otr_mux2_2 | typ_1p20V_25C | 115 | 116 |
+| otr_mux2_2 | slow_1p08V_125C | 122 | 102 |
