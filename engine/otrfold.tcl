@@ -245,7 +245,7 @@ proc otrfold::linear {terms} {
 # LP text of the model and its cuts for the goal area or wire. Variable
 # names carry the transistor index k, the net index m, the row name, the
 # size s and the cluster index c. Cuts are {area N}, {fix N} and
-# {support {row s c transistors components}}.
+# {support {row s c pieces}}, pieces being the net lists of a split cluster.
 proc otrfold::model {problem cuts goal} {
     variable alpha
     variable beta

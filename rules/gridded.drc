@@ -184,7 +184,7 @@ strips.each do |polygon|
   end
 
   # GR.3
-  inside = gate_boxes.select { |gate| gate.overlaps?(box) || box.contains?(gate.center) }
+  inside = gate_boxes.select { |gate| gate.overlaps?(box) }
   inside.each do |gate|
     next if gate.bottom == box.bottom && gate.top == box.top
     item.call("GR.3", um.call(gate.center.x), um.call(gate.center.y),

@@ -41,6 +41,7 @@ proc reference_runs {pairs} {
     dict for {chunk result} [pool $commands] {
         lassign $result code output
         set key ""
+        set flagged 0
         foreach line [split $output \n] {
             if {[regexp {^case (\S+)$} $line - path]} {
                 set key [dict get $paths $path]
@@ -49,8 +50,12 @@ proc reference_runs {pairs} {
             }
             if {$key eq ""} { error "reference list [dict get $commands $chunk]: $output" }
             lassign [dict get $results $key] failed text
-            if {[string match "fold_ref: *" $line]} { set failed 1 }
+            if {[string match "fold_ref: *" $line]} { set failed 1; set flagged 1 }
             dict set results $key [list $failed [string trimleft "$text\n$line" \n]]
+        }
+        # An exit code with no case named, a crash for one, fails the last case.
+        if {$code && !$flagged && $key ne ""} {
+            dict set results $key [list 1 "[lindex [dict get $results $key] 1]\nreference exited with an error"]
         }
     }
     dict for {key pair} $pairs {
@@ -134,6 +139,7 @@ test engine-generated-count {cases where the ECC term raises the optimum} -body 
         if {![string is integer -strict $exact] || ![string is integer -strict $loose]} {
             return "no figures for $path"
         }
+        if {$loose > $exact} { return "$path: $loose slots without the ECC term, above the exact $exact" }
         if {$loose < $exact} { incr count }
     }
     puts "figure: generated cases whose optimum without the ECC term is below the exact one: $count of [llength $cases]"
@@ -268,6 +274,7 @@ proc enumerate {path} {
     return $area
 }
 
+# Generated cases keep their runs above; the hand cases run here.
 set small {}
 foreach path [concat $cases [lsort [glob -nocomplain -directory $hand *.case]]] {
     if {[transistors $path] <= 4} { lappend small $path }
@@ -275,16 +282,18 @@ foreach path [concat $cases [lsort [glob -nocomplain -directory $hand *.case]]] 
 set commands [dict create]
 set pairs [dict create]
 foreach path $small {
-    set key [file tail [file dirname $path]]/[file rootname [file tail $path]]
-    dict set commands engine/$key [list [info nameofexecutable] $otrfold --case $path]
-    dict set pairs reference/$key [list $path]
+    if {$path in $cases} continue
+    set key [file rootname [file tail $path]]
+    dict set commands $key [list [info nameofexecutable] $otrfold --case $path]
+    dict set pairs $key [list $path]
 }
-set smallruns [dict merge [pool $commands] [reference_runs $pairs]]
+set engine [dict merge $engine [pool $commands]]
+set ours [dict merge $ours [reference_runs $pairs]]
 
 proc all_three {path} {
-    set key [file tail [file dirname $path]]/[file rootname [file tail $path]]
-    lassign [dict get $::smallruns engine/$key] code output
-    lassign [dict get $::smallruns reference/$key] rcode reply
+    set key [file rootname [file tail $path]]
+    lassign [dict get $::engine $key] code output
+    lassign [dict get $::ours $key] rcode reply
     if {$code} { return "engine failed: $output" }
     if {$rcode} { return "reference failed: $reply" }
     list [enumerate $path] [field $output area] [field $reply area]

@@ -1,8 +1,13 @@
 # Commands run side by side, one per core up to 8, for the test files.
 
 proc cores {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count]} { return 1 }
-    return [expr {min($count, 8)}]
+    if {![info exists ::pool_cores]} {
+        set ::pool_cores 1
+        if {![catch {exec nproc} count] && [string is integer -strict $count]} {
+            set ::pool_cores [expr {min($count, 8)}]
+        }
+    }
+    return $::pool_cores
 }
 
 # Commands by key, run up to cores at a time; key -> {code output}

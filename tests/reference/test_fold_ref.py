@@ -125,20 +125,6 @@ def test_generator_reproduces_committed_cases(tmp_path):
             assert fresh.read() == committed.read(), name
 
 
-def test_generated_cases_show_the_ecc_term(module):
-    # Solved in this process to avoid loading OR-Tools thirty times.
-    below = 0
-    for k in range(1, 31):
-        output = io.StringIO()
-        with contextlib.redirect_stdout(output):
-            code = module.main([os.path.join(GENERATED, f"gen{k:02d}.case")])
-        assert code == 0, k
-        found = figures(output.getvalue())
-        assert found["area_without_ecc"] <= found["area"], k
-        below += found["area_without_ecc"] < found["area"]
-    assert below >= 10
-
-
 # BRUTE FORCE
 
 def narrowest_row(case, transistors, least, greatest):
