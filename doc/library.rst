@@ -62,6 +62,30 @@ slot order in ``cells/CELL/CELL.order``, because the layout description names
 slots. otrfold accepts that order only with the same legs and slot count as
 its optimal folding, and writes the fold file from it.
 
+Double-height cells
+-------------------
+
+A cell with a rows file (``cells/CELL/CELL.rows``) folds on the
+double-height template: rows nb, pb, pt and nt from the bottom, and a merged
+row m whose strips span pb, the 6-track zone over the VDD rail and pt, as in
+Sect. V-C. A merged leg of size s is between 2 + 6 + 2 and Sp(pb) + 6 +
+Sp(pt) tracks, and Sn + Sp stays within 9 tracks in each half. The rows file
+names the rows each transistor may take. In a case file the same is written
+as ``merge m pb pt 6``, a row list such as ``t P1 pb,pt,m ...``, and one
+budget line per half (``budget 9 nb pb``). Only rows whose names begin with
+p merge.
+
+A merged strip must keep 0.36 um from the cell's sides, where a neighbour's
+ntap strip reaches its own edge. Both p rows therefore hold an empty slot
+before the merged block and, after it, either their own strips past a bridge
+or one more empty slot, and the MILP counts those slots in both rows. The
+paper's Fig. 7 puts the merged block at the left edge instead. Our fixed
+order can cost one slot against an order that puts own strips on both sides
+of the block, which is possible only where both p rows have two pieces that
+line up. The engine does not search for that, so its optimum is the optimum
+under this order (case ``double/all_merged``: 4 slots, where a block at the
+edge would give 2).
+
 Pin access
 ----------
 

@@ -12,8 +12,12 @@ namespace eval otrfold {
 
 # PROBLEMS
 # A problem is a dict with the keys rows, sizes (row -> {least greatest}),
-# same, diff, budget ("" for none), wire (0 or 1) and transistors. Each
-# transistor is a dict of name, row, source, gate, drain, min and max.
+# same, diff, budget, wire (0 or 1), merges and transistors. budget is "" for
+# none, a number for all rows, or a list of {N ROWS} pairs. merges is a list of
+# {M A B ZONE}, a row M whose legs span rows A and B and the zone between
+# them. Each transistor is a dict of name, row, source, gate, drain, min and
+# max; one that may take several rows is split into one such dict per row,
+# all of the same name, and its width sums over them.
 
 proc otrfold::fail {where message} {
     error "$where: $message" {} OTRFOLD
@@ -36,7 +40,7 @@ proc otrfold::whole {where value what} {
 
 proc otrfold::read_case {path} {
     set text [otrfold::read_text $path]
-    set problem [dict create rows {} sizes {} same "" diff "" budget "" wire "" transistors {}]
+    set problem [dict create rows {} sizes {} same "" diff "" budget {} wire "" merges {} transistors {}]
     set names [dict create]
     set number 0
     set lines 0
@@ -49,7 +53,7 @@ proc otrfold::read_case {path} {
         if {[catch {llength $body}]} { otrfold::fail $where "cannot parse '$body'" }
         set words $body
         set key [lindex $words 0]
-        set fields {rows -1 size 4 gap 3 budget 2 wire 2 t 8}
+        set fields {rows -1 size 4 gap 3 budget -1 wire 2 merge 5 t 8}
         if {![dict exists $fields $key]} { otrfold::fail $where "unknown line '$key'" }
         set count [dict get $fields $key]
         if {$count > 0 && [llength $words] != $count} {
@@ -63,6 +67,7 @@ proc otrfold::read_case {path} {
             size {
                 lassign $words - row least greatest
                 otrfold::known_row $where $problem $row
+                otrfold::not_merged $where $problem $row "takes its sizes from the rows it merges"
                 otrfold::whole $where $least "least size"
                 otrfold::whole $where $greatest "greatest size"
                 if {$least < 1 || $least > $greatest} {
@@ -76,7 +81,39 @@ proc otrfold::read_case {path} {
                 dict set problem $kind [otrfold::whole $where $slots "gap"]
             }
             budget {
-                dict set problem budget [otrfold::whole $where [lindex $words 1] "budget"]
+                if {[llength $words] < 2} { otrfold::fail $where "'budget' takes a number of tracks" }
+                set tracks [otrfold::whole $where [lindex $words 1] "budget"]
+                set over [lrange $words 2 end]
+                foreach row $over {
+                    otrfold::known_row $where $problem $row
+                    otrfold::not_merged $where $problem $row "has no budget of its own"
+                }
+                if {[llength [lsort -unique $over]] != [llength $over]} {
+                    otrfold::fail $where "budget names a row twice"
+                }
+                dict lappend problem budget [list $tracks $over]
+            }
+            merge {
+                lassign $words - merged a b zone
+                otrfold::known_row $where $problem $a
+                otrfold::known_row $where $problem $b
+                if {$a eq $b} { otrfold::fail $where "row $a merged with itself" }
+                if {$merged in [dict get $problem rows]} { otrfold::fail $where "merged row $merged is a row already" }
+                foreach m [dict get $problem merges] {
+                    if {$merged eq [lindex $m 0] || $a in [lrange $m 1 2] || $b in [lrange $m 1 2]} {
+                        otrfold::fail $where "a row is merged twice"
+                    }
+                }
+                foreach row [list $a $b] {
+                    if {![string match p* $row]} { otrfold::fail $where "row $row is no p row; only p rows merge" }
+                    if {![dict exists $problem sizes $row]} { otrfold::fail $where "row $row has no size line before the merge" }
+                }
+                otrfold::whole $where $zone "zone"
+                if {$zone < 1} { otrfold::fail $where "zone of $zone tracks; merged rows need a zone between them" }
+                lassign [dict get $problem sizes $a] least_a greatest_a
+                lassign [dict get $problem sizes $b] least_b greatest_b
+                dict set problem sizes $merged [list [expr {$least_a + $zone + $least_b}] [expr {$greatest_a + $zone + $greatest_b}]]
+                dict lappend problem merges [list $merged $a $b $zone]
             }
             wire {
                 set value [lindex $words 1]
@@ -84,18 +121,24 @@ proc otrfold::read_case {path} {
                 dict set problem wire [expr {$value eq "on"}]
             }
             t {
-                lassign $words - name row source gate drain min max
-                otrfold::known_row $where $problem $row
-                if {![dict exists $problem sizes $row]} { otrfold::fail $where "row $row has no size line" }
+                lassign $words - name field source gate drain min max
+                set rows [split $field ,]
+                foreach row $rows {
+                    otrfold::known_row $where $problem $row
+                    if {![dict exists $problem sizes $row]} { otrfold::fail $where "row $row has no size line" }
+                }
+                if {[llength [lsort -unique $rows]] != [llength $rows]} { otrfold::fail $where "$name names a row twice" }
                 otrfold::whole $where $min "width"
                 otrfold::whole $where $max "width"
                 if {[dict exists $names $name]} {
                     otrfold::fail $where "transistor $name is given twice, first at line [dict get $names $name]"
                 }
                 dict set names $name $number
-                otrfold::interval $where $problem $row $name $min $max
-                dict lappend problem transistors [dict create name $name row $row \
-                    source $source gate $gate drain $drain min $min max $max where $where]
+                otrfold::interval $where $problem $rows $name $min $max
+                foreach row $rows {
+                    dict lappend problem transistors [dict create name $name row $row \
+                        source $source gate $gate drain $drain min $min max $max where $where]
+                }
             }
         }
     }
@@ -117,13 +160,44 @@ proc otrfold::read_case {path} {
 }
 
 proc otrfold::known_row {where problem row} {
-    if {$row ni [dict get $problem rows]} { otrfold::fail $where "unknown row '$row'" }
+    set merged [lmap m [otrfold::merges $problem] { lindex $m 0 }]
+    if {$row ni [dict get $problem rows] && $row ni $merged} { otrfold::fail $where "unknown row '$row'" }
 }
 
-proc otrfold::interval {where problem row name min max} {
-    lassign [dict get $problem sizes $row] least greatest
+proc otrfold::not_merged {where problem row why} {
+    foreach m [otrfold::merges $problem] {
+        if {[lindex $m 0] eq $row} { otrfold::fail $where "merged row $row $why" }
+    }
+}
+
+proc otrfold::merges {problem} {
+    return [expr {[dict exists $problem merges] ? [dict get $problem merges] : {}}]
+}
+
+# Budgets as {N ROWS} pairs; a bare number or an empty row list covers every row
+proc otrfold::budgets {problem} {
+    set budget [dict get $problem budget]
+    if {$budget eq ""} { return {} }
+    if {[string is integer -strict $budget]} { return [list [list $budget [dict get $problem rows]]] }
+    return [lmap b $budget {
+        lassign $b tracks over
+        list $tracks [expr {$over eq "" ? [dict get $problem rows] : $over}]
+    }]
+}
+
+proc otrfold::interval {where problem rows name min max} {
     if {$min > $max} { otrfold::fail $where "width interval $min .. $max has min above max" }
     if {$min < 1} { otrfold::fail $where "width interval $min .. $max of $name starts below one track" }
+    # Over several rows the solver finds whether the legs meet the interval.
+    if {[llength $rows] > 1} {
+        set least [tcl::mathfunc::min {*}[lmap row $rows { lindex [dict get $problem sizes $row] 0 }]]
+        if {$max < $least} {
+            otrfold::fail $where "width interval $min .. $max lies below the least leg size $least of rows [join $rows ,]"
+        }
+        return
+    }
+    set row [lindex $rows 0]
+    lassign [dict get $problem sizes $row] least greatest
     if {$max < $least} {
         otrfold::fail $where "width interval $min .. $max lies below the least leg size $least of row $row"
     }
@@ -142,7 +216,25 @@ proc otrfold::read_cell {root cell} {
     set text [otrfold::read_text $path]
     set problem [dict create rows {n p} \
         sizes [dict create n [list $T(leg_min) $T(sn_max)] p [list $T(leg_min) $T(sp_max)]] \
-        same $T(break_slots) diff $T(break_slots) budget $T(s_budget) wire 1 transistors {}]
+        same $T(break_slots) diff $T(break_slots) budget $T(s_budget) wire 1 merges {} transistors {}]
+
+    # A rows file puts the cell on the double-height template, nb pb pt nt
+    # from the bottom and m merged across the middle, within the budget in
+    # each half.
+    set rows_path [file join $root cells $cell $cell.rows]
+    set placed ""
+    if {[file exists $rows_path]} {
+        set n [list $T(leg_min) $T(sn_max)]
+        set p [list $T(leg_min) $T(sp_max)]
+        set zone $T(zone)
+        dict set problem rows {nb pb pt nt}
+        dict set problem sizes [dict create nb $n pb $p pt $p nt $n \
+            m [list [expr {2 * $T(leg_min) + $zone}] [expr {2 * $T(sp_max) + $zone}]]]
+        dict set problem merges [list [list m pb pt $zone]]
+        dict set problem budget [list [list $T(s_budget) {nb pb}] [list $T(s_budget) {pt nt}]]
+        set placed [otrfold::read_rows $rows_path]
+    }
+
     set inside 0
     set number 0
     foreach line [split [string map {"\n+" " "} $text] \n] {
@@ -160,19 +252,60 @@ proc otrfold::read_cell {root cell} {
         lassign $words name drain gate source
         # drop the X of the call
         set name [string range $name 1 end]
-        set row [expr {$model eq "sg13_lv_nmos" ? "n" : "p"}]
+        set polarity [expr {$model eq "sg13_lv_nmos" ? "n" : "p"}]
+        set rows $polarity
+        if {$placed ne ""} {
+            if {![dict exists $placed $name]} { otrfold::fail $where "$name has no line in $rows_path" }
+            set rows [lindex [dict get $placed $name] 0]
+            foreach row $rows {
+                if {[string index $row 0] ne $polarity && !($row eq "m" && $polarity eq "p")} {
+                    otrfold::fail [lindex [dict get $placed $name] 1] "$name is a $model and cannot take row $row"
+                }
+            }
+            dict unset placed $name
+        }
         if {![regexp {\mw=([0-9.]+)u\M} $line - microns]} { otrfold::fail $where "'$name' has no w" }
         set tracks [expr {$microns / $T(track)}]
         if {abs($tracks - round($tracks)) > 1e-6} {
             otrfold::fail $where "w=${microns}u of $name is no whole number of $T(track) um tracks"
         }
         set tracks [expr {int(round($tracks))}]
-        otrfold::interval $where $problem $row $name $tracks $tracks
-        dict lappend problem transistors [dict create name $name row $row \
-            source $source gate $gate drain $drain min $tracks max $tracks where $where]
+        otrfold::interval $where $problem $rows $name $tracks $tracks
+        foreach row $rows {
+            dict lappend problem transistors [dict create name $name row $row \
+                source $source gate $gate drain $drain min $tracks max $tracks where $where]
+        }
     }
     if {[dict get $problem transistors] eq ""} { otrfold::fail $path "no transistor of $cell" }
+    if {$placed ne ""} {
+        dict for {name entry} $placed {
+            otrfold::fail [lindex $entry 1] "$name is no transistor of $cell"
+        }
+    }
     return $problem
+}
+
+# Rows file: NAME ROW ..., as name -> {rows where}
+proc otrfold::read_rows {path} {
+    set placed [dict create]
+    set number 0
+    foreach line [split [otrfold::read_text $path] \n] {
+        incr number
+        set where "$path:$number"
+        set words [regexp -all -inline {\S+} [lindex [split $line #] 0]]
+        if {$words eq ""} continue
+        if {[llength $words] < 2} { otrfold::fail $where "'[lindex $words 0]' names no row" }
+        set name [lindex $words 0]
+        set rows [lrange $words 1 end]
+        foreach row $rows {
+            if {$row ni {nb pb pt nt m}} { otrfold::fail $where "unknown row '$row'" }
+        }
+        if {[llength [lsort -unique $rows]] != [llength $rows]} { otrfold::fail $where "$name names a row twice" }
+        if {[dict exists $placed $name]} { otrfold::fail $where "$name is given twice" }
+        dict set placed $name [list $rows $where]
+    }
+    if {[dict size $placed] == 0} { otrfold::fail $path "no transistor in the rows file" }
+    return $placed
 }
 
 # MODEL
@@ -262,11 +395,24 @@ proc otrfold::model {problem cuts goal} {
     set bounds {}
     set local {}
     set global {}
+    set widths [dict create]
 
-    # (1) legs fill the interval
+    # merged rows and the rows whose greatest leg a budget bounds
+    set merged_rows [dict create]
+    foreach m [otrfold::merges $problem] {
+        dict set merged_rows [lindex $m 0] [lrange $m 1 3]
+    }
+    set all_rows [concat $rows [dict keys $merged_rows]]
+    set budgets [otrfold::budgets $problem]
+    set capped [lsort -unique [concat {*}[lmap b $budgets { lindex $b 1 }]]]
+
+    # (1) legs fill the interval, over every row of the transistor
     set k 0
+    set sums [dict create]
     foreach t $ts {
         set row [dict get $t row]
+        set name [dict get $t name]
+        if {![dict exists $sums $name]} { dict set sums $name [list $k {}] }
         set terms {}
         foreach s [otrfold::sizes $problem $row] {
             if {[otrfold::most_legs $t $s] == 0} continue
@@ -275,13 +421,18 @@ proc otrfold::model {problem cuts goal} {
             lappend bounds "0 <= l_${k}_$s <= [otrfold::most_legs $t $s]"
             lappend local l_${k}_$s
         }
-        if {$terms eq ""} { otrfold::fail [dict get $t where] "no leg size fits [dict get $t name]" }
-        lappend constraints "size_lo_$k: [otrfold::linear $terms] >= [dict get $t min]"
-        lappend constraints "size_hi_$k: [otrfold::linear $terms] <= [dict get $t max]"
+        dict set sums $name [list [lindex [dict get $sums $name] 0] [concat [lindex [dict get $sums $name] 1] $terms]]
         incr k
     }
+    dict for {name sum} $sums {
+        lassign $sum first terms
+        set t [lindex $ts $first]
+        if {$terms eq ""} { otrfold::fail [dict get $t where] "no leg size fits $name" }
+        lappend constraints "size_lo_$first: [otrfold::linear $terms] >= [dict get $t min]"
+        lappend constraints "size_hi_$first: [otrfold::linear $terms] <= [dict get $t max]"
+    }
 
-    foreach row $rows {
+    foreach row $all_rows {
         set width {}
         foreach s [otrfold::sizes $problem $row] {
             # (2) net degree parity
@@ -346,8 +497,24 @@ proc otrfold::model {problem cuts goal} {
             }
             lappend binary u_${row}_$s
             lappend width -$same b_${row}_$s -$diff u_${row}_$s
-            if {[dict get $problem budget] ne ""} {
+            if {$row in $capped} {
                 lappend constraints "max_${row}_$s: [otrfold::linear [list 1 x_$row -$s u_${row}_$s]] >= 0"
+            }
+            if {[dict exists $merged_rows $row]} {
+                lassign [dict get $merged_rows $row] a b zone
+                if {$a in $capped || $b in $capped} {
+                    foreach {part least} [list $a [lindex [dict get $problem sizes $a] 0] $b [lindex [dict get $problem sizes $b] 0]] {
+                        if {$part in $capped} {
+                            lappend constraints "max_${row}_${part}_$s: [otrfold::linear [list 1 x_$part -$least u_${row}_$s]] >= 0"
+                        }
+                    }
+                    set terms [list -[expr {$s - $zone}] u_${row}_$s]
+                    set free 0
+                    foreach part [list $a $b] {
+                        if {$part in $capped} { lappend terms 1 x_$part } else { incr free [lindex [dict get $problem sizes $part] 1] }
+                    }
+                    lappend constraints "max_${row}_$s: [otrfold::linear $terms] >= [expr {-$free}]"
+                }
             }
 
             # net groups, gates included
@@ -373,15 +540,49 @@ proc otrfold::model {problem cuts goal} {
                 }
             }
         }
-        # (8) area covers every row; a row without legs adds nothing
-        if {$width ne ""} {
-            lappend constraints "row_$row: [otrfold::linear [list 1 area {*}$width]] >= -$diff"
-        }
+        dict set widths $row $width
     }
-    if {[dict get $problem budget] ne ""} {
-        foreach row $rows { lappend general x_$row }
-        set terms [concat {*}[lmap row $rows { list 1 x_$row }]]
-        lappend constraints "budget: [otrfold::linear $terms] <= [dict get $problem budget]"
+
+    # (8) area covers every row; a row without legs adds nothing. A merged
+    # row counts in both of its rows, which hold an empty slot before the
+    # merged block and after it either their own strips past a bridge or one
+    # more empty slot, so a merged strip never meets the cell's side.
+    set used [dict create]
+    foreach m [otrfold::merges $problem] {
+        lassign $m merged a b
+        set width [dict get $widths $merged]
+        if {$width eq ""} continue
+        foreach s [otrfold::sizes $problem $merged] {
+            if {"u_${merged}_$s" in $binary} {
+                lappend constraints "any_${merged}_$s: [otrfold::linear [list 1 any_$merged -1 u_${merged}_$s]] >= 0"
+            }
+        }
+        lappend binary any_$merged
+        foreach row [list $a $b] {
+            set terms [list 1 pad_$row -1 any_$merged]
+            foreach s [otrfold::sizes $problem $row] {
+                if {"u_${row}_$s" in $binary} { lappend terms 1 u_${row}_$s }
+            }
+            lappend constraints "pad_$row: [otrfold::linear $terms] >= 0"
+            lappend general pad_$row
+            dict set widths $row [concat [dict get $widths $row] $width -1 any_$merged -1 pad_$row]
+        }
+        dict set used $merged 1
+    }
+    foreach row $rows {
+        set width [dict get $widths $row]
+        if {$width eq ""} continue
+        lappend constraints "row_$row: [otrfold::linear [list 1 area {*}$width]] >= -$diff"
+    }
+    foreach row $capped {
+        lappend general x_$row
+        lappend bounds "x_$row <= [lindex [dict get $problem sizes $row] 1]"
+    }
+    set serial 0
+    foreach budget $budgets {
+        lassign $budget tracks over
+        set terms [concat {*}[lmap row $over { list 1 x_$row }]]
+        lappend constraints "budget_[incr serial]: [otrfold::linear $terms] <= $tracks"
     }
 
     # CUTS
@@ -621,22 +822,37 @@ proc otrfold::union {var a b} {
     if {$ra ne $rb} { dict set parent $ra $rb }
 }
 
-# Exact slots of every row
+# Exact slots of every row, merged blocks with their empty slots included
 proc otrfold::exact {problem legs} {
+    set own [dict create]
+    foreach row [concat [dict get $problem rows] [lmap m [otrfold::merges $problem] { lindex $m 0 }]] {
+        dict set own $row [otrfold::own_slots $problem $legs $row]
+    }
     set rows [dict create]
-    foreach row [dict get $problem rows] {
-        set slots 0
-        set used 0
-        foreach s [otrfold::sizes $problem $row] {
-            set g [otrfold::graph $problem $legs $row $s]
-            if {[dict get $g legs] == 0} continue
-            incr used
-            incr slots [expr {[dict get $g legs] + [dict get $problem same] * [dict get $g breaks]}]
+    foreach row [dict get $problem rows] { dict set rows $row [dict get $own $row] }
+    foreach m [otrfold::merges $problem] {
+        lassign $m merged a b
+        set block [dict get $own $merged]
+        if {$block == 0} continue
+        foreach row [list $a $b] {
+            set slots [dict get $own $row]
+            dict set rows $row [expr {$slots ? 1 + $block + [dict get $problem diff] + $slots : $block + 2}]
         }
-        if {$used > 1} { incr slots [expr {[dict get $problem diff] * ($used - 1)}] }
-        dict set rows $row $slots
     }
     return [dict create rows $rows area [tcl::mathfunc::max {*}[dict values $rows]]]
+}
+
+proc otrfold::own_slots {problem legs row} {
+    set slots 0
+    set used 0
+    foreach s [otrfold::sizes $problem $row] {
+        set g [otrfold::graph $problem $legs $row $s]
+        if {[dict get $g legs] == 0} continue
+        incr used
+        incr slots [expr {[dict get $g legs] + [dict get $problem same] * [dict get $g breaks]}]
+    }
+    if {$used > 1} { incr slots [expr {[dict get $problem diff] * ($used - 1)}] }
+    return $slots
 }
 
 # Cuts for underestimated breaks. Where G(row, s) splits a cluster into
@@ -645,7 +861,7 @@ proc otrfold::exact {problem legs} {
 proc otrfold::support_cuts {problem legs values cuts} {
     set ts [dict get $problem transistors]
     set found {}
-    foreach row [dict get $problem rows] {
+    foreach row [concat [dict get $problem rows] [lmap m [otrfold::merges $problem] { lindex $m 0 }]] {
         foreach s [otrfold::sizes $problem $row] {
             set g [otrfold::graph $problem $legs $row $s]
             if {[dict get $g legs] == 0} continue
@@ -764,9 +980,33 @@ proc otrfold::fold {problem folder} {
 # cover. Trails and sizes are separated by breaks.
 
 proc otrfold::chains {problem legs} {
+    set merged [lmap m [otrfold::merges $problem] { lindex $m 0 }]
+    set rows [otrfold::row_chains $problem $legs [concat [dict get $problem rows] $merged]]
+    foreach m [otrfold::merges $problem] {
+        lassign $m merged a b
+        set block [dict get $rows $merged]
+        if {$block eq ""} {
+            dict unset rows $merged
+            continue
+        }
+        set gap [lrepeat [llength $block] [list break]]
+        foreach row [list $a $b] {
+            set own [dict get $rows $row]
+            if {$own eq ""} {
+                dict set rows $row [list {break} {*}$gap {break}]
+            } else {
+                dict set rows $row [list {break} {*}$gap {*}[lrepeat [dict get $problem diff] [list break]] {*}$own]
+            }
+        }
+        dict set rows $merged [list {break} {*}$block]
+    }
+    return $rows
+}
+
+proc otrfold::row_chains {problem legs rows_wanted} {
     set ts [dict get $problem transistors]
     set rows [dict create]
-    foreach row [dict get $problem rows] {
+    foreach row $rows_wanted {
         set slots {}
         set first_group 1
         foreach s [lsort -integer -decreasing [otrfold::sizes $problem $row]] {
@@ -881,32 +1121,80 @@ proc otrfold::euler {edges start} {
 
 # OUTPUT
 
+# One line per transistor; one of several rows gets ROW: before each count
 proc otrfold::describe {problem legs} {
-    set lines {}
+    set parts [dict create]
+    set rows [dict create]
     set k 0
     foreach t [dict get $problem transistors] {
-        set parts {}
-        foreach {s count} [lsort -stride 2 -integer -index 0 [dict get $legs $k]] {
-            lappend parts ${count}x$s
-        }
-        lappend lines "fold [dict get $t name] [join $parts { }]"
+        dict lappend rows [dict get $t name] [dict get $t row]
         incr k
     }
-    return $lines
+    set k 0
+    foreach t [dict get $problem transistors] {
+        set name [dict get $t name]
+        set prefix [expr {[llength [dict get $rows $name]] > 1 ? "[dict get $t row]:" : ""}]
+        if {![dict exists $parts $name]} { dict set parts $name {} }
+        foreach {s count} [lsort -stride 2 -integer -index 0 [dict get $legs $k]] {
+            dict lappend parts $name $prefix${count}x$s
+        }
+        incr k
+    }
+    return [lmap name [dict keys $parts] { string trimright "fold $name [join [dict get $parts $name] { }]" }]
 }
 
-proc otrfold::fold_text {cell rows source} {
+proc otrfold::fold_text {cell rows source {problem ""}} {
     set lines [list "# $cell fold, generated by otrfold from $source" "cell $cell"]
-    foreach row {n p} {
-        set greatest 0
-        foreach slot [dict get $rows $row] {
-            if {[lindex $slot 0] eq "leg"} { set greatest [expr {max($greatest, [lindex $slot 2])}] }
-        }
-        lappend lines "max $row $greatest"
+    if {$problem eq ""} {
+        set maxima [dict create]
+        foreach row {n p} { dict set maxima $row [otrfold::greatest [dict get $rows $row]] }
+    } else {
+        set maxima [otrfold::maxima $problem $rows]
     }
-    foreach row {n p} {
+    dict for {row greatest} $maxima { lappend lines "max $row $greatest" }
+    dict for {row slots} $rows {
         lappend lines "" "row $row"
-        foreach slot [dict get $rows $row] { lappend lines [join $slot { }] }
+        foreach slot $slots { lappend lines [join $slot { }] }
     }
     return [join $lines \n]
+}
+
+proc otrfold::greatest {slots} {
+    set greatest 0
+    foreach slot $slots {
+        if {[lindex $slot 0] eq "leg"} { set greatest [expr {max($greatest, [lindex $slot 2])}] }
+    }
+    return $greatest
+}
+
+# Greatest leg of every row that is not merged. Where the merged legs need
+# more than the own legs of their two rows, the first row grows as far as its
+# size line and budgets allow, then the second.
+proc otrfold::maxima {problem rows} {
+    set maxima [dict create]
+    foreach row [dict get $problem rows] {
+        set least [lindex [dict get $problem sizes $row] 0]
+        dict set maxima $row [expr {max($least, [otrfold::greatest [dict get $rows $row]])}]
+    }
+    foreach m [otrfold::merges $problem] {
+        lassign $m merged a b zone
+        if {![dict exists $rows $merged]} continue
+        set short [expr {[otrfold::greatest [dict get $rows $merged]] - $zone - [dict get $maxima $a] - [dict get $maxima $b]}]
+        foreach row [list $a $b] {
+            if {$short <= 0} break
+            set room [expr {[lindex [dict get $problem sizes $row] 1] - [dict get $maxima $row]}]
+            foreach budget [otrfold::budgets $problem] {
+                lassign $budget tracks over
+                if {$row ni $over} continue
+                set sum 0
+                foreach other $over { incr sum [dict get $maxima $other] }
+                set room [expr {min($room, $tracks - $sum)}]
+            }
+            set grow [expr {max(0, min($room, $short))}]
+            dict incr maxima $row $grow
+            incr short -$grow
+        }
+        if {$short > 0} { error "merged legs of row $merged need $short tracks more than rows $a and $b allow" {} OTRFOLD }
+    }
+    return $maxima
 }

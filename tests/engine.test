@@ -164,6 +164,20 @@ test engine-bad-18 {an empty file} -body { bad empty } \
     -result {1 otrfold: FILE: no case in the file, only comments and blank lines}
 test engine-bad-19 {a file of comments} -body { bad comments } \
     -result {1 otrfold: FILE: no case in the file, only comments and blank lines}
+test engine-bad-20 {a merge of an unknown row} -body { bad merge_unknown } \
+    -result {1 otrfold: FILE:6: unknown row 'px'}
+test engine-bad-21 {a merge of two n rows} -body { bad merge_n_rows } \
+    -result {1 otrfold: FILE:6: row nb is no p row; only p rows merge}
+test engine-bad-22 {a row merged twice} -body { bad merge_twice } \
+    -result {1 otrfold: FILE:7: a row is merged twice}
+test engine-bad-23 {an unknown row in a transistor's row list} -body { bad row_list } \
+    -result {1 otrfold: FILE:10: unknown row 'px'}
+test engine-bad-24 {a budget over an unknown row} -body { bad budget_row } \
+    -result {1 otrfold: FILE:9: unknown row 'pq'}
+test engine-bad-25 {a size line for a merged row} -body { bad merge_size } \
+    -result {1 otrfold: FILE:7: merged row m takes its sizes from the rows it merges}
+test engine-bad-26 {a budget over a merged row} -body { bad budget_merged } \
+    -result {1 otrfold: FILE:9: merged row m has no budget of its own}
 test engine-empty-row-1 {a row without transistors adds nothing} -body {
     lassign [run --case [file join $cases empty_row.case]] code output
     list $code [field $output area] [field $output state] [regexp -line {^row p: $} $output]
@@ -190,6 +204,65 @@ test engine-bad-11 {a schematic width off the track grid} -body {
     string map [list $dir ROOT] $message
 } -result {ROOT/cells/otr_bad/otr_bad.spice:3: w=0.74u of N0 is no whole number of 0.18 um tracks}
 
+# DOUBLE HEIGHT
+# The case files work out each optimum. A merged strip spans pb, pt and the
+# zone between them, and both rows keep an empty slot on each side of it.
+proc folds {output} {
+    return [regexp -all -inline -line {^fold .*$} $output]
+}
+test engine-double-1 {merging pays: 6x18 across the middle, 8 slots against 9} -body {
+    lassign [run --case [file join $cases double pays.case]] code output
+    list $code [folds $output] [field $output area] [field $output state]
+} -result {0 {{fold p1 m:6x18} {fold n1 2x2} {fold n2 2x2}} 8 optimal}
+test engine-double-2 {merging does not pay: the pads would double the width} -body {
+    lassign [run --case [file join $cases double loses.case]] code output
+    list $code [folds $output] [field $output area] [field $output state]
+} -result {0 {{fold p1 pb:2x6 pt:2x6} {fold n1 2x2} {fold n2 2x2}} 2 optimal}
+test engine-double-3 {every p leg merged keeps both side slots, 4 slots where the edge would give 2} -body {
+    lassign [run --case [file join $cases double all_merged.case]] code output
+    list $code [field $output area] [field $output state] \
+        [regexp -line {^row pb: \| \| \| \|$} $output] [regexp -line {^row m: \| p1/15 p1/15$} $output]
+} -result {0 4 optimal 1 1}
+test engine-double-5 {own strips on both sides of the merged block, 6 slots} -body {
+    against_optimum double/order_slot 6
+} -result {exact optimum 6, iterations 1, optimal}
+test engine-double-4 {a merged size needs the greatest legs of both p rows} -body {
+    # n1 1x4 would leave pb 5 tracks, and 18 needs 6 + 6
+    set problem [otrfold::read_case [file join $cases double pays.case]]
+    set lp [otrfold::model $problem {} area]
+    list [regexp -line {^ max_m_18: - 12 u_m_18 \+ x_pb \+ x_pt >= 0$} $lp] \
+        [regexp -line {^ x_pt <= 6$} $lp] [regexp -line {^ budget_1: x_nb \+ x_pb <= 9$} $lp]
+} -result {1 1 1}
+
+# Rows files of a double-height cell
+proc rows_error {name} {
+    set dir [makeDirectory rows_$name]
+    file mkdir [file join $dir layout] [file join $dir cells otr_two]
+    file copy -force [file join $::root layout template.tcl] [file join $dir layout]
+    file copy -force [file join $::cases cellroot cells otr_two otr_two.spice] [file join $dir cells otr_two]
+    file copy -force [file join $::cases cellroot rows $name.rows] [file join $dir cells otr_two otr_two.rows]
+    if {![catch {otrfold::read_cell $dir otr_two} message]} { return "no error" }
+    string map [list $dir ROOT] $message
+}
+test engine-rows-1 {an n device in a p row} -body { rows_error n_in_p } \
+    -result {ROOT/cells/otr_two/otr_two.rows:2: N0 is a sg13_lv_nmos and cannot take row pb}
+test engine-rows-2 {a transistor with no line} -body { rows_error missing } \
+    -result {ROOT/cells/otr_two/otr_two.spice:3: N0 has no line in ROOT/cells/otr_two/otr_two.rows}
+test engine-rows-3 {a line of no transistor} -body { rows_error stranger } \
+    -result {ROOT/cells/otr_two/otr_two.rows:3: N9 is no transistor of otr_two}
+test engine-rows-4 {an unknown row} -body { rows_error unknown } \
+    -result {ROOT/cells/otr_two/otr_two.rows:1: unknown row 'pm'}
+test engine-rows-5 {a good rows file splits a p device over pb, pt and m} -body {
+    set dir [makeDirectory rows_good]
+    file mkdir [file join $dir layout] [file join $dir cells otr_two]
+    file copy -force [file join $root layout template.tcl] [file join $dir layout]
+    file copy -force [file join $cases cellroot cells otr_two otr_two.spice] [file join $dir cells otr_two]
+    file copy -force [file join $cases cellroot rows good.rows] [file join $dir cells otr_two otr_two.rows]
+    set problem [otrfold::read_cell $dir otr_two]
+    list [dict get $problem rows] [dict get $problem merges] [dict get $problem sizes m] \
+        [lmap t [dict get $problem transistors] { list [dict get $t name] [dict get $t row] }]
+} -result {{nb pb pt nt} {{m pb pt 6}} {10 18} {{N0 nb} {P0 pb} {P0 pt} {P0 m}}}
+
 # CHAINS
 # Legs placed once, shared nets, exact slots
 proc chain_faults {name} {
@@ -198,10 +271,10 @@ proc chain_faults {name} {
     set legs [dict get [otrfold::fold $problem $folder] legs]
     set rows [otrfold::chains $problem $legs]
     set exact [dict get [otrfold::exact $problem $legs] rows]
-    set faults {}
+    set faults [merge_faults $problem $rows]
     set placed [dict create]
     dict for {row slots} $rows {
-        if {[llength $slots] != [dict get $exact $row]} {
+        if {[dict exists $exact $row] && [llength $slots] != [dict get $exact $row]} {
             lappend faults "row $row: [llength $slots] slots, exactly [dict get $exact $row]"
         }
         set last ""
@@ -213,17 +286,43 @@ proc chain_faults {name} {
             dict lappend placed $t $size
         }
     }
+    set want [dict create]
     set k 0
     foreach t [dict get $problem transistors] {
-        set want {}
-        foreach {s count} [dict get $legs $k] { lappend want {*}[lrepeat $count $s] }
-        set got [expr {[dict exists $placed [dict get $t name]] ? [dict get $placed [dict get $t name]] : {}}]
-        if {[lsort -integer $want] ne [lsort -integer $got]} { lappend faults "[dict get $t name]: legs $got, folded $want" }
+        foreach {s count} [dict get $legs $k] { dict lappend want [dict get $t name] {*}[lrepeat $count $s] }
         incr k
+    }
+    dict for {name sizes} $want {
+        set got [expr {[dict exists $placed $name] ? [dict get $placed $name] : {}}]
+        if {[lsort -integer $sizes] ne [lsort -integer $got]} { lappend faults "$name: legs $got, folded $sizes" }
     }
     return $faults
 }
-foreach {number name} {1 table1 2 fig4 3 ecc_pairs 4 two_rows 5 wire_split} {
+
+# A merged block keeps a slot of both its rows on each side, and those rows
+# are empty under it.
+proc merge_faults {problem rows} {
+    set faults {}
+    foreach m [otrfold::merges $problem] {
+        lassign $m merged a b
+        if {![dict exists $rows $merged]} continue
+        set block [dict get $rows $merged]
+        set slots [lsearch -all -index 0 $block leg]
+        set first [lindex $slots 0]
+        set last [lindex $slots end]
+        if {$first < 1} { lappend faults "row $merged: the merged block takes the first slot" }
+        foreach row [list $a $b] {
+            set own [dict get $rows $row]
+            if {[llength $own] <= $last + 1} { lappend faults "row $row: no slot after the merged block" }
+            foreach k $slots {
+                if {[lindex $own $k 0] ne "break"} { lappend faults "row $row: slot [expr {$k + 1}] under the merged block is no break" }
+            }
+        }
+    }
+    return $faults
+}
+foreach {number name} {1 table1 2 fig4 3 ecc_pairs 4 two_rows 5 wire_split
+                        6 double/pays 7 double/loses 8 double/all_merged} {
     test engine-chains-$number "chains of $name" -body [list chain_faults $name] -result {}
 }
 

@@ -37,6 +37,18 @@ proc lef_shapes {path} {
     return $shapes
 }
 
+# Committed cell LEFs, the site file left out
+proc cell_lefs {} {
+    set paths {}
+    foreach path [lsort [glob -directory [file join $::root lef] otr_*.lef]] {
+        set f [open $path r]
+        set text [read $f]
+        close $f
+        if {[regexp -line {^MACRO } $text]} { lappend paths $path }
+    }
+    return $paths
+}
+
 proc overlap {a b} {
     lassign $a ax0 ay0 ax1 ay1
     lassign $b bx0 by0 bx1 by1
@@ -84,7 +96,7 @@ test lef-access-4 {a missing LEF} -body {
 } -returnCodes error -match glob -result {*nothing.lef: cannot read the LEF}
 test lef-access-5 {the committed cells} -body {
     set found {}
-    foreach path [lsort [glob -directory [file join $root lef] otr_*.lef]] {
+    foreach path [cell_lefs] {
         foreach pin [covered_pins $path] { lappend found "[file tail $path] $pin" }
     }
     set found
@@ -194,8 +206,60 @@ test lef-edge-4 {Metal2 0.205 um inside the right edge} -body {
 } -result {{OBS 1.00 1.235}}
 test lef-edge-2 {every committed cell} -body {
     set found {}
-    foreach path [lsort [glob -directory [file join $root lef] otr_*.lef]] {
+    foreach path [cell_lefs] {
         foreach shape [edge_metal2 $path] { lappend found "[file tail $path] $shape" }
+    }
+    set found
+} -result {}
+
+# STRAPS
+# A block's power grid drops a via stack onto the middle VDD rail of a
+# double-height cell wherever a strap crosses it, with a 0.29 um high Metal2
+# pad centred on the rail. Signal shapes above Metal1 keep a Metal2 space
+# clear of that pad.
+array set STRAP {rail 3.78 pad 0.29 space 0.21}
+
+proc strap_shapes {path} {
+    global STRAP
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    if {![regexp -line {^\s*SITE\s+(\S+)\s*;} $text - site]} { error "$path: no SITE" }
+    if {$site ne "otr_DoubleSite"} { return {} }
+    set low [expr {$STRAP(rail) - $STRAP(pad) / 2.0 - $STRAP(space)}]
+    set high [expr {$STRAP(rail) + $STRAP(pad) / 2.0 + $STRAP(space)}]
+    set found {}
+    dict for {key rects} [lef_shapes $path] {
+        lassign $key pin layer
+        if {$layer eq "Metal1"} continue
+        foreach rect $rects {
+            lassign $rect x0 y0 x1 y1
+            if {$y0 < $high - 1e-6 && $y1 > $low + 1e-6} {
+                lappend found "[expr {$pin eq "" ? "OBS" : $pin}] $layer $y0 $y1"
+            }
+        }
+    }
+    return $found
+}
+test lef-strap-1 {Metal2 ending a space below the strap pad} -body {
+    strap_shapes [file join $cases strap_inside.lef]
+} -result {}
+test lef-strap-2 {5 nm closer} -body {
+    strap_shapes [file join $cases strap_past.lef]
+} -result {{OBS Metal2 3.00 3.43}}
+test lef-strap-3 {a signal pin on Metal2 over the rail} -body {
+    strap_shapes [file join $cases strap_pin.lef]
+} -result {{Z Metal2 3.60 3.96}}
+test lef-strap-4 {a CoreSite cell is not judged} -body {
+    strap_shapes [file join $cases single_site.lef]
+} -result {}
+test lef-strap-5 {a LEF without a site} -body {
+    strap_shapes [file join $cases no_site.lef]
+} -returnCodes error -match glob -result {*no_site.lef: no SITE}
+test lef-strap-6 {every committed double-height cell} -body {
+    set found {}
+    foreach path [cell_lefs] {
+        foreach shape [strap_shapes $path] { lappend found "[file tail $path] $shape" }
     }
     set found
 } -result {}
@@ -217,7 +281,7 @@ test lef-landing-6 {5 nm less} -body {
 } -result A
 test lef-landing-2 {every pin of the committed cells has a landing} -body {
     set found {}
-    foreach path [lsort [glob -directory [file join $root lef] otr_*.lef]] {
+    foreach path [cell_lefs] {
         foreach pin [unreachable_pins $path] { lappend found "[file tail $path] $pin" }
     }
     set found

@@ -1,0 +1,5 @@
+* inverter for the rows-file tests
+.subckt otr_two Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1
+XP0 Y A VDD VDD sg13_lv_pmos w=3.60u l=0.13u ng=1 m=1
+.ends

@@ -1,0 +1,27 @@
+MACRO strap_pin
+  CLASS CORE ;
+  SITE otr_DoubleSite ;
+  SIZE 2.40 BY 7.56 ;
+  PIN Z
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.00 3.60 1.20 3.96 ;
+    END
+  END Z
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.00 3.56 2.40 4.00 ;
+    END
+  END VDD
+  OBS
+      LAYER Metal1 ;
+        RECT 0.50 3.00 0.70 4.50 ;
+      LAYER Metal2 ;
+        RECT 0.50 5.00 0.70 6.00 ;
+  END
+END strap_pin
