@@ -108,6 +108,18 @@ term, and ``--folding`` counts the exact slots of a folding that the engine
 wrote. Every solve runs on one worker with a fixed seed and a conflict limit,
 and a solve that is not proved fails.
 
+Double-height cases add ``merge M A B Z``, a merged row over the p rows A and
+B (their names start with p) with a zone of Z tracks, transistors whose row is
+a list such as ``pb,pt,m``, and ``budget N ROW ...`` lines that bound the
+maxima of the named rows only. A merged leg reaches the two rows' maxima plus
+the zone. The reference shares each listed transistor's width among its rows
+in every way, refusing a case of more than 5000 such splits, and solves every
+row as above, the merged row under its own cap. A used merged block sits in
+both of its rows after an empty slot and is followed by a bridge and the row's
+own strips, or by a second empty slot when the row has none. The cases in
+``tests/cases/fold/double`` carry their optima worked by hand, and the test
+counts one small case again by Theorem 3 over every leg vector.
+
 ``tests/reference/generate.py`` writes the 30 cases in
 ``tests/cases/fold/generated`` from a fixed seed: 4 to 14 transistors on two
 rows with the template's sizes, budget 9, both gaps 1 and the wire term on,

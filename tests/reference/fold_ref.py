@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 import argparse
+import heapq
 import itertools
+import math
 import os
 import re
 import sys
@@ -10,9 +12,12 @@ from dataclasses import dataclass, field
 DEFAULT_CONFLICTS = 100_000
 DEFAULT_SEED = 1
 
+# Splits of the transistors that span rows, the most the exact solver takes
+SPLITS = 5000
+
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 WHOLE = re.compile(r"(0|[1-9][0-9]*)\Z")
-LEGS = re.compile(r"([1-9][0-9]*)x([1-9][0-9]*)\Z")
+LEGS = re.compile(r"(?:([A-Za-z_][A-Za-z0-9_]*):)?([1-9][0-9]*)x([1-9][0-9]*)\Z")
 
 
 class InputError(Exception):
@@ -26,7 +31,7 @@ class SolveError(Exception):
 @dataclass
 class Transistor:
     name: str
-    row: str
+    rows: tuple
     source: str
     gate: str
     drain: str
@@ -35,18 +40,35 @@ class Transistor:
 
 
 @dataclass
+class Merge:
+    first: str
+    second: str
+    zone: int
+
+
+@dataclass
 class Case:
     path: str
     rows: list = field(default_factory=list)
-    sizes: dict = field(default_factory=dict)  # row -> (least, greatest)
+    sizes: dict = field(default_factory=dict)  # row or merged row -> (least, greatest)
     gap_same: int = None
     gap_diff: int = None
     budget: int = None
+    budgets: list = field(default_factory=list)  # (limit, rows)
+    merges: dict = field(default_factory=dict)  # merged row -> Merge
     wire: bool = None
     transistors: list = field(default_factory=list)
 
     def row_transistors(self, row):
-        return [t for t in self.transistors if t.row == row]
+        """Transistors held by this row alone."""
+        return [t for t in self.transistors if t.rows == (row,)]
+
+    @property
+    def double(self):
+        return bool(self.merges) or any(len(t.rows) > 1 for t in self.transistors)
+
+    def merge_of(self, row):
+        return next((merged for merged, m in self.merges.items() if row in (m.first, m.second)), None)
 
 
 @dataclass
@@ -56,6 +78,7 @@ class Result:
     conflicts: int = 0
     branches: int = 0
     rows: dict = None  # row -> width, for a folding
+    blocks: dict = None  # merged row -> width of its block, for a folding
 
 
 # LEG COUNTS
@@ -68,6 +91,47 @@ def leg_counts(transistor, least, greatest):
 
 def meetable(transistor, least, greatest):
     return bool(leg_counts(transistor, least, greatest))
+
+
+def part(transistor, row, width):
+    """The share of a transistor that one of its rows holds."""
+    return Transistor(transistor.name, (row,), transistor.source, transistor.gate,
+                      transistor.drain, width, width)
+
+
+def part_widths(case, transistor, row):
+    least, greatest = case.sizes[row]
+    return [w for w in range(least, transistor.width_max + 1)
+            if meetable(part(transistor, row, w), least, greatest)]
+
+
+def splittable(case, transistor):
+    reach = {0}
+    for row in transistor.rows:
+        widths = part_widths(case, transistor, row)
+        reach |= {total + w for total in reach for w in widths if total + w <= transistor.width_max}
+    return any(w >= transistor.width_min for w in reach)
+
+
+def splits(case, transistor, limit):
+    """Every way to share a transistor's width among its rows, 0 for a row left out."""
+    options = [[0] + part_widths(case, transistor, row) for row in transistor.rows]
+    found = []
+
+    def extend(prefix, total):
+        if len(prefix) == len(options):
+            if total >= transistor.width_min:
+                found.append(tuple(prefix))
+                if len(found) > limit:
+                    raise SolveError(f"transistor {transistor.name} splits over its rows in more "
+                                     f"than {limit} ways, too many for the reference")
+            return
+        for w in options[len(prefix)]:
+            if total + w <= transistor.width_max:
+                extend(prefix + [w], total + w)
+
+    extend([], 0)
+    return found
 
 
 # CASE READER
@@ -144,10 +208,55 @@ def read_case(path):
                 case.gap_diff = value
 
         elif keyword == "budget":
-            if len(arguments) != 1:
-                raise InputError(f"{where}: budget needs one number")
-            once("budget", where, "budget")
-            case.budget = whole(arguments[0], where, "budget")
+            if not arguments:
+                raise InputError(f"{where}: budget needs a number and, to bound only some rows, their names")
+            limit = whole(arguments[0], where, "budget")
+            if len(arguments) == 1:
+                once("budget", where, "budget")
+                case.budget = limit
+                case.budgets.append((limit, None))
+                continue
+            named = []
+            for row in arguments[1:]:
+                if row in case.merges:
+                    raise InputError(f"{where}: merged row {row} has no maximum of its own; "
+                                     f"budget its rows instead")
+                if row not in case.rows:
+                    raise InputError(f"{where}: unknown row '{row}'")
+                if row in named:
+                    raise InputError(f"{where}: row {row} given twice in one budget")
+                named.append(row)
+            case.budgets.append((limit, tuple(named)))
+
+        elif keyword == "merge":
+            if len(arguments) != 4:
+                raise InputError(f"{where}: merge needs NAME ROW ROW ZONE")
+            merged, first, second = (name(text, where, what) for text, what in
+                                     zip(arguments[:3], ("merged row", "row", "row")))
+            for row in (first, second):
+                if row not in case.rows:
+                    raise InputError(f"{where}: unknown row '{row}'")
+            if first == second:
+                raise InputError(f"{where}: row {first} cannot merge with itself")
+            if merged in case.rows:
+                raise InputError(f"{where}: merged row {merged} is already a row")
+            if merged in case.merges:
+                raise InputError(f"{where}: merged row {merged} given twice")
+            for row in (first, second):
+                if case.merge_of(row):
+                    raise InputError(f"{where}: row {row} is already merged into {case.merge_of(row)}")
+
+            # The format has no polarity, so a p row is told by its name.
+            for row in (first, second):
+                if not row.startswith("p"):
+                    raise InputError(f"{where}: only p rows merge, and row {row} is not named p...")
+                if row not in case.sizes:
+                    raise InputError(f"{where}: merge {merged} comes before the size line of row {row}")
+            zone = whole(arguments[3], where, f"zone of {merged}")
+            case.merges[merged] = Merge(first, second, zone)
+            (first_least, first_greatest), (second_least, second_greatest) = (
+                case.sizes[first], case.sizes[second])
+            case.sizes[merged] = (first_least + zone + second_least, first_greatest + zone + second_greatest)
 
         elif keyword == "wire":
             if len(arguments) != 1 or arguments[0] not in ("on", "off"):
@@ -159,23 +268,31 @@ def read_case(path):
             if len(arguments) != 7:
                 raise InputError(f"{where}: t needs NAME ROW SOURCE GATE DRAIN MIN MAX, "
                                  f"{len(arguments)} fields given")
-            label, row, source, gate, drain = (
-                name(text, where, what) for text, what in
-                zip(arguments[:5], ("transistor", "row", "source", "gate", "drain")))
-            if row not in case.rows:
-                raise InputError(f"{where}: unknown row '{row}'")
-            if row not in case.sizes:
-                raise InputError(f"{where}: transistor {label} comes before the size line of row {row}")
+            label = name(arguments[0], where, "transistor")
+            rows = tuple(name(row, where, "row") for row in arguments[1].split(","))
+            source, gate, drain = (name(text, where, what) for text, what in
+                                   zip(arguments[2:5], ("source", "gate", "drain")))
+            for row in rows:
+                if row not in case.rows and row not in case.merges:
+                    raise InputError(f"{where}: unknown row '{row}'")
+                if rows.count(row) > 1:
+                    raise InputError(f"{where}: row {row} given twice for transistor {label}")
+                if row not in case.sizes:
+                    raise InputError(f"{where}: transistor {label} comes before the size line of row {row}")
             if any(t.name == label for t in case.transistors):
                 raise InputError(f"{where}: transistor {label} given twice")
             width_min = whole(arguments[5], where, f"least width of {label}")
             width_max = whole(arguments[6], where, f"greatest width of {label}")
             if width_min > width_max:
                 raise InputError(f"{where}: transistor {label} has min {width_min} above max {width_max}")
-            transistor = Transistor(label, row, source, gate, drain, width_min, width_max)
-            least, greatest = case.sizes[row]
-            if not meetable(transistor, least, greatest):
-                raise InputError(f"{where}: no legs of {least} to {greatest} tracks meet "
+            transistor = Transistor(label, rows, source, gate, drain, width_min, width_max)
+            if len(rows) == 1:
+                least, greatest = case.sizes[rows[0]]
+                if not meetable(transistor, least, greatest):
+                    raise InputError(f"{where}: no legs of {least} to {greatest} tracks meet "
+                                     f"[{width_min}, {width_max}] of transistor {label}")
+            elif not splittable(case, transistor):
+                raise InputError(f"{where}: no legs of rows {', '.join(rows)} meet "
                                  f"[{width_min}, {width_max}] of transistor {label}")
             case.transistors.append(transistor)
 
@@ -188,10 +305,18 @@ def read_case(path):
             raise InputError(f"{path}: no {what} line")
     if not case.transistors:
         raise InputError(f"{path}: no transistor")
+    case.budgets = [(limit, tuple(case.rows) if named is None else named) for limit, named in case.budgets]
+
+    # Rows that share legs are counted size group by size group, which is
+    # the shortest order only while a bridge is no narrower than a break.
+    if case.double and case.gap_diff < case.gap_same:
+        raise InputError(f"{path}: gap diff {case.gap_diff} below gap same {case.gap_same} is not "
+                         f"modelled with merged rows or transistors over several rows")
     return case
 
 
 def read_folding(path, case):
+    """Transistor name -> row -> size -> legs."""
     folding = {}
     for number, fields in read_lines(path):
         where = f"{path}:{number}"
@@ -203,20 +328,29 @@ def read_folding(path, case):
             raise InputError(f"{where}: unknown transistor '{label}'")
         if label in folding:
             raise InputError(f"{where}: transistor {label} folded twice")
-        least, greatest = case.sizes[transistor.row]
         legs = {}
         for text in fields[2:]:
             match = LEGS.match(text)
             if not match:
-                raise InputError(f"{where}: '{text}' is not COUNTxSIZE")
-            count, size = int(match[1]), int(match[2])
-            if size in legs:
-                raise InputError(f"{where}: size {size} of {label} given twice")
+                raise InputError(f"{where}: '{text}' is not COUNTxSIZE or ROW:COUNTxSIZE")
+            row, count, size = match[1], int(match[2]), int(match[3])
+            if row is None:
+                if len(transistor.rows) > 1:
+                    raise InputError(f"{where}: transistor {label} spans rows, so '{text}' needs its row "
+                                     f"as ROW:COUNTxSIZE")
+                row = transistor.rows[0]
+            elif row not in transistor.rows:
+                raise InputError(f"{where}: transistor {label} has no legs in row {row}")
+            sizes = legs.setdefault(row, {})
+            if size in sizes:
+                within = "" if len(transistor.rows) == 1 else f" in row {row}"
+                raise InputError(f"{where}: size {size} of {label}{within} given twice")
+            least, greatest = case.sizes[row]
             if not least <= size <= greatest:
                 raise InputError(f"{where}: size {size} of {label} is outside {least} to "
-                                 f"{greatest} of row {transistor.row}")
-            legs[size] = count
-        total = sum(count * size for size, count in legs.items())
+                                 f"{greatest} of row {row}")
+            sizes[size] = count
+        total = sum(count * size for sizes in legs.values() for size, count in sizes.items())
         if not transistor.width_min <= total <= transistor.width_max:
             raise InputError(f"{where}: legs of {label} sum to {total}, outside "
                              f"[{transistor.width_min}, {transistor.width_max}]")
@@ -225,13 +359,53 @@ def read_folding(path, case):
     for transistor in case.transistors:
         if transistor.name not in folding:
             raise InputError(f"{path}: no fold line for transistor {transistor.name}")
-    if case.budget is not None:
-        greatest = sum(max(size for t in case.row_transistors(row) for size in folding[t.name])
-                       for row in case.rows if case.row_transistors(row))
-        if greatest > case.budget:
-            raise InputError(f"{path}: greatest leg sizes of the rows sum to {greatest}, "
-                             f"above the budget {case.budget}")
+    check_budgets(path, case, folding)
     return folding
+
+
+def within_budgets(case, caps):
+    """True if the row maxima `caps` (row -> tracks, absent for 0) meet every budget."""
+    return all(sum(caps.get(row, 0) for row in rows) <= limit for limit, rows in case.budgets)
+
+
+def check_budgets(path, case, folding):
+    greatest = {}
+    for legs in folding.values():
+        for row, sizes in legs.items():
+            greatest[row] = max(greatest.get(row, 0), max(sizes))
+
+    if not any(merged in greatest for merged in case.merges):
+        for limit, rows in case.budgets:
+            total = sum(greatest.get(row, 0) for row in rows)
+            if total > limit:
+                named = "the rows" if rows == tuple(case.rows) else "rows " + " ".join(rows)
+                raise InputError(f"{path}: greatest leg sizes of {named} sum to {total}, "
+                                 f"above the budget {limit}")
+        return
+
+    # Each merged leg needs its two rows to reach its size less the zone,
+    # and that can be shared between them in several ways.
+    choices = []
+    for merged, m in case.merges.items():
+        if merged not in greatest:
+            continue
+        first_least, first_greatest = case.sizes[m.first]
+        second_least, second_greatest = case.sizes[m.second]
+        first_low = max(greatest.get(m.first, 0), first_least)
+        second_low = max(greatest.get(m.second, 0), second_least)
+        pairs = []
+        for first in range(first_low, first_greatest + 1):
+            second = max(second_low, greatest[merged] - m.zone - first)
+            if second <= second_greatest:
+                pairs.append({m.first: first, m.second: second})
+        choices.append(pairs)
+    for pairs in itertools.product(*choices):
+        caps = {row: greatest.get(row, 0) for row in case.rows}
+        for pair in pairs:
+            caps.update(pair)
+        if within_budgets(case, caps):
+            return
+    raise InputError(f"{path}: no row maxima that hold the legs of the folding meet the budgets")
 
 
 # SOLVER
@@ -591,10 +765,14 @@ def fold_without_ecc(case, settings):
     """Least area when every G(row, size) is taken as one connected graph."""
     model = cp_model.CpModel()
     largest = sum(t.width_max for t in case.transistors) * (1 + max(case.gap_same, case.gap_diff))
+    if case.merges:
+        largest += 2 + case.gap_diff
     area = model.NewIntVar(0, largest, "area")
-    caps = []
-    for row in case.rows:
-        transistors = case.row_transistors(row)
+    active = [merged for merged in case.merges if any(merged in t.rows for t in case.transistors)]
+    paired = {row for merged in active for row in (case.merges[merged].first, case.merges[merged].second)}
+    caps, counts, widths = {}, {}, {}
+    for row in case.rows + list(case.merges):
+        transistors = [t for t in case.transistors if row in t.rows]
         if not transistors:
             continue
         least, greatest = case.sizes[row]
@@ -602,7 +780,9 @@ def fold_without_ecc(case, settings):
         count = {(index, s): model.NewIntVar(0, t.width_max // s, f"count_{row}_{t.name}_{s}")
                  for index, t in enumerate(transistors) for s in sizes}
         for index, t in enumerate(transistors):
-            model.AddLinearConstraint(sum(s * count[index, s] for s in sizes), t.width_min, t.width_max)
+            counts.update({(t.name, row, s): count[index, s] for s in sizes})
+            if len(t.rows) == 1:
+                model.AddLinearConstraint(sum(s * count[index, s] for s in sizes), t.width_min, t.width_max)
 
         used = {s: model.NewBoolVar(f"used_{row}_{s}") for s in sizes}
         breaks = []
@@ -621,15 +801,54 @@ def fold_without_ecc(case, settings):
             model.Add(2 * size_breaks >= sum(odd) - 2)
             breaks.append(size_breaks)
 
-        model.Add(area >= sum(count.values()) + case.gap_same * sum(breaks)
-                  + case.gap_diff * (sum(used.values()) - 1))
-        cap = model.NewIntVar(least, greatest, f"cap_{row}")
+        # A row with no legs counts minus one bridge, which stays below any area.
+        width = (sum(count.values()) + case.gap_same * sum(breaks)
+                 + case.gap_diff * (sum(used.values()) - 1))
+        if row in case.merges:
+            widths[row] = (width, used)
+            continue
+        model.Add(area >= width)
+        if row in paired:
+            widths[row] = (width, used)
+        if any(len(t.rows) == 1 for t in transistors):
+            cap = model.NewIntVar(least, greatest, f"cap_{row}")
+        else:
+            cap = model.NewIntVarFromDomain(cp_model.Domain.FromIntervals([[0, 0], [least, greatest]]),
+                                            f"cap_{row}")
         for s in sizes:
             model.Add(cap >= s).OnlyEnforceIf(used[s])
-        caps.append(cap)
+        caps[row] = cap
 
-    if case.budget is not None:
-        model.Add(sum(caps) <= case.budget)
+    for t in case.transistors:
+        if len(t.rows) > 1:
+            model.AddLinearConstraint(sum(s * variable for (label, _, s), variable in counts.items()
+                                          if label == t.name), t.width_min, t.width_max)
+
+    # MERGED ROWS
+    for merged in active:
+        m = case.merges[merged]
+        block, merged_sizes = widths[merged]
+        present = model.NewBoolVar(f"present_{merged}")
+        model.AddMaxEquality(present, list(merged_sizes.values()))
+        for row in (m.first, m.second):
+            least, greatest = case.sizes[row]
+            if row not in caps:
+                caps[row] = model.NewIntVarFromDomain(
+                    cp_model.Domain.FromIntervals([[0, 0], [least, greatest]]), f"cap_{row}")
+            model.Add(caps[row] >= least).OnlyEnforceIf(present)
+            model.Add(area >= block + 2).OnlyEnforceIf(present)
+            if row in widths:
+                own, own_sizes = widths[row]
+                mine = model.NewBoolVar(f"own_{row}")
+                model.AddMaxEquality(mine, list(own_sizes.values()))
+                model.Add(area >= 1 + block + case.gap_diff + own).OnlyEnforceIf([present, mine])
+        for s, flag in merged_sizes.items():
+            model.Add(caps[m.first] + caps[m.second] >= s - m.zone).OnlyEnforceIf(flag)
+
+    for limit, rows in case.budgets:
+        named = [caps[row] for row in rows if row in caps]
+        if named:
+            model.Add(sum(named) <= limit)
     model.Minimize(area)
 
     solver, status = run(model, settings)
@@ -661,7 +880,7 @@ def fold_exact(case, settings):
             if all(meetable(t, least, cap) for t in transistors):
                 solvers[row, cap] = Row(case, transistors, least, cap, settings)
     vectors = [v for v in itertools.product(*([c for r, c in solvers if r == row] for row in rows))
-               if case.budget is None or sum(v) <= case.budget]
+               if within_budgets(case, dict(zip(rows, v)))]
     vectors = [v for v in vectors
                if not any(w != v and all(a >= b for a, b in zip(w, v)) for w in vectors)]
     if not vectors:
@@ -697,20 +916,180 @@ def fold_exact(case, settings):
         area += 1
 
 
+def layout_widths(case, widths):
+    """Width of each row from the widths of its own strips and of its merged block.
+
+    A used merged block sits in both its rows after one empty slot, and the
+    row's own strips follow a bridge later; a row with none ends on a second
+    empty slot.
+    """
+    result = {row: widths.get(row, 0) for row in case.rows}
+    for merged, m in case.merges.items():
+        block = widths.get(merged, 0)
+        if block:
+            for row in (m.first, m.second):
+                own = widths.get(row, 0)
+                result[row] = 1 + block + case.gap_diff + own if own else block + 2
+    return result
+
+
+# DOUBLE HEIGHT
+
+def fold_double(case, settings):
+    """Least area over every split of the transistors that span rows.
+
+    Each split and each vector of row maxima within the budgets gives rows
+    that are solved on their own, under a cap on their leg sizes; a merged
+    row's cap is its two rows' maxima plus the zone. The combination of least
+    lower bound is refined one row model at a time, so it is proved optimal
+    once all of its rows are solved.
+    """
+    spanning = [t for t in case.transistors if len(t.rows) > 1]
+    choices = [splits(case, t, SPLITS) for t in spanning]
+    count = math.prod(len(c) for c in choices)
+    if count > SPLITS:
+        raise SolveError(f"the transistors over several rows split in {count} ways, "
+                         f"more than the {SPLITS} the reference takes")
+
+    families = {}
+    lowest = {}
+
+    def solver(row, parts, cap):
+        key = (row, tuple((t.name, t.width_min, t.width_max) for t in parts))
+        family = families.setdefault(key, {})
+        if cap not in family:
+            made = Row(case, parts, case.sizes[row][0], cap, settings)
+            for other_cap, other in family.items():
+                if other_cap > cap:
+                    made.lower = max(made.lower, other.lower)
+                else:
+                    made.upper = min(made.upper, other.upper)
+            made.family = family
+            made.cap = cap
+            family[cap] = made
+        return family[cap]
+
+    def first_cap(row, parts):
+        key = (row, tuple((t.name, t.width_min, t.width_max) for t in parts))
+        if key not in lowest:
+            least, greatest = case.sizes[row]
+            lowest[key] = next(cap for cap in range(least, greatest + 1)
+                               if all(meetable(t, least, cap) for t in parts))
+        return lowest[key]
+
+    # COMBINATIONS
+    combinations, frontiers = [], {}
+    for choice in itertools.product(*choices):
+        parts = {row: case.row_transistors(row) for row in case.rows + list(case.merges)}
+        for t, widths in zip(spanning, choice):
+            for row, width in zip(t.rows, widths):
+                if width:
+                    parts[row] = parts[row] + [part(t, row, width)]
+
+        ranges = []
+        for row in case.rows:
+            least, greatest = case.sizes[row]
+            if parts[row]:
+                ranges.append((first_cap(row, parts[row]), greatest))
+            elif parts.get(case.merge_of(row)):
+                ranges.append((least, greatest))
+            else:
+                ranges.append((0, 0))
+        needs = tuple((case.rows.index(m.first), case.rows.index(m.second),
+                       first_cap(merged, parts[merged]) - m.zone)
+                      for merged, m in case.merges.items() if parts[merged])
+        key = (tuple(ranges), needs)
+        if key not in frontiers:
+            frontiers[key] = frontier(case, ranges, needs)
+
+        for vector in frontiers[key]:
+            caps = dict(zip(case.rows, vector))
+            terms = []
+            for row in case.rows:
+                merged = case.merge_of(row)
+                if merged and parts[merged]:
+                    m = case.merges[merged]
+                    block = solver(merged, parts[merged], caps[m.first] + caps[m.second] + m.zone)
+                    if parts[row]:
+                        terms.append((1 + case.gap_diff, (block, solver(row, parts[row], caps[row]))))
+                    else:
+                        terms.append((2, (block,)))
+                elif parts[row]:
+                    terms.append((0, (solver(row, parts[row], caps[row]),)))
+            combinations.append(terms)
+    if not combinations:
+        raise SolveError("no folding fits the budget")
+
+    # SEARCH
+    def bound(terms, side):
+        return max(constant + sum(getattr(r, side) for r in rows) for constant, rows in terms)
+
+    def every_solver():
+        return [r for family in families.values() for r in family.values()]
+
+    queue = [(bound(terms, "lower"), index) for index, terms in enumerate(combinations)]
+    heapq.heapify(queue)
+    while True:
+        lower, index = heapq.heappop(queue)
+        terms = combinations[index]
+        if bound(terms, "lower") > lower:
+            heapq.heappush(queue, (bound(terms, "lower"), index))
+            continue
+        ordered = sorted(terms, key=lambda term: -(term[0] + sum(r.lower for r in term[1])))
+        open_rows = [r for _, rows in ordered for r in rows if r.lower < r.upper]
+        if not open_rows:
+            return summary(lower, every_solver(), "optimal")
+        row = open_rows[0]
+        if row.fits(row.lower) is None:
+            best = min(bound(terms, "upper") for terms in combinations)
+            return summary(best, every_solver(), "limit")
+        for other_cap, other in row.family.items():
+            if other_cap < row.cap:
+                other.lower = max(other.lower, row.lower)
+            if other_cap > row.cap:
+                other.upper = min(other.upper, row.upper)
+        heapq.heappush(queue, (bound(terms, "lower"), index))
+
+
+def frontier(case, ranges, needs):
+    """Vectors of row maxima within the budgets that no other such vector exceeds.
+
+    The vectors allowed are closed downwards by the budgets and upwards by the
+    merged rows' needs, so a vector is on the frontier when no single maximum
+    can be raised by one.
+    """
+    def allowed(vector):
+        return (all(vector[a] + vector[b] >= need for a, b, need in needs)
+                and within_budgets(case, dict(zip(case.rows, vector))))
+
+    found = []
+    for vector in itertools.product(*(range(low, high + 1) for low, high in ranges)):
+        if allowed(vector) and not any(
+                vector[i] < ranges[i][1] and allowed(vector[:i] + (vector[i] + 1,) + vector[i + 1:])
+                for i in range(len(vector))):
+            found.append(vector)
+    return found
+
+
 def slot_count(case, folding, settings):
     solvers, widths = [], {}
-    for row in case.rows:
-        transistors = case.row_transistors(row)
-        widths[row] = 0
-        if transistors:
-            least, greatest = case.sizes[row]
-            solver = Row(case, transistors, least, greatest, settings,
-                         fixed=[folding[t.name] for t in transistors])
-            widths[row] = solver.solve().width
-            solvers.append(solver)
+    for row in case.rows + list(case.merges):
+        transistors = [t for t in case.transistors if row in folding[t.name]]
+        if not transistors:
+            continue
+        legs = [folding[t.name][row] for t in transistors]
+        if case.double:
+            transistors = [part(t, row, sum(s * n for s, n in counts.items()))
+                           for t, counts in zip(transistors, legs)]
+        least, greatest = case.sizes[row]
+        solver = Row(case, transistors, least, greatest, settings, fixed=legs)
+        widths[row] = solver.solve().width
+        solvers.append(solver)
     status = "optimal" if all(s.lower == s.upper for s in solvers) else "limit"
-    result = summary(max(widths.values()), solvers, status)
-    result.rows = widths
+    rows = layout_widths(case, widths)
+    result = summary(max(rows.values()), solvers, status)
+    result.rows = rows
+    result.blocks = {merged: widths.get(merged, 0) for merged in case.merges}
     return result
 
 
@@ -728,7 +1107,8 @@ def solve_case(path, folding_path, settings):
         folding = read_folding(folding_path, case) if folding_path else None
         load_solver()
 
-        kinds = [("area", lambda: fold_exact(case, settings)),
+        exact = fold_double if case.double else fold_exact
+        kinds = [("area", lambda: exact(case, settings)),
                  ("area_without_ecc", lambda: fold_without_ecc(case, settings))]
         if folding is not None:
             kinds.append(("slots", lambda: slot_count(case, folding, settings)))
@@ -742,6 +1122,7 @@ def solve_case(path, folding_path, settings):
             figures.append(f"{kind} {result.width} {result.status}")
             if kind == "slots":
                 figures += [f"row {row} {width}" for row, width in result.rows.items()]
+                figures += [f"merged {merged} {width}" for merged, width in result.blocks.items()]
             stats.append(f"stats {kind} conflicts {result.conflicts} branches {result.branches} "
                          f"cpu_s {spent:.3f}")
             if result.status != "optimal":
