@@ -125,6 +125,31 @@ foreach path $cases {
         -body [list against_reference $name] -result {}
 }
 
+# DOUBLE HEIGHT
+# Merged p rows against the reference, with the same checks. Where own
+# strips on both sides of the merged block would save a slot (order_slot),
+# both count the engine's order, so they agree on 7.
+set double {pays loses all_merged order_slot merge_pays merge_loses merge_edge}
+set commands [dict create]
+set pairs [dict create]
+foreach name $double {
+    set path [file join $hand double $name.case]
+    dict set commands double/$name [list [info nameofexecutable] $otrfold --case $path]
+}
+set engine [dict merge $engine [pool $commands]]
+foreach name $double {
+    set folding [file join $work double_$name.folding]
+    set f [open $folding w]
+    puts $f [join [regexp -all -inline -line {^fold .*$} [lindex [dict get $engine double/$name] 1]] \n]
+    close $f
+    dict set pairs double/$name [list [file join $hand double $name.case] $folding]
+}
+set ours [dict merge $ours [reference_runs $pairs]]
+foreach name $double {
+    test engine-double-$name "double/$name against the reference" \
+        -body [list against_reference double/$name] -result {}
+}
+
 test engine-generated-cases {thirty generated cases} -body {
     llength $cases
 } -result 30
