@@ -10,7 +10,8 @@ proc build_cell {root cell} {
 
     # legs
     otr::begin $fold
-    foreach row {n p} {
+    foreach row $otr::C(rows) {
+        if {![dict exists $fold rows $row]} continue
         set k 0
         foreach slot [dict get $fold rows $row] {
             incr k

@@ -31,6 +31,17 @@ namespace eval otr {
         pad_h       0.30
     }
 
+    # DOUBLE HEIGHT
+    # Rows nb, pb, pt and nt from the bottom, VSS on both outer rails and VDD
+    # on the middle one. A merged p strip crosses the zone between the p rows.
+    array set T {
+        double_site otr_DoubleSite
+        pb_edge     3.24
+        zone        6
+        tap_clear   0.21
+    }
+    set T(double_h) [expr {2 * $T(site_h)}]
+
     # Metal1 window that otr::clear_columns wipes around a contact column
     set T(wipe_half)     0.20   ;# covers the generator's Metal1, 0.13 um either side
     set T(wipe_overhang) 0.10   ;# past the strip, where that Metal1 ends 0.07 um inside
@@ -45,6 +56,7 @@ namespace eval otr {
         gate_ext    0.18
         m1_end      0.05
         m1_space    0.18
+        m1_wide     0.22
         via1        0.19
         m1_via      0.01
         m1_via_end  0.05
@@ -91,20 +103,54 @@ proc otr::col_x {c} {
     return [otr::fmt [expr {($c + 0.5) * $T(pitch)}]]
 }
 
-# Strip {bottom top} for legs of size s
-proc otr::strip_y {row size} {
+# Strip {bottom top} for legs of size s. A merged strip (row m) also needs the
+# greatest sizes of rows pb and pt.
+proc otr::strip_y {row size args} {
     variable T
     set h [expr {$size * $T(track)}]
+    set pt_edge [expr {$T(pb_edge) + $T(zone) * $T(track)}]
+    set nt_edge [expr {$T(double_h) - $T(n_edge)}]
     switch -- $row {
-        n { return [list [otr::fmt $T(n_edge)] [otr::fmt [expr {$T(n_edge) + $h}]]] }
-        p { return [list [otr::fmt [expr {$T(p_edge) - $h}]] [otr::fmt $T(p_edge)]] }
+        n - nb { return [list [otr::fmt $T(n_edge)] [otr::fmt [expr {$T(n_edge) + $h}]]] }
+        p  { return [list [otr::fmt [expr {$T(p_edge) - $h}]] [otr::fmt $T(p_edge)]] }
+        pb { return [list [otr::fmt [expr {$T(pb_edge) - $h}]] [otr::fmt $T(pb_edge)]] }
+        pt { return [list [otr::fmt $pt_edge] [otr::fmt [expr {$pt_edge + $h}]]] }
+        nt { return [list [otr::fmt [expr {$nt_edge - $h}]] [otr::fmt $nt_edge]] }
+        m {
+            if {[llength $args] != 2} { error "a merged strip needs the greatest sizes of rows pb and pt" }
+            lassign [otr::merged_split $size {*}$args] below above
+            return [list [otr::fmt [expr {$T(pb_edge) - $below * $T(track)}]] \
+                [otr::fmt [expr {$pt_edge + $above * $T(track)}]]]
+        }
     }
     error "unknown row '$row'"
 }
 
-# Contact rows of a strip, bottom first
-proc otr::contact_rows {row size} {
+# Tracks {a b} that a merged leg of size s takes below the zone (into pb) and
+# above it (into pt)
+proc otr::merged_split {size pb pt} {
     variable T
+    set need [expr {$size - $T(zone)}]
+    set least [expr {2 * $T(leg_min)}]
+    if {$need < $least || $need > $pb + $pt} {
+        error "merged leg of size $size outside [expr {$least + $T(zone)}] .. [expr {$pb + $T(zone) + $pt}]"
+    }
+    set below [expr {min($pb, max($need - $pt, ($need + 1) / 2))}]
+    return [list $below [expr {$need - $below}]]
+}
+
+proc otr::n_row {row} {
+    return [expr {$row in {n nb nt}}]
+}
+
+# Contact rows of a strip, bottom first. The rows of a merged strip are the
+# run below the middle rail, one row under the rail for a VDD column, and the
+# run above it; otr::merged_runs tells them apart.
+proc otr::contact_rows {row size args} {
+    variable T
+    if {$row eq "m"} {
+        return [concat {*}[otr::merged_runs $size {*}$args]]
+    }
     lassign [otr::strip_y $row $size] y0 y1
     set room [expr {$y1 - $y0 - 2 * $T(act_cnt)}]
     set pitch [expr {$T(cnt) + $T(cnt_space)}]
@@ -118,13 +164,44 @@ proc otr::contact_rows {row size} {
     return $rows
 }
 
-# Gate contact levels L (n) and U (p)
-proc otr::pad_y {level sn sp} {
+# Contact rows {below rail above} of a merged strip. Each run packs against
+# the rail, kept 0.22 um from it rather than 0.18 (M1.e beside a line wider
+# than 0.3 um), so that a bar along a run may be longer than 1 um.
+proc otr::merged_runs {size pb pt} {
+    variable T
+    lassign [otr::strip_y m $size $pb $pt] y0 y1
+    set pitch [expr {$T(cnt) + $T(cnt_space)}]
+    set hc [expr {$T(cnt) / 2.0}]
+    set reach [expr {$T(rail_w) / 2.0 + $T(m1_wide) + $hc}]
+    set mid $T(site_h)
+    set below {}
+    for {set y [expr {$mid - $reach}]} {$y - $hc >= $y0 + $T(act_cnt) - 1e-9} {set y [expr {$y - $pitch}]} {
+        set below [linsert $below 0 [otr::fmt $y]]
+    }
+    set above {}
+    for {set y [expr {$mid + $reach}]} {$y + $hc <= $y1 - $T(act_cnt) + 1e-9} {set y [expr {$y + $pitch}]} {
+        lappend above [otr::fmt $y]
+    }
+    return [list $below [otr::fmt $mid] $above]
+}
+
+# Gate contact beside a strip, on the side of its gate zone
+proc otr::pad_beside {row size} {
     variable T
     set off [expr {$T(pcnt_act) + $T(cnt) / 2.0}]
+    lassign [otr::strip_y $row $size] y0 y1
+    switch -- $row {
+        n - nb - pt { return [otr::fmt [expr {$y1 + $off}]] }
+        p - pb - nt { return [otr::fmt [expr {$y0 - $off}]] }
+    }
+    error "row '$row' has no gate zone beside it"
+}
+
+# Gate contact levels L (n) and U (p)
+proc otr::pad_y {level sn sp} {
     switch -- $level {
-        L { return [otr::fmt [expr {[lindex [otr::strip_y n $sn] 1] + $off}]] }
-        U { return [otr::fmt [expr {[lindex [otr::strip_y p $sp] 0] - $off}]] }
+        L { return [otr::pad_beside n $sn] }
+        U { return [otr::pad_beside p $sp] }
     }
     error "unknown pad level '$level'"
 }
@@ -165,15 +242,50 @@ proc otr::begin {fold} {
     variable C
     set name [dict get $fold cell]
     set nslots [otr::fold_slots $fold]
-    set sn [dict get $fold max n]
-    set sp [dict get $fold max p]
-    otr::check_sizes $sn $sp
+    set max [dict get $fold max]
+    set double [dict exists $max nb]
+    if {$double} {
+        otr::check_sizes [dict get $max nb] [dict get $max pb]
+        otr::check_sizes [dict get $max nt] [dict get $max pt]
+    } else {
+        otr::check_sizes [dict get $max n] [dict get $max p]
+    }
     array unset C
-    array set C [list name $name nslots $nslots sn $sn sp $sp fold $fold \
+    array set C [list name $name nslots $nslots fold $fold double $double \
         width [otr::cell_width $nslots] legs {} outputs {}]
+    dict for {row size} $max { set C(s$row) $size }
+    if {$double} {
+        set C(height) $T(double_h)
+        set C(site) $T(double_site)
+        set C(rows) {nb pb m pt nt}
+        set C(sm) 0
+        if {[dict exists $fold rows m]} {
+            foreach slot [dict get $fold rows m] {
+                if {[lindex $slot 0] eq "leg"} { set C(sm) [expr {max($C(sm), [lindex $slot 2])}] }
+            }
+        }
+    } else {
+        set C(height) $T(site_h)
+        set C(site) $T(site)
+        set C(rows) {n p}
+    }
     units microns
     load ${name}_legs -silent
     box 0um 0um 0um 0um
+}
+
+# Strip {bottom top} of a leg of this cell
+proc otr::leg_y {row size} {
+    variable C
+    if {$row eq "m"} { return [otr::strip_y m $size $C(spb) $C(spt)] }
+    return [otr::strip_y $row $size]
+}
+
+# Contact rows of a leg of this cell
+proc otr::leg_rows {row size} {
+    variable C
+    if {$row eq "m"} { return [otr::contact_rows m $size $C(spb) $C(spt)] }
+    return [otr::contact_rows $row $size]
 }
 
 # Flatten legs, clear columns
@@ -195,6 +307,15 @@ proc otr::width {} {
 
 # Rails, ties and well
 proc otr::frame {} {
+    variable C
+    if {$C(double)} {
+        otr::double_frame
+    } else {
+        otr::single_frame
+    }
+}
+
+proc otr::single_frame {} {
     variable T
     variable C
     set w $C(width)
@@ -217,13 +338,77 @@ proc otr::frame {} {
     set C(psd) [list [expr {-$T(psd_ext)}] $T(psd_lo) [expr {$w + $T(psd_ext)}] $T(psd_hi)]
 }
 
+# VSS rails with ptap strips at both outer edges, VDD in the middle over an
+# ntap strip, and one NWell over both p rows. The ntap strip stops a tap
+# clearance short of every merged strip, which passes under the rail there.
+proc otr::double_frame {} {
+    variable T
+    variable C
+    set w $C(width)
+    set h $C(height)
+    set mid $T(site_h)
+    set r [expr {$T(rail_w) / 2.0}]
+    set t [expr {$T(tie_h) / 2.0}]
+    set c [expr {$T(cnt) / 2.0}]
+    set sites [expr {int(round($w / $T(site_w)))}]
+
+    # ptap strips and VSS rails
+    foreach y [list 0 $h] {
+        otr::rect psd 0 [expr {$y - $t}] $w [expr {$y + $t}]
+        for {set i 0} {$i < $sites} {incr i} {
+            set x [expr {($i + 0.5) * $T(site_w)}]
+            otr::rect psc [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
+        }
+        otr::rect m1 0 [expr {$y - $r}] $w [expr {$y + $r}]
+    }
+
+    # ntap pieces between merged strips
+    set cuts {}
+    foreach leg $C(legs) {
+        lassign $leg row slot size
+        if {$row ne "m"} continue
+        lappend cuts [expr {[otr::col_x [expr {$slot - 1}]] - $T(strip_half) - $T(tap_clear)}] \
+            [expr {[otr::col_x $slot] + $T(strip_half) + $T(tap_clear)}]
+    }
+    set pieces [otr::uncovered 0 $w $cuts]
+    set hints [list [expr {-$T(psd_ext)}] $T(psd_lo) [expr {$w + $T(psd_ext)}] $T(psd_hi) \
+        [expr {-$T(psd_ext)}] [expr {$h - $T(psd_hi)}] [expr {$w + $T(psd_ext)}] [expr {$h - $T(psd_lo)}]]
+    foreach {x0 x1} $pieces {
+        otr::rect nsd $x0 [expr {$mid - $t}] $x1 [expr {$mid + $t}]
+        for {set i 0} {$i < $sites} {incr i} {
+            set x [expr {($i + 0.5) * $T(site_w)}]
+            if {$x - $c < $x0 + $T(act_cnt) - 1e-9 || $x + $c > $x1 - $T(act_cnt) + 1e-9} continue
+            otr::rect nsc [expr {$x - $c}] [expr {$mid - $c}] [expr {$x + $c}] [expr {$mid + $c}]
+        }
+    }
+    foreach {x0 x1} [otr::uncovered 0 $w $pieces] {
+        lappend hints [expr {$x0 + $T(tap_clear) - $T(psd_ext)}] $T(psd_hi) \
+            [expr {$x1 - $T(tap_clear) + $T(psd_ext)}] [expr {$h - $T(psd_hi)}]
+    }
+    otr::rect m1 0 [expr {$mid - $r}] $w [expr {$mid + $r}]
+    otr::rect nwell [expr {-$T(nwell_ext)}] $T(nwell_lo) [expr {$w + $T(nwell_ext)}] [expr {$h - $T(nwell_lo)}]
+    set C(psd) $hints
+}
+
+# Parts of x0 .. x1 outside the given spans {a0 a1 b0 b1 ..}
+proc otr::uncovered {x0 x1 spans} {
+    set free {}
+    set at $x0
+    foreach {a b} [lsort -real -stride 2 -index 0 $spans] {
+        if {$a > $at} { lappend free $at [expr {min($a, $x1)}] }
+        set at [expr {max($at, $b)}]
+    }
+    if {$at < $x1} { lappend free $at $x1 }
+    return $free
+}
+
 # Legs come from the kit's generator, but their source and drain contacts are
 # taken out again in otr::clear_columns. The generator's Metal1 reaches too
 # close to the gate contacts, so the template draws every contact column itself.
 proc otr::leg {row slot size} {
     variable T
     variable C
-    set device [expr {$row eq "n" ? "sg13g2::sg13_lv_nmos" : "sg13g2::sg13_lv_pmos"}]
+    set device [expr {[otr::n_row $row] ? "sg13g2::sg13_lv_nmos" : "sg13g2::sg13_lv_pmos"}]
     set w [otr::fmt [expr {$size * $T(track)}]]
     set inst leg_${row}$slot
     box 0um 0um 0um 0um
@@ -231,7 +416,7 @@ proc otr::leg {row slot size} {
         topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0
     select cell $inst
     lassign [box values] x0 y0 x1 y1
-    lassign [otr::strip_y $row $size] sy0 sy1
+    lassign [otr::leg_y $row $size] sy0 sy1
     set cx [otr::slot_x $slot]
     set cy [expr {($sy0 + $sy1) / 2.0}]
     set lx [expr {$cx - ($x1 - $x0) / 2.0}]
@@ -247,7 +432,6 @@ proc otr::gate {row slot level} {
     variable C
     set x [otr::slot_x $slot]
     set yc [otr::pad_y $level $C(sn) $C(sp)]
-    set hp [expr {$T(cnt) / 2.0 + $T(poly_cnt)}]
     set hl [expr {$T(gate_l) / 2.0}]
 
     # The generator's poly already covers each strip and its end caps. This
@@ -258,11 +442,72 @@ proc otr::gate {row slot level} {
         np { otr::rect poly [expr {$x - $hl}] $T(n_edge) [expr {$x + $hl}] $T(p_edge) }
         default { error "unknown gate row '$row'" }
     }
+    otr::gate_pad $x $yc
+}
+
+# Poly square, contact and Metal1 pad of a gate contact
+proc otr::gate_pad {x yc} {
+    variable T
+    set hp [expr {$T(cnt) / 2.0 + $T(poly_cnt)}]
     otr::rect poly [expr {$x - $hp}] [expr {$yc - $hp}] [expr {$x + $hp}] [expr {$yc + $hp}]
     set hc [expr {$T(cnt) / 2.0}]
     otr::rect pc [expr {$x - $hc}] [expr {$yc - $hc}] [expr {$x + $hc}] [expr {$yc + $hc}]
     otr::rect m1 [expr {$x - $T(pad_w) / 2.0}] [expr {$yc - $T(pad_h) / 2.0}] \
         [expr {$x + $T(pad_w) / 2.0}] [expr {$yc + $T(pad_h) / 2.0}]
+}
+
+# Gates of a double height cell. Neighbouring legs of a slot with one gate
+# net share a poly line, except across the middle rail where only a merged
+# leg carries poly. contacts gives per slot a list of row and levels, {nb L
+# m {U UT}} for example, and names each line by one of its rows; every line
+# needs at least one contact.
+proc otr::tall_gates {contacts} {
+    variable T
+    variable C
+    set hl [expr {$T(gate_l) / 2.0}]
+    for {set k 1} {$k <= $C(nslots)} {incr k} {
+        set lines {}
+        set last ""
+        foreach row $C(rows) {
+            set slot [otr::fold_slot $C(fold) $row $k]
+            if {[lindex $slot 0] ne "leg"} continue
+            set gate [lindex $slot 4]
+            if {$lines ne "" && [dict get [lindex $lines end] gate] eq $gate && !($last eq "pb" && $row eq "pt")} {
+                set line [lindex $lines end]
+                dict lappend line rows $row
+                lset lines end $line
+            } else {
+                lappend lines [dict create gate $gate rows [list $row] levels {}]
+            }
+            set last $row
+        }
+        set given [expr {[dict exists $contacts $k] ? [dict get $contacts $k] : {}}]
+        foreach {row levels} $given {
+            set at [lsearch -exact [lmap line $lines { expr {$row in [dict get $line rows]} }] 1]
+            if {$at < 0} { error "slot $k has no leg in row $row for a gate contact" }
+            set line [lindex $lines $at]
+            dict lappend line levels {*}$levels
+            lset lines $at $line
+        }
+
+        set x [otr::slot_x $k]
+        foreach line $lines {
+            if {[dict get $line levels] eq ""} {
+                error "slot $k: the [dict get $line gate] line of rows [dict get $line rows] has no gate contact"
+            }
+            set ys {}
+            foreach row [dict get $line rows] {
+                lappend ys {*}[otr::leg_y $row [lindex [otr::fold_slot $C(fold) $row $k] 2]]
+            }
+            foreach level [dict get $line levels] {
+                if {$level ni {L U LT UT}} { error "slot $k: unknown pad level '$level'" }
+                lappend ys [otr::y $level]
+            }
+            set ys [lsort -real $ys]
+            otr::rect poly [expr {$x - $hl}] [lindex $ys 0] [expr {$x + $hl}] [lindex $ys end]
+            foreach level [dict get $line levels] { otr::gate_pad $x [otr::y $level] }
+        }
+    }
 }
 
 # Gates of every slot. A gate net shared by the n and p legs of a slot is
@@ -292,7 +537,7 @@ proc otr::contacts {row column rows args} {
     variable T
     variable C
     set size [otr::row_size $row $column]
-    set all [otr::contact_rows $row $size]
+    set all [otr::leg_rows $row $size]
     set x [otr::col_x $column]
     set hc [expr {$T(cnt) / 2.0}]
     if {$args eq "-narrow"} {
@@ -304,21 +549,34 @@ proc otr::contacts {row column rows args} {
     } else {
         error "unknown option '$args' of otr::contacts"
     }
-    set type [expr {$row eq "n" ? "ndc" : "pdc"}]
-    set ylo {}
-    set yhi {}
+    set type [expr {[otr::n_row $row] ? "ndc" : "pdc"}]
+    set runs [dict create]
     foreach i $rows {
         if {$i < 0 || $i >= [llength $all]} {
             error "column $column of row $row has no contact row $i"
         }
         set y [lindex $all $i]
         otr::rect $type [expr {$x - $hc}] [expr {$y - $hc}] [expr {$x + $hc}] [expr {$y + $hc}]
-        if {$ylo eq "" || $y - $hc < $ylo} { set ylo [expr {$y - $hc}] }
-        if {$yhi eq "" || $y + $hc > $yhi} { set yhi [expr {$y + $hc}] }
+        dict lappend runs [otr::contact_run $row $y] $y
     }
-    if {$ylo ne ""} {
-        otr::m1 [expr {$x - $hx}] [expr {$ylo - $ey}] [expr {$x + $hx}] [expr {$yhi + $ey}]
+
+    # A merged column gets one bar per run, or one through the rail when it
+    # is contacted under the rail too.
+    if {[dict exists $runs rail]} { set runs [dict create all [concat {*}[dict values $runs]]] }
+    foreach ys [dict values $runs] {
+        set ys [lsort -real $ys]
+        otr::m1 [expr {$x - $hx}] [expr {[lindex $ys 0] - $hc - $ey}] \
+            [expr {$x + $hx}] [expr {[lindex $ys end] + $hc + $ey}]
     }
+}
+
+# Run of a contact row: below, rail or above for a merged strip
+proc otr::contact_run {row y} {
+    variable T
+    if {$row ne "m"} { return all }
+    set mid $T(site_h)
+    if {abs($y - $mid) < 1e-6} { return rail }
+    return [expr {$y < $mid ? "below" : "above"}]
 }
 
 # Leg size at a column
@@ -340,9 +598,9 @@ proc otr::clear_columns {} {
     set hs $T(strip_half)
     foreach leg $C(legs) {
         lassign $leg row slot size
-        lassign [otr::strip_y $row $size] y0 y1
-        set diff [expr {$row eq "n" ? "ndiff" : "pdiff"}]
-        set cont [expr {$row eq "n" ? "ndc" : "pdc"}]
+        lassign [otr::leg_y $row $size] y0 y1
+        set diff [expr {[otr::n_row $row] ? "ndiff" : "pdiff"}]
+        set cont [expr {[otr::n_row $row] ? "ndc" : "pdc"}]
         foreach column [list [expr {$slot - 1}] $slot] {
             set x [otr::col_x $column]
             otr::wipe $cont [expr {$x - $hs}] $y0 [expr {$x + $hs}] $y1
@@ -442,7 +700,7 @@ proc otr::finish {gdsdir lefdir ports} {
     }
     # Magic reads these two properties in internal units (5 nm).
     units internal
-    set bbox [list 0 0 $C(width) $T(site_h)]
+    set bbox [list 0 0 $C(width) $C(height)]
     foreach {key box} [list FIXED_BBOX $bbox MASKHINTS_PSD $C(psd)] {
         set value {}
         foreach v $box { lappend value [expr {round($v / $otr::grid)}] }
@@ -450,7 +708,7 @@ proc otr::finish {gdsdir lefdir ports} {
     }
     units microns
     property LEFclass CORE
-    property LEFsite $T(site)
+    property LEFsite $C(site)
     property LEFsymmetry "X Y"
     gds write $gdsdir/$name.gds
     lef write $lefdir/$name.lef
@@ -471,21 +729,32 @@ proc otr::cx {c} { return [otr::col_x $c] }
 proc otr::sx {k} { return [otr::slot_x $k] }
 
 # Named levels are n0, n1 .. and p0, p1 .. (contact rows of the greatest legs,
-# 0 lowest), L and U (gate contacts), and vss and vdd (rails).
+# 0 lowest), L and U (gate contacts), and vss and vdd (rails). A double height
+# cell has rows nb, pb, pt, nt and m, the gate contacts L and U between nb and
+# pb and LT and UT between nt and pt, and the top rail, top.
 proc otr::y {name} {
     variable T
     variable C
     switch -regexp -matchvar m -- $name {
-        {^([np])([0-9]+)$} {
+        {^(n|p|nb|pb|pt|nt|m)([0-9]+)$} {
             set row [lindex $m 1]
-            set rows [otr::contact_rows $row $C(s$row)]
+            if {$row ni $C(rows)} { error "this cell has no row $row" }
+            set rows [otr::leg_rows $row $C(s$row)]
             set i [lindex $m 2]
             if {$i >= [llength $rows]} { error "row $row has no contact row $i" }
             return [lindex $rows $i]
         }
-        {^[LU]$} { return [otr::pad_y $name $C(sn) $C(sp)] }
+        {^[LU]T?$} {
+            if {!$C(double)} {
+                if {[string length $name] > 1} { error "a single height cell has no level $name" }
+                return [otr::pad_y $name $C(sn) $C(sp)]
+            }
+            set row [dict get {L nb U pb LT nt UT pt} $name]
+            return [otr::pad_beside $row $C(s$row)]
+        }
         {^vss$}  { return 0.0 }
         {^vdd$}  { return $T(site_h) }
+        {^top$}  { return $C(height) }
     }
     error "unknown level '$name'"
 }

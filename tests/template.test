@@ -45,4 +45,33 @@ test pads-3 {stacked pads clear Gat.b and M1.b at the budget} -body {
     expr {$gap >= 0.18 - 1e-9}
 } -result 1
 
+# DOUBLE HEIGHT
+# Rows nb, pb, pt and nt take their edges at 0.59, 3.24, 4.32 and 6.97 um. A
+# merged leg fills the 6-track zone and splits the rest between the p rows,
+# the lower row taking the larger half.
+test double-strip-1 {each row of the double template from its edge} -body {
+    lmap {row size} {nb 4 pb 5 pt 5 nt 4} { otr::strip_y $row $size }
+} -result {{0.590 1.310} {2.340 3.240} {4.320 5.220} {6.250 6.970}}
+test double-strip-2 {merged leg of 13 tracks with p rows of 5} -body {
+    otr::strip_y m 13 5 5
+} -result {2.520 4.860}
+test double-strip-3 {a merged strip needs both p maxima} -body { otr::strip_y m 13 } -returnCodes error \
+    -result {a merged strip needs the greatest sizes of rows pb and pt}
+test merged-split-1 {13 tracks with p rows of 5: 4 below the zone, 3 above} -body {
+    otr::merged_split 13 5 5
+} -result {4 3}
+test merged-split-2 {a short upper row takes no more than its maximum} -body {
+    otr::merged_split 14 6 2
+} -result {6 2}
+test merged-split-3 {one track past both p rows and the zone} -body { otr::merged_split 17 5 5 } \
+    -returnCodes error -result {merged leg of size 17 outside 10 .. 16}
+test merged-split-4 {one track under two least legs and the zone} -body { otr::merged_split 9 5 5 } \
+    -returnCodes error -result {merged leg of size 9 outside 10 .. 16}
+test merged-rows-1 {two rows each side of the rail, 0.22 um clear of its Metal1, one under it} -body {
+    otr::contact_rows m 13 5 5
+} -result {2.920 3.260 3.780 4.300 4.640}
+test double-pads-1 {gate contacts 0.22 um from the strip beside them} -body {
+    lmap {row size} {nb 4 pb 5 pt 5 nt 4} { otr::pad_beside $row $size }
+} -result {1.530 2.120 5.440 6.030}
+
 cleanupTests
