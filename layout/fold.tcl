@@ -1,7 +1,9 @@
 namespace eval otr {}
 
 # A fold is a dict of cell, max (row -> greatest leg size) and rows (row -> a
-# list of slots, each {leg NAME SIZE LEFT GATE RIGHT} or {break}).
+# list of slots, each {leg NAME SIZE LEFT GATE RIGHT} or {break}). A single
+# height cell has rows n and p, a double height cell rows nb, pb, pt and nt
+# from the bottom and row m of merged p legs, which has no max line.
 proc otr::read_fold {path} {
     variable T
     if {![file readable $path]} {
@@ -33,6 +35,7 @@ proc otr::read_fold {path} {
                 otr::fold_fields $where $words 3
                 lassign $words - r size
                 otr::fold_row $where $r
+                if {$r eq "m"} { error "$where: row m takes no max line" }
                 otr::fold_int $where $size
                 dict set max $r $size
             }
@@ -50,11 +53,9 @@ proc otr::read_fold {path} {
                 if {$row eq ""} { error "$where: leg before any row" }
                 lassign $words - name size left gate right
                 otr::fold_int $where $size
-                if {![dict exists $max $row]} {
-                    error "$where: row $row has no max line"
-                }
-                if {$size < $T(leg_min) || $size > [dict get $max $row]} {
-                    error "$where: leg $name of size $size outside $T(leg_min) .. [dict get $max $row]"
+                lassign [otr::fold_range $where $max $row] least greatest
+                if {$size < $least || $size > $greatest} {
+                    error "$where: leg $name of size $size outside $least .. $greatest"
                 }
                 set slots [dict get $rows $row]
                 set last [lindex $slots end]
@@ -80,12 +81,78 @@ proc otr::read_fold {path} {
         }
     }
     if {$cell eq ""} { error "$path: no cell line" }
-    foreach r {n p} {
-        if {![dict exists $rows $r]} { error "$path: no row $r" }
-        if {![dict exists $max $r]} { error "$path: no max line for row $r" }
+    set named [concat [dict keys $rows] [dict keys $max]]
+    set double [expr {[llength [lsearch -all -inline -regexp $named {^(nb|pb|pt|nt|m)$}]] > 0}]
+    if {$double && [llength [lsearch -all -inline -regexp $named {^[np]$}]]} {
+        error "$path: rows of single and double height in one file"
     }
-    otr::check_sizes [dict get $max n] [dict get $max p]
-    return [dict create cell $cell max $max rows $rows]
+    set halves [expr {$double ? {{nb pb} {nt pt}} : {{n p}}}]
+    foreach pair $halves {
+        foreach r $pair {
+            if {![dict exists $rows $r]} { error "$path: no row $r" }
+            if {![dict exists $max $r]} { error "$path: no max line for row $r" }
+        }
+    }
+    foreach pair $halves {
+        otr::check_sizes {*}[lmap r $pair { dict get $max $r }]
+    }
+    set fold [dict create cell $cell max $max rows $rows]
+    if {$double} { otr::fold_merged $path $fold }
+    return $fold
+}
+
+# Least and greatest leg size of a row. A merged leg spans both p rows and
+# the zone between them.
+proc otr::fold_range {where max row} {
+    variable T
+    if {$row ne "m"} {
+        if {![dict exists $max $row]} { error "$where: row $row has no max line" }
+        return [list $T(leg_min) [dict get $max $row]]
+    }
+    foreach r {pb pt} {
+        if {![dict exists $max $r]} { error "$where: a merged leg needs the max line of row $r first" }
+    }
+    return [list [expr {2 * $T(leg_min) + $T(zone)}] \
+        [expr {[dict get $max pb] + $T(zone) + [dict get $max pt]}]]
+}
+
+# Merged slots hold breaks in rows pb and pt, never the first or last slot of
+# the cell, and both p rows hold a slot on each side of the merged block, so
+# that the block's strip stays clear of the cell's sides and of the p strips.
+proc otr::fold_merged {path fold} {
+    if {![dict exists $fold rows m]} return
+    set merged {}
+    set k 0
+    foreach slot [dict get $fold rows m] {
+        incr k
+        if {[lindex $slot 0] eq "leg"} { lappend merged $k [lindex $slot 1] }
+    }
+    if {$merged eq ""} return
+    set count [otr::fold_slots $fold]
+    foreach {k name} $merged {
+        if {$k == 1 || $k == $count} {
+            error "$path: merged leg $name takes slot $k, the [expr {$k == 1 ? "first" : "last"}] of the cell"
+        }
+        foreach r {pb pt} {
+            set slot [otr::fold_slot $fold $r $k]
+            if {$slot eq ""} {
+                error "$path: row $r holds no slot at merged slot $k"
+            }
+            if {[lindex $slot 0] eq "leg"} {
+                error "$path: row $r holds leg [lindex $slot 1] at merged slot $k"
+            }
+        }
+    }
+    set first [lindex $merged 0]
+    set last [lindex $merged end-1]
+    foreach r {pb pt} {
+        if {[otr::fold_slot $fold $r [expr {$first - 1}]] eq ""} {
+            error "$path: row $r holds no slot before the merged block at slot $first"
+        }
+        if {[otr::fold_slot $fold $r [expr {$last + 1}]] eq ""} {
+            error "$path: row $r holds no slot after the merged block at slot $last"
+        }
+    }
 }
 
 proc otr::fold_fields {where words count} {
@@ -101,7 +168,7 @@ proc otr::fold_int {where value} {
 }
 
 proc otr::fold_row {where row} {
-    if {$row ni {n p}} {
+    if {$row ni {n p nb pb pt nt m}} {
         error "$where: unknown row '$row'"
     }
 }

@@ -57,4 +57,25 @@ test fold-bad-11 {Sn + Sp one track over the budget} -body { fold_error over_bud
 test fold-bad-12 {row without its max line} -body { fold_error no_max_p } \
     -result {FILE: no max line for row p}
 
+# DOUBLE HEIGHT
+test fold-double-1 {one merged leg between breaks of both p rows} -body {
+    set fold [otr::read_fold [file join $cases double.fold]]
+    list [otr::fold_slots $fold] [otr::fold_slot $fold m 2] [otr::fold_slot $fold pt 2] [dict get $fold max]
+} -result {3 {leg P1 13 VDD A Y} break {nb 3 pb 5 pt 4 nt 3}}
+test fold-double-2 {the slot order of otr_ebufn_8 reads} -body {
+    otr::fold_slots [otr::read_fold [file join $root cells otr_ebufn_8 otr_ebufn_8.order]]
+} -result 13
+test fold-double-bad-1 {merged leg in the first slot} -body { fold_error merged_first } \
+    -result {FILE: merged leg P1 takes slot 1, the first of the cell}
+test fold-double-bad-2 {row pb ends with the merged block} -body { fold_error merged_no_after } \
+    -result {FILE: row pb holds no slot after the merged block at slot 2}
+test fold-double-bad-3 {a p leg under the merged leg} -body { fold_error merged_on_leg } \
+    -result {FILE: row pb holds leg P0 at merged slot 2}
+test fold-double-bad-4 {merged leg one track past both p rows and the zone} -body { fold_error merged_size } \
+    -result {FILE:16: leg P1 of size 16 outside 10 .. 15}
+test fold-double-bad-5 {Snb + Spb one track over the budget} -body { fold_error double_budget } \
+    -result {Sn + Sp = 10 is over the budget of 9 tracks}
+test fold-double-bad-6 {unknown row} -body { fold_error double_unknown_row } \
+    -result {FILE:14: unknown row 'pm'}
+
 cleanupTests
