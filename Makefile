@@ -1,4 +1,4 @@
-CELLS := otr_einvn_4 otr_mux2_2
+CELLS := otr_einvn_4 otr_mux2_2 otr_ebufn_8
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 
 PDK_ROOT ?= /opt/pdk
@@ -29,7 +29,7 @@ all: fold layout gridcheck lib $(VERILOG)
 
 fold: $(FOLDS)
 
-layout: $(GDS)
+layout: $(GDS) build/lef/otr_sites.lef
 
 lib: $(LIBS)
 
@@ -44,6 +44,9 @@ build/gds/%.gds build/lef/%.lef: build/fold/%.fold cells/$$*/$$*.tcl cells/$$*/$
 	cd build/run/layout/$* && OTR_CELL=$* OTR_FOLD=$(CURDIR)/build/fold/$*.fold $(MAGIC) $(CURDIR)/layout/build.tcl \
 		</dev/null >layout.log 2>&1 || { tail -20 layout.log; exit 1; }
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
+
+build/lef/otr_sites.lef: layout/sites.tcl layout/template.tcl
+	$(TCLSH) layout/sites.tcl $@
 
 # GRIDDED RULES
 # A report is kept only when it ends on 'items 0'; any item, a deck error or a

@@ -10,3 +10,8 @@ otrchar::cell otr_mux2_2 -drive 2 -inputs {A0 A1 S} -output X \
     -function "(!S&A0)|(S&A1)" -kit {sg13g2_mux2_2 2} \
     -title "Two-input multiplexer: X = S ? A1 : A0." \
     -verilog {assign X = S ? A1 : A0;}
+
+otrchar::cell otr_ebufn_8 -drive 8 -inputs {A TE_B} -output Z \
+    -function "A" -three_state TE_B -kit {sg13g2_ebufn_8 8} \
+    -title "Tri-state buffer: Z = A while TE_B is low, high impedance while TE_B is high." \
+    -verilog {bufif0 (Z, A, TE_B);}

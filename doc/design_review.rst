@@ -52,15 +52,19 @@ built yet say so, and the part stays on ``signoff/pending`` until it is.
    * - R5
      - Generator contacts of a merged p leg run under the middle VDD rail.
      - serious
-     - Merged legs without generator contacts, two contact runs clear of the
-       rail, joined on Metal2.
-     - Not built yet (double-height cells).
+     - Merged legs lose their generator contacts, and each column is
+       contacted in two runs whose Metal1 keeps 0.22 um from the rail. The
+       runs are joined by the merged diffusion, not on Metal2 (R19).
+     - ``signoff run`` drc and lvs of otr_ebufn_8, whose merged Z columns 5
+       and 9 join the halves through the diffusion alone.
    * - R6
      - The zone between the p rows is no whole number of tracks, and a merged
        strip in an end slot crowds the neighbour's tap.
      - serious
-     - Zone of exactly 6 tracks; merged strips never in end slots.
-     - Not built yet (double-height cells).
+     - Zone of exactly 6 tracks; merged strips never in end slots (R18).
+     - ``make gridcheck`` on otr_ebufn_8 (GR.5 holds the merged strip
+       across 3.24 to 4.32 um); ``signoff run`` abutment, whose 7.56 um rows
+       place otr_ebufn_8 beside itself in every flip.
    * - R7
      - CI over 60 minutes on 2 cores.
      - serious
@@ -115,9 +119,8 @@ built yet say so, and the part stays on ``signoff/pending`` until it is.
      - Magic writes CLASS BLOCK and no SYMMETRY.
      - minor
      - LEFclass CORE and LEFsymmetry "X Y" on every cell.
-     - ``signoff run`` lef and rebuilt of otr_einvn_4 (the committed LEF
-       holds CLASS CORE and SYMMETRY X Y). The double-height cells are not
-       built yet.
+     - ``signoff run`` lef and rebuilt of every cell (the committed LEFs hold
+       CLASS CORE and SYMMETRY X Y, otr_ebufn_8 with SITE otr_DoubleSite).
    * - R14
      - Generator defaults add Metal2 and port labels to every leg.
      - minor
@@ -222,6 +225,37 @@ Review of the changes of 2026-12-20
        the wire solve) and ``engine-wire-2`` (the returned folding's exact
        area); ``engine-cut-1`` to ``engine-cut-3`` on the cut that a split
        cluster gets.
+   * - R18
+     - otr_ebufn_8, where merging every p leg is area-optimal and the
+       paper's Fig. 7 puts the merged block at the left edge: slot 1's Activ
+       would be 0.105 um from the cell's side against the 0.36 um that a
+       neighbour's ntap needs.
+     - serious
+     - The engine counts an empty slot of both p rows before the merged block
+       and, after it, the row's own strips past a bridge or one more empty
+       slot. The chains and the fold file hold those slots, and the fold
+       reader refuses a merged block without them.
+     - ``tests/engine.test``, tests ``engine-double-3`` (case
+       ``double/all_merged``: 4 slots where the block at the edge would give
+       2) and ``engine-chains-6`` to ``-8`` (a slot of both p rows on each
+       side, breaks under the block); ``tests/engine_generated.test``, tests
+       ``engine-double-*`` against the reference, which counts the same
+       slots; ``tests/fold.test`` on fold files with a merged leg in slot 1
+       or no slot after the block. The order costs a slot where own strips
+       on both sides would do (``tests:engine-double-5``).
+   * - R19
+     - OpenROAD connects a pin through any one of its shapes, so a router
+       would leave one contact run of a merged Z column unconnected if the
+       cell relied on it to join them.
+     - minor
+     - The halves of otr_ebufn_8 are joined inside the cell, Z through the
+       merged diffusion, An and TE_B through poly, and no signal shape above
+       Metal1 comes within a Metal2 space of a strap's via pad on the
+       middle rail.
+     - ``signoff run`` lvs of otr_ebufn_8 (one Z node over both halves);
+       ``tests/lef.test``, tests ``lef-strap-*`` (Metal2 5 nm inside and
+       past the keep-out, a pin over the rail, every committed double-height
+       LEF). The block under a VDD strap waits for ``brief:strap_join``.
    * - R20
      - A disable delay timed from the start of the TE_B ramp adds 1.25 ns at
        the largest slew, and no planned check would see it.

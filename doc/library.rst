@@ -232,6 +232,47 @@ Metal1 track can run along the top of the n strip or the bottom of the p
 strip. Straps between the rows and joins of gate nets that cross each other
 run on Metal2.
 
+Double-height template
+~~~~~~~~~~~~~~~~~~~~~~
+
+otr_ebufn_8 sits on its own site, ``otr_DoubleSite`` (0.48 by 7.56 um, CLASS
+CORE, SYMMETRY Y), declared in ``lef/otr_sites.lef``, which
+``layout/sites.tcl`` writes from the template. VSS runs on both outer rails
+and VDD on the middle rail at 3.78 um, each 0.44 um of Metal1 over its ties,
+so the cell is legal in both orientations and VSS meets VSS where OpenROAD
+flips every second double row. From the bottom the rows are nb, pb, pt and nt,
+with strip edges at 0.59, 3.24, 4.32 and 6.97 um. NWell covers both p rows
+and the middle (1.75 to 5.81 um). A merged strip crosses the 6-track zone
+between the p rows, and the ntap strip under the middle rail is cut 0.21 um
+clear of it. Its lower part takes a = min(Sp(pb), max(need - Sp(pt),
+ceil(need / 2))) tracks of need = s - 6, and the upper part the rest, so
+13 tracks at Sp 5 / 5 give 4 below the zone and 3 above it.
+
+The generator's contacts of a merged leg are taken out like those of every
+leg, and the template contacts each merged column in runs below and above the
+rail band. Their Metal1 keeps 0.22 um from the rail, not the 0.18 um of
+M1.b, because M1.e asks for more beside a 0.44 um wide rail once a bar is
+longer than 1 um. A VDD column is contacted straight through under the rail.
+
+A block's power grid drops a via stack onto a rail of the strap's net at every
+crossing with a TopMetal1 strap, with a 1.84 by 0.29 um Metal2 pad centred on
+the rail. A double-height cell can sit under any strap column, so no signal
+shape of it above Metal1 comes within a Metal2 space of that pad
+(y = 3.425 to 4.135 um). In otr_ebufn_8 the lower half's Metal2 ends at
+3.105 um and the upper half's begins at 4.495 um. The two halves share
+signals only through poly and diffusion: An on the P3 gate lines of slots 5,
+6, 9 and 10, TE_B on the P2 lines of slots 4 and 11, and Z through the merged
+diffusion of columns 5 and 9, whose two contact runs are one node for LVS and
+the extractor. Each half therefore has its own n stack (nmidl, nmidu) and its
+own enable inverter (tel, teu). Z is not given as two pin shapes for the
+router to join, because OpenROAD connects a pin through any one of its
+shapes. Magic's LEF lists shapes of Z and TE_B in both halves, because it
+traces the pin through diffusion and poly, and the halves are joined inside
+the cell. ``tests/lef.test`` (``lef-strap-*``) holds every double-height LEF
+to the keep-out. Via1 cuts of two nets keep more than 0.22 um apart, because
+Magic's GDS reader joins cuts at exactly that spacing into one via array,
+which had shorted tel to TE_B in extraction.
+
 Gridded rules
 -------------
 
@@ -277,12 +318,13 @@ cell fails on any item, a deck error (a missing layer or file, a fold file
 that does not parse) or a report without its last line. Reports go to
 ``build/gridcheck``. Distances are compared to 0.5 nm, so a shape 5 nm off
 is an item. Rows are told apart by the strip's place in the cell, and the
-double-height rows are written in but not yet exercised by a cell.
+double-height rows are exercised by otr_ebufn_8.
 
 ``make`` folds every cell into ``build/fold`` and draws the layout from that
 file. signoff's rebuilt check holds the committed fold files equal to it.
 
-Magic writes the LEF with class CORE, the CoreSite site and symmetry X Y.
+Magic writes the LEF with class CORE, the CoreSite site (otr_DoubleSite for
+otr_ebufn_8) and symmetry X Y.
 Metal2 of a pin's own net is written into that pin's PORT, and only the Metal2
 of inner nets becomes OBS, so a pin joined on Metal2 keeps an access point.
 ``tests/lef.test`` fails on a signal pin with no Metal2 in its PORT whose
@@ -312,13 +354,23 @@ Cells
      - Slots 6 and 9 hold S over Sb and Sb over S. Slot 5 is a break between
        the output strips and the 6-track p stack, and Sb crosses the rows
        there on Metal1.
+   * - otr_ebufn_8
+     - 13
+     - 4 / 5 in each half
+     - nb 4, pb 5, m 13, pt 5, nt 4
+     - Double height. The output p stack is one merged strip of 8 legs of 13
+       tracks in slots 4 to 11, with an empty slot of both p rows on each
+       side. nb holds 13 legs and nt 11, pb 3 and pt 1.
 
 Output stages are at least as wide as the kit's for the same drive, rounded up
 to whole tracks. The locked spec rows ``slew_*`` hold each cell's loaded
 output slew at 39 fF per unit of drive at or below its kit reference's on both
 edges. At the kit's widths otr_einvn_4 missed its rise row by 0.5 % and
 otr_mux2_2 its fall row by 0.1 %, so we gave the A device of otr_einvn_4 a
-sixth p leg and the p stacks of otr_mux2_2 6-track legs. The ratios of the
+sixth p leg and the p stacks of otr_mux2_2 6-track legs. otr_ebufn_8 has
+52 tracks (9.36 um) in each output p device, the first width above the kit's
+8.96 um that folds into four equal merged legs, and 40 tracks (7.20 um) in
+each n device, half in each n row. The ratios of the
 ``signoff run`` in the 8-core CI run named in the README, worst corner, are
 below.
 
@@ -334,6 +386,9 @@ below.
    * - otr_mux2_2
      - 0.877
      - 0.968
+   * - otr_ebufn_8
+     - 0.991
+     - 0.861
 
 Output capacitance of the tri-state cell
 ----------------------------------------
@@ -438,12 +493,9 @@ on a stale view. Datasheets will be held the same way.
 Rules for parts not yet built
 -----------------------------
 
-* A double-height cell joins the two contact runs of a merged column on Metal2
-  across the middle VDD rail. A supply strap's via stack lands Metal2 on that
-  rail, so a double-height cell must never sit with such a join under a
-  strap's via column. The block keeps these cells out of those columns, the
-  LEF notes and datasheet state the rule, and a test places one cell beside a
-  strap.
+* The block places otr_ebufn_8 on its own site under a VDD strap, and a test
+  of the placed block shows that it overlaps the strap column
+  (``brief:strap_join``).
 * Every cell gets slew rows against its kit reference at equal load. For
   otr_muxi2_2, whose output is two gated inverters in series, the kit's width
   per device is not enough to meet them.

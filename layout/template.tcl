@@ -15,7 +15,6 @@ namespace eval otr {
         sn_max      4
         sp_max      6
         s_budget    9
-        zone        6
         strip_half  0.15
         break_slots 1
         n_edge      0.59

@@ -1,4 +1,4 @@
-# Sites of the otter-fold cells beside the kit's CoreSite
+# Sites of the otter-fold cells beside the kit's CoreSite, written by layout/sites.tcl from layout/template.tcl
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

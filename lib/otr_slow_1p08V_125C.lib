@@ -56,6 +56,18 @@ library (otr_slow_1p08V_125C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
   }
+  lu_table_template (delay_7x7_2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.1872, 0.312, 0.5184, 0.864, 1.44, 2.4");
+  }
+  power_lut_template (energy_7x7_2) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.1872, 0.312, 0.5184, 0.864, 1.44, 2.4");
+  }
   cell (otr_einvn_4) {
     area : 25.4016;
     cell_leakage_power : 1181.76;
@@ -627,6 +639,245 @@ library (otr_slow_1p08V_125C) {
             "0.0118596, 0.0125305, 0.0126652, 0.0127759, 0.0128452, 0.0128578, 0.0128354", \
             "0.0124472, 0.0130607, 0.0132262, 0.0133801, 0.0133443, 0.0134166, 0.0134285", \
             "0.0138692, 0.0143641, 0.0145332, 0.0147009, 0.0147224, 0.0147736, 0.0148151" \
+          );
+        }
+      }
+    }
+  }
+  cell (otr_ebufn_8) {
+    area : 54.4320;
+    cell_leakage_power : 2686.62;
+    leakage_power () {
+      when : "!A&!TE_B";
+      value : 4472.01;
+    }
+    leakage_power () {
+      when : "!A&TE_B";
+      value : 2025.96;
+    }
+    leakage_power () {
+      when : "A&!TE_B";
+      value : 2368.88;
+    }
+    leakage_power () {
+      when : "A&TE_B";
+      value : 1879.62;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00596545;
+      rise_capacitance : 0.00596193;
+      fall_capacitance : 0.00596545;
+      max_transition : 2.5074;
+    }
+    pin (TE_B) {
+      direction : input;
+      capacitance : 0.017934;
+      rise_capacitance : 0.0178745;
+      fall_capacitance : 0.017934;
+      max_transition : 2.5074;
+    }
+    pin (Z) {
+      direction : output;
+      function : "A";
+      three_state : "TE_B";
+      capacitance : 0.0266751;
+      max_capacitance : 2.4;
+      min_capacitance : 0.001;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7_2) {
+          values ( \
+            "0.1171, 0.334068, 0.472389, 0.70046, 1.08077, 1.71441, 2.77081", \
+            "0.153155, 0.369517, 0.508127, 0.735872, 1.11676, 1.7504, 2.80659", \
+            "0.189172, 0.404955, 0.543106, 0.770213, 1.15094, 1.78557, 2.84082", \
+            "0.254399, 0.469232, 0.607485, 0.834782, 1.21419, 1.85008, 2.90626", \
+            "0.349291, 0.568069, 0.705765, 0.933935, 1.31322, 1.9468, 3.0027", \
+            "0.478293, 0.709173, 0.845474, 1.07207, 1.45237, 2.08408, 3.13557", \
+            "0.647072, 0.904419, 1.03789, 1.262, 1.64089, 2.27348, 3.32587" \
+          );
+        }
+        rise_transition (delay_7x7_2) {
+          values ( \
+            "0.041203, 0.316636, 0.505831, 0.818822, 1.34293, 2.21688, 3.67273", \
+            "0.04122, 0.31666, 0.505914, 0.818975, 1.34314, 2.21693, 3.67301", \
+            "0.041538, 0.31668, 0.505834, 0.818938, 1.34309, 2.21651, 3.67298", \
+            "0.048885, 0.316735, 0.50586, 0.818944, 1.34297, 2.21694, 3.67283", \
+            "0.06635, 0.31814, 0.50626, 0.81907, 1.34326, 2.217, 3.67326", \
+            "0.09485, 0.32541, 0.50964, 0.8205, 1.34376, 2.2167, 3.67284", \
+            "0.1399, 0.34767, 0.52088, 0.82616, 1.34683, 2.21866, 3.67366" \
+          );
+        }
+        cell_fall (delay_7x7_2) {
+          values ( \
+            "0.139678, 0.2919, 0.380245, 0.524412, 0.766043, 1.16697, 1.83506", \
+            "0.1744, 0.326958, 0.414351, 0.558759, 0.799705, 1.2007, 1.86887", \
+            "0.209646, 0.362468, 0.45046, 0.594595, 0.834698, 1.23629, 1.90401", \
+            "0.278036, 0.43055, 0.518427, 0.662085, 0.900551, 1.29927, 1.96928", \
+            "0.382106, 0.542467, 0.630047, 0.77412, 1.01443, 1.41143, 2.07837", \
+            "0.523471, 0.70092, 0.788459, 0.931597, 1.17151, 1.56901, 2.2298", \
+            "0.70854, 0.915178, 1.00469, 1.14648, 1.38441, 1.78346, 2.44276" \
+          );
+        }
+        fall_transition (delay_7x7_2) {
+          values ( \
+            "0.045548, 0.207551, 0.320807, 0.510442, 0.828947, 1.3597, 2.24359", \
+            "0.045559, 0.20756, 0.320901, 0.510345, 0.828663, 1.35911, 2.24376", \
+            "0.045638, 0.207591, 0.320956, 0.510413, 0.828972, 1.35941, 2.2437", \
+            "0.049978, 0.207959, 0.321134, 0.510553, 0.828992, 1.35974, 2.24394", \
+            "0.06928, 0.21286, 0.32325, 0.51106, 0.82889, 1.35942, 2.24339", \
+            "0.10114, 0.23071, 0.33402, 0.51627, 0.83102, 1.3603, 2.24449", \
+            "0.15015, 0.26868, 0.36031, 0.53187, 0.83903, 1.36468, 2.24657" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "TE_B";
+        timing_sense : negative_unate;
+        timing_type : three_state_enable;
+        cell_rise (delay_7x7_2) {
+          values ( \
+            "0.0414832, 0.25093, 0.388405, 0.615553, 0.995772, 1.62955, 2.68563", \
+            "0.0690984, 0.279614, 0.416884, 0.644236, 1.02452, 1.6582, 2.71427", \
+            "0.0858542, 0.305257, 0.442872, 0.670047, 1.05032, 1.68408, 2.74025", \
+            "0.106177, 0.356717, 0.494945, 0.722289, 1.10256, 1.73663, 2.7928", \
+            "0.120714, 0.455592, 0.599, 0.82761, 1.20866, 1.84272, 2.89916", \
+            "0.101604, 0.600912, 0.784294, 1.03556, 1.41908, 2.05476, 3.11205", \
+            "-0.0216675, 0.77605, 1.03799, 1.37297, 1.82523, 2.47473, 3.53523" \
+          );
+        }
+        rise_transition (delay_7x7_2) {
+          values ( \
+            "0.034856, 0.316362, 0.505922, 0.81895, 1.3432, 2.21684, 3.67312", \
+            "0.035904, 0.316307, 0.505906, 0.818971, 1.34317, 2.21691, 3.67313", \
+            "0.043859, 0.316143, 0.505957, 0.819009, 1.34309, 2.21675, 3.67282", \
+            "0.061292, 0.320981, 0.505965, 0.818931, 1.34324, 2.21664, 3.67312", \
+            "0.09774, 0.35774, 0.5256, 0.82244, 1.34321, 2.21671, 3.67323", \
+            "0.16765, 0.46891, 0.61895, 0.88001, 1.36163, 2.21706, 3.67263", \
+            "0.29953, 0.68378, 0.84774, 1.09667, 1.50961, 2.28315, 3.67911" \
+          );
+        }
+        cell_fall (delay_7x7_2) {
+          values ( \
+            "0.130703, 0.281006, 0.369153, 0.513751, 0.754723, 1.15591, 1.82423", \
+            "0.164886, 0.31523, 0.403087, 0.54759, 0.788606, 1.18977, 1.85795", \
+            "0.200147, 0.350626, 0.438439, 0.582523, 0.823671, 1.22483, 1.89314", \
+            "0.26286, 0.415308, 0.503257, 0.647213, 0.887858, 1.28901, 1.95727", \
+            "0.352152, 0.514071, 0.603144, 0.747885, 0.988745, 1.38846, 2.05738", \
+            "0.469362, 0.649953, 0.739886, 0.885793, 1.12883, 1.52888, 2.19639", \
+            "0.61682, 0.832694, 0.925692, 1.07205, 1.31473, 1.71855, 2.38519" \
+          );
+        }
+        fall_transition (delay_7x7_2) {
+          values ( \
+            "0.034892, 0.207058, 0.320757, 0.510334, 0.828635, 1.35934, 2.24409", \
+            "0.034936, 0.207079, 0.320811, 0.510501, 0.828877, 1.35965, 2.24318", \
+            "0.035063, 0.207057, 0.320822, 0.510537, 0.828964, 1.35971, 2.24401", \
+            "0.037936, 0.207409, 0.321018, 0.510624, 0.828663, 1.35948, 2.2436", \
+            "0.04661, 0.21101, 0.32312, 0.51138, 0.82911, 1.35981, 2.24408", \
+            "0.06409, 0.21923, 0.32834, 0.51452, 0.83074, 1.36039, 2.24402", \
+            "0.09409, 0.23862, 0.34099, 0.52082, 0.83402, 1.36263, 2.24584" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "TE_B";
+        timing_sense : positive_unate;
+        timing_type : three_state_disable;
+        cell_rise (delay_7x7_2) {
+          values ( \
+            "0.0855364, 0.0855364, 0.0855364, 0.0855364, 0.0855364, 0.0855364, 0.0855364", \
+            "0.121135, 0.121135, 0.121135, 0.121135, 0.121135, 0.121135, 0.121135", \
+            "0.156295, 0.156295, 0.156295, 0.156295, 0.156295, 0.156295, 0.156295", \
+            "0.19743, 0.19743, 0.19743, 0.19743, 0.19743, 0.19743, 0.19743", \
+            "0.259407, 0.259407, 0.259407, 0.259407, 0.259407, 0.259407, 0.259407", \
+            "0.345548, 0.345548, 0.345548, 0.345548, 0.345548, 0.345548, 0.345548", \
+            "0.453256, 0.453256, 0.453256, 0.453256, 0.453256, 0.453256, 0.453256" \
+          );
+        }
+        rise_transition (delay_7x7_2) {
+          values ( \
+            "0.0855364, 0.0855364, 0.0855364, 0.0855364, 0.0855364, 0.0855364, 0.0855364", \
+            "0.121135, 0.121135, 0.121135, 0.121135, 0.121135, 0.121135, 0.121135", \
+            "0.156295, 0.156295, 0.156295, 0.156295, 0.156295, 0.156295, 0.156295", \
+            "0.19743, 0.19743, 0.19743, 0.19743, 0.19743, 0.19743, 0.19743", \
+            "0.259407, 0.259407, 0.259407, 0.259407, 0.259407, 0.259407, 0.259407", \
+            "0.345548, 0.345548, 0.345548, 0.345548, 0.345548, 0.345548, 0.345548", \
+            "0.453256, 0.453256, 0.453256, 0.453256, 0.453256, 0.453256, 0.453256" \
+          );
+        }
+        cell_fall (delay_7x7_2) {
+          values ( \
+            "0.0210664, 0.0210664, 0.0210664, 0.0210664, 0.0210664, 0.0210664, 0.0210664", \
+            "0.0270952, 0.0270952, 0.0270952, 0.0270952, 0.0270952, 0.0270952, 0.0270952", \
+            "0.0267268, 0.0267268, 0.0267268, 0.0267268, 0.0267268, 0.0267268, 0.0267268", \
+            "0.0284749, 0.0284749, 0.0284749, 0.0284749, 0.0284749, 0.0284749, 0.0284749", \
+            "0.032985, 0.032985, 0.032985, 0.032985, 0.032985, 0.032985, 0.032985", \
+            "0.0425101, 0.0425101, 0.0425101, 0.0425101, 0.0425101, 0.0425101, 0.0425101", \
+            "0.0620575, 0.0620575, 0.0620575, 0.0620575, 0.0620575, 0.0620575, 0.0620575" \
+          );
+        }
+        fall_transition (delay_7x7_2) {
+          values ( \
+            "0.0210664, 0.0210664, 0.0210664, 0.0210664, 0.0210664, 0.0210664, 0.0210664", \
+            "0.0270952, 0.0270952, 0.0270952, 0.0270952, 0.0270952, 0.0270952, 0.0270952", \
+            "0.0267268, 0.0267268, 0.0267268, 0.0267268, 0.0267268, 0.0267268, 0.0267268", \
+            "0.0284749, 0.0284749, 0.0284749, 0.0284749, 0.0284749, 0.0284749, 0.0284749", \
+            "0.032985, 0.032985, 0.032985, 0.032985, 0.032985, 0.032985, 0.032985", \
+            "0.0425101, 0.0425101, 0.0425101, 0.0425101, 0.0425101, 0.0425101, 0.0425101", \
+            "0.0620575, 0.0620575, 0.0620575, 0.0620575, 0.0620575, 0.0620575, 0.0620575" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7_2) {
+          values ( \
+            "0.0261531, 0.029937, 0.0305499, 0.0307324, 0.0305012, 0.0305701, 0.0305896", \
+            "0.0258831, 0.0293977, 0.0302137, 0.0303476, 0.0306305, 0.0305806, 0.0306001", \
+            "0.0257292, 0.028973, 0.0294995, 0.0296151, 0.0299325, 0.0302887, 0.0300274", \
+            "0.0258381, 0.0281462, 0.0285345, 0.0288779, 0.0290646, 0.0298561, 0.0298756", \
+            "0.0267193, 0.0280596, 0.0286791, 0.0294221, 0.0297805, 0.0302005, 0.0301659", \
+            "0.0293132, 0.0288715, 0.0293333, 0.0300406, 0.0305762, 0.0310728, 0.0302391", \
+            "0.0356048, 0.0318604, 0.0320705, 0.0324906, 0.0334484, 0.0338543, 0.0341546" \
+          );
+        }
+        fall_power (energy_7x7_2) {
+          values ( \
+            "0.0345341, 0.0376598, 0.0379934, 0.038141, 0.0384871, 0.0385659, 0.03858", \
+            "0.0342091, 0.0372923, 0.0374378, 0.037524, 0.0377753, 0.037851, 0.0379113", \
+            "0.0340596, 0.0369476, 0.0372837, 0.0372715, 0.0373865, 0.0376522, 0.0376593", \
+            "0.0342686, 0.0365931, 0.037106, 0.0375286, 0.0377768, 0.0377614, 0.0380646", \
+            "0.0355383, 0.036499, 0.037095, 0.0376367, 0.0381863, 0.0383255, 0.0385597", \
+            "0.0388224, 0.0372992, 0.0377884, 0.0383123, 0.0387869, 0.0392418, 0.0394501", \
+            "0.0457862, 0.0402258, 0.0404183, 0.0407912, 0.041236, 0.0416796, 0.0421842" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "TE_B";
+        rise_power (energy_7x7_2) {
+          values ( \
+            "0.051472, 0.0513112, 0.0525117, 0.052354, 0.0522751, 0.0522565, 0.0522112", \
+            "0.0510692, 0.050745, 0.0508817, 0.0507704, 0.0506709, 0.0506362, 0.0506017", \
+            "0.0509995, 0.0508646, 0.0507658, 0.0506276, 0.0505194, 0.0504847, 0.0504502", \
+            "0.0511016, 0.0510757, 0.0510838, 0.0507771, 0.0505923, 0.0506893, 0.050644", \
+            "0.0515801, 0.0515118, 0.0515157, 0.0513936, 0.0511624, 0.0511741, 0.0511395", \
+            "0.0529829, 0.0528076, 0.0527617, 0.0527196, 0.0525801, 0.0525, 0.0525087", \
+            "0.0565478, 0.0558245, 0.055797, 0.0557678, 0.0556305, 0.0554651, 0.0556358" \
+          );
+        }
+        fall_power (energy_7x7_2) {
+          values ( \
+            "0.0558523, 0.055757, 0.0570265, 0.0568216, 0.056777, 0.056769, 0.0567882", \
+            "0.0553525, 0.0552967, 0.0553296, 0.0552845, 0.0552498, 0.0552458, 0.0552426", \
+            "0.0552841, 0.055187, 0.055175, 0.0549923, 0.0549968, 0.0549943, 0.0549932", \
+            "0.0553804, 0.0553704, 0.0552969, 0.0551416, 0.0550954, 0.0551335, 0.0551695", \
+            "0.0558318, 0.0558436, 0.0558306, 0.0557059, 0.0556151, 0.0554841, 0.055589", \
+            "0.0570501, 0.0570778, 0.0570741, 0.0570125, 0.0568443, 0.0567757, 0.0567171", \
+            "0.0599821, 0.0600056, 0.0600102, 0.0599806, 0.0599311, 0.0598046, 0.0597316" \
           );
         }
       }

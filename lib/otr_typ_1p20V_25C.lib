@@ -56,6 +56,18 @@ library (otr_typ_1p20V_25C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
   }
+  lu_table_template (delay_7x7_2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.1872, 0.312, 0.5184, 0.864, 1.44, 2.4");
+  }
+  power_lut_template (energy_7x7_2) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.1872, 0.312, 0.5184, 0.864, 1.44, 2.4");
+  }
   cell (otr_einvn_4) {
     area : 25.4016;
     cell_leakage_power : 319.963;
@@ -627,6 +639,245 @@ library (otr_typ_1p20V_25C) {
             "0.0156018, 0.0163116, 0.0164758, 0.0165314, 0.0166137, 0.0166918, 0.0167972", \
             "0.0172755, 0.0178862, 0.0180645, 0.0181908, 0.0182883, 0.0183326, 0.0184289", \
             "0.0211066, 0.0215335, 0.0217577, 0.0218268, 0.022004, 0.0220458, 0.0221177" \
+          );
+        }
+      }
+    }
+  }
+  cell (otr_ebufn_8) {
+    area : 54.4320;
+    cell_leakage_power : 702.289;
+    leakage_power () {
+      when : "!A&!TE_B";
+      value : 1153.31;
+    }
+    leakage_power () {
+      when : "!A&TE_B";
+      value : 299.953;
+    }
+    leakage_power () {
+      when : "A&!TE_B";
+      value : 939.64;
+    }
+    leakage_power () {
+      when : "A&TE_B";
+      value : 416.253;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00617504;
+      rise_capacitance : 0.00617005;
+      fall_capacitance : 0.00617504;
+      max_transition : 2.5074;
+    }
+    pin (TE_B) {
+      direction : input;
+      capacitance : 0.0190046;
+      rise_capacitance : 0.0185566;
+      fall_capacitance : 0.0190046;
+      max_transition : 2.5074;
+    }
+    pin (Z) {
+      direction : output;
+      function : "A";
+      three_state : "TE_B";
+      capacitance : 0.0267002;
+      max_capacitance : 2.4;
+      min_capacitance : 0.001;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7_2) {
+          values ( \
+            "0.0749746, 0.213344, 0.300881, 0.445415, 0.686663, 1.0884, 1.75781", \
+            "0.110171, 0.247476, 0.334985, 0.479647, 0.720386, 1.12226, 1.79179", \
+            "0.142344, 0.278732, 0.36603, 0.51055, 0.752105, 1.15425, 1.82283", \
+            "0.190323, 0.328508, 0.415888, 0.559681, 0.800913, 1.20313, 1.87296", \
+            "0.256469, 0.399455, 0.48656, 0.630279, 0.869771, 1.2714, 1.94119", \
+            "0.343904, 0.497564, 0.583015, 0.72649, 0.966249, 1.36509, 2.03224", \
+            "0.456283, 0.630061, 0.71457, 0.855554, 1.09514, 1.49337, 2.15914" \
+          );
+        }
+        rise_transition (delay_7x7_2) {
+          values ( \
+            "0.026229, 0.203896, 0.325916, 0.527571, 0.865312, 1.429, 2.36761", \
+            "0.026369, 0.203908, 0.325837, 0.527742, 0.865712, 1.42901, 2.36782", \
+            "0.029471, 0.203953, 0.325935, 0.527501, 0.865423, 1.42901, 2.36686", \
+            "0.037966, 0.20444, 0.326036, 0.527637, 0.865769, 1.42904, 2.36721", \
+            "0.0516, 0.20754, 0.32724, 0.52834, 0.86592, 1.42914, 2.36731", \
+            "0.0734, 0.2164, 0.33179, 0.53033, 0.86716, 1.42968, 2.36763", \
+            "0.10814, 0.24063, 0.34551, 0.53764, 0.8706, 1.43135, 2.36827" \
+          );
+        }
+        cell_fall (delay_7x7_2) {
+          values ( \
+            "0.0917141, 0.185952, 0.239287, 0.326322, 0.47158, 0.712902, 1.1148", \
+            "0.12511, 0.219614, 0.272631, 0.359584, 0.504686, 0.745953, 1.14837", \
+            "0.158106, 0.252364, 0.305224, 0.390991, 0.535195, 0.777356, 1.17952", \
+            "0.211069, 0.308652, 0.3617, 0.448305, 0.591616, 0.83143, 1.2346", \
+            "0.283746, 0.389648, 0.442967, 0.529657, 0.673126, 0.909555, 1.31113", \
+            "0.379735, 0.499297, 0.553494, 0.639739, 0.783668, 1.01987, 1.41709", \
+            "0.505663, 0.645551, 0.703732, 0.790787, 0.93367, 1.17239, 1.56585" \
+          );
+        }
+        fall_transition (delay_7x7_2) {
+          values ( \
+            "0.028902, 0.127383, 0.196041, 0.310602, 0.504248, 0.826282, 1.36347", \
+            "0.028947, 0.127513, 0.195853, 0.310967, 0.504308, 0.826443, 1.36394", \
+            "0.030159, 0.127575, 0.195984, 0.311006, 0.50444, 0.826405, 1.3639", \
+            "0.039588, 0.130075, 0.197051, 0.311423, 0.504082, 0.82604, 1.36419", \
+            "0.055712, 0.13898, 0.20242, 0.31393, 0.50493, 0.82631, 1.36328", \
+            "0.08043, 0.15694, 0.21541, 0.32218, 0.50907, 0.82863, 1.36477", \
+            "0.11731, 0.19169, 0.24293, 0.33977, 0.52056, 0.8357, 1.36693" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "TE_B";
+        timing_sense : negative_unate;
+        timing_type : three_state_enable;
+        cell_rise (delay_7x7_2) {
+          values ( \
+            "0.0284098, 0.161495, 0.248647, 0.392641, 0.633636, 1.03525, 1.70475", \
+            "0.0481516, 0.185909, 0.273187, 0.417308, 0.658343, 1.06006, 1.72938", \
+            "0.0571274, 0.20927, 0.296603, 0.440829, 0.682036, 1.08373, 1.75302", \
+            "0.0631513, 0.25541, 0.34418, 0.488746, 0.730173, 1.13214, 1.80145", \
+            "0.0524231, 0.325863, 0.432856, 0.584127, 0.826699, 1.22918, 1.89922", \
+            "-0.00908401, 0.410795, 0.556517, 0.748637, 1.01611, 1.42167, 2.09324", \
+            "-0.202055, 0.474157, 0.691427, 0.962284, 1.3138, 1.78944, 2.47674" \
+          );
+        }
+        rise_transition (delay_7x7_2) {
+          values ( \
+            "0.021915, 0.203709, 0.325917, 0.527608, 0.865703, 1.42842, 2.3678", \
+            "0.026903, 0.203576, 0.325817, 0.527502, 0.865472, 1.42881, 2.36689", \
+            "0.035194, 0.205094, 0.325745, 0.52765, 0.865345, 1.42902, 2.36703", \
+            "0.05286, 0.220372, 0.332753, 0.52846, 0.865526, 1.42876, 2.36761", \
+            "0.08687, 0.273194, 0.372654, 0.5503, 0.87033, 1.42889, 2.36687", \
+            "0.14944, 0.3792, 0.48419, 0.64628, 0.93011, 1.44949, 2.36801", \
+            "0.26386, 0.57177, 0.694, 0.87163, 1.14508, 1.59824, 2.43629" \
+          );
+        }
+        cell_fall (delay_7x7_2) {
+          values ( \
+            "0.0839071, 0.176786, 0.230103, 0.317151, 0.462238, 0.703597, 1.10569", \
+            "0.117274, 0.209897, 0.263141, 0.35017, 0.495267, 0.736695, 1.13862", \
+            "0.147863, 0.241157, 0.294305, 0.381195, 0.526306, 0.767781, 1.16978", \
+            "0.192301, 0.290775, 0.344357, 0.431391, 0.576294, 0.817594, 1.22005", \
+            "0.251415, 0.358885, 0.413534, 0.501863, 0.646692, 0.887694, 1.28946", \
+            "0.32687, 0.451151, 0.507185, 0.595952, 0.743462, 0.983502, 1.38518", \
+            "0.421423, 0.574623, 0.634589, 0.725344, 0.873191, 1.11571, 1.51457" \
+          );
+        }
+        fall_transition (delay_7x7_2) {
+          values ( \
+            "0.021718, 0.12699, 0.195898, 0.310988, 0.504369, 0.826596, 1.36346", \
+            "0.021795, 0.127045, 0.195864, 0.310992, 0.504315, 0.826785, 1.36282", \
+            "0.023045, 0.127199, 0.196083, 0.311023, 0.50411, 0.826707, 1.36355", \
+            "0.027447, 0.128923, 0.196976, 0.311106, 0.503967, 0.826103, 1.36415", \
+            "0.035984, 0.13329, 0.20032, 0.31295, 0.50507, 0.82697, 1.36297", \
+            "0.05066, 0.14254, 0.20569, 0.31701, 0.50737, 0.82827, 1.36528", \
+            "0.07456, 0.16221, 0.22049, 0.32588, 0.51279, 0.83099, 1.36545" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "TE_B";
+        timing_sense : positive_unate;
+        timing_type : three_state_disable;
+        cell_rise (delay_7x7_2) {
+          values ( \
+            "0.0558543, 0.0558543, 0.0558543, 0.0558543, 0.0558543, 0.0558543, 0.0558543", \
+            "0.0905028, 0.0905028, 0.0905028, 0.0905028, 0.0905028, 0.0905028, 0.0905028", \
+            "0.112853, 0.112853, 0.112853, 0.112853, 0.112853, 0.112853, 0.112853", \
+            "0.144003, 0.144003, 0.144003, 0.144003, 0.144003, 0.144003, 0.144003", \
+            "0.189334, 0.189334, 0.189334, 0.189334, 0.189334, 0.189334, 0.189334", \
+            "0.247692, 0.247692, 0.247692, 0.247692, 0.247692, 0.247692, 0.247692", \
+            "0.317485, 0.317485, 0.317485, 0.317485, 0.317485, 0.317485, 0.317485" \
+          );
+        }
+        rise_transition (delay_7x7_2) {
+          values ( \
+            "0.0558543, 0.0558543, 0.0558543, 0.0558543, 0.0558543, 0.0558543, 0.0558543", \
+            "0.0905028, 0.0905028, 0.0905028, 0.0905028, 0.0905028, 0.0905028, 0.0905028", \
+            "0.112853, 0.112853, 0.112853, 0.112853, 0.112853, 0.112853, 0.112853", \
+            "0.144003, 0.144003, 0.144003, 0.144003, 0.144003, 0.144003, 0.144003", \
+            "0.189334, 0.189334, 0.189334, 0.189334, 0.189334, 0.189334, 0.189334", \
+            "0.247692, 0.247692, 0.247692, 0.247692, 0.247692, 0.247692, 0.247692", \
+            "0.317485, 0.317485, 0.317485, 0.317485, 0.317485, 0.317485, 0.317485" \
+          );
+        }
+        cell_fall (delay_7x7_2) {
+          values ( \
+            "0.0156337, 0.0156337, 0.0156337, 0.0156337, 0.0156337, 0.0156337, 0.0156337", \
+            "0.0191814, 0.0191814, 0.0191814, 0.0191814, 0.0191814, 0.0191814, 0.0191814", \
+            "0.0223709, 0.0223709, 0.0223709, 0.0223709, 0.0223709, 0.0223709, 0.0223709", \
+            "0.0294983, 0.0294983, 0.0294983, 0.0294983, 0.0294983, 0.0294983, 0.0294983", \
+            "0.0440637, 0.0440637, 0.0440637, 0.0440637, 0.0440637, 0.0440637, 0.0440637", \
+            "0.073433, 0.073433, 0.073433, 0.073433, 0.073433, 0.073433, 0.073433", \
+            "0.132777, 0.132777, 0.132777, 0.132777, 0.132777, 0.132777, 0.132777" \
+          );
+        }
+        fall_transition (delay_7x7_2) {
+          values ( \
+            "0.0156337, 0.0156337, 0.0156337, 0.0156337, 0.0156337, 0.0156337, 0.0156337", \
+            "0.0191814, 0.0191814, 0.0191814, 0.0191814, 0.0191814, 0.0191814, 0.0191814", \
+            "0.0223709, 0.0223709, 0.0223709, 0.0223709, 0.0223709, 0.0223709, 0.0223709", \
+            "0.0294983, 0.0294983, 0.0294983, 0.0294983, 0.0294983, 0.0294983, 0.0294983", \
+            "0.0440637, 0.0440637, 0.0440637, 0.0440637, 0.0440637, 0.0440637, 0.0440637", \
+            "0.073433, 0.073433, 0.073433, 0.073433, 0.073433, 0.073433, 0.073433", \
+            "0.132777, 0.132777, 0.132777, 0.132777, 0.132777, 0.132777, 0.132777" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7_2) {
+          values ( \
+            "0.0326497, 0.0379353, 0.0382019, 0.0385294, 0.03842, 0.0384337, 0.0384526", \
+            "0.0322799, 0.0365252, 0.0370965, 0.0377433, 0.0375559, 0.0376776, 0.0377325", \
+            "0.0324335, 0.0353155, 0.0359432, 0.0366967, 0.0370278, 0.0374615, 0.0369284", \
+            "0.0334639, 0.0354688, 0.0361014, 0.0369593, 0.0374475, 0.0379533, 0.0381881", \
+            "0.0364526, 0.0362244, 0.0372733, 0.0377736, 0.0380231, 0.0388888, 0.0392317", \
+            "0.0437572, 0.0395462, 0.0399988, 0.0416115, 0.0413222, 0.0416239, 0.0415227", \
+            "0.0593141, 0.0484652, 0.0482506, 0.0487365, 0.0498643, 0.049314, 0.0498729" \
+          );
+        }
+        fall_power (energy_7x7_2) {
+          values ( \
+            "0.0435952, 0.047429, 0.0478129, 0.0480949, 0.0485354, 0.0486041, 0.0486705", \
+            "0.0431558, 0.0466692, 0.046848, 0.0473402, 0.0476185, 0.0476671, 0.04783", \
+            "0.0434001, 0.0463212, 0.0468966, 0.0473436, 0.0477363, 0.0479432, 0.0479894", \
+            "0.0450229, 0.0464011, 0.0472179, 0.0480714, 0.0485964, 0.0487969, 0.0489235", \
+            "0.0491703, 0.047358, 0.0480266, 0.048727, 0.0493632, 0.0499153, 0.0500129", \
+            "0.0577477, 0.0508344, 0.0512234, 0.0518082, 0.0525595, 0.0532659, 0.0532635", \
+            "0.0741128, 0.0598084, 0.0595465, 0.0597158, 0.0601519, 0.0607979, 0.0611289" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "TE_B";
+        rise_power (energy_7x7_2) {
+          values ( \
+            "0.0654505, 0.0651297, 0.0665759, 0.0663946, 0.066308, 0.0662497, 0.0661726", \
+            "0.0651205, 0.0646064, 0.0647613, 0.0645873, 0.0645199, 0.0644496, 0.0643605", \
+            "0.0652648, 0.0650251, 0.0648224, 0.0646339, 0.0646278, 0.0645575, 0.0644324", \
+            "0.0658885, 0.0657424, 0.0656562, 0.0653861, 0.0653715, 0.0654213, 0.0652481", \
+            "0.0676518, 0.0674316, 0.0672913, 0.0671316, 0.0669671, 0.0669448, 0.0668557", \
+            "0.0720546, 0.0711782, 0.0712012, 0.0710943, 0.0707342, 0.0709159, 0.0716307", \
+            "0.0816157, 0.0797024, 0.0795838, 0.0795645, 0.0796483, 0.079062, 0.0799449" \
+          );
+        }
+        fall_power (energy_7x7_2) {
+          values ( \
+            "0.0708364, 0.0706601, 0.0721572, 0.0721365, 0.072116, 0.0721241, 0.072142", \
+            "0.0703673, 0.0700746, 0.0701659, 0.0701873, 0.0701821, 0.0701899, 0.0701966", \
+            "0.0705066, 0.0702863, 0.0702057, 0.0701149, 0.070198, 0.0702085, 0.070217", \
+            "0.0711036, 0.0710621, 0.0710619, 0.0709729, 0.070986, 0.0709975, 0.0709886", \
+            "0.0726448, 0.072644, 0.0725888, 0.0723726, 0.0722754, 0.0722594, 0.0722284", \
+            "0.0762914, 0.0763331, 0.0762953, 0.0762669, 0.0760302, 0.0759819, 0.0760581", \
+            "0.0844485, 0.0845483, 0.0845126, 0.0845078, 0.0844895, 0.0843988, 0.0842079" \
           );
         }
       }

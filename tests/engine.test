@@ -351,15 +351,15 @@ test engine-exact-2 {the n row is the widest} -body {
 # LIBRARY CELLS
 # Whether the committed fold files equal the folds made here is left to
 # signoff's rebuilt check.
-test engine-cells-1 {both release-1 cells fold to state optimal} -body {
+test engine-cells-1 {every library cell folds to state optimal} -body {
     set dir [makeDirectory folds]
     set result {}
-    foreach cell {otr_einvn_4 otr_mux2_2} {
+    foreach cell {otr_einvn_4 otr_mux2_2 otr_ebufn_8} {
         lassign [run $cell --out $dir] code output
         lappend result $code [regexp {state optimal} $output] [file exists [file join $dir $cell.fold]]
     }
     set result
-} -result {0 1 1 0 1 1}
+} -result {0 1 1 0 1 1 0 1 1}
 
 # SOLVER LOG
 test engine-log-1 {the solver log stays in the run folder} -setup {

@@ -53,9 +53,14 @@ is the nearest sg13g2_stdcell cell of the same drive, from its LEF.
 |---|---|---|---|---|---|---|
 | otr_einvn_4 | Z = !A while TE_B = 0, else high impedance | 6.72 | 25.40 | sg13g2_einvn_4 | 6.24 | 23.59 |
 | otr_mux2_2 | X = S ? A1 : A0 | 5.28 | 19.96 | sg13g2_mux2_2 | 5.28 | 19.96 |
+| otr_ebufn_8 | Z = A while TE_B = 0, else high impedance | 7.20 | 54.43 | sg13g2_ebufn_8 | 12.00 | 45.36 |
 
 otr_einvn_4 is one site wider than the kit cell, because its A device has a
-sixth p leg for the loaded slew rows (`doc/library.rst`).
+sixth p leg for the loaded slew rows (`doc/library.rst`). otr_ebufn_8 is
+double height (7.56 um, site `otr_DoubleSite` in `lef/otr_sites.lef`)
+against the kit cell's single 3.78 um row, and takes 1.20 times its area.
+Each half needs its own n stack and enable inverter, because only poly and
+the merged p diffusion cross the middle VDD rail.
 
 The Liberty tables take the external load as their index, so a timing tool,
 which adds the output's own capacitance, is pessimistic by that capacitance
