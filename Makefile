@@ -118,7 +118,7 @@ bench-engine: venv
 signoff: all block
 	$(SIGNOFF) run signoff/otr.toml
 
-check: all test block signoff
+check: all block test signoff
 
 clean:
 	rm -rf build

@@ -10,17 +10,17 @@ if {$path eq ""} {
     exit 2
 }
 
-set ports {clk rst_n sel_a_d sel_b_d owner_d}
+set ports {clk rst_n sel_a_d sel_b_d owner_d rx_off_d}
 set decl {
-    "  input clk, rst_n, sel_a_d, sel_b_d, owner_d;"
+    "  input clk, rst_n, sel_a_d, sel_b_d, owner_d, rx_off_d;"
 }
 foreach name {a0 a1 b0 b1} {
     lappend ports $name
     lappend decl "  input \[[expr {$bits - 1}]:0\] $name;"
 }
-lappend ports q
-lappend decl "  output \[[expr {$bits - 1}]:0\] q;"
-lappend decl "  wire sel_a, sel_b, owner, owner_b;"
+lappend ports q rx
+lappend decl "  output \[[expr {$bits - 1}]:0\] q, rx;"
+lappend decl "  wire sel_a, sel_b, owner, owner_b, rx_off;"
 lappend decl "  wire \[[expr {$bits - 1}]:0\] ma, mb, bus;"
 
 set cells {}
@@ -33,6 +33,7 @@ proc cell {type name pins} {
 cell sg13g2_dfrbpq_1 sel_a_reg {CLK clk D sel_a_d RESET_B rst_n Q sel_a}
 cell sg13g2_dfrbpq_1 sel_b_reg {CLK clk D sel_b_d RESET_B rst_n Q sel_b}
 cell sg13g2_dfrbpq_1 owner_reg {CLK clk D owner_d RESET_B rst_n Q owner}
+cell sg13g2_dfrbpq_1 rx_off_reg {CLK clk D rx_off_d RESET_B rst_n Q rx_off}
 
 # DECODER
 # Driver a is on while owner is low and driver b while it is high, so one
@@ -47,6 +48,13 @@ for {set i 0} {$i < $bits} {incr i} {
     cell otr_einvn_4 drive_a$i [list A ma\[$i\] TE_B owner Z bus\[$i\]]
     cell otr_einvn_4 drive_b$i [list A mb\[$i\] TE_B owner_b Z bus\[$i\]]
     cell sg13g2_dfrbpq_1 q_reg$i [list CLK clk D bus\[$i\] RESET_B rst_n Q q\[$i\]]
+}
+
+# RECEIVER SIDE
+# The strong buffers carry the bus out to the receiver front end, and let go
+# of rx while rx_off is set.
+for {set i 0} {$i < $bits} {incr i} {
+    cell otr_ebufn_8 drive_rx$i [list A bus\[$i\] TE_B rx_off Z rx\[$i\]]
 }
 
 set f [open $path w]

@@ -39,7 +39,8 @@ built yet say so, and the part stays on ``signoff/pending`` until it is.
        SYNTH_NETLIST_FILES, with the bus nets dont_touch.
      - ``make block`` in every ``make check``: ``block/netlist.tcl`` writes
        the bus-select slice (8 otr_mux2_2, 8 otr_einvn_4 on a 4-bit bus with
-       two drivers per bit), all 24 instances survive floorplan, and
+       two drivers per bit, 4 otr_ebufn_8 to the receiver side), all 29
+       instances survive floorplan, and
        ``signoff run`` routed passes DRC and LVS of the routed block.
    * - R4
      - The mux_swap fault is either not rebuilt or crashes the characteriser.
@@ -255,7 +256,11 @@ Review of the changes of 2026-12-20
      - ``signoff run`` lvs of otr_ebufn_8 (one Z node over both halves);
        ``tests/lef.test``, tests ``lef-strap-*`` (Metal2 5 nm inside and
        past the keep-out, a pin over the rail, every committed double-height
-       LEF). The block under a VDD strap waits for ``brief:strap_join``.
+       LEF); ``tests/block.test``, test ``block-strap-9`` (two otr_ebufn_8
+       of the routed block under the VDD strap, one in a flipped double
+       row, with ``block-strap-1`` to ``-8`` on DEF cases 5 nm inside and
+       past the strap) and ``signoff run`` routed (DRC and LVS of that
+       block).
    * - R20
      - A disable delay timed from the start of the TE_B ramp adds 1.25 ns at
        the largest slew, and no planned check would see it.

@@ -109,6 +109,30 @@ markers after 64 passes. Both straps now sit on vias 0.31 um from the edge,
 and the p bus of otr_einvn_4 ends 0.245 um from the right edge.
 ``tests/lef.test`` holds every LEF to both rules.
 
+A pin is also written on its top layer only, with its lower layers as OBS
+(Magic's ``lef write -toplayer``). Where a pin's Metal1 pads lay under its own
+Metal2, as TE_B of otr_einvn_4 did, the detailed router generated access
+points on the pads whose vias met the pin's Metal2 too closely, and at two of
+the seven offsets in x of one row offset no access pattern was left
+(DRT-0085 in the block for drive_b3). ``tests/access.test`` places every
+cell in each orientation at all 7 offsets in x against the 0.42 um Metal2
+pitch and all 8 offsets in y against the 0.48 um Metal1 and Metal3 pitch,
+and runs OpenROAD's ``pin_access`` on them. The LEF as written before fails
+it, and the committed LEFs pass. One orientation took 196 CPU s for
+otr_einvn_4, 135 s for otr_mux2_2 and 327 s for otr_ebufn_8 on this machine,
+so the four orientations of the three cells take about 44 CPU minutes, most
+of the CI time on 2 cores.
+
+Double-height cells are placed on rows of ``otr_DoubleSite``, which
+``initialize_floorplan -additional_sites`` adds beside the CoreSite rows when
+``ADDITIONAL_SITES = otr_DoubleSite`` is set and ``lef/otr_sites.lef`` is read
+before the cell LEFs. Every second double row is flipped (MX), and VSS lies on
+both edges of every double row, as in the cell. A TopMetal1 strap drops its
+via stack onto every rail of its own net, so a double-height cell under a
+VDD strap gets a 1.84 by 0.29 um Metal2 pad over its middle rail. Cells of
+this library keep their signal Metal2 a Metal2 space clear of that pad
+(``tests/lef.test``), so no placement rule is needed.
+
 To use the library in an OpenROAD-flow-scripts design on the ihp-sg13g2
 platform, give the LEF files in ``ADDITIONAL_LEFS``, the GDS in
 ``ADDITIONAL_GDS`` and the Liberty files in ``ADDITIONAL_TYP_LIBS`` and
@@ -493,9 +517,6 @@ on a stale view. Datasheets will be held the same way.
 Rules for parts not yet built
 -----------------------------
 
-* The block places otr_ebufn_8 on its own site under a VDD strap, and a test
-  of the placed block shows that it overlaps the strap column
-  (``brief:strap_join``).
 * Every cell gets slew rows against its kit reference at equal load. For
   otr_muxi2_2, whose output is two gated inverters in series, the kit's width
   per device is not enough to meet them.

@@ -711,7 +711,10 @@ proc otr::finish {gdsdir lefdir ports} {
     property LEFsite $C(site)
     property LEFsymmetry "X Y"
     gds write $gdsdir/$name.gds
-    lef write $lefdir/$name.lef
+    # A pin is written on its top layer only and its lower layers as OBS.
+    # With Metal1 pads under the pin's own Metal2, the detailed router found
+    # no access pattern for otr_einvn_4's TE_B at some track offsets.
+    lef write $lefdir/$name.lef -toplayer
 
     set path $lefdir/$name.lef
     set f [open $path r]

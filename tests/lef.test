@@ -133,9 +133,10 @@ proc unreachable_pins {path} {
     lassign [cell_size $path] width height
     set shapes [lef_shapes $path]
     set missing {}
-    dict for {key rects} $shapes {
-        lassign $key pin layer
-        if {$pin eq "" || $layer ne "Metal1"} continue
+    set pins [lsort -unique [lmap key [dict keys $shapes] { lindex $key 0 }]]
+    foreach pin $pins {
+        if {$pin eq ""} continue
+        set rects [expr {[dict exists $shapes [list $pin Metal1]] ? [dict get $shapes [list $pin Metal1]] : {}}]
         set others {}
         dict for {other list} $shapes {
             if {[lindex $other 1] eq "Metal2" && [lindex $other 0] ne $pin} { lappend others {*}$list }

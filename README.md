@@ -19,13 +19,13 @@ of the design review and what covers each finding.
 |---|---|
 | `make` | builds the library views into `build/` |
 | `make layout` | fold files, layout, GDS and LEF only |
-| `make block` | the bus-select block of `block/` through OpenROAD-flow-scripts into `build/block` (not yet part of `make check`) |
+| `make block` | the bus-select block of `block/` through OpenROAD-flow-scripts into `build/block` |
 | `make gridcheck` | the gridded rules GR.1 to GR.7 on every cell's GDS against its fold file (`rules/gridded.drc`) |
-| `make test` | the project's own tests |
+| `make test` | the project's own tests; the block tests read the DEF that `make block` writes |
 | `make test-engine` | the folding engine's tests alone, the 30 generated cases against the reference included |
 | `make venv` | installs OR-Tools and pytest, pinned, into `build/venv` for the reference solver |
 | `make bench-engine` | CPU time of the engine and the reference on the generated cases and larger ones (not a test) |
-| `make check` | own tests, then `signoff run signoff/otr.toml` on what was just built |
+| `make check` | the library and the block, own tests, then `signoff run signoff/otr.toml` on what was just built |
 
 `make check` is the test command, and `.ci/run` calls it with an empty HOME
 after `make venv`. It fails when the sign-off verdict is FAIL or ERROR.
@@ -74,11 +74,17 @@ turned off, independent of the load. Both conventions are defined in
 registers hold the two multiplexer selects and the bus owner, eight
 otr_mux2_2 pick the data, and eight otr_einvn_4 drive a 4-bit bus, two per
 bit, one of them enabled at a time through an sg13g2_inv_1. Four more
-sg13g2_dfrbpq_1 register the bus. `block/netlist.tcl` writes the gate-level
-netlist, and `make block` takes it through OpenROAD-flow-scripts on the
-ihp-sg13g2 platform in a core of 60 by 56.7 um (15 CoreSite rows).
-signoff's routed check holds the final GDS to the kit's DRC and latch-up
-decks and to LVS against the DEF connectivity.
+sg13g2_dfrbpq_1 register the bus, and four otr_ebufn_8 drive it out to the
+receiver side (`rx`) unless a fifth register sets `rx_off`.
+`block/netlist.tcl` writes the gate-level netlist, and `make block` takes it
+through OpenROAD-flow-scripts on the ihp-sg13g2 platform in a core of 60 by
+56.7 um, with 15 CoreSite rows and 7 rows of `otr_DoubleSite` over them.
+`block/place.tcl` fixes two otr_ebufn_8 before placement with their merged
+columns under the core's VDD strap on TopMetal1, one in a double row as
+placed and one in a flipped double row, so the strap's via stacks land on
+their middle rails. `tests/block.test` reads the routed DEF and fails unless
+both lie under that strap. signoff's routed check holds the final GDS to
+the kit's DRC and latch-up decks and to LVS against the DEF connectivity.
 
 Stage times from the flow's `elapsed` report in the CI runs below, in
 seconds (stages under 1 s show as 0):
