@@ -22,7 +22,7 @@ CHAR := char/otrchar.tcl char/liberty.tcl char/cells.tcl char/char.tcl
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all fold layout gridcheck lib block check test test-engine bench-engine venv signoff clean
+.PHONY: all fold layout gridcheck lib block check test test-engine bench-engine venv signoff datasheets datasheets-check clean
 .DELETE_ON_ERROR:
 
 all: fold layout gridcheck lib $(VERILOG)
@@ -75,6 +75,16 @@ build/lib/otr_%.lib: $(NETLISTS) $(LEF) $(CHAR) signoff/otr.limits.toml
 $(VERILOG) &: $(LIBS) char/verilog.tcl
 	$(TCLSH) char/verilog.tcl
 
+# DATASHEETS
+# Pages come from the committed Liberty and LEF and from the spec figures of
+# the last signoff run, so they are made after signoff and not by make.
+datasheets:
+	$(TCLSH) char/datasheet.tcl build/doc/datasheets
+
+datasheets-check: datasheets
+	@diff -r -u doc/datasheets build/doc/datasheets || \
+		{ echo "datasheets: build/doc/datasheets differs from doc/datasheets; commit the built pages"; exit 1; }
+
 # BLOCK
 # The bus-select block through OpenROAD-flow-scripts, run from $(FLOW_HOME)
 # with its work folders under build/block/flow. The do- stage targets are
@@ -118,7 +128,7 @@ bench-engine: venv
 signoff: all block
 	$(SIGNOFF) run signoff/otr.toml
 
-check: all block test signoff
+check: all block test signoff datasheets-check
 
 clean:
 	rm -rf build

@@ -512,7 +512,20 @@ Views and sign-off
 ``make`` writes every view into ``build/``. signoff judges the committed
 copies in ``lef/``, ``lib/`` and ``verilog/``, and its rebuilt check fails when
 a freshly built view differs from the committed one, so ``make check`` fails
-on a stale view. Datasheets will be held the same way.
+on a stale view.
+
+``char/datasheet.tcl`` writes the datasheets in ``doc/datasheets`` from the
+committed Liberty of both corners, the committed LEF, the kit's LEF for the
+reference cell and the spec figures (``spec.slew_*``) of signoff's
+``report.json``. Those figures exist only after a sign-off run, which empties
+its folder first, so the rebuilt check cannot hold the datasheets. Instead
+``make check`` runs ``datasheets-check`` after ``signoff``, and it fails when
+a built page differs from its committed copy or has none, or the other way
+round. The script fails on a missing file, cell, pin, figure or table entry
+and on a table that does not match its template, and never writes a blank
+field. ``tests/datasheet.test`` reads a delay at an off-grid point against
+OpenSTA, and an energy, two capacitances and the areas against direct reads
+of the Liberty and LEF.
 
 Rules for parts not yet built
 -----------------------------

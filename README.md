@@ -25,15 +25,22 @@ of the design review and what covers each finding.
 | `make test-engine` | the folding engine's tests alone, the 30 generated cases against the reference included |
 | `make venv` | installs OR-Tools and pytest, pinned, into `build/venv` for the reference solver |
 | `make bench-engine` | CPU time of the engine and the reference on the generated cases and larger ones (not a test) |
-| `make check` | the library and the block, own tests, then `signoff run signoff/otr.toml` on what was just built |
+| `make datasheets` | a datasheet per cell into `build/doc/datasheets`, from the committed Liberty and LEF and the spec figures of the last `signoff run` |
+| `make datasheets-check` | writes the datasheets and fails when they differ from `doc/datasheets` |
+| `make check` | the library and the block, own tests, then `signoff run signoff/otr.toml` on what was just built, then `make datasheets-check` |
 
 `make check` is the test command, and `.ci/run` calls it with an empty HOME
-after `make venv`. It fails when the sign-off verdict is FAIL or ERROR.
+after `make venv`. It fails when the sign-off verdict is FAIL or ERROR, or
+when a built datasheet differs from its committed copy. The datasheets take
+their slew figures from the report of that sign-off run, so plain `make`
+does not write them.
 
 ## Tools
 
 The build needs Magic, KLayout, ngspice, netgen, OpenSTA (`sta`), HiGHS
 (Debian package `highs`), OpenROAD-flow-scripts and `signoff`, with the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`).
+The datasheets read signoff's JSON report with the `json` package of Tcllib
+(Debian package `tcllib`), which `.ci/run` installs when it is missing.
 The tests also need Python 3 with venv, and `make venv` fetches OR-Tools
 and pytest from PyPI (`tests/reference/requirements.txt`) for the
 reference solver in `tests/reference/`, which checks the engine's areas
@@ -44,6 +51,10 @@ failed is listed in `signoff/pending`, which CI prints; that list also names
 every part of the library that is not built yet.
 
 ## Cells
+
+Each cell has a one-page datasheet in `doc/datasheets/`, written by
+`char/datasheet.tcl`: function, pins, size against the kit cell, delay,
+slew, energy and leakage at both corners, drive range, and the slew rows.
 
 Widths and areas are the LEF sizes; the area is the figure `CELL.area_um2`
 of the `signoff run` in the CI runs listed below. The kit cell
