@@ -115,13 +115,15 @@ Metal2, as TE_B of otr_einvn_4 did, the detailed router generated access
 points on the pads whose vias met the pin's Metal2 too closely, and at two of
 the seven offsets in x of one row offset no access pattern was left
 (DRT-0085 in the block for drive_b3). ``tests/access.test`` places every
-cell in each orientation at all 7 offsets in x against the 0.42 um Metal2
-pitch and all 8 offsets in y against the 0.48 um Metal1 and Metal3 pitch,
-and runs OpenROAD's ``pin_access`` on them. The LEF as written before fails
-it, and the committed LEFs pass. One orientation took 196 CPU s for
-otr_einvn_4, 135 s for otr_mux2_2 and 327 s for otr_ebufn_8 on this machine,
-so the four orientations of the three cells take about 44 CPU minutes, most
-of the CI time on 2 cores.
+cell as placed (R0) and flipped (MX) at all 7 offsets in x against the
+0.42 um Metal2 pitch and all 8 offsets in y against the 0.48 um Metal1 and
+Metal3 pitch, and runs OpenROAD's ``pin_access`` on them. The mirrored
+orientations MY and R180 add no case, because mirrored Metal2 tracks are
+again tracks at one of the seven offsets; a sweep of all four with the old
+LEF stranded two offsets in each. The LEF as written before fails the test,
+and the committed LEFs pass. One orientation took 196 CPU s for otr_einvn_4,
+135 s for otr_mux2_2 and 327 s for otr_ebufn_8 on this machine, so the test
+takes about 22 CPU minutes, the largest part of the CI time on 2 cores.
 
 Double-height cells are placed on rows of ``otr_DoubleSite``, which
 ``initialize_floorplan -additional_sites`` adds beside the CoreSite rows when

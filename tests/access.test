@@ -10,8 +10,11 @@ source [file join $root tests pool.tcl]
 # wherever the placer puts it, and which placements have one depends on the
 # cell's offset against the routing tracks. tests/access.tcl places a cell
 # at every offset in one orientation; here each cell and orientation runs as
-# one openroad process.
-set orients {R0 MX MY R180}
+# one openroad process. MY and R180 are R0 and MX mirrored in x, and the
+# mirrored Metal2 tracks are again tracks at one of the same seven offsets,
+# so they add no case. A sweep of all four orientations with the LEF below
+# stranded two offsets in each.
+set orients {R0 MX}
 
 proc access_runs {runs} {
     set commands [dict create]
@@ -57,7 +60,7 @@ foreach key [lsort [dict keys $results]] {
 }
 
 test access-cells {every cell ran} -body {
-    expr {[dict size $results] - 1 == 4 * [llength [lsearch -all -inline -not [glob -directory [file join $root lef] otr_*.lef] *otr_sites.lef]]}
+    expr {[dict size $results] - 1 == [llength $orients] * [llength [lsearch -all -inline -not [glob -directory [file join $root lef] otr_*.lef] *otr_sites.lef]]}
 } -result 1
 
 cleanupTests
