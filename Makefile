@@ -1,4 +1,5 @@
 CELLS := otr_einvn_4 otr_mux2_2 otr_ebufn_8
+KITCELLS := sg13g2_einvn_4 sg13g2_mux2_2 sg13g2_ebufn_8
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 
 PDK_ROOT ?= /opt/pdk
@@ -18,11 +19,15 @@ ENGINE := engine/otrfold.tcl engine/pkgIndex.tcl engine/bin/otrfold
 FOLDS := $(CELLS:%=build/fold/%.fold)
 GRIDCHECK := $(CELLS:%=build/gridcheck/%.txt)
 CHAR := char/otrchar.tcl char/liberty.tcl char/cells.tcl char/char.tcl
+KITNETLISTS := $(KITCELLS:%=build/extracted/%.spice)
+KITLIBS := $(CORNERS:%=build/kitref/kitref_%.lib)
+KITCHAR := char/otrchar.tcl char/liberty.tcl char/kitref.tcl char/char.tcl
+COMPARE := char/compare.tcl char/otrchar.tcl char/cells.tcl char/kitref.tcl
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all fold layout gridcheck lib block check test test-engine bench-engine venv signoff datasheets datasheets-check clean
+.PHONY: all fold layout gridcheck lib kitref compare check-compare block check test test-engine bench-engine venv signoff datasheets datasheets-check clean
 .DELETE_ON_ERROR:
 
 all: fold layout gridcheck lib $(VERILOG)
@@ -85,6 +90,29 @@ datasheets-check: datasheets
 	@diff -r -u doc/datasheets build/doc/datasheets || \
 		{ echo "datasheets: build/doc/datasheets differs from doc/datasheets; commit the built pages"; exit 1; }
 
+# KIT REFERENCES
+# The kit cells of equal drive, characterised like ours on the netlists that
+# signoff extract writes from the kit's layouts, for the comparison.
+kitref: $(KITLIBS)
+
+$(KITNETLISTS): build/extracted/%.spice: signoff/kitref.toml
+	$(SIGNOFF) extract signoff/kitref.toml $*
+	@test -s $@
+
+build/kitref/kitref_%.lib: $(KITNETLISTS) $(KITCHAR) signoff/kitref.limits.toml
+	$(TCLSH) char/char.tcl $* --kit
+
+# COMPARISON
+compare: $(KITLIBS)
+	$(TCLSH) char/compare.tcl doc/compare.rst
+
+build/doc/compare.rst: $(KITLIBS) $(COMPARE) $(CORNERS:%=lib/otr_%.lib) $(CELLS:%=lef/%.lef)
+	$(TCLSH) char/compare.tcl $@
+
+check-compare: build/doc/compare.rst
+	@cmp -s doc/compare.rst $< || { diff doc/compare.rst $< | head -20; \
+		echo "compare: doc/compare.rst differs from $<; run make compare and commit it"; exit 1; }
+
 # BLOCK
 # The bus-select block through OpenROAD-flow-scripts, run from $(FLOW_HOME)
 # with its work folders under build/block/flow. The do- stage targets are
@@ -124,11 +152,13 @@ test-engine:
 bench-engine: venv
 	$(TCLSH) tests/bench_engine.tcl
 
-# OPEN and PASS exit 0, FAIL and ERROR stop here.
-signoff: all block
+# OPEN and PASS exit 0, FAIL and ERROR stop here. The kit references' run
+# comes second; kind models can list no missed delay as pending.
+signoff: all block kitref
 	$(SIGNOFF) run signoff/otr.toml
+	$(SIGNOFF) run signoff/kitref.toml
 
-check: all block test signoff datasheets-check
+check: all block kitref test check-compare signoff datasheets-check
 
 clean:
 	rm -rf build

@@ -1,7 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char otrchar.tcl]
 source [file join $root char liberty.tcl]
-source [file join $root char cells.tcl]
 
 proc workers {} {
     if {[info exists ::env(OTR_JOBS)] && [string is integer -strict $::env(OTR_JOBS)]} {
@@ -12,14 +11,30 @@ proc workers {} {
 }
 
 proc main {root argv} {
-    if {[llength $argv] < 1} { error "usage: char.tcl CORNER \[CELL ...\]" }
-    set corners [otrchar::read_corners [file join $root signoff otr.limits.toml]]
+    set kit [expr {[lsearch -exact $argv --kit] >= 0}]
+    set argv [lsearch -all -inline -not -exact $argv --kit]
+    if {[llength $argv] < 1} { error "usage: char.tcl CORNER \[--kit\] \[CELL ...\]" }
+    set limits signoff/[expr {$kit ? "kitref" : "otr"}].limits.toml
+    set corners [otrchar::read_corners [file join $root $limits]]
     set cname [lindex $argv 0]
-    if {![dict exists $corners $cname]} { error "no corner $cname in signoff/otr.limits.toml" }
+    if {![dict exists $corners $cname]} { error "no corner $cname in $limits" }
     set corner [dict get $corners $cname]
+
+    # CELLS
+    # The kit references are read from the kit's LEF and written to a library
+    # of their own, so that make lib never sees them.
+    if {$kit} {
+        source [file join $root char kitref.tcl]
+        set work [file join $root build char kitref $cname]
+        set lib [file join $root build kitref kitref_$cname.lib]
+        set kitlef [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
+    } else {
+        source [file join $root char cells.tcl]
+        set work [file join $root build char $cname]
+        set lib [file join $root build lib otr_$cname.lib]
+    }
     set names [lrange $argv 1 end]
     if {$names eq ""} { set names $otrchar::cells }
-    set work [file join $root build char $cname]
     file delete -force $work
 
     # SCREENING AND STATIC RUNS
@@ -41,7 +56,7 @@ proc main {root argv} {
                 if {![otrchar::needs_screening $arc $cases]} continue
                 set deck [file join $work $name screen_${a}_$edge deck.sp]
                 otrchar::write_deck $deck $head \
-                    [otrchar::sweep_body $name $corner $arc $cases {{0 0} {0 6} {6 0} {6 6}}]
+                    [otrchar::sweep_body $name $corner $arc $cases [otrchar::screen_points $name]]
                 lappend decks $deck
                 lappend jobs [list screen $name $a $edge]
             }
@@ -78,7 +93,7 @@ proc main {root argv} {
                 dict set swept [list $name $a $edge] $cases
                 set deck [file join $work $name table_${a}_$edge deck.sp]
                 otrchar::write_deck $deck $head \
-                    [otrchar::sweep_body $name $corner $arc $cases [otrchar::table_points $arc]]
+                    [otrchar::sweep_body $name $corner $arc $cases [otrchar::table_points $name $arc]]
                 lappend decks $deck
                 lappend tables [list $name $a $edge]
             }
@@ -116,13 +131,20 @@ proc main {root argv} {
             lappend arcs $arc $per_edge
             incr a
         }
-        dict set data $name [dict create \
-            area [otrchar::lef_area [file join $root build lef $name.lef]] \
+        if {$kit} {
+            set area [otrchar::lef_area $kitlef $name]
+        } else {
+            set area [otrchar::lef_area [file join $root build lef $name.lef]]
+        }
+        dict set data $name [dict create area $area \
             leakage $leakage caps $caps zcap $zcap arcs $arcs]
     }
 
-    set lib [file join $root build lib otr_$cname.lib]
-    otrchar::write_liberty $lib $corner $data
+    if {$kit} {
+        otrchar::write_liberty $lib $corner $data kitref "sg13g2_stdcell kit references"
+    } else {
+        otrchar::write_liberty $lib $corner $data
+    }
     set f [open [file join $work tables.tcl] w]
     puts $f [list set tables $data]
     close $f

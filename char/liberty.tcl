@@ -66,13 +66,13 @@ proc otrchar::when {state} {
 
 # data: cell -> dict with area, leakage {state watts ...}, caps {pin {rise fall}},
 # zcap, arcs {arc tables ...} where tables is edge -> {delay slew energy}.
-proc otrchar::write_liberty {path corner data} {
+proc otrchar::write_liberty {path corner data {prefix otr} {about "otter-fold cells"}} {
     variable slews
-    set name otr_[dict get $corner name]
+    set name ${prefix}_[dict get $corner name]
     file mkdir [file dirname $path]
     set out [open $path w]
     puts $out "library ($name) \{"
-    puts $out "  comment : \"otter-fold cells, written by char/char.tcl from ngspice runs on the netlists of signoff extract\";"
+    puts $out "  comment : \"$about, written by char/char.tcl from ngspice runs on the netlists of signoff extract\";"
     foreach line {
         {delay_model : table_lookup;}
         {capacitive_load_unit (1, pf);}
@@ -119,13 +119,14 @@ proc otrchar::write_liberty {path corner data} {
         }
     }
     dict for {key number} $templates {
-        puts $out "  lu_table_template (delay_7x7_$number) \{"
+        set size [llength $slews]x[llength [split $key ,]]
+        puts $out "  lu_table_template (delay_${size}_$number) \{"
         puts $out "    variable_1 : input_net_transition;"
         puts $out "    variable_2 : total_output_net_capacitance;"
         puts $out "    index_1 (\"[otrchar::lib_numbers $slews]\");"
         puts $out "    index_2 (\"[otrchar::lib_numbers [split $key ,]]\");"
         puts $out "  \}"
-        puts $out "  power_lut_template (energy_7x7_$number) \{"
+        puts $out "  power_lut_template (energy_${size}_$number) \{"
         puts $out "    variable_1 : input_transition_time;"
         puts $out "    variable_2 : total_output_net_capacitance;"
         puts $out "    index_1 (\"[otrchar::lib_numbers $slews]\");"
@@ -134,10 +135,11 @@ proc otrchar::write_liberty {path corner data} {
     }
 
     dict for {cell entry} $data {
-        set number [dict get $templates [join [otrchar::cell_loads $cell] ,]]
-        set delay_t delay_7x7_$number
-        set energy_t energy_7x7_$number
         set loads [otrchar::cell_loads $cell]
+        set number [dict get $templates [join $loads ,]]
+        set size [llength $slews]x[llength $loads]
+        set delay_t delay_${size}_$number
+        set energy_t energy_${size}_$number
         puts $out "  cell ($cell) \{"
         puts $out "    area : [format %.4f [dict get $entry area]];"
         set watts [lmap {state p} [dict get $entry leakage] { set p }]

@@ -52,28 +52,46 @@ proc otrchar::get {name key} {
 
 # LOADS
 # As the kit's tables: the first point stays, the others scale with drive.
+# A cell's own -loads replaces the points at drive 1.
 
 proc otrchar::cell_loads {name} {
     variable loads
+    variable cell
     set drive [otrchar::get $name drive]
     if {![string is double -strict $drive] || $drive <= 0} {
         error "cell $name: drive '$drive' is no positive number"
     }
-    set result [list [lindex $loads 0]]
-    foreach load [lrange $loads 1 end] {
+    set grid [expr {[dict exists $cell($name) loads] ? [dict get $cell($name) loads] : $loads}]
+    set result [list [lindex $grid 0]]
+    foreach load [lrange $grid 1 end] {
         lappend result [format %.6g [expr {$load * $drive}]]
     }
     return $result
 }
 
-proc otrchar::lef_area {path} {
+# Width and height of a LEF macro; without a name, of the file's first SIZE
+proc otrchar::lef_size {path {macro ""}} {
     if {![file readable $path]} { error "$path: cannot read the LEF" }
     set f [open $path r]
     set text [read $f]
     close $f
+    if {$macro ne ""} {
+        if {![regexp -line "^\\s*MACRO\\s+[string map {. \\.} $macro]\\s*\$" $text whole]} {
+            error "$path: no macro $macro"
+        }
+        set start [string first $whole $text]
+        set end [string first "END $macro" $text $start]
+        if {$end < 0} { error "$path: macro $macro has no END" }
+        set text [string range $text $start $end]
+    }
     if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text - w h]} {
         error "$path: no SIZE"
     }
+    return [list $w $h]
+}
+
+proc otrchar::lef_area {path {macro ""}} {
+    lassign [otrchar::lef_size $path $macro] w h
     return [expr {$w * $h}]
 }
 
@@ -616,13 +634,22 @@ proc otrchar::sweep_body {name corner arc cases points} {
 
 # Points of a table run. A disable delay does not depend on the load, so it
 # is run at the first load only.
-proc otrchar::table_points {arc} {
+proc otrchar::table_points {name arc} {
+    variable slews
     set points {}
-    set columns [expr {[dict get $arc kind] eq "disable" ? 1 : 7}]
-    for {set i 0} {$i < 7} {incr i} {
+    set columns [expr {[dict get $arc kind] eq "disable" ? 1 : [llength [otrchar::cell_loads $name]]}]
+    for {set i 0} {$i < [llength $slews]} {incr i} {
         for {set j 0} {$j < $columns} {incr j} { lappend points [list $i $j] }
     }
     return $points
+}
+
+# The four corner points of a table, where cases are screened
+proc otrchar::screen_points {name} {
+    variable slews
+    set i [expr {[llength $slews] - 1}]
+    set j [expr {[llength [otrchar::cell_loads $name]] - 1}]
+    return [list {0 0} [list 0 $j] [list $i 0] [list $i $j]]
 }
 
 # Cases of an arc edge that the table run sweeps. A non-unate arc keeps
@@ -651,7 +678,7 @@ proc otrchar::figures {name corner arc case load values} {
 proc otrchar::slowest_cases {name corner arc cases results} {
     set loads [otrchar::cell_loads $name]
     set keep {}
-    foreach point {{0 0} {0 6} {6 0} {6 6}} {
+    foreach point [otrchar::screen_points $name] {
         lassign $point i j
         set delays {}
         for {set c 0} {$c < [llength $cases]} {incr c} {
@@ -674,16 +701,17 @@ proc otrchar::slowest_cases {name corner arc cases results} {
 # and every case on its own under "states" (each case's state of the other
 # inputs with its energy table).
 proc otrchar::table {name corner arc cases results} {
+    variable slews
     set loads [otrchar::cell_loads $name]
     set disable [expr {[dict get $arc kind] eq "disable"}]
     set delay {}
     set slew {}
     set energy [lrepeat [llength $cases] {}]
-    for {set i 0} {$i < 7} {incr i} {
+    for {set i 0} {$i < [llength $slews]} {incr i} {
         set drow {}
         set srow {}
         set erows [lrepeat [llength $cases] {}]
-        for {set j 0} {$j < 7} {incr j} {
+        for {set j 0} {$j < [llength $loads]} {incr j} {
             set best ""
             set column [expr {$disable ? 0 : $j}]
             for {set c 0} {$c < [llength $cases]} {incr c} {

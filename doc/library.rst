@@ -508,6 +508,49 @@ output's capacitance, so ``tests/char_sim.test`` checks those:
 * a 10 fF load step against 12 fC, and one delay with a ten times smaller
   time step.
 
+Kit references
+--------------
+
+The kit's own tables are no fair reference for our cells: signoff's arcs
+check finds those of sg13g2_mux2_2 5 to 9 % slower than ngspice on the kit's
+extracted layout. We therefore characterise the kit cell of equal drive,
+sg13g2_einvn_4, sg13g2_mux2_2 and sg13g2_ebufn_8, with our own characteriser
+on the netlists that ``signoff extract`` writes from the kit's layouts with
+capacitance. ``char/kitref.tcl`` holds their entries, and ``make kitref``
+writes ``build/kitref/kitref_CORNER.lib``. A second sign-off configuration of
+kind models, ``signoff/kitref.toml`` with the locked limits, judges that
+Liberty. Its reference check holds our tables of the kit cells to the kit's
+own, at most 10 % apart in the median; they are 2.5 % apart at
+typ_1p20V_25C and 2.0 % at slow_1p08V_125C.
+
+At slow input slews the fall delay of sg13g2_einvn_4 bends sharply below
+93.6 fF. In the middle of the first load interval (input slew 1.885 ns,
+47.3 fF) the table gave 312.9 ps against ngspice's 371.6 ps, so that cell's
+tables take three more load points, at 1/16, 1/4 and 1/2 of the interval.
+The same point of otr_einvn_4 lies 14 % below ngspice (294 against 342 ps),
+which the arcs check of our own library does not sample.
+
+Three arcs items of the kit references fail, all on the enabling edge of
+sg13g2_ebufn_8 at slow_1p08V_125C with 1 fF of load: the delay (116.4 ps
+against 103.2 ps) and slew (87.8 against 98.5 ps) at an input slew of 0.641 ns, and the delay
+at 2.507 ns (-40.3 against -79.5 ps). The enable p devices and the data p
+devices meet on a node that floats while the driver is off. Our
+characteriser holds Z low from the operating point, so that node relaxes to
+0.20 V before the edge. signoff starts with Z floating at the operating
+point (1.07 V) and pulls it low for about 1.5 ns, which leaves the node at
+0.36 V. Run from that start, our deck gives 103.5 ps and 97.9 ps. This is
+the start that the pending row of otr_einvn_4 describes, and the same start
+gave sg13g2_einvn_4 at slow_1p08V_125C -57.8 ps against the table's
+-16.6 ps at 2.507 ns and 1 fF, an item that the check no longer samples
+since the load points were added. Kind models admits no pending row for a
+missed delay or slew, so ``signoff run signoff/kitref.toml`` fails, and
+``make check`` with it.
+
+``make compare`` reads our Liberty files and those of the kit references at
+an input slew of 0.0966 ns and 39 fF per unit of drive and writes the
+document *Comparison with the kit*. ``make check`` builds it again and fails
+when it differs from the committed copy.
+
 Views and sign-off
 ------------------
 

@@ -89,6 +89,16 @@ test results-2 {a result that is no number} -body {
 test lef-1 {a LEF without SIZE} -body {
     otrchar::lef_area [file join $cases no_size.lef]
 } -returnCodes error -match glob -result {*no_size.lef: no SIZE}
+set kitlef [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
+test lef-2 {one macro of the kit's LEF} -body {
+    list [otrchar::lef_size $kitlef sg13g2_ebufn_8] [otrchar::lef_size $kitlef sg13g2_einvn_4]
+} -result {{12 3.78} {6.24 3.78}}
+test lef-3 {a macro that the LEF lacks} -body {
+    otrchar::lef_size $kitlef sg13g2_einvn_3
+} -returnCodes error -match glob -result {*sg13g2_stdcell.lef: no macro sg13g2_einvn_3}
+test lef-4 {a macro without SIZE} -body {
+    otrchar::lef_area [file join $cases no_size.lef] x
+} -returnCodes error -match glob -result {*no_size.lef: no SIZE}
 
 # A rising output takes C V^2 of the supply's energy into its load: 100 fC from
 # 1.2 V is 0.12 pJ, less 10 fF x 1.44 V^2 = 0.0144 pJ, leaves 0.1056 pJ.
@@ -202,6 +212,18 @@ test loads-3 {a drive that is no number} -setup {
 } -body {
     otrchar::cell_loads otr_bad
 } -returnCodes error -result {cell otr_bad: drive 'four' is no positive number}
+test loads-8 {a cell's own load points, scaled past the first} -setup {
+    otrchar::cell otr_fine -drive 4 -inputs A -output Y -function !A -kit {sg13g2_inv_4 4} \
+        -loads {0.001 0.0014625 0.00585 0.0117 0.0234 0.039 0.0648 0.108 0.18 0.3}
+} -body {
+    otrchar::cell_loads otr_fine
+} -result {0.001 0.00585 0.0234 0.0468 0.0936 0.156 0.2592 0.432 0.72 1.2}
+test loads-9 {table and screening points follow the cell's loads} -body {
+    set arc [lindex [otrchar::arcs otr_fine] 0]
+    set disable [dict replace $arc kind disable]
+    list [llength [otrchar::table_points otr_fine $arc]] [llength [otrchar::table_points otr_fine $disable]] \
+        [otrchar::screen_points otr_fine] [otrchar::screen_points otr_mux2_2]
+} -result {70 7 {{0 0} {0 9} {6 0} {6 9}} {{0 0} {0 6} {6 0} {6 6}}}
 foreach name $library {
     foreach corner {typ_1p20V_25C slow_1p08V_125C} {
         test loads-kit-$name-$corner "largest load of $name against its kit cell" -body {

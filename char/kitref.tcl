@@ -1,0 +1,16 @@
+# Kit references of the comparison, characterised on the netlists that
+# signoff extract writes from the kit's layout (signoff/kitref.toml).
+
+# At slow input slews the fall delay of sg13g2_einvn_4 bends sharply below
+# 0.0234 pF per unit of drive, and signoff's arcs check found the table 16 %
+# fast in the middle of that interval, so it takes points at 1/16, 1/4 and
+# 1/2 of it.
+otrchar::cell sg13g2_einvn_4 -drive 4 -inputs {A TE_B} -output Z \
+    -function "!A" -three_state TE_B -kit {sg13g2_einvn_4 4} \
+    -loads {0.001 0.0014625 0.00585 0.0117 0.0234 0.039 0.0648 0.108 0.18 0.3}
+
+otrchar::cell sg13g2_mux2_2 -drive 2 -inputs {A0 A1 S} -output X \
+    -function "(!S&A0)|(S&A1)" -kit {sg13g2_mux2_2 2}
+
+otrchar::cell sg13g2_ebufn_8 -drive 8 -inputs {A TE_B} -output Z \
+    -function "A" -three_state TE_B -kit {sg13g2_ebufn_8 8}

@@ -1,0 +1,919 @@
+.. Written by make compare (char/compare.tcl); make check fails where it differs from a new run.
+
+Comparison with the kit
+=======================
+
+Each cell is set against its kit reference, the sg13g2_stdcell cell of equal
+drive. Both are characterised by our characteriser (char/char.tcl), ours on
+the netlists that signoff extract writes from our layouts and the kit's on
+those that it writes from the kit's layouts with capacitance, so the ratios
+compare circuits and not characterisers. signoff's reference check holds our
+tables of the kit cells to the kit's own, with a median error of at most 10 %.
+The kit's published figure stands beside each for reference only, because
+signoff's arcs check finds the kit's tables of sg13g2_mux2_2 5 to 9 % slower
+than ngspice on the kit's own extracted layout.
+
+Run
+---
+
+.. list-table:: Liberty files
+   :header-rows: 1
+
+   * - Corner
+     - otter-fold
+     - Kit cells, our tables
+     - Kit's tables
+   * - typ_1p20V_25C
+     - lib/otr_typ_1p20V_25C.lib
+     - build/kitref/kitref_typ_1p20V_25C.lib
+     - $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, revision 0.1.4
+   * - slow_1p08V_125C
+     - lib/otr_slow_1p08V_125C.lib
+     - build/kitref/kitref_slow_1p08V_125C.lib
+     - $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib, revision 0.1.4
+
+Sizes are those of our LEF files in lef/ and of the kit's
+sg13g2_stdcell.lef.
+
+Method
+------
+
+Every figure is read at an input slew of 0.0966 ns and a load of 0.039 pF
+per unit of drive, from the tables of the output pin. Where the kit gives
+one arc per side state, the greatest is taken, and energy comes from the
+power group without a when condition. A table is interpolated bilinearly
+between grid points, as timing tools do, and such a figure is marked with an
+asterisk. The load falls on a grid point of every table our characteriser
+writes, because its loads scale with drive. The kit's tables of three-state
+cells add the output's own capacitance to the load index, so its figures of
+those cells are interpolated.
+
+Output edges are named as in Liberty: the rising entry of a disable arc is
+the output going from 0 to high impedance, and our characteriser gives a
+disable arc its delay as its slew. An edge on which a cell returns charge to
+the supply has a negative energy and gets no ratio (n/a), as does a figure
+that neither of our files holds; the rise + fall row is the pin's energy
+over a whole cycle, which signoff's arcs check also compares. The kit's
+energies follow its own characteriser's definitions (it gives TE_B of
+sg13g2_einvn_4 a falling energy of 0), so they are the least comparable of
+its figures. Leakage is Liberty's cell_leakage_power, which our
+characteriser writes as the mean over all input states. A two-state output
+has no capacitance in any of the three files. "none" marks a figure that a
+Liberty file does not hold. Every ratio is ours over the kit cell's, both
+from our tables.
+
+Area
+----
+
+.. list-table:: LEF sizes (um) and the kit's Liberty area (um2)
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Kit cell
+     - Kit size
+     - Area ratio
+     - Kit's Liberty area
+   * - otr_einvn_4
+     - 6.72 x 3.78
+     - sg13g2_einvn_4
+     - 6.24 x 3.78
+     - 1.077
+     - 23.59
+   * - otr_mux2_2
+     - 5.28 x 3.78
+     - sg13g2_mux2_2
+     - 5.28 x 3.78
+     - 1.000
+     - 19.96
+   * - otr_ebufn_8
+     - 7.20 x 7.56
+     - sg13g2_ebufn_8
+     - 12.00 x 3.78
+     - 1.200
+     - 45.36
+
+otr_einvn_4 against sg13g2_einvn_4
+----------------------------------
+
+.. list-table:: typ_1p20V_25C, 0.0966 ns and 0.156 pF: lib/otr_typ_1p20V_25C.lib against build/kitref/kitref_typ_1p20V_25C.lib
+   :header-rows: 1
+
+   * - Figure
+     - Edge
+     - otr_einvn_4
+     - sg13g2_einvn_4, our tables
+     - Ratio
+     - sg13g2_einvn_4, kit's tables
+   * - Delay A to Z (ps)
+     - rise
+     - 260.9
+     - 276.1
+     - 0.945
+     - 278.6 *
+   * - Delay A to Z (ps)
+     - fall
+     - 183.3
+     - 209.1
+     - 0.877
+     - 214.8 *
+   * - Delay TE_B to Z, enable (ps)
+     - rise
+     - 261.2
+     - 276.3
+     - 0.945
+     - 276.6 *
+   * - Delay TE_B to Z, enable (ps)
+     - fall
+     - 252.8
+     - 252.2
+     - 1.002
+     - none
+   * - Delay TE_B to Z, disable (ps)
+     - rise
+     - 88.77
+     - 76.87
+     - 1.155
+     - 83.37 *
+   * - Delay TE_B to Z, disable (ps)
+     - fall
+     - 20.49
+     - 23.25
+     - 0.881
+     - none
+   * - Slew A to Z (ps)
+     - rise
+     - 302.0
+     - 325.4
+     - 0.928
+     - 311.3 *
+   * - Slew A to Z (ps)
+     - fall
+     - 186.2
+     - 220.0
+     - 0.846
+     - 207.3 *
+   * - Slew TE_B to Z, enable (ps)
+     - rise
+     - 301.8
+     - 325.4
+     - 0.928
+     - 310.9 *
+   * - Slew TE_B to Z, enable (ps)
+     - fall
+     - 186.8
+     - 220.0
+     - 0.849
+     - none
+   * - Slew TE_B to Z, disable (ps)
+     - rise
+     - 88.77
+     - 76.87
+     - 1.155
+     - 83.37 *
+   * - Slew TE_B to Z, disable (ps)
+     - fall
+     - 20.49
+     - 23.25
+     - 0.881
+     - none
+   * - Energy A (fJ)
+     - rise
+     - 20.22
+     - 14.98
+     - 1.350
+     - 7.153 *
+   * - Energy A (fJ)
+     - fall
+     - -1.247
+     - -1.631
+     - n/a
+     - 7.164 *
+   * - Energy A (fJ)
+     - rise + fall
+     - 18.97
+     - 13.35
+     - 1.422
+     - 14.32 *
+   * - Energy TE_B (fJ)
+     - rise
+     - 34.97
+     - 28.41
+     - 1.231
+     - 15.26 *
+   * - Energy TE_B (fJ)
+     - fall
+     - 26.93
+     - 21.03
+     - 1.281
+     - 0.000
+   * - Energy TE_B (fJ)
+     - rise + fall
+     - 61.90
+     - 49.45
+     - 1.252
+     - 15.26 *
+   * - Leakage, mean of states (pW)
+     -
+     - 320.0
+     - 287.8
+     - 1.112
+     - 477.3
+   * - Z capacitance, driver off (fF)
+     -
+     - 14.98
+     - 11.59
+     - 1.292
+     - 11.78
+
+.. list-table:: slow_1p08V_125C, 0.0966 ns and 0.156 pF: lib/otr_slow_1p08V_125C.lib against build/kitref/kitref_slow_1p08V_125C.lib
+   :header-rows: 1
+
+   * - Figure
+     - Edge
+     - otr_einvn_4
+     - sg13g2_einvn_4, our tables
+     - Ratio
+     - sg13g2_einvn_4, kit's tables
+   * - Delay A to Z (ps)
+     - rise
+     - 393.4
+     - 416.4
+     - 0.945
+     - 414.5 *
+   * - Delay A to Z (ps)
+     - fall
+     - 280.6
+     - 323.2
+     - 0.868
+     - 319.9 *
+   * - Delay TE_B to Z, enable (ps)
+     - rise
+     - 394.5
+     - 419.3
+     - 0.941
+     - 416.9 *
+   * - Delay TE_B to Z, enable (ps)
+     - fall
+     - 387.7
+     - 390.9
+     - 0.992
+     - none
+   * - Delay TE_B to Z, disable (ps)
+     - rise
+     - 119.3
+     - 105.2
+     - 1.133
+     - 114.6 *
+   * - Delay TE_B to Z, disable (ps)
+     - fall
+     - 31.26
+     - 35.09
+     - 0.891
+     - none
+   * - Slew A to Z (ps)
+     - rise
+     - 468.8
+     - 504.3
+     - 0.930
+     - 484.2 *
+   * - Slew A to Z (ps)
+     - fall
+     - 306.7
+     - 362.1
+     - 0.847
+     - 334.1 *
+   * - Slew TE_B to Z, enable (ps)
+     - rise
+     - 468.7
+     - 504.3
+     - 0.929
+     - 483.9 *
+   * - Slew TE_B to Z, enable (ps)
+     - fall
+     - 307.5
+     - 362.2
+     - 0.849
+     - none
+   * - Slew TE_B to Z, disable (ps)
+     - rise
+     - 119.3
+     - 105.2
+     - 1.133
+     - 114.6 *
+   * - Slew TE_B to Z, disable (ps)
+     - fall
+     - 31.26
+     - 35.09
+     - 0.891
+     - none
+   * - Energy A (fJ)
+     - rise
+     - 16.30
+     - 12.02
+     - 1.356
+     - 5.858 *
+   * - Energy A (fJ)
+     - fall
+     - -0.567
+     - -0.965
+     - n/a
+     - 5.819 *
+   * - Energy A (fJ)
+     - rise + fall
+     - 15.73
+     - 11.05
+     - 1.423
+     - 11.68 *
+   * - Energy TE_B (fJ)
+     - rise
+     - 27.45
+     - 22.18
+     - 1.238
+     - 11.45 *
+   * - Energy TE_B (fJ)
+     - fall
+     - 21.47
+     - 16.65
+     - 1.290
+     - 0.000
+   * - Energy TE_B (fJ)
+     - rise + fall
+     - 48.92
+     - 38.82
+     - 1.260
+     - 11.45 *
+   * - Leakage, mean of states (pW)
+     -
+     - 1181.8
+     - 1075.7
+     - 1.099
+     - 1402.5
+   * - Z capacitance, driver off (fF)
+     -
+     - 15.01
+     - 11.61
+     - 1.294
+     - 11.11
+
+otr_mux2_2 against sg13g2_mux2_2
+--------------------------------
+
+.. list-table:: typ_1p20V_25C, 0.0966 ns and 0.078 pF: lib/otr_typ_1p20V_25C.lib against build/kitref/kitref_typ_1p20V_25C.lib
+   :header-rows: 1
+
+   * - Figure
+     - Edge
+     - otr_mux2_2
+     - sg13g2_mux2_2, our tables
+     - Ratio
+     - sg13g2_mux2_2, kit's tables
+   * - Delay A0 to X (ps)
+     - rise
+     - 248.3
+     - 230.5
+     - 1.077
+     - 250.0
+   * - Delay A0 to X (ps)
+     - fall
+     - 249.2
+     - 254.5
+     - 0.979
+     - 278.6
+   * - Delay A1 to X (ps)
+     - rise
+     - 247.3
+     - 233.1
+     - 1.061
+     - 249.4
+   * - Delay A1 to X (ps)
+     - fall
+     - 248.7
+     - 258.6
+     - 0.962
+     - 278.7
+   * - Delay S to X (ps)
+     - rise
+     - 285.2
+     - 275.8
+     - 1.034
+     - 282.9
+   * - Delay S to X (ps)
+     - fall
+     - 282.0
+     - 298.1
+     - 0.946
+     - 310.0
+   * - Slew A0 to X (ps)
+     - rise
+     - 148.3
+     - 168.6
+     - 0.879
+     - 170.5
+   * - Slew A0 to X (ps)
+     - fall
+     - 136.0
+     - 140.5
+     - 0.968
+     - 144.6
+   * - Slew A1 to X (ps)
+     - rise
+     - 148.2
+     - 169.3
+     - 0.875
+     - 171.0
+   * - Slew A1 to X (ps)
+     - fall
+     - 136.0
+     - 140.9
+     - 0.965
+     - 144.6
+   * - Slew S to X (ps)
+     - rise
+     - 148.1
+     - 168.8
+     - 0.878
+     - 170.3
+   * - Slew S to X (ps)
+     - fall
+     - 133.5
+     - 138.3
+     - 0.965
+     - 140.7
+   * - Energy A0 (fJ)
+     - rise
+     - 11.00
+     - 9.130
+     - 1.205
+     - 13.11
+   * - Energy A0 (fJ)
+     - fall
+     - 15.64
+     - 14.45
+     - 1.082
+     - 13.03
+   * - Energy A0 (fJ)
+     - rise + fall
+     - 26.64
+     - 23.58
+     - 1.130
+     - 26.14
+   * - Energy A1 (fJ)
+     - rise
+     - 10.66
+     - 8.073
+     - 1.320
+     - 13.22
+   * - Energy A1 (fJ)
+     - fall
+     - 16.03
+     - 15.88
+     - 1.010
+     - 13.05
+   * - Energy A1 (fJ)
+     - rise + fall
+     - 26.68
+     - 23.95
+     - 1.114
+     - 26.27
+   * - Energy S (fJ)
+     - rise
+     - 20.26
+     - 17.66
+     - 1.148
+     - 13.58
+   * - Energy S (fJ)
+     - fall
+     - 15.48
+     - 17.02
+     - 0.910
+     - 13.26
+   * - Energy S (fJ)
+     - rise + fall
+     - 35.75
+     - 34.68
+     - 1.031
+     - 26.84
+   * - Leakage, mean of states (pW)
+     -
+     - 286.6
+     - 282.5
+     - 1.015
+     - 309.3
+   * - X capacitance (fF)
+     -
+     - none
+     - none
+     - n/a
+     - none
+
+.. list-table:: slow_1p08V_125C, 0.0966 ns and 0.078 pF: lib/otr_slow_1p08V_125C.lib against build/kitref/kitref_slow_1p08V_125C.lib
+   :header-rows: 1
+
+   * - Figure
+     - Edge
+     - otr_mux2_2
+     - sg13g2_mux2_2, our tables
+     - Ratio
+     - sg13g2_mux2_2, kit's tables
+   * - Delay A0 to X (ps)
+     - rise
+     - 378.9
+     - 347.2
+     - 1.091
+     - 371.4
+   * - Delay A0 to X (ps)
+     - fall
+     - 380.6
+     - 389.0
+     - 0.978
+     - 417.0
+   * - Delay A1 to X (ps)
+     - rise
+     - 377.1
+     - 352.3
+     - 1.070
+     - 371.0
+   * - Delay A1 to X (ps)
+     - fall
+     - 379.8
+     - 396.2
+     - 0.959
+     - 417.5
+   * - Delay S to X (ps)
+     - rise
+     - 439.3
+     - 420.2
+     - 1.046
+     - 428.9
+   * - Delay S to X (ps)
+     - fall
+     - 433.4
+     - 458.8
+     - 0.945
+     - 474.3
+   * - Slew A0 to X (ps)
+     - rise
+     - 229.8
+     - 261.4
+     - 0.879
+     - 264.1
+   * - Slew A0 to X (ps)
+     - fall
+     - 221.6
+     - 228.6
+     - 0.970
+     - 233.9
+   * - Slew A1 to X (ps)
+     - rise
+     - 229.7
+     - 261.8
+     - 0.877
+     - 264.1
+   * - Slew A1 to X (ps)
+     - fall
+     - 221.6
+     - 228.7
+     - 0.969
+     - 234.1
+   * - Slew S to X (ps)
+     - rise
+     - 229.6
+     - 261.3
+     - 0.879
+     - 264.2
+   * - Slew S to X (ps)
+     - fall
+     - 218.1
+     - 225.2
+     - 0.969
+     - 228.9
+   * - Energy A0 (fJ)
+     - rise
+     - 8.563
+     - 7.457
+     - 1.148
+     - 9.706
+   * - Energy A0 (fJ)
+     - fall
+     - 12.55
+     - 11.62
+     - 1.080
+     - 10.26
+   * - Energy A0 (fJ)
+     - rise + fall
+     - 21.11
+     - 19.08
+     - 1.107
+     - 19.96
+   * - Energy A1 (fJ)
+     - rise
+     - 8.301
+     - 6.614
+     - 1.255
+     - 9.827
+   * - Energy A1 (fJ)
+     - fall
+     - 12.85
+     - 12.79
+     - 1.004
+     - 10.22
+   * - Energy A1 (fJ)
+     - rise + fall
+     - 21.15
+     - 19.41
+     - 1.090
+     - 20.05
+   * - Energy S (fJ)
+     - rise
+     - 15.86
+     - 14.11
+     - 1.124
+     - 10.98
+   * - Energy S (fJ)
+     - fall
+     - 12.44
+     - 13.76
+     - 0.904
+     - 11.02
+   * - Energy S (fJ)
+     - rise + fall
+     - 28.31
+     - 27.88
+     - 1.015
+     - 21.99
+   * - Leakage, mean of states (pW)
+     -
+     - 1450.1
+     - 1347.3
+     - 1.076
+     - 1363.3
+   * - X capacitance (fF)
+     -
+     - none
+     - none
+     - n/a
+     - none
+
+otr_ebufn_8 against sg13g2_ebufn_8
+----------------------------------
+
+.. list-table:: typ_1p20V_25C, 0.0966 ns and 0.312 pF: lib/otr_typ_1p20V_25C.lib against build/kitref/kitref_typ_1p20V_25C.lib
+   :header-rows: 1
+
+   * - Figure
+     - Edge
+     - otr_ebufn_8
+     - sg13g2_ebufn_8, our tables
+     - Ratio
+     - sg13g2_ebufn_8, kit's tables
+   * - Delay A to Z (ps)
+     - rise
+     - 335.0
+     - 330.5
+     - 1.013
+     - 338.5 *
+   * - Delay A to Z (ps)
+     - fall
+     - 272.6
+     - 275.7
+     - 0.989
+     - 286.2 *
+   * - Delay TE_B to Z, enable (ps)
+     - rise
+     - 273.2
+     - 279.9
+     - 0.976
+     - 282.0 *
+   * - Delay TE_B to Z, enable (ps)
+     - fall
+     - 263.1
+     - 286.2
+     - 0.919
+     - 404.3 *
+   * - Delay TE_B to Z, disable (ps)
+     - rise
+     - 90.50
+     - 90.83
+     - 0.996
+     - 105.8 *
+   * - Delay TE_B to Z, disable (ps)
+     - fall
+     - 19.18
+     - 22.23
+     - 0.863
+     - 29.88 *
+   * - Slew A to Z (ps)
+     - rise
+     - 325.8
+     - 329.2
+     - 0.990
+     - 318.2 *
+   * - Slew A to Z (ps)
+     - fall
+     - 195.9
+     - 227.5
+     - 0.861
+     - 214.7 *
+   * - Slew TE_B to Z, enable (ps)
+     - rise
+     - 325.8
+     - 329.1
+     - 0.990
+     - 318.4 *
+   * - Slew TE_B to Z, enable (ps)
+     - fall
+     - 195.9
+     - 228.0
+     - 0.859
+     - 214.8 *
+   * - Slew TE_B to Z, disable (ps)
+     - rise
+     - 90.50
+     - 90.83
+     - 0.996
+     - 105.8 *
+   * - Slew TE_B to Z, disable (ps)
+     - fall
+     - 19.18
+     - 22.23
+     - 0.863
+     - 29.88 *
+   * - Energy A (fJ)
+     - rise
+     - 37.10
+     - 32.41
+     - 1.145
+     - 40.21 *
+   * - Energy A (fJ)
+     - fall
+     - 46.85
+     - 39.69
+     - 1.180
+     - 37.19 *
+   * - Energy A (fJ)
+     - rise + fall
+     - 83.94
+     - 72.09
+     - 1.164
+     - 77.41 *
+   * - Energy TE_B (fJ)
+     - rise
+     - 64.76
+     - 53.56
+     - 1.209
+     - 5.280 *
+   * - Energy TE_B (fJ)
+     - fall
+     - 70.17
+     - 52.68
+     - 1.332
+     - 70.46 *
+   * - Energy TE_B (fJ)
+     - rise + fall
+     - 134.9
+     - 106.2
+     - 1.270
+     - 75.74 *
+   * - Leakage, mean of states (pW)
+     -
+     - 702.3
+     - 633.6
+     - 1.108
+     - 689.9
+   * - Z capacitance, driver off (fF)
+     -
+     - 26.70
+     - 22.19
+     - 1.203
+     - 23.05
+
+.. list-table:: slow_1p08V_125C, 0.0966 ns and 0.312 pF: lib/otr_slow_1p08V_125C.lib against build/kitref/kitref_slow_1p08V_125C.lib
+   :header-rows: 1
+
+   * - Figure
+     - Edge
+     - otr_ebufn_8
+     - sg13g2_ebufn_8, our tables
+     - Ratio
+     - sg13g2_ebufn_8, kit's tables
+   * - Delay A to Z (ps)
+     - rise
+     - 508.1
+     - 500.4
+     - 1.016
+     - 507.9 *
+   * - Delay A to Z (ps)
+     - fall
+     - 414.4
+     - 424.2
+     - 0.977
+     - 430.5 *
+   * - Delay TE_B to Z, enable (ps)
+     - rise
+     - 416.9
+     - 426.0
+     - 0.979
+     - 423.9 *
+   * - Delay TE_B to Z, enable (ps)
+     - fall
+     - 403.1
+     - 441.1
+     - 0.914
+     - 661.8 *
+   * - Delay TE_B to Z, disable (ps)
+     - rise
+     - 121.1
+     - 120.3
+     - 1.007
+     - 142.5 *
+   * - Delay TE_B to Z, disable (ps)
+     - fall
+     - 27.10
+     - 33.24
+     - 0.815
+     - 42.43 *
+   * - Slew A to Z (ps)
+     - rise
+     - 505.9
+     - 510.4
+     - 0.991
+     - 494.3 *
+   * - Slew A to Z (ps)
+     - fall
+     - 320.9
+     - 373.4
+     - 0.859
+     - 348.9 *
+   * - Slew TE_B to Z, enable (ps)
+     - rise
+     - 505.9
+     - 510.6
+     - 0.991
+     - 494.3 *
+   * - Slew TE_B to Z, enable (ps)
+     - fall
+     - 320.8
+     - 373.9
+     - 0.858
+     - 349.0 *
+   * - Slew TE_B to Z, disable (ps)
+     - rise
+     - 121.1
+     - 120.3
+     - 1.007
+     - 142.5 *
+   * - Slew TE_B to Z, disable (ps)
+     - fall
+     - 27.10
+     - 33.24
+     - 0.815
+     - 42.43 *
+   * - Energy A (fJ)
+     - rise
+     - 30.21
+     - 26.32
+     - 1.148
+     - 16.35 *
+   * - Energy A (fJ)
+     - fall
+     - 37.44
+     - 31.56
+     - 1.186
+     - 28.16 *
+   * - Energy A (fJ)
+     - rise + fall
+     - 67.65
+     - 57.88
+     - 1.169
+     - 44.51 *
+   * - Energy TE_B (fJ)
+     - rise
+     - 50.88
+     - 41.86
+     - 1.216
+     - 7.737 *
+   * - Energy TE_B (fJ)
+     - fall
+     - 55.33
+     - 41.39
+     - 1.337
+     - 60.71 *
+   * - Energy TE_B (fJ)
+     - rise + fall
+     - 106.2
+     - 83.25
+     - 1.276
+     - 68.45 *
+   * - Leakage, mean of states (pW)
+     -
+     - 2686.6
+     - 2454.7
+     - 1.094
+     - 2491.4
+   * - Z capacitance, driver off (fF)
+     -
+     - 26.68
+     - 22.19
+     - 1.202
+     - 21.82

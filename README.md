@@ -21,18 +21,21 @@ of the design review and what covers each finding.
 | `make layout` | fold files, layout, GDS and LEF only |
 | `make block` | the bus-select block of `block/` through OpenROAD-flow-scripts into `build/block` |
 | `make gridcheck` | the gridded rules GR.1 to GR.7 on every cell's GDS against its fold file (`rules/gridded.drc`) |
+| `make kitref` | the kit reference cells characterised by `char/char.tcl --kit` on their extracted layouts, into `build/kitref/` |
+| `make compare` | writes `doc/compare.rst`, every cell against its kit reference, from both Liberty files of our characterisation |
 | `make test` | the project's own tests; the block tests read the DEF that `make block` writes |
 | `make test-engine` | the folding engine's tests alone, the 30 generated cases against the reference included |
 | `make venv` | installs OR-Tools and pytest, pinned, into `build/venv` for the reference solver |
 | `make bench-engine` | CPU time of the engine and the reference on the generated cases and larger ones (not a test) |
 | `make datasheets` | a datasheet per cell into `build/doc/datasheets`, from the committed Liberty and LEF and the spec figures of the last `signoff run` |
 | `make datasheets-check` | writes the datasheets and fails when they differ from `doc/datasheets` |
-| `make check` | the library and the block, own tests, then `signoff run signoff/otr.toml` on what was just built, then `make datasheets-check` |
+| `make check` | the library, the kit references and the block, own tests, the comparison against `doc/compare.rst`, then `signoff run signoff/otr.toml` and `signoff run signoff/kitref.toml` on what was just built, then `make datasheets-check` |
 
 `make check` is the test command, and `.ci/run` calls it with an empty HOME
-after `make venv`. It fails when the sign-off verdict is FAIL or ERROR, or
-when a built datasheet differs from its committed copy. The datasheets take
-their slew figures from the report of that sign-off run, so plain `make`
+after `make venv`. It fails when either sign-off verdict is FAIL or ERROR,
+when the comparison just built differs from the committed one, or when a
+built datasheet differs from its committed copy. The datasheets take their
+slew figures from the report of the library's sign-off run, so plain `make`
 does not write them.
 
 ## Tools
@@ -65,6 +68,10 @@ is the nearest sg13g2_stdcell cell of the same drive, from its LEF.
 | otr_einvn_4 | Z = !A while TE_B = 0, else high impedance | 6.72 | 25.40 | sg13g2_einvn_4 | 6.24 | 23.59 |
 | otr_mux2_2 | X = S ? A1 : A0 | 5.28 | 19.96 | sg13g2_mux2_2 | 5.28 | 19.96 |
 | otr_ebufn_8 | Z = A while TE_B = 0, else high impedance | 7.20 | 54.43 | sg13g2_ebufn_8 | 12.00 | 45.36 |
+
+The document *Comparison with the kit* sets each cell against its kit cell
+on delay, slew, energy, leakage and output capacitance, both characterised
+by our characteriser.
 
 otr_einvn_4 is one site wider than the kit cell, because its A device has a
 sixth p leg for the loaded slew rows (`doc/library.rst`). otr_ebufn_8 is
