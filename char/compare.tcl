@@ -342,7 +342,7 @@ proc compare::output_cap {path cell output} {
 # One row per figure: {label edge scale ours kitref published}, the last
 # three as the figure procedures give them.
 
-proc compare::rows {cell kitcell files slew load} {
+proc compare::rows {cell kitcell files slew load {corner ""}} {
     lassign $files ours kitref published
     set output [otrchar::get $cell output]
     set rows {}
@@ -357,6 +357,10 @@ proc compare::rows {cell kitcell files slew load} {
                 set figures {}
                 foreach path [list $ours $kitref $published] name [list $cell $kitcell $kitcell] {
                     lappend figures [compare::timing $path $name $output $pin $kind $table $slew $load]
+                }
+                # A table that char/kitref.tcl leaves out of a corner shows as such.
+                if {[lindex $figures 1] eq "" && [otrchar::omitted $kitcell $corner $kind $edge]} {
+                    lset figures 1 left_out
                 }
                 lappend rows [list $label $edge 1000.0 {*}$figures]
             }
@@ -410,13 +414,14 @@ proc compare::rows {cell kitcell files slew load} {
 # An energy can be negative where an edge returns charge to the supply;
 # such a figure gets no ratio.
 proc compare::ratio {ours kitref} {
-    if {$ours eq ""} { return "n/a" }
+    if {$ours eq "" || $kitref eq "left_out"} { return "n/a" }
     if {[lindex $ours 0] <= 0 || [lindex $kitref 0] <= 0} { return "n/a" }
     return [format %.3f [expr {[lindex $ours 0] / [lindex $kitref 0]}]]
 }
 
 proc compare::show {figure scale} {
     if {$figure eq ""} { return "none" }
+    if {$figure eq "left_out"} { return "left out" }
     lassign $figure value offgrid
     set value [expr {$value * $scale}]
     set magnitude [expr {abs($value)}]
@@ -561,7 +566,7 @@ from our tables.
             set files [list [file join $root lib otr_$cname.lib] \
                 [file join $root build kitref kitref_$cname.lib] $path]
             set rows {}
-            foreach row [compare::rows $cell $kitcell $files $slew $load] {
+            foreach row [compare::rows $cell $kitcell $files $slew $load $cname] {
                 lassign $row label edge scale mine theirs kit
                 lappend rows [list $label $edge [compare::show $mine $scale] \
                     [compare::show $theirs $scale] [compare::ratio $mine $theirs] [compare::show $kit $scale]]

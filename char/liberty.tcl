@@ -179,6 +179,7 @@ proc otrchar::write_liberty {path corner data {prefix otr} {about "otter-fold ce
             puts $out "        timing_type : [dict get {combinational combinational enable three_state_enable disable three_state_disable} $kind];"
             foreach edge {rise fall} {
                 if {![dict exists $tables $edge]} continue
+                if {[otrchar::omitted $cell [dict get $corner name] $kind $edge]} continue
                 otrchar::lib_table $out 8 cell_$edge $delay_t [dict get $tables $edge delay]
                 otrchar::lib_table $out 8 ${edge}_transition $delay_t [dict get $tables $edge slew]
             }

@@ -34,7 +34,7 @@ namespace eval otrchar {
 proc otrchar::cell {name args} {
     variable cells
     variable cell
-    set entry [dict create name $name drive 1 three_state "" verilog ""]
+    set entry [dict create name $name drive 1 three_state "" verilog "" omit {}]
     foreach {key value} $args {
         dict set entry [string trimleft $key -] $value
     }
@@ -43,6 +43,16 @@ proc otrchar::cell {name args} {
     }
     set cell($name) $entry
     lappend cells $name
+}
+
+# Whether the tables of an arc kind and output edge stay out of a corner's
+# Liberty (-omit {{CORNER KIND EDGE} ...})
+proc otrchar::omitted {name corner kind edge} {
+    foreach entry [otrchar::get $name omit] {
+        if {[llength $entry] != 3} { error "cell $name: -omit entry '$entry' is no {CORNER KIND EDGE}" }
+        if {$entry eq [list $corner $kind $edge]} { return 1 }
+    }
+    return 0
 }
 
 proc otrchar::get {name key} {

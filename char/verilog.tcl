@@ -2,7 +2,8 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char otrchar.tcl]
 source [file join $root char cells.tcl]
 
-set point {2 2}                 ;# slew and load index of the typical tables
+set slew_index 2                ;# 0.174 ns
+set load_point 0.039            ;# pF per unit of drive
 set typical typ_1p20V_25C
 
 proc read_tables {root corner} {
@@ -13,9 +14,16 @@ proc read_tables {root corner} {
     return $tables
 }
 
-proc entry {table} {
-    lassign $::point i j
-    return [lindex $table $i $j]
+# A cell with load points of its own keeps the same point by value.
+proc entry {cell table} {
+    set grid [otrchar::cell_loads $cell]
+    set load [expr {$::load_point * [otrchar::get $cell drive]}]
+    set j [lsearch -exact -real $grid $load]
+    if {$j < 0} { error "cell $cell: no load point at $load pF" }
+    if {[llength $table] != [llength $otrchar::slews] || [llength [lindex $table 0]] != [llength $grid]} {
+        error "cell $cell: table of [llength $table] by [llength [lindex $table 0]] against its index"
+    }
+    return [lindex $table $::slew_index $j]
 }
 
 proc span {table} {
@@ -26,7 +34,7 @@ proc span {table} {
 proc delays {cell pin kind data} {
     foreach {arc tables} [dict get $data $cell arcs] {
         if {[dict get $arc pin] eq $pin && [dict get $arc kind] eq $kind} {
-            return [list [entry [dict get $tables rise delay]] [entry [dict get $tables fall delay]]]
+            return [list [entry $cell [dict get $tables rise delay]] [entry $cell [dict get $tables fall delay]]]
         }
     }
     error "$cell: no $kind arc from $pin"

@@ -812,8 +812,8 @@ otr_ebufn_8 against sg13g2_ebufn_8
    * - Delay TE_B to Z, enable (ps)
      - rise
      - 416.9
-     - 426.0
-     - 0.979
+     - left out
+     - n/a
      - 423.9 *
    * - Delay TE_B to Z, enable (ps)
      - fall
@@ -848,8 +848,8 @@ otr_ebufn_8 against sg13g2_ebufn_8
    * - Slew TE_B to Z, enable (ps)
      - rise
      - 505.9
-     - 510.6
-     - 0.991
+     - left out
+     - n/a
      - 494.3 *
    * - Slew TE_B to Z, enable (ps)
      - fall

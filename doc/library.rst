@@ -472,8 +472,11 @@ that rail. This is the slower start. signoff's arcs check starts Z floating and
 pulls it for about 1.5 ns, which leaves charge on the stack node. At the slow
 corner, 2.507 ns and 1 fF the two starts give 63.8 and 28.9 ps (tests
 ``enable-idle-1`` and ``enable-idle-2``), and the table keeps 63.8 ps.
-signoff's own run gives 31.4 ps there, so its arcs item stays on the pending
-list with the reason.
+signoff's own run gave 31.4 ps there, and its arcs item stood on the pending
+list with a ``tool:`` reason. Since otr_einvn_4 took more load points (see
+Kit references), the check samples its bends elsewhere and that item is no
+longer judged, so the row is gone. The difference of the two starts stands,
+and the two tests hold the table to the slower one.
 
 The disable delay is the time from the enable pin's 50 % point until the
 driver has turned off. We hold Z at half the supply through a 1 S conductance,
@@ -527,10 +530,13 @@ At slow input slews the fall delay of sg13g2_einvn_4 bends sharply below
 93.6 fF. In the middle of the first load interval (input slew 1.885 ns,
 47.3 fF) the table gave 312.9 ps against ngspice's 371.6 ps, so that cell's
 tables take three more load points, at 1/16, 1/4 and 1/2 of the interval.
-The same point of otr_einvn_4 lies 14 % below ngspice (294 against 342 ps),
-which the arcs check of our own library does not sample.
+The same point of otr_einvn_4 lay 14 % below ngspice (294 against 342 ps),
+which the arcs check of our own library does not sample, so otr_einvn_4
+takes the same points. ``tests/between.test`` simulates that point for the
+first data arc of every cell, both edges, in every side state, and holds the
+slowest to the table within 5 % or 2 ps.
 
-Three arcs items of the kit references fail, all on the enabling edge of
+Three arcs items of the kit references failed, all on the enabling edge of
 sg13g2_ebufn_8 at slow_1p08V_125C with 1 fF of load: the delay (116.4 ps
 against 103.2 ps) and slew (87.8 against 98.5 ps) at an input slew of 0.641 ns, and the delay
 at 2.507 ns (-40.3 against -79.5 ps). The enable p devices and the data p
@@ -539,12 +545,15 @@ characteriser holds Z low from the operating point, so that node relaxes to
 0.20 V before the edge. signoff starts with Z floating at the operating
 point (1.07 V) and pulls it low for about 1.5 ns, which leaves the node at
 0.36 V. Run from that start, our deck gives 103.5 ps and 97.9 ps. This is
-the start that the pending row of otr_einvn_4 describes, and the same start
+the start described for otr_einvn_4 above, and the same start
 gave sg13g2_einvn_4 at slow_1p08V_125C -57.8 ps against the table's
 -16.6 ps at 2.507 ns and 1 fF, an item that the check no longer samples
 since the load points were added. Kind models admits no pending row for a
-missed delay or slew, so ``signoff run signoff/kitref.toml`` fails, and
-``make check`` with it.
+missed delay or slew, so the rising edge of the enable arc of sg13g2_ebufn_8
+is left out of the slow_1p08V_125C Liberty of the kit references (its
+``-omit`` entry in ``char/kitref.tcl``), as signoff's rules for kind models
+ask, and listed in ``signoff/pending``. The comparison then has no kit
+figure for that edge at that corner.
 
 ``make compare`` reads our Liberty files and those of the kit references at
 an input slew of 0.0966 ns and 39 fF per unit of drive and writes the

@@ -32,17 +32,17 @@ library (otr_slow_1p08V_125C) {
     voltage : 1.08;
   }
   default_operating_conditions : slow_1p08V_125C;
-  lu_table_template (delay_7x7_0) {
+  lu_table_template (delay_7x10_0) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+    index_2 ("0.001, 0.00585, 0.0234, 0.0468, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
   }
-  power_lut_template (energy_7x7_0) {
+  power_lut_template (energy_7x10_0) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+    index_2 ("0.001, 0.00585, 0.0234, 0.0468, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
   }
   lu_table_template (delay_7x7_1) {
     variable_1 : input_net_transition;
@@ -112,48 +112,48 @@ library (otr_slow_1p08V_125C) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_7x7_0) {
+        cell_rise (delay_7x10_0) {
           values ( \
-            "0.0398505, 0.236884, 0.366186, 0.579691, 0.936994, 1.53237, 2.52451", \
-            "0.0651641, 0.264111, 0.393403, 0.607274, 0.96507, 1.56002, 2.5528", \
-            "0.0810803, 0.292499, 0.422222, 0.635502, 0.993033, 1.58939, 2.58186", \
-            "0.102055, 0.351092, 0.480581, 0.694281, 1.05123, 1.64633, 2.63931", \
-            "0.128565, 0.466508, 0.600027, 0.812969, 1.16974, 1.76408, 2.75509", \
-            "0.161004, 0.63122, 0.815455, 1.05402, 1.40905, 2.00233, 2.99202", \
-            "0.198292, 0.843342, 1.10501, 1.44353, 1.88353, 2.48378, 3.47044" \
+            "0.0398505, 0.051513, 0.0901818, 0.139457, 0.236884, 0.366186, 0.579691, 0.936994, 1.53237, 2.52451", \
+            "0.0651641, 0.0783658, 0.116257, 0.16606, 0.264111, 0.393403, 0.607274, 0.96507, 1.56002, 2.5528", \
+            "0.0810803, 0.0988072, 0.145406, 0.194519, 0.292499, 0.422222, 0.635502, 0.993033, 1.58939, 2.58186", \
+            "0.102055, 0.126459, 0.19092, 0.252551, 0.351092, 0.480581, 0.694281, 1.05123, 1.64633, 2.63931", \
+            "0.128565, 0.161768, 0.251457, 0.338139, 0.466508, 0.600027, 0.812969, 1.16974, 1.76408, 2.75509", \
+            "0.161004, 0.205645, 0.328138, 0.449379, 0.63122, 0.815455, 1.05402, 1.40905, 2.00233, 2.99202", \
+            "0.198292, 0.257974, 0.423229, 0.589176, 0.843342, 1.10501, 1.44353, 1.88353, 2.48378, 3.47044" \
           );
         }
-        rise_transition (delay_7x7_0) {
+        rise_transition (delay_7x10_0) {
           values ( \
-            "0.029775, 0.292234, 0.468767, 0.760727, 1.2498, 2.06463, 3.42288", \
-            "0.041962, 0.292271, 0.468785, 0.760837, 1.24985, 2.06453, 3.42231", \
-            "0.057725, 0.292257, 0.468739, 0.760825, 1.24958, 2.06451, 3.42259", \
-            "0.082225, 0.300736, 0.4689, 0.760901, 1.24985, 2.06457, 3.42257", \
-            "0.120286, 0.35677, 0.49867, 0.76585, 1.24984, 2.06484, 3.42294", \
-            "0.18109, 0.49993, 0.62919, 0.8486, 1.27526, 2.06461, 3.42308", \
-            "0.28274, 0.72571, 0.90082, 1.13231, 1.48238, 2.15765, 3.4298" \
+            "0.029775, 0.043638, 0.093503, 0.159793, 0.292234, 0.468767, 0.760727, 1.2498, 2.06463, 3.42288", \
+            "0.041962, 0.051193, 0.094131, 0.159787, 0.292271, 0.468785, 0.760837, 1.24985, 2.06453, 3.42231", \
+            "0.057725, 0.069976, 0.105822, 0.162924, 0.292257, 0.468739, 0.760825, 1.24958, 2.06451, 3.42259", \
+            "0.082225, 0.098458, 0.142465, 0.18924, 0.300736, 0.4689, 0.760901, 1.24985, 2.06457, 3.42257", \
+            "0.120286, 0.142928, 0.203152, 0.261724, 0.35677, 0.49867, 0.76585, 1.24984, 2.06484, 3.42294", \
+            "0.18109, 0.212, 0.29612, 0.37773, 0.49993, 0.62919, 0.8486, 1.27526, 2.06461, 3.42308", \
+            "0.28274, 0.32428, 0.43913, 0.55357, 0.72571, 0.90082, 1.13231, 1.48238, 2.15765, 3.4298" \
           );
         }
-        cell_fall (delay_7x7_0) {
+        cell_fall (delay_7x10_0) {
           values ( \
-            "0.0301105, 0.16171, 0.248852, 0.392737, 0.633377, 1.03437, 1.70247", \
-            "0.0565754, 0.193802, 0.280568, 0.422916, 0.661843, 1.06427, 1.73238", \
-            "0.0722876, 0.225477, 0.312709, 0.455886, 0.694002, 1.09296, 1.76149", \
-            "0.0935696, 0.289741, 0.376748, 0.520423, 0.759858, 1.15684, 1.81803", \
-            "0.1211, 0.402015, 0.50574, 0.6497, 0.889416, 1.28824, 1.95037", \
-            "0.155196, 0.557634, 0.708018, 0.898874, 1.14938, 1.54773, 2.21187", \
-            "0.195174, 0.764467, 0.98383, 1.26252, 1.61777, 2.06988, 2.73202" \
+            "0.0301105, 0.0377126, 0.0631555, 0.0960562, 0.16171, 0.248852, 0.392737, 0.633377, 1.03437, 1.70247", \
+            "0.0565754, 0.0671339, 0.0945903, 0.127929, 0.193802, 0.280568, 0.422916, 0.661843, 1.06427, 1.73238", \
+            "0.0722876, 0.0868502, 0.124299, 0.159662, 0.225477, 0.312709, 0.455886, 0.694002, 1.09296, 1.76149", \
+            "0.0935696, 0.114124, 0.167365, 0.217044, 0.289741, 0.376748, 0.520423, 0.759858, 1.15684, 1.81803", \
+            "0.1211, 0.150012, 0.226116, 0.297902, 0.402015, 0.50574, 0.6497, 0.889416, 1.28824, 1.95037", \
+            "0.155196, 0.195424, 0.302914, 0.406189, 0.557634, 0.708018, 0.898874, 1.14938, 1.54773, 2.21187", \
+            "0.195174, 0.250536, 0.400352, 0.54654, 0.764467, 0.98383, 1.26252, 1.61777, 2.06988, 2.73202" \
           );
         }
-        fall_transition (delay_7x7_0) {
+        fall_transition (delay_7x10_0) {
           values ( \
-            "0.018509, 0.191608, 0.306949, 0.497205, 0.815677, 1.34635, 2.231", \
-            "0.032451, 0.191458, 0.306745, 0.497128, 0.815424, 1.34585, 2.23087", \
-            "0.047018, 0.191621, 0.306683, 0.497068, 0.815639, 1.34632, 2.23024", \
-            "0.07103, 0.208411, 0.310739, 0.497028, 0.815528, 1.34649, 2.23", \
-            "0.10927, 0.27683, 0.35639, 0.5149, 0.81602, 1.34615, 2.23064", \
-            "0.17076, 0.41259, 0.50172, 0.62792, 0.87536, 1.3565, 2.2312", \
-            "0.27311, 0.62825, 0.75612, 0.91904, 1.13731, 1.5179, 2.28066" \
+            "0.018509, 0.027724, 0.060793, 0.104646, 0.191608, 0.306949, 0.497205, 0.815677, 1.34635, 2.231", \
+            "0.032451, 0.038505, 0.063553, 0.104343, 0.191458, 0.306745, 0.497128, 0.815424, 1.34585, 2.23087", \
+            "0.047018, 0.055479, 0.078433, 0.111776, 0.191621, 0.306683, 0.497068, 0.815639, 1.34632, 2.23024", \
+            "0.07103, 0.0831, 0.11413, 0.144535, 0.208411, 0.310739, 0.497028, 0.815528, 1.34649, 2.23", \
+            "0.10927, 0.127026, 0.17203, 0.213785, 0.27683, 0.35639, 0.5149, 0.81602, 1.34615, 2.23064", \
+            "0.17076, 0.19668, 0.2632, 0.32442, 0.41259, 0.50172, 0.62792, 0.87536, 1.3565, 2.2312", \
+            "0.27311, 0.31027, 0.40726, 0.49802, 0.62825, 0.75612, 0.91904, 1.13731, 1.5179, 2.28066" \
           );
         }
       }
@@ -161,48 +161,48 @@ library (otr_slow_1p08V_125C) {
         related_pin : "TE_B";
         timing_sense : negative_unate;
         timing_type : three_state_enable;
-        cell_rise (delay_7x7_0) {
+        cell_rise (delay_7x10_0) {
           values ( \
-            "0.0436845, 0.232858, 0.361868, 0.575118, 0.932307, 1.52766, 2.51975", \
-            "0.0760812, 0.266063, 0.394502, 0.608021, 0.96519, 1.56047, 2.55261", \
-            "0.0974784, 0.295244, 0.424144, 0.636916, 0.994069, 1.58943, 2.58157", \
-            "0.125052, 0.351943, 0.481056, 0.694202, 1.05099, 1.64645, 2.63885", \
-            "0.151313, 0.459449, 0.593558, 0.807463, 1.16487, 1.75998, 2.75234", \
-            "0.152158, 0.617888, 0.792973, 1.03055, 1.38994, 1.98645, 2.9791", \
-            "0.0638573, 0.813353, 1.0683, 1.39187, 1.82348, 2.43476, 3.43004" \
+            "0.0436845, 0.0532392, 0.0885677, 0.136193, 0.232858, 0.361868, 0.575118, 0.932307, 1.52766, 2.51975", \
+            "0.0760812, 0.0863513, 0.121967, 0.169675, 0.266063, 0.394502, 0.608021, 0.96519, 1.56047, 2.55261", \
+            "0.0974784, 0.110786, 0.150911, 0.198701, 0.295244, 0.424144, 0.636916, 0.994069, 1.58943, 2.58157", \
+            "0.125052, 0.144148, 0.197988, 0.254106, 0.351943, 0.481056, 0.694202, 1.05099, 1.64645, 2.63885", \
+            "0.151313, 0.181346, 0.261586, 0.338858, 0.459449, 0.593558, 0.807463, 1.16487, 1.75998, 2.75234", \
+            "0.152158, 0.201775, 0.329981, 0.447424, 0.617888, 0.792973, 1.03055, 1.38994, 1.98645, 2.9791", \
+            "0.0638573, 0.148239, 0.360363, 0.55054, 0.813353, 1.0683, 1.39187, 1.82348, 2.43476, 3.43004" \
           );
         }
-        rise_transition (delay_7x7_0) {
+        rise_transition (delay_7x10_0) {
           values ( \
-            "0.02832, 0.291532, 0.468625, 0.760761, 1.24984, 2.06458, 3.42281", \
-            "0.03215, 0.291573, 0.468676, 0.760818, 1.24984, 2.06455, 3.42279", \
-            "0.042287, 0.291483, 0.468559, 0.760773, 1.24961, 2.06428, 3.42267", \
-            "0.062158, 0.296614, 0.468659, 0.760893, 1.24985, 2.06455, 3.42233", \
-            "0.100497, 0.3354, 0.48945, 0.76476, 1.24975, 2.0648, 3.4231", \
-            "0.17164, 0.45092, 0.58786, 0.82561, 1.2698, 2.06488, 3.42307", \
-            "0.30406, 0.66985, 0.8234, 1.0518, 1.42616, 2.13572, 3.4296" \
+            "0.02832, 0.041957, 0.091476, 0.158431, 0.291532, 0.468625, 0.760761, 1.24984, 2.06458, 3.42281", \
+            "0.03215, 0.044424, 0.091682, 0.158377, 0.291573, 0.468676, 0.760818, 1.24984, 2.06455, 3.42279", \
+            "0.042287, 0.054695, 0.097245, 0.159806, 0.291483, 0.468559, 0.760773, 1.24961, 2.06428, 3.42267", \
+            "0.062158, 0.076782, 0.121117, 0.175888, 0.296614, 0.468659, 0.760893, 1.24985, 2.06455, 3.42233", \
+            "0.100497, 0.119497, 0.172154, 0.230182, 0.3354, 0.48945, 0.76476, 1.24975, 2.0648, 3.4231", \
+            "0.17164, 0.19831, 0.26748, 0.33667, 0.45092, 0.58786, 0.82561, 1.2698, 2.06488, 3.42307", \
+            "0.30406, 0.34206, 0.44039, 0.53094, 0.66985, 0.8234, 1.0518, 1.42616, 2.13572, 3.4296" \
           );
         }
-        cell_fall (delay_7x7_0) {
+        cell_fall (delay_7x10_0) {
           values ( \
-            "0.128517, 0.266976, 0.354375, 0.498227, 0.738781, 1.13963, 1.8078", \
-            "0.162303, 0.301069, 0.387693, 0.531519, 0.772107, 1.173, 1.84113", \
-            "0.197333, 0.336531, 0.423313, 0.566438, 0.806777, 1.20774, 1.87581", \
-            "0.259728, 0.401219, 0.488086, 0.631198, 0.870799, 1.2709, 1.93983", \
-            "0.34841, 0.499871, 0.587514, 0.731625, 0.971794, 1.37163, 2.03812", \
-            "0.464618, 0.635439, 0.723717, 0.868176, 1.11049, 1.51026, 2.17666", \
-            "0.610704, 0.816749, 0.908054, 1.05276, 1.2944, 1.69874, 2.36333" \
+            "0.128517, 0.137921, 0.166582, 0.200683, 0.266976, 0.354375, 0.498227, 0.738781, 1.13963, 1.8078", \
+            "0.162303, 0.171765, 0.200666, 0.235151, 0.301069, 0.387693, 0.531519, 0.772107, 1.173, 1.84113", \
+            "0.197333, 0.206824, 0.235789, 0.27034, 0.336531, 0.423313, 0.566438, 0.806777, 1.20774, 1.87581", \
+            "0.259728, 0.270052, 0.300161, 0.335029, 0.401219, 0.488086, 0.631198, 0.870799, 1.2709, 1.93983", \
+            "0.34841, 0.361031, 0.395271, 0.432305, 0.499871, 0.587514, 0.731625, 0.971794, 1.37163, 2.03812", \
+            "0.464618, 0.481259, 0.523255, 0.56483, 0.635439, 0.723717, 0.868176, 1.11049, 1.51026, 2.17666", \
+            "0.610704, 0.633369, 0.688312, 0.738521, 0.816749, 0.908054, 1.05276, 1.2944, 1.69874, 2.36333" \
           );
         }
-        fall_transition (delay_7x7_0) {
+        fall_transition (delay_7x10_0) {
           values ( \
-            "0.030305, 0.19375, 0.307369, 0.497102, 0.815482, 1.34635, 2.23097", \
-            "0.030369, 0.193782, 0.307487, 0.49717, 0.815655, 1.34643, 2.2306", \
-            "0.030522, 0.193759, 0.30754, 0.497022, 0.81535, 1.34627, 2.2299", \
-            "0.034448, 0.194328, 0.307763, 0.497302, 0.815492, 1.34644, 2.23032", \
-            "0.04514, 0.19816, 0.30967, 0.49794, 0.81544, 1.34624, 2.23066", \
-            "0.06414, 0.20714, 0.31515, 0.50043, 0.81716, 1.34717, 2.2306", \
-            "0.09476, 0.22783, 0.32838, 0.50739, 0.8203, 1.34878, 2.23258" \
+            "0.030305, 0.03903, 0.069345, 0.110056, 0.19375, 0.307369, 0.497102, 0.815482, 1.34635, 2.23097", \
+            "0.030369, 0.039069, 0.069382, 0.110091, 0.193782, 0.307487, 0.49717, 0.815655, 1.34643, 2.2306", \
+            "0.030522, 0.039172, 0.069464, 0.110152, 0.193759, 0.30754, 0.497022, 0.81535, 1.34627, 2.2299", \
+            "0.034448, 0.042683, 0.071594, 0.111338, 0.194328, 0.307763, 0.497302, 0.815492, 1.34644, 2.23032", \
+            "0.04514, 0.05307, 0.08039, 0.11805, 0.19816, 0.30967, 0.49794, 0.81544, 1.34624, 2.23066", \
+            "0.06414, 0.0719, 0.09767, 0.13224, 0.20714, 0.31515, 0.50043, 0.81716, 1.34717, 2.2306", \
+            "0.09476, 0.10264, 0.12788, 0.15988, 0.22783, 0.32838, 0.50739, 0.8203, 1.34878, 2.23258" \
           );
         }
       }
@@ -210,98 +210,98 @@ library (otr_slow_1p08V_125C) {
         related_pin : "TE_B";
         timing_sense : positive_unate;
         timing_type : three_state_disable;
-        cell_rise (delay_7x7_0) {
+        cell_rise (delay_7x10_0) {
           values ( \
-            "0.0837303, 0.0837303, 0.0837303, 0.0837303, 0.0837303, 0.0837303, 0.0837303", \
-            "0.119262, 0.119262, 0.119262, 0.119262, 0.119262, 0.119262, 0.119262", \
-            "0.153429, 0.153429, 0.153429, 0.153429, 0.153429, 0.153429, 0.153429", \
-            "0.192577, 0.192577, 0.192577, 0.192577, 0.192577, 0.192577, 0.192577", \
-            "0.255559, 0.255559, 0.255559, 0.255559, 0.255559, 0.255559, 0.255559", \
-            "0.340751, 0.340751, 0.340751, 0.340751, 0.340751, 0.340751, 0.340751", \
-            "0.446558, 0.446558, 0.446558, 0.446558, 0.446558, 0.446558, 0.446558" \
+            "0.0837303, 0.0837303, 0.0837303, 0.0837303, 0.0837303, 0.0837303, 0.0837303, 0.0837303, 0.0837303, 0.0837303", \
+            "0.119262, 0.119262, 0.119262, 0.119262, 0.119262, 0.119262, 0.119262, 0.119262, 0.119262, 0.119262", \
+            "0.153429, 0.153429, 0.153429, 0.153429, 0.153429, 0.153429, 0.153429, 0.153429, 0.153429, 0.153429", \
+            "0.192577, 0.192577, 0.192577, 0.192577, 0.192577, 0.192577, 0.192577, 0.192577, 0.192577, 0.192577", \
+            "0.255559, 0.255559, 0.255559, 0.255559, 0.255559, 0.255559, 0.255559, 0.255559, 0.255559, 0.255559", \
+            "0.340751, 0.340751, 0.340751, 0.340751, 0.340751, 0.340751, 0.340751, 0.340751, 0.340751, 0.340751", \
+            "0.446558, 0.446558, 0.446558, 0.446558, 0.446558, 0.446558, 0.446558, 0.446558, 0.446558, 0.446558" \
           );
         }
-        rise_transition (delay_7x7_0) {
+        rise_transition (delay_7x10_0) {
           values ( \
-            "0.0837303, 0.0837303, 0.0837303, 0.0837303, 0.0837303, 0.0837303, 0.0837303", \
-            "0.119262, 0.119262, 0.119262, 0.119262, 0.119262, 0.119262, 0.119262", \
-            "0.153429, 0.153429, 0.153429, 0.153429, 0.153429, 0.153429, 0.153429", \
-            "0.192577, 0.192577, 0.192577, 0.192577, 0.192577, 0.192577, 0.192577", \
-            "0.255559, 0.255559, 0.255559, 0.255559, 0.255559, 0.255559, 0.255559", \
-            "0.340751, 0.340751, 0.340751, 0.340751, 0.340751, 0.340751, 0.340751", \
-            "0.446558, 0.446558, 0.446558, 0.446558, 0.446558, 0.446558, 0.446558" \
+            "0.0837303, 0.0837303, 0.0837303, 0.0837303, 0.0837303, 0.0837303, 0.0837303, 0.0837303, 0.0837303, 0.0837303", \
+            "0.119262, 0.119262, 0.119262, 0.119262, 0.119262, 0.119262, 0.119262, 0.119262, 0.119262, 0.119262", \
+            "0.153429, 0.153429, 0.153429, 0.153429, 0.153429, 0.153429, 0.153429, 0.153429, 0.153429, 0.153429", \
+            "0.192577, 0.192577, 0.192577, 0.192577, 0.192577, 0.192577, 0.192577, 0.192577, 0.192577, 0.192577", \
+            "0.255559, 0.255559, 0.255559, 0.255559, 0.255559, 0.255559, 0.255559, 0.255559, 0.255559, 0.255559", \
+            "0.340751, 0.340751, 0.340751, 0.340751, 0.340751, 0.340751, 0.340751, 0.340751, 0.340751, 0.340751", \
+            "0.446558, 0.446558, 0.446558, 0.446558, 0.446558, 0.446558, 0.446558, 0.446558, 0.446558, 0.446558" \
           );
         }
-        cell_fall (delay_7x7_0) {
+        cell_fall (delay_7x10_0) {
           values ( \
-            "0.0262979, 0.0262979, 0.0262979, 0.0262979, 0.0262979, 0.0262979, 0.0262979", \
-            "0.0312618, 0.0312618, 0.0312618, 0.0312618, 0.0312618, 0.0312618, 0.0312618", \
-            "0.0283368, 0.0283368, 0.0283368, 0.0283368, 0.0283368, 0.0283368, 0.0283368", \
-            "0.0267366, 0.0267366, 0.0267366, 0.0267366, 0.0267366, 0.0267366, 0.0267366", \
-            "0.0251647, 0.0251647, 0.0251647, 0.0251647, 0.0251647, 0.0251647, 0.0251647", \
-            "0.0225829, 0.0225829, 0.0225829, 0.0225829, 0.0225829, 0.0225829, 0.0225829", \
-            "0.0178817, 0.0178817, 0.0178817, 0.0178817, 0.0178817, 0.0178817, 0.0178817" \
+            "0.0262979, 0.0262979, 0.0262979, 0.0262979, 0.0262979, 0.0262979, 0.0262979, 0.0262979, 0.0262979, 0.0262979", \
+            "0.0312618, 0.0312618, 0.0312618, 0.0312618, 0.0312618, 0.0312618, 0.0312618, 0.0312618, 0.0312618, 0.0312618", \
+            "0.0283368, 0.0283368, 0.0283368, 0.0283368, 0.0283368, 0.0283368, 0.0283368, 0.0283368, 0.0283368, 0.0283368", \
+            "0.0267366, 0.0267366, 0.0267366, 0.0267366, 0.0267366, 0.0267366, 0.0267366, 0.0267366, 0.0267366, 0.0267366", \
+            "0.0251647, 0.0251647, 0.0251647, 0.0251647, 0.0251647, 0.0251647, 0.0251647, 0.0251647, 0.0251647, 0.0251647", \
+            "0.0225829, 0.0225829, 0.0225829, 0.0225829, 0.0225829, 0.0225829, 0.0225829, 0.0225829, 0.0225829, 0.0225829", \
+            "0.0178817, 0.0178817, 0.0178817, 0.0178817, 0.0178817, 0.0178817, 0.0178817, 0.0178817, 0.0178817, 0.0178817" \
           );
         }
-        fall_transition (delay_7x7_0) {
+        fall_transition (delay_7x10_0) {
           values ( \
-            "0.0262979, 0.0262979, 0.0262979, 0.0262979, 0.0262979, 0.0262979, 0.0262979", \
-            "0.0312618, 0.0312618, 0.0312618, 0.0312618, 0.0312618, 0.0312618, 0.0312618", \
-            "0.0283368, 0.0283368, 0.0283368, 0.0283368, 0.0283368, 0.0283368, 0.0283368", \
-            "0.0267366, 0.0267366, 0.0267366, 0.0267366, 0.0267366, 0.0267366, 0.0267366", \
-            "0.0251647, 0.0251647, 0.0251647, 0.0251647, 0.0251647, 0.0251647, 0.0251647", \
-            "0.0225829, 0.0225829, 0.0225829, 0.0225829, 0.0225829, 0.0225829, 0.0225829", \
-            "0.0178817, 0.0178817, 0.0178817, 0.0178817, 0.0178817, 0.0178817, 0.0178817" \
+            "0.0262979, 0.0262979, 0.0262979, 0.0262979, 0.0262979, 0.0262979, 0.0262979, 0.0262979, 0.0262979, 0.0262979", \
+            "0.0312618, 0.0312618, 0.0312618, 0.0312618, 0.0312618, 0.0312618, 0.0312618, 0.0312618, 0.0312618, 0.0312618", \
+            "0.0283368, 0.0283368, 0.0283368, 0.0283368, 0.0283368, 0.0283368, 0.0283368, 0.0283368, 0.0283368, 0.0283368", \
+            "0.0267366, 0.0267366, 0.0267366, 0.0267366, 0.0267366, 0.0267366, 0.0267366, 0.0267366, 0.0267366, 0.0267366", \
+            "0.0251647, 0.0251647, 0.0251647, 0.0251647, 0.0251647, 0.0251647, 0.0251647, 0.0251647, 0.0251647, 0.0251647", \
+            "0.0225829, 0.0225829, 0.0225829, 0.0225829, 0.0225829, 0.0225829, 0.0225829, 0.0225829, 0.0225829, 0.0225829", \
+            "0.0178817, 0.0178817, 0.0178817, 0.0178817, 0.0178817, 0.0178817, 0.0178817, 0.0178817, 0.0178817, 0.0178817" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_7x7_0) {
+        rise_power (energy_7x10_0) {
           values ( \
-            "0.0152905, 0.0168726, 0.0169581, 0.0169893, 0.0172883, 0.017278, 0.0172627", \
-            "0.0146884, 0.0162633, 0.0162981, 0.0165507, 0.0167644, 0.0167444, 0.0168306", \
-            "0.0148644, 0.0158723, 0.01615, 0.0162245, 0.0164457, 0.016659, 0.0167117", \
-            "0.0155304, 0.0156183, 0.0158604, 0.016045, 0.016088, 0.0162171, 0.0163551", \
-            "0.0172775, 0.0159462, 0.0159388, 0.0160078, 0.0160088, 0.0159434, 0.0157822", \
-            "0.0213734, 0.0178462, 0.0172696, 0.0168181, 0.0165318, 0.0162201, 0.0157706", \
-            "0.0304061, 0.0232715, 0.0217597, 0.020348, 0.0190109, 0.0179843, 0.0170109" \
+            "0.0152905, 0.0157582, 0.0164212, 0.0167107, 0.0168726, 0.0169581, 0.0169893, 0.0172883, 0.017278, 0.0172627", \
+            "0.0146884, 0.014847, 0.0153591, 0.0158023, 0.0162633, 0.0162981, 0.0165507, 0.0167644, 0.0167444, 0.0168306", \
+            "0.0148644, 0.0149042, 0.0151344, 0.0154494, 0.0158723, 0.01615, 0.0162245, 0.0164457, 0.016659, 0.0167117", \
+            "0.0155304, 0.0154333, 0.0153413, 0.0153909, 0.0156183, 0.0158604, 0.016045, 0.016088, 0.0162171, 0.0163551", \
+            "0.0172775, 0.0169877, 0.0164528, 0.016161, 0.0159462, 0.0159388, 0.0160078, 0.0160088, 0.0159434, 0.0157822", \
+            "0.0213734, 0.0207822, 0.0195524, 0.0187054, 0.0178462, 0.0172696, 0.0168181, 0.0165318, 0.0162201, 0.0157706", \
+            "0.0304061, 0.0293958, 0.0270612, 0.025287, 0.0232715, 0.0217597, 0.020348, 0.0190109, 0.0179843, 0.0170109" \
           );
         }
-        fall_power (energy_7x7_0) {
+        fall_power (energy_7x10_0) {
           values ( \
-            "-0.001911, -0.000366794, -0.000299608, -0.000233358, -0.000481253, -0.000467106, -0.000438152", \
-            "-0.00261509, -0.000875095, -0.000567247, -0.00038679, -0.000294364, -0.000230163, -0.000190473", \
-            "-0.00247729, -0.00113114, -0.000839612, -0.000583224, -0.000407686, -0.000267251, -0.000199884", \
-            "-0.0017901, -0.00140525, -0.00108271, -0.000798723, -0.000550241, -0.000364419, -0.000231648", \
-            "5.11332e-05, -0.00112705, -0.0010524, -0.000867263, -0.000637002, -0.000448385, -0.000296666", \
-            "0.00431334, 0.00082052, 0.000294159, -3.47688e-05, -0.000180825, -0.000197453, -0.0001447", \
-            "0.0135463, 0.00667553, 0.00509402, 0.00363964, 0.00242955, 0.00155914, 0.000987382" \
+            "-0.001911, -0.00145572, -0.000805347, -0.000536352, -0.000366794, -0.000299608, -0.000233358, -0.000481253, -0.000467106, -0.000438152", \
+            "-0.00261509, -0.00239622, -0.0017521, -0.0012611, -0.000875095, -0.000567247, -0.00038679, -0.000294364, -0.000230163, -0.000190473", \
+            "-0.00247729, -0.00240195, -0.00203877, -0.00162478, -0.00113114, -0.000839612, -0.000583224, -0.000407686, -0.000267251, -0.000199884", \
+            "-0.0017901, -0.0018743, -0.00190491, -0.00175222, -0.00140525, -0.00108271, -0.000798723, -0.000550241, -0.000364419, -0.000231648", \
+            "5.11332e-05, -0.000229445, -0.000754023, -0.00102105, -0.00112705, -0.0010524, -0.000867263, -0.000637002, -0.000448385, -0.000296666", \
+            "0.00431334, 0.00376938, 0.002562, 0.00169619, 0.00082052, 0.000294159, -3.47688e-05, -0.000180825, -0.000197453, -0.0001447", \
+            "0.0135463, 0.0126754, 0.0105198, 0.00875391, 0.00667553, 0.00509402, 0.00363964, 0.00242955, 0.00155914, 0.000987382" \
           );
         }
       }
       internal_power () {
         related_pin : "TE_B";
-        rise_power (energy_7x7_0) {
+        rise_power (energy_7x10_0) {
           values ( \
-            "0.0279446, 0.0278119, 0.0283877, 0.0283055, 0.0282622, 0.0282282, 0.0282247", \
-            "0.0276859, 0.0275115, 0.027448, 0.027462, 0.0274057, 0.0273846, 0.0273714", \
-            "0.027636, 0.0275806, 0.0275462, 0.0272945, 0.0273084, 0.0272905, 0.0272741", \
-            "0.0276672, 0.0276851, 0.0276626, 0.0275167, 0.0274064, 0.0274393, 0.0274575", \
-            "0.0278881, 0.0278705, 0.0278901, 0.0278328, 0.0277009, 0.0276398, 0.027673", \
-            "0.0285491, 0.0285241, 0.0285059, 0.0284832, 0.0284334, 0.0283712, 0.0283094", \
-            "0.0302348, 0.0300312, 0.0300249, 0.0300248, 0.0299469, 0.029861, 0.0299709" \
+            "0.0279446, 0.0279096, 0.0277937, 0.0277988, 0.0278119, 0.0283877, 0.0283055, 0.0282622, 0.0282282, 0.0282247", \
+            "0.0276859, 0.0276901, 0.0276834, 0.0276578, 0.0275115, 0.027448, 0.027462, 0.0274057, 0.0273846, 0.0273714", \
+            "0.027636, 0.0276391, 0.0276305, 0.0276271, 0.0275806, 0.0275462, 0.0272945, 0.0273084, 0.0272905, 0.0272741", \
+            "0.0276672, 0.0276718, 0.0276785, 0.0276675, 0.0276851, 0.0276626, 0.0275167, 0.0274064, 0.0274393, 0.0274575", \
+            "0.0278881, 0.0278904, 0.0278911, 0.0278957, 0.0278705, 0.0278901, 0.0278328, 0.0277009, 0.0276398, 0.027673", \
+            "0.0285491, 0.0285374, 0.0285201, 0.0285129, 0.0285241, 0.0285059, 0.0284832, 0.0284334, 0.0283712, 0.0283094", \
+            "0.0302348, 0.030177, 0.0300902, 0.0300565, 0.0300312, 0.0300249, 0.0300248, 0.0299469, 0.029861, 0.0299709" \
           );
         }
-        fall_power (energy_7x7_0) {
+        fall_power (energy_7x10_0) {
           values ( \
-            "0.0217836, 0.0216434, 0.0222484, 0.0222111, 0.0221989, 0.0222048, 0.0221948", \
-            "0.0214998, 0.0214294, 0.0214738, 0.0214212, 0.0214089, 0.0214046, 0.0214044", \
-            "0.0214429, 0.0214111, 0.0213996, 0.021265, 0.0212529, 0.021255, 0.0212542", \
-            "0.0214709, 0.0214809, 0.0214729, 0.0213728, 0.0213092, 0.0212979, 0.0213418", \
-            "0.0216851, 0.021701, 0.0217201, 0.0216786, 0.0215643, 0.0215603, 0.0214899", \
-            "0.0222965, 0.0223191, 0.0223212, 0.022318, 0.0222716, 0.0221917, 0.0221516", \
-            "0.023771, 0.0237909, 0.0237924, 0.0237945, 0.0237933, 0.0237411, 0.0236897" \
+            "0.0217836, 0.021772, 0.0217119, 0.021641, 0.0216434, 0.0222484, 0.0222111, 0.0221989, 0.0222048, 0.0221948", \
+            "0.0214998, 0.0215042, 0.0215008, 0.0214841, 0.0214294, 0.0214738, 0.0214212, 0.0214089, 0.0214046, 0.0214044", \
+            "0.0214429, 0.0214483, 0.021451, 0.0214438, 0.0214111, 0.0213996, 0.021265, 0.0212529, 0.021255, 0.0212542", \
+            "0.0214709, 0.0214757, 0.0214836, 0.0214851, 0.0214809, 0.0214729, 0.0213728, 0.0213092, 0.0212979, 0.0213418", \
+            "0.0216851, 0.0216907, 0.0216979, 0.0216999, 0.021701, 0.0217201, 0.0216786, 0.0215643, 0.0215603, 0.0214899", \
+            "0.0222965, 0.0223011, 0.0223062, 0.0223079, 0.0223191, 0.0223212, 0.022318, 0.0222716, 0.0221917, 0.0221516", \
+            "0.023771, 0.0237758, 0.0237815, 0.0237888, 0.0237909, 0.0237924, 0.0237945, 0.0237933, 0.0237411, 0.0236897" \
           );
         }
       }

@@ -32,17 +32,17 @@ library (otr_typ_1p20V_25C) {
     voltage : 1.2;
   }
   default_operating_conditions : typ_1p20V_25C;
-  lu_table_template (delay_7x7_0) {
+  lu_table_template (delay_7x10_0) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+    index_2 ("0.001, 0.00585, 0.0234, 0.0468, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
   }
-  power_lut_template (energy_7x7_0) {
+  power_lut_template (energy_7x10_0) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+    index_2 ("0.001, 0.00585, 0.0234, 0.0468, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
   }
   lu_table_template (delay_7x7_1) {
     variable_1 : input_net_transition;
@@ -112,48 +112,48 @@ library (otr_typ_1p20V_25C) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_7x7_0) {
+        cell_rise (delay_7x10_0) {
           values ( \
-            "0.0269632, 0.152591, 0.234812, 0.3704, 0.59725, 0.975136, 1.60492", \
-            "0.0466592, 0.178732, 0.260859, 0.396981, 0.624187, 1.00236, 1.63188", \
-            "0.0569978, 0.206416, 0.288524, 0.423954, 0.651181, 1.02919, 1.65956", \
-            "0.0708702, 0.263094, 0.345154, 0.480239, 0.706453, 1.0843, 1.71448", \
-            "0.0889203, 0.349422, 0.454737, 0.595112, 0.820406, 1.19694, 1.82532", \
-            "0.11116, 0.461418, 0.607492, 0.799018, 1.05151, 1.42592, 2.05236", \
-            "0.136901, 0.604408, 0.803126, 1.06851, 1.42056, 1.88013, 2.51305" \
+            "0.0269632, 0.0342583, 0.05899, 0.0905217, 0.152591, 0.234812, 0.3704, 0.59725, 0.975136, 1.60492", \
+            "0.0466592, 0.0572886, 0.0853694, 0.116608, 0.178732, 0.260859, 0.396981, 0.624187, 1.00236, 1.63188", \
+            "0.0569978, 0.070939, 0.108358, 0.144736, 0.206416, 0.288524, 0.423954, 0.651181, 1.02919, 1.65956", \
+            "0.0708702, 0.0891645, 0.13939, 0.18877, 0.263094, 0.345154, 0.480239, 0.706453, 1.0843, 1.71448", \
+            "0.0889203, 0.113047, 0.179804, 0.246992, 0.349422, 0.454737, 0.595112, 0.820406, 1.19694, 1.82532", \
+            "0.11116, 0.143164, 0.231876, 0.321698, 0.461418, 0.607492, 0.799018, 1.05151, 1.42592, 2.05236", \
+            "0.136901, 0.179201, 0.297387, 0.417257, 0.604408, 0.803126, 1.06851, 1.42056, 1.88013, 2.51305" \
           );
         }
-        rise_transition (delay_7x7_0) {
+        rise_transition (delay_7x10_0) {
           values ( \
-            "0.019151, 0.18828, 0.301916, 0.490052, 0.805322, 1.33011, 2.20552", \
-            "0.034596, 0.188286, 0.301962, 0.490228, 0.805135, 1.33039, 2.20463", \
-            "0.046303, 0.190992, 0.302099, 0.490125, 0.805182, 1.32975, 2.20537", \
-            "0.064929, 0.214895, 0.312236, 0.490495, 0.805244, 1.33038, 2.20549", \
-            "0.095137, 0.285875, 0.369594, 0.52216, 0.81098, 1.33004, 2.2051", \
-            "0.14528, 0.4012, 0.50778, 0.65206, 0.89489, 1.35699, 2.20586", \
-            "0.23186, 0.57338, 0.719, 0.91246, 1.17302, 1.5624, 2.29772" \
+            "0.019151, 0.028134, 0.060237, 0.102945, 0.18828, 0.301916, 0.490052, 0.805322, 1.33011, 2.20552", \
+            "0.034596, 0.042731, 0.06616, 0.104071, 0.188286, 0.301962, 0.490228, 0.805135, 1.33039, 2.20463", \
+            "0.046303, 0.05647, 0.084195, 0.115808, 0.190992, 0.302099, 0.490125, 0.805182, 1.32975, 2.20537", \
+            "0.064929, 0.078282, 0.114861, 0.151532, 0.214895, 0.312236, 0.490495, 0.805244, 1.33038, 2.20549", \
+            "0.095137, 0.112645, 0.161531, 0.210503, 0.285875, 0.369594, 0.52216, 0.81098, 1.33004, 2.2051", \
+            "0.14528, 0.16856, 0.23326, 0.29912, 0.4012, 0.50778, 0.65206, 0.89489, 1.35699, 2.20586", \
+            "0.23186, 0.26243, 0.34866, 0.43621, 0.57338, 0.719, 0.91246, 1.17302, 1.5624, 2.29772" \
           );
         }
-        cell_fall (delay_7x7_0) {
+        cell_fall (delay_7x10_0) {
           values ( \
-            "0.0210056, 0.100213, 0.152678, 0.23929, 0.384129, 0.625213, 1.02737", \
-            "0.0406728, 0.131247, 0.183299, 0.26829, 0.412571, 0.654269, 1.05612", \
-            "0.0509982, 0.16246, 0.214704, 0.300482, 0.442805, 0.682502, 1.08478", \
-            "0.0647522, 0.219524, 0.277797, 0.363719, 0.507113, 0.744347, 1.14143", \
-            "0.0821135, 0.299773, 0.382579, 0.488623, 0.634218, 0.872775, 1.26891", \
-            "0.102495, 0.406353, 0.525182, 0.677457, 0.873183, 1.12742, 1.52487", \
-            "0.123851, 0.544523, 0.712527, 0.930849, 1.21359, 1.57382, 2.03359" \
+            "0.0210056, 0.0255457, 0.0408781, 0.0606565, 0.100213, 0.152678, 0.23929, 0.384129, 0.625213, 1.02737", \
+            "0.0406728, 0.0491274, 0.0710018, 0.0918551, 0.131247, 0.183299, 0.26829, 0.412571, 0.654269, 1.05612", \
+            "0.0509982, 0.062446, 0.0923528, 0.120503, 0.16246, 0.214704, 0.300482, 0.442805, 0.682502, 1.08478", \
+            "0.0647522, 0.0804188, 0.12198, 0.161588, 0.219524, 0.277797, 0.363719, 0.507113, 0.744347, 1.14143", \
+            "0.0821135, 0.103631, 0.161235, 0.217064, 0.299773, 0.382579, 0.488623, 0.634218, 0.872775, 1.26891", \
+            "0.102495, 0.131955, 0.211559, 0.289415, 0.406353, 0.525182, 0.677457, 0.873183, 1.12742, 1.52487", \
+            "0.123851, 0.163765, 0.273107, 0.381076, 0.544523, 0.712527, 0.930849, 1.21359, 1.57382, 2.03359" \
           );
         }
-        fall_transition (delay_7x7_0) {
+        fall_transition (delay_7x10_0) {
           values ( \
-            "0.01113, 0.116285, 0.186438, 0.301715, 0.495503, 0.816859, 1.3549", \
-            "0.026486, 0.116165, 0.186186, 0.301765, 0.495419, 0.817561, 1.35399", \
-            "0.038068, 0.123198, 0.187481, 0.301574, 0.495569, 0.817358, 1.3553", \
-            "0.056833, 0.154623, 0.206463, 0.308274, 0.494826, 0.816983, 1.35505", \
-            "0.087451, 0.223227, 0.276368, 0.35713, 0.51747, 0.81911, 1.35547", \
-            "0.13834, 0.33167, 0.40477, 0.49993, 0.63371, 0.88411, 1.36723", \
-            "0.22572, 0.50091, 0.60562, 0.74021, 0.91527, 1.14896, 1.53877" \
+            "0.01113, 0.016665, 0.036772, 0.063314, 0.116285, 0.186438, 0.301715, 0.495503, 0.816859, 1.3549", \
+            "0.026486, 0.031692, 0.045798, 0.066789, 0.116165, 0.186186, 0.301765, 0.495419, 0.817561, 1.35399", \
+            "0.038068, 0.045096, 0.063579, 0.082071, 0.123198, 0.187481, 0.301574, 0.495569, 0.817358, 1.3553", \
+            "0.056833, 0.066718, 0.092334, 0.116776, 0.154623, 0.206463, 0.308274, 0.494826, 0.816983, 1.35505", \
+            "0.087451, 0.101427, 0.137784, 0.172307, 0.223227, 0.276368, 0.35713, 0.51747, 0.81911, 1.35547", \
+            "0.13834, 0.15818, 0.20999, 0.2591, 0.33167, 0.40477, 0.49993, 0.63371, 0.88411, 1.36723", \
+            "0.22572, 0.25323, 0.32706, 0.39736, 0.50091, 0.60562, 0.74021, 0.91527, 1.14896, 1.53877" \
           );
         }
       }
@@ -161,48 +161,48 @@ library (otr_typ_1p20V_25C) {
         related_pin : "TE_B";
         timing_sense : negative_unate;
         timing_type : three_state_enable;
-        cell_rise (delay_7x7_0) {
+        cell_rise (delay_7x10_0) {
           values ( \
-            "0.0304919, 0.150572, 0.232465, 0.367762, 0.594531, 0.972404, 1.60202", \
-            "0.05516, 0.179447, 0.261161, 0.396714, 0.623405, 1.00117, 1.63101", \
-            "0.0678731, 0.205599, 0.28731, 0.422606, 0.649423, 1.02713, 1.65703", \
-            "0.0798252, 0.256354, 0.339267, 0.474762, 0.701513, 1.07961, 1.70917", \
-            "0.0789484, 0.333912, 0.435641, 0.578079, 0.805782, 1.18376, 1.81404", \
-            "0.0342473, 0.429552, 0.570952, 0.755735, 1.00986, 1.39091, 2.02245", \
-            "-0.129346, 0.509948, 0.724041, 0.989397, 1.33051, 1.78588, 2.43413" \
+            "0.0304919, 0.0365688, 0.0589603, 0.0892896, 0.150572, 0.232465, 0.367762, 0.594531, 0.972404, 1.60202", \
+            "0.05516, 0.0632451, 0.0880187, 0.11831, 0.179447, 0.261161, 0.396714, 0.623405, 1.00117, 1.63101", \
+            "0.0678731, 0.0788179, 0.110396, 0.1442, 0.205599, 0.28731, 0.422606, 0.649423, 1.02713, 1.65703", \
+            "0.0798252, 0.0962146, 0.140889, 0.185145, 0.256354, 0.339267, 0.474762, 0.701513, 1.07961, 1.70917", \
+            "0.0789484, 0.105059, 0.173665, 0.237966, 0.333912, 0.435641, 0.578079, 0.805782, 1.18376, 1.81404", \
+            "0.0342473, 0.0771897, 0.187001, 0.287607, 0.429552, 0.570952, 0.755735, 1.00986, 1.39091, 2.02245", \
+            "-0.129346, -0.0570614, 0.12423, 0.286557, 0.509948, 0.724041, 0.989397, 1.33051, 1.78588, 2.43413" \
           );
         }
-        rise_transition (delay_7x7_0) {
+        rise_transition (delay_7x10_0) {
           values ( \
-            "0.0183, 0.187752, 0.301847, 0.49019, 0.805312, 1.33032, 2.20541", \
-            "0.025969, 0.187776, 0.301801, 0.490088, 0.805319, 1.33004, 2.2055", \
-            "0.035857, 0.189451, 0.301942, 0.490005, 0.805296, 1.32996, 2.20557", \
-            "0.054891, 0.205822, 0.309316, 0.490998, 0.805038, 1.33029, 2.20468", \
-            "0.089952, 0.26111, 0.351593, 0.51445, 0.81022, 1.33036, 2.20559", \
-            "0.15356, 0.37032, 0.46786, 0.61603, 0.8739, 1.35252, 2.20546", \
-            "0.26995, 0.56645, 0.68283, 0.84898, 1.10009, 1.51075, 2.28091" \
+            "0.0183, 0.027098, 0.058998, 0.10201, 0.187752, 0.301847, 0.49019, 0.805312, 1.33032, 2.20541", \
+            "0.025969, 0.033882, 0.061788, 0.102622, 0.187776, 0.301801, 0.490088, 0.805319, 1.33004, 2.2055", \
+            "0.035857, 0.044875, 0.07294, 0.109569, 0.189451, 0.301942, 0.490005, 0.805296, 1.32996, 2.20557", \
+            "0.054891, 0.06615, 0.098417, 0.135371, 0.205822, 0.309316, 0.490998, 0.805038, 1.33029, 2.20468", \
+            "0.089952, 0.105155, 0.145901, 0.188425, 0.26111, 0.351593, 0.51445, 0.81022, 1.33036, 2.20559", \
+            "0.15356, 0.17489, 0.23128, 0.28492, 0.37032, 0.46786, 0.61603, 0.8739, 1.35252, 2.20546", \
+            "0.26995, 0.30116, 0.38202, 0.45542, 0.56645, 0.68283, 0.84898, 1.10009, 1.51075, 2.28091" \
           );
         }
-        cell_fall (delay_7x7_0) {
+        cell_fall (delay_7x10_0) {
           values ( \
-            "0.0826907, 0.167412, 0.220029, 0.306433, 0.451094, 0.69225, 1.09436", \
-            "0.115662, 0.200508, 0.25282, 0.33925, 0.483961, 0.725158, 1.12692", \
-            "0.145999, 0.231805, 0.283963, 0.370066, 0.514527, 0.75562, 1.15773", \
-            "0.190052, 0.281326, 0.334108, 0.420439, 0.564429, 0.805271, 1.20781", \
-            "0.248534, 0.349455, 0.403035, 0.490449, 0.634728, 0.875359, 1.27685", \
-            "0.323223, 0.441274, 0.496136, 0.5839, 0.72983, 0.969736, 1.37031", \
-            "0.416965, 0.563737, 0.622519, 0.712094, 0.859187, 1.10193, 1.50115" \
+            "0.0826907, 0.0885503, 0.106201, 0.12725, 0.167412, 0.220029, 0.306433, 0.451094, 0.69225, 1.09436", \
+            "0.115662, 0.121585, 0.139473, 0.160638, 0.200508, 0.25282, 0.33925, 0.483961, 0.725158, 1.12692", \
+            "0.145999, 0.152281, 0.170595, 0.191812, 0.231805, 0.283963, 0.370066, 0.514527, 0.75562, 1.15773", \
+            "0.190052, 0.19752, 0.218, 0.240396, 0.281326, 0.334108, 0.420439, 0.564429, 0.805271, 1.20781", \
+            "0.248534, 0.258031, 0.282415, 0.306996, 0.349455, 0.403035, 0.490449, 0.634728, 0.875359, 1.27685", \
+            "0.323223, 0.335738, 0.36649, 0.395278, 0.441274, 0.496136, 0.5839, 0.72983, 0.969736, 1.37031", \
+            "0.416965, 0.433884, 0.474324, 0.510365, 0.563737, 0.622519, 0.712094, 0.859187, 1.10193, 1.50115" \
           );
         }
-        fall_transition (delay_7x7_0) {
+        fall_transition (delay_7x10_0) {
           values ( \
-            "0.019132, 0.118143, 0.186798, 0.3019, 0.494972, 0.817281, 1.35512", \
-            "0.019225, 0.118162, 0.186821, 0.302099, 0.495521, 0.817919, 1.35405", \
-            "0.021014, 0.118407, 0.186987, 0.302027, 0.494984, 0.816959, 1.35526", \
-            "0.026473, 0.120456, 0.188062, 0.302281, 0.495418, 0.817745, 1.35507", \
-            "0.036046, 0.1255, 0.19143, 0.30419, 0.49629, 0.81747, 1.35541", \
-            "0.05112, 0.13542, 0.19793, 0.30801, 0.49869, 0.8179, 1.35484", \
-            "0.0752, 0.15602, 0.21351, 0.31732, 0.50291, 0.82185, 1.35626" \
+            "0.019132, 0.024459, 0.04296, 0.067675, 0.118143, 0.186798, 0.3019, 0.494972, 0.817281, 1.35512", \
+            "0.019225, 0.024561, 0.043063, 0.067672, 0.118162, 0.186821, 0.302099, 0.495521, 0.817919, 1.35405", \
+            "0.021014, 0.026088, 0.043826, 0.068191, 0.118407, 0.186987, 0.302027, 0.494984, 0.816959, 1.35526", \
+            "0.026473, 0.031392, 0.048414, 0.071548, 0.120456, 0.188062, 0.302281, 0.495418, 0.817745, 1.35507", \
+            "0.036046, 0.040771, 0.057024, 0.07883, 0.1255, 0.19143, 0.30419, 0.49629, 0.81747, 1.35541", \
+            "0.05112, 0.05605, 0.07192, 0.09234, 0.13542, 0.19793, 0.30801, 0.49869, 0.8179, 1.35484", \
+            "0.0752, 0.07973, 0.09622, 0.1162, 0.15602, 0.21351, 0.31732, 0.50291, 0.82185, 1.35626" \
           );
         }
       }
@@ -210,98 +210,98 @@ library (otr_typ_1p20V_25C) {
         related_pin : "TE_B";
         timing_sense : positive_unate;
         timing_type : three_state_disable;
-        cell_rise (delay_7x7_0) {
+        cell_rise (delay_7x10_0) {
           values ( \
-            "0.054511, 0.054511, 0.054511, 0.054511, 0.054511, 0.054511, 0.054511", \
-            "0.0887716, 0.0887716, 0.0887716, 0.0887716, 0.0887716, 0.0887716, 0.0887716", \
-            "0.109622, 0.109622, 0.109622, 0.109622, 0.109622, 0.109622, 0.109622", \
-            "0.141603, 0.141603, 0.141603, 0.141603, 0.141603, 0.141603, 0.141603", \
-            "0.186544, 0.186544, 0.186544, 0.186544, 0.186544, 0.186544, 0.186544", \
-            "0.243806, 0.243806, 0.243806, 0.243806, 0.243806, 0.243806, 0.243806", \
-            "0.312461, 0.312461, 0.312461, 0.312461, 0.312461, 0.312461, 0.312461" \
+            "0.054511, 0.054511, 0.054511, 0.054511, 0.054511, 0.054511, 0.054511, 0.054511, 0.054511, 0.054511", \
+            "0.0887716, 0.0887716, 0.0887716, 0.0887716, 0.0887716, 0.0887716, 0.0887716, 0.0887716, 0.0887716, 0.0887716", \
+            "0.109622, 0.109622, 0.109622, 0.109622, 0.109622, 0.109622, 0.109622, 0.109622, 0.109622, 0.109622", \
+            "0.141603, 0.141603, 0.141603, 0.141603, 0.141603, 0.141603, 0.141603, 0.141603, 0.141603, 0.141603", \
+            "0.186544, 0.186544, 0.186544, 0.186544, 0.186544, 0.186544, 0.186544, 0.186544, 0.186544, 0.186544", \
+            "0.243806, 0.243806, 0.243806, 0.243806, 0.243806, 0.243806, 0.243806, 0.243806, 0.243806, 0.243806", \
+            "0.312461, 0.312461, 0.312461, 0.312461, 0.312461, 0.312461, 0.312461, 0.312461, 0.312461, 0.312461" \
           );
         }
-        rise_transition (delay_7x7_0) {
+        rise_transition (delay_7x10_0) {
           values ( \
-            "0.054511, 0.054511, 0.054511, 0.054511, 0.054511, 0.054511, 0.054511", \
-            "0.0887716, 0.0887716, 0.0887716, 0.0887716, 0.0887716, 0.0887716, 0.0887716", \
-            "0.109622, 0.109622, 0.109622, 0.109622, 0.109622, 0.109622, 0.109622", \
-            "0.141603, 0.141603, 0.141603, 0.141603, 0.141603, 0.141603, 0.141603", \
-            "0.186544, 0.186544, 0.186544, 0.186544, 0.186544, 0.186544, 0.186544", \
-            "0.243806, 0.243806, 0.243806, 0.243806, 0.243806, 0.243806, 0.243806", \
-            "0.312461, 0.312461, 0.312461, 0.312461, 0.312461, 0.312461, 0.312461" \
+            "0.054511, 0.054511, 0.054511, 0.054511, 0.054511, 0.054511, 0.054511, 0.054511, 0.054511, 0.054511", \
+            "0.0887716, 0.0887716, 0.0887716, 0.0887716, 0.0887716, 0.0887716, 0.0887716, 0.0887716, 0.0887716, 0.0887716", \
+            "0.109622, 0.109622, 0.109622, 0.109622, 0.109622, 0.109622, 0.109622, 0.109622, 0.109622, 0.109622", \
+            "0.141603, 0.141603, 0.141603, 0.141603, 0.141603, 0.141603, 0.141603, 0.141603, 0.141603, 0.141603", \
+            "0.186544, 0.186544, 0.186544, 0.186544, 0.186544, 0.186544, 0.186544, 0.186544, 0.186544, 0.186544", \
+            "0.243806, 0.243806, 0.243806, 0.243806, 0.243806, 0.243806, 0.243806, 0.243806, 0.243806, 0.243806", \
+            "0.312461, 0.312461, 0.312461, 0.312461, 0.312461, 0.312461, 0.312461, 0.312461, 0.312461, 0.312461" \
           );
         }
-        cell_fall (delay_7x7_0) {
+        cell_fall (delay_7x10_0) {
           values ( \
-            "0.0186433, 0.0186433, 0.0186433, 0.0186433, 0.0186433, 0.0186433, 0.0186433", \
-            "0.0204893, 0.0204893, 0.0204893, 0.0204893, 0.0204893, 0.0204893, 0.0204893", \
-            "0.0220192, 0.0220192, 0.0220192, 0.0220192, 0.0220192, 0.0220192, 0.0220192", \
-            "0.0262186, 0.0262186, 0.0262186, 0.0262186, 0.0262186, 0.0262186, 0.0262186", \
-            "0.0350621, 0.0350621, 0.0350621, 0.0350621, 0.0350621, 0.0350621, 0.0350621", \
-            "0.0529932, 0.0529932, 0.0529932, 0.0529932, 0.0529932, 0.0529932, 0.0529932", \
-            "0.089302, 0.089302, 0.089302, 0.089302, 0.089302, 0.089302, 0.089302" \
+            "0.0186433, 0.0186433, 0.0186433, 0.0186433, 0.0186433, 0.0186433, 0.0186433, 0.0186433, 0.0186433, 0.0186433", \
+            "0.0204893, 0.0204893, 0.0204893, 0.0204893, 0.0204893, 0.0204893, 0.0204893, 0.0204893, 0.0204893, 0.0204893", \
+            "0.0220192, 0.0220192, 0.0220192, 0.0220192, 0.0220192, 0.0220192, 0.0220192, 0.0220192, 0.0220192, 0.0220192", \
+            "0.0262186, 0.0262186, 0.0262186, 0.0262186, 0.0262186, 0.0262186, 0.0262186, 0.0262186, 0.0262186, 0.0262186", \
+            "0.0350621, 0.0350621, 0.0350621, 0.0350621, 0.0350621, 0.0350621, 0.0350621, 0.0350621, 0.0350621, 0.0350621", \
+            "0.0529932, 0.0529932, 0.0529932, 0.0529932, 0.0529932, 0.0529932, 0.0529932, 0.0529932, 0.0529932, 0.0529932", \
+            "0.089302, 0.089302, 0.089302, 0.089302, 0.089302, 0.089302, 0.089302, 0.089302, 0.089302, 0.089302" \
           );
         }
-        fall_transition (delay_7x7_0) {
+        fall_transition (delay_7x10_0) {
           values ( \
-            "0.0186433, 0.0186433, 0.0186433, 0.0186433, 0.0186433, 0.0186433, 0.0186433", \
-            "0.0204893, 0.0204893, 0.0204893, 0.0204893, 0.0204893, 0.0204893, 0.0204893", \
-            "0.0220192, 0.0220192, 0.0220192, 0.0220192, 0.0220192, 0.0220192, 0.0220192", \
-            "0.0262186, 0.0262186, 0.0262186, 0.0262186, 0.0262186, 0.0262186, 0.0262186", \
-            "0.0350621, 0.0350621, 0.0350621, 0.0350621, 0.0350621, 0.0350621, 0.0350621", \
-            "0.0529932, 0.0529932, 0.0529932, 0.0529932, 0.0529932, 0.0529932, 0.0529932", \
-            "0.089302, 0.089302, 0.089302, 0.089302, 0.089302, 0.089302, 0.089302" \
+            "0.0186433, 0.0186433, 0.0186433, 0.0186433, 0.0186433, 0.0186433, 0.0186433, 0.0186433, 0.0186433, 0.0186433", \
+            "0.0204893, 0.0204893, 0.0204893, 0.0204893, 0.0204893, 0.0204893, 0.0204893, 0.0204893, 0.0204893, 0.0204893", \
+            "0.0220192, 0.0220192, 0.0220192, 0.0220192, 0.0220192, 0.0220192, 0.0220192, 0.0220192, 0.0220192, 0.0220192", \
+            "0.0262186, 0.0262186, 0.0262186, 0.0262186, 0.0262186, 0.0262186, 0.0262186, 0.0262186, 0.0262186, 0.0262186", \
+            "0.0350621, 0.0350621, 0.0350621, 0.0350621, 0.0350621, 0.0350621, 0.0350621, 0.0350621, 0.0350621, 0.0350621", \
+            "0.0529932, 0.0529932, 0.0529932, 0.0529932, 0.0529932, 0.0529932, 0.0529932, 0.0529932, 0.0529932, 0.0529932", \
+            "0.089302, 0.089302, 0.089302, 0.089302, 0.089302, 0.089302, 0.089302, 0.089302, 0.089302, 0.089302" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_7x7_0) {
+        rise_power (energy_7x10_0) {
           values ( \
-            "0.0188146, 0.0211687, 0.0213213, 0.0214, 0.0217885, 0.0218139, 0.0217847", \
-            "0.0187697, 0.0200478, 0.0202196, 0.0206728, 0.020994, 0.0211526, 0.0211726", \
-            "0.0195847, 0.0197214, 0.0199688, 0.0201303, 0.0205212, 0.0207122, 0.0209326", \
-            "0.0216748, 0.0200825, 0.0200611, 0.0200402, 0.0200147, 0.0202225, 0.0204044", \
-            "0.026527, 0.0223754, 0.0216173, 0.0210672, 0.0206145, 0.0202115, 0.0197802", \
-            "0.0371178, 0.0288346, 0.027054, 0.025238, 0.0235492, 0.0221203, 0.0207998", \
-            "0.0593399, 0.0449582, 0.0411568, 0.0372696, 0.0334592, 0.0294514, 0.026007" \
+            "0.0188146, 0.0193414, 0.0202983, 0.0208069, 0.0211687, 0.0213213, 0.0214, 0.0217885, 0.0218139, 0.0217847", \
+            "0.0187697, 0.0188143, 0.0191054, 0.0195102, 0.0200478, 0.0202196, 0.0206728, 0.020994, 0.0211526, 0.0211726", \
+            "0.0195847, 0.019468, 0.0193585, 0.0194295, 0.0197214, 0.0199688, 0.0201303, 0.0205212, 0.0207122, 0.0209326", \
+            "0.0216748, 0.0213309, 0.020697, 0.020354, 0.0200825, 0.0200611, 0.0200402, 0.0200147, 0.0202225, 0.0204044", \
+            "0.026527, 0.0258423, 0.0243968, 0.0233899, 0.0223754, 0.0216173, 0.0210672, 0.0206145, 0.0202115, 0.0197802", \
+            "0.0371178, 0.0359824, 0.0332993, 0.0312217, 0.0288346, 0.027054, 0.025238, 0.0235492, 0.0221203, 0.0207998", \
+            "0.0593399, 0.0576819, 0.0533753, 0.0496274, 0.0449582, 0.0411568, 0.0372696, 0.0334592, 0.0294514, 0.026007" \
           );
         }
-        fall_power (energy_7x7_0) {
+        fall_power (energy_7x10_0) {
           values ( \
-            "-0.00317521, -0.000840229, -0.000673798, -0.000577791, -0.00086939, -0.000852268, -0.000814922", \
-            "-0.00351478, -0.00172267, -0.00124674, -0.000930277, -0.000763794, -0.000633348, -0.000554746", \
-            "-0.0027788, -0.00198455, -0.00159619, -0.00120609, -0.000915418, -0.000697722, -0.000600799", \
-            "-0.000731071, -0.00183357, -0.00161485, -0.00133548, -0.00102216, -0.000770339, -0.000559011", \
-            "0.00413811, 8.02155e-05, -0.00040002, -0.000614101, -0.000618884, -0.000538694, -0.000408612", \
-            "0.0147858, 0.0063206, 0.00456457, 0.00305863, 0.00189499, 0.0011379, 0.000707681", \
-            "0.0370703, 0.0224557, 0.018479, 0.0145367, 0.010861, 0.00774003, 0.00535331" \
+            "-0.00317521, -0.00259647, -0.00162681, -0.00115378, -0.000840229, -0.000673798, -0.000577791, -0.00086939, -0.000852268, -0.000814922", \
+            "-0.00351478, -0.00338904, -0.00285137, -0.00227982, -0.00172267, -0.00124674, -0.000930277, -0.000763794, -0.000633348, -0.000554746", \
+            "-0.0027788, -0.0028558, -0.00279149, -0.00250569, -0.00198455, -0.00159619, -0.00120609, -0.000915418, -0.000697722, -0.000600799", \
+            "-0.000731071, -0.0010666, -0.00163739, -0.00185812, -0.00183357, -0.00161485, -0.00133548, -0.00102216, -0.000770339, -0.000559011", \
+            "0.00413811, 0.00344737, 0.00197275, 0.000986107, 8.02155e-05, -0.00040002, -0.000614101, -0.000618884, -0.000538694, -0.000408612", \
+            "0.0147858, 0.0136679, 0.0109328, 0.00876097, 0.0063206, 0.00456457, 0.00305863, 0.00189499, 0.0011379, 0.000707681", \
+            "0.0370703, 0.0354793, 0.0312248, 0.0273716, 0.0224557, 0.018479, 0.0145367, 0.010861, 0.00774003, 0.00535331" \
           );
         }
       }
       internal_power () {
         related_pin : "TE_B";
-        rise_power (energy_7x7_0) {
+        rise_power (energy_7x10_0) {
           values ( \
-            "0.03547, 0.0352387, 0.0358821, 0.0357976, 0.0357685, 0.0357687, 0.0356927", \
-            "0.0352484, 0.034971, 0.0349724, 0.03496, 0.0349272, 0.0348926, 0.0348526", \
-            "0.0352949, 0.0351978, 0.0350372, 0.0349467, 0.03495, 0.0349022, 0.0348526", \
-            "0.0355801, 0.0355493, 0.0355195, 0.0352898, 0.0353483, 0.0353953, 0.0352964", \
-            "0.0364089, 0.0363914, 0.0363137, 0.0362304, 0.0361281, 0.0360635, 0.0360882", \
-            "0.0384913, 0.038257, 0.0382836, 0.0382364, 0.0380068, 0.0381067, 0.0385358", \
-            "0.0431888, 0.0425102, 0.0424684, 0.0424788, 0.042542, 0.0421606, 0.042555" \
+            "0.03547, 0.0354083, 0.0352249, 0.0352822, 0.0352387, 0.0358821, 0.0357976, 0.0357685, 0.0357687, 0.0356927", \
+            "0.0352484, 0.0352413, 0.0352224, 0.0351958, 0.034971, 0.0349724, 0.03496, 0.0349272, 0.0348926, 0.0348526", \
+            "0.0352949, 0.0353043, 0.0353125, 0.0352903, 0.0351978, 0.0350372, 0.0349467, 0.03495, 0.0349022, 0.0348526", \
+            "0.0355801, 0.0355812, 0.0355849, 0.0356084, 0.0355493, 0.0355195, 0.0352898, 0.0353483, 0.0353953, 0.0352964", \
+            "0.0364089, 0.0363938, 0.0363707, 0.0363661, 0.0363914, 0.0363137, 0.0362304, 0.0361281, 0.0360635, 0.0360882", \
+            "0.0384913, 0.0384205, 0.0383154, 0.0382695, 0.038257, 0.0382836, 0.0382364, 0.0380068, 0.0381067, 0.0385358", \
+            "0.0431888, 0.0430253, 0.0427427, 0.042609, 0.0425102, 0.0424684, 0.0424788, 0.042542, 0.0421606, 0.042555" \
           );
         }
-        fall_power (energy_7x7_0) {
+        fall_power (energy_7x10_0) {
           values ( \
-            "0.0273525, 0.0271768, 0.0279257, 0.0278787, 0.0278815, 0.0278943, 0.0278958", \
-            "0.0270559, 0.0269255, 0.0269312, 0.0269136, 0.0269173, 0.0269261, 0.0269286", \
-            "0.0270989, 0.0270168, 0.0269813, 0.0268652, 0.0269113, 0.0269213, 0.026926", \
-            "0.0273829, 0.0274067, 0.0274052, 0.0273825, 0.0272709, 0.0273377, 0.0273325", \
-            "0.0281538, 0.0281736, 0.0281896, 0.028072, 0.0279766, 0.0279354, 0.0280493", \
-            "0.0299872, 0.0300205, 0.0300216, 0.0300121, 0.0298824, 0.0298444, 0.0298475", \
-            "0.0340873, 0.0341424, 0.0341466, 0.0341512, 0.0341617, 0.0340773, 0.0340031" \
+            "0.0273525, 0.027341, 0.0272516, 0.027278, 0.0271768, 0.0279257, 0.0278787, 0.0278815, 0.0278943, 0.0278958", \
+            "0.0270559, 0.0270625, 0.027058, 0.0270355, 0.0269255, 0.0269312, 0.0269136, 0.0269173, 0.0269261, 0.0269286", \
+            "0.0270989, 0.0271101, 0.0271118, 0.0270981, 0.0270168, 0.0269813, 0.0268652, 0.0269113, 0.0269213, 0.026926", \
+            "0.0273829, 0.0273896, 0.0274005, 0.027398, 0.0274067, 0.0274052, 0.0273825, 0.0272709, 0.0273377, 0.0273325", \
+            "0.0281538, 0.0281589, 0.0281655, 0.0281686, 0.0281736, 0.0281896, 0.028072, 0.0279766, 0.0279354, 0.0280493", \
+            "0.0299872, 0.029995, 0.030004, 0.0300063, 0.0300205, 0.0300216, 0.0300121, 0.0298824, 0.0298444, 0.0298475", \
+            "0.0340873, 0.0341048, 0.0341161, 0.0341402, 0.0341424, 0.0341466, 0.0341512, 0.0341617, 0.0340773, 0.0340031" \
           );
         }
       }

@@ -201,9 +201,9 @@ proc covers {loads kitmax scale} {
 }
 set kitlib [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib]
 set library $otrchar::cells
-test loads-1 {otr_einvn_4 loads scale with drive 4 past the first} -body {
+test loads-1 {otr_einvn_4 loads, its own points included, scale with drive 4 past the first} -body {
     otrchar::cell_loads otr_einvn_4
-} -result {0.001 0.0936 0.156 0.2592 0.432 0.72 1.2}
+} -result {0.001 0.00585 0.0234 0.0468 0.0936 0.156 0.2592 0.432 0.72 1.2}
 test loads-2 {otr_mux2_2 loads scale with drive 2} -body {
     otrchar::cell_loads otr_mux2_2
 } -result {0.001 0.0468 0.078 0.1296 0.216 0.36 0.6}
@@ -264,7 +264,7 @@ test table-3 {a disable table is run at the first load and is its own transition
     for {set i 0} {$i < 7} {incr i} { dict set results 0_${i}_0 [list [expr {($i + 1) * 1e-11}]] }
     set t [otrchar::table otr_einvn_4 {vdd 1.2} $disable_arc {{{A 1} rise}} $results]
     list [lindex [dict get $t delay] 2] [expr {[dict get $t slew] eq [dict get $t delay]}] [dict exists $t energy]
-} -result {{0.03 0.03 0.03 0.03 0.03 0.03 0.03} 1 0}
+} -result {{0.03 0.03 0.03 0.03 0.03 0.03 0.03 0.03 0.03 0.03} 1 0}
 test table-4 {a disable table with a point missing} -body {
     otrchar::table otr_einvn_4 {vdd 1.2} $disable_arc {{{A 1} rise}} [dict create 0_0_0 1e-11]
 } -returnCodes error -result {otr_einvn_4 TE_B: no result 0_1_0}

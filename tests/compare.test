@@ -222,6 +222,24 @@ proc row_figure {cell slew load label edge} {
     error "no row '$label' $edge"
 }
 
+# The kit references' slow Liberty leaves out the rising enable of
+# sg13g2_ebufn_8 (char/kitref.tcl); only the corner named there may lack it.
+proc left_out {corner} {
+    set slow slow_1p08V_125C
+    set files [list [file join $::root lib otr_$slow.lib] [file join $::root build kitref kitref_$slow.lib] \
+        [file join $::stdcell lib sg13g2_stdcell_$slow.lib]]
+    foreach row [compare::rows otr_ebufn_8 sg13g2_ebufn_8 $files 0.0966 0.312 $corner] {
+        if {[lindex $row 0] eq "Delay TE_B to Z, enable (ps)" && [lindex $row 1] eq "rise"} { return [lindex $row 4] }
+    }
+    error "no enable row"
+}
+test left-out-1 {a table left out at its corner shows as left out} -body {
+    left_out slow_1p08V_125C
+} -result left_out
+test left-out-2 {the same gap at another corner fails} -body {
+    left_out typ_1p20V_25C
+} -returnCodes error -match glob -result {*sg13g2_ebufn_8 has no figure for 'Delay TE_B to Z, enable (ps)' rise}
+
 test second-delay {delay and slew between grid points against OpenSTA} -body {
     lassign [sta_figures [sta_arcs $typical 0.25 0.1]] rise rise_slew fall fall_slew
     set ours {}
@@ -238,8 +256,9 @@ test second-delay {delay and slew between grid points against OpenSTA} -body {
 # The comparison's point is index 1 of the slews and index 2 of the loads of
 # our tables; the rising energy of A is positive and the falling one negative.
 test second-energy {energy at the comparison's point against the Liberty text} -body {
-    set rise [lindex [power_rows $typical otr_einvn_4 Z A rise] 1 2]
-    set fall [lindex [power_rows $typical otr_einvn_4 Z A fall] 1 2]
+    set j [lsearch -exact -real [otrchar::cell_loads otr_einvn_4] 0.156]
+    set rise [lindex [power_rows $typical otr_einvn_4 Z A rise] 1 $j]
+    set fall [lindex [power_rows $typical otr_einvn_4 Z A fall] 1 $j]
     set figure [row_figure otr_einvn_4 0.0966 0.156 "Energy A (fJ)" rise]
     list [near [lindex $figure 0] $rise 1e-9] [lindex $figure 1] [expr {abs($rise - $fall) > 1e-3}]
 } -result {1 0 1}

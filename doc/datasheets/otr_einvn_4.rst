@@ -57,7 +57,7 @@ Figures are read at three points of the tables: the first, middle and last entri
 Point   Input slew (ps)  External load (fF)
 ======  ===============  ==================
 light   18.6             1.00
-middle  329              259
+middle  329              156
 heavy   2507             1200
 ======  ===============  ==================
 
@@ -65,16 +65,16 @@ heavy   2507             1200
 Arc                 Edge    Point   typ delay (ps)  typ slew (ps)  slow delay (ps)  slow slew (ps)
 ==================  ======  ======  ==============  =============  ===============  ==============
 A to Z              rise    light   27.0            19.2           39.9             29.8
-A to Z              rise    middle  480             490            694              761
+A to Z              rise    middle  345             312            481              469
 A to Z              rise    heavy   2513            2298           3470             3430
 A to Z              fall    light   21.0            11.1           30.1             18.5
-A to Z              fall    middle  364             308            520              497
+A to Z              fall    middle  278             206            377              311
 A to Z              fall    heavy   2034            1539           2732             2281
 TE_B to Z, enable   Z to 1  light   30.5            18.3           43.7             28.3
-TE_B to Z, enable   Z to 1  middle  475             491            694              761
+TE_B to Z, enable   Z to 1  middle  339             309            481              469
 TE_B to Z, enable   Z to 1  heavy   2434            2281           3430             3430
 TE_B to Z, enable   Z to 0  light   82.7            19.1           129              30.3
-TE_B to Z, enable   Z to 0  middle  420             302            631              497
+TE_B to Z, enable   Z to 0  middle  334             188            488              308
 TE_B to Z, enable   Z to 0  heavy   1501            1356           2363             2233
 TE_B to Z, disable  0 to Z  light   54.5            54.5           83.7             83.7
 TE_B to Z, disable  0 to Z  middle  142             142            193              193
@@ -94,10 +94,10 @@ Internal energy per output edge at the three points, in fJ: the energy drawn fro
 ====  =======  ====  =========  ==========  =========  ==========  ===========  ==========
 Pin   State    Edge  typ light  typ middle  typ heavy  slow light  slow middle  slow heavy
 ====  =======  ====  =========  ==========  =========  ==========  ===========  ==========
-A     default  rise  18.8       20.0        26.0       15.3        16.0         17.0
-A     default  fall  -3.18      -1.34       5.35       -1.91       -0.799       0.987
-TE_B  default  rise  35.5       35.3        42.6       27.9        27.5         30.0
-TE_B  default  fall  27.4       27.4        34.0       21.8        21.4         23.7
+A     default  rise  18.8       20.1        26.0       15.3        15.9         17.0
+A     default  fall  -3.18      -1.61       5.35       -1.91       -1.08        0.987
+TE_B  default  rise  35.5       35.5        42.6       27.9        27.7         30.0
+TE_B  default  fall  27.4       27.4        34.0       21.8        21.5         23.7
 ====  =======  ====  =========  ==========  =========  ==========  ===========  ==========
 
 Leakage per input state, and the average over the states that the Liberty gives as cell_leakage_power.
