@@ -72,7 +72,8 @@ built yet say so, and the part stays on ``signoff/pending`` until it is.
      - One run per table, side states screened, windows scaled, CPU time
        printed, faults built with ``make layout``.
      - README table of measured CI time and the characteriser's CPU seconds
-       per cell and corner. Seven more cells are not built yet.
+       per cell and corner, and the pin-access test as the largest part of
+       the 2-core run. Six more cells are not built yet.
    * - R8
      - The planned cases do not catch drop_ecc.
      - serious

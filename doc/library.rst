@@ -410,8 +410,8 @@ below.
      - 0.930
      - 0.847
    * - otr_mux2_2
-     - 0.877
-     - 0.968
+     - 0.878
+     - 0.970
    * - otr_ebufn_8
      - 0.991
      - 0.861

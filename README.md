@@ -110,37 +110,48 @@ seconds (stages under 1 s show as 0):
 | stage | 8 cores | 2 cores |
 |---|---|---|
 | synthesis (netlist copied) and floorplan | 0 | 0 |
-| placement | 0 | 0 |
-| clock tree | 5 | 6 |
-| global route | 9 | 32 |
-| detailed route | 20 | 55 |
-| fill, GDS merge and report | 7 | 6 |
-| total | 41 | 99 |
+| placement | 7 | 1 |
+| clock tree | 7 | 8 |
+| global route | 23 | 54 |
+| detailed route | 32 | 62 |
+| fill, GDS merge and report | 8 | 8 |
+| total | 77 | 133 |
 
-The detailed router cleared the block in 5 passes, with 10, 3, 1, 1 and 0
+The floorplan added 15 rows of CoreSite and 7 of otr_DoubleSite. The
+detailed router cleared the block in 4 passes, with 28, 12, 12 and 0
 markers, on both runs.
 
 ## CI time
 
 Measured with `HOME=$(mktemp -d) bash .ci/run` on clean clones of the commit
-"Cells keep Metal2 a space inside both side edges, so the block routes
-without padding; LEF test of the edge rule", on this machine on 2026-12-20:
+"otr_einvn_4 takes three more load points in the first interval, where its
+table was 14 % fast between points; ...", on this machine on 2026-12-21:
 once with all 8 cores, and once held to 2 cores with `taskset -c 0,1`. Both
 installed the reference's venv from PyPI, built and routed the block, ended
-with `SIGNOFF OPEN`, open only on one arcs item with a `tool:` reason
-(`signoff/pending`), and `289 passed, 0 failed`. The figures in
-`doc/library.rst` are those of the 8-core run unless they name another.
+with `SIGNOFF PASS` for the library and for the kit references, and
+`467 passed, 0 failed`. The figures in `doc/library.rst` are those of the
+8-core run unless they name another. The pin-access test
+(`tests/access.test`, about 22 CPU minutes) is the largest single part of the
+2-core run.
 
 | run | wall time of `.ci/run` | of which `make check` |
 |---|---|---|
-| 8 cores | 7 min 32 s | 7 min 0 s |
-| 2 cores | 11 min 19 s | 10 min 49 s |
+| 8 cores | 21 min 24 s | 20 min 42 s |
+| 2 cores | 43 min 10 s | 42 min 22 s |
 
 The characteriser's CPU seconds:
 
 | cell | corner | 8 cores | 2 cores |
 |---|---|---|---|
-| otr_einvn_4 | typ_1p20V_25C | 57 | 54 |
-| otr_einvn_4 | slow_1p08V_125C | 57 | 52 |
-| otr_mux2_2 | typ_1p20V_25C | 115 | 116 |
-| otr_mux2_2 | slow_1p08V_125C | 122 | 102 |
+| otr_einvn_4 | typ_1p20V_25C | 86 | 108 |
+| otr_einvn_4 | slow_1p08V_125C | 90 | 112 |
+| otr_mux2_2 | typ_1p20V_25C | 138 | 170 |
+| otr_mux2_2 | slow_1p08V_125C | 138 | 171 |
+| otr_ebufn_8 | typ_1p20V_25C | 99 | 122 |
+| otr_ebufn_8 | slow_1p08V_125C | 103 | 122 |
+| sg13g2_einvn_4 (kit reference) | typ_1p20V_25C | 71 | 70 |
+| sg13g2_einvn_4 (kit reference) | slow_1p08V_125C | 74 | 88 |
+| sg13g2_mux2_2 (kit reference) | typ_1p20V_25C | 119 | 127 |
+| sg13g2_mux2_2 (kit reference) | slow_1p08V_125C | 124 | 148 |
+| sg13g2_ebufn_8 (kit reference) | typ_1p20V_25C | 114 | 118 |
+| sg13g2_ebufn_8 (kit reference) | slow_1p08V_125C | 114 | 122 |
