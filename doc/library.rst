@@ -167,7 +167,7 @@ in every way, refusing a case of more than 5000 such splits, and solves every
 row as above, the merged row under its own cap. A used merged block sits in
 both of its rows after an empty slot and is followed by a bridge and the row's
 own strips, or by a second empty slot when the row has none. The cases in
-``tests/cases/fold/double`` carry their optima worked by hand, and the test
+``tests/cases/fold/double`` carry their worked optima in their comments, and the test
 counts one small case again by Theorem 3 over every leg vector.
 
 ``tests/reference/generate.py`` writes the 30 cases in
