@@ -23,11 +23,15 @@ KITNETLISTS := $(KITCELLS:%=build/extracted/%.spice)
 KITLIBS := $(CORNERS:%=build/kitref/kitref_%.lib)
 KITCHAR := char/otrchar.tcl char/liberty.tcl char/kitref.tcl char/char.tcl
 COMPARE := char/compare.tcl char/otrchar.tcl char/cells.tcl char/kitref.tcl
+SUPPLY := char/supply.tcl char/supply_cells.tcl
+TRISTATES := otr_einvn_4 otr_ebufn_8
+BENCHES := $(CELLS:otr_%=supply_%.sp) $(TRISTATES:otr_%=zcap_%.sp)
+SPLITS := $(foreach cell,$(CELLS),$(CORNERS:%=build/supply/$(cell).%.split))
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all fold layout gridcheck lib kitref compare check-compare block check test test-engine bench-engine venv signoff datasheets datasheets-check clean
+.PHONY: all fold layout gridcheck lib kitref compare check-compare block check test test-engine bench-engine venv signoff datasheets datasheets-check benches benches-check supply-split supply-doc supply-check clean
 .DELETE_ON_ERROR:
 
 all: fold layout gridcheck lib $(VERILOG)
@@ -113,6 +117,38 @@ check-compare: build/doc/compare.rst
 	@cmp -s doc/compare.rst $< || { diff doc/compare.rst $< | head -20; \
 		echo "compare: doc/compare.rst differs from $<; run make compare and commit it"; exit 1; }
 
+# SUPPLY CURRENT
+# The supply and Z-capacitance decks are written by char/benches.tcl and
+# committed, and benches-check holds them to a fresh write. The split runs
+# each cell's supply deck again on netlists whose rails are split by device
+# group, one ngspice run per cell and corner.
+benches:
+	$(TCLSH) char/benches.tcl benches
+
+benches-check:
+	@rm -rf build/benches
+	$(TCLSH) char/benches.tcl build/benches
+	@for deck in $(BENCHES); do cmp -s benches/$$deck build/benches/$$deck || \
+		{ diff benches/$$deck build/benches/$$deck | head -10; \
+		echo "benches: benches/$$deck differs from build/benches/$$deck; run make benches and commit it"; exit 1; }; done
+
+supply-split:
+	$(MAKE) -j$(shell nproc) $(SPLITS)
+
+build/supply/%.split: $(NETLISTS) $(KITNETLISTS) $(SUPPLY) char/split.tcl
+	@mkdir -p build/supply
+	$(TCLSH) char/split.tcl $(word 1,$(subst ., ,$*)) $(word 2,$(subst ., ,$*)) $@
+
+# doc/supply.rst reads the benches of the last signoff run, so it is
+# written after signoff, as the datasheets are.
+supply-doc: supply-split
+	$(TCLSH) char/supply_doc.tcl doc/supply.rst
+
+supply-check: supply-split
+	$(TCLSH) char/supply_doc.tcl build/doc/supply.rst
+	@cmp -s doc/supply.rst build/doc/supply.rst || { diff doc/supply.rst build/doc/supply.rst | head -20; \
+		echo "supply: doc/supply.rst differs from build/doc/supply.rst; run make supply-doc and commit it"; exit 1; }
+
 # BLOCK
 # The bus-select block through OpenROAD-flow-scripts, run from $(FLOW_HOME)
 # with its work folders under build/block/flow. The do- stage targets are
@@ -120,7 +156,7 @@ check-compare: build/doc/compare.rst
 FLOW := $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 	WORK_HOME=$(CURDIR)/build/block/flow OTR_ROOT=$(CURDIR) NUM_CORES=$(shell nproc)
 
-block: $(GDS) $(LEF) $(LIBS)
+block: $(GDS) $(LEF) build/lef/otr_sites.lef $(LIBS)
 	@mkdir -p build/block
 	$(TCLSH) block/netlist.tcl build/block/bus_select.v
 	$(FLOW) do-yosys
@@ -158,7 +194,7 @@ signoff: all block kitref
 	$(SIGNOFF) run signoff/otr.toml
 	$(SIGNOFF) run signoff/kitref.toml
 
-check: all block kitref test check-compare signoff datasheets-check
+check: all block kitref test check-compare benches-check signoff supply-check datasheets-check
 
 clean:
 	rm -rf build

@@ -9,9 +9,11 @@ export SDC_FILE = $(OTR_ROOT)/block/constraint.sdc
 export POST_SYNTH_TCL = $(OTR_ROOT)/block/post_synth.tcl
 export PRE_GLOBAL_PLACE_SKIP_IO_TCL = $(OTR_ROOT)/block/place.tcl
 
-# The site file comes before the cells that name its site.
-export ADDITIONAL_LEFS = $(OTR_ROOT)/lef/otr_sites.lef \
-	$(filter-out %/otr_sites.lef,$(wildcard $(OTR_ROOT)/lef/otr_*.lef))
+# The site file comes before the cells that name its site. LEF and GDS are
+# the ones just built, so a stale committed LEF cannot route against a new
+# layout.
+export ADDITIONAL_LEFS = $(OTR_ROOT)/build/lef/otr_sites.lef \
+	$(filter-out %/otr_sites.lef,$(wildcard $(OTR_ROOT)/build/lef/otr_*.lef))
 export ADDITIONAL_SITES = otr_DoubleSite
 export ADDITIONAL_GDS = $(wildcard $(OTR_ROOT)/build/gds/otr_*.gds)
 export ADDITIONAL_TYP_LIBS = $(OTR_ROOT)/lib/otr_typ_1p20V_25C.lib

@@ -1,11 +1,15 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char otrchar.tcl]
+source [file join $root char supply.tcl]
 source [file join $root char cells.tcl]
+source [file join $root char supply_cells.tcl]
 package require json
 
 namespace eval datasheet {
     variable layers {GatPoly Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1 TopMetal2}
     variable area_tolerance 1e-4        ;# um2, the Liberty writes the LEF area to 4 decimals
+    variable supply_corner typ_1p20V_25C
+    variable supply_load 39             ;# fF per unit of drive
 
     # parser state of the file being read
     variable path ""
@@ -498,15 +502,137 @@ proc datasheet::ratio_text {ratio} {
     return [expr {$ratio <= 1.0 ? "at or below the kit" : "above the kit"}]
 }
 
+# TRUTH TABLE
+# Rows are prime implicants of each output value: the essential ones, then
+# those that cover the most states left. x marks an input that does not matter.
+
+proc datasheet::covers {pattern state} {
+    foreach p $pattern s $state {
+        if {$p ne "x" && $p ne $s} { return 0 }
+    }
+    return 1
+}
+
+# The pattern of two that differ in one input, or "" if they do not
+proc datasheet::merged {a b} {
+    set result {}
+    set differ 0
+    foreach p $a q $b {
+        if {$p eq $q} {
+            lappend result $p
+        } elseif {$p eq "x" || $q eq "x"} {
+            return ""
+        } else {
+            incr differ
+            lappend result x
+        }
+    }
+    return [expr {$differ == 1 ? $result : ""}]
+}
+
+# table: {levels output} per state, in order
+proc datasheet::truth_rows {table} {
+    set chosen {}
+    foreach output [lsort -unique [lmap entry $table { lindex $entry 1 }]] {
+        set states [lmap entry $table { if {[lindex $entry 1] ne $output} continue; lindex $entry 0 }]
+
+        # prime implicants
+        set primes {}
+        set terms $states
+        while {[llength $terms]} {
+            set next {}
+            set used [lrepeat [llength $terms] 0]
+            for {set a 0} {$a < [llength $terms]} {incr a} {
+                for {set b [expr {$a + 1}]} {$b < [llength $terms]} {incr b} {
+                    set pattern [merged [lindex $terms $a] [lindex $terms $b]]
+                    if {$pattern eq ""} continue
+                    if {$pattern ni $next} { lappend next $pattern }
+                    lset used $a 1
+                    lset used $b 1
+                }
+            }
+            foreach term $terms flag $used {
+                if {!$flag && $term ni $primes} { lappend primes $term }
+            }
+            set terms $next
+        }
+
+        # cover
+        set left $states
+        foreach state $states {
+            set covering [lmap prime $primes { if {![covers $prime $state]} continue; set prime }]
+            if {[llength $covering] != 1 || [lindex $covering 0] in [lmap row $chosen { lindex $row 0 }]} continue
+            set best [lindex $covering 0]
+            lappend chosen [list $best $output]
+            set left [lmap state $left { if {[covers $best $state]} continue; set state }]
+        }
+        while {[llength $left]} {
+            set best ""
+            set most 0
+            foreach prime $primes {
+                set count [llength [lmap state $left { if {![covers $prime $state]} continue; set state }]]
+                if {$count > $most} {
+                    set best $prime
+                    set most $count
+                }
+            }
+            lappend chosen [list $best $output]
+            set left [lmap state $left { if {[covers $best $state]} continue; set state }]
+        }
+    }
+
+    # in state order, high impedance last
+    set keyed {}
+    foreach row $chosen {
+        set first 0
+        foreach entry $table {
+            if {[covers [lindex $row 0] [lindex $entry 0]]} break
+            incr first
+        }
+        lappend keyed [list [expr {[lindex $row 1] eq "Z"}] $first $row]
+    }
+    return [lmap entry [lsort -integer -index 0 [lsort -integer -index 1 $keyed]] { lindex $entry 2 }]
+}
+
+# SUPPLY FIGURES
+
+# Edges of a cell at the supply corner and load, in bench order: a list of
+# description and a dict who (ours, kit) -> quantity -> value
+proc datasheet::supply_edges {cell kit_cell run} {
+    variable supply_corner
+    variable supply_load
+    set reference [supply::get $cell kit]
+    set parallel [supply::get $cell parallel]
+    if {$parallel != 1} { set reference "$parallel $reference in parallel" }
+    if {$reference ne $kit_cell} { error "$cell: the supply bench's reference is $reference, not $kit_cell" }
+    set bench supply_[supply::short $cell]
+    set log [supply::run_log $run $bench $supply_corner]
+    if {[catch {supply::bench_figures $run $bench $supply_corner} figures]} {
+        error [expr {[string first $log $figures] < 0 ? "$log: $figures" : $figures}]
+    }
+    set table [supply::edge_figures $figures $cell "$log: "]
+    if {![dict exists $table $supply_load]} { error "$log: no figures at $supply_load fF per unit of drive" }
+    set result {}
+    foreach {edge description} [supply::edges $cell] {
+        lappend result $description \
+            [dict create ours [dict get $table $supply_load ours $edge] kit [dict get $table $supply_load kit $edge]]
+    }
+    return $result
+}
+
 # PAGE
-# sources: corners (name -> Liberty), lef, sites (LEF files), kit_lef, report
+# sources: corners (name -> Liberty), lef, sites (LEF files), kit_lef,
+# report, and run (the tree whose build/signoff holds the bench logs)
 
 proc datasheet::page {cell sources} {
+    variable supply_corner
+    variable supply_load
     set corners [dict keys [dict get $sources corners]]
     set short [dict create]
     foreach corner $corners {
         dict set short $corner [lindex [split $corner _] 0]
     }
+    if {$supply_corner ni $corners} { error "$cell: no Liberty of $supply_corner, the corner of the supply figures" }
 
     # views
     set views [dict create]
@@ -543,7 +669,7 @@ proc datasheet::page {cell sources} {
         }
     }
 
-    # one index for every table
+    # one index for every table, read at its middle
     set index ""
     foreach corner $corners {
         set view [dict get $views $corner]
@@ -557,8 +683,8 @@ proc datasheet::page {cell sources} {
         }
     }
     lassign $index slews loads
-    set middle [expr {[llength $slews] / 2}]
-    set points [list light 0 0 middle $middle [expr {[llength $loads] / 2}] heavy end end]
+    set slew [lindex $slews [expr {[llength $slews] / 2}]]
+    set load [lindex $loads [expr {[llength $loads] / 2}]]
     set first_library [dict get $libraries [lindex $corners 0]]
 
     # layout
@@ -584,38 +710,33 @@ proc datasheet::page {cell sources} {
         }
     }
 
-    # slew figures
+    # spec rows and supply figures
     set report [read_figures [dict get $sources report]]
     set name [string range $cell [string length otr_] end]
-    set ratios [dict create]
-    foreach edge {rise fall} {
-        dict set ratios $edge [figure_of $report spec.slew_${name}_$edge]
+    set spec {}
+    set rows [list slew_${name}_rise slew_${name}_fall supply_${name}_vdd supply_${name}_vss]
+    if {$three_state ne ""} { lappend rows zcap_$name }
+    foreach row $rows {
+        lappend spec $row [figure_of $report spec.$row]
     }
+    set edges [supply_edges $cell $kit_cell [dict get $sources run]]
 
     # title
-    set lines [list ".. Written by char/datasheet.tcl from the committed Liberty and LEF and signoff's report; do not edit." ""]
+    set lines [list ".. Written by char/datasheet.tcl from the committed Liberty and LEF and signoff's run; do not edit." ""]
     lappend lines {*}[heading $cell =]
     lappend lines [otrchar::get $cell title] ""
 
     # function
     lappend lines {*}[heading Function -]
-    set sentence "The Liberty gives $output = $function"
-    if {$three_state ne ""} {
-        append sentence ", and $output is high impedance (Z in the table) while $three_state is 1."
-    } else {
-        append sentence "."
-    }
-    lappend lines $sentence ""
-    set rows {}
+    set table {}
     foreach state [otrchar::states $inputs] {
-        set row [dict values $state]
         if {$three_state ne "" && [otrchar::evaluate $three_state $state]} {
-            lappend row Z
+            lappend table [list [dict values $state] Z]
         } else {
-            lappend row [otrchar::evaluate $function $state]
+            lappend table [list [dict values $state] [otrchar::evaluate $function $state]]
         }
-        lappend rows $row
     }
+    set rows [lmap row [truth_rows $table] { concat {*}$row }]
     lappend lines {*}[rst_table [concat $inputs $output] $rows]
 
     # pins
@@ -623,14 +744,12 @@ proc datasheet::page {cell sources} {
     set header [list Pin Direction "LEF layer"]
     foreach corner $corners { lappend header "[dict get $short $corner] C (fF)" }
     set rows {}
-    set undriven ""
     dict for {pin entry} [dict get $first pins] {
         set row [list $pin [dict get $entry direction] [dict get $lef pins $pin layer]]
         foreach corner $corners {
             set capacitance [dict get $views $corner pins $pin capacitance]
             if {$capacitance eq ""} {
                 lappend row "none stated"
-                set undriven $pin
             } else {
                 lappend row [digits [expr {$capacitance * [dict get $libraries $corner units ff]}]]
             }
@@ -638,144 +757,9 @@ proc datasheet::page {cell sources} {
         lappend rows $row
     }
     lappend lines {*}[rst_table $header $rows]
-    set notes {}
-    foreach corner $corners {
-        set library [dict get $libraries $corner]
-        lappend notes "[dict get $short $corner] is $corner ([format %.2f [dict get $library voltage]] V,\
-            [format %g [dict get $library temperature]] C)"
-    }
-    set sentence "[join $notes { and }]. An input's capacitance is the greater of its rise and fall figures"
-    if {$three_state ne ""} {
-        append sentence ", and $output's is its capacitance with the driver off."
-    } else {
-        append sentence "."
-    }
-    lappend lines $sentence
-    if {$undriven ne ""} {
-        lappend lines "$undriven is always driven and its capacitance lies inside the tables."
-    }
-    lappend lines "VDD and VSS run on the Metal1 rails." ""
-
-    # size
-    lappend lines {*}[heading Size -]
-    lassign [dict get $kit size] kit_width kit_height
-    set kit_area [expr {$kit_width * $kit_height}]
-    set rows {}
-    foreach label {"Width (um)" "Height (um)" "Site" "Width in sites" "Area (um2)"} {
-        set row [list $label]
-        foreach entry [list $lef $kit] {
-            lassign [dict get $entry size] macro_width macro_height
-            set site [dict get $entry site]
-            lassign [dict get $sites $site] site_width site_height
-            set count [expr {$macro_width / $site_width}]
-            if {abs($count - round($count)) > 1e-6} { error "$cell: a width of $macro_width um is no whole number of $site" }
-            switch -- $label {
-                "Width (um)" { lappend row [format %.2f $macro_width] }
-                "Height (um)" { lappend row [format %.2f $macro_height] }
-                "Site" { lappend row "$site ([format %.2f $site_width] x [format %.2f $site_height] um)" }
-                "Width in sites" { lappend row [expr {round($count)}] }
-                "Area (um2)" { lappend row [format %.2f [expr {$macro_width * $macro_height}]] }
-            }
-        }
-        lappend rows $row
-    }
-    lappend lines {*}[rst_table [list Size $cell "$kit_cell (kit)"] $rows]
-    lappend lines "Sizes are the LEF's. $cell takes [format %.2f [expr {$area / $kit_area}]] times the area of\
-        $kit_cell, the kit cell of the same drive." ""
-
-    # timing
-    lappend lines {*}[heading Timing -]
-    set rows {}
-    foreach {point i j} $points {
-        lappend rows [list $point [digits [expr {[lindex $slews $i] * [dict get $first_library units ps]}]] \
-            [digits [expr {[lindex $loads $j] * [dict get $first_library units ff]}]]]
-    }
-    lappend lines "Figures are read at three points of the tables: the first, middle and last entries of\
-        index_1 (input slew) and index_2 (external load)." ""
-    lappend lines {*}[rst_table {Point "Input slew (ps)" "External load (fF)"} $rows]
-
-    set header {Arc Edge Point}
-    foreach corner $corners {
-        lappend header "[dict get $short $corner] delay (ps)" "[dict get $short $corner] slew (ps)"
-    }
-    set rows {}
-    dict for {arc entry} [dict get $first arcs] {
-        lassign $arc related type
-        foreach edge {rise fall} {
-            if {![dict exists $entry tables cell_$edge]} continue
-            foreach {point i j} $points {
-                set row [list [arc_text $related $output $type] [edge_text $type $edge] $point]
-                foreach corner $corners {
-                    set library [dict get $libraries $corner]
-                    set tables [dict get $views $corner arcs $arc tables]
-                    foreach kind [list cell_$edge ${edge}_transition] {
-                        if {![dict exists $tables $kind]} { error "$cell: arc $related ($type) at $corner has no $kind" }
-                        set table [dict get $tables $kind]
-                        set value [lookup $table [lindex $slews $i] [lindex $loads $j]]
-                        lappend row [digits [expr {$value * [dict get $library units ps]}]]
-                    }
-                }
-                lappend rows $row
-            }
-        }
-    }
-    lappend lines {*}[rst_table $header $rows]
-    set sentence "Delays run from 50 % to 50 % and slews from 20 % to 80 % of the supply."
-    if {$three_state ne ""} {
-        append sentence " A disable arc gives the time at which the driver has turned off, whatever the\
-            load, and states the same figure as its slew."
-    }
-    lappend lines $sentence ""
-
-    # energy and leakage
-    lappend lines {*}[heading "Energy and leakage" -]
-    lappend lines "Internal energy per output edge at the three points, in fJ: the energy drawn from VDD less\
-        standing current, and less C V^2 of the load on a rising output. The default group is the one a\
-        tool takes when no state is known." ""
-    set header {Pin State Edge}
-    foreach corner $corners {
-        foreach {point i j} $points { lappend header "[dict get $short $corner] $point" }
-    }
-    set rows {}
-    dict for {key entry} [dict get $first power] {
-        lassign $key related when
-        foreach edge {rise fall} {
-            if {![dict exists $entry ${edge}_power]} continue
-            set row [list $related [expr {$when eq "" ? "default" : [state_text $when]}] $edge]
-            foreach corner $corners {
-                set table [dict get $views $corner power $key ${edge}_power]
-                foreach {point i j} $points {
-                    set value [lookup $table [lindex $slews $i] [lindex $loads $j]]
-                    lappend row [digits [expr {$value * [dict get $libraries $corner units fj]}]]
-                }
-            }
-            lappend rows $row
-        }
-    }
-    lappend lines {*}[rst_table $header $rows]
-
-    set header {State}
-    foreach corner $corners { lappend header "[dict get $short $corner] (nW)" }
-    set rows {}
-    foreach {when -} [dict get $first leakage] {
-        set row [list [state_text $when]]
-        foreach corner $corners {
-            set value [dict get [dict get $views $corner leakage] $when]
-            lappend row [digits [expr {$value * [dict get $libraries $corner units nw]}]]
-        }
-        lappend rows $row
-    }
-    set row [list average]
-    foreach corner $corners {
-        lappend row [digits [expr {[dict get $views $corner average] * [dict get $libraries $corner units nw]}]]
-    }
-    lappend rows $row
-    lappend lines "Leakage per input state, and the average over the states that the Liberty gives as\
-        cell_leakage_power." ""
-    lappend lines {*}[rst_table $header $rows]
-
-    # drive and pin access
-    lappend lines {*}[heading "Drive and pin access" -]
+    set notes [lmap corner $corners { string cat [dict get $short $corner] " is " $corner }]
+    set text "[join $notes { and }]."
+    if {$three_state ne ""} { append text " $output's capacitance is that with the driver off." }
     set ranges [dict create]
     foreach corner $corners {
         set library [dict get $libraries $corner]
@@ -786,54 +770,125 @@ proc datasheet::page {cell sources} {
     if {[dict size $ranges] == 1} {
         set range "[lindex [dict keys $ranges] 0] at both corners"
     } else {
-        set range [join [lmap {text names} $ranges { string cat $text " at " [join $names { and }] }] { and }]
+        set range [join [lmap {range names} $ranges { string cat $range " at " [join $names { and }] }] { and }]
     }
-    lappend lines "$output drives an external load of $range (min_capacitance to max_capacitance)."
+    append text " $output drives $range (min_capacitance to max_capacitance). The tables index the external load"
     if {$three_state ne ""} {
-        set own [digits [expr {[dict get $out capacitance] * [dict get $first_library units ff]}]]
-        lappend lines "The load index of every table is the external load. A timing tool adds $output's own\
-            capacitance ($own fF at [dict get $short [lindex $corners 0]]) to the load that it is given, so it\
-            times this cell pessimistically by that capacitance and never optimistically."
+        append text ", and a timing tool adds $output's own capacitance to it, so it is pessimistic by that much."
     } else {
-        lappend lines "The load index of every table is the external load. $output states no capacitance, so a\
-            timing tool looks the tables up at the load that it is given."
+        append text ", and $output states no capacitance."
     }
-    lappend lines "" "Every pin is written on its top layer only, with its lower layers as OBS, and keeps a\
-        landing for Via1 with Metal2 of the minimum area 0.21 um clear of the cell's other Metal2, or carries\
-        that Metal2 in its own port. The cell's Metal2 stays 0.21 um inside both side edges. tests/lef.test\
-        and tests/access.test hold every LEF to these rules (doc/library.rst, Pin access)." ""
+    lappend lines $text ""
 
-    # double height
+    # size
+    lappend lines {*}[heading Size -]
+    set rows {}
+    foreach entry [list $lef $kit] label [list $cell "$kit_cell (kit)"] {
+        lassign [dict get $entry size] macro_width macro_height
+        set site [dict get $entry site]
+        set count [expr {$macro_width / [lindex [dict get $sites $site] 0]}]
+        if {abs($count - round($count)) > 1e-6} { error "$label: a width of $macro_width um is no whole number of $site" }
+        lappend rows [list $label [format %.2f $macro_width] [format %.2f $macro_height] $site [expr {round($count)}] \
+            [format %.2f [expr {$macro_width * $macro_height}]]]
+    }
+    lappend lines {*}[rst_table {Cell "Width (um)" "Height (um)" Site Sites "Area (um2)"} $rows]
+    lassign [dict get $kit size] kit_width kit_height
+    set text "$cell takes [format %.2f [expr {$area / ($kit_width * $kit_height)}]] times the area of $kit_cell."
     set site [dict get $lef site]
-    lassign [dict get $sites $site] site_width site_height
     if {$site ne "CoreSite"} {
         if {$site ne "otr_DoubleSite"} { error "$cell: no text for site $site" }
-        lappend lines {*}[heading "Double height" -]
-        lappend lines "$cell sits on rows of $site ([format %.2f $site_width] x [format %.2f $site_height] um),\
-            declared in lef/otr_sites.lef, which is read before the cell LEFs; in OpenROAD-flow-scripts\
-            ADDITIONAL_SITES = $site adds these rows beside the CoreSite rows. VSS runs on both outer rails\
-            and VDD on the middle rail at [format %.2f [expr {$site_height / 2}]] um, so the cell is legal\
-            in a flipped double row too." "" \
-            "From the bottom the rows are nb, pb, pt and nt. The output p stack is one merged p strip that\
-            spans pb, the zone over the VDD rail and pt." "" \
-            "A TopMetal1 VDD strap drops a via stack with a 1.84 x 0.29 um Metal2 pad onto the middle rail.\
-            No signal Metal2 of the cell lies within a Metal2 space of that pad, so the cell may sit under a\
-            VDD strap and needs no placement rule (tests/lef.test)." ""
+        append text " Its $site rows are declared in lef/otr_sites.lef, which must be read before the cell LEFs,\
+            and added by ADDITIONAL_SITES. VSS is on both outer rails and VDD on the middle one, so flipped double\
+            rows are legal. The cell may sit under a TopMetal1 VDD strap with no placement rule."
     }
+    lappend lines $text ""
 
-    # slew rows
-    lappend lines {*}[heading "Slew rows" -]
-    lappend lines "Loaded output slew over that of $kit_cell at 39 fF of load per unit of drive, from the\
-        spec rows of signoff's run. Each ratio is the greater of the two corners, and 1.0 is the kit\
-        reference." ""
-    set rows {}
-    foreach edge {rise fall} {
-        set ratio [dict get $ratios $edge]
-        lappend rows [list slew_${name}_$edge $edge [format %.3f $ratio] 1.0 [ratio_text $ratio]]
+    # timing
+    lappend lines {*}[heading Timing -]
+    set text "Figures are at an input slew of [digits [expr {$slew * [dict get $first_library units ps]}]] ps\
+        and an external load of [digits [expr {$load * [dict get $first_library units ff]}]] fF, the middle of\
+        the tables. Delays run from 50 % to 50 % and slews from 20 % to 80 % of the supply."
+    if {$three_state ne ""} {
+        append text " A disable arc gives the time at which the driver has turned off as both delay and slew."
     }
-    lappend lines {*}[rst_table {"Spec row" Edge Ratio Kit Against} $rows]
-    lappend lines "The supply-current study is not built, so its peak-current figures are not given yet."
-    return [join $lines \n]
+    lappend lines $text ""
+    set header {Arc Edge}
+    foreach corner $corners {
+        lappend header "[dict get $short $corner] delay (ps)" "[dict get $short $corner] slew (ps)"
+    }
+    set rows {}
+    dict for {arc entry} [dict get $first arcs] {
+        lassign $arc related type
+        foreach edge {rise fall} {
+            if {![dict exists $entry tables cell_$edge]} continue
+            set row [list [arc_text $related $output $type] [edge_text $type $edge]]
+            foreach corner $corners {
+                set library [dict get $libraries $corner]
+                set tables [dict get $views $corner arcs $arc tables]
+                foreach kind [list cell_$edge ${edge}_transition] {
+                    if {![dict exists $tables $kind]} { error "$cell: arc $related ($type) at $corner has no $kind" }
+                    set value [lookup [dict get $tables $kind] $slew $load]
+                    lappend row [digits [expr {$value * [dict get $library units ps]}]]
+                }
+            }
+            lappend rows $row
+        }
+    }
+    lappend lines {*}[rst_table $header $rows]
+
+    # energy and leakage
+    lappend lines {*}[heading "Energy and leakage" -]
+    set averages [lmap corner $corners {
+        set value [expr {[dict get $views $corner average] * [dict get $libraries $corner units nw]}]
+        string cat [digits $value] " nW at " [dict get $short $corner]
+    }]
+    lappend lines "Internal energy per output edge at the same point. Leakage over the input states averages\
+        [join $averages { and }]. The Liberty holds the full tables, and Comparison with the kit, section $cell\
+        against $kit_cell, sets each figure beside the kit's." ""
+    set header {Pin State}
+    foreach corner $corners {
+        foreach edge {rise fall} { lappend header "[dict get $short $corner] $edge (fJ)" }
+    }
+    set rows {}
+    dict for {key entry} [dict get $first power] {
+        lassign $key related when
+        set row [list $related [expr {$when eq "" ? "default" : [state_text $when]}]]
+        foreach corner $corners {
+            foreach edge {rise fall} {
+                if {![dict exists $views $corner power $key ${edge}_power]} {
+                    lappend row "none stated"
+                    continue
+                }
+                set value [lookup [dict get $views $corner power $key ${edge}_power] $slew $load]
+                lappend row [digits [expr {$value * [dict get $libraries $corner units fj]}]]
+            }
+        }
+        lappend rows $row
+    }
+    lappend lines {*}[rst_table $header $rows]
+
+    # supply current
+    lappend lines {*}[heading "Supply current" -]
+    lappend lines "Peak current (uA) and charge (fC) per edge at $supply_corner and\
+        [format %g [expr {$supply_load * [otrchar::get $cell drive]}]] fF ($supply_load fF per unit of drive)." ""
+    set rows {}
+    foreach {description figures} $edges {
+        set row [list $description]
+        foreach quantity {vdd_pk vss_pk vdd_q vss_q} {
+            foreach who {ours kit} { lappend row [digits [dict get $figures $who $quantity]] }
+        }
+        lappend rows $row
+    }
+    lappend lines {*}[rst_table {Edge "VDD uA" kit "VSS uA" kit "VDD fC" kit "VSS fC" kit} $rows]
+    set text "Spec rows are worst ratios to the kit over both corners, and for supply over all edges and loads."
+    if {$three_state ne ""} { append text " zcap_$name compares $output's capacitance with the driver off." }
+    lappend lines $text ""
+    set rows {}
+    foreach {row ratio} $spec {
+        lappend rows [list $row [digits $ratio] 1.0 [ratio_text $ratio]]
+    }
+    lappend lines {*}[rst_table {"Spec row" Figure Limit Against} $rows]
+    return [join [lrange $lines 0 end-1] \n]
 }
 
 # WRITING
@@ -848,7 +903,7 @@ proc datasheet::sources {root} {
     return [dict create corners $corners \
         sites [list [file join $root lef otr_sites.lef] [file join $kit sg13g2_stdcell.lef]] \
         kit_lef [file join $kit sg13g2_stdcell.lef] \
-        report [file join $root build signoff otr report.json]]
+        report [file join $root build signoff otr report.json] run $root]
 }
 
 proc datasheet::main {root folder} {

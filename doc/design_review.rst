@@ -1,10 +1,12 @@
 Design review
 =============
 
-The architecture was reviewed once before any layout was drawn. Each finding
-below names the case that failed on paper, the change made to the design, and
-the test or run that now covers it. Rows whose part of the library is not
-built yet say so, and the part stays on ``signoff/pending`` until it is.
+The architecture was first reviewed before any layout was drawn, and again
+after each later round of changes. Each finding below names the case that
+failed on paper, the change made to the design, and the test or run that now
+covers it. Rows whose part of the library is not built yet say so, and the
+part stays on ``signoff/pending`` until it is. Rows whose cover is still open
+say so too.
 
 .. list-table::
    :header-rows: 1
@@ -188,8 +190,8 @@ held.
        ``make check`` fails on a stale view. Datasheets are not built yet and
        will be held the same way.
 
-Review of the changes of 2026-12-20
------------------------------------
+Reviews of the changes of 2026-12-20 and 2026-12-21
+---------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -275,3 +277,154 @@ Review of the changes of 2026-12-20
        2 ps; ``disable-load-1`` and ``disable-load-2``: two loads a factor of
        10 apart within 5 %. The peak-current half of the finding waits for
        the supply-current study (``brief:supply_current``).
+   * - R21
+     - In the 10-slot otr_ebufn_8 the poly line that crosses the middle rail
+       sits on slot 10's gate position, 0.04 um from the end of a strip in
+       slot 9 against the 0.07 um of Gat.d. Keeping slot 9 empty in both p
+       rows spends the slot that the option saves.
+     - serious
+     - The line is routing poly off the gate grid at the cell's right edge,
+       its centre at least 0.135 um past the end of the last strip, and the
+       template holds that offset as an entry. The ntap strip is cut 0.07 um
+       clear of the line, and the piece left at the edge keeps Act.d or is
+       removed. 11 slots is the fallback, with the area miss listed.
+     - Not built yet. The release-3 redesign of otr_ebufn_8 in 10 or 11
+       slots will hold it, with a template entry for the offset and a
+       gridded-checker test that the line is not taken for a gate. Until
+       then the 13-slot cell stands, at 1.20 times the kit cell's area.
+   * - R22
+     - The p output devices of otr_ebufn_8 are 52 tracks, with a worst
+       rise-slew ratio of 0.991 and a VDD peak ratio of 1.11. The slew row
+       needs at least 53 tracks in the new stack order, while the VDD row
+       allows at most 50 even with that order's 8 % cut, so width alone
+       cannot meet both.
+     - serious
+     - Each cell's peak is split by device group at the instant of the
+       peak, ours beside the kit's, and the sizing works from that split
+       (enable inverters, predriver edge rates, crowbar) rather than from
+       width alone. A row that still misses is listed with its figures.
+     - The split in the document *Supply current* (``make supply-split``) gives
+       each cell's peak by device group (output stack, predriver, enable
+       inverter, select logic, wiring capacitance) at the instant of its
+       peak, ours beside the kit's. signoff runs the supply rows
+       ``supply_NAME_vdd`` and ``supply_NAME_vss`` from
+       ``benches/supply_NAME.sp``, and every miss is listed on
+       ``signoff/pending`` with the group that causes it. The sizing itself
+       comes with the redesign of the cells.
+   * - R23
+     - At the measured rate nine cells take about 90 minutes of CI on
+       2 cores (7.8 min per cell and about 20 min that does not grow). Even
+       with no pin-access cost they come to 57 min before the supply benches
+       are added.
+     - serious
+     - Everything that grows with the cell count gets 4.4 min per cell on
+       2 cores (about 9 CPU minutes). The pin-access sweep is made faster
+       first, a supply deck runs both loads in one ngspice run, and the
+       README gives the CPU figures per cell.
+     - The README's CI time section gives the 2-core time and the CPU
+       figures per cell of each run, the supply and Z-capacitance benches
+       included. The cuts, the pin-access sweep first, come with the
+       release-3 cells.
+   * - R24
+     - The plan held two sizing rules for output stages. otr_mux2_2's p
+       output is 13 tracks by the kit width rounded up (R15) and could be 12
+       by the least-width rule.
+     - minor
+     - The rounded-up rule is struck. The architecture keeps one rule, the
+       least whole-track widths that meet the slew rows.
+     - The redesign of the cells, whose sizes are held by the slew rows
+       ``slew_NAME_rise`` and ``slew_NAME_fall``.
+   * - R25
+     - One of otr_einvn_4's five n data legs driven from a copy of A that
+       two minimum inverters on the cell's own rails delay. Their VSS
+       current at the peak instant (33 uA at slow) brings the product of VSS
+       peak ratio and fall-slew ratio to 1.036, worse than no stagger, where
+       an ideal delay gives 0.959.
+     - serious
+     - A stagger is built only with a delay that is quiet at the peak
+       instant, qualified at the slow corner and both loads in whole tracks.
+       Otherwise the VSS row is a listed miss.
+     - The sweeps of the cells' redesign in the release-3 work, on extracted
+       netlists in whole tracks. Today the supply rows and the
+       Z-capacitance rows ``zcap_einvn_4`` and ``zcap_ebufn_8``
+       (``benches/zcap_NAME.sp``) measure the built cells, and their misses
+       stand on ``signoff/pending``.
+   * - R26
+     - Today's stack order holds otr_einvn_4 and otr_ebufn_8 at 1.29 and
+       1.20 of the kit's Z capacitance, over their rows. The other order
+       raises the VSS product to 1.051 and 1.045 (schematic, typ), and the
+       sizing results were measured in today's order.
+     - serious
+     - The order is chosen per stack, p and n apart, with enable devices at
+       Z in the p stack alone as the first option, and the sweeps run in
+       the chosen order on extracted netlists. Where rows conflict the slew
+       rows hold, then the supply rows, then the Z-capacitance rows, and
+       each miss is listed.
+     - The stack-order sweeps of the cells' redesign in the release-3 work,
+       on extracted netlists in whole tracks. Today ``zcap_einvn_4``,
+       ``zcap_ebufn_8`` and the supply rows measure the built cells in
+       today's order, and their misses stand on ``signoff/pending``.
+   * - R27
+     - No point of the scaling sweep meets all four ratios of otr_ebufn_8.
+       The best whole-track point (enable inverter 2 / 2 tracks, predriver
+       p 3, rail-side n 33) gives VDD 0.993, VSS 0.982, rise slew 0.990 and
+       fall slew 1.001 at typ.
+     - medium
+     - The claim that otr_ebufn_8 meets both supply rows is struck, and the
+       architecture gives that point with its 0.1 % miss.
+     - The sweeps of otr_ebufn_8's redesign in the release-3 work, on
+       extracted netlists in whole tracks. Today the supply rows and
+       ``zcap_ebufn_8`` measure the built cell, and its misses stand on
+       ``signoff/pending``.
+   * - R28
+     - Sizes quoted as fractions of a width cannot be drawn (p stack at
+       0.93 is 4.65 tracks a leg, output p at 0.9 is 13.5 tracks). Their
+       whole-track neighbours fail the VDD row, otr_einvn_4 at 1.033 and
+       otr_mux2_2 at 1.052, until the enable inverter or the first stage n
+       goes to 2 tracks.
+     - medium
+     - Only whole-track points on real leg sets are quoted, and the sweeps
+       are held to them.
+     - The sweeps of the cells' redesign in the release-3 work, which run on
+       extracted netlists in whole tracks only. Today the supply rows and
+       ``zcap_einvn_4`` and ``zcap_ebufn_8`` measure the built cells, and
+       their misses stand on ``signoff/pending``.
+   * - R29
+     - On otr_einvn_4's enable edge (TE_B falling, Z falling) A is steady,
+       so its VSS peak (1.145 at typ) stays whatever the data legs do, and
+       with enable devices at Z this edge is also otr_ebufn_8's worst VSS
+       edge. The plan also put otr_ebufn_8's VSS peak at the end of the
+       0.161 ns ramp, where it comes at 0.253 ns.
+     - medium
+     - Each edge whose peak a stagger must lower gets its own delayed path.
+       The timing is corrected, and the delay cost of the stack order is
+       given as up to 10 % (otr_einvn_4, slow, falling).
+     - The sweeps of the cells' redesign in the release-3 work, on extracted
+       netlists in whole tracks, edge by edge. Today the supply rows and
+       ``zcap_einvn_4`` and ``zcap_ebufn_8`` measure the built cells, and
+       their misses stand on ``signoff/pending``.
+   * - R30
+     - The block ends detailed route with Metal2 spacing markers, which the
+       route step does not fail on, so every recipe exits 0, the other cells
+       are characterised (about 12 min on 2 cores) and routed DRC fails only
+       near the end. A DRC error in a central cell passes the gridded checker
+       and extraction the same way.
+     - serious
+     - After the block, ``signoff run signoff/otr.toml --only drawn`` runs
+       and CI stops on its FAIL before the other cells are characterised.
+       The whole run follows, and the early run's time counts in the budget.
+     - Not in ``make check`` yet. The early run comes with the CI work of
+       the release-3 cells, together with R23. Until then a drawn or routed
+       failure shows only in the whole ``signoff run`` at the end.
+   * - R31
+     - A landing that moves otr_mux2_2's S strap but leaves its committed LEF
+       stale routes the block to the old Metal2 while the GDS holds the new,
+       and routed LVS and DRC fail as if the router had.
+     - minor
+     - The block reads the LEF just built in ``build/lef``, beside
+       ``build/gds``. The lef and rebuilt checks still flag the stale
+       commit.
+     - ``block/config.mk`` takes ADDITIONAL_LEFS from ``build/lef`` and
+       ADDITIONAL_GDS from ``build/gds``, and ``make block`` depends on both.
+       ``signoff run`` rebuilt compares each committed LEF with the one just
+       built.

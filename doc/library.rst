@@ -433,7 +433,9 @@ the kit's 11.8 fF scaled by that width is 14.3 fF. The Z columns are already
 shared by two legs each, and the two Metal1 bars that join them cannot move to
 the outer contact rows, which carry the stack nodes to their Metal2 buses. We
 found no further layout change that lowers the figure without changing the
-stack order, so it stays on the pending list.
+stack order. The bench of the spec row zcap_einvn_4 measures the kit cell's
+own extracted layout at 11.6 fF, so the row stands at 1.29 on the pending
+list (document *Supply current*, Z capacitance).
 
 Characterisation
 ----------------
@@ -570,16 +572,26 @@ on a stale view.
 
 ``char/datasheet.tcl`` writes the datasheets in ``doc/datasheets`` from the
 committed Liberty of both corners, the committed LEF, the kit's LEF for the
-reference cell and the spec figures (``spec.slew_*``) of signoff's
-``report.json``. Those figures exist only after a sign-off run, which empties
-its folder first, so the rebuilt check cannot hold the datasheets. Instead
-``make check`` runs ``datasheets-check`` after ``signoff``, and it fails when
-a built page differs from its committed copy or has none, or the other way
-round. The script fails on a missing file, cell, pin, figure or table entry
-and on a table that does not match its template, and never writes a blank
-field. ``tests/datasheet.test`` reads a delay at an off-grid point against
-OpenSTA, and an energy, two capacitances and the areas against direct reads
-of the Liberty and LEF.
+reference cell, the spec figures (``spec.slew_*``, ``spec.supply_*`` and
+``spec.zcap_*``) of signoff's ``report.json``, and the edge figures that the
+supply bench printed at typ_1p20V_25C in that run. Those figures exist only
+after a sign-off run, which empties its folder first, so the rebuilt check
+cannot hold the datasheets. Instead ``make check`` runs ``datasheets-check``
+after ``signoff``, and it fails when a built page differs from its committed
+copy or has none, or the other way round. ``make supply-check`` holds the
+document *Supply current* the same way. The script fails on a missing file,
+cell, pin, figure or table entry and on a table that does not match its
+template, and never writes a blank field.
+
+A datasheet is one page: at most 60 rendered lines, counting each table row
+and heading as one and each paragraph as one per started 100 characters. It
+keeps what a cell is chosen by (function, pins, size against the kit cell,
+delay and slew at the middle of the tables, energy, leakage, supply peaks and
+the spec rows) and leaves the full tables to the Liberty and to *Comparison
+with the kit*. ``tests/datasheet.test`` holds every page to that count, reads
+a delay against OpenSTA, an energy, the capacitances and the areas against
+direct reads of the Liberty and LEF, and the supply figures against a second
+reading of the bench's log.
 
 Rules for parts not yet built
 -----------------------------
@@ -587,6 +599,7 @@ Rules for parts not yet built
 * Every cell gets slew rows against its kit reference at equal load. For
   otr_muxi2_2, whose output is two gated inverters in series, the kit's width
   per device is not enough to meet them.
-* The supply-current study measures the peak current of both VDD and VSS on
-  every output edge against the same edge of the kit reference, and holds the
-  largest ratio to 1.0, because a falling edge puts its load charge into VSS.
+* Every cell gets a supply bench and, if it is a tri-state cell, a
+  Z-capacitance bench, written by ``char/benches.tcl`` from its entry in
+  ``char/supply_cells.tcl``. A reference of two kit cells in parallel is
+  written with ``-parallel 2``.

@@ -27,16 +27,21 @@ of the design review and what covers each finding.
 | `make test-engine` | the folding engine's tests alone, the 30 generated cases against the reference included |
 | `make venv` | installs OR-Tools and pytest, pinned, into `build/venv` for the reference solver |
 | `make bench-engine` | CPU time of the engine and the reference on the generated cases and larger ones (not a test) |
+| `make benches` | writes the supply and Z-capacitance decks of `benches/` from the cell table in `char/supply_cells.tcl` |
+| `make benches-check` | writes those decks into `build/benches` and fails when one differs from `benches/` |
+| `make supply-split` | each cell's supply deck again on netlists whose rails are split by device group, one ngspice run per cell and corner, into `build/supply` |
+| `make supply-doc` | writes `doc/supply.rst` from the benches of the last `signoff run` and the split |
+| `make supply-check` | writes it into `build/doc` and fails when it differs from `doc/supply.rst` |
 | `make datasheets` | a datasheet per cell into `build/doc/datasheets`, from the committed Liberty and LEF and the spec figures of the last `signoff run` |
 | `make datasheets-check` | writes the datasheets and fails when they differ from `doc/datasheets` |
-| `make check` | the library, the kit references and the block, own tests, the comparison against `doc/compare.rst`, then `signoff run signoff/otr.toml` and `signoff run signoff/kitref.toml` on what was just built, then `make datasheets-check` |
+| `make check` | the library, the kit references and the block, own tests, the comparison against `doc/compare.rst`, `make benches-check`, then `signoff run signoff/otr.toml` and `signoff run signoff/kitref.toml` on what was just built, then `make supply-check` and `make datasheets-check` |
 
 `make check` is the test command, and `.ci/run` calls it with an empty HOME
 after `make venv`. It fails when either sign-off verdict is FAIL or ERROR,
 when the comparison just built differs from the committed one, or when a
-built datasheet differs from its committed copy. The datasheets take their
-slew figures from the report of the library's sign-off run, so plain `make`
-does not write them.
+built deck, supply document or datasheet differs from its committed copy.
+The datasheets and the supply document take their figures from the library's
+sign-off run, so plain `make` does not write them.
 
 ## Tools
 
@@ -51,7 +56,9 @@ with a model of its own.
 `signoff` is the project's sign-off. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, which CI prints; that list also names
-every part of the library that is not built yet.
+every part of the library that is not built yet. The library's verdict is
+`SIGNOFF OPEN` today: the supply and Z-capacitance rows of the built cells
+miss (below), and the rows of the six release-3 cells have no cell yet.
 
 ## Cells
 
@@ -85,6 +92,39 @@ which adds the output's own capacitance, is pessimistic by that capacitance
 and never optimistic. Disable arcs give the time at which the driver has
 turned off, independent of the load. Both conventions are defined in
 `doc/library.rst`.
+
+## Supply current
+
+The client puts these cells beside a receiver front end, so each cell's
+supply current is measured against the nearest kit cell of equal drive.
+`benches/supply_NAME.sp` holds our cell and its kit reference side by side,
+both extracted, each on its own VDD and VSS sources, with the same 0.161 ns
+input ramps and loads of 10 and 39 fF per unit of drive in one ngspice run.
+Every output edge runs in its own 3 ns window: each data edge with the
+output enabled, for the multiplexer both S edges with A0 and A1 unequal both
+ways, and for the tri-state cells the enable edge onto Z held at the other
+level beforehand (the hold is let go before the edge, so the rails carry no
+precharge current) and the disable edge from each level.
+
+| figure | meaning |
+|---|---|
+| VDD peak | largest current out of VDD into the cell over an edge's window, in uA |
+| VSS peak | largest current out of the cell into VSS, in uA |
+| reverse peak | largest current against that sense; negative where none flows; never taken for a peak |
+| charge | each rail's charge over the window, in fC |
+| `supply_NAME_vdd`, `supply_NAME_vss` | the cell's largest peak over all its edges over the kit reference's, printed once per load; the spec rows hold it to at most 1.0 at both corners |
+| `zcap_NAME` | Z capacitance with TE_B high over the kit reference's, by charge over swing in both states of A, the larger kept (`benches/zcap_NAME.sp`); at most 1.0 |
+
+`make supply-split` runs each supply deck again with every device's rail
+terminals moved to a rail of its device group (output stack or stage,
+predriver, first stage, enable or select inverter), so the current of each
+group at the instant of each cell's peak can be read beside the kit's. The
+document *Supply current* (`doc/supply.rst`) gives every edge's figures, the
+cell peaks, the Z capacitance and that split, and names the group behind
+each miss. Every row of the three built cells misses today, from 1.04
+(otr_mux2_2, VSS) to 1.29 (otr_einvn_4's Z capacitance), and each stands in
+`signoff/pending` with its figures and the group that causes it. The redesign
+of the cells comes in release 3.
 
 ## Block
 
@@ -155,3 +195,22 @@ The characteriser's CPU seconds:
 | sg13g2_mux2_2 (kit reference) | slow_1p08V_125C | 124 | 148 |
 | sg13g2_ebufn_8 (kit reference) | typ_1p20V_25C | 114 | 118 |
 | sg13g2_ebufn_8 (kit reference) | slow_1p08V_125C | 114 | 122 |
+
+The supply benches' CPU seconds, one ngspice thread each. The supply and
+Z-capacitance decks were run by `supply::run` of `char/supply.tcl` on the
+committed decks and the netlists of `signoff extract`, the way signoff runs
+them, on this machine on 2026-12-21 with the 8 cores otherwise idle; signoff
+runs each deck once per corner in `make check`. The split column is the
+`split:` line that `make supply-split` printed in the same workspace, which
+runs each supply deck once more with the rails split. `tests/supply.test`
+runs otr_einvn_4's supply deck at typ_1p20V_25C, its split and every
+Z-capacitance deck once more, 36 CPU s in all.
+
+| cell | corner | supply deck | Z-capacitance deck | split |
+|---|---|---|---|---|
+| otr_einvn_4 | typ_1p20V_25C | 8.3 | 2.5 | 10.4 |
+| otr_einvn_4 | slow_1p08V_125C | 9.2 | 3.8 | 8.2 |
+| otr_mux2_2 | typ_1p20V_25C | 8.6 | | 10.2 |
+| otr_mux2_2 | slow_1p08V_125C | 7.6 | | 9.1 |
+| otr_ebufn_8 | typ_1p20V_25C | 19.0 | 7.2 | 16.4 |
+| otr_ebufn_8 | slow_1p08V_125C | 14.4 | 5.1 | 19.9 |
