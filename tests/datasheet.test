@@ -13,14 +13,15 @@ set typical [file join $root lib otr_typ_1p20V_25C.lib]
 set slow [file join $root lib otr_slow_1p08V_125C.lib]
 
 # The typical supply logs of a signoff run, laid out as signoff leaves them.
-# The logs are kept as .txt, because *.log is not committed.
+# The logs are kept as .txt, because *.log is not committed, and they must be
+# renewed with report.json when the benches change.
 proc supply_log {run cell} {
     supply::run_log $run supply_[supply::short $cell] $datasheet::supply_corner
 }
 
 proc lay_out_run {run {edit {}}} {
     foreach cell $otrchar::cells {
-        set text [read_text [file join $::cases supply_[supply::short $cell]_typ.txt]]
+        set text [read_text [file join $::root tests fixtures datasheet supply_[supply::short $cell]_typ.txt]]
         if {$edit ne ""} { set text [{*}$edit $cell $text] }
         set path [supply_log $run $cell]
         file mkdir [file dirname $path]
