@@ -8,6 +8,7 @@ namespace eval otrfold {
     variable beta 1.0
     variable nodes 100000
     variable seed 1
+    variable widest 2000 ;# tracks, 360 um
 }
 
 # PROBLEMS
@@ -38,10 +39,20 @@ proc otrfold::whole {where value what} {
     otrfold::fail $where "$what '$value' is no whole number of tracks"
 }
 
+# A braced name such as {Z A} would pass as one net and come out as two
+# words in the fold file. The rule is that of the reference reader.
+proc otrfold::word {where value what} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $value]} {
+        otrfold::fail $where "$what '$value' is not a plain name (a letter or underscore, then letters, digits and underscores)"
+    }
+    return $value
+}
+
 proc otrfold::read_case {path} {
     set text [otrfold::read_text $path]
     set problem [dict create rows {} sizes {} same "" diff "" budget {} wire "" merges {} transistors {}]
     set names [dict create]
+    set given [dict create]
     set number 0
     set lines 0
     foreach line [split $text \n] {
@@ -59,10 +70,26 @@ proc otrfold::read_case {path} {
         if {$count > 0 && [llength $words] != $count} {
             otrfold::fail $where "'$key' takes [expr {$count - 1}] fields, not [expr {[llength $words] - 1}]"
         }
+
+        # lines that a second one would silently replace
+        if {$key in {rows size gap wire}} {
+            set head [lrange $words 0 [dict get {rows 0 size 1 gap 1 wire 0} $key]]
+            if {[dict exists $given $head]} {
+                otrfold::fail $where "'[join $head]' is given twice, first at line [dict get $given $head]"
+            }
+            dict set given $head $number
+        }
+
         switch -- $key {
             rows {
                 if {[llength $words] < 2} { otrfold::fail $where "'rows' names no row" }
-                dict set problem rows [lrange $words 1 end]
+                set rows {}
+                foreach row [lrange $words 1 end] {
+                    otrfold::word $where $row "row"
+                    if {$row in $rows} { otrfold::fail $where "row $row is named twice" }
+                    lappend rows $row
+                }
+                dict set problem rows $rows
             }
             size {
                 lassign $words - row least greatest
@@ -78,7 +105,9 @@ proc otrfold::read_case {path} {
             gap {
                 lassign $words - kind slots
                 if {$kind ni {same diff}} { otrfold::fail $where "gap is same or diff, not '$kind'" }
-                dict set problem $kind [otrfold::whole $where $slots "gap"]
+                otrfold::whole $where $slots "gap"
+                if {$slots < 1} { otrfold::fail $where "gap $kind $slots is below one slot and lets strips on different nets touch" }
+                dict set problem $kind $slots
             }
             budget {
                 if {[llength $words] < 2} { otrfold::fail $where "'budget' takes a number of tracks" }
@@ -95,6 +124,7 @@ proc otrfold::read_case {path} {
             }
             merge {
                 lassign $words - merged a b zone
+                otrfold::word $where $merged "row"
                 otrfold::known_row $where $problem $a
                 otrfold::known_row $where $problem $b
                 if {$a eq $b} { otrfold::fail $where "row $a merged with itself" }
@@ -122,6 +152,8 @@ proc otrfold::read_case {path} {
             }
             t {
                 lassign $words - name field source gate drain min max
+                otrfold::word $where $name "transistor"
+                foreach net [list $source $gate $drain] { otrfold::word $where $net "net" }
                 set rows [split $field ,]
                 foreach row $rows {
                     otrfold::known_row $where $problem $row
@@ -186,8 +218,10 @@ proc otrfold::budgets {problem} {
 }
 
 proc otrfold::interval {where problem rows name min max} {
+    variable widest
     if {$min > $max} { otrfold::fail $where "width interval $min .. $max has min above max" }
     if {$min < 1} { otrfold::fail $where "width interval $min .. $max of $name starts below one track" }
+    if {$max > $widest} { otrfold::fail $where "width $max of $name is above the limit of $widest tracks" }
     # Over several rows the solver finds whether the legs meet the interval.
     if {[llength $rows] > 1} {
         set least [tcl::mathfunc::min {*}[lmap row $rows { lindex [dict get $problem sizes $row] 0 }]]
@@ -251,7 +285,8 @@ proc otrfold::read_cell {root cell} {
         if {$at != 5} { otrfold::fail $where "'[lindex $words 0]' has [expr {$at - 1}] terminals, not 4" }
         lassign $words name drain gate source
         # drop the X of the call
-        set name [string range $name 1 end]
+        set name [otrfold::word $where [string range $name 1 end] "transistor"]
+        foreach net [list $drain $gate $source] { otrfold::word $where $net "net" }
         set polarity [expr {$model eq "sg13_lv_nmos" ? "n" : "p"}]
         set rows $polarity
         if {$placed ne ""} {
@@ -1091,21 +1126,28 @@ proc otrfold::euler {edges start} {
     dict for {node list} $adjacent {
         dict set adjacent $node [lsort -index 1 [lsort -integer -index 0 $list]]
     }
-    set used [dict create]
+
+    # Each node keeps the place of its first unused edge, because a rescan
+    # from the head of its list is quadratic in the parallel legs of a wide
+    # transistor. For the same reason the stack is popped with its variable
+    # emptied first, so lrange trims it in place rather than copying it.
+    set used [lrepeat $n 0]
+    set first [dict create]
     set stack [list [list $start ""]]
     set path {}
     while {[llength $stack]} {
         lassign [lindex $stack end] node via
-        set next ""
-        foreach pair [dict get $adjacent $node] {
-            if {![dict exists $used [lindex $pair 0]]} { set next $pair; break }
-        }
-        if {$next eq ""} {
+        set list [dict get $adjacent $node]
+        set at [expr {[dict exists $first $node] ? [dict get $first $node] : 0}]
+        while {$at < [llength $list] && [lindex $used [lindex $list $at 0]]} { incr at }
+        dict set first $node $at
+        if {$at == [llength $list]} {
             lappend path [list $node $via]
-            set stack [lrange $stack 0 end-1]
+            set stack [lrange $stack[set stack {}] 0 end-1]
         } else {
-            dict set used [lindex $next 0] 1
-            lappend stack [list [lindex $next 1] [lindex $next 0]]
+            lassign [lindex $list $at] edge to
+            lset used $edge 1
+            lappend stack [list $to $edge]
         }
     }
     set path [lreverse $path]

@@ -178,6 +178,32 @@ test engine-bad-25 {a size line for a merged row} -body { bad merge_size } \
     -result {1 otrfold: FILE:7: merged row m takes its sizes from the rows it merges}
 test engine-bad-26 {a budget over a merged row} -body { bad budget_merged } \
     -result {1 otrfold: FILE:9: merged row m has no budget of its own}
+test engine-bad-27 {a width one track past the limit} -body { bad wide } \
+    -result {1 otrfold: FILE:6: width 2001 of n1 is above the limit of 2000 tracks}
+test engine-bad-28 {a second size line for one row} -body { bad size_twice } \
+    -result {1 otrfold: FILE:3: 'size n' is given twice, first at line 2}
+test engine-bad-29 {a row named twice in rows} -body { bad rows_twice } \
+    -result {1 otrfold: FILE:1: row n is named twice}
+test engine-bad-30 {no slot between strips of one size} -body { bad gap_same_zero } \
+    -result {1 otrfold: FILE:3: gap same 0 is below one slot and lets strips on different nets touch}
+test engine-bad-31 {no slot between sizes} -body { bad gap_diff_zero } \
+    -result {1 otrfold: FILE:4: gap diff 0 is below one slot and lets strips on different nets touch}
+test engine-bad-32 {a braced net of two words} -body { bad braced_net } \
+    -result {1 otrfold: FILE:6: net 'Z A' is not a plain name (a letter or underscore, then letters, digits and underscores)}
+test engine-bad-33 {a braced transistor name} -body { bad braced_name } \
+    -result {1 otrfold: FILE:6: transistor 'n 1' is not a plain name (a letter or underscore, then letters, digits and underscores)}
+test engine-bad-34 {a braced row name} -body { bad braced_row } \
+    -result {1 otrfold: FILE:1: row 'n x' is not a plain name (a letter or underscore, then letters, digits and underscores)}
+test engine-bad-35 {a merged row name with a dash} -body { bad merge_name } \
+    -result {1 otrfold: FILE:6: row 'm-1' is not a plain name (a letter or underscore, then letters, digits and underscores)}
+test engine-bad-36 {a net that starts with a digit} -body { bad digit_net } \
+    -result {1 otrfold: FILE:7: net '1a' is not a plain name (a letter or underscore, then letters, digits and underscores)}
+test engine-bad-39 {a second rows line} -body { bad rows_line_twice } \
+    -result {1 otrfold: FILE:2: 'rows' is given twice, first at line 1}
+test engine-bad-40 {a second gap same line} -body { bad gap_twice } \
+    -result {1 otrfold: FILE:5: 'gap same' is given twice, first at line 3}
+test engine-bad-41 {a second wire line} -body { bad wire_twice } \
+    -result {1 otrfold: FILE:6: 'wire' is given twice, first at line 5}
 test engine-empty-row-1 {a row without transistors adds nothing} -body {
     lassign [run --case [file join $cases empty_row.case]] code output
     list $code [field $output area] [field $output state] [regexp -line {^row p: $} $output]
@@ -203,6 +229,36 @@ test engine-bad-11 {a schematic width off the track grid} -body {
     catch {otrfold::read_cell $dir otr_bad} message
     string map [list $dir ROOT] $message
 } -result {ROOT/cells/otr_bad/otr_bad.spice:3: w=0.74u of N0 is no whole number of 0.18 um tracks}
+
+# Schematic of a test cell, read in a root of its own
+proc cell_problem {cell} {
+    set dir [makeDirectory cellroot_$cell]
+    file mkdir [file join $dir layout] [file join $dir cells $cell]
+    file copy -force [file join $::root layout template.tcl] [file join $dir layout]
+    file copy -force [file join $::cases cellroot cells $cell $cell.spice] [file join $dir cells $cell]
+    if {[catch {otrfold::read_cell $dir $cell} result]} { return [string map [list $dir ROOT] $result] }
+    return [lmap t [dict get $result transistors] { list [dict get $t name] [dict get $t min] }]
+}
+test engine-bad-37 {a schematic width one track past the limit} -body { cell_problem otr_wide } \
+    -result {ROOT/cells/otr_wide/otr_wide.spice:4: width 2001 of P0 is above the limit of 2000 tracks}
+test engine-bad-38 {a schematic net with braces} -body { cell_problem otr_braced } \
+    -result {ROOT/cells/otr_braced/otr_braced.spice:3: net 'A{1}' is not a plain name (a letter or underscore, then letters, digits and underscores)}
+
+# INPUT LIMITS
+# Values just inside the limits above are accepted. A transistor at the
+# width limit, taken as legs of one track, gives the chain builder the most
+# legs that one transistor can have.
+test engine-limit-1 {a schematic width at the limit} -body { cell_problem otr_broad } \
+    -result {{N0 4} {P0 2000}}
+test engine-limit-2 {a width at the limit folds to 2000 legs} -body {
+    lassign [run --case [file join $cases limits wide.case]] code output
+    regexp -line {^row n: (.*)$} $output - slots
+    list $code [regexp -all -inline -line {^fold .*$} $output] [field $output area] [field $output state] [llength $slots] [lsort -unique $slots]
+} -result {0 {{fold n1 2000x1}} 2000 optimal 2000 n1/1}
+test engine-limit-3 {one empty slot between strips} -body {
+    lassign [run --case [file join $cases limits gap.case]] code output
+    list $code [regexp -line {^row n: n\d/4 \| n\d/4$} $output] [field $output area] [field $output state]
+} -result {0 1 3 optimal}
 
 # DOUBLE HEIGHT
 # The case files work out each optimum. A merged strip spans pb, pt and the
