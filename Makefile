@@ -18,11 +18,11 @@ TEMPLATE := layout/template.tcl layout/fold.tcl layout/build.tcl
 ENGINE := engine/otrfold.tcl engine/pkgIndex.tcl engine/bin/otrfold
 FOLDS := $(CELLS:%=build/fold/%.fold)
 GRIDCHECK := $(CELLS:%=build/gridcheck/%.txt)
-CHAR := char/otrchar.tcl char/liberty.tcl char/cells.tcl char/char.tcl
+CHAR := char/otrchar.tcl char/views.tcl char/liberty.tcl char/cells.tcl char/char.tcl
 KITNETLISTS := $(KITCELLS:%=build/extracted/%.spice)
 KITLIBS := $(CORNERS:%=build/kitref/kitref_%.lib)
-KITCHAR := char/otrchar.tcl char/liberty.tcl char/kitref.tcl char/char.tcl
-COMPARE := char/compare.tcl char/otrchar.tcl char/cells.tcl char/kitref.tcl
+KITCHAR := char/otrchar.tcl char/views.tcl char/liberty.tcl char/kitref.tcl char/char.tcl
+COMPARE := char/compare.tcl char/views.tcl char/otrchar.tcl char/cells.tcl char/kitref.tcl
 SUPPLY := char/supply.tcl char/supply_cells.tcl
 TRISTATES := otr_einvn_4 otr_ebufn_8
 BENCHES := $(CELLS:otr_%=supply_%.sp) $(TRISTATES:otr_%=zcap_%.sp)

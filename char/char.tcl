@@ -1,9 +1,13 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char otrchar.tcl]
+source [file join $root char views.tcl]
 source [file join $root char liberty.tcl]
 
 proc workers {} {
-    if {[info exists ::env(OTR_JOBS)] && [string is integer -strict $::env(OTR_JOBS)]} {
+    if {[info exists ::env(OTR_JOBS)]} {
+        if {![regexp {^[1-9][0-9]*$} $::env(OTR_JOBS)]} {
+            error "OTR_JOBS='$::env(OTR_JOBS)' is not a count of ngspice runs"
+        }
         return $::env(OTR_JOBS)
     }
     if {[catch {exec nproc} count]} { return 1 }
@@ -131,11 +135,9 @@ proc main {root argv} {
             lappend arcs $arc $per_edge
             incr a
         }
-        if {$kit} {
-            set area [otrchar::lef_area $kitlef $name]
-        } else {
-            set area [otrchar::lef_area [file join $root build lef $name.lef]]
-        }
+        set lef [expr {$kit ? $kitlef : [file join $root build lef $name.lef]}]
+        lassign [views::lef_size $lef $name] width height
+        set area [expr {$width * $height}]
         dict set data $name [dict create area $area \
             leakage $leakage caps $caps zcap $zcap arcs $arcs]
     }

@@ -1,5 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char otrchar.tcl]
+source [file join $root char views.tcl]
 source [file join $root char cells.tcl]
 namespace eval compare { variable cells $otrchar::cells }
 source [file join $root char kitref.tcl]
@@ -7,260 +8,35 @@ source [file join $root char kitref.tcl]
 namespace eval compare {
     variable slew 0.0966          ;# ns
     variable load_per_drive 0.039 ;# pF
-    variable texts
-    variable heads
-    variable parsed
-}
-
-proc compare::read_text {path} {
-    if {![file readable $path]} { error "$path: cannot read" }
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return $text
 }
 
 # LIBERTY
-# Statements become {attr NAME VALUE}, {complex NAME ARGS} or
-# {group NAME ARGS STATEMENTS}, with the quotes taken off.
+# Figures are printed in the library's own units, so every file must state these.
 
-proc compare::tokens {text} {
-    regsub -all {/\*.*?\*/} $text " " text
-    regsub -all {\\[ \t]*\r?\n} $text " " text
-    return [regexp -all -inline {"[^"]*"|[^\s(){}:;,"]+|[(){}:;,]} $text]
-}
-
-proc compare::parse {text} {
-    set tokens [compare::tokens $text]
-    set at 0
-    set items [compare::statements $tokens at]
-    if {$at < [llength $tokens]} { error "unexpected '[lindex $tokens $at]'" }
-    return $items
-}
-
-proc compare::statements {tokens at_name} {
-    upvar 1 $at_name at
-    set count [llength $tokens]
-    set items {}
-    while {$at < $count} {
-        set name [lindex $tokens $at]
-        if {$name eq "\}"} break
-        if {$name in {( ) \{ : ; ,}} { error "unexpected '$name'" }
-        incr at
-        set next [lindex $tokens $at]
-        if {$next eq ":"} {
-            incr at
-            set value {}
-            while {$at < $count && [lindex $tokens $at] ni {; \{ \}}} {
-                lappend value [lindex $tokens $at]
-                incr at
-            }
-            if {[lindex $tokens $at] ne ";" || [llength $value] != 1} {
-                error "cannot parse attribute $name"
-            }
-            incr at
-            lappend items [list attr $name [string trim [lindex $value 0] \"]]
-        } elseif {$next eq "("} {
-            incr at
-            set arguments {}
-            while {$at < $count && [lindex $tokens $at] ni {) ; \{ \}}} {
-                set token [lindex $tokens $at]
-                if {$token ne ","} { lappend arguments [string trim $token \"] }
-                incr at
-            }
-            if {[lindex $tokens $at] ne ")"} { error "$name has no ')'" }
-            incr at
-            if {[lindex $tokens $at] eq "\{"} {
-                incr at
-                set body [compare::statements $tokens at]
-                if {[lindex $tokens $at] ne "\}"} { error "group $name ([join $arguments ,]) is not closed" }
-                incr at
-                lappend items [list group $name $arguments $body]
-            } else {
-                if {[lindex $tokens $at] eq ";"} { incr at }
-                lappend items [list complex $name $arguments]
-            }
+proc compare::library {path} {
+    set library [views::library $path]
+    set group [dict get $library group]
+    foreach {name key factor wanted} {time_unit ps 1000 1ns capacitive_load_unit ff 1000 "1, pf"
+        leakage_power_unit nw 0.001 1pW voltage_unit v 1 1V} {
+        if {[dict get $library units $key] == $factor} continue
+        if {$name eq "capacitive_load_unit"} {
+            set unit [join [views::complex $group $name $path] ", "]
         } else {
-            error "cannot parse '$name $next'"
+            set unit [views::optional $group $name]
         }
+        error "$path: $name is '$unit', not $wanted"
     }
-    return $items
+    return $library
 }
 
-proc compare::attr {items name} {
-    foreach item $items {
-        if {[lindex $item 0] eq "attr" && [lindex $item 1] eq $name} { return [lindex $item 2] }
-    }
-    return ""
+# A table at one input slew and load: {value offgrid}. A table between grid
+# points is interpolated bilinearly, as timing tools do.
+proc compare::figure {library group label slew load} {
+    set table [views::table $library $group $label]
+    return [list [views::lookup $table $slew $load] [views::off_grid $table $slew $load]]
 }
 
-proc compare::complex {items name} {
-    foreach item $items {
-        if {[lindex $item 0] eq "complex" && [lindex $item 1] eq $name} { return [lindex $item 2] }
-    }
-    return ""
-}
-
-proc compare::groups {items name} {
-    set found {}
-    foreach item $items {
-        if {[lindex $item 0] eq "group" && [lindex $item 1] eq $name} { lappend found $item }
-    }
-    return $found
-}
-
-# Library head: the statements before the first cell, read once per file.
-# The units must be those the figures are printed in.
-proc compare::head {path} {
-    variable texts
-    variable heads
-    if {[info exists heads($path)]} { return $heads($path) }
-    set text [compare::read_text $path]
-    if {![regexp -indices {library\s*\([^)]*\)\s*\{} $text open]} { error "$path: no library group" }
-    set start [expr {[lindex $open 1] + 1}]
-    if {[regexp -indices -start $start {\mcell\s*\(} $text first]} {
-        set end [expr {[lindex $first 0] - 1}]
-    } else {
-        set end [expr {[string last "\}" $text] - 1}]
-    }
-    if {[catch {compare::parse [string range $text $start $end]} items]} {
-        error "$path: library head: $items"
-    }
-    foreach {name wanted} {time_unit 1ns leakage_power_unit 1pW voltage_unit 1V} {
-        if {[set unit [compare::attr $items $name]] ne $wanted} {
-            error "$path: $name is '$unit', not $wanted"
-        }
-    }
-    if {[string tolower [compare::complex $items capacitive_load_unit]] ne {1 pf}} {
-        error "$path: capacitive_load_unit is not (1, pf)"
-    }
-    set texts($path) $text
-    set heads($path) $items
-    return $items
-}
-
-# Statements of one cell, read once per file
-proc compare::cell {path name} {
-    variable texts
-    variable parsed
-    if {[info exists parsed($path,$name)]} { return $parsed($path,$name) }
-    compare::head $path
-    set text $texts($path)
-    if {![regexp -indices "\\mcell\\s*\\(\\s*\"?[string map {. \\.} $name]\"?\\s*\\)\\s*\\\{" $text open]} {
-        error "$path: no cell $name"
-    }
-    set at [lindex $open 1]
-    set depth 0
-    while {[regexp -indices -start $at {[{}]} $text brace]} {
-        set at [lindex $brace 0]
-        incr depth [expr {[string index $text $at] eq "\{" ? 1 : -1}]
-        incr at
-        if {$depth == 0} break
-    }
-    if {$depth != 0} { error "$path: cell $name is not closed" }
-    if {[catch {compare::parse [string range $text [expr {[lindex $open 1] + 1}] [expr {$at - 2}]]} items]} {
-        error "$path: cell $name: $items"
-    }
-    set parsed($path,$name) $items
-    return $items
-}
-
-proc compare::pin {path cell pin} {
-    foreach group [compare::groups [compare::cell $path $cell] pin] {
-        if {[lindex $group 2] eq [list $pin]} { return [lindex $group 3] }
-    }
-    error "$path: cell $cell has no pin $pin"
-}
-
-# TABLES
-
-proc compare::numbers {path what text} {
-    set result {}
-    foreach word [split $text ,] {
-        set word [string trim $word]
-        if {![string is double -strict $word]} { error "$path: $what: '$word' is no number" }
-        lappend result $word
-    }
-    return $result
-}
-
-# Place of x on an index: {i share}, x = (1 - share) index(i) + share index(i+1)
-proc compare::bracket {index x} {
-    set last [expr {[llength $index] - 1}]
-    if {$last == 0} { return {0 0.0} }
-    set tolerance 1e-9
-    if {$x < [lindex $index 0] - $tolerance || $x > [lindex $index end] + $tolerance} {
-        error "$x lies outside [lindex $index 0] to [lindex $index end]"
-    }
-    for {set i 0} {$i < $last - 1} {incr i} {
-        if {$x <= [lindex $index [expr {$i + 1}]]} break
-    }
-    set low [lindex $index $i]
-    set high [lindex $index [expr {$i + 1}]]
-    set share [expr {($x - $low) / double($high - $low)}]
-    if {abs($share) < $tolerance} { set share 0.0 }
-    if {abs($share - 1) < $tolerance} { set share 1.0 }
-    return [list $i $share]
-}
-
-# A table group at one input slew and load: {value offgrid}. A table
-# between grid points is interpolated bilinearly, as timing tools do.
-proc compare::lookup {path group slew load} {
-    lassign $group - table arguments items
-    set what "$table table"
-    set template [lindex $arguments 0]
-    set rows [compare::complex $items values]
-    if {$rows eq ""} { error "$path: $what has no values" }
-    set values [lmap row $rows { compare::numbers $path $what $row }]
-    if {$template eq "scalar"} {
-        if {[llength $values] != 1 || [llength [lindex $values 0]] != 1} {
-            error "$path: scalar $what holds more than one value"
-        }
-        return [list [lindex $values 0 0] 0]
-    }
-    set found ""
-    foreach name {lu_table_template power_lut_template} {
-        foreach candidate [compare::groups [compare::head $path] $name] {
-            if {[lindex $candidate 2] eq [list $template]} { set found [lindex $candidate 3] }
-        }
-    }
-    if {$found eq ""} { error "$path: $what names template '$template', which the library lacks" }
-    set axes {}
-    foreach number {1 2} {
-        set variable [compare::attr $found variable_$number]
-        switch -- $variable {
-            input_net_transition - input_transition_time { set x $slew }
-            total_output_net_capacitance { set x $load }
-            default { error "$path: template $template has variable_$number '$variable'" }
-        }
-        set index [compare::complex $items index_$number]
-        if {$index eq ""} { set index [compare::complex $found index_$number] }
-        if {[llength $index] != 1} { error "$path: $what has no index_$number" }
-        lappend axes [compare::numbers $path "$what index_$number" [lindex $index 0]] $x
-    }
-    lassign $axes index1 x1 index2 x2
-    if {[llength $values] != [llength $index1]} {
-        error "$path: $what has [llength $values] rows for [llength $index1] points of index_1"
-    }
-    foreach row $values {
-        if {[llength $row] != [llength $index2]} {
-            error "$path: $what has a row of [llength $row] values for [llength $index2] points of index_2"
-        }
-    }
-    if {[catch {compare::bracket $index1 $x1} place1] || [catch {compare::bracket $index2 $x2} place2]} {
-        error "$path: $what: the point ($x1, $x2) lies outside its index"
-    }
-    lassign $place1 i s
-    lassign $place2 j t
-    set i1 [expr {min($i + 1, [llength $index1] - 1)}]
-    set j1 [expr {min($j + 1, [llength $index2] - 1)}]
-    set value [expr {(1 - $s) * (1 - $t) * [lindex $values $i $j] + $s * (1 - $t) * [lindex $values $i1 $j]
-        + (1 - $s) * $t * [lindex $values $i $j1] + $s * $t * [lindex $values $i1 $j1]}]
-    set offgrid [expr {!($s in {0.0 1.0} && $t in {0.0 1.0})}]
-    return [list $value $offgrid]
-}
-
-# The greater of two lookups, with its own off-grid mark
+# The greater of two figures, with its own off-grid mark
 proc compare::greater {best next} {
     if {$best eq "" || [lindex $next 0] > [lindex $best 0]} { return $next }
     return $best
@@ -281,14 +57,14 @@ proc compare::arc_kind {type} {
 
 # Greatest value of one table over the arcs of one kind from one pin, as the
 # kit gives several arcs for a select pin, one per side state.
-proc compare::timing {path cell output related kind table slew load} {
+proc compare::timing {library cell output related kind table slew load} {
     set best ""
-    foreach group [compare::groups [compare::pin $path $cell $output] timing] {
-        set items [lindex $group 3]
-        if {[compare::attr $items related_pin] ne $related} continue
-        if {[compare::arc_kind [compare::attr $items timing_type]] ne $kind} continue
-        foreach found [compare::groups $items $table] {
-            set best [compare::greater $best [compare::lookup $path $found $slew $load]]
+    foreach timing [views::children [views::pin $library $cell $output] timing] {
+        if {[views::optional $timing related_pin] ne $related} continue
+        if {[compare::arc_kind [views::optional $timing timing_type]] ne $kind} continue
+        foreach group [views::children $timing $table] {
+            set label "cell $cell pin $output timing from $related $table"
+            set best [compare::greater $best [compare::figure $library $group $label $slew $load]]
         }
     }
     return $best
@@ -296,46 +72,34 @@ proc compare::timing {path cell output related kind table slew load} {
 
 # Energy per output edge from the power groups of one pin without a when
 # condition, or of all where each has one; the greatest where several remain.
-proc compare::energy {path cell output related edge slew load} {
+proc compare::energy {library cell output related edge slew load} {
     set plain {}
     set conditional {}
-    foreach group [compare::groups [compare::pin $path $cell $output] internal_power] {
-        set items [lindex $group 3]
-        if {[compare::attr $items related_pin] ne $related} continue
-        if {[compare::attr $items when] eq ""} { lappend plain $items } else { lappend conditional $items }
+    foreach power [views::children [views::pin $library $cell $output] internal_power] {
+        if {[views::optional $power related_pin] ne $related} continue
+        if {[views::optional $power when] eq ""} { lappend plain $power } else { lappend conditional $power }
     }
     set best ""
-    foreach items [expr {[llength $plain] ? $plain : $conditional}] {
-        foreach found [compare::groups $items ${edge}_power] {
-            set best [compare::greater $best [compare::lookup $path $found $slew $load]]
+    foreach power [expr {[llength $plain] ? $plain : $conditional}] {
+        foreach group [views::children $power ${edge}_power] {
+            set label "cell $cell pin $output internal_power of $related ${edge}_power"
+            set best [compare::greater $best [compare::figure $library $group $label $slew $load]]
         }
     }
     return $best
 }
 
-proc compare::leakage {path cell} {
-    set value [compare::attr [compare::cell $path $cell] cell_leakage_power]
-    if {![string is double -strict $value]} {
-        error "$path: cell $cell has no cell_leakage_power"
-    }
-    return [list $value 0]
+proc compare::leakage {library cell} {
+    set group [views::cell $library $cell]
+    return [list [views::number $group cell_leakage_power [views::where $library $group "cell $cell"]] 0]
 }
 
 # A three-state output must state its capacitance; a two-state one that
 # states none is returned as "".
-proc compare::output_cap {path cell output} {
-    set items [compare::pin $path $cell $output]
-    set value [compare::attr $items capacitance]
-    if {$value eq ""} {
-        if {[compare::attr $items three_state] ne ""} {
-            error "$path: three-state pin $output of $cell has no capacitance"
-        }
-        return ""
-    }
-    if {![string is double -strict $value]} {
-        error "$path: capacitance '$value' of $cell $output is no number"
-    }
-    return [list $value 0]
+proc compare::output_cap {library cell output} {
+    set pin [views::pin $library $cell $output]
+    if {[views::optional $pin capacitance] eq "" && [views::optional $pin three_state] eq ""} { return "" }
+    return [list [views::number $pin capacitance [views::where $library $pin "cell $cell pin $output"]] 0]
 }
 
 # ROWS
@@ -343,7 +107,8 @@ proc compare::output_cap {path cell output} {
 # three as the figure procedures give them.
 
 proc compare::rows {cell kitcell files slew load {corner ""}} {
-    lassign $files ours kitref published
+    set libraries [lmap path $files { compare::library $path }]
+    set cell_names [list $cell $kitcell $kitcell]
     set output [otrchar::get $cell output]
     set rows {}
     set names {combinational "" enable ", enable" disable ", disable"}
@@ -355,8 +120,8 @@ proc compare::rows {cell kitcell files slew load {corner ""}} {
             foreach edge {rise fall} {
                 set table [expr {$quantity eq "delay" ? "cell_$edge" : "${edge}_transition"}]
                 set figures {}
-                foreach path [list $ours $kitref $published] name [list $cell $kitcell $kitcell] {
-                    lappend figures [compare::timing $path $name $output $pin $kind $table $slew $load]
+                foreach library $libraries name $cell_names {
+                    lappend figures [compare::timing $library $name $output $pin $kind $table $slew $load]
                 }
                 # A table that char/kitref.tcl leaves out of a corner shows as such.
                 if {[lindex $figures 1] eq "" && [otrchar::omitted $kitcell $corner $kind $edge]} {
@@ -372,8 +137,8 @@ proc compare::rows {cell kitcell files slew load {corner ""}} {
         set edges {}
         foreach edge {rise fall} {
             set figures {}
-            foreach path [list $ours $kitref $published] name [list $cell $kitcell $kitcell] {
-                lappend figures [compare::energy $path $name $output $pin $edge $slew $load]
+            foreach library $libraries name $cell_names {
+                lappend figures [compare::energy $library $name $output $pin $edge $slew $load]
             }
             lappend rows [list "Energy $pin (fJ)" $edge 1000.0 {*}$figures]
             lappend edges $figures
@@ -390,20 +155,20 @@ proc compare::rows {cell kitcell files slew load {corner ""}} {
         lappend rows [list "Energy $pin (fJ)" "rise + fall" 1000.0 {*}$sums]
     }
     set figures {}
-    foreach path [list $ours $kitref $published] name [list $cell $kitcell $kitcell] {
-        lappend figures [compare::leakage $path $name]
+    foreach library $libraries name $cell_names {
+        lappend figures [compare::leakage $library $name]
     }
     lappend rows [list "Leakage, mean of states (pW)" "" 1.0 {*}$figures]
     set figures {}
-    foreach path [list $ours $kitref $published] name [list $cell $kitcell $kitcell] {
-        lappend figures [compare::output_cap $path $name $output]
+    foreach library $libraries name $cell_names {
+        lappend figures [compare::output_cap $library $name $output]
     }
 
     # Our two files hold every figure but a two-state output's capacitance.
     foreach row $rows {
         lassign $row label edge - mine theirs
-        foreach figure [list $mine $theirs] path [list $ours $kitref] name [list $cell $kitcell] {
-            if {$figure eq ""} { error "$path: $name has no figure for '$label' [string trim $edge]" }
+        foreach figure [list $mine $theirs] library [lrange $libraries 0 1] name [lrange $cell_names 0 1] {
+            if {$figure eq ""} { error "[dict get $library path]: $name has no figure for '$label' [string trim $edge]" }
         }
     }
     set label [expr {[otrchar::get $cell three_state] ne "" ? "$output capacitance, driver off (fF)" : "$output capacitance (fF)"}]
@@ -433,8 +198,8 @@ proc compare::show {figure scale} {
 
 # Sizes from the LEFs: {width height kit_width kit_height ratio}
 proc compare::area {root cell kitcell kitlef} {
-    lassign [otrchar::lef_size [file join $root lef $cell.lef]] w h
-    lassign [otrchar::lef_size $kitlef $kitcell] kw kh
+    lassign [views::lef_size [file join $root lef $cell.lef] $cell] w h
+    lassign [views::lef_size $kitlef $kitcell] kw kh
     return [list $w $h $kw $kh [expr {$w * $h / ($kw * $kh)}]]
 }
 
@@ -500,7 +265,7 @@ slower than ngspice on the kit's own extracted layout.
     lappend lines "Run" "---" ""
     set rows {}
     foreach cname $corners path $published {
-        set revision [compare::attr [compare::head $path] revision]
+        set revision [views::optional [dict get [compare::library $path] group] revision]
         regexp {\$Revision:\s*(\S+)\s*\$} $revision - revision
         if {$revision eq ""} { error "$path: no revision" }
         lappend rows [list $cname lib/otr_$cname.lib build/kitref/kitref_$cname.lib \
@@ -545,8 +310,9 @@ from our tables.
     foreach cell $cells {
         lassign [otrchar::get $cell kit] kitcell
         lassign [compare::area $root $cell $kitcell $kitlef] w h kw kh ratio
-        set area [compare::attr [compare::cell [lindex $published 0] $kitcell] area]
-        if {![string is double -strict $area]} { error "[lindex $published 0]: cell $kitcell has no area" }
+        set library [compare::library [lindex $published 0]]
+        set group [views::cell $library $kitcell]
+        set area [views::number $group area [views::where $library $group "cell $kitcell"]]
         lappend rows [list $cell [format "%.2f x %.2f" $w $h] $kitcell [format "%.2f x %.2f" $kw $kh] \
             [format %.3f $ratio] [format %.2f $area]]
     }

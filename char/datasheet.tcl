@@ -1,342 +1,71 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char otrchar.tcl]
+source [file join $root char views.tcl]
 source [file join $root char supply.tcl]
 source [file join $root char cells.tcl]
 source [file join $root char supply_cells.tcl]
 package require json
 
 namespace eval datasheet {
-    variable layers {GatPoly Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1 TopMetal2}
     variable area_tolerance 1e-4        ;# um2, the Liberty writes the LEF area to 4 decimals
     variable supply_corner typ_1p20V_25C
     variable supply_load 39             ;# fF per unit of drive
-
-    # parser state of the file being read
-    variable path ""
-    variable text ""
-    variable tokens {}
-    variable offsets {}
-    variable at 0
 }
 
-proc datasheet::read_text {path} {
-    if {![file readable $path]} { error "$path: cannot read" }
-    set f [open $path r]
-    set content [read $f]
-    close $f
-    return $content
-}
-
-# LIBERTY SYNTAX
-# A group is a dict of type, names, line, attributes (a simple attribute's
-# value, or the argument list of a complex one) and groups.
-
-proc datasheet::read_liberty {file} {
-    variable path $file
-    variable text [read_text $file]
-    variable tokens {}
-    variable offsets {}
-    variable at 0
-
-    # Comments become blanks of the same length, so every offset keeps its line.
-    foreach span [regexp -all -indices -inline {/\*.*?\*/} $text] {
-        lassign $span from to
-        set text [string replace $text $from $to [regsub -all {[^\n]} [string range $text $from $to] " "]]
-    }
-
-    foreach span [regexp -all -indices -inline {"[^"]*"|"|[(){}:;,]|\\|[^\s(){}:;,"\\]+} $text] {
-        lassign $span from to
-        set token [string range $text $from $to]
-        if {$token eq "\\"} continue
-        lappend tokens $token
-        lappend offsets $from
-    }
-    return [parse_group "" {} 1]
-}
-
-proc datasheet::garbled {message} {
-    variable path
-    variable text
-    variable offsets
-    variable at
-    set offset [lindex $offsets [expr {min($at, [llength $offsets]) - 1}]]
-    if {$offset eq ""} { set offset 0 }
-    set line [expr {[regexp -all \n [string range $text 0 $offset]] + 1}]
-    error "$path:$line: $message"
-}
-
-proc datasheet::next_token {} {
-    variable tokens
-    variable at
-    if {$at >= [llength $tokens]} { garbled "the file ends inside a statement" }
-    set token [lindex $tokens $at]
-    incr at
-    return $token
-}
-
-proc datasheet::word {token} {
-    if {$token in {( ) \{ \} : ; , \"}} { garbled "'$token' where a value is expected" }
-    return [string trim $token \"]
-}
-
-proc datasheet::arguments {} {
-    set result {}
-    set token [next_token]
-    if {$token eq ")"} { return $result }
-    while 1 {
-        lappend result [word $token]
-        set token [next_token]
-        if {$token eq ")"} { return $result }
-        if {$token ne ","} { garbled "'$token' in an argument list" }
-        set token [next_token]
-    }
-}
-
-proc datasheet::parse_group {type names line} {
-    variable tokens
-    variable offsets
-    variable text
-    variable at
-    set attributes [dict create]
-    set groups {}
-    while 1 {
-        if {$at >= [llength $tokens]} {
-            if {$type eq ""} break
-            garbled "group $type ([join $names {, }]) is not closed"
-        }
-        set name [next_token]
-        if {$name eq "\}"} {
-            if {$type eq ""} { garbled "a brace closes no group" }
-            break
-        }
-        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} { garbled "'$name' where a name is expected" }
-        set start [expr {[regexp -all \n [string range $text 0 [lindex $offsets [expr {$at - 1}]]]] + 1}]
-        set token [next_token]
-        if {$token eq ":"} {
-            set value [word [next_token]]
-            if {[next_token] ne ";"} { garbled "$name : $value is not closed by ';'" }
-        } elseif {$token eq "("} {
-            set value [arguments]
-            set token [next_token]
-            if {$token eq "\{"} {
-                lappend groups [parse_group $name $value $start]
-                continue
-            }
-            if {$token ne ";"} { garbled "'$token' after $name (...)" }
-        } else {
-            garbled "'$token' after $name"
-        }
-        if {[dict exists $attributes $name]} { garbled "$name twice in one group" }
-        dict set attributes $name $value
-    }
-    return [dict create type $type names $names line $line attributes $attributes groups $groups]
-}
-
-# LIBERTY CONTENT
-
-proc datasheet::children {group type} {
-    lmap child [dict get $group groups] {
-        if {[dict get $child type] ne $type} continue
-        set child
-    }
-}
-
-proc datasheet::where {library group label} {
-    return "[dict get $library path]:[dict get $group line]: $label"
-}
-
-proc datasheet::attribute {group name where} {
-    if {![dict exists $group attributes $name]} { error "$where states no $name" }
-    return [dict get $group attributes $name]
-}
-
-proc datasheet::number {group name where} {
-    set value [attribute $group $name $where]
-    if {![string is double -strict $value]} { error "$where: $name '$value' is no number" }
-    return $value
-}
-
-proc datasheet::numbers {text where} {
-    set result {}
-    foreach item [split $text ,] {
-        set item [string trim $item]
-        if {![string is double -strict $item]} { error "$where: '$item' is no number" }
-        lappend result $item
-    }
-    return $result
-}
-
-# Liberty unit strings as factors to ps, fF, nW and V
-proc datasheet::unit {text units where} {
-    if {![regexp {^\s*(1|10|100)\s*([A-Za-z]+)\s*$} $text - count name]} {
-        error "$where: unit '$text' is not understood"
-    }
-    set name [string tolower $name]
-    if {![dict exists $units $name]} { error "$where: unit '$text' is not understood" }
-    return [expr {$count * [dict get $units $name]}]
-}
-
-proc datasheet::library {file} {
-    set top [read_liberty $file]
-    set found [children $top library]
-    if {[llength $found] != 1} { error "$file: [llength $found] library groups, not one" }
-    set group [lindex $found 0]
-    set library [dict create path $file group $group]
-    set where [where $library $group "library"]
-
-    set ps [unit [attribute $group time_unit $where] {ps 1 ns 1000 us 1e6} $where]
-    set load [attribute $group capacitive_load_unit $where]
-    if {[llength $load] != 2} { error "$where: capacitive_load_unit '[join $load {, }]' is not understood" }
-    set ff [unit [join $load ""] {ff 1 pf 1000} $where]
-    set nw [unit [attribute $group leakage_power_unit $where] {pw 0.001 nw 1 uw 1000} $where]
-    set volt [unit [attribute $group voltage_unit $where] {mv 0.001 v 1} $where]
-    # Internal power is stated in capacitance times voltage squared.
-    dict set library units [dict create ps $ps ff $ff nw $nw fj [expr {$ff * $volt * $volt}]]
-    dict set library voltage [number $group nom_voltage $where]
-    dict set library temperature [number $group nom_temperature $where]
-
-    set templates [dict create]
-    foreach type {lu_table_template power_lut_template} {
-        foreach template [children $group $type] {
-            set label "[lindex [dict get $template names] 0] ($type)"
-            set entry [dict create]
-            foreach key {variable_1 variable_2} {
-                dict set entry $key [attribute $template $key [where $library $template $label]]
-            }
-            foreach key {index_1 index_2} {
-                set at [where $library $template "$label $key"]
-                dict set entry $key [numbers [join [attribute $template $key $at]] $at]
-            }
-            dict set templates [lindex [dict get $template names] 0] $entry
-        }
-    }
-    dict set library templates $templates
-    return $library
-}
-
-proc datasheet::cell_group {library cell} {
-    foreach group [children [dict get $library group] cell] {
-        if {[dict get $group names] eq [list $cell]} { return $group }
-    }
-    error "[dict get $library path]: no cell $cell"
-}
-
-# Rows of a table, checked against its template: {slews loads values}
-proc datasheet::table {library group label} {
-    set where [where $library $group $label]
-    set name [lindex [dict get $group names] 0]
-    if {![dict exists $library templates $name]} { error "$where: no template '$name'" }
-    set template [dict get $library templates $name]
-    set first [expr {[string match *_power [dict get $group type]] ? "input_transition_time" : "input_net_transition"}]
-    if {[dict get $template variable_1] ne $first || [dict get $template variable_2] ne "total_output_net_capacitance"} {
-        error "$where: template $name takes [dict get $template variable_1] and [dict get $template variable_2],\
-            not $first and total_output_net_capacitance"
-    }
-    foreach key {index_1 index_2} {
-        if {[dict exists $group attributes $key]} {
-            dict set template $key [numbers [join [dict get $group attributes $key]] "$where $key"]
-        }
-        set index [dict get $template $key]
-        foreach a [lrange $index 0 end-1] b [lrange $index 1 end] {
-            if {$b <= $a} { error "$where: $key does not rise" }
-        }
-    }
-    set slews [dict get $template index_1]
-    set loads [dict get $template index_2]
-    set rows [attribute $group values $where]
-    if {[llength $rows] != [llength $slews]} {
-        error "$where: [llength $rows] rows, the index holds [llength $slews] slews"
-    }
-    set values {}
-    set i 0
-    foreach row $rows {
-        incr i
-        set entries [numbers $row "$where row $i"]
-        if {[llength $entries] != [llength $loads]} {
-            error "$where: row $i holds [llength $entries] values, the index [llength $loads] loads"
-        }
-        lappend values $entries
-    }
-    return [dict create slews $slews loads $loads values $values]
-}
-
-# Bilinear within the table, as a timing tool reads it; a point outside is an error.
-proc datasheet::lookup {table slew load} {
-    set result {}
-    foreach axis {slews loads} x [list $slew $load] {
-        set index [dict get $table $axis]
-        if {$x < [lindex $index 0] || $x > [lindex $index end]} {
-            error "$x lies outside the $axis [lindex $index 0] .. [lindex $index end]"
-        }
-        set k 0
-        while {$k < [llength $index] - 2 && $x > [lindex $index [expr {$k + 1}]]} { incr k }
-        set low [lindex $index $k]
-        set high [lindex $index [expr {$k + 1}]]
-        lappend result $k [expr {($x - $low) / double($high - $low)}]
-    }
-    lassign $result i u j v
-    set values [dict get $table values]
-    set a [lindex $values $i $j]
-    set b [lindex $values $i [expr {$j + 1}]]
-    set c [lindex $values [expr {$i + 1}] $j]
-    set d [lindex $values [expr {$i + 1}] [expr {$j + 1}]]
-    return [expr {(1 - $u) * ((1 - $v) * $a + $v * $b) + $u * ((1 - $v) * $c + $v * $d)}]
-}
+# LIBERTY
 
 # One corner's view of a cell: area, leakage, pins, arcs and power groups.
 proc datasheet::cell_view {library cell} {
-    set group [cell_group $library $cell]
+    set group [views::cell $library $cell]
     set label "cell $cell"
-    set where [where $library $group $label]
-    set view [dict create area [number $group area $where] \
-        average [number $group cell_leakage_power $where] leakage {} pins {} arcs {} power {}]
+    set where [views::where $library $group $label]
+    set view [dict create area [views::number $group area $where] \
+        average [views::number $group cell_leakage_power $where] leakage {} pins {} arcs {} power {}]
 
-    foreach leakage [children $group leakage_power] {
-        set at [where $library $leakage "$label leakage_power"]
-        set when [attribute $leakage when $at]
+    foreach leakage [views::children $group leakage_power] {
+        set at [views::where $library $leakage "$label leakage_power"]
+        set when [views::attribute $leakage when $at]
         if {[dict exists $view leakage $when]} { error "$at: state '$when' twice" }
-        dict set view leakage $when [number $leakage value $at]
+        dict set view leakage $when [views::number $leakage value $at]
     }
     if {![dict size [dict get $view leakage]]} { error "$where states no leakage_power per state" }
 
-    foreach pin [children $group pin] {
+    foreach pin [views::children $group pin] {
         set name [lindex [dict get $pin names] 0]
-        set at [where $library $pin "$label pin $name"]
-        set direction [attribute $pin direction $at]
-        set entry [dict create name $name direction $direction function "" three_state "" capacitance ""]
-        foreach key {function three_state} {
-            if {[dict exists $pin attributes $key]} { dict set entry $key [dict get $pin attributes $key] }
-        }
+        set at [views::where $library $pin "$label pin $name"]
+        set direction [views::attribute $pin direction $at]
+        set entry [dict create name $name direction $direction \
+            function [views::optional $pin function] three_state [views::optional $pin three_state] capacitance ""]
         # A driven output may state no capacitance; an input or a tri-state output must.
-        if {$direction eq "input" || [dict get $entry three_state] ne "" || [dict exists $pin attributes capacitance]} {
-            dict set entry capacitance [number $pin capacitance $at]
+        if {$direction eq "input" || [dict get $entry three_state] ne "" || [views::optional $pin capacitance] ne ""} {
+            dict set entry capacitance [views::number $pin capacitance $at]
         }
         if {$direction eq "output"} {
-            dict set entry min_capacitance [number $pin min_capacitance $at]
-            dict set entry max_capacitance [number $pin max_capacitance $at]
-            foreach timing [children $pin timing] {
-                set related [attribute $timing related_pin [where $library $timing "$label pin $name timing"]]
-                set type [attribute $timing timing_type [where $library $timing "$label pin $name timing from $related"]]
+            dict set entry min_capacitance [views::number $pin min_capacitance $at]
+            dict set entry max_capacitance [views::number $pin max_capacitance $at]
+            foreach timing [views::children $pin timing] {
+                set related [views::attribute $timing related_pin [views::where $library $timing "$label pin $name timing"]]
+                set type [views::attribute $timing timing_type [views::where $library $timing "$label pin $name timing from $related"]]
                 set tables [dict create]
                 foreach kind {cell_rise rise_transition cell_fall fall_transition} {
-                    set found [children $timing $kind]
+                    set found [views::children $timing $kind]
                     if {$found eq ""} continue
-                    dict set tables $kind [table $library [lindex $found 0] "$label pin $name timing from $related ($type) $kind"]
+                    dict set tables $kind [views::table $library [lindex $found 0] "$label pin $name timing from $related ($type) $kind"]
                 }
-                set at [where $library $timing "$label pin $name timing from $related ($type)"]
+                set at [views::where $library $timing "$label pin $name timing from $related ($type)"]
                 if {![dict size $tables]} { error "$at holds no table" }
                 if {[dict exists $view arcs [list $related $type]]} { error "$at is the second such arc" }
                 dict set view arcs [list $related $type] [dict create output $name tables $tables]
             }
-            foreach power [children $pin internal_power] {
-                set at [where $library $power "$label pin $name internal_power"]
-                set related [attribute $power related_pin $at]
-                set when [expr {[dict exists $power attributes when] ? [dict get $power attributes when] : ""}]
+            foreach power [views::children $pin internal_power] {
+                set at [views::where $library $power "$label pin $name internal_power"]
+                set related [views::attribute $power related_pin $at]
+                set when [views::optional $power when]
                 set tables [dict create]
                 foreach kind {rise_power fall_power} {
-                    set found [children $power $kind]
+                    set found [views::children $power $kind]
                     if {$found eq ""} continue
-                    dict set tables $kind [table $library [lindex $found 0] "$label pin $name internal_power of $related $kind"]
+                    dict set tables $kind [views::table $library [lindex $found 0] "$label pin $name internal_power of $related $kind"]
                 }
                 if {![dict size $tables]} { error "$at of $related holds no table" }
                 if {[dict exists $view power [list $related $when]]} { error "$at of $related is the second for state '$when'" }
@@ -350,77 +79,10 @@ proc datasheet::cell_view {library cell} {
     return $view
 }
 
-# LEF
-
-# Bodies of the blocks KEYWORD NAME ... END NAME, by name
-proc datasheet::lef_blocks {file content keyword} {
-    set blocks [dict create]
-    set name ""
-    set number 0
-    foreach line [split $content \n] {
-        incr number
-        if {$name eq ""} {
-            if {[regexp "^\\s*$keyword\\s+(\\S+)\\s*\$" $line - name]} {
-                if {[dict exists $blocks $name]} { error "$file:$number: $keyword $name twice" }
-                set body {}
-            }
-        } elseif {[regexp {^\s*END\s+(\S+)\s*$} $line - end] && $end eq $name} {
-            dict set blocks $name [join $body \n]
-            set name ""
-        } else {
-            lappend body $line
-        }
-    }
-    if {$name ne ""} { error "$file: $keyword $name has no END" }
-    return $blocks
-}
-
-proc datasheet::size {file kind name body} {
-    if {![regexp {\mSIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $body - width height]} {
-        error "$file: $kind $name has no SIZE"
-    }
-    return [list $width $height]
-}
-
-proc datasheet::sites {files} {
-    set sites [dict create]
-    foreach file $files {
-        dict for {name body} [lef_blocks $file [read_text $file] SITE] {
-            dict set sites $name [size $file SITE $name $body]
-        }
-    }
-    return $sites
-}
-
-# Size, site and the top layer of each pin's port
-proc datasheet::macro {file cell} {
-    variable layers
-    set blocks [lef_blocks $file [read_text $file] MACRO]
-    if {![dict exists $blocks $cell]} { error "$file: no MACRO $cell" }
-    set body [dict get $blocks $cell]
-    set entry [dict create size [size $file MACRO $cell $body]]
-    if {![regexp {\mSITE\s+(\S+)\s*;} $body - site]} { error "$file: MACRO $cell names no SITE" }
-    dict set entry site $site
-    set pins [dict create]
-    dict for {pin port} [lef_blocks "$file MACRO $cell" $body PIN] {
-        if {![regexp {\mDIRECTION\s+(\S+)\s*;} $port - direction]} { error "$file: $cell pin $pin has no DIRECTION" }
-        set top -1
-        foreach {- layer} [regexp -all -inline {\mLAYER\s+(\S+)\s*;} $port] {
-            set rank [lsearch -exact $layers $layer]
-            if {$rank < 0} { error "$file: $cell pin $pin on unknown layer $layer" }
-            set top [expr {max($top, $rank)}]
-        }
-        if {$top < 0} { error "$file: $cell pin $pin has no shape" }
-        dict set pins $pin [dict create direction [string tolower $direction] layer [lindex $layers $top]]
-    }
-    dict set entry pins $pins
-    return $entry
-}
-
 # SIGNOFF FIGURES
 
 proc datasheet::read_figures {file} {
-    set content [read_text $file]
+    set content [views::read_text $file]
     if {[catch {json::json2dict $content} report]} { error "$file: not JSON ($report)" }
     if {[catch {dict exists $report figures} has] || !$has} { error "$file: no figures" }
     set figures [dict get $report figures]
@@ -622,11 +284,26 @@ proc datasheet::supply_edges {cell kit_cell run} {
 
 # PAGE
 # sources: corners (name -> Liberty), lef, sites (LEF files), kit_lef,
-# report, and run (the tree whose build/signoff holds the bench logs)
+# report, and run (the tree whose build/signoff holds the bench logs).
+# The facts procedures gather a sheet, a dict that each section reads.
 
 proc datasheet::page {cell sources} {
+    set sheet [liberty_facts $cell $sources]
+    set sheet [dict merge $sheet [layout_facts $sources $sheet]]
+    set sheet [dict merge $sheet [signoff_facts $sources $sheet]]
+    set lines {}
+    foreach section {title function pins size timing energy supply spec} {
+        lappend lines {*}[${section}_section $sheet]
+    }
+    return [join [lrange $lines 0 end-1] \n]
+}
+
+# Every corner's view of the cell, which must agree on pins, arcs and power
+# groups, and the middle point of their shared index. Keys of the sheet:
+# cell corners short libraries views first inputs output function
+# three_state slew load
+proc datasheet::liberty_facts {cell sources} {
     variable supply_corner
-    variable supply_load
     set corners [dict keys [dict get $sources corners]]
     set short [dict create]
     foreach corner $corners {
@@ -634,11 +311,10 @@ proc datasheet::page {cell sources} {
     }
     if {$supply_corner ni $corners} { error "$cell: no Liberty of $supply_corner, the corner of the supply figures" }
 
-    # views
     set views [dict create]
     set libraries [dict create]
     foreach corner $corners {
-        set library [library [dict get $sources corners $corner]]
+        set library [views::library [dict get $sources corners $corner]]
         dict set libraries $corner $library
         dict set views $corner [cell_view $library $cell]
     }
@@ -651,6 +327,8 @@ proc datasheet::page {cell sources} {
             }
         }
     }
+
+    # pins
     set outputs {}
     set inputs {}
     dict for {pin entry} [dict get $first pins] {
@@ -659,8 +337,6 @@ proc datasheet::page {cell sources} {
     if {[llength $outputs] != 1} { error "$cell: [llength $outputs] outputs, the datasheet takes one" }
     set output [lindex $outputs 0]
     set out [dict get $first pins $output]
-    set function [dict get $out function]
-    set three_state [dict get $out three_state]
     foreach corner $corners {
         foreach key {function three_state} {
             if {[dict get $views $corner pins $output $key] ne [dict get $out $key]} {
@@ -683,15 +359,20 @@ proc datasheet::page {cell sources} {
         }
     }
     lassign $index slews loads
-    set slew [lindex $slews [expr {[llength $slews] / 2}]]
-    set load [lindex $loads [expr {[llength $loads] / 2}]]
-    set first_library [dict get $libraries [lindex $corners 0]]
 
-    # layout
-    set lef [macro [dict get $sources lef] $cell]
-    set sites [sites [dict get $sources sites]]
+    return [dict create cell $cell corners $corners short $short libraries $libraries views $views first $first \
+        inputs $inputs output $output function [dict get $out function] three_state [dict get $out three_state] \
+        slew [lindex $slews [expr {[llength $slews] / 2}]] load [lindex $loads [expr {[llength $loads] / 2}]]]
+}
+
+# The LEF macros of the cell and its kit cell, held to the Liberty. Keys of
+# the sheet: lef sites kit_cell kit area
+proc datasheet::layout_facts {sources sheet} {
+    dict with sheet {}
+    set lef [views::macro [dict get $sources lef] $cell]
+    set sites [views::sites [dict get $sources sites]]
     lassign [otrchar::get $cell kit] kit_cell
-    set kit [macro [dict get $sources kit_lef] $kit_cell]
+    set kit [views::macro [dict get $sources kit_lef] $kit_cell]
     foreach entry [list $lef $kit] name [list $cell $kit_cell] {
         if {![dict exists $sites [dict get $entry site]]} { error "$name: no LEF declares site [dict get $entry site]" }
     }
@@ -709,8 +390,13 @@ proc datasheet::page {cell sources} {
             error "$cell: pin $pin is [dict get $entry direction] in the Liberty and [dict get $lef pins $pin direction] in the LEF"
         }
     }
+    return [dict create lef $lef sites $sites kit_cell $kit_cell kit $kit area $area]
+}
 
-    # spec rows and supply figures
+# Spec rows of the signoff report and the supply benches' edges. Keys of the
+# sheet: name spec edges
+proc datasheet::signoff_facts {sources sheet} {
+    dict with sheet {}
     set report [read_figures [dict get $sources report]]
     set name [string range $cell [string length otr_] end]
     set spec {}
@@ -720,14 +406,22 @@ proc datasheet::page {cell sources} {
         lappend spec $row [figure_of $report spec.$row]
     }
     set edges [supply_edges $cell $kit_cell [dict get $sources run]]
+    return [dict create name $name spec $spec edges $edges]
+}
 
-    # title
+# SECTIONS
+# Each returns its lines, ending on a blank one.
+
+proc datasheet::title_section {sheet} {
+    set cell [dict get $sheet cell]
     set lines [list ".. Written by char/datasheet.tcl from the committed Liberty and LEF and signoff's run; do not edit." ""]
     lappend lines {*}[heading $cell =]
     lappend lines [otrchar::get $cell title] ""
+    return $lines
+}
 
-    # function
-    lappend lines {*}[heading Function -]
+proc datasheet::function_section {sheet} {
+    dict with sheet {}
     set table {}
     foreach state [otrchar::states $inputs] {
         if {$three_state ne "" && [otrchar::evaluate $three_state $state]} {
@@ -737,10 +431,12 @@ proc datasheet::page {cell sources} {
         }
     }
     set rows [lmap row [truth_rows $table] { concat {*}$row }]
-    lappend lines {*}[rst_table [concat $inputs $output] $rows]
+    return [list {*}[heading Function -] {*}[rst_table [concat $inputs $output] $rows]]
+}
 
-    # pins
-    lappend lines {*}[heading Pins -]
+proc datasheet::pins_section {sheet} {
+    dict with sheet {}
+    set lines [heading Pins -]
     set header [list Pin Direction "LEF layer"]
     foreach corner $corners { lappend header "[dict get $short $corner] C (fF)" }
     set rows {}
@@ -757,6 +453,8 @@ proc datasheet::page {cell sources} {
         lappend rows $row
     }
     lappend lines {*}[rst_table $header $rows]
+
+    # corners and the output's load range
     set notes [lmap corner $corners { string cat [dict get $short $corner] " is " $corner }]
     set text "[join $notes { and }]."
     if {$three_state ne ""} { append text " $output's capacitance is that with the driver off." }
@@ -779,9 +477,12 @@ proc datasheet::page {cell sources} {
         append text ", and $output states no capacitance."
     }
     lappend lines $text ""
+    return $lines
+}
 
-    # size
-    lappend lines {*}[heading Size -]
+proc datasheet::size_section {sheet} {
+    dict with sheet {}
+    set lines [heading Size -]
     set rows {}
     foreach entry [list $lef $kit] label [list $cell "$kit_cell (kit)"] {
         lassign [dict get $entry size] macro_width macro_height
@@ -802,11 +503,15 @@ proc datasheet::page {cell sources} {
             rows are legal. The cell may sit under a TopMetal1 VDD strap with no placement rule."
     }
     lappend lines $text ""
+    return $lines
+}
 
-    # timing
-    lappend lines {*}[heading Timing -]
-    set text "Figures are at an input slew of [digits [expr {$slew * [dict get $first_library units ps]}]] ps\
-        and an external load of [digits [expr {$load * [dict get $first_library units ff]}]] fF, the middle of\
+proc datasheet::timing_section {sheet} {
+    dict with sheet {}
+    set units [dict get $libraries [lindex $corners 0] units]
+    set lines [heading Timing -]
+    set text "Figures are at an input slew of [digits [expr {$slew * [dict get $units ps]}]] ps\
+        and an external load of [digits [expr {$load * [dict get $units ff]}]] fF, the middle of\
         the tables. Delays run from 50 % to 50 % and slews from 20 % to 80 % of the supply."
     if {$three_state ne ""} {
         append text " A disable arc gives the time at which the driver has turned off as both delay and slew."
@@ -827,7 +532,7 @@ proc datasheet::page {cell sources} {
                 set tables [dict get $views $corner arcs $arc tables]
                 foreach kind [list cell_$edge ${edge}_transition] {
                     if {![dict exists $tables $kind]} { error "$cell: arc $related ($type) at $corner has no $kind" }
-                    set value [lookup [dict get $tables $kind] $slew $load]
+                    set value [views::lookup [dict get $tables $kind] $slew $load]
                     lappend row [digits [expr {$value * [dict get $library units ps]}]]
                 }
             }
@@ -835,9 +540,12 @@ proc datasheet::page {cell sources} {
         }
     }
     lappend lines {*}[rst_table $header $rows]
+    return $lines
+}
 
-    # energy and leakage
-    lappend lines {*}[heading "Energy and leakage" -]
+proc datasheet::energy_section {sheet} {
+    dict with sheet {}
+    set lines [heading "Energy and leakage" -]
     set averages [lmap corner $corners {
         set value [expr {[dict get $views $corner average] * [dict get $libraries $corner units nw]}]
         string cat [digits $value] " nW at " [dict get $short $corner]
@@ -859,16 +567,21 @@ proc datasheet::page {cell sources} {
                     lappend row "none stated"
                     continue
                 }
-                set value [lookup [dict get $views $corner power $key ${edge}_power] $slew $load]
+                set value [views::lookup [dict get $views $corner power $key ${edge}_power] $slew $load]
                 lappend row [digits [expr {$value * [dict get $libraries $corner units fj]}]]
             }
         }
         lappend rows $row
     }
     lappend lines {*}[rst_table $header $rows]
+    return $lines
+}
 
-    # supply current
-    lappend lines {*}[heading "Supply current" -]
+proc datasheet::supply_section {sheet} {
+    variable supply_corner
+    variable supply_load
+    dict with sheet {}
+    set lines [heading "Supply current" -]
     lappend lines "Peak current (uA) and charge (fC) per edge at $supply_corner and\
         [format %g [expr {$supply_load * [otrchar::get $cell drive]}]] fF ($supply_load fF per unit of drive)." ""
     set rows {}
@@ -880,15 +593,20 @@ proc datasheet::page {cell sources} {
         lappend rows $row
     }
     lappend lines {*}[rst_table {Edge "VDD uA" kit "VSS uA" kit "VDD fC" kit "VSS fC" kit} $rows]
+    return $lines
+}
+
+proc datasheet::spec_section {sheet} {
+    dict with sheet {}
     set text "Spec rows are worst ratios to the kit over both corners, and for supply over all edges and loads."
     if {$three_state ne ""} { append text " zcap_$name compares $output's capacitance with the driver off." }
-    lappend lines $text ""
+    set lines [list $text ""]
     set rows {}
     foreach {row ratio} $spec {
         lappend rows [list $row [digits $ratio] 1.0 [ratio_text $ratio]]
     }
     lappend lines {*}[rst_table {"Spec row" Figure Limit Against} $rows]
-    return [join [lrange $lines 0 end-1] \n]
+    return $lines
 }
 
 # WRITING

@@ -79,32 +79,6 @@ proc otrchar::cell_loads {name} {
     return $result
 }
 
-# Width and height of a LEF macro; without a name, of the file's first SIZE
-proc otrchar::lef_size {path {macro ""}} {
-    if {![file readable $path]} { error "$path: cannot read the LEF" }
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    if {$macro ne ""} {
-        if {![regexp -line "^\\s*MACRO\\s+[string map {. \\.} $macro]\\s*\$" $text whole]} {
-            error "$path: no macro $macro"
-        }
-        set start [string first $whole $text]
-        set end [string first "END $macro" $text $start]
-        if {$end < 0} { error "$path: macro $macro has no END" }
-        set text [string range $text $start $end]
-    }
-    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text - w h]} {
-        error "$path: no SIZE"
-    }
-    return [list $w $h]
-}
-
-proc otrchar::lef_area {path {macro ""}} {
-    lassign [otrchar::lef_size $path $macro] w h
-    return [expr {$w * $h}]
-}
-
 # FUNCTIONS
 # Liberty functions with ! & | ^ and parentheses, evaluated on a dict of levels.
 

@@ -3,8 +3,8 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char otrchar.tcl]
+source [file join $root char views.tcl]
 source [file join $root char cells.tcl]
-source [file join $root tests liberty.tcl]
 source [file join $root tests pool.tcl]
 set corners [otrchar::read_corners [file join $root signoff otr.limits.toml]]
 set typ [dict get $corners typ_1p20V_25C]
@@ -19,31 +19,6 @@ set work [makeDirectory between]
 # middle of that interval at the middle of the last slew interval, in every
 # side state of the edge, and the slowest must lie within 5 % or 2 ps of the
 # table. On the kit's grid otr_einvn_4 was 13 to 14 % fast there.
-
-proc index {text name} {
-    if {![regexp "$name \\(\"(\[^\"\]*)\"\\);" $text - list]} { error "no $name" }
-    return [lmap v [split $list ,] { string trim $v }]
-}
-
-# Linear in both indexes, as a timing tool reads the table
-proc interpolate {slews loads rows slew load} {
-    foreach {axis value var} [list $slews $slew i $loads $load j] {
-        set k 0
-        while {$k < [llength $axis] - 2 && $value > [lindex $axis [expr {$k + 1}]]} { incr k }
-        set $var $k
-    }
-    set s0 [lindex $slews $i]; set s1 [lindex $slews [expr {$i + 1}]]
-    set l0 [lindex $loads $j]; set l1 [lindex $loads [expr {$j + 1}]]
-    set u [expr {($slew - $s0) / double($s1 - $s0)}]
-    set v [expr {($load - $l0) / double($l1 - $l0)}]
-    set a [lindex $rows $i $j]; set b [lindex $rows $i [expr {$j + 1}]]
-    set c [lindex $rows [expr {$i + 1}] $j]; set d [lindex $rows [expr {$i + 1}] [expr {$j + 1}]]
-    expr {(1 - $u) * (1 - $v) * $a + (1 - $u) * $v * $b + $u * (1 - $v) * $c + $u * $v * $d}
-}
-
-test between-interpolate {the interpolation of a plane is exact} -body {
-    interpolate {0 1 2} {0 10 20} {{0 10 20} {1 11 21} {2 12 22}} 1.5 15
-} -result 16.5
 
 set slews $otrchar::slews
 set slew [expr {([lindex $slews end-1] + [lindex $slews end]) / 2.0}]
@@ -74,16 +49,11 @@ foreach job $jobs result [otrchar::run_decks $decks [cores]] {
     if {![dict exists $slowest $key] || $delay > [dict get $slowest $key]} { dict set slowest $key $delay }
 }
 
-set text [read_text $lib]
 dict for {key delay} $slowest {
     lassign $key name edge load pin
     test between-$name-$edge "$name $pin to its output, $edge, between table points" -body {
         set output [otrchar::get $name output]
-        set rows [liberty_table $lib $name $output $pin combinational cell_$edge]
-        set at [string first "cell ($name)" $text]
-        set template [lindex [regexp -inline {cell_(?:rise|fall) \(([^)]*)\)} [string range $text $at end]] 1]
-        set block [string range $text [string first "lu_table_template ($template)" $text] end]
-        set table [interpolate [index $block index_1] [index $block index_2] $rows $slew $load]
+        set table [views::lookup [views::arc_table [views::library $lib] $name $output $pin combinational cell_$edge] $slew $load]
         puts [format "figure: %s %s %s at %.4f ns, %.4g pF: table %.4f ns, ngspice %.4f ns" \
             $name $pin $edge $slew $load $table $delay]
         expr {abs($table - $delay) <= max(0.05 * $delay, 0.002)}

@@ -3,9 +3,9 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char otrchar.tcl]
+source [file join $root char views.tcl]
 source [file join $root char liberty.tcl]
 source [file join $root char cells.tcl]
-source [file join $root tests liberty.tcl]
 set cases [file join $root tests cases char]
 
 proc arc_of {cell pin kind} {
@@ -86,19 +86,6 @@ test results-1 {result lines by tag} -body {
 test results-2 {a result that is no number} -body {
     otrchar::results "R 0_0_0 1e-10 failed\n" R
 } -returnCodes error -result {unparsed result line 'R 0_0_0 1e-10 failed'}
-test lef-1 {a LEF without SIZE} -body {
-    otrchar::lef_area [file join $cases no_size.lef]
-} -returnCodes error -match glob -result {*no_size.lef: no SIZE}
-set kitlef [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
-test lef-2 {one macro of the kit's LEF} -body {
-    list [otrchar::lef_size $kitlef sg13g2_ebufn_8] [otrchar::lef_size $kitlef sg13g2_einvn_4]
-} -result {{12 3.78} {6.24 3.78}}
-test lef-3 {a macro that the LEF lacks} -body {
-    otrchar::lef_size $kitlef sg13g2_einvn_3
-} -returnCodes error -match glob -result {*sg13g2_stdcell.lef: no macro sg13g2_einvn_3}
-test lef-4 {a macro without SIZE} -body {
-    otrchar::lef_area [file join $cases no_size.lef] x
-} -returnCodes error -match glob -result {*no_size.lef: no SIZE}
 
 # A rising output takes C V^2 of the supply's energy into its load: 100 fC from
 # 1.2 V is 0.12 pJ, less 10 fF x 1.44 V^2 = 0.0144 pJ, leaves 0.1056 pJ.
@@ -199,6 +186,13 @@ test specify-3 {a delay just short of the least entry} -body {
 proc covers {loads kitmax scale} {
     expr {[lindex $loads end] >= $kitmax * $scale - 1e-9}
 }
+proc max_capacitance {path cell pin} {
+    views::pin_number [views::library $path] $cell $pin max_capacitance
+}
+proc kit_library {lines} {
+    join [list "library (k) \{" "  time_unit : \"1ns\";" "  voltage_unit : \"1V\";" "  leakage_power_unit : \"1pW\";" \
+        "  capacitive_load_unit (1, pf);" "  cell (k) \{" "    pin (Z) \{" {*}$lines "    \}" "  \}" "\}"] \n
+}
 set kitlib [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib]
 set library $otrchar::cells
 test loads-1 {otr_einvn_4 loads, its own points included, scale with drive 4 past the first} -body {
@@ -228,8 +222,8 @@ foreach name $library {
     foreach corner {typ_1p20V_25C slow_1p08V_125C} {
         test loads-kit-$name-$corner "largest load of $name against its kit cell" -body {
             lassign [otrchar::get $name kit] reference drive
-            set kitmax [pin_number [file join $kitlib sg13g2_stdcell_$corner.lib] $reference \
-                [otrchar::get $name output] max_capacitance]
+            set kitmax [max_capacitance [file join $kitlib sg13g2_stdcell_$corner.lib] $reference \
+                [otrchar::get $name output]]
             covers [otrchar::cell_loads $name] $kitmax [expr {[otrchar::get $name drive] / double($drive)}]
         } -result 1
     }
@@ -241,15 +235,15 @@ test loads-5 {a range exactly the kit's} -body {
     covers {0.001 1.2} 1.2 1.0
 } -result 1
 test loads-6 {a kit cell without max_capacitance} -setup {
-    set path [makeFile "cell (k) \{\n pin (Z) \{\n capacitance : 0.01;\n timing () \{\n\}\n\}\n\}\n" k.lib]
+    set path [makeFile [kit_library {"      capacitance : 0.01;"}] k.lib]
 } -body {
-    pin_number $path k Z max_capacitance
-} -returnCodes error -match glob -result {*k.lib: k Z states no max_capacitance}
+    max_capacitance $path k Z
+} -returnCodes error -match glob -result {*k.lib:7: cell k pin Z states no max_capacitance}
 test loads-7 {a garbled max_capacitance} -setup {
-    set path [makeFile "cell (k) \{\n pin (Z) \{\n max_capacitance : 1.2pf;\n timing () \{\n\}\n\}\n\}\n" k2.lib]
+    set path [makeFile [kit_library {"      max_capacitance : 1.2pf;"}] k2.lib]
 } -body {
-    pin_number $path k Z max_capacitance
-} -returnCodes error -match glob -result {*k2.lib: k Z max_capacitance '1.2pf' is no positive number}
+    max_capacitance $path k Z
+} -returnCodes error -match glob -result {*k2.lib:7: cell k pin Z: max_capacitance '1.2pf' is no number}
 
 # DISABLE TABLES
 set disable_arc [arc_of otr_einvn_4 TE_B disable]

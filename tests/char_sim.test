@@ -3,8 +3,8 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char otrchar.tcl]
+source [file join $root char views.tcl]
 source [file join $root char cells.tcl]
-source [file join $root tests liberty.tcl]
 set corners [otrchar::read_corners [file join $root signoff otr.limits.toml]]
 set typ [dict get $corners typ_1p20V_25C]
 set lib [file join $root build lib otr_typ_1p20V_25C.lib]
@@ -93,7 +93,7 @@ proc disable_sense {a slew} {
 foreach {name a entry} {rise 1 cell_rise fall 0 cell_fall} {
     foreach {i slew} {2 0.174 6 2.5074} {
         test disable-sim-$name-$i "$entry of the disable arc at slew $slew ns, by a sense resistor" -body {
-            set table [lindex [liberty_table $lib otr_einvn_4 Z TE_B three_state_disable $entry] $i 3]
+            set table [lindex [dict get [views::arc_table [views::library $lib] otr_einvn_4 Z TE_B three_state_disable $entry] values] $i 3]
             set second [disable_sense $a $slew]
             puts [format "figure: disable %s at %s ns: Liberty %.4f ns, sense resistor %.4f ns" $entry $slew $table $second]
             expr {abs($second - $table) <= max(0.05 * abs($table), 0.002)}
@@ -128,13 +128,13 @@ proc enable_start {name float hold_from hold_to edge} {
     return [expr {[value [run_deck enable_$name $lines] d] * 1e9}]
 }
 test enable-idle-1 {enable at 2.507 ns and 1 fF from a long-held bus, against the slow table} -body {
-    set table [lindex [liberty_table $slow_lib otr_einvn_4 Z TE_B three_state_enable cell_rise] 6 0]
+    set table [lindex [dict get [views::arc_table [views::library $slow_lib] otr_einvn_4 Z TE_B three_state_enable cell_rise] values] 6 0]
     set idle [enable_start idle 0 0.1 0.15 0.2]
     puts [format "figure: enable at 2.507 ns, 1 fF, slow: Liberty %.4f ns, long-held start %.4f ns" $table $idle]
     expr {abs($idle - $table) <= max(0.05 * $table, 0.002)}
 } -result 1
 test enable-idle-2 {a floating start pulled low for 1.5 ns rises sooner} -body {
-    set table [lindex [liberty_table $slow_lib otr_einvn_4 Z TE_B three_state_enable cell_rise] 6 0]
+    set table [lindex [dict get [views::arc_table [views::library $slow_lib] otr_einvn_4 Z TE_B three_state_enable cell_rise] values] 6 0]
     set short [enable_start short 1 0.43 1.96 4.0895]
     puts [format "figure: enable at 2.507 ns, 1 fF, slow: floating start held 1.5 ns %.4f ns" $short]
     expr {$short < $table}
@@ -144,7 +144,7 @@ test enable-idle-2 {a floating start pulled low for 1.5 ns rises sooner} -body {
 # Small-signal capacitance at Z, averaged over the swing, against the charge
 # over swing that Liberty states, within 5 %.
 test zcap-ac-1 {Z capacitance with TE_B high, by AC analysis} -body {
-    set stated [pin_number $lib otr_einvn_4 Z capacitance]
+    set stated [views::pin_number [views::library $lib] otr_einvn_4 Z capacitance]
     set biases {0 0.15 0.3 0.45 0.6 0.75 0.9 1.05 1.2}
     set largest 0
     foreach a {0 1} {
@@ -189,7 +189,7 @@ test zcap-wiring-1 {Z capacitance by a ramp, and its wiring share} -body {
     set f [open $bare w]
     puts $f [join [lsearch -all -inline -not -regexp $lines {^C\S*\s+(Z\s|\S+\s+Z\s)}] \n]
     close $f
-    set stated [pin_number $lib otr_einvn_4 Z capacitance]
+    set stated [views::pin_number [views::library $lib] otr_einvn_4 Z capacitance]
     set figures {}
     foreach a {0 1} {
         lappend figures [zcap_ramp $netlist $a] [zcap_ramp $bare $a]

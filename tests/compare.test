@@ -52,10 +52,10 @@ proc near {a b tolerance} {
 
 # MISSING AND GARBLED INPUT
 test read-1 {a missing Liberty file} -body {
-    compare::cell [file join $cases nothing.lib] grid
+    compare::library [file join $cases nothing.lib]
 } -returnCodes error -match glob -result {*nothing.lib: cannot read}
 test read-2 {a cell missing from the Liberty} -body {
-    compare::cell $arcs otr_einvn_4
+    compare::leakage [compare::library $arcs] otr_einvn_4
 } -returnCodes error -match glob -result {*arcs.lib: no cell otr_einvn_4}
 test read-3 {a cell missing from the kit references' file stops the table} -body {
     compare::rows otr_mux2_2 sg13g2_mux2_2 [list $typical $arcs $typical] 0.0966 0.078
@@ -64,84 +64,74 @@ test read-4 {an arc missing from our own file} -body {
     compare::rows otr_mux2_2 otr_mux2_2 [list [file join $cases no_arcs.lib] $typical $typical] 0.0966 0.078
 } -returnCodes error -match glob -result {*no_arcs.lib: otr_mux2_2 has no figure for 'Delay A0 to X (ps)' rise}
 test read-5 {a pin missing from a cell} -body {
-    compare::timing $arcs grid Y A combinational cell_rise 0.1 0.01
-} -returnCodes error -match glob -result {*arcs.lib: cell grid has no pin Y}
+    compare::timing [compare::library $arcs] grid Y A combinational cell_rise 0.1 0.01
+} -returnCodes error -match glob -result {*arcs.lib:26: cell grid has no pin Y}
 test read-6 {a value that is no number} -body {
-    compare::timing [file join $cases garbled_value.lib] grid Z A combinational cell_rise 0.1 0.01
-} -returnCodes error -match glob -result {*garbled_value.lib: cell_rise table: '5x' is no number}
+    compare::timing [compare::library [file join $cases garbled_value.lib]] grid Z A combinational cell_rise 0.1 0.01
+} -returnCodes error -match glob -result {*garbled_value.lib:17: cell grid pin Z timing from A cell_rise row 2: '5x' is no number}
 test read-7 {a row short of its index} -body {
-    compare::timing [file join $cases garbled_row.lib] grid Z A combinational cell_rise 0.1 0.01
-} -returnCodes error -match glob -result {*garbled_row.lib: cell_rise table has a row of 1 values for 2 points of index_2}
+    compare::timing [compare::library [file join $cases garbled_row.lib]] grid Z A combinational cell_rise 0.1 0.01
+} -returnCodes error -match glob -result {*garbled_row.lib:17: cell grid pin Z timing from A cell_rise: row 2 holds 1 values, the index 2 loads}
 test read-8 {values without their closing parenthesis} -body {
-    compare::cell [file join $cases no_paren.lib] grid
-} -returnCodes error -match glob -result {*no_paren.lib: cell grid: values has no ')'}
+    compare::library [file join $cases no_paren.lib]
+} -returnCodes error -match glob -result {*no_paren.lib:17: ';' in an argument list}
 test read-9 {a library in other units} -body {
-    compare::cell [file join $cases picoseconds.lib] grid
+    compare::library [file join $cases picoseconds.lib]
 } -returnCodes error -match glob -result {*picoseconds.lib: time_unit is '1ps', not 1ns}
 test read-10 {a three-state output without capacitance} -body {
-    compare::output_cap $arcs tristate Z
-} -returnCodes error -match glob -result {*arcs.lib: three-state pin Z of tristate has no capacitance}
+    compare::output_cap [compare::library $arcs] tristate Z
+} -returnCodes error -match glob -result {*arcs.lib:141: cell tristate pin Z states no capacitance}
 test read-11 {a two-state output without capacitance has none} -body {
-    compare::output_cap $arcs twostate X
+    compare::output_cap [compare::library $arcs] twostate X
 } -result {}
 test read-12 {a cell without leakage} -body {
-    compare::leakage $arcs twostate
-} -returnCodes error -match glob -result {*arcs.lib: cell twostate has no cell_leakage_power}
+    compare::leakage [compare::library $arcs] twostate
+} -returnCodes error -match glob -result {*arcs.lib:147: cell twostate states no cell_leakage_power}
 
 # INDEX LIMITS
-test index-1 {the last point of an index} -body {
-    lmap v [compare::bracket {0.1 0.2 0.4} 0.4] { format %.6g $v }
-} -result {1 1}
-test index-2 {just past the last point} -body {
-    compare::bracket {0.1 0.2 0.4} 0.4001
-} -returnCodes error -result {0.4001 lies outside 0.1 to 0.4}
-test index-3 {just short of the first point} -body {
-    compare::bracket {0.1 0.2 0.4} 0.0999
-} -returnCodes error -result {0.0999 lies outside 0.1 to 0.4}
-test index-4 {a point between} -body {
-    lmap v [compare::bracket {0.1 0.2 0.4} 0.3] { format %.6g $v }
-} -result {1 0.5}
 test index-5 {a point past the table} -body {
-    compare::timing $arcs grid Z A combinational cell_rise 0.1 0.0301
-} -returnCodes error -match glob -result {*arcs.lib: cell_rise table: the point (0.1, 0.0301) lies outside its index}
+    compare::timing [compare::library $arcs] grid Z A combinational cell_rise 0.1 0.0301
+} -returnCodes error -match glob -result {*arcs.lib:33: cell grid pin Z timing from A cell_rise: 0.0301 lies outside the loads 0.01 .. 0.03}
 
 # INTERPOLATION
 test lookup-1 {a grid point} -body {
-    shown [compare::timing $arcs grid Z A combinational cell_rise 0.3 0.01]
+    shown [compare::timing [compare::library $arcs] grid Z A combinational cell_rise 0.3 0.01]
 } -result {3 0}
 test lookup-2 {the middle of a table} -body {
-    shown [compare::timing $arcs grid Z A combinational cell_rise 0.2 0.02]
+    shown [compare::timing [compare::library $arcs] grid Z A combinational cell_rise 0.2 0.02]
 } -result {2.75 1}
 test lookup-3 {load along a row, slew on the grid} -body {
-    shown [compare::timing $arcs grid Z A combinational cell_rise 0.1 0.015]
+    shown [compare::timing [compare::library $arcs] grid Z A combinational cell_rise 0.1 0.015]
 } -result {1.25 1}
 test lookup-4 {a template with the load as its first variable} -body {
-    list [shown [compare::timing $arcs grid Z A combinational cell_fall 0.1 0.015]] \
-        [shown [compare::timing $arcs grid Z A combinational cell_fall 0.3 0.01]]
+    set library [compare::library $arcs]
+    list [shown [compare::timing $library grid Z A combinational cell_fall 0.1 0.015]] \
+        [shown [compare::timing $library grid Z A combinational cell_fall 0.3 0.01]]
 } -result {{1.25 1} {3 0}}
 test lookup-5 {a table's own index before its template's} -body {
-    shown [compare::timing $arcs grid Z A combinational rise_transition 0.3 0.01]
+    shown [compare::timing [compare::library $arcs] grid Z A combinational rise_transition 0.3 0.01]
 } -result {2 1}
 
 # GREATEST OF SEVERAL
 test greatest-1 {the slower arc first} -body {
-    shown [compare::timing $arcs slow_first Z A combinational cell_rise 0.1 0.01]
+    set library [compare::library $arcs]
+    shown [compare::timing $library slow_first Z A combinational cell_rise 0.1 0.01]
 } -result {2 0}
 test greatest-2 {the slower arc last} -body {
-    shown [compare::timing $arcs slow_last Z A combinational cell_rise 0.1 0.01]
+    shown [compare::timing $library slow_last Z A combinational cell_rise 0.1 0.01]
 } -result {2 0}
 test greatest-3 {an arc of another kind is left out} -body {
-    list [shown [compare::timing $arcs slow_first Z A enable cell_rise 0.1 0.01]] \
-        [shown [compare::timing $arcs slow_last Z A enable cell_rise 0.1 0.01]] \
-        [shown [compare::timing $arcs slow_first Z A disable cell_rise 0.1 0.01]]
+    list [shown [compare::timing $library slow_first Z A enable cell_rise 0.1 0.01]] \
+        [shown [compare::timing $library slow_last Z A enable cell_rise 0.1 0.01]] \
+        [shown [compare::timing $library slow_first Z A disable cell_rise 0.1 0.01]]
 } -result {{9 0} {9 0} {}}
 test greatest-4 {the heavier plain power group, in both orders, before a conditional one} -body {
-    list [shown [compare::energy $arcs slow_first Z A rise 0.1 0.01]] \
-        [shown [compare::energy $arcs slow_last Z A rise 0.1 0.01]]
+    list [shown [compare::energy $library slow_first Z A rise 0.1 0.01]] \
+        [shown [compare::energy $library slow_last Z A rise 0.1 0.01]]
 } -result {{4 0} {4 0}}
 test greatest-5 {the heavier conditional group where all have a condition} -body {
-    list [shown [compare::energy $arcs slow_first Z B rise 0.1 0.01]] \
-        [shown [compare::energy $arcs slow_last Z B rise 0.1 0.01]]
+    list [shown [compare::energy $library slow_first Z B rise 0.1 0.01]] \
+        [shown [compare::energy $library slow_last Z B rise 0.1 0.01]]
 } -result {{6 0} {6 0}}
 test greatest-6 {an off-grid mark follows the greater figure} -body {
     list [compare::greater {1.0 0} {2.0 1}] [compare::greater {2.0 1} {1.0 0}] [compare::greater "" {1.0 0}]

@@ -282,11 +282,8 @@ test garbled-row {a table row short of a value} -body {
 test garbled-value {a table entry that is no number} -body {
     datasheet::page otr_einvn_4 [sources otr_einvn_4 corners [both [fixture garbled_value.lib]]]
 } -returnCodes error -match glob -result {*garbled_value.lib:41: cell otr_einvn_4 pin Z timing from A (combinational) cell_rise row 3: '0.42x3954' is no number}
-test garbled-syntax {a table whose values are not closed} -body {
-    datasheet::library [fixture unclosed_values.lib]
-} -returnCodes error -match glob -result {*unclosed_values.lib:50: ';' in an argument list}
 test missing-liberty {a Liberty file that is not there} -body {
-    datasheet::library [file join $work nothing.lib]
+    datasheet::page otr_mux2_2 [sources otr_mux2_2 corners [both [file join $work nothing.lib]]]
 } -returnCodes error -match glob -result {*nothing.lib: cannot read}
 test missing-figure {a report without a slew row's figure} -body {
     datasheet::page otr_ebufn_8 [sources otr_ebufn_8 report [fixture no_figure.json]]
@@ -324,23 +321,6 @@ test blank-field {a table never takes a blank field} -body {
     datasheet::rst_table {Pin Capacitance} {{A 1.00} {B " "}}
 } -returnCodes error -result {a blank field under 'Capacitance'}
 
-# LEF
-test lef-layer-1 {the top layer of a pin, lower layer first} -body {
-    dict get [datasheet::macro [fixture layers.lef] up] pins A layer
-} -result Metal2
-test lef-layer-2 {the top layer of a pin, upper layer first} -body {
-    dict get [datasheet::macro [fixture layers.lef] down] pins A layer
-} -result Metal2
-test lef-layer-3 {a layer outside the stack} -body {
-    datasheet::macro [fixture layers.lef] unknown
-} -returnCodes error -match glob -result {*layers.lef: unknown pin A on unknown layer Metal9}
-test lef-site {a macro without a site} -body {
-    datasheet::macro [fixture layers.lef] no_site
-} -returnCodes error -match glob -result {*layers.lef: MACRO no_site names no SITE}
-test lef-macro {a cell missing from the LEF} -body {
-    datasheet::macro [fixture layers.lef] otr_mux2_2
-} -returnCodes error -match glob -result {*layers.lef: no MACRO otr_mux2_2}
-
 # LIMITS
 test area-1 {Liberty and LEF areas just inside the rounding} -body {
     datasheet::same_area 54.43209 54.4320
@@ -354,16 +334,6 @@ test ratio-1 {a slew ratio at the kit's} -body {
 test ratio-2 {a slew ratio just above the kit's} -body {
     datasheet::ratio_text 1.0005
 } -result {above the kit}
-test lookup-1 {the last load of a table is inside it} -body {
-    set table [dict get [datasheet::cell_view [datasheet::library $slow] otr_ebufn_8] arcs {A combinational} tables cell_rise]
-    expr {[datasheet::lookup $table 2.5074 2.4] == [lindex [dict get $table values] end end]}
-} -result 1
-test lookup-2 {a load just past the table} -body {
-    datasheet::lookup $table 0.174 2.4001
-} -returnCodes error -result {2.4001 lies outside the loads 0.001 .. 2.4}
-test lookup-3 {a slew just short of the table} -body {
-    datasheet::lookup $table 0.0185 0.1
-} -returnCodes error -result {0.0185 lies outside the slews 0.0186 .. 2.5074}
 test digits-1 {three significant digits across the decades} -body {
     lmap value {999.6 26.70 0.0802 -3.175} { datasheet::digits $value }
 } -result {1000 26.7 0.0802 -3.17}
@@ -397,10 +367,11 @@ proc sta_delays {lib slew load} {
 test sta-1 {an off-grid delay of A to Z against OpenSTA on both edges} -body {
     set slew 0.25
     set load 0.3
-    set zcap [pin_number $slow otr_ebufn_8 Z capacitance]
-    set tables [dict get [datasheet::cell_view [datasheet::library $slow] otr_ebufn_8] arcs {A combinational} tables]
+    set view [datasheet::cell_view [views::library $slow] otr_ebufn_8]
+    set zcap [dict get $view pins Z capacitance]
+    set tables [dict get $view arcs {A combinational} tables]
     set ours [lmap kind {cell_rise cell_fall} {
-        datasheet::lookup [dict get $tables $kind] $slew [expr {$load + $zcap}]
+        views::lookup [dict get $tables $kind] $slew [expr {$load + $zcap}]
     }]
     set theirs [sta_delays $slow $slew $load]
     puts [format "figure: datasheet A to Z at %.2f ns and %.3f pF: rise %.6f fall %.6f ns, OpenSTA %.6f %.6f ns" \
@@ -433,13 +404,31 @@ test capacitance-2 {A of otr_ebufn_8 at both corners, in order} -body {
 } -result {6.18 5.97 1 1}
 test area-lef {the area of otr_ebufn_8 and of its kit cell against their LEFs} -body {
     set page [datasheet::page otr_ebufn_8 [sources otr_ebufn_8]]
-    set ours [otrchar::lef_area [file join $root lef otr_ebufn_8.lef]]
-    set text [read_text [dict get [sources otr_ebufn_8] kit_lef]]
-    set at [string first "MACRO sg13g2_ebufn_8\n" $text]
-    regexp -start $at {SIZE ([0-9.]+) BY ([0-9.]+) ;} $text - width height
+    set areas {}
+    foreach path [list [file join $root lef otr_ebufn_8.lef] [dict get [sources otr_ebufn_8] kit_lef]] \
+        cell {otr_ebufn_8 sg13g2_ebufn_8} {
+        set text [read_text $path]
+        set at [string first "MACRO $cell\n" $text]
+        regexp -start $at {SIZE ([0-9.]+) BY ([0-9.]+) ;} $text - width height
+        lappend areas [format %.2f [expr {$width * $height}]]
+    }
     set shown [list [lindex [row $page otr_ebufn_8] end] [lindex [row $page {sg13g2_ebufn_8 (kit)}] end]]
-    list {*}$shown [expr {[lindex $shown 0] eq [format %.2f $ours]}] \
-        [expr {[lindex $shown 1] eq [format %.2f [expr {$width * $height}]]}]
-} -result {54.43 45.36 1 1}
+    list {*}$shown [expr {$shown eq $areas}]
+} -result {54.43 45.36 1}
+
+# The second reader of a pin's number refuses missing and garbled input.
+test pin-number-1 {a pin without the attribute} -setup {
+    set path [makeFile "cell (k) \{\n pin (Z) \{\n capacitance : 0.01;\n timing () \{\n\}\n\}\n\}\n" k.lib]
+} -body {
+    pin_number $path k Z max_capacitance
+} -returnCodes error -match glob -result {*k.lib: k Z states no max_capacitance}
+test pin-number-2 {a garbled attribute} -setup {
+    set path [makeFile "cell (k) \{\n pin (Z) \{\n max_capacitance : 1.2pf;\n timing () \{\n\}\n\}\n\}\n" k2.lib]
+} -body {
+    pin_number $path k Z max_capacitance
+} -returnCodes error -match glob -result {*k2.lib: k Z max_capacitance '1.2pf' is no positive number}
+test pin-number-3 {a Liberty file that is not there} -body {
+    pin_number [file join $work nothing.lib] otr_ebufn_8 Z capacitance
+} -returnCodes error -match glob -result {*nothing.lib: cannot read}
 
 cleanupTests

@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char otrchar.tcl]
+source [file join $root char views.tcl]
 source [file join $root char cells.tcl]
 source [file join $root tests liberty.tcl]
 set corners [otrchar::read_corners [file join $root signoff otr.limits.toml]]
@@ -114,12 +115,17 @@ proc bounded {figure light heavy share} {
     expr {$figure >= (1 - $share) * $light && $figure <= (1 + $share) * $heavy}
 }
 
+# Z's capacitance with the driver off, in pF
+proc zcap {lib} {
+    views::pin_number [views::library $lib] otr_einvn_4 Z capacitance
+}
+
 # One corner: {sta ngspice-at-L ngspice-at-L-plus-Zcap} for the fall and rise
 # delays and, with the buffer, the rise and fall slews at its input.
 proc corner_figures {cname lib} {
     set corner [dict get $::corners $cname]
     set kitlib [file join $::kit lib sg13g2_stdcell_$cname.lib]
-    set zcap [pin_number $lib otr_einvn_4 Z capacitance]
+    set zcap [zcap $lib]
     lassign [sta_delays [sta_run ${cname}_delay [list $lib $kitlib] 0]] fall rise
     lassign [ngspice_edges ${cname}_light $corner $::load 0] lfall lrise
     lassign [ngspice_edges ${cname}_heavy $corner [expr {$::load + $zcap}] 0] hfall hrise
@@ -180,16 +186,16 @@ proc patched_copy {name from to} {
     return $path
 }
 test zcap-read-1 {the built Z capacitance} -body {
-    expr {[pin_number $built otr_einvn_4 Z capacitance] > 0.005}
+    expr {[zcap $built] > 0.005}
 } -result 1
 test zcap-read-2 {a Z pin without its capacitance} -body {
-    pin_number [patched_copy no_zcap {\n\s*capacitance : [^;]*;} ""] otr_einvn_4 Z capacitance
-} -returnCodes error -match glob -result {*no_zcap.lib: otr_einvn_4 Z states no capacitance}
+    zcap [patched_copy no_zcap {\n\s*capacitance : [^;]*;} ""]
+} -returnCodes error -match glob -result {*no_zcap.lib:*: cell otr_einvn_4 pin Z states no capacitance}
 test zcap-read-3 {a garbled Z capacitance} -body {
-    pin_number [patched_copy garbled_zcap {capacitance : [^;]*;} "capacitance : 0.01x5;"] otr_einvn_4 Z capacitance
-} -returnCodes error -match glob -result {*garbled_zcap.lib: otr_einvn_4 Z capacitance '0.01x5' is no positive number}
+    zcap [patched_copy garbled_zcap {capacitance : [^;]*;} "capacitance : 0.01x5;"]
+} -returnCodes error -match glob -result {*garbled_zcap.lib:*: cell otr_einvn_4 pin Z: capacitance '0.01x5' is no number}
 test zcap-read-4 {a missing Liberty file} -body {
-    pin_number [file join $work nothing.lib] otr_einvn_4 Z capacitance
+    zcap [file join $work nothing.lib]
 } -returnCodes error -match glob -result {*nothing.lib: cannot read}
 test sta-parse-1 {a report without its delays} -body {
     sta_delays "Library: x\nA ^ -> Z v\nSlew = 0.1\n"

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char supply_doc.tcl]
-source [file join $root tests liberty.tcl]
+source [file join $root char views.tcl]
 set cases [file join $root tests cases supply]
 set extracted [file join $root build extracted]
 set work [file join $root build tests supply]
@@ -101,7 +101,7 @@ foreach name {otr_einvn_4 otr_ebufn_8} {
     foreach corner {typ_1p20V_25C slow_1p08V_125C} {
         test zcap-$name-$corner "$name Z capacitance of the bench against the Liberty, $corner" -body {
             set figures [bench_run [file join $root benches zcap_[supply::short $name].sp] $corner $name]
-            set liberty [expr {1000 * [pin_number [file join $root lib otr_$corner.lib] $name Z capacitance]}]
+            set liberty [expr {1000 * [views::pin_number [views::library [file join $root lib otr_$corner.lib]] $name Z capacitance]}]
             set bench [supply::one $figures ours_ff]
             if {![within $bench $liberty 0.02]} { error "bench $bench fF, Liberty $liberty fF" }
             return ok
