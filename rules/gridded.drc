@@ -2,7 +2,8 @@
 # klayout -b -r rules/gridded.drc -rd gds=CELL.gds -rd fold=CELL.fold -rd report=CELL.txt
 
 # TEMPLATE
-# The same numbers as layout/template.tcl, in um
+# Copies of numbers in layout/template.tcl, in um or tracks. tests/gridcheck.test
+# holds each to the template and fails on any other length literal in this deck.
 PITCH = 0.51
 TRACK = 0.18
 GATE_L = 0.13
@@ -13,13 +14,18 @@ ZONE = 6 # tracks between the p rows of a double-height cell
 
 # Strip edges by row. A single-height cell has rows n and p, a double-height
 # cell nb, pb, pt and nt from the bottom, with merged p strips m across the
-# middle zone from 3.24 to 4.32 um.
+# zone between rows pb and pt.
+N_EDGE = 0.59 # bottom of n and nb
+P_EDGE = 3.18 # top of p
+PB_EDGE = 3.24 # top of pb
+PT_EDGE = 4.32 # bottom of pt
+NT_EDGE = 6.97 # top of nt
 EDGES = {
-  1 => { "n" => [:bottom, 0.59], "p" => [:top, 3.18] },
-  2 => { "nb" => [:bottom, 0.59], "pb" => [:top, 3.24],
-         "pt" => [:bottom, 4.32], "nt" => [:top, 6.97] }
+  1 => { "n" => [:bottom, N_EDGE], "p" => [:top, P_EDGE] },
+  2 => { "nb" => [:bottom, N_EDGE], "pb" => [:top, PB_EDGE],
+         "pt" => [:bottom, PT_EDGE], "nt" => [:top, NT_EDGE] }
 }
-MERGED = [3.24, 4.32]
+MERGED = [PB_EDGE, PT_EDGE]
 
 class GridError < StandardError; end
 
@@ -116,7 +122,7 @@ left = um.call(frame.left)
 height = um.call(frame.height)
 rows_high = (height / SITE_H).round
 unless EDGES.key?(rows_high) && (height - rows_high * SITE_H).abs < 1e-6
-  raise GridError, "#{$gds}: cell height #{format('%.3f', height)} um is neither 3.78 nor 7.56 um"
+  raise GridError, format("%s: cell height %.3f um is neither %.2f nor %.2f um", $gds, height, SITE_H, 2 * SITE_H)
 end
 
 gates = (activ & gatpoly).merged.data
@@ -138,9 +144,9 @@ row_of = lambda do |bottom, top|
     "m"
   else
     centre = (bottom + top) / 2
-    if centre < 1.89 then "nb"
+    if centre < SITE_H / 2 then "nb"
     elsif centre < SITE_H then "pb"
-    elsif centre < 5.67 then "pt"
+    elsif centre < 3 * SITE_H / 2 then "pt"
     else "nt"
     end
   end

@@ -105,6 +105,150 @@ test gridcheck-bad-4 {a missing GDS} -body {
     list $code [regexp {nothing.gds: cannot read the GDS} $output]
 } -result {1 1}
 
+# TEMPLATE NUMBERS
+# The deck is Ruby and keeps its own copies of the template's numbers. Every
+# constant it sets to a literal must be listed here with its template value,
+# and every other length literal in it must be one of other_numbers. Edges are
+# read through otr::strip_y, so the deck is held to what the layout draws.
+proc edge {row side} {
+    lassign [otr::strip_y $row $otr::T(leg_min)] bottom top
+    return [list "$row row $side" [set $side]]
+}
+
+# deck constant -> {reading value ..} of the template
+proc template_values {} {
+    set values [dict create]
+    foreach {name key} {PITCH pitch TRACK track GATE_L gate_l LEG_MIN leg_min
+            STRIP_HALF strip_half SITE_H site_h ZONE zone} {
+        dict set values $name [list $key $otr::T($key)]
+    }
+    dict set values N_EDGE [concat [edge n bottom] [edge nb bottom]]
+    dict set values P_EDGE [edge p top]
+    dict set values PB_EDGE [edge pb top]
+    dict set values PT_EDGE [edge pt bottom]
+    dict set values NT_EDGE [edge nt top]
+    return $values
+}
+
+set other_numbers {
+    0.0    {y of an item with no strip to point at}
+    0.5    {half a slot, from a slot to its contact column}
+    2.0    {halves a run of legs to find its middle}
+    0.0005 {match distance, half the 1 nm database unit}
+    1e-6   {margin of float comparisons}
+}
+
+# Problems of a deck's numbers, an empty list when it agrees with the template
+proc deck_numbers {path} {
+    set f [open $path r]
+    set lines [split [read $f] \n]
+    close $f
+    set values [template_values]
+    set number {^(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
+    set literal {(?:^|[^[:alnum:]_.])((?:[0-9]+(?:\.[0-9]+)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(?![[:alnum:]_.])}
+    set seen [dict create]
+    set used [dict create]
+    set problems {}
+    set index 0
+    foreach line $lines {
+        incr index
+        if {[regexp {^\s*([A-Z][A-Z0-9_]*)\s*=\s*([^#]*?)\s*(#.*)?$} $line - name value comment]} {
+            if {[dict exists $values $name]} {
+                if {[dict exists $seen $name]} { lappend problems "line $index: $name set again" }
+                dict set seen $name $value
+                if {![regexp $number $value]} {
+                    lappend problems "line $index: $name = '$value' is no number"
+                } else {
+                    dict for {reading want} [dict get $values $name] {
+                        if {abs($value - $want) > 1e-9} {
+                            lappend problems "line $index: $name = $value, the template's $reading is $want"
+                        }
+                    }
+                }
+                set line $comment
+            } elseif {[regexp $number $value]} {
+                lappend problems "line $index: $name = $value is held to no template number"
+                set line $comment
+            }
+        }
+
+        # length literals outside the held constants
+        foreach {- found} [regexp -all -inline $literal $line] {
+            if {![regexp {[.eE]} $found]} continue
+            if {[dict exists $::other_numbers $found]} {
+                dict set used $found 1
+            } else {
+                lappend problems "line $index: $found is no template number and not in other_numbers"
+            }
+        }
+    }
+    dict for {name -} $values {
+        if {![dict exists $seen $name]} { lappend problems "$name is not set" }
+    }
+    dict for {found -} $::other_numbers {
+        if {![dict exists $used $found]} { lappend problems "$found of other_numbers is not in the deck" }
+    }
+    return $problems
+}
+
+# A copy of the deck with one substitution, which must take
+proc deck_copy {name pattern replacement} {
+    set f [open $::deck r]
+    set text [read $f]
+    close $f
+    if {![regsub -line $pattern $text $replacement text]} { error "'$pattern' is not in the deck" }
+    set path [file join $::work numbers $name.drc]
+    file mkdir [file dirname $path]
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+    return $path
+}
+
+test gridcheck-numbers-1 {every number of the deck agrees with the template} -body {
+    deck_numbers $deck
+} -result {}
+test gridcheck-numbers-2 {PT_EDGE 5 nm above the pt row's edge} -body {
+    deck_numbers [deck_copy pt_edge {^PT_EDGE = 4\.32} {PT_EDGE = 4.325}]
+} -match regexp -result {^\{line \d+: PT_EDGE = 4\.325, the template's pt row bottom is 4\.320\}$}
+test gridcheck-numbers-3 {each held constant 5 nm or one track off is caught} -body {
+    set missed {}
+    dict for {name readings} [template_values] {
+        set value [lindex $readings 1]
+        set off [expr {[string is integer -strict $value] ? $value + 1 : [format %.3f [expr {$value + 0.005}]]}]
+        set problems [deck_numbers [deck_copy off_$name "^$name = \[0-9.\]+" "$name = $off"]]
+        if {[llength $problems] != [dict size $readings]
+                || [llength [lsearch -all -not -glob $problems "*: $name = $off, *"]]} {
+            lappend missed $name
+        }
+    }
+    set missed
+} -result {}
+test gridcheck-numbers-4 {a row split written as 1.89 instead of SITE_H / 2} -body {
+    deck_numbers [deck_copy literal {centre < SITE_H / 2 then} {centre < 1.89 then}]
+} -match regexp -result {^\{line \d+: 1\.89 is no template number and not in other_numbers\}$}
+test gridcheck-numbers-5 {a new constant that is held to nothing} -body {
+    deck_numbers [deck_copy constant {^ZONE = 6} "CNT = 0.16\nZONE = 6"]
+} -match regexp -result {^\{line \d+: CNT = 0\.16 is held to no template number\}$}
+test gridcheck-numbers-6 {a renamed constant} -body {
+    deck_numbers [deck_copy renamed {^PITCH = } {SLOT_PITCH = }]
+} -match regexp -result {^\{line \d+: SLOT_PITCH = 0\.51 is held to no template number\} \{PITCH is not set\}$}
+test gridcheck-numbers-7 {a garbled constant} -body {
+    deck_numbers [deck_copy garbled {^TRACK = 0\.18} {TRACK = 0.1B}]
+} -match regexp -result {^\{line \d+: TRACK = '0\.1B' is no number\}$}
+test gridcheck-numbers-8 {an empty deck sets none of them} -body {
+    set path [file join $work numbers empty.drc]
+    file mkdir [file dirname $path]
+    close [open $path w]
+    deck_numbers $path
+} -match glob -result {{PITCH is not set} * {1e-6 of other_numbers is not in the deck}}
+test gridcheck-numbers-9 {a missing deck} -body {
+    deck_numbers [file join $work numbers nothing.drc]
+} -returnCodes error -match glob -result {couldn't open "*nothing.drc": no such file or directory}
+test gridcheck-numbers-10 {the double height is two site heights, as the deck takes it} -body {
+    expr {abs($otr::T(double_h) - 2 * $otr::T(site_h)) < 1e-9}
+} -result 1
+
 # HAND CHECK
 # The deck's counts of otr_mux2_2 against the same counts from the fold
 # reader of layout/fold.tcl
