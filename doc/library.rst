@@ -54,8 +54,19 @@ optimal, area and wire term alike.
 Case files take plain decimal widths only, because Tcl would read ``010`` as
 octal. A transistor name given twice, a width interval that no legs can meet
 and a bridge narrower than a break (the grouping of sizes assumes
-``gap diff`` >= ``gap same``) are errors that name the line. A row without
+``gap diff`` >= ``gap same``) are errors that name the line. So are a width
+above 2000 tracks (360 um) in a case file or schematic, a gap below one slot
+(strips on different nets would touch), a row named twice in ``rows``, a
+second ``rows``, ``size``, ``gap`` or ``wire`` line for the same item, and a
+row, net or transistor name that is not a plain name (a letter or underscore,
+then letters, digits and underscores, so ``{Z A}`` is refused). A row without
 transistors adds nothing to the area.
+
+The chain builder walks each trail with a pointer to the first unused edge of
+every node, so its time is linear in the number of legs. A transistor at the
+2000-track limit folds in 0.05 to 0.08 CPU s, both solves included, where the
+walk that rescanned every edge list had taken about 1 s (14.5 s for four such
+transistors).
 
 The chains are a minimum trail cover of each G(r, s). A cell may give its own
 slot order in ``cells/CELL/CELL.order``, because the layout description names
@@ -121,9 +132,20 @@ Metal3 pitch, and runs OpenROAD's ``pin_access`` on them. The mirrored
 orientations MY and R180 add no case, because mirrored Metal2 tracks are
 again tracks at one of the seven offsets; a sweep of all four with the old
 LEF stranded two offsets in each. The LEF as written before fails the test,
-and the committed LEFs pass. One orientation took 196 CPU s for otr_einvn_4,
-135 s for otr_mux2_2 and 327 s for otr_ebufn_8 on this machine, so the test
-takes about 22 CPU minutes, the largest part of the CI time on 2 cores.
+and the committed LEFs pass.
+
+The LEF carries no GatPoly (Magic's ``lef write -nomaster``), as the kit's
+does not. No access point is ever on poly, but the router's checks pay for
+every shape of an instance, and otr_mux2_2 had 21 poly OBS shapes and 5 to 11
+poly shapes per input pin. Without them one orientation of the sweep takes
+52 CPU s for otr_einvn_4, 57 s for otr_mux2_2 and 109 s for otr_ebufn_8,
+against 150, 107 and 252 s before (README, CI time), with the same placements
+stranded, none. Magic also writes ``NOWIREEXTENSIONATPIN``, which OpenROAD
+warns about once per cell in every step since LEF 5.6, so the template drops
+that line. Magic already writes each layer's OBS as merged rectangles.
+``tests/lef.test`` reads every committed LEF in OpenROAD and fails on any
+warning, on GatPoly, and on two OBS rectangles of one layer that could be
+one.
 
 Double-height cells are placed on rows of ``otr_DoubleSite``, which
 ``initialize_floorplan -additional_sites`` adds beside the CoreSite rows when
@@ -242,7 +264,11 @@ solves and 17 nodes (gen22).
 Template
 --------
 
-All template numbers are kept in ``layout/template.tcl``. The n strips share
+The template's numbers are set in ``layout/template.tcl``, which the engine,
+the layout scripts and the tests source. The gridded rules deck is Ruby and
+cannot source it, so it keeps copies of the numbers it checks, and
+``tests/gridcheck.test`` holds each copy to the template and fails on any other
+length literal in the deck. The n strips share
 their bottom edge at 0.59 um and the p strips their top edge at 3.18 um. The
 greatest n and p leg sizes of a cell, Sn and Sp, add up to at most 9 tracks,
 which leaves room between the rows for an n gate contact (level L) below a p

@@ -2,8 +2,10 @@ namespace eval otr {
     variable T
 
     # TEMPLATE
-    # The folding engine and the checker source this file in a plain tclsh,
-    # so it must load without Magic.
+    # The folding engine, layout/sites.tcl and the tests source this file in a
+    # plain tclsh, so it must load without Magic. The gridded rules deck cannot
+    # source it and keeps copies of the numbers it checks, which
+    # tests/gridcheck.test holds to the values here.
     array set T {
         site_w      0.48
         site_h      3.78
@@ -714,15 +716,19 @@ proc otr::finish {gdsdir lefdir ports} {
     # A pin is written on its top layer only and its lower layers as OBS.
     # With Metal1 pads under the pin's own Metal2, the detailed router found
     # no access pattern for otr_einvn_4's TE_B at some track offsets.
-    lef write $lefdir/$name.lef -toplayer
+    # GatPoly is left out (-nomaster), as in the kit's LEF: no access point
+    # is ever on poly, but the router's checks pay for every shape.
+    lef write $lefdir/$name.lef -toplayer -nomaster
 
+    # OpenROAD warns on NOWIREEXTENSIONATPIN, obsolete since LEF 5.6.
     set path $lefdir/$name.lef
     set f [open $path r]
-    set text [read $f]
+    set lines [split [read $f] \n]
     close $f
+    set lines [lsearch -all -inline -not -regexp $lines {^\s*NOWIREEXTENSIONATPIN\M}]
     set f [open $path w]
     puts $f "# LEF of $name, written by Magic through layout/build.tcl from its fold file and cells/$name/$name.tcl"
-    puts -nonewline $f $text
+    puts -nonewline $f [join $lines \n]
     close $f
 }
 

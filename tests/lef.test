@@ -288,4 +288,98 @@ test lef-landing-2 {every pin of the committed cells has a landing} -body {
     set found
 } -result {}
 
+# OPENROAD READS THE LEF
+# Every committed LEF, the site file first, read after the platform's tech
+# and cell LEFs. Any WARNING or ERROR line fails, and so does a run that
+# does not report each file.
+proc openroad_read {paths} {
+    set work [file join $::root build tests lef]
+    file mkdir $work
+    set script [file join $work read.tcl]
+    set f [open $script w]
+    puts $f "set platform \$::env(FLOW_HOME)/platforms/ihp-sg13g2"
+    puts $f "read_lef \$platform/lef/sg13g2_tech.lef"
+    puts $f "read_lef \$platform/lef/sg13g2_stdcell.lef"
+    foreach path $paths { puts $f [list read_lef $path] }
+    close $f
+    if {[catch {exec openroad -no_init -exit $script 2>@1} output]} {
+        return "openroad failed: [lindex [split $output \n] end]"
+    }
+    set found [regexp -all -inline -line {^.*(?:WARNING|ERROR).*$} $output]
+    foreach path $paths {
+        if {![regexp -line "^\\\[INFO ODB-0227\\\] LEF file: [string map {. \\.} $path]" $output]} {
+            lappend found "not read: [file tail $path]"
+        }
+    }
+    return $found
+}
+
+test lef-read-1 {every committed LEF, with no warning} -body {
+    openroad_read [concat [list [file join $root lef otr_sites.lef]] [cell_lefs]]
+} -result {}
+
+test lef-read-2 {a LEF as Magic wrote it before: one obsolete statement} -body {
+    llength [lsearch -all [openroad_read [list [file join $root lef otr_sites.lef] \
+        [file join $root tests cases access otr_einvn_4_metal1_pins.lef]]] *LEFPARS-2008*]
+} -result 1
+
+# GATPOLY AND OBS
+# No access point is ever on poly, so the LEF carries none, as the kit's.
+proc lef_layers {path} {
+    set layers {}
+    foreach key [dict keys [lef_shapes $path]] { lappend layers [lindex $key 1] }
+    return [lsort -unique $layers]
+}
+
+test lef-poly-1 {the old LEF of otr_einvn_4 names GatPoly} -body {
+    expr {"GatPoly" in [lef_layers [file join $root tests cases access otr_einvn_4_metal1_pins.lef]]}
+} -result 1
+
+test lef-poly-2 {no committed LEF names GatPoly} -body {
+    set found {}
+    foreach path [cell_lefs] {
+        if {"GatPoly" in [lef_layers $path]} { lappend found [file tail $path] }
+    }
+    set found
+} -result {}
+
+# Two OBS rectangles of one layer that share a whole side, or overlap, could
+# be one rectangle or fewer.
+proc joinable {path} {
+    set found {}
+    dict for {key rects} [lef_shapes $path] {
+        lassign $key owner layer
+        if {$owner ne ""} continue
+        set count [llength $rects]
+        for {set i 0} {$i < $count} {incr i} {
+            lassign [lindex $rects $i] ax0 ay0 ax1 ay1
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                lassign [lindex $rects $j] bx0 by0 bx1 by1
+                set stacked [expr {$ax0 == $bx0 && $ax1 == $bx1 && ($ay1 == $by0 || $by1 == $ay0)}]
+                set side [expr {$ay0 == $by0 && $ay1 == $by1 && ($ax1 == $bx0 || $bx1 == $ax0)}]
+                if {$stacked || $side || [overlap [lindex $rects $i] [lindex $rects $j]]} {
+                    lappend found "$layer [lindex $rects $i] [lindex $rects $j]"
+                }
+            }
+        }
+    }
+    return $found
+}
+
+test lef-obs-1 {two OBS rectangles stacked on one side} -body {
+    llength [joinable [file join $cases obs_stacked.lef]]
+} -result 1
+
+test lef-obs-2 {the same rectangles 5 nm apart} -body {
+    joinable [file join $cases obs_apart.lef]
+} -result {}
+
+test lef-obs-3 {every committed cell's OBS} -body {
+    set found {}
+    foreach path [cell_lefs] {
+        foreach pair [joinable $path] { lappend found "[file tail $path] $pair" }
+    }
+    set found
+} -result {}
+
 cleanupTests

@@ -13,6 +13,89 @@ Liberty and Verilog per cell.
 The design is described in `doc/`; `doc/design_review.rst` keeps the table
 of the design review and what covers each finding.
 
+## Folder map
+
+| folder | holds |
+|---|---|
+| `cells/CELL/` | hand schematic (`.spice`), fold settings (`.order`, `.rows`), the fold file from otrfold (`.fold`) and the cell's wiring on the grid (`.tcl`) |
+| `engine/` | the folding engine, `package require otrfold` |
+| `layout/` | the gridded template and the Magic procedures that place the legs |
+| `rules/` | the gridded checker, a KLayout DRC deck |
+| `char/` | characteriser, kit references, Verilog writer, comparison, datasheets and the supply study |
+| `benches/` | SPICE decks that signoff runs for the spec rows |
+| `lef/`, `lib/`, `verilog/` | the committed views |
+| `doc/` | design notes, comparison, supply study, design review and datasheets |
+| `block/` | the bus-select block taken through OpenROAD-flow-scripts |
+| `signoff/` | signoff's configurations, the locked limits and the pending list |
+| `tests/` | own tests, their cases (`tests/cases/`) and fixtures from elsewhere (`tests/fixtures/`) |
+
+## Data flow
+
+1. The hand schematic fixes every transistor's width in whole tracks.
+2. `engine/bin/otrfold` folds it into legs and writes the fold file.
+3. Magic draws the legs on the grid with the kit's generators, adds the
+   cell's wiring and writes GDS and LEF (`make layout`).
+4. The gridded checker holds the GDS to the fold file (`make gridcheck`).
+5. `signoff extract` writes the extracted netlist, on which `char/` writes
+   the Liberty of both corners and the Verilog from it (`make`).
+6. The block routes the cells beside kit cells (`make block`).
+7. `signoff run` judges all of it against the specification, and the
+   datasheets and the supply study are written from its figures
+   (`make check`).
+
+## Using the cells in an ORFS design
+
+Run `make layout` in this folder first (or `make`, which also builds it).
+GDS is not committed, and without `build/gds` the flow's GDS merge stops with "LEF Cell 'otr_mux2_2' has no
+matching GDS/OAS cell". Then add the views to the design's `config.mk`,
+with `OTR` set to this folder:
+
+```make
+OTR = /path/to/otter-fold
+export ADDITIONAL_LEFS = $(OTR)/lef/otr_sites.lef $(OTR)/lef/otr_einvn_4.lef \
+	$(OTR)/lef/otr_mux2_2.lef $(OTR)/lef/otr_ebufn_8.lef
+export ADDITIONAL_GDS = $(wildcard $(OTR)/build/gds/otr_*.gds)
+export ADDITIONAL_TYP_LIBS = $(OTR)/lib/otr_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS = $(OTR)/lib/otr_slow_1p08V_125C.lib
+export DONT_USE_CELLS = sg13g2_mux2_1 sg13g2_mux2_2 sg13g2_mux4_1
+```
+
+- `lef/otr_sites.lef` must come first, because it declares `otr_DoubleSite`,
+  which otr_ebufn_8's LEF names.
+- A design that places otr_ebufn_8 also needs `ADDITIONAL_SITES =
+  otr_DoubleSite`, so that the floorplan adds rows of the double site.
+  Without an instance of it, leave that variable out.
+- Synthesis maps a 2:1 select to sg13g2_mux2_1, which is smaller than our
+  cells, unless `DONT_USE_CELLS` names the kit's multiplexers. The platform
+  adds its own list to it.
+- Yosys never infers the tri-state cells. Instantiate otr_einvn_4 and
+  otr_ebufn_8 by name in a netlist, as `block/netlist.tcl` does.
+- `OTR_JOBS` sets how many ngspice runs the characteriser starts at once
+  when `make` writes the Liberty here (default: the number of cores). It has
+  no effect in the flow.
+
+We followed this recipe once on ORFS's own gcd design for ihp-sg13g2, with
+the design's `config.mk` copied into `build/gcd` and the lines above added,
+on 2026-12-21 from the commit that took GatPoly out of the LEF. The flow ran
+with `NUM_CORES=4` beside a run of the design as ORFS ships it, also on 4
+cores, on this 8-core machine. OpenROAD read our LEF without a warning.
+
+| figure | gcd with our cells | gcd as shipped |
+|---|---|---|
+| multiplexers | 48 otr_mux2_2 | 48 sg13g2_mux2_1 |
+| logic instances (no fill, decap or tap) | 217 | 217 |
+| die side (um) | 187.6 | 186.2 |
+| pin access, CPU s (elapsed s) | 225 (56) | 161 (41) |
+| detailed-route markers per pass | 277, 131, 100, 3, 0 | 119, 54, 63, 0 |
+| detailed-route step, elapsed s | 237 | 169 |
+| whole flow, elapsed s | 313 | 231 |
+
+signoff's routed check, run from a configuration under `build/gcd` that
+names otr_mux2_2 alone (`signoff run build/gcd/gcd.toml --only routed`),
+passed: the final GDS is clean in the kit's DRC and latch-up decks and
+matches the DEF connectivity in LVS. Pin access still costs 1.40 times the
+shipped design's, and that figure stands in `signoff/pending`.
+
 ## Commands
 
 | command | does |
@@ -170,14 +253,29 @@ once with all 8 cores, and once held to 2 cores with `taskset -c 0,1`. Both
 installed the reference's venv from PyPI, built and routed the block, ended
 with `SIGNOFF PASS` for the library and for the kit references, and
 `467 passed, 0 failed`. The figures in `doc/library.rst` are those of the
-8-core run unless they name another. The pin-access test
-(`tests/access.test`, about 22 CPU minutes) is the largest single part of the
-2-core run.
+8-core run unless they name another.
 
 | run | wall time of `.ci/run` | of which `make check` |
 |---|---|---|
 | 8 cores | 21 min 24 s | 20 min 42 s |
 | 2 cores | 43 min 10 s | 42 min 22 s |
+
+The pin-access sweep (`tests/access.tcl`, 56 placements of one cell in one
+orientation, one OpenROAD process each) in CPU seconds, before and after
+GatPoly left the LEF and Magic's NOWIREEXTENSIONATPIN line was dropped. Both
+were run on 2026-12-21 on this machine while other runs loaded it; the sweep
+still places every offset in both orientations, strands nothing with the new
+LEF, and its old-LEF case still strands at_2_5 and at_2_6.
+
+| cell | orientation | before | after |
+|---|---|---|---|
+| otr_einvn_4 | R0 | 152 | 52 |
+| otr_einvn_4 | MX | 148 | 52 |
+| otr_mux2_2 | R0 | 108 | 58 |
+| otr_mux2_2 | MX | 106 | 56 |
+| otr_ebufn_8 | R0 | 249 | 109 |
+| otr_ebufn_8 | MX | 255 | 109 |
+| all six | | 1017 | 436 |
 
 The characteriser's CPU seconds:
 
