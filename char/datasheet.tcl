@@ -2,6 +2,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char otrchar.tcl]
 source [file join $root char views.tcl]
 source [file join $root char supply.tcl]
+source [file join $root char rst.tcl]
 source [file join $root char cells.tcl]
 source [file join $root char supply_cells.tcl]
 package require json
@@ -112,24 +113,7 @@ proc datasheet::heading {title mark} {
 }
 
 proc datasheet::rst_table {header rows} {
-    set widths [lmap cell $header { string length $cell }]
-    foreach row $rows {
-        if {[llength $row] != [llength $header]} { error "a row of [llength $row] fields under [llength $header] headings" }
-        set k 0
-        foreach cell $row {
-            if {[string trim $cell] eq ""} { error "a blank field under '[lindex $header $k]'" }
-            lset widths $k [expr {max([lindex $widths $k], [string length $cell])}]
-            incr k
-        }
-    }
-    set rule [join [lmap w $widths { string repeat = $w }] "  "]
-    set lines [list $rule]
-    foreach row [linsert $rows 0 $header] {
-        lappend lines [string trimright [join [lmap cell $row w $widths { format %-*s $w $cell }] "  "]]
-        if {[llength $lines] == 2} { lappend lines $rule }
-    }
-    lappend lines $rule ""
-    return $lines
+    return [list {*}[rst::table $header $rows] ""]
 }
 
 proc datasheet::state_text {when} {

@@ -3,6 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here supply.tcl]
 source [file join $here supply_cells.tcl]
+source [file join $here rst.tcl]
 
 namespace eval supply_doc {
     variable corners {typ_1p20V_25C slow_1p08V_125C}
@@ -36,31 +37,6 @@ proc supply_doc::wrap {text {width 78}} {
     }
     if {$line ne ""} { lappend lines $line }
     return [join $lines \n]
-}
-
-# RST TABLES
-
-proc supply_doc::table {header rows} {
-    set widths [lmap cell $header { string length $cell }]
-    foreach row $rows {
-        if {[llength $row] != [llength $header]} { error "table row '$row' does not fit its header" }
-        set k 0
-        foreach cell $row {
-            lset widths $k [expr {max([lindex $widths $k], [string length $cell])}]
-            incr k
-        }
-    }
-    set rule [join [lmap width $widths { string repeat = $width }] "  "]
-    set lines [list $rule [supply_doc::row $header $widths] $rule]
-    foreach row $rows { lappend lines [supply_doc::row $row $widths] }
-    lappend lines $rule
-    return $lines
-}
-
-proc supply_doc::row {cells widths} {
-    set parts {}
-    foreach cell $cells width $widths { lappend parts [format "%-*s" $width $cell] }
-    return [string trimright [join $parts "  "]]
 }
 
 # SOURCES
@@ -220,7 +196,7 @@ proc supply_doc::write {root out} {
             }
         }
     }
-    lappend lines {*}[supply_doc::table {Cell Corner "Load (fF)" Rail "Ours (uA)" "Kit (uA)" Ratio "Our edge" "Kit edge"} $rows]
+    lappend lines {*}[rst::table {Cell Corner "Load (fF)" Rail "Ours (uA)" "Kit (uA)" Ratio "Our edge" "Kit edge"} $rows]
     lappend lines "" "Loads are the external load on the output. The edges are named in the tables of each cell below."
 
     # MISSES
@@ -265,7 +241,7 @@ proc supply_doc::write {root out} {
             lappend rows [list $name $corner [supply_doc::number $ours] [supply_doc::number $kit] [format %.3f $ratio]]
         }
     }
-    lappend lines {*}[supply_doc::table {Cell Corner "Ours (fF)" "Kit (fF)" Ratio} $rows]
+    lappend lines {*}[rst::table {Cell Corner "Ours (fF)" "Kit (fF)" Ratio} $rows]
 
     # SPLIT
     lappend lines "" "Split at the peak" "-----------------" "" \
@@ -310,7 +286,7 @@ proc supply_doc::write {root out} {
             }
         }
         lappend lines "" "$name against [supply::get $name kit]:" ""
-        lappend lines {*}[supply_doc::table $header $rows]
+        lappend lines {*}[rst::table $header $rows]
     }
 
     # EDGES
@@ -324,7 +300,7 @@ proc supply_doc::write {root out} {
         foreach {edge description} $descriptions {
             lappend rows [list $edge $description]
         }
-        lappend lines {*}[supply_doc::table {Edge Description} $rows]
+        lappend lines {*}[rst::table {Edge Description} $rows]
         foreach corner $corners {
             set table [dict get $all $name $corner edges]
             set rows {}
@@ -339,7 +315,7 @@ proc supply_doc::write {root out} {
                 }
             }
             lappend lines "" "At $corner:" ""
-            lappend lines {*}[supply_doc::table {Edge "Load (fF)" "VDD peak" "VSS peak" "VDD reverse" "VSS reverse" "VDD charge" "VSS charge"} $rows]
+            lappend lines {*}[rst::table {Edge "Load (fF)" "VDD peak" "VSS peak" "VDD reverse" "VSS reverse" "VDD charge" "VSS charge"} $rows]
         }
     }
 

@@ -355,7 +355,7 @@ test number-1 {three figures at every size} -body {
 } -result {1234 123 12.3 1.23 0.123 -45.7}
 
 test table-1 {a row that does not fit its header fails} -body {
-    supply_doc::table {A B} {{1 2 3}}
-} -returnCodes error -result {table row '1 2 3' does not fit its header}
+    rst::table {A B} {{1 2 3}}
+} -returnCodes error -result {a row of 3 fields under 2 headings}
 
 cleanupTests

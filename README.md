@@ -146,8 +146,11 @@ miss (below), and the rows of the six release-3 cells have no cell yet.
 ## Cells
 
 Each cell has a one-page datasheet in `doc/datasheets/`, written by
-`char/datasheet.tcl`: function, pins, size against the kit cell, delay,
-slew, energy and leakage at both corners, drive range, and the slew rows.
+`char/datasheet.tcl`: function, pins, drive range, size against the kit
+cell, delay, slew and energy at the middle of the tables at both corners,
+leakage, the supply peaks and charge of every output edge beside the kit
+cell's, and the spec rows. The full tables are in the Liberty and in
+*Comparison with the kit*.
 
 Widths and areas are the LEF sizes; the area is the figure `CELL.area_um2`
 of the `signoff run` in the CI runs listed below. The kit cell
@@ -297,7 +300,7 @@ The characteriser's CPU seconds:
 The supply benches' CPU seconds, one ngspice thread each. The supply and
 Z-capacitance decks were run by `supply::run` of `char/supply.tcl` on the
 committed decks and the netlists of `signoff extract`, the way signoff runs
-them, on this machine on 2026-12-21 with the 8 cores otherwise idle; signoff
+them, on this machine on 2026-12-21 while other runs loaded it; signoff
 runs each deck once per corner in `make check`. The split column is the
 `split:` line that `make supply-split` printed in the same workspace, which
 runs each supply deck once more with the rails split. `tests/supply.test`
