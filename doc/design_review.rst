@@ -73,9 +73,10 @@ say so too.
      - serious
      - One run per table, side states screened, windows scaled, CPU time
        printed, faults built with ``make layout``.
-     - README table of measured CI time and the characteriser's CPU seconds
-       per cell and corner, and the pin-access test as the largest part of
-       the 2-core run. Six more cells are not built yet.
+     - The README's table of run times: CI time on 8 and 2 cores and the
+       CPU seconds of every per-cell part. The pin-access sweep takes less
+       than half its former CPU since GatPoly left the LEF. Six more cells
+       are not built yet.
    * - R8
      - The planned cases do not catch drop_ecc.
      - serious
@@ -321,10 +322,11 @@ Reviews of the changes of 2026-12-20 and 2026-12-21
        2 cores (about 9 CPU minutes). The pin-access sweep is made faster
        first, a supply deck runs both loads in one ngspice run, and the
        README gives the CPU figures per cell.
-     - The README's CI time section gives the 2-core time and the CPU
-       figures per cell of each run, the supply and Z-capacitance benches
-       included. The cuts, the pin-access sweep first, come with the
-       release-3 cells.
+     - The README's table of run times gives the 2-core time (24 min 45 s
+       for three cells) and the CPU figures per cell, the supply and
+       Z-capacitance benches included. The pin-access sweep is cut from
+       1017 to 436 CPU s by the LEF without GatPoly. Further cuts come with
+       the release-3 cells.
    * - R24
      - The plan held two sizing rules for output stages. otr_mux2_2's p
        output is 13 tracks by the kit width rounded up (R15) and could be 12

@@ -139,7 +139,7 @@ does not. No access point is ever on poly, but the router's checks pay for
 every shape of an instance, and otr_mux2_2 had 21 poly OBS shapes and 5 to 11
 poly shapes per input pin. Without them one orientation of the sweep takes
 52 CPU s for otr_einvn_4, 57 s for otr_mux2_2 and 109 s for otr_ebufn_8,
-against 150, 107 and 252 s before (README, CI time), with the same placements
+against 150, 107 and 252 s before (README, Pin-access sweep), with the same placements
 stranded, none. Magic also writes ``NOWIREEXTENSIONATPIN``, which OpenROAD
 warns about once per cell in every step since LEF 5.6, so the template drops
 that line. Magic already writes each layer's OBS as merged rectangles.

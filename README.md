@@ -230,38 +230,70 @@ their middle rails. `tests/block.test` reads the routed DEF and fails unless
 both lie under that strap. signoff's routed check holds the final GDS to
 the kit's DRC and latch-up decks and to LVS against the DEF connectivity.
 
-Stage times from the flow's `elapsed` report in the CI runs below, in
-seconds (stages under 1 s show as 0):
-
-| stage | 8 cores | 2 cores |
-|---|---|---|
-| synthesis (netlist copied) and floorplan | 0 | 0 |
-| placement | 7 | 1 |
-| clock tree | 7 | 8 |
-| global route | 23 | 54 |
-| detailed route | 32 | 62 |
-| fill, GDS merge and report | 8 | 8 |
-| total | 77 | 133 |
-
 The floorplan added 15 rows of CoreSite and 7 of otr_DoubleSite. The
-detailed router cleared the block in 4 passes, with 28, 12, 12 and 0
-markers, on both runs.
+detailed router cleared the block in 4 passes, with 30, 5, 3 and 0 markers,
+on both runs of the table below. Its stage times are in that table too.
 
-## CI time
+## Run times
 
-Measured with `HOME=$(mktemp -d) bash .ci/run` on clean clones of the commit
-"otr_einvn_4 takes three more load points in the first interval, where its
-table was 14 % fast between points; ...", on this machine on 2026-12-21:
-once with all 8 cores, and once held to 2 cores with `taskset -c 0,1`. Both
-installed the reference's venv from PyPI, built and routed the block, ended
-with `SIGNOFF PASS` for the library and for the kit references, and
-`467 passed, 0 failed`. The figures in `doc/library.rst` are those of the
-8-core run unless they name another.
+Every run timing is in the table below. The 8-core and 2-core columns are
+two runs of `HOME=$(mktemp -d) bash .ci/run` on clean clones of the commit
+"LEF without GatPoly and without NOWIREEXTENSIONATPIN, ...", on this machine
+on 2026-12-21: once with all 8 cores, and once held to 2 cores with
+`taskset -c 0,1`. Both installed the reference's venv from PyPI, built and
+routed the block, ended with `SIGNOFF OPEN` for the library (the rows listed
+in `signoff/pending`) and `SIGNOFF PASS` for the kit references, and printed
+`579 passed, 0 failed`. Block stages are the flow's `elapsed` report (stages
+under 1 s show as 0). CPU seconds are those that the characteriser and
+`make supply-split` print. The supply and Z-capacitance decks, which signoff
+runs once per corner in `make check` and whose time it does not print, were
+timed apart by `supply::run` of `char/supply.tcl` on the same decks and
+netlists, on 8 cores while other runs loaded the machine; `tests/supply.test`
+runs otr_einvn_4's supply deck at typ_1p20V_25C, its split and every
+Z-capacitance deck once more, 36 CPU s in all. The figures in
+`doc/library.rst` are those of the 8-core run unless they name another.
 
-| run | wall time of `.ci/run` | of which `make check` |
-|---|---|---|
-| 8 cores | 21 min 24 s | 20 min 42 s |
-| 2 cores | 43 min 10 s | 42 min 22 s |
+| part | figure | 8 cores | 2 cores |
+|---|---|---|---|
+| `.ci/run` | wall time | 13 min 23 s | 24 min 45 s |
+| `make check` | wall time | 12 min 46 s | 24 min 10 s |
+| block | synthesis (netlist copied) and floorplan, s | 0 | 0 |
+| block | placement, s | 0 | 0 |
+| block | clock tree, s | 4 | 4 |
+| block | global route, s | 8 | 21 |
+| block | detailed route, s | 14 | 26 |
+| block | fill, GDS merge and report, s | 6 | 5 |
+| block | total, s | 32 | 56 |
+| characteriser | otr_einvn_4, typ_1p20V_25C, CPU s | 82 | 65 |
+| characteriser | otr_einvn_4, slow_1p08V_125C, CPU s | 70 | 65 |
+| characteriser | otr_mux2_2, typ_1p20V_25C, CPU s | 123 | 110 |
+| characteriser | otr_mux2_2, slow_1p08V_125C, CPU s | 103 | 100 |
+| characteriser | otr_ebufn_8, typ_1p20V_25C, CPU s | 86 | 72 |
+| characteriser | otr_ebufn_8, slow_1p08V_125C, CPU s | 69 | 73 |
+| kit reference | sg13g2_einvn_4, typ_1p20V_25C, CPU s | 59 | 50 |
+| kit reference | sg13g2_einvn_4, slow_1p08V_125C, CPU s | 52 | 61 |
+| kit reference | sg13g2_mux2_2, typ_1p20V_25C, CPU s | 89 | 83 |
+| kit reference | sg13g2_mux2_2, slow_1p08V_125C, CPU s | 96 | 80 |
+| kit reference | sg13g2_ebufn_8, typ_1p20V_25C, CPU s | 67 | 72 |
+| kit reference | sg13g2_ebufn_8, slow_1p08V_125C, CPU s | 74 | 84 |
+| supply split | otr_einvn_4, typ_1p20V_25C, CPU s | 12.4 | 6.9 |
+| supply split | otr_einvn_4, slow_1p08V_125C, CPU s | 11.1 | 7.3 |
+| supply split | otr_mux2_2, typ_1p20V_25C, CPU s | 12.6 | 5.9 |
+| supply split | otr_mux2_2, slow_1p08V_125C, CPU s | 8.2 | 6.0 |
+| supply split | otr_ebufn_8, typ_1p20V_25C, CPU s | 15.1 | 12.5 |
+| supply split | otr_ebufn_8, slow_1p08V_125C, CPU s | 18.1 | 12.8 |
+| supply deck, apart | otr_einvn_4, typ_1p20V_25C, CPU s | 8.3 | not run |
+| Z-capacitance deck, apart | otr_einvn_4, typ_1p20V_25C, CPU s | 2.5 | not run |
+| supply deck, apart | otr_einvn_4, slow_1p08V_125C, CPU s | 9.2 | not run |
+| Z-capacitance deck, apart | otr_einvn_4, slow_1p08V_125C, CPU s | 3.8 | not run |
+| supply deck, apart | otr_mux2_2, typ_1p20V_25C, CPU s | 8.6 | not run |
+| supply deck, apart | otr_mux2_2, slow_1p08V_125C, CPU s | 7.6 | not run |
+| supply deck, apart | otr_ebufn_8, typ_1p20V_25C, CPU s | 19.0 | not run |
+| Z-capacitance deck, apart | otr_ebufn_8, typ_1p20V_25C, CPU s | 7.2 | not run |
+| supply deck, apart | otr_ebufn_8, slow_1p08V_125C, CPU s | 14.4 | not run |
+| Z-capacitance deck, apart | otr_ebufn_8, slow_1p08V_125C, CPU s | 5.1 | not run |
+
+## Pin-access sweep
 
 The pin-access sweep (`tests/access.tcl`, 56 placements of one cell in one
 orientation, one OpenROAD process each) in CPU seconds, before and after
@@ -280,38 +312,3 @@ LEF, and its old-LEF case still strands at_2_5 and at_2_6.
 | otr_ebufn_8 | MX | 255 | 109 |
 | all six | | 1017 | 436 |
 
-The characteriser's CPU seconds:
-
-| cell | corner | 8 cores | 2 cores |
-|---|---|---|---|
-| otr_einvn_4 | typ_1p20V_25C | 86 | 108 |
-| otr_einvn_4 | slow_1p08V_125C | 90 | 112 |
-| otr_mux2_2 | typ_1p20V_25C | 138 | 170 |
-| otr_mux2_2 | slow_1p08V_125C | 138 | 171 |
-| otr_ebufn_8 | typ_1p20V_25C | 99 | 122 |
-| otr_ebufn_8 | slow_1p08V_125C | 103 | 122 |
-| sg13g2_einvn_4 (kit reference) | typ_1p20V_25C | 71 | 70 |
-| sg13g2_einvn_4 (kit reference) | slow_1p08V_125C | 74 | 88 |
-| sg13g2_mux2_2 (kit reference) | typ_1p20V_25C | 119 | 127 |
-| sg13g2_mux2_2 (kit reference) | slow_1p08V_125C | 124 | 148 |
-| sg13g2_ebufn_8 (kit reference) | typ_1p20V_25C | 114 | 118 |
-| sg13g2_ebufn_8 (kit reference) | slow_1p08V_125C | 114 | 122 |
-
-The supply benches' CPU seconds, one ngspice thread each. The supply and
-Z-capacitance decks were run by `supply::run` of `char/supply.tcl` on the
-committed decks and the netlists of `signoff extract`, the way signoff runs
-them, on this machine on 2026-12-21 while other runs loaded it; signoff
-runs each deck once per corner in `make check`. The split column is the
-`split:` line that `make supply-split` printed in the same workspace, which
-runs each supply deck once more with the rails split. `tests/supply.test`
-runs otr_einvn_4's supply deck at typ_1p20V_25C, its split and every
-Z-capacitance deck once more, 36 CPU s in all.
-
-| cell | corner | supply deck | Z-capacitance deck | split |
-|---|---|---|---|---|
-| otr_einvn_4 | typ_1p20V_25C | 8.3 | 2.5 | 10.4 |
-| otr_einvn_4 | slow_1p08V_125C | 9.2 | 3.8 | 8.2 |
-| otr_mux2_2 | typ_1p20V_25C | 8.6 | | 10.2 |
-| otr_mux2_2 | slow_1p08V_125C | 7.6 | | 9.1 |
-| otr_ebufn_8 | typ_1p20V_25C | 19.0 | 7.2 | 16.4 |
-| otr_ebufn_8 | slow_1p08V_125C | 14.4 | 5.1 | 19.9 |
