@@ -27,11 +27,12 @@ SUPPLY := char/supply.tcl char/supply_cells.tcl
 TRISTATES := otr_einvn_4 otr_ebufn_8
 BENCHES := $(CELLS:otr_%=supply_%.sp) $(TRISTATES:otr_%=zcap_%.sp)
 SPLITS := $(foreach cell,$(CELLS),$(CORNERS:%=build/supply/$(cell).%.split))
+SWEEP := char/sweep.tcl char/sweep_cells.tcl char/sweep_run.tcl
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all fold layout gridcheck lib kitref compare check-compare block check test test-engine bench-engine venv signoff datasheets datasheets-check benches benches-check supply-split supply-doc supply-check clean
+.PHONY: all fold layout gridcheck lib kitref compare check-compare block check test test-engine bench-engine venv signoff datasheets datasheets-check benches benches-check supply-split supply-doc supply-check supply-sweep clean
 .DELETE_ON_ERROR:
 
 all: fold layout gridcheck lib $(VERILOG)
@@ -148,6 +149,20 @@ supply-check: supply-split
 	$(TCLSH) char/supply_doc.tcl build/doc/supply.rst
 	@cmp -s doc/supply.rst build/doc/supply.rst || { diff doc/supply.rst build/doc/supply.rst | head -20; \
 		echo "supply: doc/supply.rst differs from build/doc/supply.rst; run make supply-doc and commit it"; exit 1; }
+
+# OUTPUT-STAGE SWEEP
+# A study, not a gate, and not part of check: every point of
+# char/sweep_cells.tcl at both corners, one ngspice run at a time per point,
+# on the netlists of signoff extract. doc/supply_sweep.rst, which
+# doc/supply.rst includes, compares the drawn point with signoff's spec
+# values, so the sweep runs after signoff.
+supply-sweep:
+	$(MAKE) -j$(shell nproc) $(addprefix build/sweep/,$(addsuffix .txt,$(shell $(TCLSH) char/sweep_run.tcl --list)))
+	$(TCLSH) char/sweep_doc.tcl doc/supply_sweep.rst
+
+build/sweep/%.txt: $(NETLISTS) $(KITNETLISTS) $(SWEEP) $(SUPPLY) layout/template.tcl $(ENGINE)
+	@mkdir -p build/sweep
+	$(TCLSH) char/sweep_run.tcl $* $@
 
 # BLOCK
 # The bus-select block through OpenROAD-flow-scripts, run from $(FLOW_HOME)

@@ -21,3 +21,19 @@ proc rst::table {header rows} {
     lappend lines $rule
     return $lines
 }
+
+# Text filled to lines of at most width characters
+proc rst::wrap {text {width 78}} {
+    set lines {}
+    set line ""
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {$line ne "" && [string length "$line $word"] > $width} {
+            lappend lines $line
+            set line $word
+        } else {
+            set line [string trim "$line $word"]
+        }
+    }
+    if {$line ne ""} { lappend lines $line }
+    return [join $lines \n]
+}

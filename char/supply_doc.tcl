@@ -24,21 +24,6 @@ proc supply_doc::pair {ours kit} {
     return "[supply_doc::number $ours] / [supply_doc::number $kit]"
 }
 
-proc supply_doc::wrap {text {width 78}} {
-    set lines {}
-    set line ""
-    foreach word [regexp -all -inline {\S+} $text] {
-        if {$line ne "" && [string length "$line $word"] > $width} {
-            lappend lines $line
-            set line $word
-        } else {
-            set line [string trim "$line $word"]
-        }
-    }
-    if {$line ne ""} { lappend lines $line }
-    return [join $lines \n]
-}
-
 # SOURCES
 # The rows of values.csv for one spec row, by corner, in the order printed
 
@@ -318,12 +303,14 @@ proc supply_doc::write {root out} {
             lappend lines {*}[rst::table {Edge "Load (fF)" "VDD peak" "VSS peak" "VDD reverse" "VSS reverse" "VDD charge" "VSS charge"} $rows]
         }
     }
+    lappend lines "" ".. The sweep's tables are written by make supply-sweep, a study that CI does not run." \
+        "" ".. include:: supply_sweep.rst"
 
     set text {}
     foreach line $lines {
         if {[string length $line] > 78 && ![regexp {^[= ]+$|^\S+  |^\.\.} $line]} {
             set indent [expr {[string match "- *" $line] ? "  " : ""}]
-            set line [string map [list \n "\n$indent"] [supply_doc::wrap $line [expr {78 - [string length $indent]}]]]
+            set line [string map [list \n "\n$indent"] [rst::wrap $line [expr {78 - [string length $indent]}]]]
         }
         lappend text $line
     }

@@ -75,16 +75,16 @@ Area
      - Area ratio
      - Kit's Liberty area
    * - otr_einvn_4
-     - 6.72 x 3.78
+     - 7.20 x 3.78
      - sg13g2_einvn_4
      - 6.24 x 3.78
-     - 1.077
+     - 1.154
      - 23.59
    * - otr_mux2_2
-     - 5.28 x 3.78
+     - 5.76 x 3.78
      - sg13g2_mux2_2
      - 5.28 x 3.78
-     - 1.000
+     - 1.091
      - 19.96
    * - otr_ebufn_8
      - 7.20 x 7.56
@@ -107,123 +107,123 @@ otr_einvn_4 against sg13g2_einvn_4
      - sg13g2_einvn_4, kit's tables
    * - Delay A to Z (ps)
      - rise
-     - 260.9
+     - 275.7
      - 276.1
-     - 0.945
+     - 0.999
      - 278.6 *
    * - Delay A to Z (ps)
      - fall
-     - 183.3
+     - 211.2
      - 209.1
-     - 0.877
+     - 1.010
      - 214.8 *
    * - Delay TE_B to Z, enable (ps)
      - rise
-     - 261.2
+     - 251.6
      - 276.3
-     - 0.945
+     - 0.910
      - 276.6 *
    * - Delay TE_B to Z, enable (ps)
      - fall
-     - 252.8
+     - 325.8
      - 252.2
-     - 1.002
+     - 1.292
      - none
    * - Delay TE_B to Z, disable (ps)
      - rise
-     - 88.77
+     - 68.83
      - 76.87
-     - 1.155
+     - 0.895
      - 83.37 *
    * - Delay TE_B to Z, disable (ps)
      - fall
-     - 20.49
+     - 8.218
      - 23.25
-     - 0.881
+     - 0.353
      - none
    * - Slew A to Z (ps)
      - rise
-     - 302.0
+     - 311.4
      - 325.4
-     - 0.928
+     - 0.957
      - 311.3 *
    * - Slew A to Z (ps)
      - fall
-     - 186.2
+     - 210.2
      - 220.0
-     - 0.846
+     - 0.955
      - 207.3 *
    * - Slew TE_B to Z, enable (ps)
      - rise
-     - 301.8
+     - 304.1
      - 325.4
-     - 0.928
+     - 0.935
      - 310.9 *
    * - Slew TE_B to Z, enable (ps)
      - fall
-     - 186.8
+     - 214.1
      - 220.0
-     - 0.849
+     - 0.973
      - none
    * - Slew TE_B to Z, disable (ps)
      - rise
-     - 88.77
+     - 68.83
      - 76.87
-     - 1.155
+     - 0.895
      - 83.37 *
    * - Slew TE_B to Z, disable (ps)
      - fall
-     - 20.49
+     - 8.218
      - 23.25
-     - 0.881
+     - 0.353
      - none
    * - Energy A (fJ)
      - rise
-     - 20.22
+     - 26.41
      - 14.98
-     - 1.350
+     - 1.763
      - 7.153 *
    * - Energy A (fJ)
      - fall
-     - -1.247
+     - 6.915
      - -1.631
      - n/a
      - 7.164 *
    * - Energy A (fJ)
      - rise + fall
-     - 18.97
+     - 33.32
      - 13.35
-     - 1.422
+     - 2.497
      - 14.32 *
    * - Energy TE_B (fJ)
      - rise
-     - 34.97
+     - 24.52
      - 28.41
-     - 1.231
+     - 0.863
      - 15.26 *
    * - Energy TE_B (fJ)
      - fall
-     - 26.93
+     - 23.09
      - 21.03
-     - 1.281
+     - 1.098
      - 0.000
    * - Energy TE_B (fJ)
      - rise + fall
-     - 61.90
+     - 47.61
      - 49.45
-     - 1.252
+     - 0.963
      - 15.26 *
    * - Leakage, mean of states (pW)
      -
-     - 320.0
+     - 264.2
      - 287.8
-     - 1.112
+     - 0.918
      - 477.3
    * - Z capacitance, driver off (fF)
      -
-     - 14.98
+     - 8.618
      - 11.59
-     - 1.292
+     - 0.743
      - 11.78
 
 .. list-table:: slow_1p08V_125C, 0.0966 ns and 0.156 pF: lib/otr_slow_1p08V_125C.lib against build/kitref/kitref_slow_1p08V_125C.lib
@@ -237,123 +237,123 @@ otr_einvn_4 against sg13g2_einvn_4
      - sg13g2_einvn_4, kit's tables
    * - Delay A to Z (ps)
      - rise
-     - 393.4
+     - 417.6
      - 416.4
-     - 0.945
+     - 1.003
      - 414.5 *
    * - Delay A to Z (ps)
      - fall
-     - 280.6
+     - 330.0
      - 323.2
-     - 0.868
+     - 1.021
      - 319.9 *
    * - Delay TE_B to Z, enable (ps)
      - rise
-     - 394.5
+     - 378.8
      - 419.3
-     - 0.941
+     - 0.903
      - 416.9 *
    * - Delay TE_B to Z, enable (ps)
      - fall
-     - 387.7
+     - 505.0
      - 390.9
-     - 0.992
+     - 1.292
      - none
    * - Delay TE_B to Z, disable (ps)
      - rise
-     - 119.3
+     - 100.1
      - 105.2
-     - 1.133
+     - 0.951
      - 114.6 *
    * - Delay TE_B to Z, disable (ps)
      - fall
-     - 31.26
+     - 12.26
      - 35.09
-     - 0.891
+     - 0.349
      - none
    * - Slew A to Z (ps)
      - rise
-     - 468.8
+     - 482.3
      - 504.3
-     - 0.930
+     - 0.956
      - 484.2 *
    * - Slew A to Z (ps)
      - fall
-     - 306.7
+     - 343.7
      - 362.1
-     - 0.847
+     - 0.949
      - 334.1 *
    * - Slew TE_B to Z, enable (ps)
      - rise
-     - 468.7
+     - 472.3
      - 504.3
-     - 0.929
+     - 0.937
      - 483.9 *
    * - Slew TE_B to Z, enable (ps)
      - fall
-     - 307.5
+     - 348.8
      - 362.2
-     - 0.849
+     - 0.963
      - none
    * - Slew TE_B to Z, disable (ps)
      - rise
-     - 119.3
+     - 100.1
      - 105.2
-     - 1.133
+     - 0.951
      - 114.6 *
    * - Slew TE_B to Z, disable (ps)
      - fall
-     - 31.26
+     - 12.26
      - 35.09
-     - 0.891
+     - 0.349
      - none
    * - Energy A (fJ)
      - rise
-     - 16.30
+     - 20.91
      - 12.02
-     - 1.356
+     - 1.740
      - 5.858 *
    * - Energy A (fJ)
      - fall
-     - -0.567
+     - 5.932
      - -0.965
      - n/a
      - 5.819 *
    * - Energy A (fJ)
      - rise + fall
-     - 15.73
+     - 26.85
      - 11.05
-     - 1.423
+     - 2.429
      - 11.68 *
    * - Energy TE_B (fJ)
      - rise
-     - 27.45
+     - 19.85
      - 22.18
-     - 1.238
+     - 0.895
      - 11.45 *
    * - Energy TE_B (fJ)
      - fall
-     - 21.47
+     - 18.82
      - 16.65
-     - 1.290
+     - 1.130
      - 0.000
    * - Energy TE_B (fJ)
      - rise + fall
-     - 48.92
+     - 38.66
      - 38.82
-     - 1.260
+     - 0.996
      - 11.45 *
    * - Leakage, mean of states (pW)
      -
-     - 1181.8
+     - 1141.1
      - 1075.7
-     - 1.099
+     - 1.061
      - 1402.5
    * - Z capacitance, driver off (fF)
      -
-     - 15.01
+     - 8.826
      - 11.61
-     - 1.294
+     - 0.760
      - 11.11
 
 otr_mux2_2 against sg13g2_mux2_2
@@ -370,135 +370,135 @@ otr_mux2_2 against sg13g2_mux2_2
      - sg13g2_mux2_2, kit's tables
    * - Delay A0 to X (ps)
      - rise
-     - 248.3
+     - 262.7
      - 230.5
-     - 1.077
+     - 1.140
      - 250.0
    * - Delay A0 to X (ps)
      - fall
-     - 249.2
+     - 247.8
      - 254.5
-     - 0.979
+     - 0.974
      - 278.6
    * - Delay A1 to X (ps)
      - rise
-     - 247.3
+     - 261.7
      - 233.1
-     - 1.061
+     - 1.123
      - 249.4
    * - Delay A1 to X (ps)
      - fall
-     - 248.7
+     - 247.3
      - 258.6
-     - 0.962
+     - 0.956
      - 278.7
    * - Delay S to X (ps)
      - rise
-     - 285.2
+     - 299.5
      - 275.8
-     - 1.034
+     - 1.086
      - 282.9
    * - Delay S to X (ps)
      - fall
-     - 282.0
+     - 280.6
      - 298.1
-     - 0.946
+     - 0.941
      - 310.0
    * - Slew A0 to X (ps)
      - rise
-     - 148.3
+     - 167.1
      - 168.6
-     - 0.879
+     - 0.991
      - 170.5
    * - Slew A0 to X (ps)
      - fall
-     - 136.0
+     - 135.7
      - 140.5
-     - 0.968
+     - 0.966
      - 144.6
    * - Slew A1 to X (ps)
      - rise
-     - 148.2
+     - 167.1
      - 169.3
-     - 0.875
+     - 0.987
      - 171.0
    * - Slew A1 to X (ps)
      - fall
-     - 136.0
+     - 135.8
      - 140.9
-     - 0.965
+     - 0.963
      - 144.6
    * - Slew S to X (ps)
      - rise
-     - 148.1
+     - 167.3
      - 168.8
-     - 0.878
+     - 0.991
      - 170.3
    * - Slew S to X (ps)
      - fall
-     - 133.5
+     - 133.2
      - 138.3
-     - 0.965
+     - 0.963
      - 140.7
    * - Energy A0 (fJ)
      - rise
-     - 11.00
+     - 10.66
      - 9.130
-     - 1.205
+     - 1.168
      - 13.11
    * - Energy A0 (fJ)
      - fall
-     - 15.64
+     - 15.63
      - 14.45
      - 1.082
      - 13.03
    * - Energy A0 (fJ)
      - rise + fall
-     - 26.64
+     - 26.29
      - 23.58
-     - 1.130
+     - 1.115
      - 26.14
    * - Energy A1 (fJ)
      - rise
-     - 10.66
+     - 10.32
      - 8.073
-     - 1.320
+     - 1.278
      - 13.22
    * - Energy A1 (fJ)
      - fall
-     - 16.03
+     - 16.02
      - 15.88
-     - 1.010
+     - 1.009
      - 13.05
    * - Energy A1 (fJ)
      - rise + fall
-     - 26.68
+     - 26.33
      - 23.95
-     - 1.114
+     - 1.100
      - 26.27
    * - Energy S (fJ)
      - rise
-     - 20.26
+     - 19.91
      - 17.66
-     - 1.148
+     - 1.128
      - 13.58
    * - Energy S (fJ)
      - fall
-     - 15.48
+     - 15.46
      - 17.02
-     - 0.910
+     - 0.909
      - 13.26
    * - Energy S (fJ)
      - rise + fall
-     - 35.75
+     - 35.38
      - 34.68
-     - 1.031
+     - 1.020
      - 26.84
    * - Leakage, mean of states (pW)
      -
-     - 286.6
+     - 275.5
      - 282.5
-     - 1.015
+     - 0.975
      - 309.3
    * - X capacitance (fF)
      -
@@ -518,135 +518,135 @@ otr_mux2_2 against sg13g2_mux2_2
      - sg13g2_mux2_2, kit's tables
    * - Delay A0 to X (ps)
      - rise
-     - 378.9
+     - 401.8
      - 347.2
-     - 1.091
+     - 1.157
      - 371.4
    * - Delay A0 to X (ps)
      - fall
-     - 380.6
+     - 378.7
      - 389.0
-     - 0.978
+     - 0.973
      - 417.0
    * - Delay A1 to X (ps)
      - rise
-     - 377.1
+     - 400.0
      - 352.3
-     - 1.070
+     - 1.135
      - 371.0
    * - Delay A1 to X (ps)
      - fall
-     - 379.8
+     - 378.0
      - 396.2
-     - 0.959
+     - 0.954
      - 417.5
    * - Delay S to X (ps)
      - rise
-     - 439.3
+     - 462.1
      - 420.2
-     - 1.046
+     - 1.100
      - 428.9
    * - Delay S to X (ps)
      - fall
-     - 433.4
+     - 431.5
      - 458.8
-     - 0.945
+     - 0.941
      - 474.3
    * - Slew A0 to X (ps)
      - rise
-     - 229.8
+     - 259.8
      - 261.4
-     - 0.879
+     - 0.994
      - 264.1
    * - Slew A0 to X (ps)
      - fall
-     - 221.6
+     - 221.3
      - 228.6
-     - 0.970
+     - 0.968
      - 233.9
    * - Slew A1 to X (ps)
      - rise
-     - 229.7
+     - 259.7
      - 261.8
-     - 0.877
+     - 0.992
      - 264.1
    * - Slew A1 to X (ps)
      - fall
-     - 221.6
+     - 221.1
      - 228.7
-     - 0.969
+     - 0.967
      - 234.1
    * - Slew S to X (ps)
      - rise
-     - 229.6
+     - 259.7
      - 261.3
-     - 0.879
+     - 0.994
      - 264.2
    * - Slew S to X (ps)
      - fall
-     - 218.1
+     - 217.7
      - 225.2
-     - 0.969
+     - 0.967
      - 228.9
    * - Energy A0 (fJ)
      - rise
-     - 8.563
+     - 8.359
      - 7.457
-     - 1.148
+     - 1.121
      - 9.706
    * - Energy A0 (fJ)
      - fall
-     - 12.55
+     - 12.53
      - 11.62
-     - 1.080
+     - 1.078
      - 10.26
    * - Energy A0 (fJ)
      - rise + fall
-     - 21.11
+     - 20.89
      - 19.08
-     - 1.107
+     - 1.095
      - 19.96
    * - Energy A1 (fJ)
      - rise
-     - 8.301
+     - 8.096
      - 6.614
-     - 1.255
+     - 1.224
      - 9.827
    * - Energy A1 (fJ)
      - fall
-     - 12.85
+     - 12.83
      - 12.79
-     - 1.004
+     - 1.003
      - 10.22
    * - Energy A1 (fJ)
      - rise + fall
-     - 21.15
+     - 20.92
      - 19.41
-     - 1.090
+     - 1.078
      - 20.05
    * - Energy S (fJ)
      - rise
-     - 15.86
+     - 15.62
      - 14.11
-     - 1.124
+     - 1.106
      - 10.98
    * - Energy S (fJ)
      - fall
-     - 12.44
+     - 12.42
      - 13.76
-     - 0.904
+     - 0.902
      - 11.02
    * - Energy S (fJ)
      - rise + fall
-     - 28.31
+     - 28.04
      - 27.88
-     - 1.015
+     - 1.006
      - 21.99
    * - Leakage, mean of states (pW)
      -
-     - 1450.1
+     - 1370.8
      - 1347.3
-     - 1.076
+     - 1.017
      - 1363.3
    * - X capacitance (fF)
      -

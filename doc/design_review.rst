@@ -23,9 +23,9 @@ say so too.
      - serious
      - Sn + Sp <= 9 tracks, gate contacts drawn by the template with
        0.315 x 0.30 um Metal1 pads, p-to-n straps on Metal2.
-     - ``signoff run`` drc and lvs of otr_einvn_4, whose slots 2, 5, 6, 9
-       and 10 hold a TE_B leg over a TE leg, and of otr_mux2_2, whose slot 6
-       holds S over Sb and slot 9 Sb over S; template tests ``sizes-*`` and
+     - ``signoff run`` drc and lvs of otr_einvn_4, whose slots 4, 5, 8, 9
+       and 12 hold a TE_B leg over a TE leg, and of otr_mux2_2, whose slot 7
+       holds S over Sb and slot 10 Sb over S; template tests ``sizes-*`` and
        ``pads-3``.
    * - R2
      - A 3-track leg at t = 0.185 um is an odd number of 5 nm units and is
@@ -346,11 +346,17 @@ Reviews of the changes of 2026-12-20 and 2026-12-21
      - A stagger is built only with a delay that is quiet at the peak
        instant, qualified at the slow corner and both loads in whole tracks.
        Otherwise the VSS row is a listed miss.
-     - The sweeps of the cells' redesign in the release-3 work, on extracted
-       netlists in whole tracks. Today the supply rows and the
-       Z-capacitance rows ``zcap_einvn_4`` and ``zcap_ebufn_8``
-       (``benches/zcap_NAME.sp``) measure the built cells, and their misses
-       stand on ``signoff/pending``.
+     - ``make supply-sweep`` (document *Supply current*, Output-stage
+       sweep) compares, on the extracted otr_einvn_4 and otr_mux2_2 at both
+       corners and both loads, late legs behind a transmission gate and
+       behind an n pass device, both on gates charged from outside the
+       cell's VSS, and a second enable inverter for late enable legs. On
+       otr_einvn_4 the transmission gate lowers the VSS peak ratio from
+       1.076 to 1.034 (8 tracks, typ) at two more slots, the pass device
+       holds VSS and misses the fall row (1.038), and the second inverter
+       raises VSS to 1.166. No option holds the VSS row beside the slew
+       rows, so both VSS rows stand on ``signoff/pending`` with the product
+       that bounds them. otr_ebufn_8 comes with its own redesign.
    * - R26
      - Today's stack order holds otr_einvn_4 and otr_ebufn_8 at 1.29 and
        1.20 of the kit's Z capacitance, over their rows. The other order
@@ -362,10 +368,14 @@ Reviews of the changes of 2026-12-20 and 2026-12-21
        the chosen order on extracted netlists. Where rows conflict the slew
        rows hold, then the supply rows, then the Z-capacitance rows, and
        each miss is listed.
-     - The stack-order sweeps of the cells' redesign in the release-3 work,
-       on extracted netlists in whole tracks. Today ``zcap_einvn_4``,
-       ``zcap_ebufn_8`` and the supply rows measure the built cells in
-       today's order, and their misses stand on ``signoff/pending``.
+     - The output-stage sweep runs otr_einvn_4 in three orders on its
+       extracted wiring. Enable devices at Z in both stacks hold every row
+       but VSS (Z capacitance 0.74 of the kit's, VSS x fall 1.027), the p
+       stack alone 1.24 and 1.092, data devices at Z 1.29 and 1.062, so
+       the cell takes both. ``tests/sweep.test`` ``order-1`` and
+       ``order-2`` hold the order in the schematic, and ``zcap_einvn_4``
+       passes. otr_ebufn_8 comes with its own redesign, and
+       ``zcap_ebufn_8`` stays on ``signoff/pending``.
    * - R27
      - No point of the scaling sweep meets all four ratios of otr_ebufn_8.
        The best whole-track point (enable inverter 2 / 2 tracks, predriver
@@ -387,10 +397,10 @@ Reviews of the changes of 2026-12-20 and 2026-12-21
      - medium
      - Only whole-track points on real leg sets are quoted, and the sweeps
        are held to them.
-     - The sweeps of the cells' redesign in the release-3 work, which run on
-       extracted netlists in whole tracks only. Today the supply rows and
-       ``zcap_einvn_4`` and ``zcap_ebufn_8`` measure the built cells, and
-       their misses stand on ``signoff/pending``.
+     - The output-stage sweep takes widths in whole tracks and simulates the
+       legs that the folding engine folds them into, with the engine's slot
+       count. otr_einvn_4 meets its VDD row with the enable inverter's p at
+       2 tracks (0.989) and otr_mux2_2 with a 13-track output p (0.986).
    * - R29
      - On otr_einvn_4's enable edge (TE_B falling, Z falling) A is steady,
        so its VSS peak (1.145 at typ) stays whatever the data legs do, and
@@ -401,10 +411,12 @@ Reviews of the changes of 2026-12-20 and 2026-12-21
      - Each edge whose peak a stagger must lower gets its own delayed path.
        The timing is corrected, and the delay cost of the stack order is
        given as up to 10 % (otr_einvn_4, slow, falling).
-     - The sweeps of the cells' redesign in the release-3 work, on extracted
-       netlists in whole tracks, edge by edge. Today the supply rows and
-       ``zcap_einvn_4`` and ``zcap_ebufn_8`` measure the built cells, and
-       their misses stand on ``signoff/pending``.
+     - The sweep's second enable inverter is the delayed path of the enable
+       edge; on otr_einvn_4 it raised the VSS peak ratio to 1.166 (typ).
+       With enable devices at Z the drawn otr_einvn_4 peaks on A rising, and
+       its A to Z delay is 1.006 (typ) and 1.020 (slow) of the kit's, against
+       0.943 in release 2's order. otr_ebufn_8's edges come with its
+       redesign.
    * - R30
      - The block ends detailed route with Metal2 spacing markers, which the
        route step does not fail on, so every recipe exits 0, the other cells

@@ -117,7 +117,7 @@ so a neighbour's wiring can run on a track right at the shared edge. With
 the X strap of otr_mux2_2 and the TE strap of otr_einvn_4 0.155 um inside
 the left edge, the block's detailed route ended with two Metal2 spacing
 markers after 64 passes. Both straps now sit on vias 0.31 um from the edge,
-and the p bus of otr_einvn_4 ends 0.245 um from the right edge.
+and the p bus of otr_einvn_4 ends 0.215 um from the right edge.
 ``tests/lef.test`` holds every LEF to both rules.
 
 A pin is also written on its top layer only, with its lower layers as OBS
@@ -140,7 +140,8 @@ every shape of an instance, and otr_mux2_2 had 21 poly OBS shapes and 5 to 11
 poly shapes per input pin. Without them one orientation of the sweep takes
 52 CPU s for otr_einvn_4, 57 s for otr_mux2_2 and 109 s for otr_ebufn_8,
 against 150, 107 and 252 s before (README, Pin-access sweep), with the same placements
-stranded, none. Magic also writes ``NOWIREEXTENSIONATPIN``, which OpenROAD
+stranded, none. The redesigned otr_einvn_4 and otr_mux2_2 of release 3 take
+62 to 66 s and 64 to 74 s, with none stranded. Magic also writes ``NOWIREEXTENSIONATPIN``, which OpenROAD
 warns about once per cell in every step since LEF 5.6, so the template drops
 that line. Magic already writes each layer's OBS as merged rectangles.
 ``tests/lef.test`` reads every committed LEF in OpenROAD and fails on any
@@ -394,18 +395,22 @@ Cells
      - Leg sizes per row
      - Notes
    * - otr_einvn_4
-     - 12
+     - 13
      - 4 / 5
-     - n 4, p 5
-     - Slots 2, 5, 6, 9 and 10 hold TE_B over TE. The A device has six p
-       legs against five n legs, so slot 12 holds a p leg alone.
+     - n 4, p 2 and 5
+     - Slot 1 holds the enable inverter, whose 2-track p leg has a strip of
+       its own, so slot 2 is empty in both rows. Slots 4, 5, 8, 9 and 12
+       hold TE_B over TE, and slot 13 a p leg alone. Both stacks have the
+       enable device at Z. Z crosses the rows on Metal2 beside slot 13.
    * - otr_mux2_2
-     - 9
+     - 10
      - 3 / 6
-     - n 3, p 5 and 6
-     - Slots 6 and 9 hold S over Sb and Sb over S. Slot 5 is a break between
-       the output strips and the 6-track p stack, and Sb crosses the rows
-       there on Metal1.
+     - n 3, p 3, 5 and 6
+     - The output p device is 5 + 5 + 3 tracks, and its 3-track leg has a
+       strip of its own in slot 1, so slot 1 of the n row and slot 2 of the p
+       row are empty. Slots 7 and 10 hold S over Sb and Sb over S. Slot 6 is
+       a break between the output strips and the 6-track p stack, and Sb
+       crosses the rows there on Metal1.
    * - otr_ebufn_8
      - 13
      - 4 / 5 in each half
@@ -414,15 +419,49 @@ Cells
        tracks in slots 4 to 11, with an empty slot of both p rows on each
        side. nb holds 13 legs and nt 11, pb 3 and pt 1.
 
-Output stages are at least as wide as the kit's for the same drive, rounded up
-to whole tracks. The locked spec rows ``slew_*`` hold each cell's loaded
-output slew at 39 fF per unit of drive at or below its kit reference's on both
-edges. At the kit's widths otr_einvn_4 missed its rise row by 0.5 % and
-otr_mux2_2 its fall row by 0.1 %, so we gave the A device of otr_einvn_4 a
-sixth p leg and the p stacks of otr_mux2_2 6-track legs. otr_ebufn_8 has
-52 tracks (9.36 um) in each output p device, the first width above the kit's
-8.96 um that folds into four equal merged legs, and 40 tracks (7.20 um) in
-each n device, half in each n row. The ratios of the
+Output stages take the least whole-track widths that hold their slew rows,
+and the other devices are sized from where the supply peak comes from. The
+locked spec rows ``slew_*`` hold each cell's loaded output slew at 39 fF per
+unit of drive at or below its kit reference's on both edges. The widths of
+otr_einvn_4 and otr_mux2_2 come from the output-stage sweep (document
+*Supply current*, Output-stage sweep), on the extracted cells in whole tracks:
+
+* otr_einvn_4 has its enable devices at Z in both stacks, which takes its Z
+  capacitance with the driver off from 1.29 to 0.74 (typ) and 0.76 (slow) of
+  the kit's. The p
+  device at Z has 30 tracks (six legs) and the p data device 25: with 25 and
+  25 the rise row misses (1.035). The enable inverter's p is 2 tracks, the
+  least leg, which holds the VDD row (0.989 at typ). At 3 and 4 tracks the
+  inverter charging the n enable gates at the instant of the stack's peak
+  leaves the row at 1.040 and 1.079, and at 5 tracks, where it shared the
+  stack's strip in release 2, the row stood at 1.146 in that release's run. The n devices stay
+  at 20 tracks each. The n enable device at 18 tracks holds the fall row
+  by 0.1 % in the sweep, less than the 0.13 % by which the sweep's fall
+  slew reads below signoff's, and at 16 it misses. No n width holds both the
+  fall row and the VSS row (VSS x fall 1.027 at typ), and no shaping option
+  holds the VSS row with the slew rows in 13 slots. The 2-track leg needs a
+  strip and a break of its own, so the cell is 13 slots, 15 sites (7.20 um)
+  against the kit's 13 sites and release 2's 14. The same weak p turns the
+  n enable devices on later, so TE_B to Z with Z falling takes 326 ps
+  against the kit's 252 ps at the middle table point at typ (1.29; document
+  *Comparison with the kit*), where release 2 took 253 ps; A to Z is within
+  1 % of the kit's.
+* otr_mux2_2 has a 13-track output p device (5 + 5 + 3), which holds the
+  VDD row (0.986) and the rise row (0.993 at slow). At 14 tracks the VDD row
+  stands at 1.045, and at 12 the rise row at 1.067. The 3-track leg takes a
+  strip of its own, so the cell is 10 slots, 12 sites (5.76 um) against the
+  kit's 11. A first stage n of 2 tracks, which met the VDD row with the
+  old 15-track output p, misses the rise row with this one (1.047 at slow)
+  and is 20 % slower from A0 to X than the drawn cell. The sweep also finds a first stage p of
+  5 tracks, which folds into 9 slots (the kit's width), holds the same rows
+  and brings the VSS row from 1.044 to 1.008, with the fall row at 0.994.
+  Its slot order crosses S, Sb, xb and X between the rows in ways the
+  release-2 routing does not cover, and it is not drawn yet; it stands on
+  ``signoff/pending`` with the VSS row.
+
+otr_ebufn_8 has 52 tracks (9.36 um) in each output p device, the first width
+above the kit's 8.96 um that folds into four equal merged legs, and 40 tracks
+(7.20 um) in each n device, half in each n row. The ratios of the
 ``signoff run`` in the 8-core CI run named in the README, worst corner, are
 below.
 
@@ -433,11 +472,11 @@ below.
      - Rise slew over the kit's
      - Fall slew over the kit's
    * - otr_einvn_4
-     - 0.930
-     - 0.847
+     - 0.957
+     - 0.955
    * - otr_mux2_2
-     - 0.878
-     - 0.970
+     - 0.993
+     - 0.968
    * - otr_ebufn_8
      - 0.991
      - 0.861
@@ -445,23 +484,21 @@ below.
 Output capacitance of the tri-state cell
 ----------------------------------------
 
-With its driver off, Z of otr_einvn_4 loads the bus with 15.0 fF (charge over
-swing, A low, which is the larger state). sg13g2_einvn_4 states 11.8 fF. With A
-low the p A legs are on and join the stack node pmid to Z, so pmid's wiring
-counts too. We moved the TE_B strap from just under the pmid bus to just
-above the A via pads at U, which took 0.4 fF off (15.4 fF before).
+With its driver off, Z of otr_einvn_4 loads the bus with 8.62 fF (charge over
+swing, typical corner, A low; A high gives 8.61 fF). sg13g2_einvn_4 states
+11.8 fF, and the bench of the spec row zcap_einvn_4 measures the kit cell's
+own extracted layout at 11.6 fF, so the row stands at 0.74 (typ) and 0.76
+(slow). In release 2 the figure was 15.0 fF: the data devices sat at Z, and
+with A low the p A legs joined the stack node pmid, with its wiring, to Z.
+Both stacks now have their enable devices at Z, which are off with the
+driver off whatever A does, so Z sees their drains and no stack node, and
+the state of A no longer matters.
 
 Test ``zcap-wiring-1`` removes every wire capacitor of Z from the extracted
-netlist, which leaves 12.1 fF with A low and 10.3 fF with A high, so wiring is
-2.9 fF and the devices are the rest. Our output devices are 3.60 um n and
-5.40 um p against the kit's 2.96 um and 4.48 um, because of the slew rows, and
-the kit's 11.8 fF scaled by that width is 14.3 fF. The Z columns are already
-shared by two legs each, and the two Metal1 bars that join them cannot move to
-the outer contact rows, which carry the stack nodes to their Metal2 buses. We
-found no further layout change that lowers the figure without changing the
-stack order. The bench of the spec row zcap_einvn_4 measures the kit cell's
-own extracted layout at 11.6 fF, so the row stands at 1.29 on the pending
-list (document *Supply current*, Z capacitance).
+netlist, which leaves 5.08 fF in both states of A, so wiring is 3.5 fF and
+the devices are the rest. The wiring share grew from 2.9 fF, because Z now
+runs on Metal1 bars across both rows to slot 13 and crosses between the rows
+on Metal2 there.
 
 Characterisation
 ----------------

@@ -22,22 +22,22 @@ Cell peaks
 ===========  ===============  =========  ====  =========  ========  =====  ============  ============
 Cell         Corner           Load (fF)  Rail  Ours (uA)  Kit (uA)  Ratio  Our edge      Kit edge
 ===========  ===============  =========  ====  =========  ========  =====  ============  ============
-otr_einvn_4  typ_1p20V_25C    40         VDD   610        539       1.131  te_b_fall_z1  te_b_fall_z1
-otr_einvn_4  typ_1p20V_25C    40         VSS   681        579       1.175  a_rise        a_rise
-otr_einvn_4  typ_1p20V_25C    156        VDD   638        557       1.146  te_b_fall_z1  te_b_fall_z1
-otr_einvn_4  typ_1p20V_25C    156        VSS   746        616       1.211  a_rise        a_rise
-otr_einvn_4  slow_1p08V_125C  40         VDD   380        360       1.056  te_b_fall_z1  te_b_fall_z1
-otr_einvn_4  slow_1p08V_125C  40         VSS   393        329       1.193  a_rise        a_rise
-otr_einvn_4  slow_1p08V_125C  156        VDD   390        367       1.061  te_b_fall_z1  te_b_fall_z1
-otr_einvn_4  slow_1p08V_125C  156        VSS   415        340       1.219  a_rise        a_rise
-otr_mux2_2   typ_1p20V_25C    20         VDD   322        328       0.981  a0_rise       s_fall_10
-otr_mux2_2   typ_1p20V_25C    20         VSS   319        314       1.014  a1_fall       s_rise_10
-otr_mux2_2   typ_1p20V_25C    78         VDD   459        414       1.107  s_fall_10     a0_rise
-otr_mux2_2   typ_1p20V_25C    78         VSS   477        458       1.042  s_rise_10     s_fall_01
-otr_mux2_2   slow_1p08V_125C  20         VDD   182        186       0.975  s_fall_10     a0_rise
-otr_mux2_2   slow_1p08V_125C  20         VSS   178        176       1.014  s_rise_10     s_rise_10
-otr_mux2_2   slow_1p08V_125C  78         VDD   262        237       1.105  s_rise_01     s_fall_10
-otr_mux2_2   slow_1p08V_125C  78         VSS   261        251       1.039  s_rise_10     s_fall_01
+otr_einvn_4  typ_1p20V_25C    40         VDD   519        539       0.962  te_b_fall_z1  te_b_fall_z1
+otr_einvn_4  typ_1p20V_25C    40         VSS   565        579       0.975  a_rise        a_rise
+otr_einvn_4  typ_1p20V_25C    156        VDD   551        557       0.989  te_b_fall_z1  te_b_fall_z1
+otr_einvn_4  typ_1p20V_25C    156        VSS   662        616       1.076  a_rise        a_rise
+otr_einvn_4  slow_1p08V_125C  40         VDD   310        360       0.861  te_b_fall_z1  te_b_fall_z1
+otr_einvn_4  slow_1p08V_125C  40         VSS   322        329       0.979  a_rise        a_rise
+otr_einvn_4  slow_1p08V_125C  156        VDD   322        367       0.876  te_b_fall_z1  te_b_fall_z1
+otr_einvn_4  slow_1p08V_125C  156        VSS   354        340       1.040  a_rise        a_rise
+otr_mux2_2   typ_1p20V_25C    20         VDD   297        328       0.906  s_fall_10     s_fall_10
+otr_mux2_2   typ_1p20V_25C    20         VSS   320        314       1.019  s_rise_10     s_rise_10
+otr_mux2_2   typ_1p20V_25C    78         VDD   409        414       0.986  s_fall_10     a0_rise
+otr_mux2_2   typ_1p20V_25C    78         VSS   478        458       1.044  a1_fall       s_fall_01
+otr_mux2_2   slow_1p08V_125C  20         VDD   168        186       0.900  a0_rise       a0_rise
+otr_mux2_2   slow_1p08V_125C  20         VSS   179        176       1.017  s_rise_10     s_rise_10
+otr_mux2_2   slow_1p08V_125C  78         VDD   233        237       0.984  s_fall_10     s_fall_10
+otr_mux2_2   slow_1p08V_125C  78         VSS   261        251       1.041  s_rise_10     s_fall_01
 otr_ebufn_8  typ_1p20V_25C    80         VDD   1112       1000      1.112  te_b_fall_z1  te_b_fall_z1
 otr_ebufn_8  typ_1p20V_25C    80         VSS   1090       972       1.121  te_b_fall_z0  te_b_fall_z0
 otr_ebufn_8  typ_1p20V_25C    312        VDD   1193       1067      1.118  te_b_fall_z1  te_b_fall_z1
@@ -54,17 +54,11 @@ of each cell below.
 Misses
 ------
 
-- otr_einvn_4, VDD: 1.146 at typ_1p20V_25C and 39 fF per unit of drive (638
-  against 557 uA). The output stack draws 55.0 uA more than the kit's at the
+- otr_einvn_4, VSS: 1.076 at typ_1p20V_25C and 39 fF per unit of drive (662
+  against 616 uA). The output stack draws 51.6 uA more than the kit's at the
   instant of each cell's peak.
-- otr_einvn_4, VSS: 1.219 at slow_1p08V_125C and 39 fF per unit of drive
-  (415 against 340 uA). The output stack draws 75.0 uA more than the kit's at
-  the instant of each cell's peak.
-- otr_mux2_2, VDD: 1.107 at typ_1p20V_25C and 39 fF per unit of drive (459
-  against 414 uA). The output stage draws 44.1 uA more than the kit's at the
-  instant of each cell's peak.
-- otr_mux2_2, VSS: 1.042 at typ_1p20V_25C and 39 fF per unit of drive (477
-  against 458 uA). The output stage draws 19.5 uA more than the kit's at the
+- otr_mux2_2, VSS: 1.044 at typ_1p20V_25C and 39 fF per unit of drive (478
+  against 458 uA). The output stage draws 20.4 uA more than the kit's at the
   instant of each cell's peak.
 - otr_ebufn_8, VDD: 1.134 at slow_1p08V_125C and 39 fF per unit of drive
   (723 against 637 uA). The enable inverter draws 76.3 uA more than the kit's
@@ -84,8 +78,8 @@ capacitance. The larger of the four is kept, as the characteriser does
 ===========  ===============  =========  ========  =====
 Cell         Corner           Ours (fF)  Kit (fF)  Ratio
 ===========  ===============  =========  ========  =====
-otr_einvn_4  typ_1p20V_25C    15.0       11.6      1.292
-otr_einvn_4  slow_1p08V_125C  15.1       11.7      1.292
+otr_einvn_4  typ_1p20V_25C    8.64       11.6      0.743
+otr_einvn_4  slow_1p08V_125C  8.85       11.7      0.759
 otr_ebufn_8  typ_1p20V_25C    26.7       22.2      1.202
 otr_ebufn_8  slow_1p08V_125C  26.8       22.3      1.203
 ===========  ===============  =========  ========  =====
@@ -104,32 +98,32 @@ differ. Figures are ours / the kit's, in uA.
 
 otr_einvn_4 against sg13g2_einvn_4:
 
-===============  =========  ====  ===========================  ==================  =========  ===============  ============  ==============
+===============  =========  ====  ===========================  ==================  =========  ===============  ============  =============
 Corner           Load (fF)  Rail  Edges                        Time                Total      Enable inverter  Output stack  Wiring
-===============  =========  ====  ===========================  ==================  =========  ===============  ============  ==============
-typ_1p20V_25C    40         VDD   te_b_fall_z1 / te_b_fall_z1  21.661 / 21.654 ns  610 / 539  139 / 116        475 / 425     -3.77 / -2.33
-typ_1p20V_25C    40         VSS   a_rise / a_rise              0.661 / 0.661 ns    681 / 579  -0.070 / -0.002  682 / 575     -1.18 / 4.02
-typ_1p20V_25C    156        VDD   te_b_fall_z1 / te_b_fall_z1  21.661 / 21.654 ns  638 / 557  142 / 116        498 / 443     -1.34 / -1.98
-typ_1p20V_25C    156        VSS   a_rise / a_rise              0.661 / 0.661 ns    746 / 616  -0.003 / 0.016   742 / 611     3.72 / 4.88
-slow_1p08V_125C  40         VDD   te_b_fall_z1 / te_b_fall_z1  21.661 / 21.661 ns  380 / 360  96.9 / 98.2      285 / 264     -2.31 / -2.00
-slow_1p08V_125C  40         VSS   a_rise / a_rise              0.661 / 0.661 ns    393 / 329  -0.033 / 0.022   391 / 325     1.49 / 4.12
-slow_1p08V_125C  156        VDD   te_b_fall_z1 / te_b_fall_z1  21.661 / 21.661 ns  390 / 367  97.6 / 98.3      293 / 271     -0.892 / -1.85
-slow_1p08V_125C  156        VSS   a_rise / a_rise              0.661 / 0.661 ns    415 / 340  0.016 / 0.029    411 / 336     4.08 / 4.46
-===============  =========  ====  ===========================  ==================  =========  ===============  ============  ==============
+===============  =========  ====  ===========================  ==================  =========  ===============  ============  =============
+typ_1p20V_25C    40         VDD   te_b_fall_z1 / te_b_fall_z1  21.661 / 21.654 ns  519 / 539  69.8 / 116       448 / 425     1.40 / -2.33
+typ_1p20V_25C    40         VSS   a_rise / a_rise              0.661 / 0.661 ns    565 / 579  0.019 / -0.002   569 / 575     -4.23 / 4.02
+typ_1p20V_25C    156        VDD   te_b_fall_z1 / te_b_fall_z1  21.661 / 21.654 ns  551 / 557  72.3 / 116       474 / 443     4.56 / -1.98
+typ_1p20V_25C    156        VSS   a_rise / a_rise              0.661 / 0.661 ns    662 / 616  0.217 / 0.016    662 / 611     -0.063 / 4.88
+slow_1p08V_125C  40         VDD   te_b_fall_z1 / te_b_fall_z1  21.661 / 21.661 ns  310 / 360  42.0 / 98.2      264 / 264     3.49 / -2.00
+slow_1p08V_125C  40         VSS   a_rise / a_rise              0.661 / 0.661 ns    322 / 329  0.107 / 0.022    324 / 325     -1.59 / 4.12
+slow_1p08V_125C  156        VDD   te_b_fall_z1 / te_b_fall_z1  21.661 / 21.661 ns  322 / 367  42.7 / 98.3      274 / 271     5.21 / -1.85
+slow_1p08V_125C  156        VSS   a_rise / a_rise              0.661 / 0.661 ns    354 / 340  0.287 / 0.029    353 / 336     0.932 / 4.46
+===============  =========  ====  ===========================  ==================  =========  ===============  ============  =============
 
 otr_mux2_2 against sg13g2_mux2_2:
 
 ===============  =========  ====  =====================  ==================  =========  =============  ============  ===============  ===============
 Corner           Load (fF)  Rail  Edges                  Time                Total      First stage    Output stage  Select inverter  Wiring
 ===============  =========  ====  =====================  ==================  =========  =============  ============  ===============  ===============
-typ_1p20V_25C    20         VDD   a0_rise / s_fall_10    0.752 / 12.761 ns   322 / 328  1.29 / 1.47    321 / 328     0.987 / 3.55     -1.97 / -5.41
-typ_1p20V_25C    20         VSS   a1_fall / s_rise_10    9.757 / 3.806 ns    319 / 314  0.650 / 1.00   321 / 313     0.624 / 1.66     -3.23 / -1.85
-typ_1p20V_25C    78         VDD   s_fall_10 / a0_rise    12.820 / 0.742 ns   459 / 414  0.554 / 0.586  458 / 414     0.514 / 1.41     -0.878 / -2.02
-typ_1p20V_25C    78         VSS   s_rise_10 / s_fall_01  3.835 / 24.806 ns   477 / 458  0.252 / 0.322  478 / 458     0.293 / 0.013    -1.44 / -0.885
-slow_1p08V_125C  20         VDD   s_fall_10 / a0_rise    12.899 / 0.781 ns   182 / 186  0.768 / 0.920  182 / 187     0.512 / 1.81     -1.17 / -3.08
-slow_1p08V_125C  20         VSS   s_rise_10 / s_rise_10  3.899 / 3.918 ns    178 / 176  0.438 / 0.747  179 / 175     0.385 / 0.967    -1.73 / -0.986
-slow_1p08V_125C  78         VDD   s_rise_01 / s_fall_10  21.894 / 12.889 ns  262 / 237  0.348 / 0.432  262 / 237     0.002 / 0.769    -0.513 / -1.14
-slow_1p08V_125C  78         VSS   s_rise_10 / s_fall_01  3.967 / 24.913 ns   261 / 251  0.197 / 0.194  261 / 251     0.175 / -0.004   -0.748 / -0.484
+typ_1p20V_25C    20         VDD   s_fall_10 / s_fall_10  12.791 / 12.761 ns  297 / 328  1.20 / 1.47    298 / 328     0.927 / 3.55     -3.03 / -5.41
+typ_1p20V_25C    20         VSS   s_rise_10 / s_rise_10  3.791 / 3.806 ns    320 / 314  0.686 / 1.00   322 / 313     0.669 / 1.66     -3.39 / -1.85
+typ_1p20V_25C    78         VDD   s_fall_10 / a0_rise    12.820 / 0.742 ns   409 / 414  0.543 / 0.586  409 / 414     0.514 / 1.41     -1.22 / -2.02
+typ_1p20V_25C    78         VSS   a1_fall / s_fall_01    9.796 / 24.806 ns   478 / 458  0.289 / 0.322  479 / 458     0.303 / 0.013    -1.52 / -0.885
+slow_1p08V_125C  20         VDD   a0_rise / a0_rise      0.845 / 0.781 ns    168 / 186  0.706 / 0.920  168 / 187     0.444 / 1.81     -1.76 / -3.08
+slow_1p08V_125C  20         VSS   s_rise_10 / s_rise_10  3.899 / 3.918 ns    179 / 176  0.432 / 0.747  180 / 175     0.362 / 0.967    -1.87 / -0.986
+slow_1p08V_125C  78         VDD   s_fall_10 / s_fall_10  12.957 / 12.889 ns  233 / 237  0.275 / 0.432  233 / 237     0.241 / 0.769    -0.755 / -1.14
+slow_1p08V_125C  78         VSS   s_rise_10 / s_fall_01  3.957 / 24.913 ns   261 / 251  0.217 / 0.194  262 / 251     0.203 / -0.004   -0.756 / -0.484
 ===============  =========  ====  =====================  ==================  =========  =============  ============  ===============  ===============
 
 otr_ebufn_8 against sg13g2_ebufn_8:
@@ -170,41 +164,41 @@ te_b_fall_z1  TE_B falls, Z rises
 
 At typ_1p20V_25C:
 
-============  =========  ===========  ===========  =============  =============  =============  =============
-Edge          Load (fF)  VDD peak     VSS peak     VDD reverse    VSS reverse    VDD charge     VSS charge
-============  =========  ===========  ===========  =============  =============  =============  =============
-a_rise        40         30.6 / 15.9  681 / 579    47.6 / 34.7    0.056 / 0.037  -2.03 / -2.17  65.1 / 60.4
-a_rise        156        11.6 / 5.04  746 / 616    32.8 / 23.0    0.018 / 0.012  -1.06 / -1.39  205 / 200
-a_fall        40         452 / 418    19.2 / 9.82  0.028 / 0.026  49.7 / 38.2    64.2 / 60.0    -2.91 / -2.59
-a_fall        156        482 / 441    7.83 / 3.42  0.018 / 0.016  34.1 / 25.3    204 / 200      -1.91 / -1.77
-te_b_rise_z1  40         16.2 / 9.34  111 / 80.6   46.6 / 44.0    0.132 / 0.244  -4.76 / -4.48  6.40 / 4.40
-te_b_rise_z1  156        15.6 / 9.69  111 / 80.5   42.1 / 41.0    0.133 / 0.244  -4.38 / -4.18  6.38 / 4.38
-te_b_fall_z0  40         186 / 186    635 / 570    0.174 / 0.199  16.2 / 15.0    21.6 / 16.6    66.4 / 61.4
-te_b_fall_z0  156        186 / 184    705 / 599    0.124 / 0.134  16.1 / 15.0    21.6 / 16.6    206 / 201
-te_b_rise_z0  40         12.1 / 7.45  133 / 106    51.0 / 49.1    0.173 / 0.206  -5.65 / -5.29  7.60 / 5.56
-te_b_rise_z0  156        11.0 / 7.22  138 / 109    51.0 / 49.1    0.166 / 0.203  -5.69 / -5.31  8.02 / 5.82
-te_b_fall_z1  40         610 / 539    115 / 101    0.154 / 0.165  16.3 / 15.1    76.2 / 70.8    6.75 / 5.28
-te_b_fall_z1  156        638 / 557    99.6 / 94.1  0.064 / 0.062  16.1 / 15.0    215 / 210      6.75 / 5.28
-============  =========  ===========  ===========  =============  =============  =============  =============
+============  =========  ===========  ===========  ==============  ==============  =============  ==============
+Edge          Load (fF)  VDD peak     VSS peak     VDD reverse     VSS reverse     VDD charge     VSS charge
+============  =========  ===========  ===========  ==============  ==============  =============  ==============
+a_rise        40         66.8 / 15.9  565 / 579    41.0 / 34.7     -0.000 / 0.037  5.50 / -2.17   75.8 / 60.4
+a_rise        156        36.0 / 5.04  662 / 616    35.9 / 23.0     -0.000 / 0.012  5.81 / -1.39   215 / 200
+a_fall        40         456 / 418    39.0 / 9.82  -0.000 / 0.026  44.3 / 38.2     69.0 / 60.0    -0.905 / -2.59
+a_fall        156        494 / 441    17.1 / 3.42  -0.009 / 0.016  38.1 / 25.3     209 / 200      -0.470 / -1.77
+te_b_rise_z1  40         2.96 / 9.34  143 / 80.6   48.0 / 44.0     0.108 / 0.244   -5.15 / -4.48  8.55 / 4.40
+te_b_rise_z1  156        2.32 / 9.69  145 / 80.5   35.2 / 41.0     0.106 / 0.244   -4.18 / -4.18  8.63 / 4.38
+te_b_fall_z0  40         78.8 / 186   435 / 570    0.000 / 0.199   17.2 / 15.0     19.6 / 16.6    63.0 / 61.4
+te_b_fall_z0  156        77.0 / 184   615 / 599    0.000 / 0.134   16.1 / 15.0     19.6 / 16.6    202 / 201
+te_b_rise_z0  40         10.2 / 7.45  131 / 106    18.2 / 49.1     0.108 / 0.206   -1.99 / -5.29  10.1 / 5.56
+te_b_rise_z0  156        8.86 / 7.22  136 / 109    18.2 / 49.1     0.097 / 0.203   -2.02 / -5.31  10.3 / 5.82
+te_b_fall_z1  40         519 / 539    47.6 / 101   -0.000 / 0.165  16.4 / 15.1     69.4 / 70.8    3.75 / 5.28
+te_b_fall_z1  156        551 / 557    32.4 / 94.1  -0.000 / 0.062  15.4 / 15.0     209 / 210      3.78 / 5.28
+============  =========  ===========  ===========  ==============  ==============  =============  ==============
 
 At slow_1p08V_125C:
 
-============  =========  ===========  ===========  =============  =============  ===============  =============
-Edge          Load (fF)  VDD peak     VSS peak     VDD reverse    VSS reverse    VDD charge       VSS charge
-============  =========  ===========  ===========  =============  =============  ===============  =============
-a_rise        40         18.9 / 9.41  393 / 329    36.4 / 26.1    0.026 / 0.019  -1.27 / -1.50    58.5 / 54.3
-a_rise        156        6.72 / 3.06  415 / 340    25.9 / 18.1    0.006 / 0.004  -0.534 / -0.913  185 / 180
-a_fall        40         270 / 248    13.5 / 6.42  0.022 / 0.021  38.0 / 28.5    57.8 / 54.0      -2.04 / -1.87
-a_fall        156        282 / 256    5.66 / 2.24  0.011 / 0.010  25.6 / 18.8    184 / 180        -1.21 / -1.23
-te_b_rise_z1  40         12.7 / 17.5  65.6 / 59.4  37.5 / 36.0    0.022 / 0.062  -3.82 / -3.64    5.83 / 3.97
-te_b_rise_z1  156        12.6 / 17.8  65.5 / 59.3  34.3 / 34.2    0.022 / 0.062  -3.55 / -3.41    5.81 / 3.95
-te_b_fall_z0  40         131 / 133    346 / 310    0.132 / 0.152  13.6 / 12.8    19.1 / 14.6      59.4 / 55.0
-te_b_fall_z0  156        132 / 133    382 / 325    0.078 / 0.088  13.5 / 12.8    19.1 / 14.6      185 / 180
-te_b_rise_z0  40         8.83 / 14.7  77.7 / 78.3  42.7 / 41.4    0.040 / 0.072  -4.68 / -4.39    6.95 / 5.01
-te_b_rise_z0  156        8.17 / 14.2  84.1 / 81.1  42.6 / 41.4    0.044 / 0.072  -4.72 / -4.41    7.25 / 5.20
-te_b_fall_z1  40         380 / 360    65.3 / 77.1  0.110 / 0.122  13.7 / 12.9    67.9 / 63.0      6.08 / 4.70
-te_b_fall_z1  156        390 / 367    55.3 / 72.5  0.022 / 0.004  13.6 / 12.8    193 / 188        6.08 / 4.70
-============  =========  ===========  ===========  =============  =============  ===============  =============
+============  =========  ===========  ===========  ==============  ==============  =============  ==============
+Edge          Load (fF)  VDD peak     VSS peak     VDD reverse     VSS reverse     VDD charge     VSS charge
+============  =========  ===========  ===========  ==============  ==============  =============  ==============
+a_rise        40         42.9 / 9.41  322 / 329    32.7 / 26.1     -0.001 / 0.019  5.33 / -1.50   67.8 / 54.3
+a_rise        156        25.0 / 3.06  354 / 340    28.9 / 18.1     -0.001 / 0.004  5.54 / -0.913  193 / 180
+a_fall        40         281 / 248    28.2 / 6.42  -0.026 / 0.021  36.0 / 28.5     62.0 / 54.0    -0.128 / -1.87
+a_fall        156        294 / 256    13.5 / 2.24  -0.024 / 0.010  32.1 / 18.8     188 / 180      0.179 / -1.23
+te_b_rise_z1  40         7.08 / 17.5  105 / 59.4   36.8 / 36.0     0.039 / 0.062   -4.06 / -3.64  7.68 / 3.97
+te_b_rise_z1  156        5.64 / 17.8  106 / 59.3   27.7 / 34.2     0.036 / 0.062   -3.38 / -3.41  7.73 / 3.95
+te_b_fall_z0  40         49.0 / 133   242 / 310    0.000 / 0.152   14.4 / 12.8     17.8 / 14.6    57.0 / 55.0
+te_b_fall_z0  156        46.9 / 133   338 / 325    0.000 / 0.088   13.4 / 12.8     17.8 / 14.6    182 / 180
+te_b_rise_z0  40         7.30 / 14.7  89.1 / 78.3  15.7 / 41.4     0.022 / 0.072   -1.71 / -4.39  9.24 / 5.01
+te_b_rise_z0  156        6.27 / 14.2  98.6 / 81.1  15.5 / 41.4     0.035 / 0.072   -1.75 / -4.41  9.14 / 5.20
+te_b_fall_z1  40         310 / 360    28.8 / 77.1  -0.002 / 0.122  13.7 / 12.9     62.5 / 63.0    3.84 / 4.70
+te_b_fall_z1  156        322 / 367    19.4 / 72.5  -0.002 / 0.004  12.8 / 12.8     188 / 188      3.87 / 4.70
+============  =========  ===========  ===========  ==============  ==============  =============  ==============
 
 otr_mux2_2 against sg13g2_mux2_2
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -227,22 +221,22 @@ At typ_1p20V_25C:
 =========  =========  ===========  ===========  =============  ==============  ===========  ===========
 Edge       Load (fF)  VDD peak     VSS peak     VDD reverse    VSS reverse     VDD charge   VSS charge
 =========  =========  ===========  ===========  =============  ==============  ===========  ===========
-a0_rise    20         322 / 328    78.5 / 106   9.66 / 8.68    -0.000 / 0.042  32.3 / 31.0  13.3 / 12.4
-a0_rise    78         459 / 414    76.1 / 109   9.66 / 8.69    -0.000 / 0.012  102 / 101    13.6 / 12.7
-s_rise_10  20         91.4 / 99.2  319 / 314    21.0 / 17.3    0.003 / 0.045   12.4 / 13.8  40.0 / 39.9
-s_rise_10  78         95.9 / 101   477 / 457    20.9 / 17.2    0.001 / 0.015   12.8 / 14.1  110 / 110
-a1_rise    20         313 / 314    73.2 / 99.9  8.45 / 10.9    0.005 / 0.024   31.6 / 29.6  12.3 / 11.7
-a1_rise    78         453 / 408    72.1 / 102   8.46 / 10.9    0.003 / 0.019   102 / 99.5   12.6 / 12.0
-a1_fall    20         71.1 / 70.3  319 / 314    0.003 / 0.012  8.07 / 13.6     12.8 / 13.5  32.2 / 31.4
-a1_fall    78         71.8 / 75.3  477 / 457    0.002 / 0.012  8.08 / 13.6     13.3 / 13.8  102 / 101
-s_fall_10  20         321 / 328    79.9 / 105   0.017 / 0.020  19.7 / 18.9     39.9 / 38.0  12.4 / 12.1
-s_fall_10  78         459 / 414    85.8 / 112   0.017 / 0.020  19.4 / 18.8     110 / 108    12.8 / 12.4
-a0_fall    20         65.3 / 61.4  304 / 299    0.012 / 0.016  7.98 / 9.96     12.6 / 11.8  31.7 / 30.4
-a0_fall    78         69.2 / 66.8  466 / 448    0.012 / 0.016  7.99 / 9.97     13.1 / 12.1  102 / 100
-s_rise_01  20         321 / 326    157 / 188    21.3 / 17.1    -0.002 / 0.012  32.6 / 31.8  18.7 / 17.5
-s_rise_01  78         459 / 414    164 / 195    21.4 / 17.2    -0.002 / 0.009  103 / 102    19.1 / 17.8
-s_fall_01  20         135 / 129    318 / 314    0.029 / 0.014  19.8 / 18.7     18.2 / 17.0  32.1 / 31.2
-s_fall_01  78         144 / 136    477 / 458    0.028 / 0.019  19.8 / 18.7     18.7 / 17.3  102 / 101
+a0_rise    20         297 / 328    76.5 / 106   9.61 / 8.68    -0.000 / 0.042  32.1 / 31.0  13.0 / 12.4
+a0_rise    78         409 / 414    75.3 / 109   9.62 / 8.69    -0.000 / 0.012  102 / 101    13.4 / 12.7
+s_rise_10  20         92.7 / 99.2  320 / 314    21.0 / 17.3    0.002 / 0.045   12.5 / 13.8  40.0 / 39.9
+s_rise_10  78         96.7 / 101   478 / 457    20.9 / 17.2    0.002 / 0.015   12.8 / 14.1  110 / 110
+a1_rise    20         290 / 314    71.2 / 99.9  8.44 / 10.9    0.004 / 0.024   31.4 / 29.6  12.0 / 11.7
+a1_rise    78         405 / 408    71.1 / 102   8.45 / 10.9    0.003 / 0.019   101 / 99.5   12.4 / 12.0
+a1_fall    20         71.5 / 70.3  320 / 314    0.002 / 0.012  8.11 / 13.6     12.9 / 13.5  32.2 / 31.4
+a1_fall    78         73.3 / 75.3  478 / 457    0.002 / 0.012  8.12 / 13.6     13.3 / 13.8  102 / 101
+s_fall_10  20         297 / 328    79.4 / 105   0.017 / 0.020  19.7 / 18.9     39.7 / 38.0  12.2 / 12.1
+s_fall_10  78         409 / 414    85.1 / 112   0.017 / 0.020  19.5 / 18.8     110 / 108    12.6 / 12.4
+a0_fall    20         65.8 / 61.4  305 / 299    0.012 / 0.016  8.02 / 9.96     12.7 / 11.8  31.7 / 30.4
+a0_fall    78         70.8 / 66.8  467 / 448    0.011 / 0.016  8.03 / 9.97     13.1 / 12.1  102 / 100
+s_rise_01  20         297 / 326    156 / 188    21.3 / 17.1    -0.002 / 0.012  32.4 / 31.8  18.5 / 17.5
+s_rise_01  78         409 / 414    164 / 195    21.3 / 17.2    -0.002 / 0.009  102 / 102    18.9 / 17.8
+s_fall_01  20         137 / 129    320 / 314    0.024 / 0.014  19.9 / 18.7     18.3 / 17.0  32.2 / 31.2
+s_fall_01  78         145 / 136    478 / 458    0.027 / 0.019  19.9 / 18.7     18.7 / 17.3  102 / 101
 =========  =========  ===========  ===========  =============  ==============  ===========  ===========
 
 At slow_1p08V_125C:
@@ -250,22 +244,22 @@ At slow_1p08V_125C:
 =========  =========  ===========  ===========  ===============  ===============  ===========  ===========
 Edge       Load (fF)  VDD peak     VSS peak     VDD reverse      VSS reverse      VDD charge   VSS charge
 =========  =========  ===========  ===========  ===============  ===============  ===========  ===========
-a0_rise    20         182 / 186    42.0 / 56.9  7.83 / 6.94      -0.001 / -0.001  29.1 / 28.0  11.8 / 11.1
-a0_rise    78         262 / 237    43.2 / 61.1  7.84 / 6.94      -0.001 / -0.001  92.1 / 90.9  12.2 / 11.4
-s_rise_10  20         59.0 / 59.1  178 / 176    17.9 / 14.6      0.104 / 0.056    11.1 / 12.4  35.9 / 35.8
-s_rise_10  78         58.8 / 58.3  261 / 251    17.7 / 14.6      0.090 / 0.054    11.5 / 12.7  98.9 / 98.8
-a1_rise    20         177 / 178    39.2 / 51.8  6.69 / 8.49      0.064 / 0.042    28.5 / 26.7  10.9 / 10.4
-a1_rise    78         259 / 233    40.3 / 56.7  6.70 / 8.50      0.064 / 0.041    91.5 / 89.7  11.3 / 10.7
-a1_fall    20         40.3 / 42.9  178 / 176    0.001 / 0.000    6.41 / 11.0      11.4 / 12.1  29.0 / 28.4
-a1_fall    78         43.5 / 46.1  261 / 251    0.001 / 0.000    6.42 / 11.0      11.8 / 12.4  92.0 / 91.3
-s_fall_10  20         182 / 186    45.6 / 57.5  -0.006 / -0.004  16.5 / 15.9      35.8 / 34.1  11.2 / 10.9
-s_fall_10  78         262 / 237    47.6 / 61.4  -0.006 / -0.004  16.4 / 15.8      98.8 / 97.1  11.5 / 11.1
-a0_fall    20         37.0 / 36.9  170 / 167    0.007 / 0.004    6.23 / 7.89      11.3 / 10.5  28.5 / 27.4
-a0_fall    78         42.0 / 40.7  255 / 246    0.006 / 0.003    6.23 / 7.90      11.6 / 10.8  91.5 / 90.3
-s_rise_01  20         182 / 186    113 / 131    17.7 / 14.2      -0.004 / -0.004  29.5 / 28.7  16.6 / 15.6
-s_rise_01  78         262 / 237    118 / 137    17.7 / 14.2      -0.004 / -0.004  92.5 / 91.7  17.0 / 15.8
-s_fall_01  20         99.9 / 92.6  178 / 176    0.013 / 0.007    16.4 / 15.5      16.2 / 15.0  29.0 / 28.2
-s_fall_01  78         105 / 96.5   261 / 251    0.013 / 0.007    16.4 / 15.5      16.6 / 15.3  92.0 / 91.1
+a0_rise    20         168 / 186    41.0 / 56.9  7.79 / 6.94      -0.001 / -0.001  28.9 / 28.0  11.6 / 11.1
+a0_rise    78         233 / 237    42.8 / 61.1  7.80 / 6.94      -0.001 / -0.001  91.9 / 90.9  12.0 / 11.4
+s_rise_10  20         59.1 / 59.1  179 / 176    17.9 / 14.6      0.109 / 0.056    11.2 / 12.4  35.9 / 35.8
+s_rise_10  78         58.8 / 58.3  261 / 251    17.7 / 14.6      0.094 / 0.054    11.5 / 12.7  98.8 / 98.8
+a1_rise    20         164 / 178    38.1 / 51.8  6.67 / 8.49      0.066 / 0.042    28.3 / 26.7  10.7 / 10.4
+a1_rise    78         231 / 233    39.9 / 56.7  6.68 / 8.50      0.065 / 0.041    91.3 / 89.7  11.1 / 10.7
+a1_fall    20         40.4 / 42.9  179 / 176    0.001 / 0.000    6.46 / 11.0      11.4 / 12.1  29.0 / 28.4
+a1_fall    78         44.3 / 46.1  261 / 251    0.001 / 0.000    6.46 / 11.0      11.8 / 12.4  92.0 / 91.3
+s_fall_10  20         168 / 186    45.5 / 57.5  -0.006 / -0.004  16.6 / 15.9      35.6 / 34.1  11.0 / 10.9
+s_fall_10  78         233 / 237    47.2 / 61.4  -0.006 / -0.004  16.4 / 15.8      98.6 / 97.1  11.3 / 11.1
+a0_fall    20         38.1 / 36.9  170 / 167    0.007 / 0.004    6.28 / 7.89      11.3 / 10.5  28.6 / 27.4
+a0_fall    78         42.9 / 40.7  256 / 246    0.006 / 0.003    6.28 / 7.90      11.6 / 10.8  91.5 / 90.3
+s_rise_01  20         168 / 186    113 / 131    17.7 / 14.2      -0.004 / -0.004  29.3 / 28.7  16.5 / 15.6
+s_rise_01  78         233 / 237    118 / 137    17.7 / 14.2      -0.004 / -0.004  92.3 / 91.7  16.8 / 15.8
+s_fall_01  20         101 / 92.6   179 / 176    0.013 / 0.007    16.4 / 15.5      16.2 / 15.0  29.0 / 28.2
+s_fall_01  78         106 / 96.5   261 / 251    0.013 / 0.007    16.4 / 15.5      16.6 / 15.3  92.0 / 91.1
 =========  =========  ===========  ===========  ===============  ===============  ===========  ===========
 
 otr_ebufn_8 against sg13g2_ebufn_8
@@ -319,3 +313,7 @@ te_b_rise_z1  312        30.5 / 15.6  123 / 39.0  67.8 / 56.7      1.65 / 0.661 
 te_b_fall_z0  80         245 / 172    601 / 536   0.259 / 0.246    26.5 / 14.0      49.5 / 36.7    118 / 110
 te_b_fall_z0  312        247 / 172    726 / 619   0.154 / 0.125    26.2 / 14.0      49.5 / 36.7    368 / 361
 ============  =========  ===========  ==========  ===============  ===============  =============  ===========
+
+.. The sweep's tables are written by make supply-sweep, a study that CI does not run.
+
+.. include:: supply_sweep.rst

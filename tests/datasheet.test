@@ -387,11 +387,12 @@ test energy-1 {TE_B to Z falling energy of otr_einvn_4 at the middle point, typi
     regexp -start $at -indices {internal_power \(\) \{\s*related_pin : "TE_B";} $text found
     regexp -start [lindex $found 1] {fall_power \([^)]*\) \{\s*values \(([^;]*)\);} $text - body
     set rows [regexp -all -inline {"[^"]*"} $body]
-    set direct [expr {[string trim [lindex [split [string trim [lindex $rows 3] \"] ,] 3]] * 1000}]
+    set middle [split [string trim [lindex $rows [expr {[llength $rows] / 2}]] \"] ,]
+    set direct [expr {[string trim [lindex $middle [expr {[llength $middle] / 2}]]] * 1000}]
     set page [datasheet::page otr_einvn_4 [sources otr_einvn_4]]
     set shown [lindex [row $page {TE_B default}] 1]
     list $shown [close_to $shown $direct] [close_to $shown [expr {2 * $direct}]]
-} -result {27.4 1 0}
+} -result {23.0 1 0}
 test capacitance-1 {Z of otr_ebufn_8 with the driver off, slow corner} -body {
     set direct [expr {[pin_number $slow otr_ebufn_8 Z capacitance] * 1000}]
     set shown [lindex [row [datasheet::page otr_ebufn_8 [sources otr_ebufn_8]] {Z output}] 2]

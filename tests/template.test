@@ -74,4 +74,33 @@ test double-pads-1 {gate contacts 0.22 um from the strip beside them} -body {
     lmap {row size} {nb 4 pb 5 pt 5 nt 4} { otr::pad_beside $row $size }
 } -result {1.530 2.120 5.440 6.030}
 
+# GATE LINES
+# otr::gates picks each slot's lines and levels; otr::gate is replaced by a
+# recorder, so no layout is drawn.
+source [file join $root layout fold.tcl]
+proc gate_calls {fold levels} {
+    set ::calls {}
+    rename otr::gate otr::gate_drawn
+    proc otr::gate {row slot level} { lappend ::calls [list $row $slot $level] }
+    set otr::C(fold) $fold
+    set otr::C(nslots) [otr::fold_slots $fold]
+    set code [catch {otr::gates $levels} message]
+    rename otr::gate {}
+    rename otr::gate_drawn otr::gate
+    if {$code} { error $message }
+    return $::calls
+}
+set gate_fold [dict create rows [dict create \
+    n {{leg N1 3 X xb VSS} {leg N2 3 VSS S Sb} {leg N3 3 VSS xb X} {}} \
+    p {{leg P1 5 X xb VDD} {leg P2 5 VDD Sb pb} {break} {leg P3 5 VDD xb X}}]]
+test gates-1 {shared lines at U, split slots at L and U, single rows at their own level} -body {
+    gate_calls $gate_fold {}
+} -result {{np 1 U} {n 2 L} {p 2 U} {n 3 L} {p 4 U}}
+test gates-2 {a level moves a shared line and a single-row line} -body {
+    gate_calls $gate_fold {1 L 3 U 4 L}
+} -result {{np 1 L} {n 2 L} {p 2 U} {n 3 U} {p 4 L}}
+test gates-3 {a slot with two gate lines takes no level} -body {
+    gate_calls $gate_fold {2 U}
+} -returnCodes error -result {slot 2 has two gate lines and takes no level}
+
 cleanupTests

@@ -11,5 +11,5 @@ XP2 xb A0 pa0 VDD sg13_lv_pmos w=1.08u l=0.13u ng=1 m=1
 XP3 pa1 Sb VDD VDD sg13_lv_pmos w=1.08u l=0.13u ng=1 m=1
 XP4 xb A1 pa1 VDD sg13_lv_pmos w=1.08u l=0.13u ng=1 m=1
 XN5 X xb VSS VSS sg13_lv_nmos w=1.62u l=0.13u ng=3 m=1
-XP5 X xb VDD VDD sg13_lv_pmos w=2.70u l=0.13u ng=3 m=1
+XP5 X xb VDD VDD sg13_lv_pmos w=2.34u l=0.13u ng=3 m=1
 .ends

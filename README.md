@@ -115,6 +115,7 @@ shipped design's, and that figure stands in `signoff/pending`.
 | `make supply-split` | each cell's supply deck again on netlists whose rails are split by device group, one ngspice run per cell and corner, into `build/supply` |
 | `make supply-doc` | writes `doc/supply.rst` from the benches of the last `signoff run` and the split |
 | `make supply-check` | writes it into `build/doc` and fails when it differs from `doc/supply.rst` |
+| `make supply-sweep` | a study, not in `check`: every output-stage point of `char/sweep_cells.tcl` at both corners, one ngspice run at a time per point, into `build/sweep`, and `doc/supply_sweep.rst` from them; run after `signoff` |
 | `make datasheets` | a datasheet per cell into `build/doc/datasheets`, from the committed Liberty and LEF and the spec figures of the last `signoff run` |
 | `make datasheets-check` | writes the datasheets and fails when they differ from `doc/datasheets` |
 | `make check` | the library, the kit references and the block, own tests, the comparison against `doc/compare.rst`, `make benches-check`, then `signoff run signoff/otr.toml` and `signoff run signoff/kitref.toml` on what was just built, then `make supply-check` and `make datasheets-check` |
@@ -158,16 +159,19 @@ is the nearest sg13g2_stdcell cell of the same drive, from its LEF.
 
 | cell | function | width (um) | area (um2) | kit cell | kit width (um) | kit area (um2) |
 |---|---|---|---|---|---|---|
-| otr_einvn_4 | Z = !A while TE_B = 0, else high impedance | 6.72 | 25.40 | sg13g2_einvn_4 | 6.24 | 23.59 |
-| otr_mux2_2 | X = S ? A1 : A0 | 5.28 | 19.96 | sg13g2_mux2_2 | 5.28 | 19.96 |
+| otr_einvn_4 | Z = !A while TE_B = 0, else high impedance | 7.20 | 27.22 | sg13g2_einvn_4 | 6.24 | 23.59 |
+| otr_mux2_2 | X = S ? A1 : A0 | 5.76 | 21.77 | sg13g2_mux2_2 | 5.28 | 19.96 |
 | otr_ebufn_8 | Z = A while TE_B = 0, else high impedance | 7.20 | 54.43 | sg13g2_ebufn_8 | 12.00 | 45.36 |
 
 The document *Comparison with the kit* sets each cell against its kit cell
 on delay, slew, energy, leakage and output capacitance, both characterised
 by our characteriser.
 
-otr_einvn_4 is one site wider than the kit cell, because its A device has a
-sixth p leg for the loaded slew rows (`doc/library.rst`). otr_ebufn_8 is
+otr_einvn_4 is two sites wider than the kit cell and otr_mux2_2 one: each
+has a leg of its own size in a strip of its own, otr_einvn_4 the 2-track p of
+its enable inverter for the VDD row and otr_mux2_2 the 3-track leg of its
+13-track output p device, which holds both the VDD and the rise rows
+(`doc/library.rst`, Cells). otr_ebufn_8 is
 double height (7.56 um, site `otr_DoubleSite` in `lef/otr_sites.lef`)
 against the kit cell's single 3.78 um row, and takes 1.20 times its area.
 Each half needs its own n stack and enable inverter, because only poly and
@@ -207,10 +211,18 @@ predriver, first stage, enable or select inverter), so the current of each
 group at the instant of each cell's peak can be read beside the kit's. The
 document *Supply current* (`doc/supply.rst`) gives every edge's figures, the
 cell peaks, the Z capacitance and that split, and names the group behind
-each miss. Every row of the three built cells misses today, from 1.04
-(otr_mux2_2, VSS) to 1.29 (otr_einvn_4's Z capacitance), and each stands in
-`signoff/pending` with its figures and the group that causes it. The redesign
-of the cells comes in release 3.
+each miss. otr_einvn_4 meets its VDD and Z-capacitance rows and otr_mux2_2
+its VDD row; their VSS rows miss (1.076 and 1.044 at typ), as do all four
+rows of otr_ebufn_8 (1.12 to 1.20), and each miss stands in `signoff/pending`
+with its figures and the group that causes it.
+
+`make supply-sweep` is a study, not part of `make check`: it runs every
+point of `char/sweep_cells.tcl` (stack orders, whole-track widths around the
+drawn cell, shaping options) at both corners on the drawn cell's extracted
+wiring, 76 runs and 24 CPU min on this machine, and writes the tables that the document
+*Supply current* includes (`doc/supply_sweep.rst`), with the drawn point
+beside signoff's figures. VSS x fall, the product of the VSS peak ratio and
+the fall-slew ratio, shows where no width can meet both rows.
 
 ## Block
 
@@ -297,18 +309,21 @@ Z-capacitance deck once more, 36 CPU s in all. The figures in
 
 The pin-access sweep (`tests/access.tcl`, 56 placements of one cell in one
 orientation, one OpenROAD process each) in CPU seconds, before and after
-GatPoly left the LEF and Magic's NOWIREEXTENSIONATPIN line was dropped. Both
-were run on 2026-12-21 on this machine while other runs loaded it; the sweep
-still places every offset in both orientations, strands nothing with the new
-LEF, and its old-LEF case still strands at_2_5 and at_2_6.
+GatPoly left the LEF and Magic's NOWIREEXTENSIONATPIN line was dropped, and
+for the redesigned otr_einvn_4 and otr_mux2_2 of release 3. The first two
+columns were run on 2026-12-21 on this machine while other runs loaded it,
+the third on the same day with the four runs side by side and nothing else
+running; every sweep places every offset in both orientations and strands
+nothing with the committed LEF, and the old-LEF case still strands at_2_5
+and at_2_6.
 
-| cell | orientation | before | after |
-|---|---|---|---|
-| otr_einvn_4 | R0 | 152 | 52 |
-| otr_einvn_4 | MX | 148 | 52 |
-| otr_mux2_2 | R0 | 108 | 58 |
-| otr_mux2_2 | MX | 106 | 56 |
-| otr_ebufn_8 | R0 | 249 | 109 |
-| otr_ebufn_8 | MX | 255 | 109 |
-| all six | | 1017 | 436 |
+| cell | orientation | before | after | redesigned |
+|---|---|---|---|---|
+| otr_einvn_4 | R0 | 152 | 52 | 62 |
+| otr_einvn_4 | MX | 148 | 52 | 66 |
+| otr_mux2_2 | R0 | 108 | 58 | 64 |
+| otr_mux2_2 | MX | 106 | 56 | 74 |
+| otr_ebufn_8 | R0 | 249 | 109 | not redrawn |
+| otr_ebufn_8 | MX | 255 | 109 | not redrawn |
+| all six | | 1017 | 436 | 484 |
 
