@@ -113,10 +113,10 @@ sweep::design otr_einvn_4 -devices sweep::einvn -input A -inverting 1 -static {T
 }
 
 sweep::design otr_mux2_2 -devices sweep::mux -input A0 -inverting 0 -static {A1 0 S 0} \
-    -base {out_p 13 out_n 9 n1 3 p1 6 inv_p 5 inv_n 3 shape none} \
+    -base {out_p 13 out_n 9 n1 3 p1 5 inv_p 5 inv_n 3 shape none} \
     -points {
     drawn        {}                                      "the drawn cell"
-    release2     {out_p 15}                              "release 2: output p 15"
+    release2     {out_p 15 p1 6}                         "release 2: output p 15, first stage p 6"
     out_p_11     {out_p 11}                              "output p 11"
     out_p_12     {out_p 12}                              "output p 12"
     out_p_14     {out_p 14}                              "output p 14"
@@ -125,8 +125,9 @@ sweep::design otr_mux2_2 -devices sweep::mux -input A0 -inverting 0 -static {A1 
     out_n_12     {out_n 12}                              "output n 12"
     n1_2         {n1 2}                                  "first stage n 2"
     n1_4         {n1 4}                                  "first stage n 4"
+    p1_3         {p1 3}                                  "first stage p 3"
     p1_4         {p1 4}                                  "first stage p 4"
-    p1_5         {p1 5}                                  "first stage p 5"
+    p1_6         {p1 6}                                  "first stage p 6"
     inv_p_3      {inv_p 3}                               "select inverter p 3"
     tg_3         {shape {tg 3}}                          "3 output n tracks behind a transmission gate"
     tg_6         {shape {tg 6}}                          "6 output n tracks behind a transmission gate"

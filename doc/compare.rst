@@ -81,10 +81,10 @@ Area
      - 1.154
      - 23.59
    * - otr_mux2_2
-     - 5.76 x 3.78
+     - 5.28 x 3.78
      - sg13g2_mux2_2
      - 5.28 x 3.78
-     - 1.091
+     - 1.000
      - 19.96
    * - otr_ebufn_8
      - 7.20 x 7.56
@@ -370,135 +370,135 @@ otr_mux2_2 against sg13g2_mux2_2
      - sg13g2_mux2_2, kit's tables
    * - Delay A0 to X (ps)
      - rise
-     - 262.7
+     - 254.4
      - 230.5
-     - 1.140
+     - 1.104
      - 250.0
    * - Delay A0 to X (ps)
      - fall
-     - 247.8
+     - 259.8
      - 254.5
-     - 0.974
+     - 1.021
      - 278.6
    * - Delay A1 to X (ps)
      - rise
-     - 261.7
+     - 254.5
      - 233.1
-     - 1.123
+     - 1.092
      - 249.4
    * - Delay A1 to X (ps)
      - fall
-     - 247.3
+     - 260.6
      - 258.6
-     - 0.956
+     - 1.008
      - 278.7
    * - Delay S to X (ps)
      - rise
-     - 299.5
+     - 291.1
      - 275.8
-     - 1.086
+     - 1.055
      - 282.9
    * - Delay S to X (ps)
      - fall
-     - 280.6
+     - 294.6
      - 298.1
-     - 0.941
+     - 0.988
      - 310.0
    * - Slew A0 to X (ps)
      - rise
-     - 167.1
+     - 165.6
      - 168.6
-     - 0.991
+     - 0.982
      - 170.5
    * - Slew A0 to X (ps)
      - fall
-     - 135.7
+     - 138.4
      - 140.5
-     - 0.966
+     - 0.985
      - 144.6
    * - Slew A1 to X (ps)
      - rise
-     - 167.1
+     - 165.6
      - 169.3
-     - 0.987
+     - 0.978
      - 171.0
    * - Slew A1 to X (ps)
      - fall
-     - 135.8
+     - 138.3
      - 140.9
-     - 0.963
+     - 0.981
      - 144.6
    * - Slew S to X (ps)
      - rise
-     - 167.3
+     - 165.4
      - 168.8
-     - 0.991
+     - 0.980
      - 170.3
    * - Slew S to X (ps)
      - fall
-     - 133.2
+     - 135.6
      - 138.3
-     - 0.963
+     - 0.980
      - 140.7
    * - Energy A0 (fJ)
      - rise
-     - 10.66
+     - 10.23
      - 9.130
-     - 1.168
+     - 1.120
      - 13.11
    * - Energy A0 (fJ)
      - fall
-     - 15.63
+     - 14.29
      - 14.45
-     - 1.082
+     - 0.989
      - 13.03
    * - Energy A0 (fJ)
      - rise + fall
-     - 26.29
+     - 24.52
      - 23.58
-     - 1.115
+     - 1.040
      - 26.14
    * - Energy A1 (fJ)
      - rise
-     - 10.32
+     - 9.841
      - 8.073
-     - 1.278
+     - 1.219
      - 13.22
    * - Energy A1 (fJ)
      - fall
-     - 16.02
+     - 14.83
      - 15.88
-     - 1.009
+     - 0.934
      - 13.05
    * - Energy A1 (fJ)
      - rise + fall
-     - 26.33
+     - 24.67
      - 23.95
-     - 1.100
+     - 1.030
      - 26.27
    * - Energy S (fJ)
      - rise
-     - 19.91
+     - 18.87
      - 17.66
-     - 1.128
+     - 1.069
      - 13.58
    * - Energy S (fJ)
      - fall
-     - 15.46
+     - 14.53
      - 17.02
-     - 0.909
+     - 0.854
      - 13.26
    * - Energy S (fJ)
      - rise + fall
-     - 35.38
+     - 33.41
      - 34.68
-     - 1.020
+     - 0.963
      - 26.84
    * - Leakage, mean of states (pW)
      -
-     - 275.5
+     - 264.2
      - 282.5
-     - 0.975
+     - 0.935
      - 309.3
    * - X capacitance (fF)
      -
@@ -518,135 +518,135 @@ otr_mux2_2 against sg13g2_mux2_2
      - sg13g2_mux2_2, kit's tables
    * - Delay A0 to X (ps)
      - rise
-     - 401.8
+     - 387.5
      - 347.2
-     - 1.157
+     - 1.116
      - 371.4
    * - Delay A0 to X (ps)
      - fall
-     - 378.7
+     - 397.4
      - 389.0
-     - 0.973
+     - 1.022
      - 417.0
    * - Delay A1 to X (ps)
      - rise
-     - 400.0
+     - 387.7
      - 352.3
-     - 1.135
+     - 1.101
      - 371.0
    * - Delay A1 to X (ps)
      - fall
-     - 378.0
+     - 398.9
      - 396.2
-     - 0.954
+     - 1.007
      - 417.5
    * - Delay S to X (ps)
      - rise
-     - 462.1
+     - 448.8
      - 420.2
-     - 1.100
+     - 1.068
      - 428.9
    * - Delay S to X (ps)
      - fall
-     - 431.5
+     - 454.0
      - 458.8
-     - 0.941
+     - 0.990
      - 474.3
    * - Slew A0 to X (ps)
      - rise
-     - 259.8
+     - 257.1
      - 261.4
-     - 0.994
+     - 0.984
      - 264.1
    * - Slew A0 to X (ps)
      - fall
-     - 221.3
+     - 225.1
      - 228.6
-     - 0.968
+     - 0.985
      - 233.9
    * - Slew A1 to X (ps)
      - rise
-     - 259.7
+     - 257.1
      - 261.8
-     - 0.992
+     - 0.982
      - 264.1
    * - Slew A1 to X (ps)
      - fall
-     - 221.1
+     - 225.1
      - 228.7
-     - 0.967
+     - 0.985
      - 234.1
    * - Slew S to X (ps)
      - rise
-     - 259.7
+     - 257.1
      - 261.3
-     - 0.994
+     - 0.984
      - 264.2
    * - Slew S to X (ps)
      - fall
-     - 217.7
+     - 221.1
      - 225.2
-     - 0.967
+     - 0.982
      - 228.9
    * - Energy A0 (fJ)
      - rise
-     - 8.359
+     - 7.955
      - 7.457
-     - 1.121
+     - 1.067
      - 9.706
    * - Energy A0 (fJ)
      - fall
-     - 12.53
+     - 11.45
      - 11.62
-     - 1.078
+     - 0.985
      - 10.26
    * - Energy A0 (fJ)
      - rise + fall
-     - 20.89
+     - 19.40
      - 19.08
-     - 1.095
+     - 1.017
      - 19.96
    * - Energy A1 (fJ)
      - rise
-     - 8.096
+     - 7.649
      - 6.614
-     - 1.224
+     - 1.156
      - 9.827
    * - Energy A1 (fJ)
      - fall
-     - 12.83
+     - 11.88
      - 12.79
-     - 1.003
+     - 0.929
      - 10.22
    * - Energy A1 (fJ)
      - rise + fall
-     - 20.92
+     - 19.53
      - 19.41
-     - 1.078
+     - 1.006
      - 20.05
    * - Energy S (fJ)
      - rise
-     - 15.62
+     - 14.74
      - 14.11
-     - 1.106
+     - 1.044
      - 10.98
    * - Energy S (fJ)
      - fall
-     - 12.42
+     - 11.68
      - 13.76
-     - 0.902
+     - 0.848
      - 11.02
    * - Energy S (fJ)
      - rise + fall
-     - 28.04
+     - 26.41
      - 27.88
-     - 1.006
+     - 0.947
      - 21.99
    * - Leakage, mean of states (pW)
      -
-     - 1370.8
+     - 1296.8
      - 1347.3
-     - 1.017
+     - 0.963
      - 1363.3
    * - X capacitance (fF)
      -

@@ -24,8 +24,8 @@ say so too.
      - Sn + Sp <= 9 tracks, gate contacts drawn by the template with
        0.315 x 0.30 um Metal1 pads, p-to-n straps on Metal2.
      - ``signoff run`` drc and lvs of otr_einvn_4, whose slots 4, 5, 8, 9
-       and 12 hold a TE_B leg over a TE leg, and of otr_mux2_2, whose slot 7
-       holds S over Sb and slot 10 Sb over S; template tests ``sizes-*`` and
+       and 12 hold a TE_B leg over a TE leg, and of otr_mux2_2, whose slot 2
+       holds S over Sb and slot 5 Sb over S; template tests ``sizes-*`` and
        ``pads-3``.
    * - R2
      - A 3-track leg at t = 0.185 um is an odd number of 5 nm units and is
@@ -354,7 +354,9 @@ Reviews of the changes of 2026-12-20 and 2026-12-21
        otr_einvn_4 the transmission gate lowers the VSS peak ratio from
        1.076 to 1.034 (8 tracks, typ) at two more slots, the pass device
        holds VSS and misses the fall row (1.038), and the second inverter
-       raises VSS to 1.166. No option holds the VSS row beside the slew
+       raises VSS to 1.166. On otr_mux2_2 three output n tracks behind a
+       transmission gate bring VSS to 0.999 at two more slots and leave the
+       fall row at 1.0002. No option holds the VSS row beside the slew
        rows, so both VSS rows stand on ``signoff/pending`` with the product
        that bounds them. otr_ebufn_8 comes with its own redesign.
    * - R26
@@ -400,7 +402,7 @@ Reviews of the changes of 2026-12-20 and 2026-12-21
      - The output-stage sweep takes widths in whole tracks and simulates the
        legs that the folding engine folds them into, with the engine's slot
        count. otr_einvn_4 meets its VDD row with the enable inverter's p at
-       2 tracks (0.989) and otr_mux2_2 with a 13-track output p (0.986).
+       2 tracks (0.989) and otr_mux2_2 with a 13-track output p (0.996).
    * - R29
      - On otr_einvn_4's enable edge (TE_B falling, Z falling) A is steady,
        so its VSS peak (1.145 at typ) stays whatever the data legs do, and

@@ -107,17 +107,23 @@ a landing, or carries a Metal2 shape of that area in its own PORT, which is
 reached from Metal3. ``tests/lef.test`` holds every committed LEF to this,
 with a clearance in x or y, which is stricter than the kit's deck at corners.
 
-In otr_mux2_2 the A0 and A1 pads sit between the xb strap and the S strap,
-0.715 um apart, so each has its own Metal2 of 0.21 by 0.715 um over a Via1.
-This added about 0.3 fF to their input capacitance.
+In release 2 the A0 and A1 pads of otr_mux2_2 sat between the xb strap and
+the S strap, 0.715 um apart, so each had its own Metal2 of 0.21 by 0.715 um
+over a Via1, which added about 0.3 fF to their input capacitance. In the
+9-slot cell of release 3 the two straps are 0.895 um apart, which leaves a
+router's landing on both pads, but the detailed router's pin access then
+took 112 CPU s for one orientation of the sweep (R0) against 47 s with a
+patch of the minimum area (0.20 by 0.895 um) on each pad, so the patches
+stay.
 
 Every cell also keeps its Metal2 at least 0.21 um inside both side edges.
 Metal2 runs on a 0.42 um pitch that does not follow the 0.48 um site grid,
 so a neighbour's wiring can run on a track right at the shared edge. With
 the X strap of otr_mux2_2 and the TE strap of otr_einvn_4 0.155 um inside
 the left edge, the block's detailed route ended with two Metal2 spacing
-markers after 64 passes. Both straps now sit on vias 0.31 um from the edge,
-and the p bus of otr_einvn_4 ends 0.215 um from the right edge.
+markers after 64 passes. Both straps now sit on vias 0.31 um from the edge
+(the left-edge strap of otr_mux2_2 carries Sb since release 3), and the p
+bus of otr_einvn_4 ends 0.215 um from the right edge.
 ``tests/lef.test`` holds every LEF to both rules.
 
 A pin is also written on its top layer only, with its lower layers as OBS
@@ -141,7 +147,7 @@ poly shapes per input pin. Without them one orientation of the sweep takes
 52 CPU s for otr_einvn_4, 57 s for otr_mux2_2 and 109 s for otr_ebufn_8,
 against 150, 107 and 252 s before (README, Pin-access sweep), with the same placements
 stranded, none. The redesigned otr_einvn_4 and otr_mux2_2 of release 3 take
-62 to 66 s and 64 to 74 s, with none stranded. Magic also writes ``NOWIREEXTENSIONATPIN``, which OpenROAD
+62 to 66 s and 46 to 47 s, with none stranded. Magic also writes ``NOWIREEXTENSIONATPIN``, which OpenROAD
 warns about once per cell in every step since LEF 5.6, so the template drops
 that line. Magic already writes each layer's OBS as merged rectangles.
 ``tests/lef.test`` reads every committed LEF in OpenROAD and fails on any
@@ -403,14 +409,14 @@ Cells
        hold TE_B over TE, and slot 13 a p leg alone. Both stacks have the
        enable device at Z. Z crosses the rows on Metal2 beside slot 13.
    * - otr_mux2_2
-     - 10
-     - 3 / 6
-     - n 3, p 3, 5 and 6
+     - 9
+     - 3 / 5
+     - n 3, p 3 and 5
      - The output p device is 5 + 5 + 3 tracks, and its 3-track leg has a
-       strip of its own in slot 1, so slot 1 of the n row and slot 2 of the p
-       row are empty. Slots 7 and 10 hold S over Sb and Sb over S. Slot 6 is
-       a break between the output strips and the 6-track p stack, and Sb
-       crosses the rows there on Metal1.
+       strip of its own in slot 9, so slot 8 is empty in both rows. X crosses
+       the rows there on Metal1, and that crossing is its pin. Slots 2 and 5
+       hold S over Sb and Sb over S. Sb joins its rows on the left-edge
+       strap and reaches the slot 5 p gate along the lowest p contact row.
    * - otr_ebufn_8
      - 13
      - 4 / 5 in each half
@@ -447,17 +453,19 @@ otr_einvn_4 and otr_mux2_2 come from the output-stage sweep (document
   *Comparison with the kit*), where release 2 took 253 ps; A to Z is within
   1 % of the kit's.
 * otr_mux2_2 has a 13-track output p device (5 + 5 + 3), which holds the
-  VDD row (0.986) and the rise row (0.993 at slow). At 14 tracks the VDD row
-  stands at 1.045, and at 12 the rise row at 1.067. The 3-track leg takes a
-  strip of its own, so the cell is 10 slots, 12 sites (5.76 um) against the
-  kit's 11. A first stage n of 2 tracks, which met the VDD row with the
-  old 15-track output p, misses the rise row with this one (1.047 at slow)
-  and is 20 % slower from A0 to X than the drawn cell. The sweep also finds a first stage p of
-  5 tracks, which folds into 9 slots (the kit's width), holds the same rows
-  and brings the VSS row from 1.044 to 1.008, with the fall row at 0.994.
-  Its slot order crosses S, Sb, xb and X between the rows in ways the
-  release-2 routing does not cover, and it is not drawn yet; it stands on
-  ``signoff/pending`` with the VSS row.
+  VDD row (0.996 at typ) and the rise row (0.983 at slow). At 14 tracks the
+  VDD row stands at 1.057, and at 12 the rise row at 1.058. Its first stage
+  p devices are 5 tracks, one less than release 2's: with the smaller output
+  p device the fall row holds (0.984), and the first stage raises xb more
+  slowly, which softens the output n device's turn-on and lowers the VSS
+  peak from 1.056 (first stage p 6, 10 slots) to 1.019. The 5-track legs
+  share one strip with the output stage, so the cell folds into 9 slots, the
+  kit's width, with the 3-track leg in a strip of its own. A first stage n of
+  2 tracks, which met the VDD row with the old 15-track output p, misses the
+  rise row with this one (1.032 at slow) and is 19 % slower from A0 to X.
+  Three output n tracks behind a transmission gate bring the VSS row to
+  0.999 at 11 slots but leave the fall row at 1.0002 (typ), and the sweep's
+  slews read 0.2 % below signoff's, so no shaping option is drawn.
 
 otr_ebufn_8 has 52 tracks (9.36 um) in each output p device, the first width
 above the kit's 8.96 um that folds into four equal merged legs, and 40 tracks
@@ -475,8 +483,8 @@ below.
      - 0.957
      - 0.955
    * - otr_mux2_2
-     - 0.993
-     - 0.968
+     - 0.983
+     - 0.984
    * - otr_ebufn_8
      - 0.991
      - 0.861

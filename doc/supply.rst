@@ -30,14 +30,14 @@ otr_einvn_4  slow_1p08V_125C  40         VDD   310        360       0.861  te_b_
 otr_einvn_4  slow_1p08V_125C  40         VSS   322        329       0.979  a_rise        a_rise
 otr_einvn_4  slow_1p08V_125C  156        VDD   322        367       0.876  te_b_fall_z1  te_b_fall_z1
 otr_einvn_4  slow_1p08V_125C  156        VSS   354        340       1.040  a_rise        a_rise
-otr_mux2_2   typ_1p20V_25C    20         VDD   297        328       0.906  s_fall_10     s_fall_10
-otr_mux2_2   typ_1p20V_25C    20         VSS   320        314       1.019  s_rise_10     s_rise_10
-otr_mux2_2   typ_1p20V_25C    78         VDD   409        414       0.986  s_fall_10     a0_rise
-otr_mux2_2   typ_1p20V_25C    78         VSS   478        458       1.044  a1_fall       s_fall_01
-otr_mux2_2   slow_1p08V_125C  20         VDD   168        186       0.900  a0_rise       a0_rise
-otr_mux2_2   slow_1p08V_125C  20         VSS   179        176       1.017  s_rise_10     s_rise_10
-otr_mux2_2   slow_1p08V_125C  78         VDD   233        237       0.984  s_fall_10     s_fall_10
-otr_mux2_2   slow_1p08V_125C  78         VSS   261        251       1.041  s_rise_10     s_fall_01
+otr_mux2_2   typ_1p20V_25C    20         VDD   304        328       0.925  a0_rise       s_fall_10
+otr_mux2_2   typ_1p20V_25C    20         VSS   304        314       0.966  s_rise_10     s_rise_10
+otr_mux2_2   typ_1p20V_25C    78         VDD   413        414       0.996  s_fall_10     a0_rise
+otr_mux2_2   typ_1p20V_25C    78         VSS   467        458       1.019  s_fall_01     s_fall_01
+otr_mux2_2   slow_1p08V_125C  20         VDD   172        186       0.921  s_fall_10     a0_rise
+otr_mux2_2   slow_1p08V_125C  20         VSS   170        176       0.967  s_rise_10     s_rise_10
+otr_mux2_2   slow_1p08V_125C  78         VDD   236        237       0.995  s_fall_10     s_fall_10
+otr_mux2_2   slow_1p08V_125C  78         VSS   256        251       1.018  s_fall_01     s_fall_01
 otr_ebufn_8  typ_1p20V_25C    80         VDD   1112       1000      1.112  te_b_fall_z1  te_b_fall_z1
 otr_ebufn_8  typ_1p20V_25C    80         VSS   1090       972       1.121  te_b_fall_z0  te_b_fall_z0
 otr_ebufn_8  typ_1p20V_25C    312        VDD   1193       1067      1.118  te_b_fall_z1  te_b_fall_z1
@@ -57,8 +57,8 @@ Misses
 - otr_einvn_4, VSS: 1.076 at typ_1p20V_25C and 39 fF per unit of drive (662
   against 616 uA). The output stack draws 51.6 uA more than the kit's at the
   instant of each cell's peak.
-- otr_mux2_2, VSS: 1.044 at typ_1p20V_25C and 39 fF per unit of drive (478
-  against 458 uA). The output stage draws 20.4 uA more than the kit's at the
+- otr_mux2_2, VSS: 1.019 at typ_1p20V_25C and 39 fF per unit of drive (467
+  against 458 uA). The output stage draws 9.29 uA more than the kit's at the
   instant of each cell's peak.
 - otr_ebufn_8, VDD: 1.134 at slow_1p08V_125C and 39 fF per unit of drive
   (723 against 637 uA). The enable inverter draws 76.3 uA more than the kit's
@@ -116,14 +116,14 @@ otr_mux2_2 against sg13g2_mux2_2:
 ===============  =========  ====  =====================  ==================  =========  =============  ============  ===============  ===============
 Corner           Load (fF)  Rail  Edges                  Time                Total      First stage    Output stage  Select inverter  Wiring
 ===============  =========  ====  =====================  ==================  =========  =============  ============  ===============  ===============
-typ_1p20V_25C    20         VDD   s_fall_10 / s_fall_10  12.791 / 12.761 ns  297 / 328  1.20 / 1.47    298 / 328     0.927 / 3.55     -3.03 / -5.41
-typ_1p20V_25C    20         VSS   s_rise_10 / s_rise_10  3.791 / 3.806 ns    320 / 314  0.686 / 1.00   322 / 313     0.669 / 1.66     -3.39 / -1.85
-typ_1p20V_25C    78         VDD   s_fall_10 / a0_rise    12.820 / 0.742 ns   409 / 414  0.543 / 0.586  409 / 414     0.514 / 1.41     -1.22 / -2.02
-typ_1p20V_25C    78         VSS   a1_fall / s_fall_01    9.796 / 24.806 ns   478 / 458  0.289 / 0.322  479 / 458     0.303 / 0.013    -1.52 / -0.885
-slow_1p08V_125C  20         VDD   a0_rise / a0_rise      0.845 / 0.781 ns    168 / 186  0.706 / 0.920  168 / 187     0.444 / 1.81     -1.76 / -3.08
-slow_1p08V_125C  20         VSS   s_rise_10 / s_rise_10  3.899 / 3.918 ns    179 / 176  0.432 / 0.747  180 / 175     0.362 / 0.967    -1.87 / -0.986
-slow_1p08V_125C  78         VDD   s_fall_10 / s_fall_10  12.957 / 12.889 ns  233 / 237  0.275 / 0.432  233 / 237     0.241 / 0.769    -0.755 / -1.14
-slow_1p08V_125C  78         VSS   s_rise_10 / s_fall_01  3.957 / 24.913 ns   261 / 251  0.217 / 0.194  262 / 251     0.203 / -0.004   -0.756 / -0.484
+typ_1p20V_25C    20         VDD   a0_rise / s_fall_10    0.747 / 12.761 ns   304 / 328  1.05 / 1.47    304 / 328     1.20 / 3.55      -2.37 / -5.41
+typ_1p20V_25C    20         VSS   s_rise_10 / s_rise_10  3.806 / 3.806 ns    304 / 314  0.596 / 1.00   305 / 313     0.704 / 1.66     -2.61 / -1.85
+typ_1p20V_25C    78         VDD   s_fall_10 / a0_rise    12.815 / 0.742 ns   413 / 414  0.338 / 0.586  413 / 414     0.454 / 1.41     -1.02 / -2.02
+typ_1p20V_25C    78         VSS   s_fall_01 / s_fall_01  24.815 / 24.806 ns  467 / 458  0.274 / 0.322  467 / 458     0.013 / 0.013    -1.22 / -0.885
+slow_1p08V_125C  20         VDD   s_fall_10 / a0_rise    12.889 / 0.781 ns   172 / 186  0.656 / 0.920  172 / 187     0.648 / 1.81     -1.37 / -3.08
+slow_1p08V_125C  20         VSS   s_rise_10 / s_rise_10  3.918 / 3.918 ns    170 / 176  0.417 / 0.747  170 / 175     0.423 / 0.967    -1.42 / -0.986
+slow_1p08V_125C  78         VDD   s_fall_10 / s_fall_10  12.938 / 12.889 ns  236 / 237  0.264 / 0.432  236 / 237     0.309 / 0.769    -0.567 / -1.14
+slow_1p08V_125C  78         VSS   s_fall_01 / s_fall_01  24.933 / 24.913 ns  256 / 251  0.153 / 0.194  256 / 251     -0.004 / -0.004  -0.687 / -0.484
 ===============  =========  ====  =====================  ==================  =========  =============  ============  ===============  ===============
 
 otr_ebufn_8 against sg13g2_ebufn_8:
@@ -221,46 +221,46 @@ At typ_1p20V_25C:
 =========  =========  ===========  ===========  =============  ==============  ===========  ===========
 Edge       Load (fF)  VDD peak     VSS peak     VDD reverse    VSS reverse     VDD charge   VSS charge
 =========  =========  ===========  ===========  =============  ==============  ===========  ===========
-a0_rise    20         297 / 328    76.5 / 106   9.61 / 8.68    -0.000 / 0.042  32.1 / 31.0  13.0 / 12.4
-a0_rise    78         409 / 414    75.3 / 109   9.62 / 8.69    -0.000 / 0.012  102 / 101    13.4 / 12.7
-s_rise_10  20         92.7 / 99.2  320 / 314    21.0 / 17.3    0.002 / 0.045   12.5 / 13.8  40.0 / 39.9
-s_rise_10  78         96.7 / 101   478 / 457    20.9 / 17.2    0.002 / 0.015   12.8 / 14.1  110 / 110
-a1_rise    20         290 / 314    71.2 / 99.9  8.44 / 10.9    0.004 / 0.024   31.4 / 29.6  12.0 / 11.7
-a1_rise    78         405 / 408    71.1 / 102   8.45 / 10.9    0.003 / 0.019   101 / 99.5   12.4 / 12.0
-a1_fall    20         71.5 / 70.3  320 / 314    0.002 / 0.012  8.11 / 13.6     12.9 / 13.5  32.2 / 31.4
-a1_fall    78         73.3 / 75.3  478 / 457    0.002 / 0.012  8.12 / 13.6     13.3 / 13.8  102 / 101
-s_fall_10  20         297 / 328    79.4 / 105   0.017 / 0.020  19.7 / 18.9     39.7 / 38.0  12.2 / 12.1
-s_fall_10  78         409 / 414    85.1 / 112   0.017 / 0.020  19.5 / 18.8     110 / 108    12.6 / 12.4
-a0_fall    20         65.8 / 61.4  305 / 299    0.012 / 0.016  8.02 / 9.96     12.7 / 11.8  31.7 / 30.4
-a0_fall    78         70.8 / 66.8  467 / 448    0.011 / 0.016  8.03 / 9.97     13.1 / 12.1  102 / 100
-s_rise_01  20         297 / 326    156 / 188    21.3 / 17.1    -0.002 / 0.012  32.4 / 31.8  18.5 / 17.5
-s_rise_01  78         409 / 414    164 / 195    21.3 / 17.2    -0.002 / 0.009  102 / 102    18.9 / 17.8
-s_fall_01  20         137 / 129    320 / 314    0.024 / 0.014  19.9 / 18.7     18.3 / 17.0  32.2 / 31.2
-s_fall_01  78         145 / 136    478 / 458    0.027 / 0.019  19.9 / 18.7     18.7 / 17.3  102 / 101
+a0_rise    20         304 / 328    75.1 / 106   8.23 / 8.68    0.002 / 0.042   31.7 / 31.0  12.0 / 12.4
+a0_rise    78         413 / 414    74.0 / 109   8.24 / 8.69    -0.000 / 0.012  102 / 101    12.4 / 12.7
+s_rise_10  20         77.6 / 99.2  304 / 314    19.0 / 17.3    0.006 / 0.045   11.7 / 13.8  39.2 / 39.9
+s_rise_10  78         79.7 / 101   466 / 457    18.9 / 17.2    -0.001 / 0.015  12.1 / 14.1  109 / 110
+a1_rise    20         295 / 314    69.1 / 99.9  7.50 / 10.9    0.012 / 0.024   31.0 / 29.6  11.2 / 11.7
+a1_rise    78         408 / 408    69.4 / 102   7.51 / 10.9    0.003 / 0.019   101 / 99.5   11.5 / 12.0
+a1_fall    20         61.0 / 70.2  304 / 314    0.001 / 0.012  8.11 / 13.6     12.1 / 13.5  31.9 / 31.4
+a1_fall    78         61.6 / 75.3  466 / 457    0.001 / 0.012  8.11 / 13.6     12.4 / 13.8  102 / 101
+s_fall_10  20         304 / 328    76.8 / 105   0.014 / 0.020  18.9 / 18.9     38.8 / 38.0  11.4 / 12.1
+s_fall_10  78         413 / 414    83.5 / 112   0.014 / 0.020  18.7 / 18.8     109 / 108    11.8 / 12.4
+a0_fall    20         55.4 / 61.4  290 / 299    0.011 / 0.016  7.55 / 9.96     11.6 / 11.8  31.3 / 30.4
+a0_fall    78         58.3 / 66.8  456 / 448    0.009 / 0.016  7.56 / 9.97     11.9 / 12.1  101 / 100
+s_rise_01  20         303 / 326    149 / 188    18.8 / 17.1    0.009 / 0.012   31.9 / 31.8  16.9 / 17.5
+s_rise_01  78         413 / 414    156 / 195    18.8 / 17.2    -0.002 / 0.009  102 / 102    17.3 / 17.8
+s_fall_01  20         125 / 129    303 / 314    0.017 / 0.014  18.6 / 18.7     16.9 / 17.0  31.8 / 31.2
+s_fall_01  78         131 / 136    467 / 458    0.022 / 0.019  18.6 / 18.7     17.2 / 17.3  102 / 101
 =========  =========  ===========  ===========  =============  ==============  ===========  ===========
 
 At slow_1p08V_125C:
 
-=========  =========  ===========  ===========  ===============  ===============  ===========  ===========
-Edge       Load (fF)  VDD peak     VSS peak     VDD reverse      VSS reverse      VDD charge   VSS charge
-=========  =========  ===========  ===========  ===============  ===============  ===========  ===========
-a0_rise    20         168 / 186    41.0 / 56.9  7.79 / 6.94      -0.001 / -0.001  28.9 / 28.0  11.6 / 11.1
-a0_rise    78         233 / 237    42.8 / 61.1  7.80 / 6.94      -0.001 / -0.001  91.9 / 90.9  12.0 / 11.4
-s_rise_10  20         59.1 / 59.1  179 / 176    17.9 / 14.6      0.109 / 0.056    11.2 / 12.4  35.9 / 35.8
-s_rise_10  78         58.8 / 58.3  261 / 251    17.7 / 14.6      0.094 / 0.054    11.5 / 12.7  98.8 / 98.8
-a1_rise    20         164 / 178    38.1 / 51.8  6.67 / 8.49      0.066 / 0.042    28.3 / 26.7  10.7 / 10.4
-a1_rise    78         231 / 233    39.9 / 56.7  6.68 / 8.50      0.065 / 0.041    91.3 / 89.7  11.1 / 10.7
-a1_fall    20         40.4 / 42.9  179 / 176    0.001 / 0.000    6.46 / 11.0      11.4 / 12.1  29.0 / 28.4
-a1_fall    78         44.3 / 46.1  261 / 251    0.001 / 0.000    6.46 / 11.0      11.8 / 12.4  92.0 / 91.3
-s_fall_10  20         168 / 186    45.5 / 57.5  -0.006 / -0.004  16.6 / 15.9      35.6 / 34.1  11.0 / 10.9
-s_fall_10  78         233 / 237    47.2 / 61.4  -0.006 / -0.004  16.4 / 15.8      98.6 / 97.1  11.3 / 11.1
-a0_fall    20         38.1 / 36.9  170 / 167    0.007 / 0.004    6.28 / 7.89      11.3 / 10.5  28.6 / 27.4
-a0_fall    78         42.9 / 40.7  256 / 246    0.006 / 0.003    6.28 / 7.90      11.6 / 10.8  91.5 / 90.3
-s_rise_01  20         168 / 186    113 / 131    17.7 / 14.2      -0.004 / -0.004  29.3 / 28.7  16.5 / 15.6
-s_rise_01  78         233 / 237    118 / 137    17.7 / 14.2      -0.004 / -0.004  92.3 / 91.7  16.8 / 15.8
-s_fall_01  20         101 / 92.6   179 / 176    0.013 / 0.007    16.4 / 15.5      16.2 / 15.0  29.0 / 28.2
-s_fall_01  78         106 / 96.5   261 / 251    0.013 / 0.007    16.4 / 15.5      16.6 / 15.3  92.0 / 91.1
-=========  =========  ===========  ===========  ===============  ===============  ===========  ===========
+=========  =========  ===========  ===========  ==============  ===============  ===========  ===========
+Edge       Load (fF)  VDD peak     VSS peak     VDD reverse     VSS reverse      VDD charge   VSS charge
+=========  =========  ===========  ===========  ==============  ===============  ===========  ===========
+a0_rise    20         172 / 186    40.2 / 56.9  6.71 / 6.94     -0.001 / -0.001  28.6 / 28.0  10.7 / 11.1
+a0_rise    78         236 / 237    41.7 / 61.1  6.72 / 6.94     -0.001 / -0.001  91.6 / 90.9  11.0 / 11.4
+s_rise_10  20         50.8 / 59.1  170 / 176    16.1 / 14.6     0.056 / 0.056    10.5 / 12.4  35.1 / 35.8
+s_rise_10  78         50.4 / 58.3  255 / 251    15.9 / 14.6     0.054 / 0.054    10.8 / 12.7  98.1 / 98.8
+a1_rise    20         167 / 178    37.0 / 51.8  5.93 / 8.49     0.047 / 0.042    27.9 / 26.7  9.96 / 10.4
+a1_rise    78         233 / 233    38.6 / 56.7  5.93 / 8.50     0.046 / 0.042    90.9 / 89.7  10.3 / 10.7
+a1_fall    20         34.3 / 42.9  170 / 176    0.000 / 0.000   6.47 / 11.0      10.7 / 12.1  28.7 / 28.4
+a1_fall    78         37.5 / 46.1  255 / 251    0.000 / 0.000   6.47 / 11.0      11.1 / 12.4  91.7 / 91.3
+s_fall_10  20         172 / 186    46.0 / 57.5  0.014 / -0.004  15.9 / 15.9      34.8 / 34.1  10.2 / 10.9
+s_fall_10  78         236 / 237    46.5 / 61.4  0.013 / -0.004  15.7 / 15.8      97.8 / 97.1  10.5 / 11.1
+a0_fall    20         31.7 / 36.9  162 / 167    0.015 / 0.004   5.96 / 7.89      10.3 / 10.5  28.2 / 27.4
+a0_fall    78         35.7 / 40.7  250 / 246    0.015 / 0.003   5.96 / 7.90      10.6 / 10.8  91.1 / 90.3
+s_rise_01  20         172 / 186    108 / 131    15.7 / 14.2     -0.001 / -0.004  28.8 / 28.7  15.0 / 15.6
+s_rise_01  78         236 / 237    113 / 137    15.7 / 14.2     -0.001 / -0.004  91.8 / 91.7  15.4 / 15.8
+s_fall_01  20         92.7 / 92.6  170 / 176    0.012 / 0.007   15.5 / 15.5      14.9 / 15.0  28.7 / 28.2
+s_fall_01  78         96.9 / 96.5  256 / 251    0.012 / 0.007   15.5 / 15.5      15.3 / 15.3  91.6 / 91.1
+=========  =========  ===========  ===========  ==============  ===============  ===========  ===========
 
 otr_ebufn_8 against sg13g2_ebufn_8
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

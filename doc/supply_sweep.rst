@@ -178,94 +178,99 @@ Against sg13g2_mux2_2. Widths in tracks of 0.18 um; the drawn cell's are in its 
 ========  ============================================  =====  =============  ==========
 Point     Change                                        Slots  Rows held      VSS x fall
 ========  ============================================  =====  =============  ==========
-drawn     the drawn cell                                10     rise fall vdd  1.006
-release2  release 2: output p 15                        9      rise fall      1.007
-out_p_11  output p 11                                   8      fall vdd       1.005
-out_p_12  output p 12                                   8      fall vdd       1.005
-out_p_14  output p 14                                   10     rise fall      1.007
-out_n_7   output n 7                                    10     rise vdd vss   1.013
-out_n_8   output n 8                                    10     rise vdd vss   1.008
-out_n_12  output n 12                                   10     fall vdd       1.010
-n1_2      first stage n 2                               10     fall vdd       1.008
-n1_4      first stage n 4                               13     rise fall      1.005
-p1_4      first stage p 4                               9      rise vdd vss   0.998
-p1_5      first stage p 5                               9      rise fall vdd  1.002
-inv_p_3   select inverter p 3                           10     rise fall vdd  1.006
-tg_3      3 output n tracks behind a transmission gate  12     rise fall vdd  1.003
-tg_6      6 output n tracks behind a transmission gate  12     fall vdd       0.999
-pass_3    3 output n tracks behind an n pass device     10     rise vdd vss   1.015
+drawn     the drawn cell                                9      rise fall vdd  1.001
+release2  release 2: output p 15, first stage p 6       9      rise fall      1.006
+out_p_11  output p 11                                   8      fall vdd       1.000
+out_p_12  output p 12                                   8      fall vdd       1.000
+out_p_14  output p 14                                   9      rise fall      1.002
+out_n_7   output n 7                                    9      rise vss       1.001
+out_n_8   output n 8                                    9      rise vss       0.999
+out_n_12  output n 12                                   9      rise fall vdd  1.006
+n1_2      first stage n 2                               9      fall vdd       1.003
+n1_4      first stage n 4                               9      rise fall      0.999
+p1_3      first stage p 3                               9      rise vss       0.994
+p1_4      first stage p 4                               9      rise vss       0.997
+p1_6      first stage p 6                               10     rise fall vdd  1.005
+inv_p_3   select inverter p 3                           9      rise fall vdd  1.001
+tg_3      3 output n tracks behind a transmission gate  11     rise vdd vss   0.998
+tg_6      6 output n tracks behind a transmission gate  11     rise vdd vss   0.994
+pass_3    3 output n tracks behind an n pass device     10     rise vdd vss   1.008
 ========  ============================================  =====  =============  ==========
 
-Drawn devices (tracks): N0 3, P0 5, N2 3, N1 3, N4 3, N3 3, P1 6, P2 6, P3 6,
-P4 6, N5 9, P5 13.
+Drawn devices (tracks): N0 3, P0 5, N2 3, N1 3, N4 3, N3 3, P1 5, P2 5, P3 5,
+P4 5, N5 9, P5 13.
 
 ========  ===============  =========  =====  =====  =====  =====  =====
 Point     Corner           Load (fF)  Rise   Fall   Delay  VDD    VSS
 ========  ===============  =========  =====  =====  =====  =====  =====
-drawn     typ_1p20V_25C    20         1.110  0.989  1.221  0.906  1.020
-drawn     typ_1p20V_25C    78         0.987  0.963  1.138  0.987  1.044
-drawn     slow_1p08V_125C  20         1.119  0.987  1.255  0.901  1.017
-drawn     slow_1p08V_125C  78         0.991  0.966  1.157  0.985  1.041
-release2  typ_1p20V_25C    20         1.042  1.010  1.205  0.971  1.004
-release2  typ_1p20V_25C    78         0.878  0.972  1.088  1.102  1.036
-release2  slow_1p08V_125C  20         1.052  1.007  1.239  0.965  1.003
-release2  slow_1p08V_125C  78         0.880  0.974  1.105  1.100  1.034
-out_p_11  typ_1p20V_25C    20         1.217  0.968  1.245  0.824  1.034
-out_p_11  typ_1p20V_25C    78         1.149  0.954  1.210  0.861  1.053
-out_p_11  slow_1p08V_125C  20         1.223  0.967  1.280  0.822  1.031
-out_p_11  slow_1p08V_125C  78         1.151  0.958  1.231  0.860  1.049
-out_p_12  typ_1p20V_25C    20         1.161  0.979  1.231  0.865  1.026
-out_p_12  typ_1p20V_25C    78         1.065  0.958  1.171  0.923  1.049
-out_p_12  slow_1p08V_125C  20         1.169  0.977  1.265  0.862  1.024
-out_p_12  slow_1p08V_125C  78         1.067  0.962  1.190  0.922  1.045
-out_p_14  typ_1p20V_25C    20         1.072  0.999  1.212  0.940  1.012
-out_p_14  typ_1p20V_25C    78         0.928  0.967  1.111  1.045  1.040
-out_p_14  slow_1p08V_125C  20         1.083  0.997  1.246  0.934  1.010
-out_p_14  slow_1p08V_125C  78         0.932  0.970  1.129  1.043  1.038
-out_n_7   typ_1p20V_25C    20         1.081  1.102  1.184  0.921  0.897
-out_n_7   typ_1p20V_25C    78         0.980  1.175  1.112  0.995  0.860
-out_n_7   slow_1p08V_125C  20         1.089  1.109  1.215  0.917  0.886
-out_n_7   slow_1p08V_125C  78         0.983  1.193  1.129  0.993  0.849
-out_n_8   typ_1p20V_25C    20         1.095  1.037  1.203  0.914  0.963
-out_n_8   typ_1p20V_25C    78         0.983  1.054  1.125  0.991  0.955
-out_n_8   slow_1p08V_125C  20         1.104  1.039  1.235  0.909  0.957
-out_n_8   slow_1p08V_125C  78         0.987  1.063  1.143  0.989  0.948
-out_n_12  typ_1p20V_25C    20         1.153  0.910  1.276  0.884  1.134
-out_n_12  typ_1p20V_25C    78         1.000  0.796  1.176  0.975  1.268
-out_n_12  slow_1p08V_125C  20         1.165  0.904  1.316  0.879  1.139
-out_n_12  slow_1p08V_125C  78         1.004  0.793  1.198  0.973  1.273
-n1_2      typ_1p20V_25C    20         1.313  0.983  1.534  0.763  1.027
-n1_2      typ_1p20V_25C    78         1.037  0.961  1.360  0.916  1.049
-n1_2      slow_1p08V_125C  20         1.345  0.981  1.632  0.749  1.026
-n1_2      slow_1p08V_125C  78         1.047  0.964  1.417  0.910  1.046
-n1_4      typ_1p20V_25C    20         1.010  0.982  1.053  1.005  1.026
-n1_4      typ_1p20V_25C    78         0.966  0.958  1.021  1.029  1.048
-n1_4      slow_1p08V_125C  20         1.011  0.985  1.058  1.004  1.020
-n1_4      slow_1p08V_125C  78         0.967  0.964  1.023  1.029  1.043
-p1_4      typ_1p20V_25C    20         1.095  1.168  1.192  0.916  0.853
-p1_4      typ_1p20V_25C    78         0.985  1.041  1.141  0.993  0.958
-p1_4      slow_1p08V_125C  20         1.103  1.164  1.207  0.912  0.856
-p1_4      slow_1p08V_125C  78         0.987  1.039  1.147  0.992  0.960
-p1_5      typ_1p20V_25C    20         1.102  1.061  1.196  0.911  0.945
-p1_5      typ_1p20V_25C    78         0.986  0.994  1.121  0.989  1.008
-p1_5      slow_1p08V_125C  20         1.112  1.058  1.226  0.906  0.945
-p1_5      slow_1p08V_125C  78         0.990  0.995  1.137  0.988  1.007
-inv_p_3   typ_1p20V_25C    20         1.111  0.989  1.222  0.905  1.019
-inv_p_3   typ_1p20V_25C    78         0.988  0.963  1.139  0.987  1.044
-inv_p_3   slow_1p08V_125C  20         1.120  0.987  1.257  0.900  1.018
-inv_p_3   slow_1p08V_125C  78         0.991  0.966  1.158  0.985  1.041
-tg_3      typ_1p20V_25C    20         1.157  1.025  1.280  0.878  0.982
-tg_3      typ_1p20V_25C    78         0.994  0.979  1.181  0.974  1.024
-tg_3      slow_1p08V_125C  20         1.171  1.020  1.323  0.871  0.981
-tg_3      slow_1p08V_125C  78         0.997  0.981  1.205  0.972  1.022
-tg_6      typ_1p20V_25C    20         1.180  1.051  1.276  0.865  0.944
-tg_6      typ_1p20V_25C    78         0.997  0.993  1.179  0.969  1.005
-tg_6      slow_1p08V_125C  20         1.201  1.037  1.317  0.854  0.948
-tg_6      slow_1p08V_125C  78         1.003  0.994  1.204  0.964  1.006
-pass_3    typ_1p20V_25C    20         1.155  1.206  1.240  0.886  0.820
-pass_3    typ_1p20V_25C    78         0.993  1.298  1.152  0.977  0.779
-pass_3    slow_1p08V_125C  20         1.175  1.218  1.284  0.880  0.807
-pass_3    slow_1p08V_125C  78         0.997  1.327  1.177  0.975  0.765
+drawn     typ_1p20V_25C    20         1.076  1.034  1.168  0.927  0.967
+drawn     typ_1p20V_25C    78         0.978  0.981  1.102  0.997  1.020
+drawn     slow_1p08V_125C  20         1.084  1.031  1.194  0.923  0.966
+drawn     slow_1p08V_125C  78         0.981  0.982  1.116  0.996  1.019
+release2  typ_1p20V_25C    20         1.016  0.986  1.178  0.988  1.025
+release2  typ_1p20V_25C    78         0.870  0.961  1.070  1.111  1.047
+release2  slow_1p08V_125C  20         1.025  0.984  1.208  0.983  1.023
+release2  slow_1p08V_125C  78         0.872  0.964  1.084  1.110  1.044
+out_p_11  typ_1p20V_25C    20         1.183  1.010  1.192  0.842  0.984
+out_p_11  typ_1p20V_25C    78         1.140  0.971  1.174  0.869  1.029
+out_p_11  slow_1p08V_125C  20         1.187  1.008  1.217  0.841  0.983
+out_p_11  slow_1p08V_125C  78         1.141  0.973  1.189  0.868  1.028
+out_p_12  typ_1p20V_25C    20         1.127  1.022  1.178  0.885  0.974
+out_p_12  typ_1p20V_25C    78         1.056  0.976  1.135  0.932  1.024
+out_p_12  slow_1p08V_125C  20         1.133  1.020  1.203  0.882  0.975
+out_p_12  slow_1p08V_125C  78         1.058  0.977  1.149  0.931  1.023
+out_p_14  typ_1p20V_25C    20         1.039  1.046  1.160  0.962  0.958
+out_p_14  typ_1p20V_25C    78         0.919  0.986  1.075  1.057  1.015
+out_p_14  slow_1p08V_125C  20         1.047  1.043  1.185  0.958  0.959
+out_p_14  slow_1p08V_125C  78         0.921  0.987  1.087  1.057  1.015
+out_n_7   typ_1p20V_25C    20         1.047  1.124  1.131  0.942  0.873
+out_n_7   typ_1p20V_25C    78         0.970  1.166  1.091  1.005  0.858
+out_n_7   slow_1p08V_125C  20         1.054  1.123  1.153  0.939  0.871
+out_n_7   slow_1p08V_125C  78         0.973  1.171  1.098  1.004  0.855
+out_n_8   typ_1p20V_25C    20         1.062  1.060  1.149  0.933  0.936
+out_n_8   typ_1p20V_25C    78         0.974  1.045  1.089  1.002  0.956
+out_n_8   slow_1p08V_125C  20         1.069  1.056  1.173  0.930  0.937
+out_n_8   slow_1p08V_125C  78         0.977  1.043  1.102  1.000  0.957
+out_n_12  typ_1p20V_25C    20         1.119  0.963  1.224  0.903  1.062
+out_n_12  typ_1p20V_25C    78         0.990  0.820  1.140  0.985  1.227
+out_n_12  slow_1p08V_125C  20         1.129  0.956  1.254  0.899  1.068
+out_n_12  slow_1p08V_125C  78         0.994  0.814  1.157  0.984  1.235
+n1_2      typ_1p20V_25C    20         1.264  1.027  1.458  0.785  0.975
+n1_2      typ_1p20V_25C    78         1.023  0.978  1.307  0.929  1.025
+n1_2      slow_1p08V_125C  20         1.293  1.024  1.542  0.772  0.976
+n1_2      slow_1p08V_125C  78         1.032  0.980  1.356  0.924  1.024
+n1_4      typ_1p20V_25C    20         0.984  1.042  1.058  1.023  0.958
+n1_4      typ_1p20V_25C    78         0.958  0.984  1.034  1.038  1.015
+n1_4      slow_1p08V_125C  20         0.984  1.039  1.063  1.023  0.959
+n1_4      slow_1p08V_125C  78         0.959  0.985  1.035  1.038  1.014
+p1_3      typ_1p20V_25C    20         1.062  1.301  1.349  0.937  0.760
+p1_3      typ_1p20V_25C    78         0.976  1.099  1.270  1.003  0.903
+p1_3      slow_1p08V_125C  20         1.069  1.298  1.378  0.934  0.763
+p1_3      slow_1p08V_125C  78         0.979  1.094  1.283  1.002  0.908
+p1_4      typ_1p20V_25C    20         1.069  1.135  1.158  0.932  0.876
+p1_4      typ_1p20V_25C    78         0.977  1.026  1.115  1.000  0.972
+p1_4      slow_1p08V_125C  20         1.076  1.132  1.170  0.929  0.878
+p1_4      slow_1p08V_125C  78         0.979  1.024  1.120  1.000  0.974
+p1_6      typ_1p20V_25C    20         1.083  0.965  1.194  0.921  1.040
+p1_6      typ_1p20V_25C    78         0.979  0.952  1.119  0.995  1.056
+p1_6      slow_1p08V_125C  20         1.091  0.964  1.224  0.917  1.037
+p1_6      slow_1p08V_125C  78         0.982  0.955  1.135  0.993  1.052
+inv_p_3   typ_1p20V_25C    20         1.078  1.034  1.170  0.925  0.966
+inv_p_3   typ_1p20V_25C    78         0.978  0.981  1.103  0.997  1.020
+inv_p_3   slow_1p08V_125C  20         1.085  1.032  1.196  0.921  0.967
+inv_p_3   slow_1p08V_125C  78         0.981  0.982  1.117  0.996  1.019
+tg_3      typ_1p20V_25C    20         1.124  1.075  1.228  0.896  0.929
+tg_3      typ_1p20V_25C    78         0.985  1.000  1.146  0.983  0.998
+tg_3      slow_1p08V_125C  20         1.137  1.069  1.262  0.890  0.931
+tg_3      slow_1p08V_125C  78         0.988  0.999  1.165  0.981  0.999
+tg_6      typ_1p20V_25C    20         1.148  1.101  1.223  0.881  0.896
+tg_6      typ_1p20V_25C    78         0.987  1.014  1.143  0.979  0.981
+tg_6      slow_1p08V_125C  20         1.166  1.085  1.255  0.874  0.902
+tg_6      slow_1p08V_125C  78         0.990  1.012  1.161  0.977  0.983
+pass_3    typ_1p20V_25C    20         1.122  1.247  1.187  0.904  0.785
+pass_3    typ_1p20V_25C    78         0.983  1.311  1.183  0.988  0.766
+pass_3    slow_1p08V_125C  20         1.140  1.258  1.222  0.900  0.775
+pass_3    slow_1p08V_125C  78         0.986  1.338  1.205  0.987  0.753
 ========  ===============  =========  =====  =====  =====  =====  =====
 
 The drawn point beside signoff's run of the same rows on the extracted
@@ -274,16 +279,16 @@ netlist; the largest difference is 0.21 %.
 =================  ===============  ====  =======  ======  ==============
 Row                Corner           Load  Signoff  Sweep   Difference (%)
 =================  ===============  ====  =======  ======  ==============
-slew_mux2_2_rise   typ_1p20V_25C    78    0.9893   0.9874  -0.19
-slew_mux2_2_rise   slow_1p08V_125C  78    0.9931   0.9911  -0.21
-slew_mux2_2_fall   typ_1p20V_25C    78    0.9644   0.9628  -0.16
-slew_mux2_2_fall   slow_1p08V_125C  78    0.9680   0.9661  -0.19
-supply_mux2_2_vdd  typ_1p20V_25C    20    0.9057   0.9059  +0.01
-supply_mux2_2_vdd  typ_1p20V_25C    78    0.9862   0.9872  +0.09
-supply_mux2_2_vdd  slow_1p08V_125C  20    0.9002   0.9009  +0.08
-supply_mux2_2_vdd  slow_1p08V_125C  78    0.9844   0.9851  +0.06
-supply_mux2_2_vss  typ_1p20V_25C    20    1.0187   1.0196  +0.08
-supply_mux2_2_vss  typ_1p20V_25C    78    1.0438   1.0444  +0.06
-supply_mux2_2_vss  slow_1p08V_125C  20    1.0175   1.0168  -0.07
-supply_mux2_2_vss  slow_1p08V_125C  78    1.0409   1.0413  +0.04
+slew_mux2_2_rise   typ_1p20V_25C    78    0.9800   0.9782  -0.19
+slew_mux2_2_rise   slow_1p08V_125C  78    0.9832   0.9811  -0.21
+slew_mux2_2_fall   typ_1p20V_25C    78    0.9827   0.9811  -0.16
+slew_mux2_2_fall   slow_1p08V_125C  78    0.9841   0.9823  -0.18
+supply_mux2_2_vdd  typ_1p20V_25C    20    0.9254   0.9267  +0.14
+supply_mux2_2_vdd  typ_1p20V_25C    78    0.9965   0.9974  +0.09
+supply_mux2_2_vdd  slow_1p08V_125C  20    0.9214   0.9227  +0.14
+supply_mux2_2_vdd  slow_1p08V_125C  78    0.9952   0.9960  +0.09
+supply_mux2_2_vss  typ_1p20V_25C    20    0.9663   0.9667  +0.04
+supply_mux2_2_vss  typ_1p20V_25C    78    1.0195   1.0200  +0.05
+supply_mux2_2_vss  slow_1p08V_125C  20    0.9666   0.9665  -0.02
+supply_mux2_2_vss  slow_1p08V_125C  78    1.0183   1.0190  +0.07
 =================  ===============  ====  =======  ======  ==============

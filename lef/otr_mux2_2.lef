@@ -6,7 +6,7 @@ MACRO otr_mux2_2
   CLASS CORE ;
   FOREIGN otr_mux2_2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 5.760 BY 3.780 ;
+  SIZE 5.280 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN X
@@ -14,36 +14,42 @@ MACRO otr_mux2_2
     USE SIGNAL ;
     ANTENNADIFFAREA 0.914400 ;
     PORT
-      LAYER Metal2 ;
-        RECT 0.210 0.885 0.410 2.645 ;
+      LAYER Metal1 ;
+        RECT 3.185 2.640 3.445 2.980 ;
+        RECT 4.205 2.640 4.465 2.990 ;
+        RECT 3.185 2.480 4.465 2.640 ;
+        RECT 4.000 1.280 4.160 2.480 ;
+        RECT 3.185 1.120 4.465 1.280 ;
+        RECT 3.185 0.780 3.445 1.120 ;
+        RECT 4.205 0.780 4.465 1.120 ;
     END
   END X
   PIN A0
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.210600 ;
+    ANTENNAGATEAREA 0.187200 ;
     PORT
       LAYER Metal2 ;
-        RECT 3.975 0.855 4.185 1.570 ;
+        RECT 1.430 0.855 1.630 1.750 ;
     END
   END A0
   PIN A1
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.210600 ;
+    ANTENNAGATEAREA 0.187200 ;
     PORT
       LAYER Metal2 ;
-        RECT 4.485 0.855 4.695 1.570 ;
+        RECT 1.940 0.855 2.140 1.750 ;
     END
   END A1
   PIN S
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.397800 ;
+    ANTENNAGATEAREA 0.374400 ;
     PORT
       LAYER Metal2 ;
-        RECT 2.405 1.780 5.200 1.980 ;
-        RECT 5.000 1.205 5.200 1.780 ;
+        RECT 0.875 1.960 2.650 2.160 ;
+        RECT 2.450 1.205 2.650 1.960 ;
     END
   END S
   PIN VDD
@@ -51,12 +57,11 @@ MACRO otr_mux2_2
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 5.760 4.000 ;
-        RECT 0.125 2.830 0.385 3.560 ;
-        RECT 1.145 2.820 1.405 3.560 ;
-        RECT 2.165 2.820 2.425 3.560 ;
-        RECT 3.185 2.560 3.445 3.560 ;
-        RECT 5.225 2.560 5.485 3.560 ;
+        RECT 0.000 3.560 5.280 4.000 ;
+        RECT 0.635 2.820 0.895 3.560 ;
+        RECT 2.675 2.820 2.935 3.560 ;
+        RECT 3.695 2.820 3.955 3.560 ;
+        RECT 4.715 2.830 4.975 3.560 ;
     END
   END VDD
   PIN VSS
@@ -64,48 +69,40 @@ MACRO otr_mux2_2
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 1.145 0.220 1.405 0.940 ;
-        RECT 2.165 0.220 2.425 0.940 ;
-        RECT 3.235 0.220 3.395 0.990 ;
-        RECT 5.225 0.220 5.485 0.940 ;
-        RECT 0.000 -0.220 5.760 0.220 ;
+        RECT 0.635 0.220 0.895 0.940 ;
+        RECT 2.675 0.220 2.935 0.940 ;
+        RECT 3.695 0.220 3.955 0.940 ;
+        RECT 4.715 0.220 4.975 0.940 ;
+        RECT 0.000 -0.220 5.280 0.220 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 0.205 2.640 0.415 2.645 ;
-        RECT 0.635 2.640 0.895 2.990 ;
-        RECT 1.655 2.640 1.915 2.980 ;
-        RECT 0.125 2.480 1.915 2.640 ;
-        RECT 0.205 2.355 0.415 2.480 ;
-        RECT 2.675 2.380 2.935 2.980 ;
-        RECT 3.695 2.560 3.955 3.060 ;
-        RECT 4.205 2.560 4.465 3.380 ;
-        RECT 4.715 2.560 4.975 3.060 ;
-        RECT 2.675 2.220 5.180 2.380 ;
-        RECT 0.355 1.730 2.200 2.030 ;
-        RECT 2.390 1.730 2.710 2.030 ;
-        RECT 2.890 1.500 3.050 2.220 ;
-        RECT 5.020 2.030 5.180 2.220 ;
-        RECT 3.410 1.730 3.730 2.030 ;
-        RECT 4.945 1.730 5.255 2.030 ;
-        RECT 0.125 1.120 1.915 1.280 ;
-        RECT 0.205 0.885 0.415 1.120 ;
-        RECT 0.635 0.780 0.895 1.120 ;
-        RECT 1.655 0.780 1.915 1.120 ;
-        RECT 2.890 1.200 3.730 1.500 ;
-        RECT 3.925 1.200 4.240 1.500 ;
-        RECT 4.435 1.200 4.745 1.500 ;
-        RECT 4.945 1.200 5.255 1.500 ;
-        RECT 2.890 0.940 3.050 1.200 ;
-        RECT 2.675 0.780 3.050 0.940 ;
-        RECT 3.695 0.400 3.955 0.940 ;
-        RECT 4.205 0.400 4.465 0.940 ;
-        RECT 4.715 0.400 4.975 0.940 ;
+        RECT 0.125 2.875 0.385 2.980 ;
+        RECT 0.125 2.640 0.415 2.875 ;
+        RECT 1.145 2.820 1.405 3.380 ;
+        RECT 1.655 2.820 1.915 3.380 ;
+        RECT 2.165 2.820 2.425 3.380 ;
+        RECT 0.125 2.480 2.630 2.640 ;
+        RECT 2.470 2.210 2.630 2.480 ;
+        RECT 0.355 1.910 1.180 2.210 ;
+        RECT 2.390 1.910 2.710 2.210 ;
+        RECT 2.905 1.910 3.730 2.210 ;
+        RECT 4.435 1.910 4.745 2.210 ;
+        RECT 0.125 1.200 1.180 1.500 ;
+        RECT 1.375 1.200 1.690 1.500 ;
+        RECT 1.885 1.200 2.200 1.500 ;
+        RECT 2.390 1.200 2.710 1.500 ;
+        RECT 0.125 0.780 0.385 1.200 ;
+        RECT 1.145 0.400 1.405 0.940 ;
+        RECT 1.655 0.400 1.915 0.940 ;
+        RECT 2.165 0.400 2.425 0.940 ;
       LAYER Metal2 ;
-        RECT 0.920 3.135 4.480 3.335 ;
-        RECT 0.920 0.645 1.120 3.135 ;
-        RECT 0.920 0.445 4.480 0.645 ;
+        RECT 1.640 3.135 4.690 3.335 ;
+        RECT 0.210 1.205 0.410 2.875 ;
+        RECT 3.470 1.915 3.670 3.135 ;
+        RECT 4.490 0.645 4.690 3.135 ;
+        RECT 1.640 0.445 4.690 0.645 ;
   END
 END otr_mux2_2
 END LIBRARY

@@ -308,59 +308,59 @@ library (otr_slow_1p08V_125C) {
     }
   }
   cell (otr_mux2_2) {
-    area : 21.7728;
-    cell_leakage_power : 1370.77;
+    area : 19.9584;
+    cell_leakage_power : 1296.85;
     leakage_power () {
       when : "!A0&!A1&!S";
-      value : 1196.24;
+      value : 1193.45;
     }
     leakage_power () {
       when : "!A0&!A1&S";
-      value : 1491.78;
+      value : 1488.99;
     }
     leakage_power () {
       when : "!A0&A1&!S";
-      value : 1244.35;
+      value : 1242.48;
     }
     leakage_power () {
       when : "!A0&A1&S";
-      value : 1703.98;
+      value : 1527.6;
     }
     leakage_power () {
       when : "A0&!A1&!S";
-      value : 1408.44;
+      value : 1232.06;
     }
     leakage_power () {
       when : "A0&!A1&S";
-      value : 1539.89;
+      value : 1538.03;
     }
     leakage_power () {
       when : "A0&A1&!S";
-      value : 1042.96;
+      value : 928.318;
     }
     leakage_power () {
       when : "A0&A1&S";
-      value : 1338.5;
+      value : 1223.86;
     }
     pin (A0) {
       direction : input;
-      capacitance : 0.00291129;
-      rise_capacitance : 0.00291047;
-      fall_capacitance : 0.00291129;
+      capacitance : 0.00263814;
+      rise_capacitance : 0.00263735;
+      fall_capacitance : 0.00263814;
       max_transition : 2.5074;
     }
     pin (A1) {
       direction : input;
-      capacitance : 0.00284131;
-      rise_capacitance : 0.00284061;
-      fall_capacitance : 0.00284131;
+      capacitance : 0.00279106;
+      rise_capacitance : 0.00279042;
+      fall_capacitance : 0.00279106;
       max_transition : 2.5074;
     }
     pin (S) {
       direction : input;
-      capacitance : 0.00614878;
-      rise_capacitance : 0.00613582;
-      fall_capacitance : 0.00614878;
+      capacitance : 0.00550961;
+      rise_capacitance : 0.00550769;
+      fall_capacitance : 0.00550961;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -374,46 +374,46 @@ library (otr_slow_1p08V_125C) {
         timing_type : combinational;
         cell_rise (delay_7x7_1) {
           values ( \
-            "0.181108, 0.305273, 0.372083, 0.480086, 0.659035, 0.955645, 1.44934", \
-            "0.211374, 0.335702, 0.401794, 0.509195, 0.687542, 0.984225, 1.47863", \
-            "0.242506, 0.366955, 0.43349, 0.540628, 0.718555, 1.01489, 1.50888", \
-            "0.306898, 0.431165, 0.497713, 0.605175, 0.782792, 1.07833, 1.57152", \
-            "0.41582, 0.547991, 0.61467, 0.722362, 0.90029, 1.19492, 1.68815", \
-            "0.569036, 0.720957, 0.78874, 0.896633, 1.07638, 1.37193, 1.86072", \
-            "0.781423, 0.967506, 1.03927, 1.14758, 1.32569, 1.62427, 2.11327" \
+            "0.167984, 0.290675, 0.357175, 0.465273, 0.643922, 0.940299, 1.4342", \
+            "0.198841, 0.321735, 0.387513, 0.494754, 0.67304, 0.96998, 1.46392", \
+            "0.230222, 0.35325, 0.419515, 0.526509, 0.704185, 1.00141, 1.49453", \
+            "0.294394, 0.417274, 0.483466, 0.590504, 0.767552, 1.06327, 1.55593", \
+            "0.39874, 0.530575, 0.597021, 0.70454, 0.882918, 1.17654, 1.66997", \
+            "0.543348, 0.695547, 0.762996, 0.870554, 1.05012, 1.3456, 1.83466", \
+            "0.739357, 0.926628, 0.998143, 1.1061, 1.28418, 1.58167, 2.07191" \
           );
         }
         rise_transition (delay_7x7_1) {
           values ( \
-            "0.048365, 0.171667, 0.259637, 0.408418, 0.661221, 1.08472, 1.78863", \
-            "0.048375, 0.171799, 0.259766, 0.408548, 0.660937, 1.08416, 1.78863", \
-            "0.048392, 0.171951, 0.259594, 0.408456, 0.660984, 1.08387, 1.79001", \
-            "0.049384, 0.172066, 0.259818, 0.408757, 0.661527, 1.08477, 1.78903", \
-            "0.06476, 0.17711, 0.26264, 0.4096, 0.6615, 1.08473, 1.78893", \
-            "0.09084, 0.19372, 0.27411, 0.41671, 0.66523, 1.08595, 1.78979", \
-            "0.12962, 0.22988, 0.29975, 0.43238, 0.67429, 1.09157, 1.79388" \
+            "0.045203, 0.168853, 0.257113, 0.406105, 0.659301, 1.08199, 1.78692", \
+            "0.045232, 0.168995, 0.25711, 0.406356, 0.659333, 1.08228, 1.78692", \
+            "0.045235, 0.16907, 0.257021, 0.406337, 0.658969, 1.08268, 1.78809", \
+            "0.047031, 0.169228, 0.257162, 0.406173, 0.659489, 1.08255, 1.78753", \
+            "0.06257, 0.17468, 0.26027, 0.4076, 0.65979, 1.08251, 1.78819", \
+            "0.08816, 0.191, 0.27135, 0.41426, 0.66287, 1.08404, 1.78839", \
+            "0.12655, 0.22735, 0.2967, 0.42951, 0.67192, 1.08899, 1.78996" \
           );
         }
         cell_fall (delay_7x7_1) {
           values ( \
-            "0.17036, 0.291564, 0.35079, 0.443102, 0.593348, 0.842126, 1.2566", \
-            "0.198679, 0.320124, 0.378739, 0.469486, 0.620789, 0.869485, 1.28371", \
-            "0.228169, 0.34977, 0.408826, 0.500205, 0.649179, 0.898477, 1.3131", \
-            "0.287397, 0.408838, 0.468079, 0.55985, 0.709081, 0.956545, 1.37103", \
-            "0.376608, 0.5076, 0.568017, 0.660594, 0.810464, 1.05707, 1.46978", \
-            "0.49023, 0.641283, 0.704204, 0.798517, 0.950804, 1.1999, 1.60971", \
-            "0.624349, 0.809152, 0.878347, 0.976053, 1.12845, 1.37904, 1.79224" \
+            "0.184628, 0.309104, 0.369617, 0.462413, 0.613244, 0.862246, 1.27635", \
+            "0.212924, 0.337767, 0.397414, 0.488883, 0.640197, 0.889669, 1.30388", \
+            "0.242482, 0.367502, 0.427555, 0.519818, 0.668963, 0.918581, 1.33276", \
+            "0.302934, 0.427659, 0.487934, 0.58057, 0.730078, 0.977181, 1.39226", \
+            "0.3999, 0.532598, 0.593729, 0.686949, 0.837123, 1.08405, 1.49662", \
+            "0.526586, 0.678664, 0.742727, 0.837965, 0.990436, 1.23985, 1.6504", \
+            "0.683002, 0.867802, 0.938337, 1.03733, 1.19048, 1.44103, 1.85535" \
           );
         }
         fall_transition (delay_7x7_1) {
           values ( \
-            "0.04623, 0.15381, 0.221211, 0.335653, 0.533135, 0.867439, 1.42574", \
-            "0.046248, 0.153855, 0.22126, 0.335803, 0.532955, 0.867397, 1.42609", \
-            "0.046277, 0.153931, 0.221386, 0.335842, 0.533124, 0.867452, 1.42566", \
-            "0.048939, 0.154642, 0.221643, 0.336049, 0.533323, 0.86724, 1.42658", \
-            "0.06452, 0.16394, 0.22792, 0.34, 0.53492, 0.86802, 1.42633", \
-            "0.0905, 0.18532, 0.24458, 0.35198, 0.54304, 0.87194, 1.42691", \
-            "0.12959, 0.22765, 0.2781, 0.3759, 0.5567, 0.88083, 1.43295" \
+            "0.049449, 0.15817, 0.224932, 0.338946, 0.53557, 0.868465, 1.42807", \
+            "0.049469, 0.158177, 0.225103, 0.339133, 0.534958, 0.86857, 1.42812", \
+            "0.049461, 0.158342, 0.225047, 0.339077, 0.53555, 0.868764, 1.42766", \
+            "0.050733, 0.158823, 0.22521, 0.339139, 0.535098, 0.86877, 1.42805", \
+            "0.06601, 0.16703, 0.23093, 0.34221, 0.53681, 0.86943, 1.42669", \
+            "0.09219, 0.18945, 0.24861, 0.35499, 0.54457, 0.87263, 1.42918", \
+            "0.13138, 0.23238, 0.28323, 0.37925, 0.55995, 0.88331, 1.4351" \
           );
         }
       }
@@ -423,46 +423,46 @@ library (otr_slow_1p08V_125C) {
         timing_type : combinational;
         cell_rise (delay_7x7_1) {
           values ( \
-            "0.179441, 0.303403, 0.3702, 0.478324, 0.657528, 0.953822, 1.44747", \
-            "0.209741, 0.333903, 0.399975, 0.507372, 0.685589, 0.982287, 1.47656", \
-            "0.241073, 0.365364, 0.431866, 0.538983, 0.716819, 1.01357, 1.50657", \
-            "0.305756, 0.429864, 0.496401, 0.603817, 0.781107, 1.07623, 1.5701", \
-            "0.414714, 0.546765, 0.613421, 0.721115, 0.899329, 1.1936, 1.68686", \
-            "0.567914, 0.719767, 0.787504, 0.895356, 1.07503, 1.37055, 1.85937", \
-            "0.780244, 0.966301, 1.03802, 1.14627, 1.3243, 1.62287, 2.11177" \
+            "0.168619, 0.291137, 0.357629, 0.465672, 0.644521, 0.940906, 1.43456", \
+            "0.199194, 0.321906, 0.387698, 0.494911, 0.672997, 0.970123, 1.46416", \
+            "0.230633, 0.353472, 0.419725, 0.526755, 0.704326, 1.00132, 1.49472", \
+            "0.29496, 0.417691, 0.483881, 0.590922, 0.767937, 1.06379, 1.55671", \
+            "0.399435, 0.531227, 0.597682, 0.705211, 0.883562, 1.17719, 1.67086", \
+            "0.544185, 0.696331, 0.763791, 0.871409, 1.05104, 1.34642, 1.8356", \
+            "0.740293, 0.927586, 0.999081, 1.10709, 1.28519, 1.58318, 2.07304" \
           );
         }
         rise_transition (delay_7x7_1) {
           values ( \
-            "0.048176, 0.171584, 0.259494, 0.40854, 0.661335, 1.08376, 1.79014", \
-            "0.048182, 0.171727, 0.259691, 0.408534, 0.661276, 1.08425, 1.79004", \
-            "0.048214, 0.171832, 0.259506, 0.408343, 0.661034, 1.08382, 1.79019", \
-            "0.049308, 0.171917, 0.259743, 0.408728, 0.661545, 1.08441, 1.78965", \
-            "0.06476, 0.17699, 0.2626, 0.4095, 0.66152, 1.08465, 1.78906", \
-            "0.09077, 0.19373, 0.27399, 0.41663, 0.66511, 1.08584, 1.78981", \
-            "0.12963, 0.22982, 0.29974, 0.43229, 0.67427, 1.09141, 1.79355" \
+            "0.045018, 0.168851, 0.256991, 0.406307, 0.659318, 1.08236, 1.78751", \
+            "0.045042, 0.168897, 0.257107, 0.406317, 0.659174, 1.08234, 1.78779", \
+            "0.045062, 0.168982, 0.256987, 0.406356, 0.658913, 1.08186, 1.78812", \
+            "0.046922, 0.169126, 0.257138, 0.406169, 0.659493, 1.08275, 1.78713", \
+            "0.06253, 0.17466, 0.26027, 0.40761, 0.65978, 1.08244, 1.78722", \
+            "0.08804, 0.19104, 0.27144, 0.41434, 0.66296, 1.08413, 1.7884", \
+            "0.12643, 0.2273, 0.29671, 0.42958, 0.67209, 1.08918, 1.79011" \
           );
         }
         cell_fall (delay_7x7_1) {
           values ( \
-            "0.169287, 0.290574, 0.349851, 0.442067, 0.592338, 0.841085, 1.25561", \
-            "0.197812, 0.319347, 0.377954, 0.468643, 0.619983, 0.868741, 1.28271", \
-            "0.227318, 0.349053, 0.408106, 0.499456, 0.648461, 0.897721, 1.31223", \
-            "0.286468, 0.408085, 0.467328, 0.559101, 0.708331, 0.955795, 1.37036", \
-            "0.37557, 0.506729, 0.567113, 0.659682, 0.809516, 1.05612, 1.46879", \
-            "0.489041, 0.640357, 0.703261, 0.797516, 0.949711, 1.19859, 1.60881", \
-            "0.622954, 0.808148, 0.877329, 0.974994, 1.12734, 1.37795, 1.79083" \
+            "0.186194, 0.31065, 0.371073, 0.463958, 0.614859, 0.863623, 1.27803", \
+            "0.214354, 0.339201, 0.398856, 0.490332, 0.641772, 0.891204, 1.30539", \
+            "0.243767, 0.368828, 0.428886, 0.521121, 0.670351, 0.920044, 1.33443", \
+            "0.304074, 0.428898, 0.489187, 0.581783, 0.731372, 0.978509, 1.39352", \
+            "0.401048, 0.533899, 0.595058, 0.688295, 0.838404, 1.08517, 1.4978", \
+            "0.52775, 0.67999, 0.744105, 0.839401, 0.991895, 1.24137, 1.6521", \
+            "0.684237, 0.869213, 0.939804, 1.03884, 1.19203, 1.44249, 1.85712" \
           );
         }
         fall_transition (delay_7x7_1) {
           values ( \
-            "0.046275, 0.153841, 0.221258, 0.335907, 0.532947, 0.867352, 1.42543", \
-            "0.046292, 0.153897, 0.221143, 0.335973, 0.532929, 0.867486, 1.42618", \
-            "0.046325, 0.153942, 0.221355, 0.335832, 0.533083, 0.867528, 1.42614", \
-            "0.048959, 0.154622, 0.221651, 0.336112, 0.533263, 0.86733, 1.42634", \
-            "0.06455, 0.16384, 0.22786, 0.33995, 0.53488, 0.86805, 1.4263", \
-            "0.09056, 0.18525, 0.24453, 0.3518, 0.5428, 0.87177, 1.4282", \
-            "0.12966, 0.22754, 0.27801, 0.37576, 0.55657, 0.88043, 1.43263" \
+            "0.049549, 0.158237, 0.225129, 0.339078, 0.535539, 0.868707, 1.42696", \
+            "0.049539, 0.158255, 0.225148, 0.33916, 0.535338, 0.868386, 1.42803", \
+            "0.049583, 0.158399, 0.225139, 0.338779, 0.535378, 0.868773, 1.42705", \
+            "0.050763, 0.158854, 0.225228, 0.339061, 0.535494, 0.86836, 1.42767", \
+            "0.06601, 0.16717, 0.23103, 0.34226, 0.53675, 0.86934, 1.42714", \
+            "0.09216, 0.18957, 0.24872, 0.35514, 0.54517, 0.87274, 1.42926", \
+            "0.1314, 0.23243, 0.28342, 0.37935, 0.56008, 0.88344, 1.43534" \
           );
         }
       }
@@ -472,46 +472,46 @@ library (otr_slow_1p08V_125C) {
         timing_type : combinational;
         cell_rise (delay_7x7_1) {
           values ( \
-            "0.236762, 0.361264, 0.427892, 0.536026, 0.714805, 1.01114, 1.50455", \
-            "0.271473, 0.396157, 0.462119, 0.569675, 0.748665, 1.04543, 1.53887", \
-            "0.302382, 0.427064, 0.493375, 0.600366, 0.778381, 1.07523, 1.569", \
-            "0.348162, 0.473429, 0.540131, 0.647491, 0.825021, 1.12022, 1.61411", \
-            "0.410785, 0.540246, 0.607142, 0.714964, 0.893855, 1.18972, 1.68342", \
-            "0.561056, 0.70787, 0.776267, 0.884629, 1.06437, 1.36041, 1.85266", \
-            "0.779551, 0.954596, 1.02651, 1.13593, 1.31535, 1.61377, 2.10452" \
+            "0.225328, 0.348209, 0.414623, 0.522659, 0.701214, 0.997534, 1.49102", \
+            "0.259774, 0.382983, 0.448809, 0.555651, 0.734922, 1.0313, 1.5251", \
+            "0.290075, 0.413282, 0.479393, 0.5862, 0.763441, 1.0609, 1.55339", \
+            "0.334638, 0.458463, 0.524958, 0.632083, 0.809092, 1.10484, 1.59872", \
+            "0.395125, 0.521585, 0.588195, 0.695803, 0.874905, 1.17034, 1.66353", \
+            "0.535246, 0.682319, 0.750365, 0.858349, 1.03787, 1.33368, 1.82645", \
+            "0.737235, 0.913946, 0.985675, 1.09481, 1.27381, 1.57229, 2.0633" \
           );
         }
         rise_transition (delay_7x7_1) {
           values ( \
-            "0.048344, 0.171758, 0.259708, 0.408583, 0.660826, 1.08377, 1.78993", \
-            "0.048374, 0.171806, 0.259712, 0.408557, 0.660888, 1.08409, 1.79005", \
-            "0.048406, 0.171754, 0.259729, 0.408589, 0.660976, 1.08471, 1.78889", \
-            "0.048496, 0.171904, 0.259752, 0.408726, 0.66151, 1.08455, 1.79023", \
-            "0.04872, 0.17641, 0.26234, 0.40954, 0.66205, 1.08471, 1.78983", \
-            "0.07978, 0.19019, 0.27192, 0.41623, 0.66473, 1.08558, 1.78986", \
-            "0.11341, 0.21852, 0.29347, 0.43006, 0.67368, 1.09072, 1.79334" \
+            "0.045201, 0.168802, 0.257038, 0.406233, 0.658939, 1.08166, 1.78769", \
+            "0.045239, 0.168989, 0.2571, 0.406325, 0.658936, 1.08177, 1.78793", \
+            "0.045256, 0.169058, 0.25718, 0.406232, 0.658932, 1.0819, 1.78812", \
+            "0.045404, 0.16899, 0.25713, 0.406398, 0.659365, 1.08216, 1.78822", \
+            "0.04567, 0.17376, 0.25994, 0.40746, 0.65993, 1.08255, 1.78821", \
+            "0.07759, 0.18753, 0.26942, 0.41358, 0.66268, 1.08368, 1.78878", \
+            "0.11109, 0.21672, 0.29141, 0.42727, 0.67124, 1.08835, 1.78998" \
           );
         }
         cell_fall (delay_7x7_1) {
           values ( \
-            "0.22395, 0.338623, 0.396577, 0.488052, 0.638663, 0.887717, 1.3015", \
-            "0.259565, 0.374352, 0.431522, 0.522602, 0.67321, 0.922639, 1.33701", \
-            "0.292183, 0.406958, 0.464392, 0.554481, 0.704993, 0.95423, 1.36862", \
-            "0.342252, 0.457643, 0.515528, 0.606625, 0.755617, 1.00299, 1.41904", \
-            "0.415044, 0.530194, 0.588174, 0.679211, 0.82874, 1.07572, 1.4871", \
-            "0.517623, 0.633133, 0.691522, 0.783733, 0.932705, 1.18011, 1.59201", \
-            "0.661383, 0.77807, 0.836545, 0.928754, 1.07896, 1.32619, 1.73767" \
+            "0.240491, 0.36052, 0.419335, 0.511425, 0.662188, 0.911545, 1.32574", \
+            "0.275681, 0.395796, 0.453965, 0.545772, 0.696931, 0.946329, 1.36047", \
+            "0.307625, 0.427778, 0.486208, 0.5771, 0.727598, 0.977064, 1.39143", \
+            "0.356409, 0.477133, 0.535818, 0.627447, 0.777, 1.02524, 1.44054", \
+            "0.427033, 0.547623, 0.606608, 0.69822, 0.848049, 1.09529, 1.50738", \
+            "0.52683, 0.647712, 0.707056, 0.799989, 0.949826, 1.1985, 1.61195", \
+            "0.667853, 0.811468, 0.878574, 0.975923, 1.12877, 1.37927, 1.79291" \
           );
         }
         fall_transition (delay_7x7_1) {
           values ( \
-            "0.046264, 0.148919, 0.21751, 0.333613, 0.532542, 0.867589, 1.42723", \
-            "0.04628, 0.148904, 0.217671, 0.334047, 0.532566, 0.867663, 1.42753", \
-            "0.04632, 0.148901, 0.217743, 0.33394, 0.532654, 0.867096, 1.4276", \
-            "0.046376, 0.14892, 0.217612, 0.333936, 0.532703, 0.86741, 1.42628", \
-            "0.0464, 0.14879, 0.21743, 0.33376, 0.53303, 0.86823, 1.42737", \
-            "0.0472, 0.14947, 0.21784, 0.33357, 0.53158, 0.86663, 1.42725", \
-            "0.05004, 0.15152, 0.21939, 0.33521, 0.53304, 0.86724, 1.42598" \
+            "0.049523, 0.152773, 0.220956, 0.33649, 0.534384, 0.868884, 1.42817", \
+            "0.049563, 0.152911, 0.221102, 0.336676, 0.534618, 0.869149, 1.42834", \
+            "0.049569, 0.152838, 0.22107, 0.336653, 0.534599, 0.869126, 1.42857", \
+            "0.049599, 0.152971, 0.221133, 0.336468, 0.5342, 0.86917, 1.42834", \
+            "0.0497, 0.15281, 0.22105, 0.33665, 0.53496, 0.86888, 1.42869", \
+            "0.05043, 0.15331, 0.2212, 0.33675, 0.53382, 0.87242, 1.42834", \
+            "0.05311, 0.20645, 0.26459, 0.3686, 0.5547, 0.8808, 1.43334" \
           );
         }
       }
@@ -519,24 +519,24 @@ library (otr_slow_1p08V_125C) {
         related_pin : "A0";
         rise_power (energy_7x7_1) {
           values ( \
-            "0.0076708, 0.00832319, 0.00853434, 0.00900702, 0.00914478, 0.00922582, 0.00923867", \
-            "0.00752583, 0.00812524, 0.00835905, 0.00889208, 0.00909259, 0.00910134, 0.00917039", \
-            "0.00745534, 0.00804696, 0.00831314, 0.00875229, 0.00898533, 0.00903735, 0.00909024", \
-            "0.00745845, 0.00794575, 0.00819476, 0.00866926, 0.00886582, 0.00885967, 0.00883598", \
-            "0.00774181, 0.00794392, 0.00808528, 0.00836514, 0.00842602, 0.00846118, 0.00864716", \
-            "0.00858133, 0.00840496, 0.00852643, 0.00870325, 0.00944631, 0.00957588, 0.00932256", \
-            "0.0105366, 0.00966842, 0.00969782, 0.00981427, 0.0102668, 0.0111661, 0.0105277" \
+            "0.00726904, 0.00788257, 0.00809966, 0.00861907, 0.00872757, 0.00871096, 0.00875699", \
+            "0.00716159, 0.0077254, 0.00795466, 0.00848041, 0.00867757, 0.00869667, 0.00873086", \
+            "0.00710656, 0.00766858, 0.00793817, 0.0084033, 0.00854225, 0.0086651, 0.00859998", \
+            "0.00712438, 0.00755296, 0.00781181, 0.00818968, 0.00821976, 0.0083514, 0.00833388", \
+            "0.00740082, 0.00756337, 0.00772041, 0.00799915, 0.00816245, 0.00798543, 0.00815921", \
+            "0.00819825, 0.0079787, 0.00809181, 0.00828793, 0.00897673, 0.00918243, 0.00893309", \
+            "0.0100462, 0.00913158, 0.00915081, 0.0092635, 0.00966703, 0.0102482, 0.010198" \
           );
         }
         fall_power (energy_7x7_1) {
           values ( \
-            "0.012002, 0.0126131, 0.0127201, 0.012793, 0.0128997, 0.0128827, 0.0128826", \
-            "0.0118645, 0.012469, 0.012527, 0.0125168, 0.0126195, 0.0126167, 0.0126232", \
-            "0.0118094, 0.0123296, 0.0124465, 0.0124901, 0.0124906, 0.0125319, 0.0125515", \
-            "0.0118662, 0.012238, 0.0123717, 0.012457, 0.012461, 0.0124508, 0.0125263", \
-            "0.0122475, 0.0123025, 0.0124361, 0.0125552, 0.012638, 0.0126616, 0.0126942", \
-            "0.013231, 0.01276, 0.0128413, 0.0129432, 0.0130536, 0.0130755, 0.0130722", \
-            "0.0153655, 0.014076, 0.0140619, 0.0141037, 0.014197, 0.0142474, 0.0142764" \
+            "0.0109968, 0.0115029, 0.0116155, 0.0116823, 0.0117845, 0.0117735, 0.0117815", \
+            "0.010878, 0.0113814, 0.0114474, 0.0114549, 0.0115343, 0.0115423, 0.0115545", \
+            "0.0108355, 0.0112649, 0.0113792, 0.011425, 0.0114199, 0.0114525, 0.0114606", \
+            "0.0108957, 0.0111872, 0.011314, 0.0113984, 0.0114154, 0.0113934, 0.0114601", \
+            "0.0112867, 0.0112504, 0.0113661, 0.0114906, 0.0115699, 0.0115935, 0.0115982", \
+            "0.012257, 0.0116758, 0.0117424, 0.0118326, 0.011922, 0.0119393, 0.0119782", \
+            "0.014306, 0.0128839, 0.0128526, 0.012882, 0.0129537, 0.013008, 0.0130261" \
           );
         }
       }
@@ -544,24 +544,24 @@ library (otr_slow_1p08V_125C) {
         related_pin : "A1";
         rise_power (energy_7x7_1) {
           values ( \
-            "0.00741912, 0.00802462, 0.00822754, 0.00870189, 0.00895469, 0.00886839, 0.00884841", \
-            "0.00728582, 0.00784555, 0.00809605, 0.00860108, 0.00875134, 0.00877632, 0.00881252", \
-            "0.00722169, 0.00777223, 0.00803661, 0.00847111, 0.00867111, 0.0087361, 0.00873884", \
-            "0.00723287, 0.00767334, 0.00794601, 0.00837855, 0.00845124, 0.00840831, 0.00867679", \
-            "0.00752073, 0.00767811, 0.00780698, 0.00808445, 0.00818329, 0.00815454, 0.00832589", \
-            "0.00835946, 0.00814239, 0.00825564, 0.00842521, 0.00916163, 0.0092854, 0.00903786", \
-            "0.0103087, 0.00940775, 0.00942885, 0.00953691, 0.00998338, 0.010883, 0.0102167" \
+            "0.00700051, 0.00757626, 0.00779477, 0.00826027, 0.00842022, 0.00842763, 0.00840979", \
+            "0.00688404, 0.00741689, 0.00764873, 0.00817244, 0.00830221, 0.00844251, 0.00839121", \
+            "0.00682466, 0.00735256, 0.00761944, 0.00810405, 0.00820041, 0.00828134, 0.00824627", \
+            "0.00683756, 0.00723203, 0.00748981, 0.00786574, 0.00788122, 0.00804432, 0.0080255", \
+            "0.0071082, 0.00723556, 0.00738472, 0.007656, 0.00781318, 0.0076362, 0.00785614", \
+            "0.00789855, 0.00764753, 0.00775349, 0.00794189, 0.00863296, 0.00882234, 0.00858665", \
+            "0.00973751, 0.00879773, 0.00880987, 0.00891577, 0.00931254, 0.00993755, 0.00984467" \
           );
         }
         fall_power (energy_7x7_1) {
           values ( \
-            "0.0122861, 0.0128954, 0.0130147, 0.0130748, 0.0131678, 0.0131441, 0.0131478", \
-            "0.0121624, 0.0127635, 0.0128265, 0.012808, 0.0128985, 0.0128961, 0.0129068", \
-            "0.0121129, 0.0126335, 0.0127474, 0.0127841, 0.0127784, 0.0128133, 0.0128334", \
-            "0.0121747, 0.0125415, 0.0126687, 0.0127487, 0.0127438, 0.0127339, 0.0128089", \
-            "0.0125595, 0.0126145, 0.012747, 0.0128662, 0.0129413, 0.0129615, 0.0129906", \
-            "0.0135444, 0.0130739, 0.0131555, 0.0132589, 0.0133578, 0.0133673, 0.0133513", \
-            "0.0156791, 0.0143911, 0.0143769, 0.0144203, 0.0145047, 0.0145555, 0.0145753" \
+            "0.011436, 0.0119477, 0.0120594, 0.0121249, 0.0122176, 0.0121914, 0.0122037", \
+            "0.0113095, 0.0118136, 0.0118807, 0.0118816, 0.0119495, 0.0119578, 0.0119669", \
+            "0.0112628, 0.0116932, 0.0118077, 0.0118457, 0.0118316, 0.0118662, 0.0118722", \
+            "0.0113182, 0.0116057, 0.0117264, 0.0118047, 0.0118021, 0.0117817, 0.01185", \
+            "0.0117065, 0.0116694, 0.0117853, 0.0119038, 0.0119774, 0.0119791, 0.0119971", \
+            "0.0126753, 0.0120925, 0.0121584, 0.0122478, 0.0123307, 0.0123364, 0.0123782", \
+            "0.0147241, 0.0132997, 0.013268, 0.0132959, 0.0133646, 0.0134077, 0.0133781" \
           );
         }
       }
@@ -570,24 +570,24 @@ library (otr_slow_1p08V_125C) {
         when : "!A0&A1";
         rise_power (energy_7x7_1) {
           values ( \
-            "0.00841368, 0.00902325, 0.00927379, 0.00969771, 0.00960058, 0.00964928, 0.00964981", \
-            "0.00805266, 0.00853206, 0.00886129, 0.00934093, 0.00947822, 0.00963065, 0.00951132", \
-            "0.00796506, 0.00856868, 0.00878672, 0.00925091, 0.00948331, 0.0094997, 0.0094992", \
-            "0.00799104, 0.00849848, 0.00874233, 0.00922639, 0.00943193, 0.00950455, 0.00952138", \
-            "0.00835122, 0.0086266, 0.00879367, 0.0090963, 0.0093194, 0.00936413, 0.00945127", \
-            "0.00949318, 0.00947522, 0.00962349, 0.0099258, 0.0106679, 0.0107583, 0.0106286", \
-            "0.0124162, 0.0118443, 0.0118981, 0.0120708, 0.0126618, 0.0133761, 0.0131021" \
+            "0.0078136, 0.00841412, 0.00868143, 0.0090995, 0.00899701, 0.00906381, 0.00903733", \
+            "0.00751228, 0.00797156, 0.00829476, 0.00878811, 0.00888872, 0.00898473, 0.00891182", \
+            "0.00745355, 0.00804492, 0.00826266, 0.00871432, 0.00894783, 0.00901796, 0.00892024", \
+            "0.00750736, 0.00795901, 0.00818462, 0.00860235, 0.00866212, 0.00873017, 0.00875563", \
+            "0.00788248, 0.00812517, 0.0083188, 0.00864732, 0.00890069, 0.008916, 0.00896749", \
+            "0.00901223, 0.00895648, 0.00910869, 0.00940793, 0.0101489, 0.0102413, 0.0101115", \
+            "0.0118619, 0.0112408, 0.0112953, 0.0114659, 0.0120136, 0.0127179, 0.0128457" \
           );
         }
         fall_power (energy_7x7_1) {
           values ( \
-            "0.0175264, 0.0181576, 0.0182927, 0.0183305, 0.0186167, 0.0186064, 0.0186084", \
-            "0.0172332, 0.0178898, 0.0179218, 0.018002, 0.0180547, 0.0180859, 0.0181219", \
-            "0.0171596, 0.0178411, 0.0179487, 0.0179718, 0.0180048, 0.0180431, 0.0180825", \
-            "0.017191, 0.0177632, 0.01788, 0.0179733, 0.0179581, 0.0180373, 0.0180992", \
-            "0.0175258, 0.0179065, 0.018078, 0.0182048, 0.018263, 0.018343, 0.0183924", \
-            "0.0186013, 0.01864, 0.0187803, 0.0189304, 0.0190139, 0.0190187, 0.0191262", \
-            "0.0214267, 0.0208815, 0.020955, 0.0210698, 0.0212146, 0.0212462, 0.0213217" \
+            "0.0161936, 0.0166966, 0.0168101, 0.0168954, 0.0171314, 0.0171153, 0.0171253", \
+            "0.0159376, 0.0164662, 0.0165099, 0.0166059, 0.0166163, 0.0166632, 0.0166954", \
+            "0.0158875, 0.0164653, 0.0165801, 0.0166078, 0.0166154, 0.0166762, 0.0166913", \
+            "0.0159435, 0.016409, 0.0165141, 0.0165932, 0.0165676, 0.0166498, 0.0166902", \
+            "0.016311, 0.0165833, 0.0167383, 0.0168665, 0.0169232, 0.0170166, 0.0170415", \
+            "0.0174086, 0.0173261, 0.0174493, 0.0175801, 0.017683, 0.0176688, 0.0177445", \
+            "0.0202123, 0.0195189, 0.0195738, 0.0196711, 0.0197953, 0.0198343, 0.0199017" \
           );
         }
       }
@@ -596,24 +596,24 @@ library (otr_slow_1p08V_125C) {
         when : "A0&!A1";
         rise_power (energy_7x7_1) {
           values ( \
-            "0.0150649, 0.0156643, 0.0158496, 0.0163295, 0.0168788, 0.0168162, 0.0167708", \
-            "0.0148674, 0.0155192, 0.0156157, 0.0161076, 0.0164151, 0.0165481, 0.0163753", \
-            "0.0148166, 0.0154303, 0.0156649, 0.0161276, 0.016378, 0.0163696, 0.016348", \
-            "0.0148309, 0.015496, 0.0157715, 0.0162304, 0.0164173, 0.0164145, 0.0164134", \
-            "0.0150117, 0.0156148, 0.0158491, 0.0162784, 0.0162897, 0.0163573, 0.0162495", \
-            "0.015572, 0.016188, 0.0165405, 0.0170163, 0.0170973, 0.0171825, 0.0171031", \
-            "0.016951, 0.0175862, 0.017947, 0.0184407, 0.0183736, 0.0184487, 0.0182218" \
+            "0.0141854, 0.0147366, 0.01495, 0.0154383, 0.0158752, 0.0158197, 0.0157923", \
+            "0.0139819, 0.0145986, 0.0147352, 0.0152208, 0.015432, 0.0154371, 0.01544", \
+            "0.0139379, 0.0145281, 0.0147943, 0.0151858, 0.0153593, 0.0153894, 0.0153707", \
+            "0.0139613, 0.0146196, 0.0148792, 0.0153383, 0.0154667, 0.0154612, 0.0154534", \
+            "0.0141548, 0.0147281, 0.0150298, 0.0154437, 0.0154483, 0.0153685, 0.0154689", \
+            "0.0147274, 0.0153369, 0.0156974, 0.0161818, 0.0161665, 0.0161108, 0.0161736", \
+            "0.0161243, 0.0167346, 0.0170328, 0.0176758, 0.0176106, 0.0174033, 0.0173034" \
           );
         }
         fall_power (energy_7x7_1) {
           values ( \
-            "0.0119594, 0.0125966, 0.0127092, 0.0127659, 0.0124345, 0.0124845, 0.0125074", \
-            "0.0116877, 0.012268, 0.0124204, 0.0125137, 0.0124375, 0.0125064, 0.0125021", \
-            "0.0116262, 0.0122834, 0.0123501, 0.0123827, 0.0124132, 0.0124518, 0.0124727", \
-            "0.011644, 0.0123203, 0.0124214, 0.0124499, 0.0124142, 0.0124313, 0.0125371", \
-            "0.0118447, 0.0125261, 0.0126451, 0.0127397, 0.0127971, 0.0128017, 0.0127744", \
-            "0.0124305, 0.0130587, 0.0132098, 0.0133477, 0.0132981, 0.0133625, 0.0133685", \
-            "0.0138501, 0.0143642, 0.0145225, 0.0146746, 0.0146841, 0.0147215, 0.0147747" \
+            "0.0112869, 0.0118572, 0.0119595, 0.0120402, 0.0117552, 0.0117932, 0.0118173", \
+            "0.0110138, 0.0115197, 0.0116768, 0.0117743, 0.0117221, 0.0117785, 0.0117999", \
+            "0.0109578, 0.0115337, 0.0116137, 0.011674, 0.0116909, 0.0117496, 0.0117633", \
+            "0.0109839, 0.0115644, 0.0116724, 0.0117261, 0.011688, 0.0117242, 0.011806", \
+            "0.0111974, 0.0117773, 0.0118938, 0.0119992, 0.0120754, 0.0120827, 0.0120907", \
+            "0.0117994, 0.0123277, 0.0124749, 0.0126101, 0.0125571, 0.0126161, 0.0126513", \
+            "0.0132227, 0.0136566, 0.013804, 0.0139582, 0.0139831, 0.014023, 0.0140667" \
           );
         }
       }
@@ -621,24 +621,24 @@ library (otr_slow_1p08V_125C) {
         related_pin : "S";
         rise_power (energy_7x7_1) {
           values ( \
-            "0.0150649, 0.0156643, 0.0158496, 0.0163295, 0.0168788, 0.0168162, 0.0167708", \
-            "0.0148674, 0.0155192, 0.0156157, 0.0161076, 0.0164151, 0.0165481, 0.0163753", \
-            "0.0148166, 0.0154303, 0.0156649, 0.0161276, 0.016378, 0.0163696, 0.016348", \
-            "0.0148309, 0.015496, 0.0157715, 0.0162304, 0.0164173, 0.0164145, 0.0164134", \
-            "0.0150117, 0.0156148, 0.0158491, 0.0162784, 0.0162897, 0.0163573, 0.0162495", \
-            "0.015572, 0.016188, 0.0165405, 0.0170163, 0.0170973, 0.0171825, 0.0171031", \
-            "0.016951, 0.0175862, 0.017947, 0.0184407, 0.0183736, 0.0184487, 0.0182218" \
+            "0.0141854, 0.0147366, 0.01495, 0.0154383, 0.0158752, 0.0158197, 0.0157923", \
+            "0.0139819, 0.0145986, 0.0147352, 0.0152208, 0.015432, 0.0154371, 0.01544", \
+            "0.0139379, 0.0145281, 0.0147943, 0.0151858, 0.0153593, 0.0153894, 0.0153707", \
+            "0.0139613, 0.0146196, 0.0148792, 0.0153383, 0.0154667, 0.0154612, 0.0154534", \
+            "0.0141548, 0.0147281, 0.0150298, 0.0154437, 0.0154483, 0.0153685, 0.0154689", \
+            "0.0147274, 0.0153369, 0.0156974, 0.0161818, 0.0161665, 0.0161108, 0.0161736", \
+            "0.0161243, 0.0167346, 0.0170328, 0.0176758, 0.0176106, 0.0174033, 0.0173034" \
           );
         }
         fall_power (energy_7x7_1) {
           values ( \
-            "0.0119594, 0.0125966, 0.0127092, 0.0127659, 0.0124345, 0.0124845, 0.0125074", \
-            "0.0116877, 0.012268, 0.0124204, 0.0125137, 0.0124375, 0.0125064, 0.0125021", \
-            "0.0116262, 0.0122834, 0.0123501, 0.0123827, 0.0124132, 0.0124518, 0.0124727", \
-            "0.011644, 0.0123203, 0.0124214, 0.0124499, 0.0124142, 0.0124313, 0.0125371", \
-            "0.0118447, 0.0125261, 0.0126451, 0.0127397, 0.0127971, 0.0128017, 0.0127744", \
-            "0.0124305, 0.0130587, 0.0132098, 0.0133477, 0.0132981, 0.0133625, 0.0133685", \
-            "0.0138501, 0.0143642, 0.0145225, 0.0146746, 0.0146841, 0.0147215, 0.0147747" \
+            "0.0112869, 0.0118572, 0.0119595, 0.0120402, 0.0117552, 0.0117932, 0.0118173", \
+            "0.0110138, 0.0115197, 0.0116768, 0.0117743, 0.0117221, 0.0117785, 0.0117999", \
+            "0.0109578, 0.0115337, 0.0116137, 0.011674, 0.0116909, 0.0117496, 0.0117633", \
+            "0.0109839, 0.0115644, 0.0116724, 0.0117261, 0.011688, 0.0117242, 0.011806", \
+            "0.0111974, 0.0117773, 0.0118938, 0.0119992, 0.0120754, 0.0120827, 0.0120907", \
+            "0.0117994, 0.0123277, 0.0124749, 0.0126101, 0.0125571, 0.0126161, 0.0126513", \
+            "0.0132227, 0.0136566, 0.013804, 0.0139582, 0.0139831, 0.014023, 0.0140667" \
           );
         }
       }

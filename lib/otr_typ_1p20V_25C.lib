@@ -308,59 +308,59 @@ library (otr_typ_1p20V_25C) {
     }
   }
   cell (otr_mux2_2) {
-    area : 21.7728;
-    cell_leakage_power : 275.475;
+    area : 19.9584;
+    cell_leakage_power : 264.239;
     leakage_power () {
       when : "!A0&!A1&!S";
-      value : 280.191;
+      value : 270.467;
     }
     leakage_power () {
       when : "!A0&!A1&S";
-      value : 314.615;
+      value : 304.891;
     }
     leakage_power () {
       when : "!A0&A1&!S";
-      value : 270.771;
+      value : 264.288;
     }
     leakage_power () {
       when : "!A0&A1&S";
-      value : 282.775;
+      value : 266.355;
     }
     leakage_power () {
       when : "A0&!A1&!S";
-      value : 248.35;
+      value : 231.93;
     }
     leakage_power () {
       when : "A0&!A1&S";
-      value : 305.194;
+      value : 298.712;
     }
     leakage_power () {
       when : "A0&A1&!S";
-      value : 233.741;
+      value : 221.422;
     }
     leakage_power () {
       when : "A0&A1&S";
-      value : 268.165;
+      value : 255.846;
     }
     pin (A0) {
       direction : input;
-      capacitance : 0.00301219;
-      rise_capacitance : 0.00301115;
-      fall_capacitance : 0.00301219;
+      capacitance : 0.00272938;
+      rise_capacitance : 0.00272832;
+      fall_capacitance : 0.00272938;
       max_transition : 2.5074;
     }
     pin (A1) {
       direction : input;
-      capacitance : 0.0029422;
-      rise_capacitance : 0.00294131;
-      fall_capacitance : 0.0029422;
+      capacitance : 0.00288232;
+      rise_capacitance : 0.00288137;
+      fall_capacitance : 0.00288232;
       max_transition : 2.5074;
     }
     pin (S) {
       direction : input;
-      capacitance : 0.00635355;
-      rise_capacitance : 0.00633537;
-      fall_capacitance : 0.00635355;
+      capacitance : 0.00570361;
+      rise_capacitance : 0.00569567;
+      fall_capacitance : 0.00570361;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -374,46 +374,46 @@ library (otr_typ_1p20V_25C) {
         timing_type : combinational;
         cell_rise (delay_7x7_1) {
           values ( \
-            "0.111418, 0.190403, 0.233513, 0.302349, 0.416272, 0.605544, 0.920996", \
-            "0.141239, 0.220339, 0.262677, 0.331477, 0.444996, 0.63442, 0.950038", \
-            "0.172187, 0.251295, 0.293819, 0.361759, 0.475369, 0.664795, 0.980518", \
-            "0.226797, 0.308743, 0.351472, 0.419573, 0.532114, 0.721358, 1.03651", \
-            "0.304474, 0.395496, 0.438928, 0.508534, 0.621489, 0.808384, 1.12427", \
-            "0.412232, 0.51879, 0.56344, 0.63292, 0.747169, 0.933924, 1.24603", \
-            "0.564275, 0.694205, 0.74361, 0.814966, 0.929913, 1.11779, 1.42914" \
+            "0.103704, 0.181917, 0.224714, 0.29354, 0.407206, 0.596301, 0.911798", \
+            "0.133948, 0.212276, 0.254404, 0.322839, 0.436248, 0.625852, 0.941424", \
+            "0.164877, 0.243051, 0.285402, 0.353212, 0.466733, 0.655955, 0.97185", \
+            "0.217359, 0.299088, 0.341562, 0.409509, 0.522264, 0.711391, 1.0262", \
+            "0.290744, 0.381716, 0.424887, 0.494403, 0.607078, 0.793693, 1.10882", \
+            "0.390285, 0.497278, 0.541708, 0.610951, 0.725448, 0.912175, 1.22273", \
+            "0.525627, 0.656602, 0.70607, 0.777284, 0.891948, 1.08034, 1.39065" \
           );
         }
         rise_transition (delay_7x7_1) {
           values ( \
-            "0.029799, 0.110277, 0.16712, 0.263549, 0.427117, 0.701363, 1.15854", \
-            "0.029848, 0.110288, 0.167097, 0.263618, 0.427535, 0.701066, 1.15869", \
-            "0.030057, 0.110538, 0.167014, 0.26372, 0.42756, 0.701208, 1.15781", \
-            "0.037051, 0.11244, 0.168274, 0.263844, 0.427388, 0.701805, 1.15823", \
-            "0.05005, 0.12061, 0.17395, 0.26769, 0.42899, 0.70076, 1.15737", \
-            "0.06933, 0.13702, 0.18495, 0.27491, 0.4337, 0.70287, 1.15937", \
-            "0.09815, 0.16879, 0.21096, 0.29238, 0.44369, 0.71044, 1.16143" \
+            "0.027908, 0.1086, 0.165531, 0.262015, 0.426161, 0.700371, 1.15751", \
+            "0.027952, 0.108677, 0.16558, 0.26226, 0.426321, 0.700135, 1.15751", \
+            "0.028352, 0.108531, 0.165767, 0.262306, 0.426337, 0.700469, 1.15533", \
+            "0.035688, 0.110856, 0.166591, 0.262698, 0.425624, 0.699122, 1.15764", \
+            "0.048471, 0.11894, 0.17252, 0.26574, 0.42711, 0.70084, 1.1577", \
+            "0.06742, 0.13515, 0.18355, 0.27371, 0.43253, 0.70238, 1.15796", \
+            "0.09635, 0.16756, 0.20978, 0.29057, 0.44277, 0.70815, 1.16164" \
           );
         }
         cell_fall (delay_7x7_1) {
           values ( \
-            "0.109498, 0.184449, 0.220645, 0.276176, 0.365906, 0.51365, 0.760397", \
-            "0.136967, 0.212117, 0.247799, 0.302781, 0.393011, 0.540639, 0.78651", \
-            "0.165362, 0.240443, 0.276365, 0.331208, 0.419874, 0.568599, 0.81526", \
-            "0.211212, 0.290094, 0.326531, 0.381748, 0.470452, 0.616842, 0.864487", \
-            "0.270774, 0.359095, 0.397162, 0.454436, 0.54476, 0.690607, 0.93641", \
-            "0.342909, 0.44733, 0.488172, 0.546984, 0.639246, 0.786789, 1.02994", \
-            "0.424883, 0.55316, 0.600441, 0.663738, 0.758364, 0.908385, 1.15015" \
+            "0.118683, 0.195504, 0.232614, 0.288791, 0.37891, 0.526924, 0.773506", \
+            "0.146148, 0.22338, 0.259804, 0.31526, 0.405346, 0.554133, 0.800638", \
+            "0.174902, 0.252147, 0.288851, 0.344231, 0.43336, 0.582428, 0.828621", \
+            "0.224618, 0.304501, 0.341579, 0.397437, 0.486441, 0.632809, 0.880536", \
+            "0.291112, 0.380111, 0.418914, 0.476828, 0.567416, 0.713806, 0.958799", \
+            "0.374982, 0.479468, 0.521141, 0.580672, 0.673162, 0.821175, 1.0633", \
+            "0.478267, 0.605544, 0.653662, 0.717813, 0.813001, 0.963776, 1.2064" \
           );
         }
         fall_transition (delay_7x7_1) {
           values ( \
-            "0.029149, 0.095289, 0.135523, 0.20412, 0.321987, 0.521331, 0.85937", \
-            "0.029178, 0.09546, 0.135742, 0.204278, 0.322064, 0.521786, 0.858859", \
-            "0.029723, 0.095795, 0.135989, 0.204641, 0.322054, 0.521771, 0.857904", \
-            "0.037245, 0.099716, 0.138482, 0.205566, 0.323379, 0.521558, 0.856914", \
-            "0.050396, 0.11038, 0.14765, 0.21284, 0.32802, 0.52478, 0.85993", \
-            "0.07017, 0.13066, 0.16407, 0.22488, 0.33588, 0.5289, 0.85954", \
-            "0.09982, 0.16669, 0.19656, 0.25005, 0.35388, 0.54084, 0.8674" \
+            "0.031154, 0.098218, 0.138242, 0.206602, 0.323937, 0.52385, 0.858902", \
+            "0.031198, 0.098275, 0.138403, 0.206664, 0.323703, 0.52382, 0.859274", \
+            "0.03134, 0.098584, 0.138586, 0.206515, 0.323984, 0.523916, 0.857422", \
+            "0.038227, 0.101688, 0.140552, 0.208012, 0.324577, 0.524083, 0.859185", \
+            "0.051489, 0.11329, 0.15021, 0.21483, 0.32878, 0.52443, 0.85941", \
+            "0.07145, 0.13378, 0.16708, 0.22816, 0.33851, 0.53014, 0.86274", \
+            "0.10114, 0.16995, 0.19976, 0.25319, 0.35569, 0.54414, 0.86921" \
           );
         }
       }
@@ -423,46 +423,46 @@ library (otr_typ_1p20V_25C) {
         timing_type : combinational;
         cell_rise (delay_7x7_1) {
           values ( \
-            "0.110423, 0.189305, 0.232415, 0.301231, 0.414954, 0.604223, 0.919678", \
-            "0.140384, 0.219384, 0.2617, 0.330391, 0.443974, 0.633607, 0.948989", \
-            "0.171478, 0.250479, 0.292997, 0.360911, 0.474233, 0.663914, 0.979413", \
-            "0.226125, 0.308033, 0.350735, 0.418826, 0.531303, 0.720504, 1.03544", \
-            "0.303812, 0.394791, 0.438197, 0.507763, 0.620292, 0.808028, 1.1238", \
-            "0.411559, 0.518093, 0.562729, 0.632187, 0.746398, 0.933039, 1.2449", \
-            "0.563591, 0.693503, 0.742888, 0.814231, 0.929156, 1.11709, 1.42859" \
+            "0.104049, 0.18209, 0.224994, 0.293741, 0.407564, 0.596638, 0.912435", \
+            "0.134216, 0.212424, 0.254544, 0.322976, 0.436476, 0.625876, 0.941471", \
+            "0.165219, 0.243304, 0.285657, 0.353437, 0.466963, 0.656511, 0.971372", \
+            "0.217751, 0.299462, 0.341939, 0.40988, 0.522473, 0.711774, 1.02674", \
+            "0.291188, 0.38215, 0.425324, 0.494854, 0.607614, 0.794377, 1.10954", \
+            "0.390789, 0.497772, 0.542209, 0.6115, 0.725966, 0.912781, 1.22367", \
+            "0.526166, 0.657159, 0.706633, 0.777857, 0.892537, 1.08087, 1.39135" \
           );
         }
         rise_transition (delay_7x7_1) {
           values ( \
-            "0.029708, 0.110279, 0.167075, 0.263564, 0.427425, 0.701723, 1.15804", \
-            "0.02971, 0.11026, 0.167059, 0.263594, 0.427512, 0.700593, 1.15865", \
-            "0.029994, 0.110418, 0.166921, 0.263688, 0.42751, 0.701104, 1.15859", \
-            "0.037012, 0.112405, 0.168231, 0.264, 0.4276, 0.701781, 1.15886", \
-            "0.05003, 0.12053, 0.17388, 0.26768, 0.42896, 0.70168, 1.15866", \
-            "0.06933, 0.13698, 0.18489, 0.27481, 0.4336, 0.70269, 1.15927", \
-            "0.09813, 0.1688, 0.21098, 0.29235, 0.4437, 0.71053, 1.16131" \
+            "0.027789, 0.108514, 0.165522, 0.261963, 0.426018, 0.699789, 1.1553", \
+            "0.027844, 0.108615, 0.165585, 0.26228, 0.426251, 0.700243, 1.15751", \
+            "0.028276, 0.10843, 0.165755, 0.262263, 0.426352, 0.699313, 1.15746", \
+            "0.035609, 0.110893, 0.166547, 0.262714, 0.426236, 0.699418, 1.1571", \
+            "0.048412, 0.11894, 0.17258, 0.26586, 0.42721, 0.70089, 1.15773", \
+            "0.0674, 0.1352, 0.18361, 0.27375, 0.43258, 0.70246, 1.15661", \
+            "0.09631, 0.16756, 0.20975, 0.29058, 0.44285, 0.70764, 1.16177" \
           );
         }
         cell_fall (delay_7x7_1) {
           values ( \
-            "0.108839, 0.183853, 0.220033, 0.275665, 0.365358, 0.51318, 0.759758", \
-            "0.136417, 0.211649, 0.247327, 0.302388, 0.392575, 0.540284, 0.785787", \
-            "0.164788, 0.239975, 0.275895, 0.330738, 0.419735, 0.568433, 0.814512", \
-            "0.210591, 0.289564, 0.325976, 0.381253, 0.469894, 0.616411, 0.863508", \
-            "0.270076, 0.358567, 0.396602, 0.453836, 0.544097, 0.689845, 0.935792", \
-            "0.342138, 0.446786, 0.487596, 0.54639, 0.638575, 0.785896, 1.02918", \
-            "0.424007, 0.552549, 0.599831, 0.663111, 0.757711, 0.907646, 1.14935" \
+            "0.119629, 0.196607, 0.233624, 0.289708, 0.379823, 0.527484, 0.773987", \
+            "0.146944, 0.224195, 0.260607, 0.316063, 0.406323, 0.554916, 0.801438", \
+            "0.175614, 0.252912, 0.289613, 0.345004, 0.433835, 0.583167, 0.829571", \
+            "0.225312, 0.305291, 0.34239, 0.398188, 0.487231, 0.633765, 0.881308", \
+            "0.291804, 0.380907, 0.419731, 0.477645, 0.568229, 0.714698, 0.959712", \
+            "0.375687, 0.480272, 0.521976, 0.58154, 0.674091, 0.822029, 1.06487", \
+            "0.478985, 0.606388, 0.654537, 0.718733, 0.813862, 0.964881, 1.20738" \
           );
         }
         fall_transition (delay_7x7_1) {
           values ( \
-            "0.029178, 0.095289, 0.135803, 0.20415, 0.322298, 0.52209, 0.858796", \
-            "0.029197, 0.095359, 0.135787, 0.203933, 0.32228, 0.521243, 0.857989", \
-            "0.029729, 0.095804, 0.136018, 0.204365, 0.322505, 0.522364, 0.856959", \
-            "0.037256, 0.099706, 0.138479, 0.205593, 0.323294, 0.522073, 0.857763", \
-            "0.050399, 0.11031, 0.14757, 0.21271, 0.32786, 0.52464, 0.85986", \
-            "0.07019, 0.13068, 0.16396, 0.22483, 0.3357, 0.52889, 0.85931", \
-            "0.09983, 0.16657, 0.19654, 0.25009, 0.35384, 0.54091, 0.86697" \
+            "0.031227, 0.098206, 0.138405, 0.206252, 0.323976, 0.523347, 0.858049", \
+            "0.031243, 0.098334, 0.138316, 0.206591, 0.323387, 0.523702, 0.859641", \
+            "0.031384, 0.098581, 0.138537, 0.206765, 0.32338, 0.523826, 0.858414", \
+            "0.038251, 0.10164, 0.140469, 0.207532, 0.324724, 0.524107, 0.857989", \
+            "0.051511, 0.11335, 0.15027, 0.21507, 0.32854, 0.52445, 0.85934", \
+            "0.07144, 0.13374, 0.16708, 0.22824, 0.338, 0.53049, 0.86297", \
+            "0.10116, 0.16994, 0.19979, 0.25316, 0.35591, 0.54424, 0.86823" \
           );
         }
       }
@@ -472,46 +472,46 @@ library (otr_typ_1p20V_25C) {
         timing_type : combinational;
         cell_rise (delay_7x7_1) {
           values ( \
-            "0.14664, 0.225916, 0.268995, 0.337602, 0.451387, 0.640678, 0.955964", \
-            "0.178013, 0.25712, 0.299476, 0.368193, 0.4817, 0.671554, 0.986738", \
-            "0.200196, 0.279862, 0.322317, 0.390166, 0.503845, 0.693797, 1.00908", \
-            "0.230858, 0.310634, 0.353211, 0.421158, 0.533792, 0.723053, 1.03891", \
-            "0.292559, 0.381829, 0.425573, 0.495157, 0.608698, 0.797745, 1.11295", \
-            "0.39824, 0.5004, 0.545525, 0.615713, 0.730879, 0.918958, 1.23347", \
-            "0.552652, 0.674556, 0.723457, 0.795446, 0.911638, 1.10033, 1.41358" \
+            "0.139759, 0.218197, 0.260858, 0.329493, 0.443266, 0.632245, 0.947993", \
+            "0.170703, 0.248978, 0.291064, 0.359589, 0.473444, 0.662864, 0.97824", \
+            "0.192245, 0.271144, 0.313462, 0.381097, 0.494406, 0.684273, 0.999669", \
+            "0.221816, 0.300844, 0.343318, 0.41112, 0.523924, 0.713156, 1.02837", \
+            "0.278798, 0.36799, 0.411478, 0.480977, 0.59438, 0.783003, 1.09837", \
+            "0.376403, 0.479204, 0.524155, 0.594259, 0.709077, 0.897401, 1.21037", \
+            "0.514129, 0.637665, 0.686672, 0.75848, 0.874462, 1.06356, 1.37593" \
           );
         }
         rise_transition (delay_7x7_1) {
           values ( \
-            "0.029792, 0.11034, 0.167166, 0.263665, 0.427322, 0.700557, 1.15867", \
-            "0.029849, 0.110367, 0.167262, 0.263624, 0.427552, 0.701188, 1.15698", \
-            "0.029903, 0.110357, 0.166956, 0.263636, 0.427562, 0.700901, 1.15658", \
-            "0.02997, 0.110147, 0.167213, 0.263944, 0.427663, 0.701824, 1.15725", \
-            "0.04463, 0.11912, 0.17349, 0.26691, 0.42851, 0.70229, 1.15911", \
-            "0.06102, 0.13266, 0.18315, 0.27414, 0.43373, 0.70325, 1.15986", \
-            "0.08581, 0.15837, 0.20381, 0.28878, 0.44343, 0.71003, 1.16151" \
+            "0.02793, 0.108531, 0.165623, 0.26218, 0.42611, 0.700125, 1.15592", \
+            "0.027976, 0.108504, 0.165442, 0.262043, 0.425633, 0.700334, 1.15544", \
+            "0.028037, 0.10863, 0.165767, 0.262228, 0.426345, 0.699485, 1.15602", \
+            "0.028211, 0.108663, 0.165275, 0.262482, 0.426085, 0.699853, 1.15676", \
+            "0.043184, 0.11745, 0.17182, 0.26566, 0.4272, 0.70091, 1.15785", \
+            "0.05969, 0.13115, 0.18162, 0.27231, 0.43186, 0.70249, 1.15804", \
+            "0.08462, 0.15738, 0.20292, 0.28749, 0.44121, 0.70912, 1.16103" \
           );
         }
         cell_fall (delay_7x7_1) {
           values ( \
-            "0.142211, 0.213442, 0.248736, 0.303633, 0.393218, 0.541056, 0.787268", \
-            "0.175001, 0.245883, 0.280612, 0.335631, 0.424854, 0.57357, 0.819547", \
-            "0.198944, 0.270383, 0.305255, 0.35972, 0.449044, 0.597092, 0.843584", \
-            "0.234002, 0.305318, 0.340169, 0.39441, 0.482325, 0.630684, 0.877472", \
-            "0.283876, 0.355865, 0.391304, 0.445705, 0.533262, 0.680712, 0.925974", \
-            "0.354145, 0.426542, 0.462364, 0.517443, 0.605681, 0.752038, 0.997181", \
-            "0.452961, 0.527218, 0.563251, 0.618464, 0.706885, 0.853776, 1.09835" \
+            "0.152861, 0.227492, 0.263401, 0.31898, 0.408818, 0.556847, 0.803147", \
+            "0.185051, 0.25939, 0.294614, 0.350222, 0.440143, 0.588183, 0.834965", \
+            "0.208316, 0.283073, 0.318533, 0.373385, 0.463202, 0.611591, 0.857906", \
+            "0.242253, 0.31696, 0.352613, 0.407194, 0.495828, 0.643702, 0.890135", \
+            "0.290623, 0.365995, 0.402115, 0.457058, 0.545093, 0.691806, 0.937412", \
+            "0.35923, 0.439608, 0.479551, 0.538049, 0.630238, 0.779375, 1.02419", \
+            "0.457079, 0.551239, 0.595852, 0.657898, 0.752074, 0.902719, 1.14692" \
           );
         }
         fall_transition (delay_7x7_1) {
           values ( \
-            "0.02918, 0.092092, 0.132948, 0.202383, 0.321458, 0.522225, 0.8585", \
-            "0.029179, 0.092069, 0.133224, 0.202513, 0.321666, 0.522922, 0.858763", \
-            "0.029232, 0.092005, 0.133227, 0.202453, 0.321673, 0.522943, 0.858333", \
-            "0.029206, 0.092054, 0.133136, 0.202923, 0.321641, 0.522521, 0.858506", \
-            "0.02963, 0.09229, 0.13326, 0.20169, 0.32052, 0.52262, 0.85884", \
-            "0.03067, 0.09359, 0.13467, 0.2029, 0.32157, 0.5209, 0.85566", \
-            "0.03426, 0.09653, 0.13746, 0.20487, 0.3218, 0.52194, 0.859" \
+            "0.031222, 0.094737, 0.135709, 0.20437, 0.322902, 0.523272, 0.85773", \
+            "0.031252, 0.094822, 0.135551, 0.204216, 0.322907, 0.522307, 0.860385", \
+            "0.031279, 0.094574, 0.135417, 0.204491, 0.32298, 0.52329, 0.859994", \
+            "0.031308, 0.094713, 0.135778, 0.204836, 0.323434, 0.523784, 0.858757", \
+            "0.03158, 0.09511, 0.13578, 0.20425, 0.32258, 0.52337, 0.8605", \
+            "0.0326, 0.12023, 0.15692, 0.22156, 0.33401, 0.52836, 0.86008", \
+            "0.03596, 0.14704, 0.18129, 0.24143, 0.35007, 0.54069, 0.86642" \
           );
         }
       }
@@ -519,24 +519,24 @@ library (otr_typ_1p20V_25C) {
         related_pin : "A0";
         rise_power (energy_7x7_1) {
           values ( \
-            "0.00953224, 0.0103354, 0.010925, 0.0111597, 0.0110854, 0.0111407, 0.0109988", \
-            "0.00931069, 0.010081, 0.0106617, 0.0109375, 0.0109112, 0.0108586, 0.0107803", \
-            "0.00930909, 0.0100062, 0.0106264, 0.0106911, 0.0109866, 0.0109461, 0.010815", \
-            "0.00965409, 0.00977455, 0.0100832, 0.0101674, 0.0101258, 0.0101838, 0.0100613", \
-            "0.0106678, 0.0103877, 0.0106433, 0.0111264, 0.0111428, 0.0110762, 0.0113665", \
-            "0.0130065, 0.0117595, 0.0118648, 0.0124483, 0.0129704, 0.0121974, 0.0122179", \
-            "0.017946, 0.0152891, 0.0151943, 0.015324, 0.0162766, 0.0163515, 0.0158192" \
+            "0.00906275, 0.00986212, 0.0105022, 0.010587, 0.0104731, 0.0104542, 0.0103017", \
+            "0.00889652, 0.00968013, 0.0102282, 0.0103935, 0.0103757, 0.0103485, 0.0102032", \
+            "0.00891693, 0.00958995, 0.0101305, 0.0102336, 0.0103299, 0.0101167, 0.0102703", \
+            "0.00925892, 0.00938109, 0.00969536, 0.00968711, 0.00974158, 0.00971331, 0.00970015", \
+            "0.010229, 0.00988866, 0.0101656, 0.0108982, 0.0106902, 0.0103729, 0.0104955", \
+            "0.0124524, 0.0111483, 0.0112481, 0.011763, 0.0123091, 0.0117186, 0.0112929", \
+            "0.0171272, 0.0144009, 0.0143008, 0.0144087, 0.0154643, 0.0152776, 0.0145991" \
           );
         }
         fall_power (energy_7x7_1) {
           values ( \
-            "0.0151876, 0.0158418, 0.0159857, 0.0160313, 0.0161891, 0.0161823, 0.0162018", \
-            "0.0149869, 0.0155513, 0.0156286, 0.0157206, 0.0158029, 0.0158309, 0.0158445", \
-            "0.0150534, 0.0154642, 0.0156057, 0.0156348, 0.0157589, 0.0158382, 0.0158343", \
-            "0.0155592, 0.01556, 0.0157073, 0.0158358, 0.0158629, 0.0159319, 0.0160271", \
-            "0.0168395, 0.0161158, 0.0162283, 0.0163386, 0.0163537, 0.016522, 0.0165099", \
-            "0.0195357, 0.0177035, 0.0177019, 0.0177661, 0.0178298, 0.0178524, 0.0178714", \
-            "0.0249238, 0.0214909, 0.0212834, 0.0211923, 0.0212067, 0.0211741, 0.0212719" \
+            "0.0139825, 0.0144553, 0.0145857, 0.0146452, 0.0147906, 0.0147981, 0.0148056", \
+            "0.0138041, 0.0142167, 0.0142876, 0.014364, 0.0144396, 0.0144836, 0.0145089", \
+            "0.0138599, 0.0141243, 0.0142687, 0.0143199, 0.0144041, 0.0144775, 0.014473", \
+            "0.0143723, 0.0142282, 0.0143569, 0.0144648, 0.0145108, 0.0145636, 0.0146974", \
+            "0.0156464, 0.0147491, 0.0148431, 0.014947, 0.0150166, 0.0151063, 0.0151225", \
+            "0.018249, 0.0162143, 0.0161906, 0.0162454, 0.0162863, 0.0163318, 0.016387", \
+            "0.0233341, 0.0196806, 0.0194537, 0.0193417, 0.019328, 0.0193089, 0.0193385" \
           );
         }
       }
@@ -544,24 +544,24 @@ library (otr_typ_1p20V_25C) {
         related_pin : "A1";
         rise_power (energy_7x7_1) {
           values ( \
-            "0.00919539, 0.00997308, 0.0105477, 0.0107198, 0.0106465, 0.0106692, 0.010449", \
-            "0.00899158, 0.00973798, 0.010317, 0.0105337, 0.0105996, 0.0104627, 0.0103338", \
-            "0.00899858, 0.00965971, 0.0102712, 0.0103583, 0.0104794, 0.0105947, 0.0104645", \
-            "0.00935029, 0.00947554, 0.00973792, 0.00981318, 0.00969682, 0.00976771, 0.00964718", \
-            "0.0103671, 0.0100506, 0.0103047, 0.0107834, 0.0106948, 0.0106926, 0.0109562", \
-            "0.0127054, 0.0114256, 0.0115249, 0.0121036, 0.0126225, 0.0117961, 0.0116853", \
-            "0.0176411, 0.014957, 0.0148561, 0.0149806, 0.0159319, 0.0160142, 0.0155929" \
+            "0.00870519, 0.00945582, 0.0101339, 0.0102569, 0.010192, 0.00996653, 0.00997462", \
+            "0.0085255, 0.00928888, 0.00984085, 0.00997832, 0.0099699, 0.00998806, 0.00977416", \
+            "0.00853976, 0.00918806, 0.00975059, 0.00981375, 0.00990259, 0.00989198, 0.0097873", \
+            "0.00887507, 0.00896683, 0.00927494, 0.00926624, 0.00933238, 0.00930143, 0.00912119", \
+            "0.00983914, 0.00947053, 0.00973975, 0.0104753, 0.0102692, 0.0100848, 0.0100474", \
+            "0.0120561, 0.0107261, 0.0108196, 0.0113287, 0.0118717, 0.0113142, 0.0107742", \
+            "0.0167229, 0.0139757, 0.0138689, 0.0139706, 0.0150228, 0.0147789, 0.014155" \
           );
         }
         fall_power (energy_7x7_1) {
           values ( \
-            "0.015566, 0.016219, 0.0163513, 0.0163924, 0.0165392, 0.0165277, 0.0165537", \
-            "0.0153841, 0.0159543, 0.0160159, 0.0160996, 0.0161746, 0.0162019, 0.0162175", \
-            "0.0154562, 0.0158524, 0.0159868, 0.0160154, 0.016102, 0.0161795, 0.0162043", \
-            "0.015966, 0.0159681, 0.0161089, 0.016224, 0.0162546, 0.0163111, 0.0164546", \
-            "0.0172482, 0.0165251, 0.0166388, 0.01674, 0.0167421, 0.0169039, 0.0168896", \
-            "0.0199447, 0.0181143, 0.0181138, 0.0181752, 0.0182236, 0.0182473, 0.0182543", \
-            "0.0253321, 0.0219011, 0.0216961, 0.0216013, 0.0216066, 0.0215705, 0.0216616" \
+            "0.0145453, 0.0150264, 0.0151519, 0.0152034, 0.0153279, 0.0153359, 0.0153476", \
+            "0.014353, 0.0147666, 0.0148272, 0.0148931, 0.0149649, 0.0150033, 0.0150247", \
+            "0.0144021, 0.0146602, 0.0147965, 0.0148361, 0.0148368, 0.0149757, 0.0149829", \
+            "0.0149106, 0.0147645, 0.0148905, 0.0149812, 0.01503, 0.0150591, 0.0151627", \
+            "0.0161831, 0.015283, 0.0153735, 0.0154681, 0.0155236, 0.0156214, 0.0156328", \
+            "0.0187854, 0.016747, 0.0167222, 0.016768, 0.0168008, 0.0168258, 0.0168652", \
+            "0.0238703, 0.0202124, 0.019986, 0.0198748, 0.0198472, 0.0198341, 0.019845" \
           );
         }
       }
@@ -570,24 +570,24 @@ library (otr_typ_1p20V_25C) {
         when : "!A0&A1";
         rise_power (energy_7x7_1) {
           values ( \
-            "0.0102644, 0.0111135, 0.0116734, 0.0119175, 0.0115345, 0.0115345, 0.0112771", \
-            "0.00986286, 0.0105788, 0.0112267, 0.0114061, 0.011358, 0.011346, 0.0112278", \
-            "0.00989205, 0.0106436, 0.011212, 0.0112871, 0.0114371, 0.0114707, 0.0113669", \
-            "0.0103285, 0.0105896, 0.0109859, 0.0110564, 0.0111644, 0.0111789, 0.0110644", \
-            "0.011718, 0.0116988, 0.0120791, 0.0126708, 0.0126531, 0.0125598, 0.0125281", \
-            "0.0152905, 0.0144584, 0.0146555, 0.0153824, 0.01612, 0.0152374, 0.0154688", \
-            "0.0233225, 0.0212932, 0.0212941, 0.0216397, 0.0228655, 0.0227935, 0.0223137" \
+            "0.00955314, 0.0103842, 0.0109584, 0.0111065, 0.0107297, 0.010713, 0.0106431", \
+            "0.00924182, 0.00998208, 0.0106713, 0.0107068, 0.0106816, 0.0106601, 0.0104942", \
+            "0.00930642, 0.0100184, 0.0104935, 0.0106022, 0.0107354, 0.0107068, 0.010607", \
+            "0.00976516, 0.010082, 0.0104353, 0.0105046, 0.0105672, 0.0105675, 0.0104496", \
+            "0.0111446, 0.0110688, 0.0115045, 0.0121875, 0.0119971, 0.0119267, 0.0120418", \
+            "0.0146355, 0.0137326, 0.0139502, 0.0146711, 0.0153476, 0.0148504, 0.0146656", \
+            "0.0224432, 0.0203308, 0.0203105, 0.0206453, 0.0219324, 0.0222626, 0.0218802" \
           );
         }
         fall_power (energy_7x7_1) {
           values ( \
-            "0.0220683, 0.0227677, 0.0228771, 0.0228979, 0.0233413, 0.0233439, 0.0233524", \
-            "0.0217582, 0.0224866, 0.022526, 0.0225802, 0.0227159, 0.0227946, 0.0228307", \
-            "0.0218164, 0.0224068, 0.0225516, 0.0226072, 0.0227075, 0.0227343, 0.0228005", \
-            "0.0222724, 0.0226723, 0.0228374, 0.022978, 0.0230784, 0.0231736, 0.0232375", \
-            "0.0236689, 0.0236279, 0.0238103, 0.0238895, 0.0239522, 0.0241422, 0.0242208", \
-            "0.0272495, 0.0264309, 0.0265411, 0.0266911, 0.0267342, 0.0268379, 0.0270039", \
-            "0.0353076, 0.0332753, 0.0332603, 0.0333105, 0.0333714, 0.0333623, 0.0335126" \
+            "0.0204416, 0.0209449, 0.0210676, 0.021128, 0.0214922, 0.0215028, 0.0214837", \
+            "0.0201973, 0.0207651, 0.0208207, 0.0208813, 0.0210022, 0.0210307, 0.0210745", \
+            "0.0202777, 0.0207136, 0.0208422, 0.0209236, 0.0209864, 0.0210482, 0.0210889", \
+            "0.0207732, 0.0209935, 0.0211299, 0.0212828, 0.0213835, 0.0214632, 0.0215201", \
+            "0.0222006, 0.0219635, 0.0221205, 0.0222211, 0.0222453, 0.0224352, 0.0225047", \
+            "0.0257544, 0.0247118, 0.0247974, 0.0249049, 0.0249615, 0.0250345, 0.0252398", \
+            "0.0336278, 0.0313325, 0.0312817, 0.0313237, 0.0313705, 0.0313751, 0.0314824" \
           );
         }
       }
@@ -596,24 +596,24 @@ library (otr_typ_1p20V_25C) {
         when : "A0&!A1";
         rise_power (energy_7x7_1) {
           values ( \
-            "0.0188362, 0.0195625, 0.0201554, 0.0203591, 0.0207144, 0.0205729, 0.0205774", \
-            "0.0186356, 0.0194109, 0.0199125, 0.0201512, 0.0201849, 0.020256, 0.0200145", \
-            "0.0186738, 0.0195338, 0.0201689, 0.0202121, 0.0202772, 0.0202139, 0.0201116", \
-            "0.0189103, 0.0196329, 0.0198549, 0.0200615, 0.0200668, 0.020066, 0.0199471", \
-            "0.0196107, 0.0205351, 0.0212047, 0.0209966, 0.0210129, 0.0210724, 0.0209883", \
-            "0.021333, 0.022259, 0.0229027, 0.022778, 0.0229881, 0.0224719, 0.0222957", \
-            "0.0252397, 0.0262048, 0.0263104, 0.0262779, 0.0264312, 0.026368, 0.0267981" \
+            "0.0177471, 0.0184689, 0.0190331, 0.0191431, 0.0194949, 0.0193872, 0.0192695", \
+            "0.0175522, 0.0183694, 0.018873, 0.019066, 0.0190843, 0.0190331, 0.0188494", \
+            "0.0176, 0.018465, 0.0190622, 0.019085, 0.0191273, 0.0190749, 0.0190341", \
+            "0.0178516, 0.0185679, 0.0190075, 0.0190149, 0.0190178, 0.0189907, 0.0188912", \
+            "0.0185691, 0.0194871, 0.0201377, 0.0200051, 0.0198847, 0.0198099, 0.0198064", \
+            "0.0202984, 0.0212189, 0.0217362, 0.0216247, 0.0217988, 0.021429, 0.021259", \
+            "0.0242296, 0.0251689, 0.0252426, 0.0251728, 0.0253392, 0.0254824, 0.0256391" \
           );
         }
         fall_power (energy_7x7_1) {
           values ( \
-            "0.0149646, 0.0156582, 0.015814, 0.0158071, 0.015458, 0.015508, 0.0155553", \
-            "0.0146599, 0.0152547, 0.0154639, 0.0155121, 0.015491, 0.0155759, 0.0156058", \
-            "0.0146766, 0.0153964, 0.0154516, 0.015462, 0.0155829, 0.0156065, 0.015626", \
-            "0.0148995, 0.015636, 0.0158328, 0.0158619, 0.0158775, 0.0160046, 0.0160374", \
-            "0.0155818, 0.0163203, 0.016461, 0.0164844, 0.0165669, 0.0166327, 0.0167293", \
-            "0.0172574, 0.0178986, 0.0180572, 0.0181636, 0.0182371, 0.0182695, 0.0183575", \
-            "0.0210766, 0.021545, 0.021697, 0.0218037, 0.0219278, 0.0219977, 0.0220535" \
+            "0.0141729, 0.0147243, 0.0148727, 0.0149325, 0.0146048, 0.0146708, 0.0146976", \
+            "0.0138675, 0.0143315, 0.0145327, 0.0146103, 0.0145955, 0.014651, 0.0146945", \
+            "0.013888, 0.0144512, 0.0145263, 0.0145477, 0.0146641, 0.0147334, 0.0147476", \
+            "0.0141251, 0.0146902, 0.0148699, 0.0149156, 0.0149456, 0.015035, 0.0150811", \
+            "0.0148197, 0.0153869, 0.015543, 0.0155586, 0.015657, 0.0156921, 0.0158298", \
+            "0.0165157, 0.0169963, 0.0172013, 0.0172607, 0.0173512, 0.0173855, 0.0174477", \
+            "0.0203384, 0.0206737, 0.0208737, 0.0209075, 0.0210545, 0.0211105, 0.0211404" \
           );
         }
       }
@@ -621,24 +621,24 @@ library (otr_typ_1p20V_25C) {
         related_pin : "S";
         rise_power (energy_7x7_1) {
           values ( \
-            "0.0188362, 0.0195625, 0.0201554, 0.0203591, 0.0207144, 0.0205729, 0.0205774", \
-            "0.0186356, 0.0194109, 0.0199125, 0.0201512, 0.0201849, 0.020256, 0.0200145", \
-            "0.0186738, 0.0195338, 0.0201689, 0.0202121, 0.0202772, 0.0202139, 0.0201116", \
-            "0.0189103, 0.0196329, 0.0198549, 0.0200615, 0.0200668, 0.020066, 0.0199471", \
-            "0.0196107, 0.0205351, 0.0212047, 0.0209966, 0.0210129, 0.0210724, 0.0209883", \
-            "0.021333, 0.022259, 0.0229027, 0.022778, 0.0229881, 0.0224719, 0.0222957", \
-            "0.0252397, 0.0262048, 0.0263104, 0.0262779, 0.0264312, 0.026368, 0.0267981" \
+            "0.0177471, 0.0184689, 0.0190331, 0.0191431, 0.0194949, 0.0193872, 0.0192695", \
+            "0.0175522, 0.0183694, 0.018873, 0.019066, 0.0190843, 0.0190331, 0.0188494", \
+            "0.0176, 0.018465, 0.0190622, 0.019085, 0.0191273, 0.0190749, 0.0190341", \
+            "0.0178516, 0.0185679, 0.0190075, 0.0190149, 0.0190178, 0.0189907, 0.0188912", \
+            "0.0185691, 0.0194871, 0.0201377, 0.0200051, 0.0198847, 0.0198099, 0.0198064", \
+            "0.0202984, 0.0212189, 0.0217362, 0.0216247, 0.0217988, 0.021429, 0.021259", \
+            "0.0242296, 0.0251689, 0.0252426, 0.0251728, 0.0253392, 0.0254824, 0.0256391" \
           );
         }
         fall_power (energy_7x7_1) {
           values ( \
-            "0.0149646, 0.0156582, 0.015814, 0.0158071, 0.015458, 0.015508, 0.0155553", \
-            "0.0146599, 0.0152547, 0.0154639, 0.0155121, 0.015491, 0.0155759, 0.0156058", \
-            "0.0146766, 0.0153964, 0.0154516, 0.015462, 0.0155829, 0.0156065, 0.015626", \
-            "0.0148995, 0.015636, 0.0158328, 0.0158619, 0.0158775, 0.0160046, 0.0160374", \
-            "0.0155818, 0.0163203, 0.016461, 0.0164844, 0.0165669, 0.0166327, 0.0167293", \
-            "0.0172574, 0.0178986, 0.0180572, 0.0181636, 0.0182371, 0.0182695, 0.0183575", \
-            "0.0210766, 0.021545, 0.021697, 0.0218037, 0.0219278, 0.0219977, 0.0220535" \
+            "0.0141729, 0.0147243, 0.0148727, 0.0149325, 0.0146048, 0.0146708, 0.0146976", \
+            "0.0138675, 0.0143315, 0.0145327, 0.0146103, 0.0145955, 0.014651, 0.0146945", \
+            "0.013888, 0.0144512, 0.0145263, 0.0145477, 0.0146641, 0.0147334, 0.0147476", \
+            "0.0141251, 0.0146902, 0.0148699, 0.0149156, 0.0149456, 0.015035, 0.0150811", \
+            "0.0148197, 0.0153869, 0.015543, 0.0155586, 0.015657, 0.0156921, 0.0158298", \
+            "0.0165157, 0.0169963, 0.0172013, 0.0172607, 0.0173512, 0.0173855, 0.0174477", \
+            "0.0203384, 0.0206737, 0.0208737, 0.0209075, 0.0210545, 0.0211105, 0.0211404" \
           );
         }
       }

@@ -33,7 +33,7 @@ test fold-good-3 {the committed cells read} -body {
     lmap cell {otr_einvn_4 otr_mux2_2} {
         otr::fold_slots [otr::read_fold [file join $root cells $cell $cell.fold]]
     }
-} -result {13 10}
+} -result {13 9}
 
 # BAD FILES
 test fold-bad-1 {missing file} -body { fold_error nothing_here } -result {FILE: cannot read the fold file}

@@ -282,11 +282,11 @@ test gridcheck-counts-1 {otr_mux2_2: strips, legs per size and slots per row} -b
     if {$code} { return "deck failed: $rules" }
     set counts [regexp -all -inline -line {^count .*$} $report]
     list [expr {$counts eq [fold_counts $fold]}] [llength $counts] $rules
-} -result {1 8 {}}
+} -result {1 7 {}}
 
 # SHARED STRIP
 # The fault's patch in a copy must really join a strip of two sizes, which
-# otr_mux2_2's p row offers (3, 5 and 6 tracks across two breaks).
+# otr_mux2_2's p row offers (5 and 3 tracks across a break).
 test gridcheck-shared-strip {the shared_strip build holds a strip of two sizes and fails GR.2 and GR.3} -body {
     set copy [file join $work copy]
     file mkdir $copy
@@ -296,7 +296,7 @@ test gridcheck-shared-strip {the shared_strip build holds a strip of two sizes a
     set gds [file join $copy build gds otr_mux2_2.gds]
     set heights [exec klayout -b -r [file join $cases strip_sizes.py] -rd gds=$gds 2>@1]
     lassign [gridcheck $gds [file join $copy build fold otr_mux2_2.fold]] code rules
-    list [regexp -line {^strip p 3 sizes: 3 5 6$} $heights] $code [expr {"GR.2" in $rules}] [expr {"GR.3" in $rules}]
+    list [regexp -line {^strip p 2 sizes: 3 5$} $heights] $code [expr {"GR.2" in $rules}] [expr {"GR.3" in $rules}]
 } -result {1 0 1 1}
 
 cleanupTests

@@ -160,18 +160,16 @@ is the nearest sg13g2_stdcell cell of the same drive, from its LEF.
 | cell | function | width (um) | area (um2) | kit cell | kit width (um) | kit area (um2) |
 |---|---|---|---|---|---|---|
 | otr_einvn_4 | Z = !A while TE_B = 0, else high impedance | 7.20 | 27.22 | sg13g2_einvn_4 | 6.24 | 23.59 |
-| otr_mux2_2 | X = S ? A1 : A0 | 5.76 | 21.77 | sg13g2_mux2_2 | 5.28 | 19.96 |
+| otr_mux2_2 | X = S ? A1 : A0 | 5.28 | 19.96 | sg13g2_mux2_2 | 5.28 | 19.96 |
 | otr_ebufn_8 | Z = A while TE_B = 0, else high impedance | 7.20 | 54.43 | sg13g2_ebufn_8 | 12.00 | 45.36 |
 
 The document *Comparison with the kit* sets each cell against its kit cell
 on delay, slew, energy, leakage and output capacitance, both characterised
 by our characteriser.
 
-otr_einvn_4 is two sites wider than the kit cell and otr_mux2_2 one: each
-has a leg of its own size in a strip of its own, otr_einvn_4 the 2-track p of
-its enable inverter for the VDD row and otr_mux2_2 the 3-track leg of its
-13-track output p device, which holds both the VDD and the rise rows
-(`doc/library.rst`, Cells). otr_ebufn_8 is
+otr_einvn_4 is two sites wider than the kit cell, because the 2-track p of
+its enable inverter, which holds the VDD row, needs a strip and a break of
+its own (`doc/library.rst`, Cells). otr_mux2_2 has the kit cell's width. otr_ebufn_8 is
 double height (7.56 um, site `otr_DoubleSite` in `lef/otr_sites.lef`)
 against the kit cell's single 3.78 um row, and takes 1.20 times its area.
 Each half needs its own n stack and enable inverter, because only poly and
@@ -212,7 +210,7 @@ group at the instant of each cell's peak can be read beside the kit's. The
 document *Supply current* (`doc/supply.rst`) gives every edge's figures, the
 cell peaks, the Z capacitance and that split, and names the group behind
 each miss. otr_einvn_4 meets its VDD and Z-capacitance rows and otr_mux2_2
-its VDD row; their VSS rows miss (1.076 and 1.044 at typ), as do all four
+its VDD row; their VSS rows miss (1.076 and 1.019 at typ), as do all four
 rows of otr_ebufn_8 (1.12 to 1.20), and each miss stands in `signoff/pending`
 with its figures and the group that causes it.
 
@@ -312,8 +310,8 @@ orientation, one OpenROAD process each) in CPU seconds, before and after
 GatPoly left the LEF and Magic's NOWIREEXTENSIONATPIN line was dropped, and
 for the redesigned otr_einvn_4 and otr_mux2_2 of release 3. The first two
 columns were run on 2026-12-21 on this machine while other runs loaded it,
-the third on the same day with the four runs side by side and nothing else
-running; every sweep places every offset in both orientations and strands
+the third on the same day with at most four runs side by side and no other
+run loading the machine; every sweep places every offset in both orientations and strands
 nothing with the committed LEF, and the old-LEF case still strands at_2_5
 and at_2_6.
 
@@ -321,9 +319,9 @@ and at_2_6.
 |---|---|---|---|---|
 | otr_einvn_4 | R0 | 152 | 52 | 62 |
 | otr_einvn_4 | MX | 148 | 52 | 66 |
-| otr_mux2_2 | R0 | 108 | 58 | 64 |
-| otr_mux2_2 | MX | 106 | 56 | 74 |
+| otr_mux2_2 | R0 | 108 | 58 | 47 |
+| otr_mux2_2 | MX | 106 | 56 | 46 |
 | otr_ebufn_8 | R0 | 249 | 109 | not redrawn |
 | otr_ebufn_8 | MX | 255 | 109 | not redrawn |
-| all six | | 1017 | 436 | 484 |
+| all six | | 1017 | 436 | 439 |
 
