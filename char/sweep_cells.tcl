@@ -82,8 +82,9 @@ proc sweep::mux {p} {
 
 # POINTS
 # The base of each design is the drawn cell. Widths go two whole-track steps
-# below and one above it where a smaller leg set exists; the enable
-# inverter's p is at the least leg already.
+# below and one above it where the template has those legs: the enable
+# inverter's p of otr_einvn_4 is at the least leg and the first stage n of
+# otr_mux2_2 one track above it.
 
 sweep::design otr_einvn_4 -devices sweep::einvn -input A -inverting 1 -static {TE_B 0} \
     -base {p_order enable n_order enable p_en 30 p_data 25 n_en 20 n_data 20 inv_p 2 inv_n 4 shape none} \
@@ -129,6 +130,7 @@ sweep::design otr_mux2_2 -devices sweep::mux -input A0 -inverting 0 -static {A1 
     p1_4         {p1 4}                                  "first stage p 4"
     p1_6         {p1 6}                                  "first stage p 6"
     inv_p_3      {inv_p 3}                               "select inverter p 3"
+    inv_p_4      {inv_p 4}                               "select inverter p 4"
     tg_3         {shape {tg 3}}                          "3 output n tracks behind a transmission gate"
     tg_6         {shape {tg 6}}                          "6 output n tracks behind a transmission gate"
     pass_3       {shape {pass 3}}                        "3 output n tracks behind an n pass device"

@@ -322,11 +322,12 @@ Reviews of the changes of 2026-12-20 and 2026-12-21
        2 cores (about 9 CPU minutes). The pin-access sweep is made faster
        first, a supply deck runs both loads in one ngspice run, and the
        README gives the CPU figures per cell.
-     - The README's table of run times gives the 2-core time (24 min 45 s
-       for three cells) and the CPU figures per cell, the supply and
-       Z-capacitance benches included. The pin-access sweep is cut from
-       1017 to 436 CPU s by the LEF without GatPoly. Further cuts come with
-       the release-3 cells.
+     - The README's table of run times gives the 2-core time (29 min 59 s
+       for three cells, with the sweep's own tests) and the CPU figures per
+       cell, the supply and Z-capacitance benches included. The pin-access
+       sweep is cut from 1017 to 436 CPU s by the LEF without GatPoly, and
+       stands at 439 s with the redesigned otr_einvn_4 and otr_mux2_2.
+       Further cuts come with the release-3 cells.
    * - R24
      - The plan held two sizing rules for output stages. otr_mux2_2's p
        output is 13 tracks by the kit width rounded up (R15) and could be 12

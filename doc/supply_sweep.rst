@@ -192,6 +192,7 @@ p1_3      first stage p 3                               9      rise vss       0.
 p1_4      first stage p 4                               9      rise vss       0.997
 p1_6      first stage p 6                               10     rise fall vdd  1.005
 inv_p_3   select inverter p 3                           9      rise fall vdd  1.001
+inv_p_4   select inverter p 4                           9      rise fall vdd  1.001
 tg_3      3 output n tracks behind a transmission gate  11     rise vdd vss   0.998
 tg_6      6 output n tracks behind a transmission gate  11     rise vdd vss   0.994
 pass_3    3 output n tracks behind an n pass device     10     rise vdd vss   1.008
@@ -259,6 +260,10 @@ inv_p_3   typ_1p20V_25C    20         1.078  1.034  1.170  0.925  0.966
 inv_p_3   typ_1p20V_25C    78         0.978  0.981  1.103  0.997  1.020
 inv_p_3   slow_1p08V_125C  20         1.085  1.032  1.196  0.921  0.967
 inv_p_3   slow_1p08V_125C  78         0.981  0.982  1.117  0.996  1.019
+inv_p_4   typ_1p20V_25C    20         1.076  1.034  1.169  0.926  0.966
+inv_p_4   typ_1p20V_25C    78         0.978  0.981  1.102  0.998  1.020
+inv_p_4   slow_1p08V_125C  20         1.084  1.031  1.194  0.923  0.967
+inv_p_4   slow_1p08V_125C  78         0.980  0.982  1.115  0.997  1.019
 tg_3      typ_1p20V_25C    20         1.124  1.075  1.228  0.896  0.929
 tg_3      typ_1p20V_25C    78         0.985  1.000  1.146  0.983  0.998
 tg_3      slow_1p08V_125C  20         1.137  1.069  1.262  0.890  0.931
