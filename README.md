@@ -74,27 +74,30 @@ export DONT_USE_CELLS = sg13g2_mux2_1 sg13g2_mux2_2 sg13g2_mux4_1
   when `make` writes the Liberty here (default: the number of cores). It has
   no effect in the flow.
 
-We followed this recipe once on ORFS's own gcd design for ihp-sg13g2, with
-the design's `config.mk` copied into `build/gcd` and the lines above added,
-on 2026-12-21 from the commit that took GatPoly out of the LEF. The flow ran
-with `NUM_CORES=4` beside a run of the design as ORFS ships it, also on 4
-cores, on this 8-core machine. OpenROAD read our LEF without a warning.
+We followed this recipe on ORFS's own gcd design for ihp-sg13g2, with the
+design's `config.mk` copied into `build/gcd` and the lines above added, on
+2026-12-21 from the commit that redesigned otr_einvn_4 and otr_mux2_2 (the
+9-slot otr_mux2_2). The flow ran with `NUM_CORES=4` beside a run of the
+design as ORFS ships it, also on 4 cores, on this 8-core machine. OpenROAD
+read our LEF without a warning.
 
 | figure | gcd with our cells | gcd as shipped |
 |---|---|---|
 | multiplexers | 48 otr_mux2_2 | 48 sg13g2_mux2_1 |
-| logic instances (no fill, decap or tap) | 217 | 217 |
+| placed instances other than fill, decap and tap cells | 427 | 399 |
 | die side (um) | 187.6 | 186.2 |
-| pin access, CPU s (elapsed s) | 225 (56) | 161 (41) |
-| detailed-route markers per pass | 277, 131, 100, 3, 0 | 119, 54, 63, 0 |
-| detailed-route step, elapsed s | 237 | 169 |
-| whole flow, elapsed s | 313 | 231 |
+| pin access, CPU s (elapsed s) | 179 (45) | 174 (44) |
+| detailed-route markers per pass | 290, 144, 121, 2, 0 | 119, 54, 63, 0 |
+| detailed-route step, elapsed s | 190 | 147 |
+| whole flow, elapsed s | 326 | 267 |
 
 signoff's routed check, run from a configuration under `build/gcd` that
 names otr_mux2_2 alone (`signoff run build/gcd/gcd.toml --only routed`),
 passed: the final GDS is clean in the kit's DRC and latch-up decks and
-matches the DEF connectivity in LVS. Pin access still costs 1.40 times the
-shipped design's, and that figure stands in `signoff/pending`.
+matches the DEF connectivity in LVS. Pin access costs 1.03 times the
+shipped design's, against 1.40 with release 2's otr_mux2_2 (225 against
+161 CPU s in that run), and the detailed route takes 1.29 times as long;
+both stand in `signoff/pending`.
 
 ## Commands
 
