@@ -21,10 +21,12 @@ namespace eval sweep {
 }
 
 # A design: -devices is a procedure from a parameter dict to transistors,
-# -base the chosen parameters, -points {name changes description ...}.
+# -base the chosen parameters, -points {name changes description ...}, and
+# -steps {parameter label {width ...} ...}, which adds a point
+# PARAMETER_WIDTH, "LABEL WIDTH", for each width after the -points.
 proc sweep::design {cell args} {
     variable designs
-    set spec [dict create devices {} base {} points {} input {} inverting 0 static {}]
+    set spec [dict create devices {} base {} points {} steps {} input {} inverting 0 static {}]
     foreach {key value} $args {
         set key [string range $key 1 end]
         if {![dict exists $spec $key]} { error "sweep::design $cell: unknown option -$key" }
@@ -34,6 +36,12 @@ proc sweep::design {cell args} {
         if {[dict get $spec $key] eq ""} { error "sweep::design $cell: no -$key" }
     }
     if {[llength [dict get $spec points]] % 3} { error "sweep::design $cell: -points is not a list of triples" }
+    if {[llength [dict get $spec steps]] % 3} { error "sweep::design $cell: -steps is not a list of triples" }
+    foreach {parameter label widths} [dict get $spec steps] {
+        foreach width $widths {
+            dict lappend spec points ${parameter}_$width [list $parameter $width] "$label $width"
+        }
+    }
     set names {}
     foreach {name changes description} [dict get $spec points] {
         if {![regexp {^[a-z][a-z0-9_]*$} $name]} { error "sweep::design $cell: point name '$name' is not plain" }
@@ -132,16 +140,15 @@ proc sweep::read_fold {text names} {
     set slots ""
     set state ""
     foreach line [split $text \n] {
-        if {[regexp {^fold (\S+) (.*)$} $line - name parts]} {
-            set found {}
-            foreach part $parts {
-                if {![regexp {^([0-9]+)x([0-9]+)$} $part - count size]} { error "otrfold: cannot read '$line'" }
-                lappend found $size $count
-            }
-            dict set legs $name $found
-        } elseif {[regexp {^area ([0-9]+)$} $line - slots]} {
-        } elseif {[regexp {^state (\S+)$} $line - state]} {
+        regexp {^area ([0-9]+)$} $line - slots
+        regexp {^state (\S+)$} $line - state
+        if {![regexp {^fold (\S+) (.*)$} $line - name parts]} continue
+        set found {}
+        foreach part $parts {
+            if {![regexp {^([0-9]+)x([0-9]+)$} $part - count size]} { error "otrfold: cannot read '$line'" }
+            lappend found $size $count
         }
+        dict set legs $name $found
     }
     if {$state ne "optimal"} { error "otrfold: state '$state', not optimal" }
     if {$slots eq ""} { error "otrfold: no area line" }
@@ -201,6 +208,9 @@ proc sweep::slew_deck {cell vdd} {
     set pins [lmap pin [supply::inputs $cell] { supply::node $pin }]
     set up [expr {[sweep::get $cell inverting] ? "fall" : "rise"}]
     set down [expr {[sweep::get $cell inverting] ? "rise" : "fall"}]
+    set lo [format %.6g [expr {0.2 * $vdd}]]
+    set mid [format %.6g [expr {0.5 * $vdd}]]
+    set hi [format %.6g [expr {0.8 * $vdd}]]
     set printed {}
     set measures {}
     foreach {who subckt} [list ours $cell kit $kit] {
@@ -209,9 +219,6 @@ proc sweep::slew_deck {cell vdd} {
             lappend lines "x$tag ${out}_$tag [join $pins { }] vdd vss $subckt" \
                 [format "c%s %s_%s 0 %gf" $tag $out $tag $load]
             set z "v(${out}_$tag)"
-            set lo [format %.6g [expr {0.2 * $vdd}]]
-            set mid [format %.6g [expr {0.5 * $vdd}]]
-            set hi [format %.6g [expr {0.8 * $vdd}]]
             lappend measures \
                 "meas tran ${tag}_rise trig $z val=$lo rise=1 targ $z val=$hi rise=1" \
                 "meas tran ${tag}_fall trig $z val=$hi fall=1 targ $z val=$lo fall=1" \

@@ -89,49 +89,34 @@ proc sweep::mux {p} {
 sweep::design otr_einvn_4 -devices sweep::einvn -input A -inverting 1 -static {TE_B 0} \
     -base {p_order enable n_order enable p_en 30 p_data 25 n_en 20 n_data 20 inv_p 2 inv_n 4 shape none} \
     -points {
-    drawn        {}                                      "the drawn cell"
-    release2     {p_order data n_order data p_data 30 p_en 25 inv_p 5} "release 2: data devices at Z, enable inverter p 5"
-    data_at_z    {p_order data n_order data p_data 30 p_en 25} "data devices at Z in both stacks"
-    p_only       {n_order data}                          "enable device at Z in the p stack alone"
-    p_en_20      {p_en 20}                               "p enable device 20"
-    p_en_25      {p_en 25}                               "p enable device 25"
-    p_en_35      {p_en 35}                               "p enable device 35"
-    p_data_15    {p_data 15}                             "p data device 15"
-    p_data_20    {p_data 20}                             "p data device 20"
-    p_data_30    {p_data 30}                             "p data device 30"
-    n_en_16      {n_en 16}                               "n enable device 16"
-    n_en_18      {n_en 18}                               "n enable device 18"
-    n_en_24      {n_en 24}                               "n enable device 24"
-    n_data_16    {n_data 16}                             "n data device 16"
-    n_data_18    {n_data 18}                             "n data device 18"
-    n_data_24    {n_data 24}                             "n data device 24"
-    inv_p_3      {inv_p 3}                               "enable inverter p 3"
-    inv_p_4      {inv_p 4}                               "enable inverter p 4"
-    tg_4         {shape {tg 4}}                          "4 n data tracks behind a transmission gate"
-    tg_8         {shape {tg 8}}                          "8 n data tracks behind a transmission gate"
-    pass_4       {shape {pass 4}}                        "4 n data tracks behind an n pass device"
-    inv_8        {shape {inv 8}}                         "8 n enable tracks on a second enable inverter"
+    drawn      {}                                        "the drawn cell"
+    release2   {p_order data n_order data p_data 30 p_en 25 inv_p 5} "release 2: data devices at Z, enable inverter p 5"
+    data_at_z  {p_order data n_order data p_data 30 p_en 25} "data devices at Z in both stacks"
+    p_only     {n_order data}                            "enable device at Z in the p stack alone"
+    tg_4       {shape {tg 4}}                            "4 n data tracks behind a transmission gate"
+    tg_8       {shape {tg 8}}                            "8 n data tracks behind a transmission gate"
+    pass_4     {shape {pass 4}}                          "4 n data tracks behind an n pass device"
+    inv_8      {shape {inv 8}}                           "8 n enable tracks on a second enable inverter"
+} -steps {
+    p_en       "p enable device"    {20 25 35}
+    p_data     "p data device"      {15 20 30}
+    n_en       "n enable device"    {16 18 24}
+    n_data     "n data device"      {16 18 24}
+    inv_p      "enable inverter p"  {3 4}
 }
 
 sweep::design otr_mux2_2 -devices sweep::mux -input A0 -inverting 0 -static {A1 0 S 0} \
     -base {out_p 13 out_n 9 n1 3 p1 5 inv_p 5 inv_n 3 shape none} \
     -points {
-    drawn        {}                                      "the drawn cell"
-    release2     {out_p 15 p1 6}                         "release 2: output p 15, first stage p 6"
-    out_p_11     {out_p 11}                              "output p 11"
-    out_p_12     {out_p 12}                              "output p 12"
-    out_p_14     {out_p 14}                              "output p 14"
-    out_n_7      {out_n 7}                               "output n 7"
-    out_n_8      {out_n 8}                               "output n 8"
-    out_n_12     {out_n 12}                              "output n 12"
-    n1_2         {n1 2}                                  "first stage n 2"
-    n1_4         {n1 4}                                  "first stage n 4"
-    p1_3         {p1 3}                                  "first stage p 3"
-    p1_4         {p1 4}                                  "first stage p 4"
-    p1_6         {p1 6}                                  "first stage p 6"
-    inv_p_3      {inv_p 3}                               "select inverter p 3"
-    inv_p_4      {inv_p 4}                               "select inverter p 4"
-    tg_3         {shape {tg 3}}                          "3 output n tracks behind a transmission gate"
-    tg_6         {shape {tg 6}}                          "6 output n tracks behind a transmission gate"
-    pass_3       {shape {pass 3}}                        "3 output n tracks behind an n pass device"
+    drawn      {}                                        "the drawn cell"
+    release2   {out_p 15 p1 6}                           "release 2: output p 15, first stage p 6"
+    tg_3       {shape {tg 3}}                            "3 output n tracks behind a transmission gate"
+    tg_6       {shape {tg 6}}                            "6 output n tracks behind a transmission gate"
+    pass_3     {shape {pass 3}}                          "3 output n tracks behind an n pass device"
+} -steps {
+    out_p      "output p"           {11 12 14}
+    out_n      "output n"           {7 8 12}
+    n1         "first stage n"      {2 4}
+    p1         "first stage p"      {3 4 6}
+    inv_p      "select inverter p"  {3 4}
 }

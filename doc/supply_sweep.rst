@@ -33,6 +33,10 @@ drawn      the drawn cell                                     13     rise fall v
 release2   release 2: data devices at Z, enable inverter p 5  12     rise fall           1.034
 data_at_z  data devices at Z in both stacks                   13     rise fall           1.062
 p_only     enable device at Z in the p stack alone            13     rise fall vdd       1.092
+tg_4       4 n data tracks behind a transmission gate         15     rise fall vdd zcap  1.018
+tg_8       8 n data tracks behind a transmission gate         15     rise fall vdd zcap  0.987
+pass_4     4 n data tracks behind an n pass device            13     rise vdd vss zcap   1.008
+inv_8      8 n enable tracks on a second enable inverter      14     rise fall zcap      1.062
 p_en_20    p enable device 20                                 11     fall vdd zcap       1.016
 p_en_25    p enable device 25                                 12     fall vdd zcap       1.021
 p_en_35    p enable device 35                                 14     rise fall zcap      1.033
@@ -47,10 +51,6 @@ n_data_18  n data device 18                                   13     rise vdd zc
 n_data_24  n data device 24                                   13     rise fall vdd zcap  1.036
 inv_p_3    enable inverter p 3                                13     rise fall zcap      1.046
 inv_p_4    enable inverter p 4                                13     rise fall zcap      1.057
-tg_4       4 n data tracks behind a transmission gate         15     rise fall vdd zcap  1.018
-tg_8       8 n data tracks behind a transmission gate         15     rise fall vdd zcap  0.987
-pass_4     4 n data tracks behind an n pass device            13     rise vdd vss zcap   1.008
-inv_8      8 n enable tracks on a second enable inverter      14     rise fall zcap      1.062
 =========  =================================================  =====  ==================  ==========
 
 Drawn devices (tracks): N0 4, P0 2, N1 20, N2 20, P1 30, P2 25.
@@ -74,6 +74,22 @@ p_only     typ_1p20V_25C    40         0.965  0.975  1.033  0.971  1.198  1.237
 p_only     typ_1p20V_25C    156        0.928  0.874  0.962  0.991  1.229  1.237
 p_only     slow_1p08V_125C  40         0.975  0.969  1.058  0.865  1.219  1.237
 p_only     slow_1p08V_125C  156        0.929  0.876  0.968  0.877  1.246  1.237
+tg_4       typ_1p20V_25C    40         1.061  1.217  1.221  0.962  0.980  0.733
+tg_4       typ_1p20V_25C    156        0.956  0.954  1.026  0.989  1.067  0.733
+tg_4       slow_1p08V_125C  40         1.069  1.273  1.306  0.861  0.982  0.748
+tg_4       slow_1p08V_125C  156        0.956  0.948  1.037  0.876  1.026  0.748
+tg_8       typ_1p20V_25C    40         1.061  1.221  1.306  0.962  0.958  0.733
+tg_8       typ_1p20V_25C    156        0.956  0.955  1.064  0.989  1.034  0.733
+tg_8       slow_1p08V_125C  40         1.069  1.278  1.386  0.861  0.884  0.748
+tg_8       slow_1p08V_125C  156        0.956  0.949  1.070  0.876  1.020  0.748
+pass_4     typ_1p20V_25C    40         1.061  1.298  1.265  0.962  0.903  0.733
+pass_4     typ_1p20V_25C    156        0.956  1.038  1.093  0.989  0.971  0.733
+pass_4     slow_1p08V_125C  40         1.069  1.365  1.359  0.861  0.893  0.748
+pass_4     slow_1p08V_125C  156        0.956  1.038  1.112  0.876  0.936  0.748
+inv_8      typ_1p20V_25C    40         1.055  1.075  1.103  0.982  1.097  0.733
+inv_8      typ_1p20V_25C    156        0.955  0.911  0.991  1.037  1.166  0.733
+inv_8      slow_1p08V_125C  40         1.064  1.112  1.157  0.947  1.105  0.748
+inv_8      slow_1p08V_125C  156        0.954  0.908  0.997  0.965  1.152  0.748
 p_en_20    typ_1p20V_25C    40         1.255  1.190  1.202  0.830  0.963  0.657
 p_en_20    typ_1p20V_25C    156        1.157  0.945  1.148  0.846  1.075  0.657
 p_en_20    slow_1p08V_125C  40         1.270  1.241  1.258  0.739  0.970  0.669
@@ -130,22 +146,6 @@ inv_p_4    typ_1p20V_25C    40         1.056  1.081  1.106  1.038  1.089  0.733
 inv_p_4    typ_1p20V_25C    156        0.955  0.910  0.991  1.079  1.162  0.733
 inv_p_4    slow_1p08V_125C  40         1.065  1.116  1.169  0.961  1.085  0.748
 inv_p_4    slow_1p08V_125C  156        0.954  0.906  0.997  0.979  1.134  0.748
-tg_4       typ_1p20V_25C    40         1.061  1.217  1.221  0.962  0.980  0.733
-tg_4       typ_1p20V_25C    156        0.956  0.954  1.026  0.989  1.067  0.733
-tg_4       slow_1p08V_125C  40         1.069  1.273  1.306  0.861  0.982  0.748
-tg_4       slow_1p08V_125C  156        0.956  0.948  1.037  0.876  1.026  0.748
-tg_8       typ_1p20V_25C    40         1.061  1.221  1.306  0.962  0.958  0.733
-tg_8       typ_1p20V_25C    156        0.956  0.955  1.064  0.989  1.034  0.733
-tg_8       slow_1p08V_125C  40         1.069  1.278  1.386  0.861  0.884  0.748
-tg_8       slow_1p08V_125C  156        0.956  0.949  1.070  0.876  1.020  0.748
-pass_4     typ_1p20V_25C    40         1.061  1.298  1.265  0.962  0.903  0.733
-pass_4     typ_1p20V_25C    156        0.956  1.038  1.093  0.989  0.971  0.733
-pass_4     slow_1p08V_125C  40         1.069  1.365  1.359  0.861  0.893  0.748
-pass_4     slow_1p08V_125C  156        0.956  1.038  1.112  0.876  0.936  0.748
-inv_8      typ_1p20V_25C    40         1.055  1.075  1.103  0.982  1.097  0.733
-inv_8      typ_1p20V_25C    156        0.955  0.911  0.991  1.037  1.166  0.733
-inv_8      slow_1p08V_125C  40         1.064  1.112  1.157  0.947  1.105  0.748
-inv_8      slow_1p08V_125C  156        0.954  0.908  0.997  0.965  1.152  0.748
 =========  ===============  =========  =====  =====  =====  =====  =====  =====
 
 The drawn point beside signoff's run of the same rows on the extracted
@@ -180,6 +180,9 @@ Point     Change                                        Slots  Rows held      VS
 ========  ============================================  =====  =============  ==========
 drawn     the drawn cell                                9      rise fall vdd  1.001
 release2  release 2: output p 15, first stage p 6       9      rise fall      1.006
+tg_3      3 output n tracks behind a transmission gate  11     rise vdd vss   0.998
+tg_6      6 output n tracks behind a transmission gate  11     rise vdd vss   0.994
+pass_3    3 output n tracks behind an n pass device     10     rise vdd vss   1.008
 out_p_11  output p 11                                   8      fall vdd       1.000
 out_p_12  output p 12                                   8      fall vdd       1.000
 out_p_14  output p 14                                   9      rise fall      1.002
@@ -193,9 +196,6 @@ p1_4      first stage p 4                               9      rise vss       0.
 p1_6      first stage p 6                               10     rise fall vdd  1.005
 inv_p_3   select inverter p 3                           9      rise fall vdd  1.001
 inv_p_4   select inverter p 4                           9      rise fall vdd  1.001
-tg_3      3 output n tracks behind a transmission gate  11     rise vdd vss   0.998
-tg_6      6 output n tracks behind a transmission gate  11     rise vdd vss   0.994
-pass_3    3 output n tracks behind an n pass device     10     rise vdd vss   1.008
 ========  ============================================  =====  =============  ==========
 
 Drawn devices (tracks): N0 3, P0 5, N2 3, N1 3, N4 3, N3 3, P1 5, P2 5, P3 5,
@@ -212,6 +212,18 @@ release2  typ_1p20V_25C    20         1.016  0.986  1.178  0.988  1.025
 release2  typ_1p20V_25C    78         0.870  0.961  1.070  1.111  1.047
 release2  slow_1p08V_125C  20         1.025  0.984  1.208  0.983  1.023
 release2  slow_1p08V_125C  78         0.872  0.964  1.084  1.110  1.044
+tg_3      typ_1p20V_25C    20         1.124  1.075  1.228  0.896  0.929
+tg_3      typ_1p20V_25C    78         0.985  1.000  1.146  0.983  0.998
+tg_3      slow_1p08V_125C  20         1.137  1.069  1.262  0.890  0.931
+tg_3      slow_1p08V_125C  78         0.988  0.999  1.165  0.981  0.999
+tg_6      typ_1p20V_25C    20         1.148  1.101  1.223  0.881  0.896
+tg_6      typ_1p20V_25C    78         0.987  1.014  1.143  0.979  0.981
+tg_6      slow_1p08V_125C  20         1.166  1.085  1.255  0.874  0.902
+tg_6      slow_1p08V_125C  78         0.990  1.012  1.161  0.977  0.983
+pass_3    typ_1p20V_25C    20         1.122  1.247  1.187  0.904  0.785
+pass_3    typ_1p20V_25C    78         0.983  1.311  1.183  0.988  0.766
+pass_3    slow_1p08V_125C  20         1.140  1.258  1.222  0.900  0.775
+pass_3    slow_1p08V_125C  78         0.986  1.338  1.205  0.987  0.753
 out_p_11  typ_1p20V_25C    20         1.183  1.010  1.192  0.842  0.984
 out_p_11  typ_1p20V_25C    78         1.140  0.971  1.174  0.869  1.029
 out_p_11  slow_1p08V_125C  20         1.187  1.008  1.217  0.841  0.983
@@ -264,18 +276,6 @@ inv_p_4   typ_1p20V_25C    20         1.076  1.034  1.169  0.926  0.966
 inv_p_4   typ_1p20V_25C    78         0.978  0.981  1.102  0.998  1.020
 inv_p_4   slow_1p08V_125C  20         1.084  1.031  1.194  0.923  0.967
 inv_p_4   slow_1p08V_125C  78         0.980  0.982  1.115  0.997  1.019
-tg_3      typ_1p20V_25C    20         1.124  1.075  1.228  0.896  0.929
-tg_3      typ_1p20V_25C    78         0.985  1.000  1.146  0.983  0.998
-tg_3      slow_1p08V_125C  20         1.137  1.069  1.262  0.890  0.931
-tg_3      slow_1p08V_125C  78         0.988  0.999  1.165  0.981  0.999
-tg_6      typ_1p20V_25C    20         1.148  1.101  1.223  0.881  0.896
-tg_6      typ_1p20V_25C    78         0.987  1.014  1.143  0.979  0.981
-tg_6      slow_1p08V_125C  20         1.166  1.085  1.255  0.874  0.902
-tg_6      slow_1p08V_125C  78         0.990  1.012  1.161  0.977  0.983
-pass_3    typ_1p20V_25C    20         1.122  1.247  1.187  0.904  0.785
-pass_3    typ_1p20V_25C    78         0.983  1.311  1.183  0.988  0.766
-pass_3    slow_1p08V_125C  20         1.140  1.258  1.222  0.900  0.775
-pass_3    slow_1p08V_125C  78         0.986  1.338  1.205  0.987  0.753
 ========  ===============  =========  =====  =====  =====  =====  =====
 
 The drawn point beside signoff's run of the same rows on the extracted

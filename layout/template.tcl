@@ -513,29 +513,23 @@ proc otr::tall_gates {contacts} {
 }
 
 # Gates of every slot. A gate net shared by the n and p legs of a slot is
-# drawn across both rows and contacted at U, or at the level that levels
-# gives for the slot. Separate gate nets are contacted at L (n) and U (p).
-# A slot with a leg in one row only takes the level that levels gives too,
-# which draws its line across the gap between the rows to the other pad
-# height.
-proc otr::gates {{levels {}}} {
+# drawn across both rows and contacted at U, or at the level that shared
+# gives for the slot. Separate gate nets are contacted at L (n) and U (p);
+# a level given for such a slot is an error rather than ignored.
+proc otr::gates {{shared {}}} {
     variable C
     for {set k 1} {$k <= $C(nslots)} {incr k} {
         set n [otr::fold_slot $C(fold) n $k]
         set p [otr::fold_slot $C(fold) p $k]
         set ng [expr {[lindex $n 0] eq "leg" ? [lindex $n 4] : ""}]
         set pg [expr {[lindex $p 0] eq "leg" ? [lindex $p 4] : ""}]
-        set given [expr {[dict exists $levels $k] ? [dict get $levels $k] : ""}]
         if {$ng ne "" && $ng eq $pg} {
-            otr::gate np $k [expr {$given ne "" ? $given : "U"}]
-        } elseif {$ng ne "" && $pg ne ""} {
-            if {$given ne ""} { error "slot $k has two gate lines and takes no level" }
-            otr::gate n $k L
-            otr::gate p $k U
-        } elseif {$ng ne ""} {
-            otr::gate n $k [expr {$given ne "" ? $given : "L"}]
-        } elseif {$pg ne ""} {
-            otr::gate p $k [expr {$given ne "" ? $given : "U"}]
+            set level [expr {[dict exists $shared $k] ? [dict get $shared $k] : "U"}]
+            otr::gate np $k $level
+        } else {
+            if {[dict exists $shared $k]} { error "slot $k has no shared gate line and takes no level" }
+            if {$ng ne ""} { otr::gate n $k L }
+            if {$pg ne ""} { otr::gate p $k U }
         }
     }
 }

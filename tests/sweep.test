@@ -82,6 +82,18 @@ test design-2 {a point named twice fails} -body {
     sweep::design otr_test -devices sweep::mux -input A0 -base {out_p 13} -points {a {} "" a {} ""}
 } -returnCodes error -result {sweep::design otr_test: point a twice}
 
+test design-4 {a step list that is not triples fails} -body {
+    sweep::design otr_test -devices sweep::mux -input A0 -base {out_p 13} -points {a {} ""} -steps {out_p "output p"}
+} -returnCodes error -result {sweep::design otr_test: -steps is not a list of triples}
+
+test design-5 {each step width is a point after the listed ones} -body {
+    list [lrange [sweep::points otr_mux2_2] 4 7] [sweep::point otr_mux2_2 out_p_11]
+} -result {{pass_3 out_p_11 out_p_12 out_p_14} {{out_p 11 out_n 9 n1 3 p1 5 inv_p 5 inv_n 3 shape none} {output p 11}}}
+
+test design-6 {a step of an unknown parameter fails} -body {
+    sweep::design otr_test -devices sweep::mux -input A0 -base {out_p 13} -points {a {} ""} -steps {out_q "output q" {2}}
+} -returnCodes error -result {sweep::design otr_test: point out_q_2 sets unknown 'out_q'}
+
 test design-3 {an unknown point fails} -body {
     sweep::point otr_einvn_4 nowhere
 } -returnCodes error -result {otr_einvn_4 has no sweep point 'nowhere'}

@@ -93,14 +93,17 @@ proc gate_calls {fold levels} {
 set gate_fold [dict create rows [dict create \
     n {{leg N1 3 X xb VSS} {leg N2 3 VSS S Sb} {leg N3 3 VSS xb X} {}} \
     p {{leg P1 5 X xb VDD} {leg P2 5 VDD Sb pb} {break} {leg P3 5 VDD xb X}}]]
-test gates-1 {shared lines at U, split slots at L and U, single rows at their own level} -body {
+test gates-1 {shared lines at U, n lines at L and p lines at U} -body {
     gate_calls $gate_fold {}
 } -result {{np 1 U} {n 2 L} {p 2 U} {n 3 L} {p 4 U}}
-test gates-2 {a level moves a shared line and a single-row line} -body {
-    gate_calls $gate_fold {1 L 3 U 4 L}
-} -result {{np 1 L} {n 2 L} {p 2 U} {n 3 U} {p 4 L}}
+test gates-2 {a level moves a shared line} -body {
+    gate_calls $gate_fold {1 L}
+} -result {{np 1 L} {n 2 L} {p 2 U} {n 3 L} {p 4 U}}
 test gates-3 {a slot with two gate lines takes no level} -body {
     gate_calls $gate_fold {2 U}
-} -returnCodes error -result {slot 2 has two gate lines and takes no level}
+} -returnCodes error -result {slot 2 has no shared gate line and takes no level}
+test gates-4 {a slot with a line in one row takes no level} -body {
+    gate_calls $gate_fold {3 U}
+} -returnCodes error -result {slot 3 has no shared gate line and takes no level}
 
 cleanupTests

@@ -220,8 +220,8 @@ with its figures and the group that causes it.
 `make supply-sweep` is a study, not part of `make check`: it runs every
 point of `char/sweep_cells.tcl` (stack orders, whole-track widths around the
 drawn cell, shaping options) at both corners on the drawn cell's extracted
-wiring, 76 runs and 24 CPU min on this machine, and writes the tables that the document
-*Supply current* includes (`doc/supply_sweep.rst`), with the drawn point
+wiring, 80 runs (the first 76 of them took 24 CPU min on this machine on
+2026-12-21), and writes the tables that the document *Supply current* includes (`doc/supply_sweep.rst`), with the drawn point
 beside signoff's figures. VSS x fall, the product of the VSS peak ratio and
 the fall-slew ratio, shows where no width can meet both rows.
 
