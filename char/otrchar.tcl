@@ -8,7 +8,7 @@ namespace eval otrchar {
     variable quick 0.05          ;# ns, edges that only set up a measurement
     variable light 0.001         ;# pF
     variable fine "klu method=gear reltol=1e-3 chgtol=1e-16"
-    variable steps_per_window 400
+    variable steps_per_settle 400
 
     # Each window ends settle_taus time constants after the input ramp, with
     # an output resistance of settle_ohms / drive, about twice a kit cell's.
@@ -268,7 +268,7 @@ proc otrchar::pwl {points} {
 # t80 charge standing window" in seconds, coulombs and amperes, or
 # "R tag delay" for a disable arc.
 proc otrchar::point {name corner arc case slew load tag} {
-    variable steps_per_window
+    variable steps_per_settle
     variable settle_ns
     variable settle_ohms
     variable settle_taus
@@ -326,7 +326,10 @@ proc otrchar::point {name corner arc case slew load tag} {
     }
 
     # MEASUREMENTS
-    set tmax [expr {$stop / $steps_per_window}]
+    # The largest step is a share of the settle time rather than of the
+    # whole window. At a slow input ramp the window is mostly ramp, and a
+    # short output edge would otherwise get only a handful of steps.
+    set tmax [expr {$settle / $steps_per_settle}]
     lappend lines [format "tran %.6gn %.6gn 0 %.6gn" [expr {$tmax / 10}] $stop $tmax]
     set half [expr {$vdd / 2.0}]
     set in_dir [expr {$edge eq "rise" ? "rise" : "fall"}]

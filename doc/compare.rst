@@ -107,110 +107,110 @@ otr_einvn_4 against sg13g2_einvn_4
      - sg13g2_einvn_4, kit's tables
    * - Delay A to Z (ps)
      - rise
-     - 275.7
-     - 276.1
+     - 275.8
+     - 276.2
      - 0.999
      - 278.6 *
    * - Delay A to Z (ps)
      - fall
      - 211.2
-     - 209.1
+     - 209.2
      - 1.010
      - 214.8 *
    * - Delay TE_B to Z, enable (ps)
      - rise
-     - 251.6
+     - 251.5
      - 276.3
      - 0.910
      - 276.6 *
    * - Delay TE_B to Z, enable (ps)
      - fall
-     - 325.8
-     - 252.2
-     - 1.292
+     - 325.7
+     - left out
+     - n/a
      - none
    * - Delay TE_B to Z, disable (ps)
      - rise
-     - 68.83
-     - 76.87
-     - 0.895
+     - 68.73
+     - 76.93
+     - 0.893
      - 83.37 *
    * - Delay TE_B to Z, disable (ps)
      - fall
-     - 8.218
-     - 23.25
+     - 8.208
+     - 23.22
      - 0.353
      - none
    * - Slew A to Z (ps)
      - rise
-     - 311.4
-     - 325.4
+     - 311.2
+     - 325.2
      - 0.957
      - 311.3 *
    * - Slew A to Z (ps)
      - fall
-     - 210.2
-     - 220.0
-     - 0.955
+     - 210.1
+     - 219.9
+     - 0.956
      - 207.3 *
    * - Slew TE_B to Z, enable (ps)
      - rise
      - 304.1
-     - 325.4
+     - 325.3
      - 0.935
      - 310.9 *
    * - Slew TE_B to Z, enable (ps)
      - fall
-     - 214.1
-     - 220.0
-     - 0.973
+     - 214.2
+     - left out
+     - n/a
      - none
    * - Slew TE_B to Z, disable (ps)
      - rise
-     - 68.83
-     - 76.87
-     - 0.895
+     - 68.73
+     - 76.93
+     - 0.893
      - 83.37 *
    * - Slew TE_B to Z, disable (ps)
      - fall
-     - 8.218
-     - 23.25
+     - 8.208
+     - 23.22
      - 0.353
      - none
    * - Energy A (fJ)
      - rise
-     - 26.41
-     - 14.98
+     - 26.57
+     - 15.07
      - 1.763
      - 7.153 *
    * - Energy A (fJ)
      - fall
-     - 6.915
-     - -1.631
+     - 6.757
+     - -1.690
      - n/a
      - 7.164 *
    * - Energy A (fJ)
      - rise + fall
-     - 33.32
-     - 13.35
-     - 2.497
+     - 33.33
+     - 13.38
+     - 2.491
      - 14.32 *
    * - Energy TE_B (fJ)
      - rise
-     - 24.52
+     - 24.53
      - 28.41
-     - 0.863
+     - 0.864
      - 15.26 *
    * - Energy TE_B (fJ)
      - fall
-     - 23.09
-     - 21.03
-     - 1.098
+     - 23.10
+     - 21.05
+     - 1.097
      - 0.000
    * - Energy TE_B (fJ)
      - rise + fall
-     - 47.61
-     - 49.45
+     - 47.64
+     - 49.47
      - 0.963
      - 15.26 *
    * - Leakage, mean of states (pW)
@@ -237,14 +237,14 @@ otr_einvn_4 against sg13g2_einvn_4
      - sg13g2_einvn_4, kit's tables
    * - Delay A to Z (ps)
      - rise
-     - 417.6
-     - 416.4
+     - 417.7
+     - 416.6
      - 1.003
      - 414.5 *
    * - Delay A to Z (ps)
      - fall
-     - 330.0
-     - 323.2
+     - 330.1
+     - 323.3
      - 1.021
      - 319.9 *
    * - Delay TE_B to Z, enable (ps)
@@ -255,91 +255,91 @@ otr_einvn_4 against sg13g2_einvn_4
      - 416.9 *
    * - Delay TE_B to Z, enable (ps)
      - fall
-     - 505.0
-     - 390.9
+     - 505.1
+     - 391.1
      - 1.292
      - none
    * - Delay TE_B to Z, disable (ps)
      - rise
-     - 100.1
-     - 105.2
+     - 100.2
+     - 105.3
      - 0.951
      - 114.6 *
    * - Delay TE_B to Z, disable (ps)
      - fall
      - 12.26
-     - 35.09
-     - 0.349
+     - 35.07
+     - 0.350
      - none
    * - Slew A to Z (ps)
      - rise
      - 482.3
-     - 504.3
-     - 0.956
+     - 504.2
+     - 0.957
      - 484.2 *
    * - Slew A to Z (ps)
      - fall
-     - 343.7
-     - 362.1
-     - 0.949
+     - 343.8
+     - 362.0
+     - 0.950
      - 334.1 *
    * - Slew TE_B to Z, enable (ps)
      - rise
-     - 472.3
+     - 472.2
      - 504.3
      - 0.937
      - 483.9 *
    * - Slew TE_B to Z, enable (ps)
      - fall
-     - 348.8
-     - 362.2
+     - 348.6
+     - 362.0
      - 0.963
      - none
    * - Slew TE_B to Z, disable (ps)
      - rise
-     - 100.1
-     - 105.2
+     - 100.2
+     - 105.3
      - 0.951
      - 114.6 *
    * - Slew TE_B to Z, disable (ps)
      - fall
      - 12.26
-     - 35.09
-     - 0.349
+     - 35.07
+     - 0.350
      - none
    * - Energy A (fJ)
      - rise
-     - 20.91
-     - 12.02
-     - 1.740
+     - 21.03
+     - 12.10
+     - 1.739
      - 5.858 *
    * - Energy A (fJ)
      - fall
-     - 5.932
-     - -0.965
+     - 5.819
+     - -1.013
      - n/a
      - 5.819 *
    * - Energy A (fJ)
      - rise + fall
      - 26.85
-     - 11.05
-     - 2.429
+     - 11.08
+     - 2.423
      - 11.68 *
    * - Energy TE_B (fJ)
      - rise
      - 19.85
-     - 22.18
-     - 0.895
+     - 22.16
+     - 0.896
      - 11.45 *
    * - Energy TE_B (fJ)
      - fall
-     - 18.82
-     - 16.65
+     - 18.83
+     - 16.66
      - 1.130
      - 0.000
    * - Energy TE_B (fJ)
      - rise + fall
-     - 38.66
+     - 38.69
      - 38.82
      - 0.996
      - 11.45 *
@@ -370,26 +370,26 @@ otr_mux2_2 against sg13g2_mux2_2
      - sg13g2_mux2_2, kit's tables
    * - Delay A0 to X (ps)
      - rise
-     - 254.4
-     - 230.5
+     - 254.5
+     - 230.6
      - 1.104
      - 250.0
    * - Delay A0 to X (ps)
      - fall
-     - 259.8
-     - 254.5
+     - 259.9
+     - 254.7
      - 1.021
      - 278.6
    * - Delay A1 to X (ps)
      - rise
-     - 254.5
-     - 233.1
-     - 1.092
+     - 254.6
+     - 233.3
+     - 1.091
      - 249.4
    * - Delay A1 to X (ps)
      - fall
-     - 260.6
-     - 258.6
+     - 260.7
+     - 258.7
      - 1.008
      - 278.7
    * - Delay S to X (ps)
@@ -400,99 +400,99 @@ otr_mux2_2 against sg13g2_mux2_2
      - 282.9
    * - Delay S to X (ps)
      - fall
-     - 294.6
-     - 298.1
-     - 0.988
+     - 294.8
+     - 298.0
+     - 0.989
      - 310.0
    * - Slew A0 to X (ps)
-     - rise
-     - 165.6
-     - 168.6
-     - 0.982
-     - 170.5
-   * - Slew A0 to X (ps)
-     - fall
-     - 138.4
-     - 140.5
-     - 0.985
-     - 144.6
-   * - Slew A1 to X (ps)
-     - rise
-     - 165.6
-     - 169.3
-     - 0.978
-     - 171.0
-   * - Slew A1 to X (ps)
-     - fall
-     - 138.3
-     - 140.9
-     - 0.981
-     - 144.6
-   * - Slew S to X (ps)
      - rise
      - 165.4
      - 168.8
      - 0.980
+     - 170.5
+   * - Slew A0 to X (ps)
+     - fall
+     - 138.3
+     - 140.7
+     - 0.982
+     - 144.6
+   * - Slew A1 to X (ps)
+     - rise
+     - 165.4
+     - 169.2
+     - 0.978
+     - 171.0
+   * - Slew A1 to X (ps)
+     - fall
+     - 138.0
+     - 140.5
+     - 0.982
+     - 144.6
+   * - Slew S to X (ps)
+     - rise
+     - 165.5
+     - 168.5
+     - 0.982
      - 170.3
    * - Slew S to X (ps)
      - fall
-     - 135.6
+     - 135.2
      - 138.3
-     - 0.980
+     - 0.978
      - 140.7
    * - Energy A0 (fJ)
      - rise
-     - 10.23
-     - 9.130
-     - 1.120
+     - 10.21
+     - 9.154
+     - 1.115
      - 13.11
    * - Energy A0 (fJ)
      - fall
-     - 14.29
-     - 14.45
+     - 14.33
+     - 14.49
      - 0.989
      - 13.03
    * - Energy A0 (fJ)
      - rise + fall
-     - 24.52
-     - 23.58
-     - 1.040
+     - 24.53
+     - 23.64
+     - 1.038
      - 26.14
    * - Energy A1 (fJ)
      - rise
-     - 9.841
-     - 8.073
-     - 1.219
+     - 9.818
+     - 8.021
+     - 1.224
      - 13.22
    * - Energy A1 (fJ)
      - fall
-     - 14.83
-     - 15.88
+     - 14.87
+     - 15.92
      - 0.934
      - 13.05
    * - Energy A1 (fJ)
      - rise + fall
-     - 24.67
-     - 23.95
-     - 1.030
+     - 24.69
+     - 23.94
+     - 1.031
      - 26.27
    * - Energy S (fJ)
      - rise
-     - 18.87
-     - 17.66
-     - 1.069
+     - 18.89
+     - 17.75
+     - 1.064
      - 13.58
    * - Energy S (fJ)
      - fall
-     - 14.53
-     - 17.02
+     - 14.47
+     - 16.94
      - 0.854
      - 13.26
    * - Energy S (fJ)
      - rise + fall
-     - 33.41
-     - 34.68
-     - 0.963
+     - 33.36
+     - 34.69
+     - 0.962
      - 26.84
    * - Leakage, mean of states (pW)
      -
@@ -518,26 +518,26 @@ otr_mux2_2 against sg13g2_mux2_2
      - sg13g2_mux2_2, kit's tables
    * - Delay A0 to X (ps)
      - rise
-     - 387.5
+     - 387.6
      - 347.2
      - 1.116
      - 371.4
    * - Delay A0 to X (ps)
      - fall
-     - 397.4
-     - 389.0
-     - 1.022
+     - 397.5
+     - 389.2
+     - 1.021
      - 417.0
    * - Delay A1 to X (ps)
      - rise
      - 387.7
-     - 352.3
-     - 1.101
+     - 352.4
+     - 1.100
      - 371.0
    * - Delay A1 to X (ps)
      - fall
-     - 398.9
-     - 396.2
+     - 399.0
+     - 396.3
      - 1.007
      - 417.5
    * - Delay S to X (ps)
@@ -548,33 +548,33 @@ otr_mux2_2 against sg13g2_mux2_2
      - 428.9
    * - Delay S to X (ps)
      - fall
-     - 454.0
-     - 458.8
+     - 454.1
+     - 458.7
      - 0.990
      - 474.3
    * - Slew A0 to X (ps)
      - rise
-     - 257.1
-     - 261.4
+     - 257.0
+     - 261.3
      - 0.984
      - 264.1
    * - Slew A0 to X (ps)
      - fall
-     - 225.1
-     - 228.6
-     - 0.985
+     - 224.9
+     - 228.4
+     - 0.984
      - 233.9
    * - Slew A1 to X (ps)
      - rise
-     - 257.1
+     - 257.0
      - 261.8
      - 0.982
      - 264.1
    * - Slew A1 to X (ps)
      - fall
-     - 225.1
+     - 224.9
      - 228.7
-     - 0.985
+     - 0.983
      - 234.1
    * - Slew S to X (ps)
      - rise
@@ -584,63 +584,63 @@ otr_mux2_2 against sg13g2_mux2_2
      - 264.2
    * - Slew S to X (ps)
      - fall
-     - 221.1
+     - 220.9
      - 225.2
-     - 0.982
+     - 0.981
      - 228.9
    * - Energy A0 (fJ)
      - rise
-     - 7.955
-     - 7.457
-     - 1.067
+     - 7.921
+     - 7.397
+     - 1.071
      - 9.706
    * - Energy A0 (fJ)
      - fall
-     - 11.45
-     - 11.62
+     - 11.47
+     - 11.64
      - 0.985
      - 10.26
    * - Energy A0 (fJ)
      - rise + fall
      - 19.40
-     - 19.08
-     - 1.017
+     - 19.04
+     - 1.019
      - 19.96
    * - Energy A1 (fJ)
      - rise
-     - 7.649
-     - 6.614
-     - 1.156
+     - 7.607
+     - 6.556
+     - 1.160
      - 9.827
    * - Energy A1 (fJ)
      - fall
-     - 11.88
-     - 12.79
-     - 0.929
+     - 11.91
+     - 12.83
+     - 0.928
      - 10.22
    * - Energy A1 (fJ)
      - rise + fall
-     - 19.53
-     - 19.41
-     - 1.006
+     - 19.51
+     - 19.39
+     - 1.007
      - 20.05
    * - Energy S (fJ)
      - rise
-     - 14.74
-     - 14.11
-     - 1.044
+     - 14.77
+     - 14.12
+     - 1.046
      - 10.98
    * - Energy S (fJ)
      - fall
-     - 11.68
-     - 13.76
+     - 11.62
+     - 13.71
      - 0.848
      - 11.02
    * - Energy S (fJ)
      - rise + fall
-     - 26.41
-     - 27.88
-     - 0.947
+     - 26.39
+     - 27.83
+     - 0.948
      - 21.99
    * - Leakage, mean of states (pW)
      -
@@ -669,14 +669,14 @@ otr_ebufn_8 against sg13g2_ebufn_8
      - sg13g2_ebufn_8, kit's tables
    * - Delay A to Z (ps)
      - rise
-     - 335.0
-     - 330.5
-     - 1.013
+     - 334.9
+     - 330.4
+     - 1.014
      - 338.5 *
    * - Delay A to Z (ps)
      - fall
      - 272.6
-     - 275.7
+     - 275.8
      - 0.989
      - 286.2 *
    * - Delay TE_B to Z, enable (ps)
@@ -689,90 +689,90 @@ otr_ebufn_8 against sg13g2_ebufn_8
      - fall
      - 263.1
      - 286.2
-     - 0.919
+     - 0.920
      - 404.3 *
    * - Delay TE_B to Z, disable (ps)
      - rise
-     - 90.50
-     - 90.83
+     - 90.49
+     - 90.82
      - 0.996
      - 105.8 *
    * - Delay TE_B to Z, disable (ps)
      - fall
-     - 19.18
-     - 22.23
-     - 0.863
+     - 19.16
+     - 22.19
+     - 0.864
      - 29.88 *
    * - Slew A to Z (ps)
      - rise
      - 325.8
-     - 329.2
+     - 329.1
      - 0.990
      - 318.2 *
    * - Slew A to Z (ps)
      - fall
-     - 195.9
+     - 195.8
      - 227.5
      - 0.861
      - 214.7 *
    * - Slew TE_B to Z, enable (ps)
      - rise
-     - 325.8
-     - 329.1
+     - 325.9
+     - 329.0
      - 0.990
      - 318.4 *
    * - Slew TE_B to Z, enable (ps)
      - fall
      - 195.9
-     - 228.0
-     - 0.859
+     - 227.8
+     - 0.860
      - 214.8 *
    * - Slew TE_B to Z, disable (ps)
      - rise
-     - 90.50
-     - 90.83
+     - 90.49
+     - 90.82
      - 0.996
      - 105.8 *
    * - Slew TE_B to Z, disable (ps)
      - fall
-     - 19.18
-     - 22.23
-     - 0.863
+     - 19.16
+     - 22.19
+     - 0.864
      - 29.88 *
    * - Energy A (fJ)
      - rise
-     - 37.10
-     - 32.41
-     - 1.145
+     - 37.06
+     - 32.32
+     - 1.147
      - 40.21 *
    * - Energy A (fJ)
      - fall
-     - 46.85
-     - 39.69
+     - 46.90
+     - 39.75
      - 1.180
      - 37.19 *
    * - Energy A (fJ)
      - rise + fall
-     - 83.94
-     - 72.09
-     - 1.164
+     - 83.96
+     - 72.07
+     - 1.165
      - 77.41 *
    * - Energy TE_B (fJ)
      - rise
-     - 64.76
+     - 64.83
      - 53.56
-     - 1.209
+     - 1.210
      - 5.280 *
    * - Energy TE_B (fJ)
      - fall
-     - 70.17
-     - 52.68
-     - 1.332
+     - 70.19
+     - 52.71
+     - 1.331
      - 70.46 *
    * - Energy TE_B (fJ)
      - rise + fall
-     - 134.9
-     - 106.2
+     - 135.0
+     - 106.3
      - 1.270
      - 75.74 *
    * - Leakage, mean of states (pW)
@@ -799,7 +799,7 @@ otr_ebufn_8 against sg13g2_ebufn_8
      - sg13g2_ebufn_8, kit's tables
    * - Delay A to Z (ps)
      - rise
-     - 508.1
+     - 508.2
      - 500.4
      - 1.016
      - 507.9 *
@@ -818,31 +818,31 @@ otr_ebufn_8 against sg13g2_ebufn_8
    * - Delay TE_B to Z, enable (ps)
      - fall
      - 403.1
-     - 441.1
+     - 441.0
      - 0.914
      - 661.8 *
    * - Delay TE_B to Z, disable (ps)
      - rise
-     - 121.1
+     - 121.2
      - 120.3
      - 1.007
      - 142.5 *
    * - Delay TE_B to Z, disable (ps)
      - fall
-     - 27.10
-     - 33.24
+     - 27.07
+     - 33.22
      - 0.815
      - 42.43 *
    * - Slew A to Z (ps)
      - rise
-     - 505.9
-     - 510.4
+     - 505.8
+     - 510.5
      - 0.991
      - 494.3 *
    * - Slew A to Z (ps)
      - fall
      - 320.9
-     - 373.4
+     - 373.5
      - 0.859
      - 348.9 *
    * - Slew TE_B to Z, enable (ps)
@@ -859,51 +859,51 @@ otr_ebufn_8 against sg13g2_ebufn_8
      - 349.0 *
    * - Slew TE_B to Z, disable (ps)
      - rise
-     - 121.1
+     - 121.2
      - 120.3
      - 1.007
      - 142.5 *
    * - Slew TE_B to Z, disable (ps)
      - fall
-     - 27.10
-     - 33.24
+     - 27.07
+     - 33.22
      - 0.815
      - 42.43 *
    * - Energy A (fJ)
      - rise
      - 30.21
-     - 26.32
-     - 1.148
+     - 26.29
+     - 1.149
      - 16.35 *
    * - Energy A (fJ)
      - fall
-     - 37.44
-     - 31.56
-     - 1.186
+     - 37.51
+     - 31.65
+     - 1.185
      - 28.16 *
    * - Energy A (fJ)
      - rise + fall
-     - 67.65
-     - 57.88
+     - 67.72
+     - 57.94
      - 1.169
      - 44.51 *
    * - Energy TE_B (fJ)
      - rise
-     - 50.88
-     - 41.86
-     - 1.216
+     - 50.89
+     - 41.87
+     - 1.215
      - 7.737 *
    * - Energy TE_B (fJ)
      - fall
-     - 55.33
-     - 41.39
-     - 1.337
+     - 55.35
+     - 41.49
+     - 1.334
      - 60.71 *
    * - Energy TE_B (fJ)
      - rise + fall
      - 106.2
-     - 83.25
-     - 1.276
+     - 83.36
+     - 1.275
      - 68.45 *
    * - Leakage, mean of states (pW)
      -

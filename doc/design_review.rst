@@ -445,3 +445,9 @@ Reviews of the changes of 2026-12-20 and 2026-12-21
        ADDITIONAL_GDS from ``build/gds``, and ``make block`` depends on both.
        ``signoff run`` rebuilt compares each committed LEF with the one just
        built.
+   * - R32
+     - At 2.507 ns and 1 fF the largest step, window over 400, was 12.6 ps,
+       and otr_mux2_2's S to X fall_transition read 2.15 ps long.
+     - minor
+     - Largest step is the settle time over 400.
+     - ``tests/step.test`` ``fine-mux-1``.

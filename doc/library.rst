@@ -448,10 +448,10 @@ otr_einvn_4 and otr_mux2_2 come from the output-stage sweep (document
   holds the VSS row with the slew rows in 13 slots. The 2-track leg needs a
   strip and a break of its own, so the cell is 13 slots, 15 sites (7.20 um)
   against the kit's 13 sites and release 2's 14. The same weak p turns the
-  n enable devices on later, so TE_B to Z with Z falling takes 326 ps
-  against the kit's 252 ps at the middle table point at typ (1.29; document
-  *Comparison with the kit*), where release 2 took 253 ps; A to Z is within
-  1 % of the kit's.
+  n enable devices on later, so TE_B to Z with Z falling takes 505 ps
+  against the kit's 391 ps at the middle table point at slow (1.29; document
+  *Comparison with the kit*), where release 2 took 388 ps. A to Z is within
+  1 % of the kit's at typ and 2.1 % at slow.
 * otr_mux2_2 has a 13-track output p device (5 + 5 + 3), which holds the
   VDD row (0.996 at typ) and the rise row (0.983 at slow). At 14 tracks the
   VDD row stands at 1.057, and at 12 the rise row at 1.058. Its first stage
@@ -515,7 +515,12 @@ Characterisation
 ``signoff extract`` writes, which are the netlists that signoff simulates
 again. Every table is one ngspice run. The input is a straight ramp whose 20
 to 80 % time is the index slew. Delays are taken at 50 %, slews from 20 to
-80 %. Where several side states sensitise a unate arc, we run each at the four
+80 %. A point's transient ends a settle time after the input ramp, 0.6 ns plus
+ten time constants of 16 kOhm over the drive into the load. Its largest time
+step is a 400th of the settle time, so it does not grow with the input ramp
+(1.7 ps at 1 fF on otr_mux2_2).
+
+Where several side states sensitise a unate arc, we run each at the four
 corner points of the table first and sweep every state that is slowest, or
 within 2 % of the slowest, at one of them. Each table point takes the slowest
 swept state.
@@ -534,22 +539,19 @@ capacitance in the index, which signoff would re-simulate 9 to 15 fF heavy.
 ``tests/sta.test`` holds OpenSTA's A to Z delay, and the slew that it gives a
 kit buffer behind the cell, between ngspice's at the external load L and at L
 plus the Z capacitance, each within 5 %, at slew 0.329 ns and L = 259.2 fF on
-both corners. At the typical corner OpenSTA gives 0.376 ns falling and
-0.500 ns rising, where ngspice gives 0.364 and 0.481 ns at L and 0.377 and
-0.501 ns at L plus 15.0 fF.
+both corners. At the typical corner OpenSTA gives 0.384 ns falling and
+0.501 ns rising, where ngspice gives 0.377 and 0.488 ns at L and 0.384 and
+0.499 ns at L plus 8.62 fF.
 
 An enabled output starts at the other rail. We hold it there from the
 operating point on through a stiff pull that lets go 50 ps before the edge, so
 the driver's stack node starts where leakage leaves it on a bus held long at
-that rail. This is the slower start. signoff's arcs check starts Z floating and
-pulls it for about 1.5 ns, which leaves charge on the stack node. At the slow
-corner, 2.507 ns and 1 fF the two starts give 63.8 and 28.9 ps (tests
-``enable-idle-1`` and ``enable-idle-2``), and the table keeps 63.8 ps.
-signoff's own run gave 31.4 ps there, and its arcs item stood on the pending
-list with a ``tool:`` reason. Since otr_einvn_4 took more load points (see
-Kit references), the check samples its bends elsewhere and that item is no
-longer judged, so the row is gone. The difference of the two starts stands,
-and the two tests hold the table to the slower one.
+that rail. In each case that we have run from both starts this gives the
+slower delay (here and under Kit references). signoff's arcs check starts Z
+floating and pulls it for about 1.5 ns, which leaves charge on the stack
+node. On otr_einvn_4, whose enable devices sit at Z, the two starts give
+-108.5 and -108.7 ps at the slow corner, 2.507 ns and 1 fF (tests
+``enable-idle-1`` and ``enable-idle-2``), and the table keeps -108.5 ps.
 
 The disable delay is the time from the enable pin's 50 % point until the
 driver has turned off. We hold Z at half the supply through a 1 S conductance,
@@ -558,8 +560,8 @@ that source has fallen to 10 % of its value before the edge. The delay does
 not depend on the load. We run it at the first load and write it across the
 row, and we write each disable arc's transition equal to its delay, as the kit
 does, so that a timing tool never takes a test edge for a data slew. On
-otr_einvn_4 at the typical corner this gives 0.054 to 0.312 ns for 0 to Z over
-the slew index (sg13g2_einvn_4: 0.051 to 0.286 ns) and 0.019 to 0.089 ns for
+otr_einvn_4 at the typical corner this gives 0.042 to 0.174 ns for 0 to Z over
+the slew index (sg13g2_einvn_4: 0.046 to 0.279 ns) and 0.010 to 0.046 ns for
 1 to Z, whose p stack is gated by TE_B directly.
 
 Internal energy is the energy drawn from VDD less standing current, less C V^2
@@ -583,6 +585,10 @@ output's capacitance, so ``tests/char_sim.test`` checks those:
 * Z capacitance against an AC simulation at Z, within 5 %;
 * a 10 fF load step against 12 fC, and one delay with a ten times smaller
   time step.
+
+``tests/step.test`` runs otr_mux2_2's S to X fall at 2.507 ns and 1 fF, a
+34 ps output edge in a 5.1 ns window, with a 0.5 ps step and holds the
+typical table's fall_transition to it within 5 % or 2 ps.
 
 Kit references
 --------------
@@ -627,6 +633,14 @@ is left out of the slow_1p08V_125C Liberty of the kit references (its
 ``-omit`` entry in ``char/kitref.tcl``), as signoff's rules for kind models
 ask, and listed in ``signoff/pending``. The comparison then has no kit
 figure for that edge at that corner.
+
+The enabling edge of sg13g2_einvn_4 with Z falling is left out of the
+typ_1p20V_25C Liberty of the kit references in the same way. Between table
+points (input slew 1.885 ns, 14.6 fF) signoff's start gives a slew of
+64.4 ps against the table's 60.5 ps. Run again with a 1 ps step, signoff's
+deck gives 64.5 ps with a delay of 294.9 ps, and the same deck from a bus
+held long at VDD gives 61.2 ps with 308.1 ps. The table takes the start of
+the slower delay, and its slew is that of this start.
 
 ``make compare`` reads our Liberty files and those of the kit references at
 an input slew of 0.0966 ns and 39 fF per unit of drive and writes the

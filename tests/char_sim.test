@@ -204,10 +204,10 @@ test zcap-wiring-1 {Z capacitance by a ramp, and its wiring share} -body {
 # Ten more femtofarads on a rising output take 10 fF x 1.2 V more charge from VDD.
 proc point_charge {load steps} {
     set arc [lindex [otrchar::arcs otr_einvn_4] 0]
-    set old $otrchar::steps_per_window
-    set otrchar::steps_per_window $steps
+    set old $otrchar::steps_per_settle
+    set otrchar::steps_per_settle $steps
     set body [otrchar::point otr_einvn_4 $::typ $arc {{TE_B 0} fall} 0.174 $load p]
-    set otrchar::steps_per_window $old
+    set otrchar::steps_per_settle $old
     set head [otrchar::head otr_einvn_4 $::typ $::netlist {A 0 TE_B 0}]
     set folder [file join $::work point_${load}_$steps]
     otrchar::write_deck [file join $folder deck.sp] $head $body

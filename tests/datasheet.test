@@ -392,7 +392,7 @@ test energy-1 {TE_B to Z falling energy of otr_einvn_4 at the middle point, typi
     set page [datasheet::page otr_einvn_4 [sources otr_einvn_4]]
     set shown [lindex [row $page {TE_B default}] 1]
     list $shown [close_to $shown $direct] [close_to $shown [expr {2 * $direct}]]
-} -result {23.0 1 0}
+} -result {23.1 1 0}
 test capacitance-1 {Z of otr_ebufn_8 with the driver off, slow corner} -body {
     set direct [expr {[pin_number $slow otr_ebufn_8 Z capacitance] * 1000}]
     set shown [lindex [row [datasheet::page otr_ebufn_8 [sources otr_ebufn_8]] {Z output}] 2]

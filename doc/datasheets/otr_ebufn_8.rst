@@ -50,9 +50,9 @@ Figures are at an input slew of 329 ps and an external load of 518 fF, the middl
 Arc                 Edge    typ delay (ps)  typ slew (ps)  slow delay (ps)  slow slew (ps)
 ==================  ======  ==============  =============  ===============  ==============
 A to Z              rise    560             528            835              819
-A to Z              fall    448             311            662              511
+A to Z              fall    448             311            662              510
 TE_B to Z, enable   Z to 1  489             528            722              819
-TE_B to Z, enable   Z to 0  431             311            647              511
+TE_B to Z, enable   Z to 0  431             311            647              510
 TE_B to Z, disable  0 to Z  144             144            197              197
 TE_B to Z, disable  1 to Z  29.5            29.5           28.5             28.5
 ==================  ======  ==============  =============  ===============  ==============
@@ -65,8 +65,8 @@ Internal energy per output edge at the same point. Leakage over the input states
 ====  =======  =============  =============  ==============  ==============
 Pin   State    typ rise (fJ)  typ fall (fJ)  slow rise (fJ)  slow fall (fJ)
 ====  =======  =============  =============  ==============  ==============
-A     default  37.0           48.1           28.9            37.5
-TE_B  default  65.4           71.0           50.8            55.1
+A     default  37.0           48.0           29.0            37.5
+TE_B  default  65.5           71.0           50.8            55.2
 ====  =======  =============  =============  ==============  ==============
 
 Supply current

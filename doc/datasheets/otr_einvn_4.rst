@@ -51,10 +51,10 @@ Arc                 Edge    typ delay (ps)  typ slew (ps)  slow delay (ps)  slow
 ==================  ======  ==============  =============  ===============  ==============
 A to Z              rise    354             317            503              482
 A to Z              fall    287             220            409              344
-TE_B to Z, enable   Z to 1  336             316            468              472
+TE_B to Z, enable   Z to 1  336             315            468              472
 TE_B to Z, enable   Z to 0  429             215            615              349
 TE_B to Z, disable  0 to Z  117             117            160              160
-TE_B to Z, disable  1 to Z  9.37            9.37           6.61             6.61
+TE_B to Z, disable  1 to Z  9.37            9.37           6.60             6.60
 ==================  ======  ==============  =============  ===============  ==============
 
 Energy and leakage
@@ -65,8 +65,8 @@ Internal energy per output edge at the same point. Leakage over the input states
 ====  =======  =============  =============  ==============  ==============
 Pin   State    typ rise (fJ)  typ fall (fJ)  slow rise (fJ)  slow fall (fJ)
 ====  =======  =============  =============  ==============  ==============
-A     default  26.3           6.78           20.9            5.75
-TE_B  default  24.7           23.0           19.8            18.7
+A     default  26.3           6.73           20.9            5.72
+TE_B  default  24.7           23.1           19.9            18.7
 ====  =======  =============  =============  ==============  ==============
 
 Supply current

@@ -52,11 +52,11 @@ Figures are at an input slew of 329 ps and an external load of 130 fF, the middl
 Arc      Edge  typ delay (ps)  typ slew (ps)  slow delay (ps)  slow slew (ps)
 =======  ====  ==============  =============  ===============  ==============
 A0 to X  rise  410             263            591              406
-A0 to X  fall  397             208            581              339
-A1 to X  rise  410             263            591              406
-A1 to X  fall  398             208            582              339
+A0 to X  fall  397             207            581              339
+A1 to X  rise  410             262            591              406
+A1 to X  fall  398             207            582              339
 S to X   rise  411             262            632              406
-S to X   fall  407             205            627              336
+S to X   fall  407             205            628              337
 =======  ====  ==============  =============  ===============  ==============
 
 Energy and leakage
@@ -67,11 +67,11 @@ Internal energy per output edge at the same point. Leakage over the input states
 ===  ==============  =============  =============  ==============  ==============
 Pin  State           typ rise (fJ)  typ fall (fJ)  slow rise (fJ)  slow fall (fJ)
 ===  ==============  =============  =============  ==============  ==============
-A0   default         9.69           14.5           8.19            11.4
-A1   default         9.27           15.0           7.87            11.8
-S    A0 = 0, A1 = 1  10.5           21.3           8.60            16.6
-S    A0 = 1, A1 = 0  19.0           14.9           15.3            11.7
-S    default         19.0           14.9           15.3            11.7
+A0   default         9.68           14.5           8.22            11.4
+A1   default         9.27           15.0           7.89            11.8
+S    A0 = 0, A1 = 1  10.5           21.3           8.64            16.6
+S    A0 = 1, A1 = 0  19.0           14.9           15.3            11.8
+S    default         19.0           14.9           15.3            11.8
 ===  ==============  =============  =============  ==============  ==============
 
 Supply current
