@@ -456,7 +456,7 @@ proc datasheet::pins_section {sheet} {
     }
     append text " $output drives $range (min_capacitance to max_capacitance). The tables index the external load"
     if {$three_state ne ""} {
-        append text ", and a timing tool adds $output's own capacitance to it, so it is pessimistic by that much."
+        append text ", and a timing tool adds $output's own capacitance to it, so it is pessimistic by that much in a setup check and optimistic in a hold check."
     } else {
         append text ", and $output states no capacitance."
     }

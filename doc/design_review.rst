@@ -210,8 +210,10 @@ Reviews of the changes of 2026-12-20 and 2026-12-21
        the second load).
      - serious
      - Every point is simulated with its index as the external load. A
-       timing tool is then pessimistic by the cell's own Z capacitance and
-       never optimistic, as ``doc/library.rst`` states.
+       timing tool is then pessimistic by the cell's own Z capacitance in a
+       setup check and optimistic by the same amount in a hold check, and
+       each transition is that of the slowest side state, as
+       ``doc/library.rst`` states.
      - ``tests/sta.test``, tests ``sta-typ_1p20V_25C`` and
        ``sta-slow_1p08V_125C``: OpenSTA's A to Z delays and the slews at a
        kit buffer's input lie between ngspice's at L and at L plus the Z

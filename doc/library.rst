@@ -533,9 +533,11 @@ Every point is simulated with its index as the external load, because that is
 the load at which signoff re-simulates it. A timing tool adds the pin's own
 capacitance to the load that it is given, so it times our tri-state outputs
 with their Z capacitance counted twice, once in the table and once on the net.
-It is then pessimistic by at most the cell's own Z capacitance and never
-optimistic. The kit's tri-state tables instead include the cell's Z
-capacitance in the index, which signoff would re-simulate 9 to 15 fF heavy.
+It is then pessimistic by at most the cell's own Z capacitance in a setup
+check and optimistic by the same amount in a hold check. Each transition is
+that of the slowest side state, and another state can switch more slowly.
+The kit's tri-state tables instead include the cell's Z capacitance in the
+index, which signoff would re-simulate 9 to 15 fF heavy.
 ``tests/sta.test`` holds OpenSTA's A to Z delay, and the slew that it gives a
 kit buffer behind the cell, between ngspice's at the external load L and at L
 plus the Z capacitance, each within 5 %, at slew 0.329 ns and L = 259.2 fF on

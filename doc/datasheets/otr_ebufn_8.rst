@@ -27,7 +27,7 @@ TE_B  input      Metal2     19.0        17.9
 Z     output     Metal2     26.7        26.7
 ====  =========  =========  ==========  ===========
 
-typ is typ_1p20V_25C and slow is slow_1p08V_125C. Z's capacitance is that with the driver off. Z drives 1.00 to 2400 fF at both corners (min_capacitance to max_capacitance). The tables index the external load, and a timing tool adds Z's own capacitance to it, so it is pessimistic by that much.
+typ is typ_1p20V_25C and slow is slow_1p08V_125C. Z's capacitance is that with the driver off. Z drives 1.00 to 2400 fF at both corners (min_capacitance to max_capacitance). The tables index the external load, and a timing tool adds Z's own capacitance to it, so it is pessimistic by that much in a setup check and optimistic in a hold check.
 
 Size
 ----

@@ -180,8 +180,10 @@ the merged p diffusion cross the middle VDD rail.
 
 The Liberty tables take the external load as their index, so a timing tool,
 which adds the output's own capacitance, is pessimistic by that capacitance
-and never optimistic. Disable arcs give the time at which the driver has
-turned off, independent of the load. Both conventions are defined in
+in a setup check and optimistic by the same amount in a hold check. Each
+transition is that of the slowest side state, and another state can switch
+more slowly. Disable arcs give the time at which the driver has turned off,
+independent of the load. Both conventions are defined in
 `doc/library.rst`.
 
 ## Supply current
