@@ -82,10 +82,22 @@ test fine-body-2 {a point deck without its transient line} -body {
     fine_body {{alter cload = 0.001p} {meas tran d}} 0.5
 } -returnCodes error -result {point deck holds 0 transient lines, not 1}
 
+test fine-point-1 {a cell without its extracted netlist} -setup {
+    set saved $root
+    set root $work
+} -body {
+    fine_point otr_mux2_2 $typ [arc_of otr_mux2_2 S combinational] {{A0 1 A1 0} rise} 2.5074 0.001
+} -cleanup {
+    set root $saved
+} -returnCodes error -match glob -result {*otr_mux2_2.spice is missing: run signoff extract}
+test arc-of-1 {an arc that the cell does not have} -body {
+    arc_of otr_mux2_2 S enable
+} -returnCodes error -result {otr_mux2_2 has no enable arc from S}
+
 # SLOW INPUT, LIGHT LOAD
 # otr_mux2_2 S to X falling at the slowest input slew and the first load,
 # in the side state of the table (A0 = 1, A1 = 0, S rising). The output edge
-# is about 57 ps long on a window of over 5 ns.
+# takes 34 ps from 20 to 80 % in a 5.1 ns window.
 test fine-mux-1 {S to X fall_transition at 2.5074 ns and 1 fF, typ, against a 0.5 ps step} -body {
     set arc [arc_of otr_mux2_2 S combinational]
     set slew [lindex $otrchar::slews end]

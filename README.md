@@ -254,56 +254,58 @@ too.
 
 Every run timing is in the table below. The 8-core and 2-core columns are
 two runs of `HOME=$(mktemp -d) bash .ci/run` on clean clones of the commit
-"otr_mux2_2 in 9 slots, the kit's width, ...", on this machine on
-2026-12-21: once with all 8 cores, and once held to 2 cores with
-`taskset -c 0,1`. During part of the 2-core run two points of
-`make supply-sweep` and the deck timings below ran on cores 2 to 7. Both
-installed the reference's venv from PyPI, built and routed the block, ended
-with `SIGNOFF OPEN` for the library (the rows listed in `signoff/pending`)
-and `SIGNOFF PASS` for the kit references, and printed `620 passed, 0
-failed`. Block stages are the flow's `elapsed` report (stages under 1 s show
-as 0). CPU seconds are those that the characteriser and `make supply-split`
-print. The supply and Z-capacitance decks, which signoff runs once per
-corner in `make check` and whose time it does not print, were timed apart by
-`supply::run` of `char/supply.tcl` on the same decks and netlists: those of
-otr_einvn_4 and otr_mux2_2 one after another on cores 2 to 7 during the
-2-core run, those of otr_ebufn_8 before this release on 8 cores while other
-runs loaded the machine. `tests/supply.test` runs otr_einvn_4's supply deck
-at typ_1p20V_25C, its split and every Z-capacitance deck once more, 36 CPU s
-in all, and `tests/sweep.test` the sweep's drawn otr_einvn_4 and the three
-committed benches of that cell at typ_1p20V_25C, about 40 CPU s. The
-figures in `doc/library.rst` are those of the 8-core run unless they name
-another.
+"Characteriser: largest time step from the settle time, ...", on this
+machine on 2026-12-21: once with all 8 cores, and once held to 2 cores with
+`taskset -c 0,1`. Apart from a few seconds of single tests and document
+builds, no other run loaded the machine during either. Both installed the
+reference's venv from PyPI, built and routed the block, ended with `SIGNOFF
+OPEN` for the library (the rows listed in `signoff/pending`) and `SIGNOFF
+PASS` for the kit references, and printed `632 passed, 0 failed`. Block
+stages are the flow's `elapsed` report (stages under 1 s show as 0). CPU
+seconds are those that the characteriser and `make supply-split` print. The
+supply and Z-capacitance decks, which signoff runs once per corner in `make
+check` and whose time it does not print, were timed apart by `supply::run`
+of `char/supply.tcl` on the same decks and netlists: those of otr_einvn_4
+and otr_mux2_2 one after another on cores 2 to 7 during the 2-core run of
+the commit "otr_mux2_2 in 9 slots, the kit's width, ...", those of
+otr_ebufn_8 before that release on 8 cores while other runs loaded the
+machine. `tests/supply.test` runs otr_einvn_4's supply deck at
+typ_1p20V_25C, its split and every Z-capacitance deck once more, 36 CPU s in
+all, `tests/sweep.test` the sweep's drawn otr_einvn_4 and the three
+committed benches of that cell at typ_1p20V_25C, about 40 CPU s, and
+`tests/step.test` one point of otr_mux2_2 with a 0.5 ps step, about 3 CPU s.
+The figures in `doc/library.rst` are those of the 8-core run unless they
+name another.
 
 | part | figure | 8 cores | 2 cores |
 |---|---|---|---|
-| `.ci/run` | wall time | 12 min 23 s | 29 min 59 s |
-| `make check` | wall time | 11 min 56 s | 29 min 32 s |
+| `.ci/run` | wall time | 11 min 2 s | 23 min 34 s |
+| `make check` | wall time | 10 min 40 s | 23 min 13 s |
 | block | synthesis (netlist copied) and floorplan, s | 0 | 0 |
 | block | placement, s | 0 | 0 |
-| block | clock tree, s | 7 | 11 |
-| block | global route, s | 8 | 30 |
-| block | detailed route, s | 18 | 49 |
-| block | fill, GDS merge and report, s | 2 | 3 |
-| block | total, s | 35 | 93 |
-| characteriser | otr_einvn_4, typ_1p20V_25C, CPU s | 68 | 76 |
-| characteriser | otr_einvn_4, slow_1p08V_125C, CPU s | 64 | 69 |
-| characteriser | otr_mux2_2, typ_1p20V_25C, CPU s | 108 | 112 |
-| characteriser | otr_mux2_2, slow_1p08V_125C, CPU s | 95 | 122 |
-| characteriser | otr_ebufn_8, typ_1p20V_25C, CPU s | 69 | 87 |
-| characteriser | otr_ebufn_8, slow_1p08V_125C, CPU s | 63 | 94 |
-| kit reference | sg13g2_einvn_4, typ_1p20V_25C, CPU s | 55 | 71 |
-| kit reference | sg13g2_einvn_4, slow_1p08V_125C, CPU s | 55 | 68 |
-| kit reference | sg13g2_mux2_2, typ_1p20V_25C, CPU s | 87 | 121 |
-| kit reference | sg13g2_mux2_2, slow_1p08V_125C, CPU s | 89 | 119 |
-| kit reference | sg13g2_ebufn_8, typ_1p20V_25C, CPU s | 70 | 107 |
-| kit reference | sg13g2_ebufn_8, slow_1p08V_125C, CPU s | 69 | 97 |
-| supply split | otr_einvn_4, typ_1p20V_25C, CPU s | 6.9 | 8.5 |
-| supply split | otr_einvn_4, slow_1p08V_125C, CPU s | 7.0 | 11.1 |
-| supply split | otr_mux2_2, typ_1p20V_25C, CPU s | 5.8 | 6.1 |
-| supply split | otr_mux2_2, slow_1p08V_125C, CPU s | 6.2 | 9.6 |
-| supply split | otr_ebufn_8, typ_1p20V_25C, CPU s | 12.9 | 13.7 |
-| supply split | otr_ebufn_8, slow_1p08V_125C, CPU s | 14.2 | 13.7 |
+| block | clock tree, s | 4 | 4 |
+| block | global route, s | 6 | 16 |
+| block | detailed route, s | 12 | 26 |
+| block | fill, GDS merge and report, s | 2 | 2 |
+| block | total, s | 24 | 48 |
+| characteriser | otr_einvn_4, typ_1p20V_25C, CPU s | 82 | 74 |
+| characteriser | otr_einvn_4, slow_1p08V_125C, CPU s | 92 | 84 |
+| characteriser | otr_mux2_2, typ_1p20V_25C, CPU s | 123 | 99 |
+| characteriser | otr_mux2_2, slow_1p08V_125C, CPU s | 123 | 109 |
+| characteriser | otr_ebufn_8, typ_1p20V_25C, CPU s | 102 | 73 |
+| characteriser | otr_ebufn_8, slow_1p08V_125C, CPU s | 92 | 79 |
+| kit reference | sg13g2_einvn_4, typ_1p20V_25C, CPU s | 67 | 71 |
+| kit reference | sg13g2_einvn_4, slow_1p08V_125C, CPU s | 67 | 72 |
+| kit reference | sg13g2_mux2_2, typ_1p20V_25C, CPU s | 101 | 102 |
+| kit reference | sg13g2_mux2_2, slow_1p08V_125C, CPU s | 95 | 93 |
+| kit reference | sg13g2_ebufn_8, typ_1p20V_25C, CPU s | 94 | 99 |
+| kit reference | sg13g2_ebufn_8, slow_1p08V_125C, CPU s | 85 | 82 |
+| supply split | otr_einvn_4, typ_1p20V_25C, CPU s | 7.8 | 9.9 |
+| supply split | otr_einvn_4, slow_1p08V_125C, CPU s | 7.4 | 7.6 |
+| supply split | otr_mux2_2, typ_1p20V_25C, CPU s | 7.3 | 4.8 |
+| supply split | otr_mux2_2, slow_1p08V_125C, CPU s | 6.5 | 5.5 |
+| supply split | otr_ebufn_8, typ_1p20V_25C, CPU s | 12.0 | 12.2 |
+| supply split | otr_ebufn_8, slow_1p08V_125C, CPU s | 12.6 | 14.1 |
 | supply deck, apart | otr_einvn_4, typ_1p20V_25C, CPU s | 10.6 | not run |
 | Z-capacitance deck, apart | otr_einvn_4, typ_1p20V_25C, CPU s | 3.2 | not run |
 | supply deck, apart | otr_einvn_4, slow_1p08V_125C, CPU s | 9.5 | not run |
