@@ -639,9 +639,9 @@ figure for that edge at that corner.
 The enabling edge of sg13g2_einvn_4 with Z falling is left out of the
 typ_1p20V_25C Liberty of the kit references in the same way. Between table
 points (input slew 1.885 ns, 14.6 fF) signoff's start gives a slew of
-64.4 ps against the table's 60.5 ps. Run again with a 1 ps step, signoff's
-deck gives 64.5 ps with a delay of 294.9 ps, and the same deck from a bus
-held long at VDD gives 61.2 ps with 308.1 ps. The table takes the start of
+64.4 ps against the table's 60.5 ps. Run again on 2026-12-21 with a 1 ps
+step, signoff's deck gives 64.5 ps with a delay of 294.9 ps, and the same deck
+from a bus held long at VDD gives 61.2 ps with 308.1 ps. The table takes the start of
 the slower delay, and its slew is that of this start.
 
 ``make compare`` reads our Liberty files and those of the kit references at
